@@ -1,0 +1,20 @@
+* nldm: one timing arc of {{CELL}}, {{RELATED}} -> {{PIN}}, input slew {{SLEW_PS}} ps, load {{LOAD_FF}} fF
+* Input edge a then edge b, each a straight ramp whose full swing follows from the wanted
+* slew, the header's slew thresholds and slew_derate_from_library. Delay from the input
+* threshold to the output threshold; slew between the output's slew thresholds.
+{{MODELS}}
+.temp {{TEMP}}
+.options {{OPTIONS}}
+vdd vdd 0 {{VDD}}
+{{SIDE}}
+vin in 0 pwl(0 {{V0}} {{T0}} {{V0}} {{T1}} {{V1}} {{T2}} {{V1}} {{T3}} {{V0}})
+x1 {{PORTS}} {{CELL}}
+cload out 0 {{LOAD}}
+.tran {{STEP}} {{STOP}}
+.meas tran delay_a trig v(in) val={{VIN_A}} {{IN_A}}=1 targ v(out) val={{VOUT_A}} {{OUT_A}}=1
+.meas tran slew_a trig v(out) val={{VS1_A}} {{OUT_A}}=1 targ v(out) val={{VS2_A}} {{OUT_A}}=1
+.meas tran settle_a find v(out) at={{T2}}
+.meas tran delay_b trig v(in) val={{VIN_B}} {{IN_B}}=1 targ v(out) val={{VOUT_B}} {{OUT_B}}=1
+.meas tran slew_b trig v(out) val={{VS1_B}} {{OUT_B}}=1 targ v(out) val={{VS2_B}} {{OUT_B}}=1
+.meas tran settle_b find v(out) at={{T4}}
+.end

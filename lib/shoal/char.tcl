@@ -1,0 +1,490 @@
+# char.tcl -- the characteriser (architecture, part 7): NLDM cell_rise, cell_fall,
+# rise_transition and fall_transition of each arc on an input-slew by load grid that
+# starts at 7x7 and gains a point in any interval whose simulated midpoint lies more
+# than the spec's tolerance from the bilinear value (at most max_points an axis; an arc
+# still missing then is returned with its measured midpoint error and left out of the
+# Liberty), and input pin capacitance by charge over swing.
+#
+# Inside SHOAL times are in ps, capacitances in fF, voltages in V.
+
+namespace eval ::shoal::char {
+    namespace export context arc pincap cell
+    # Options handed to shoal::pool::run (-workers, -dir).
+    variable pool_opts {}
+    # ngspice runs started and cache hits since the last reset.
+    variable counts [dict create ran 0 hit 0]
+    # Time of the first input edge (ps), before which the operating point holds.
+    variable t0_ps 50.0
+    # The four tables, in Liberty's names.
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# ::shoal::char::specs -- the three spec files, read once a call.
+proc ::shoal::char::specs {} {
+    return [dict create \
+        cells   [::shoal::spec::read [::shoal::path specs cells.spec]] \
+        corners [::shoal::spec::read [::shoal::path specs corners.spec]] \
+        char    [::shoal::spec::read [::shoal::path specs char.spec]]]
+}
+
+# ::shoal::char::context -- all a deck of one cell at one device corner needs.
+#   pvt: device corner name (specs/corners.spec); cell: full cell name
+#   result: dict pvt cell process vdd temp note thresholds ports spec cellspec
+proc ::shoal::char::context {pvt cell} {
+    set specs [specs]
+    set cf [::shoal::path specs corners.spec]
+    set sf [::shoal::path specs char.spec]
+    set lf [::shoal::path specs cells.spec]
+    set corner [::shoal::spec::get $cf [dict get $specs corners] pvt $pvt]
+    set ctx [dict create pvt $pvt cell $cell]
+    foreach k {process vdd temp header note} {
+        dict set ctx $k [::shoal::spec::get $cf $corner $k]
+    }
+    foreach k {vdd temp} {
+        if {![string is double -strict [dict get $ctx $k]]} {
+            error "$cf: key 'pvt/$pvt/$k' is '[dict get $ctx $k]', not a number"
+        }
+    }
+    dict set ctx thresholds [::shoal::kit::thresholds [::shoal::kit::liberty [dict get $ctx header]]]
+    dict set ctx ports [::shoal::kit::ports $cell]
+    dict set ctx cellspec [::shoal::spec::get $lf [dict get $specs cells] $cell]
+    set char [dict get $specs char]
+    foreach k {refine settle options} {
+        dict set ctx $k [::shoal::spec::get $sf $char $k]
+    }
+    dict set ctx grid [::shoal::spec::get $sf $char cells $cell]
+    foreach k {slews_ps loads_ff settle_ps_per_ff pincap} {
+        ::shoal::spec::get $sf $char cells $cell $k
+    }
+    dict set ctx slews_ps [dict get $ctx grid slews_ps]
+    return $ctx
+}
+
+# ::shoal::char::ramp -- full-swing time (ps) of a straight ramp whose slew, between
+# the header's slew thresholds and after slew_derate_from_library, is slew_ps.
+#   dir: rise or fall
+proc ::shoal::char::ramp {ctx slew_ps dir} {
+    set th [dict get $ctx thresholds]
+    set lo [dict get $th slew_lower_threshold_pct_$dir]
+    set hi [dict get $th slew_upper_threshold_pct_$dir]
+    set derate [dict get $th slew_derate_from_library]
+    return [expr {$slew_ps * $derate / (($hi - $lo) / 100.0)}]
+}
+
+# ::shoal::char::si -- a time in ps or a capacitance in fF as SPICE text in s or F.
+proc ::shoal::char::si {value scale} {
+    return [format %.7g [expr {$value * $scale}]]
+}
+
+# ::shoal::char::hookup -- the instance's port list and the side-input sources.
+#   related, pin: the arc's input and output; side: dict input -> 0 or 1
+#   result: {PORTS SIDE}
+proc ::shoal::char::hookup {ctx related pin side} {
+    set cell [dict get $ctx cell]
+    set spec [dict get $ctx cellspec]
+    set nodes {}
+    set lines {}
+    foreach port [dict get $ctx ports] {
+        if {$port eq $related} {
+            lappend nodes in
+        } elseif {$port eq $pin} {
+            lappend nodes out
+        } elseif {$port eq "VDD"} {
+            lappend nodes vdd
+        } elseif {$port eq "VSS"} {
+            lappend nodes 0
+        } elseif {[dict exists $side $port]} {
+            set level [dict get $side $port]
+            if {$level ni {0 1}} {
+                error "specs/cells.spec: $cell side input $port is '$level', not 0 or 1"
+            }
+            lappend nodes side_$port
+            lappend lines "vside_$port side_$port 0 [expr {$level * [dict get $ctx vdd]}]"
+        } elseif {[dict exists $spec outputs $port]} {
+            lappend nodes open_$port
+        } else {
+            error "specs/cells.spec: $cell arc $related -> $pin gives input $port no side level"
+        }
+    }
+    if {$related ni [dict get $ctx ports] || $pin ni [dict get $ctx ports]} {
+        error "specs/cells.spec: $cell has no port $related or $pin in the kit netlist"
+    }
+    if {![llength $lines]} {
+        lappend lines "* no side inputs"
+    }
+    return [list [join $nodes] [join $lines \n]]
+}
+
+# ::shoal::char::edges -- slots of a two-edge input (up, then down) and their timing.
+#   settle_ff: the load whose settling time is allowed for
+#   result: dict of slots T0..T4, STOP, STEP, V0, V1 and the ramps (ps)
+proc ::shoal::char::edges {ctx slew_ps load_ff} {
+    variable t0_ps
+    set up [ramp $ctx $slew_ps rise]
+    set down [ramp $ctx $slew_ps fall]
+    set settle [expr {[dict get $ctx settle settle_ps]
+                      + [dict get $ctx grid settle_ps_per_ff] * $load_ff}]
+    set t1 [expr {$t0_ps + $up}]
+    set t2 [expr {$t1 + $settle}]
+    set t3 [expr {$t2 + $down}]
+    set t4 [expr {$t3 + $settle}]
+    # Largest step: a fiftieth of the faster ramp, between 0.2 ps and 5 ps.
+    set step [format %.4g [expr {min(5.0, max(0.2, min($up, $down) / 50.0))}]]
+    # The stop time lies a third of a step past a round 10 ps after T4. ngspice 45 stops
+    # with "Timestep too small" where the quiet tail's steps, each the largest step,
+    # reach the stop time but for a rounding residue (seen on sg13g2_inv_1 at 15 ps and
+    # 0.5 fF, and on sg13g2_buf_8 at 120 ps and 1700 fF, each with the stop time a whole
+    # or half multiple of the step); a third of a step lies off every such lattice.
+    set stop [expr {$t4 + 10.0 + $step / 3.0}]
+    return [dict create T0 [si $t0_ps 1e-12] T1 [si $t1 1e-12] T2 [si $t2 1e-12] \
+                T3 [si $t3 1e-12] T4 [si $t4 1e-12] STOP [format %.12g [expr {$stop * 1e-12}]] STEP [si $step 1e-12] \
+                V0 0 V1 [dict get $ctx vdd]]
+}
+
+# ::shoal::char::common -- slots every deck of a cell shares.
+proc ::shoal::char::common {ctx related pin side slew_ps load_ff} {
+    lassign [hookup $ctx $related $pin $side] ports sidelines
+    return [dict merge [edges $ctx $slew_ps $load_ff] [dict create \
+        CELL [dict get $ctx cell] RELATED $related PIN $pin \
+        SLEW_PS [format %.6g $slew_ps] LOAD_FF [format %.6g $load_ff] \
+        MODELS [::shoal::deck::models [dict get $ctx process]] \
+        TEMP [dict get $ctx temp] OPTIONS [dict get $ctx options] \
+        VDD [dict get $ctx vdd] SIDE $sidelines PORTS $ports LOAD [si $load_ff 1e-15]]]
+}
+
+# ::shoal::char::outdir -- output direction for an input direction under a sense.
+proc ::shoal::char::outdir {sense indir} {
+    switch -- $sense {
+        positive_unate { return $indir }
+        negative_unate { return [expr {$indir eq "rise" ? "fall" : "rise"}] }
+        default { error "timing_sense '$sense' is not positive_unate or negative_unate" }
+    }
+}
+
+# ::shoal::char::nldm_deck -- the nldm deck of one arc at one grid point.
+#   arc: {related pin sense side}
+proc ::shoal::char::nldm_deck {ctx arc slew_ps load_ff} {
+    lassign $arc related pin sense side
+    set vdd [dict get $ctx vdd]
+    set th [dict get $ctx thresholds]
+    set slots [common $ctx $related $pin $side $slew_ps $load_ff]
+    foreach e {A B} indir {rise fall} {
+        set od [outdir $sense $indir]
+        set lo [expr {$vdd * [dict get $th slew_lower_threshold_pct_$od] / 100.0}]
+        set hi [expr {$vdd * [dict get $th slew_upper_threshold_pct_$od] / 100.0}]
+        dict set slots IN_$e $indir
+        dict set slots OUT_$e $od
+        dict set slots VIN_$e [format %.6g [expr {$vdd * [dict get $th input_threshold_pct_$indir] / 100.0}]]
+        dict set slots VOUT_$e [format %.6g [expr {$vdd * [dict get $th output_threshold_pct_$od] / 100.0}]]
+        dict set slots VS1_$e [format %.6g [expr {$od eq "rise" ? $lo : $hi}]]
+        dict set slots VS2_$e [format %.6g [expr {$od eq "rise" ? $hi : $lo}]]
+    }
+    return [::shoal::deck::fill nldm [::shoal::deck::template nldm] $slots]
+}
+
+# ::shoal::char::simulate -- run a batch and count it.
+#   jobs: dict name -> deck
+proc ::shoal::char::simulate {jobs label} {
+    variable pool_opts
+    variable counts
+    set out [::shoal::pool::run $jobs {*}$pool_opts -label $label]
+    dict incr counts ran [dict get $::shoal::pool::stats ran]
+    dict incr counts hit [dict get $::shoal::pool::stats hit]
+    return $out
+}
+
+# ::shoal::char::tables_of -- the four table values (ps) of one nldm run.
+#   m: the run's measures (s, V)
+proc ::shoal::char::tables_of {ctx arc m where} {
+    lassign $arc related pin sense side
+    set vdd [dict get $ctx vdd]
+    set pct [dict get $ctx settle settle_pct]
+    set derate [dict get [dict get $ctx thresholds] slew_derate_from_library]
+    set out [dict create]
+    foreach e {a b} indir {rise fall} {
+        set od [outdir $sense $indir]
+        set rail [expr {$od eq "rise" ? $vdd : 0.0}]
+        set v [dict get $m settle_$e]
+        if {abs($v - $rail) > $pct / 100.0 * $vdd} {
+            error "[dict get $ctx cell] $related -> $pin at $where: output at $v V after\
+                input edge $e, not within $pct% of $rail V: lengthen settle in specs/char.spec"
+        }
+        dict set out cell_$od [expr {[dict get $m delay_$e] * 1e12}]
+        dict set out ${od}_transition [expr {[dict get $m slew_$e] * 1e12 / $derate}]
+    }
+    return $out
+}
+
+# ::shoal::char::pt -- the memo key of a grid point.
+proc ::shoal::char::pt {s l} {
+    return [format %.6g,%.6g $s $l]
+}
+
+# ::shoal::char::checks -- the midpoints that test a grid: the midpoint of each slew
+# interval on each load line (kind s) and of each load interval on each slew line
+# (kind l). Centres of grid cells are not part of the rule; see centres.
+#   result: list of {kind i j slew load}
+proc ::shoal::char::checks {s l} {
+    set out {}
+    for {set i 0} {$i < [llength $s] - 1} {incr i} {
+        set sm [expr {([lindex $s $i] + [lindex $s $i+1]) / 2.0}]
+        for {set j 0} {$j < [llength $l]} {incr j} {
+            lappend out [list s $i $j $sm [lindex $l $j]]
+        }
+    }
+    for {set j 0} {$j < [llength $l] - 1} {incr j} {
+        set lm [expr {([lindex $l $j] + [lindex $l $j+1]) / 2.0}]
+        for {set i 0} {$i < [llength $s]} {incr i} {
+            lappend out [list l $i $j [lindex $s $i] $lm]
+        }
+    }
+    return $out
+}
+
+# ::shoal::char::centres -- the centre of each grid cell (kind c), where the errors of
+# both axes add; simulated on the final grid and reported, not refined on.
+proc ::shoal::char::centres {s l} {
+    set out {}
+    for {set i 0} {$i < [llength $s] - 1} {incr i} {
+        set sm [expr {([lindex $s $i] + [lindex $s $i+1]) / 2.0}]
+        for {set j 0} {$j < [llength $l] - 1} {incr j} {
+            set lm [expr {([lindex $l $j] + [lindex $l $j+1]) / 2.0}]
+            lappend out [list c $i $j $sm $lm]
+        }
+    }
+    return $out
+}
+
+# ::shoal::char::splits -- the intervals to halve on one axis, worst first, within
+# max_points: a missed midpoint of kind s blames its slew interval, of kind l its load
+# interval.
+#   misses: list of {err kind i j ...}; axis: s or l; n: current points; max: limit
+#   result: interval numbers, worst first, at most max - n
+proc ::shoal::char::splits {misses axis n max} {
+    set worst [dict create]
+    foreach m $misses {
+        lassign $m err kind i j
+        if {$kind ne $axis} {
+            continue
+        }
+        set k [expr {$axis eq "s" ? $i : $j}]
+        if {![dict exists $worst $k] || [dict get $worst $k] < $err} {
+            dict set worst $k $err
+        }
+    }
+    set order [lsort -real -decreasing -stride 2 -index 1 $worst]
+    set room [expr {$max - $n}]
+    set out {}
+    foreach {k err} $order {
+        if {[llength $out] >= $room} {
+            break
+        }
+        lappend out $k
+    }
+    return $out
+}
+
+# ::shoal::char::halve -- an axis with the given intervals halved.
+proc ::shoal::char::halve {axis intervals} {
+    set out {}
+    for {set i 0} {$i < [llength $axis]} {incr i} {
+        lappend out [lindex $axis $i]
+        if {$i in $intervals} {
+            lappend out [expr {([lindex $axis $i] + [lindex $axis $i+1]) / 2.0}]
+        }
+    }
+    return $out
+}
+
+# ::shoal::char::fill -- simulate the points of a list not yet in the memo, as one batch.
+#   memo: name of the caller's dict "slew,load" -> tables; pts: list of {slew load}
+proc ::shoal::char::fill {ctx arc memoVar pts label} {
+    upvar 1 $memoVar memo
+    lassign $arc related pin
+    set cell [dict get $ctx cell]
+    set jobs [dict create]
+    set names [dict create]
+    foreach p $pts {
+        lassign $p x y
+        set k [pt $x $y]
+        if {[dict exists $memo $k] || [dict exists $names $k]} {
+            continue
+        }
+        set name nldm_${cell}_${related}_${pin}_[expr {[dict size $memo] + [dict size $names] + 1}]
+        dict set names $k $name
+        dict set jobs $name [nldm_deck $ctx $arc $x $y]
+    }
+    if {![dict size $jobs]} {
+        return
+    }
+    set res [simulate $jobs $label]
+    dict for {k name} $names {
+        dict set memo $k [tables_of $ctx $arc [dict get $res $name] "slew,load $k"]
+    }
+}
+
+# ::shoal::char::errors -- the error (%) of the bilinear value against each simulated
+# point of a list, for each table.
+#   result: list of {err kind i j table slew load}
+proc ::shoal::char::errors {memo s l pts} {
+    variable tables
+    set out {}
+    foreach t $tables {
+        set rows {}
+        foreach x $s {
+            set row {}
+            foreach y $l { lappend row [dict get $memo [pt $x $y] $t] }
+            lappend rows $row
+        }
+        foreach c $pts {
+            lassign $c kind i j x y
+            set sim [dict get $memo [pt $x $y] $t]
+            set bil [::shoal::table::bilinear $s $l $rows $x $y]
+            lappend out [list [expr {abs($bil - $sim) / abs($sim) * 100.0}] $kind $i $j $t $x $y]
+        }
+    }
+    return $out
+}
+
+# ::shoal::char::worst -- per table, the worst of a list of errors, as
+# {table err_pct slew_ps load_ff}.
+proc ::shoal::char::worst {errs} {
+    variable tables
+    set out {}
+    foreach t $tables {
+        set w [lindex [lsort -real -decreasing -index 0 [lsearch -all -inline -index 4 $errs $t]] 0]
+        lassign $w err kind i j - x y
+        lappend out [list $t [format %.2f $err] [format %.6g $x] [format %.6g $y]]
+    }
+    return $out
+}
+
+# ::shoal::char::arc -- characterise one arc, refining its grid.
+#   ctx: from context; arc: {related pin sense side}
+#   result: dict index_1 (ps) index_2 (fF), the four tables (rows over index_1, ps),
+#           worst (per table {table err_pct slew_ps load_ff}: the worst interval
+#           midpoint of the final grid), misses (those of worst over tolerance; empty
+#           when the arc holds), centres (the same for the centres of the final grid's
+#           cells, reported only), rounds, points (points simulated)
+proc ::shoal::char::arc {ctx arc} {
+    variable tables
+    lassign $arc related pin sense side
+    set cell [dict get $ctx cell]
+    set s [dict get $ctx slews_ps]
+    set l [dict get $ctx grid loads_ff]
+    set tol [dict get $ctx refine tolerance_pct]
+    set max [dict get $ctx refine max_points]
+    foreach axis [list $s $l] name {slews_ps loads_ff} {
+        if {[llength $axis] < 2 || [llength $axis] > $max} {
+            error "specs/char.spec: $name of $cell has [llength $axis] points, not 2 to $max"
+        }
+    }
+    set memo [dict create]
+    set round 0
+    while 1 {
+        incr round
+        set pts {}
+        foreach x $s { foreach y $l { lappend pts [list $x $y] } }
+        set mids [checks $s $l]
+        foreach c $mids { lappend pts [lrange $c 3 4] }
+        fill $ctx $arc memo $pts "$cell $related->$pin round $round"
+        set errs [errors $memo $s $l $mids]
+        set misses {}
+        foreach e $errs {
+            if {[lindex $e 0] > $tol} {
+                lappend misses $e
+            }
+        }
+        if {![llength $misses]} {
+            break
+        }
+        set ss [splits $misses s [llength $s] $max]
+        set ls [splits $misses l [llength $l] $max]
+        if {![llength $ss] && ![llength $ls]} {
+            break
+        }
+        set s [halve $s $ss]
+        set l [halve $l $ls]
+    }
+    set cs [centres $s $l]
+    set pts {}
+    foreach c $cs { lappend pts [lrange $c 3 4] }
+    fill $ctx $arc memo $pts "$cell $related->$pin centres"
+    set out [dict create index_1 $s index_2 $l rounds $round points [dict size $memo] \
+                 worst [worst $errs] centres [worst [errors $memo $s $l $cs]]]
+    foreach t $tables {
+        set rows {}
+        foreach x $s {
+            set row {}
+            foreach y $l { lappend row [dict get $memo [pt $x $y] $t] }
+            lappend rows $row
+        }
+        dict set out $t $rows
+    }
+    set missing {}
+    foreach w [dict get $out worst] {
+        if {[lindex $w 1] > $tol} {
+            lappend missing $w
+        }
+    }
+    dict set out misses $missing
+    return $out
+}
+
+# ::shoal::char::pincap -- rise and fall capacitance (fF) of an input, charge over swing.
+#   arc: an arc whose related pin is the input (its side levels and output are used)
+proc ::shoal::char::pincap {ctx arc} {
+    lassign $arc related pin sense side
+    set cell [dict get $ctx cell]
+    set slew [dict get $ctx grid pincap slew_ps]
+    set load [dict get $ctx grid pincap load_ff]
+    set slots [common $ctx $related $pin $side $slew $load]
+    set deck [::shoal::deck::fill pincap [::shoal::deck::template pincap] $slots]
+    set m [dict get [simulate [dict create pincap_${cell}_$related $deck] "$cell $related pincap"] \
+               pincap_${cell}_$related]
+    set vdd [dict get $ctx vdd]
+    set rise [expr {-[dict get $m q_a] / $vdd * 1e15}]
+    set fall [expr {[dict get $m q_b] / $vdd * 1e15}]
+    if {$rise <= 0 || $fall <= 0} {
+        error "$cell $related: charge over swing gives rise $rise fF and fall $fall fF;\
+               a pin capacitance must be positive"
+    }
+    return [dict create rise $rise fall $fall]
+}
+
+# ::shoal::char::cell -- characterise a cell at a device corner.
+#   result: dict cell pvt area inputs (pin -> {rise fall max_transition})
+#           outputs (pin -> {function max_capacitance}) arcs (list of arc dicts with
+#           related pin sense and the arc's result)
+proc ::shoal::char::cell {pvt cell} {
+    set ctx [context $pvt $cell]
+    set spec [dict get $ctx cellspec]
+    set out [dict create cell $cell pvt $pvt area [::shoal::kit::area $cell] \
+                 inputs [dict create] outputs [dict create] arcs {}]
+    foreach a [dict get $spec arcs] {
+        if {[llength $a] != 4} {
+            error "specs/cells.spec: $cell arc '$a' is not {related pin sense side}"
+        }
+        lassign $a related pin sense side
+        set r [arc $ctx $a]
+        dict set r related $related
+        dict set r pin $pin
+        dict set r sense $sense
+        dict set out arcs [list {*}[dict get $out arcs] $r]
+    }
+    foreach input [dict get $spec inputs] {
+        set a [lsearch -inline -index 0 [dict get $spec arcs] $input]
+        if {$a eq {}} {
+            error "specs/cells.spec: $cell input $input has no arc"
+        }
+        set c [pincap $ctx $a]
+        dict set c max_transition [lindex [dict get $ctx slews_ps] end]
+        dict set out inputs $input $c
+    }
+    dict for {pin function} [dict get $spec outputs] {
+        dict set out outputs $pin [dict create function $function \
+            max_capacitance [lindex [dict get $ctx grid loads_ff] end]]
+    }
+    dict set out ctx $ctx
+    return $out
+}

@@ -1,0 +1,7 @@
+# pkgIndex.tcl -- package index of SHOAL: one file a part of the architecture (Parts).
+package ifneeded shoal 0.1 [list apply {dir {
+    foreach part {shoal spec kit table deck pool char liberty} {
+        uplevel #0 [list source [file join $dir $part.tcl]]
+    }
+    package provide shoal 0.1
+}} $dir]
