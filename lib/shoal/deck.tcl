@@ -29,6 +29,11 @@ proc ::shoal::deck::slots {text} {
 #   values: dict SLOT -> text
 #   result: the deck text
 proc ::shoal::deck::fill {name text values} {
+    foreach {- inner} [regexp -all -inline {\{\{([^{}]*)\}\}} $text] {
+        if {![regexp {^[A-Za-z0-9_]+$} $inner]} {
+            error "deck $name: slot {{$inner}} is not a name of letters, digits and '_'"
+        }
+    }
     set slots [slots $text]
     foreach slot $slots {
         if {![dict exists $values $slot]} {

@@ -52,6 +52,8 @@ proc ::shoal::kit::header {path} {
     if {$end >= 0} {
         set text [string range $text 0 $end-1]
     }
+    # Comments hold no attribute.
+    regsub -all {/\*.*?\*/} $text {} text
     set attrs [dict create]
     foreach {- name value} [regexp -all -inline -line {^\s*([A-Za-z_0-9]+)\s*:\s*([^;]*?)\s*;} $text] {
         dict set attrs $name [string trim $value \"]
@@ -76,6 +78,12 @@ proc ::shoal::kit::thresholds {path} {
             error "$path: $a is '$v', not a positive number"
         }
         dict set out $a $v
+    }
+    foreach a {input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall} {
+        if {[dict get $out $a] >= 100} {
+            error "$path: $a is '[dict get $out $a]', not below 100"
+        }
     }
     foreach dir {rise fall} {
         set lo [dict get $out slew_lower_threshold_pct_$dir]

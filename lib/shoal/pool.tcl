@@ -208,7 +208,7 @@ proc ::shoal::pool::parse {deck log status} {
         error "ngspice exited with status $status"
     }
     foreach line [split $text \n] {
-        if {[regexp {^\s*Error\b} $line] || [regexp {failed!\s*$} $line]} {
+        if {[regexp {^\s*Error\y} $line] || [regexp {failed!\s*$} $line]} {
             error "ngspice: [string trim $line]"
         }
     }
@@ -221,6 +221,23 @@ proc ::shoal::pool::parse {deck log status} {
         dict set out $name $value
     }
     return $out
+}
+
+# ::shoal::pool::entry -- the measures of a cache entry, checked against the deck.
+#   path: the entry; deck: the deck text whose key named it
+#   result: dict name -> value; an error naming the entry if it is garbled or lacks a
+#           measure of the deck
+proc ::shoal::pool::entry {path deck} {
+    set m [::shoal::readfile $path]
+    if {[catch {dict size $m}]} {
+        error "cache entry $path: not a dict of measures; remove it"
+    }
+    foreach name [measures $deck] {
+        if {![dict exists $m $name] || ![string is double -strict [dict get $m $name]]} {
+            error "cache entry $path: measure $name missing or not a number; remove it"
+        }
+    }
+    return $m
 }
 
 # ::shoal::pool::run -- run a batch of decks through the pool.
@@ -263,7 +280,7 @@ proc ::shoal::pool::run {jobs args} {
             set k [key $deck]
             set entry [file join $dir cache $k]
             if {[file isfile $entry]} {
-                dict set results $name [::shoal::readfile $entry]
+                dict set results $name [entry $entry $deck]
                 dict incr stats hit
             } elseif {[dict exists $waiting $k]} {
                 dict lappend waiting $k $name

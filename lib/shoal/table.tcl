@@ -14,12 +14,18 @@ proc ::shoal::table::interval {axis x} {
     if {$n < 2} {
         error "axis '$axis' has fewer than two points"
     }
+    foreach v $axis {
+        if {![string is double -strict $v] || $v != $v} {
+            error "axis '$axis' holds '$v', not a number"
+        }
+    }
     for {set i 1} {$i < $n} {incr i} {
         if {[lindex $axis $i] <= [lindex $axis $i-1]} {
             error "axis '$axis' is not strictly rising at point $i"
         }
     }
-    if {![string is double -strict $x] || $x < [lindex $axis 0] || $x > [lindex $axis end]} {
+    if {![string is double -strict $x] || $x != $x
+        || $x < [lindex $axis 0] || $x > [lindex $axis end]} {
         error "value '$x' lies outside the axis [lindex $axis 0] .. [lindex $axis end]"
     }
     for {set i 0} {$i < $n - 2} {incr i} {
@@ -42,6 +48,11 @@ proc ::shoal::table::bilinear {index_1 index_2 values x1 x2} {
     foreach row $values {
         if {[llength $row] != [llength $index_2]} {
             error "table row '$row' has [llength $row] values for [llength $index_2] points of index_2"
+        }
+        foreach v $row {
+            if {![string is double -strict $v] || $v != $v} {
+                error "table row '$row' holds '$v', not a number"
+            }
         }
     }
     set i [interval $index_1 $x1]

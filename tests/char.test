@@ -1,0 +1,386 @@
+# char.test -- shoal::char (architecture, part 7): the pure parts (ramp, outdir, halve,
+# checks, centres, splits, worst, hookup, edges, tables_of) on hand cases, and two
+# short real simulations of sg13g2_inv_1 at typ_1p20V_25C through the pool, in a
+# temporary build folder (three ngspice runs, about 1 s):
+#   - one point of the nldm deck against a deck written here by hand, with a 4x finer
+#     .tran step and reltol=1e-5: the four table values agree within 0.5%;
+#   - pin capacitance by charge over swing against the gate capacitance W*L*Cox of the
+#     inverter's two transistors (hand figure), within 20%.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+# The pool's progress lines go to stdout (see common.tcl).
+::shoal::test::stderr_to_stdout
+proc tcltest::cleanupTestsHook {} {
+    set ::shoal::char::pool_opts {}
+    ::shoal::test::cleanup
+}
+
+namespace eval ::shoal::test::char {
+    # Thresholds as the kit's typ_1p20V_25C header: 50% delay points, 20/80 slews, derate 1.
+    variable kit_th {input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+        slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80
+        slew_derate_from_library 1}
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# A context holding only thresholds (what ramp reads).
+proc ::shoal::test::char::thctx {args} {
+    variable kit_th
+    return [dict create thresholds [dict merge $kit_th $args]]
+}
+
+# --- ramp: full-swing time of the input ramp ---
+
+test char-ramp-1 {100 ps slew, 20/80, derate 1: full swing 100/0.6 = 166.67 ps (hand)} -body {
+    ::shoal::test::near [::shoal::char::ramp [::shoal::test::char::thctx] 100 rise] [expr {100 / 0.6}] 1e-12
+} -result 1
+
+test char-ramp-2 {100 ps slew, 20/80, derate 0.5: 50 ps between 20% and 80%, full swing 83.33 ps (hand)} -body {
+    ::shoal::test::near [::shoal::char::ramp [::shoal::test::char::thctx slew_derate_from_library 0.5] \
+        100 fall] [expr {50 / 0.6}] 1e-12
+} -result 1
+
+test char-ramp-3 {rise reads the rise thresholds (20/80: 166.67 ps), fall the fall ones (10/90: 125 ps)} -body {
+    set ctx [::shoal::test::char::thctx slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90]
+    list [::shoal::test::near [::shoal::char::ramp $ctx 100 rise] [expr {100 / 0.6}] 1e-12] \
+        [::shoal::test::near [::shoal::char::ramp $ctx 100 fall] 125 1e-12]
+} -result {1 1}
+
+# --- outdir ---
+
+test char-outdir-1 {positive_unate keeps the direction, negative_unate turns it} -body {
+    list [::shoal::char::outdir positive_unate rise] [::shoal::char::outdir positive_unate fall] \
+        [::shoal::char::outdir negative_unate rise] [::shoal::char::outdir negative_unate fall]
+} -result {rise fall fall rise}
+
+test char-outdir-error-1 {non_unate is an error naming it} -body {
+    ::shoal::char::outdir non_unate rise
+} -returnCodes error -match glob -result {timing_sense 'non_unate' is not*}
+
+# --- halve ---
+
+test char-halve-1 {halving intervals 0 and 2 of {10 20 40 80} adds 15 and 60} -body {
+    ::shoal::test::same_numbers [::shoal::char::halve {10 20 40 80} {0 2}] {10 15 20 40 60 80}
+} -result 1
+
+test char-halve-2 {halving the last interval of {10 20 40} adds 30; halving none changes nothing} -body {
+    list [::shoal::test::same_numbers [::shoal::char::halve {10 20 40} {1}] {10 20 30 40}] \
+        [::shoal::char::halve {10 20 40} {}]
+} -result {1 {10 20 40}}
+
+# --- checks and centres on a 3x2 grid: slews {10 20 40}, loads {1 4} ---
+
+test char-checks-1 {3x2 grid: 2 slew intervals x 2 load lines + 1 load interval x 3 slew lines = 7 midpoints} -body {
+    set c [::shoal::char::checks {10 20 40} {1 4}]
+    list [llength $c] [::shoal::test::same_numbers $c {
+        {s 0 0 15 1} {s 0 1 15 4} {s 1 0 30 1} {s 1 1 30 4}
+        {l 0 0 10 2.5} {l 1 0 20 2.5} {l 2 0 40 2.5}}]
+} -result {7 1}
+
+test char-centres-1 {3x2 grid: two cell centres, (15, 2.5) and (30, 2.5)} -body {
+    ::shoal::test::same_numbers [::shoal::char::centres {10 20 40} {1 4}] {{c 0 0 15 2.5} {c 1 0 30 2.5}}
+} -result 1
+
+test char-checks-2 {2x2 grid: 2 + 2 midpoints, one centre} -body {
+    list [llength [::shoal::char::checks {10 20} {1 4}]] [llength [::shoal::char::centres {10 20} {1 4}]]
+} -result {4 1}
+
+# --- splits: intervals to halve, worst first, within max_points ---
+
+test char-splits-worst-1 {slew intervals worst first: interval 2 (9%) before 0 (7%, its worse miss)} -body {
+    ::shoal::char::splits {{5.0 s 0 0} {9.0 s 2 1} {3.0 l 1 1} {7.0 s 0 3}} s 7 12
+} -result {2 0}
+
+test char-splits-worst-2 {the same misses in the reverse order give the same answer} -body {
+    ::shoal::char::splits {{7.0 s 0 3} {3.0 l 1 1} {9.0 s 2 1} {5.0 s 0 0}} s 7 12
+} -result {2 0}
+
+test char-splits-worst-3 {10% before 9%: numbers, not text, are compared (both orders)} -body {
+    list [::shoal::char::splits {{10.0 s 0 0} {9.0 s 2 1}} s 7 12] \
+        [::shoal::char::splits {{9.0 s 2 1} {10.0 s 0 0}} s 7 12]
+} -result {{0 2} {0 2}}
+
+test char-splits-axis-1 {load misses blame the load interval (j); slew misses are left aside} -body {
+    ::shoal::char::splits {{5.0 s 0 0} {9.0 s 2 1} {3.0 l 1 1} {7.0 s 0 3} {4.0 l 2 0}} l 7 12
+} -result {0 1}
+
+test char-splits-max-1 {three intervals missing with 9 of 12 points: all three fit exactly} -body {
+    ::shoal::char::splits {{5.0 s 0 0} {9.0 s 2 1} {3.0 s 1 1}} s 9 12
+} -result {2 0 1}
+
+test char-splits-max-2 {three intervals missing with 10 of 12 points (one past): the two worst} -body {
+    list [::shoal::char::splits {{5.0 s 0 0} {9.0 s 2 1} {3.0 s 1 1}} s 10 12] \
+        [::shoal::char::splits {{3.0 s 1 1} {9.0 s 2 1} {5.0 s 0 0}} s 10 12]
+} -result {{2 0} {2 0}}
+
+test char-splits-max-3 {at the limit (12 of 12) and past it (13 of 12): none} -body {
+    list [::shoal::char::splits {{5.0 s 0 0}} s 12 12] [::shoal::char::splits {{5.0 s 0 0}} s 13 12]
+} -result {{} {}}
+
+# --- worst: per table, the largest error ---
+
+test char-worst-1 {per table the largest error, given in both orders} -body {
+    set errs {
+        {1.5 s 0 0 cell_rise 15 1} {3.25 l 1 0 cell_rise 20 2.5}
+        {0.5 s 1 1 cell_fall 30 4} {0.25 l 0 0 cell_fall 10 2.5}
+        {2 s 0 1 rise_transition 15 4} {2.5 s 1 0 rise_transition 30 1}
+        {4 l 2 0 fall_transition 40 2.5} {1 l 1 0 fall_transition 20 2.5}}
+    set want {{cell_rise 3.25 20 2.5} {cell_fall 0.50 30 4} {rise_transition 2.50 30 1}
+        {fall_transition 4.00 40 2.5}}
+    list [::shoal::test::same_numbers [::shoal::char::worst $errs] $want] \
+        [::shoal::test::same_numbers [::shoal::char::worst [lreverse $errs]] $want]
+} -result {1 1}
+
+test char-worst-2 {10% before 9.5%: numbers, not text, are compared} -body {
+    set errs {{9.5 s 0 0 cell_rise 15 1} {10 s 1 0 cell_rise 30 1}
+        {1 s 0 0 cell_fall 15 1} {1 s 0 0 rise_transition 15 1} {1 s 0 0 fall_transition 15 1}}
+    lindex [::shoal::char::worst $errs] 0
+} -result {cell_rise 10.00 30 1}
+
+# --- hookup ---
+
+# A made-up two-input cell, Y = !(A&B), ports Y A B VDD VSS.
+proc ::shoal::test::char::nandctx {} {
+    return [dict create cell sg13g2_test_2 vdd 1.20 ports {Y A B VDD VSS} \
+        cellspec {inputs {A B} outputs {Y "!(A&B)"}}]
+}
+
+test char-hookup-1 {side input B at 1: ports out in side_B vdd 0 and a 1.20 V source} -body {
+    ::shoal::char::hookup [::shoal::test::char::nandctx] A Y {B 1}
+} -result {{out in side_B vdd 0} {vside_B side_B 0 1.2}}
+
+test char-hookup-error-1 {an input with no side level is an error naming the cell, arc and input} -body {
+    ::shoal::char::hookup [::shoal::test::char::nandctx] A Y {}
+} -returnCodes error -match glob -result {*sg13g2_test_2 arc A -> Y gives input B no side level}
+
+test char-hookup-error-2 {a side level 2 (neither 0 nor 1) is an error naming it} -body {
+    ::shoal::char::hookup [::shoal::test::char::nandctx] A Y {B 2}
+} -returnCodes error -match glob -result {*sg13g2_test_2 side input B is '2', not 0 or 1}
+
+test char-hookup-error-3 {an output not in the netlist's ports is an error} -body {
+    ::shoal::char::hookup [::shoal::test::char::nandctx] A Z {B 1}
+} -returnCodes error -match glob -result {*sg13g2_test_2*}
+
+# --- tables_of: measures (s, V) to the four table values (ps) ---
+
+proc ::shoal::test::char::tctx {args} {
+    variable kit_th
+    return [dict merge [dict create cell sg13g2_test_1 vdd 1.2 settle {settle_ps 400 settle_pct 2} \
+        thresholds $kit_th] $args]
+}
+
+test char-tables-of-1 {negative_unate: edge a gives cell_fall and fall_transition, edge b the rise ones, in ps} -body {
+    set m {delay_a 6e-11 slew_a 3.5e-11 settle_a 0.001 delay_b 7e-11 slew_b 4.5e-11 settle_b 1.199}
+    ::shoal::test::same_numbers [::shoal::char::tables_of [::shoal::test::char::tctx] \
+        {A Y negative_unate {}} $m here] {cell_fall 60 fall_transition 35 cell_rise 70 rise_transition 45}
+} -result 1
+
+test char-tables-of-2 {derate 0.5: a 35 ps measured slew is a 70 ps table transition} -body {
+    set ctx [::shoal::test::char::tctx]
+    dict set ctx thresholds slew_derate_from_library 0.5
+    set m {delay_a 6e-11 slew_a 3.5e-11 settle_a 0.001 delay_b 7e-11 slew_b 4.5e-11 settle_b 1.199}
+    ::shoal::test::near [dict get [::shoal::char::tables_of $ctx {A Y negative_unate {}} $m here] \
+        fall_transition] 70 1e-12
+} -result 1
+
+test char-tables-of-settle-1 {an output 1.9% of 1.2 V off its rail (limit 2%) is accepted} -body {
+    # 0.019 * 1.2 = 0.0228 V above 0 after the fall edge
+    set m {delay_a 6e-11 slew_a 3.5e-11 settle_a 0.0228 delay_b 7e-11 slew_b 4.5e-11 settle_b 1.2}
+    dict get [::shoal::char::tables_of [::shoal::test::char::tctx] {A Y negative_unate {}} $m here] cell_fall
+} -result 60.0
+
+test char-tables-of-settle-2 {an output 2.1% of 1.2 V off its rail (just past 2%) is an error naming the cell} -body {
+    # 0.021 * 1.2 = 0.0252 V above 0 after the fall edge
+    set m {delay_a 6e-11 slew_a 3.5e-11 settle_a 0.0252 delay_b 7e-11 slew_b 4.5e-11 settle_b 1.2}
+    ::shoal::char::tables_of [::shoal::test::char::tctx] {A Y negative_unate {}} $m here
+} -returnCodes error -match glob -result {sg13g2_test_1 A -> Y at here: output at 0.0252 V*not within 2%*}
+
+# --- real simulation: sg13g2_inv_1 at typ_1p20V_25C ---
+
+namespace eval ::shoal::test::char {
+    variable ctx {}
+    variable arc {A Y negative_unate {}}
+}
+
+proc ::shoal::test::char::ctx {} {
+    variable ctx
+    if {$ctx eq {}} {
+        set ctx [::shoal::char::context typ_1p20V_25C sg13g2_inv_1]
+    }
+    return $ctx
+}
+
+test char-edges-1 {80 ps slew, 8 fF on inv_1: edge times as worked by hand} -body {
+    # ramp 80/0.6 = 133.333 ps both ways; settle 400 + 20*8 = 560 ps (specs/char.spec);
+    # T0 50, T1 183.333, T2 743.333, T3 876.667, T4 1436.667 ps; step 133.333/50 = 2.667 ps
+    set e [::shoal::char::edges [::shoal::test::char::ctx] 80 8]
+    ::shoal::test::same_numbers [list [dict get $e T0] [dict get $e T1] [dict get $e T2] \
+        [dict get $e T3] [dict get $e T4] [dict get $e STEP] [dict get $e V1]] \
+        {5e-11 1.833333e-10 7.433333e-10 8.766667e-10 1.436667e-09 2.667e-12 1.20}
+} -result 1
+
+test char-nldm-deck-1 {the nldm deck of inv_1 is filled: title, no slot left, kit models, .end} -body {
+    set d [::shoal::char::nldm_deck [::shoal::test::char::ctx] $::shoal::test::char::arc 80 8]
+    list [string index $d 0] [string first "\{\{" $d] \
+        [expr {[string first ".lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice" $d] > 0}] \
+        [expr {[string first "x1 out in vdd 0 sg13g2_inv_1" $d] > 0}] [string trim [lindex [split [string trim $d] \n] end]]
+} -result {* -1 1 1 .end}
+
+# The second simulation, written by hand for sg13g2_inv_1, A -> Y, 80 ps slew, 8 fF at
+# typ_1p20V_25C: the same edges as char-edges-1, .tran step 0.6667 ps (a quarter of
+# 2.667 ps), reltol=1e-5 (specs/char.spec: 1e-4), the stop a little after T4 + 10 ps.
+# Output thresholds 50%: 0.6 V; slews between 20% (0.24 V) and 80% (0.96 V).
+namespace eval ::shoal::test::char {
+    variable hand_deck {* inv_1 by hand: A -> Y, 80 ps input slew, 8 fF, typ_1p20V_25C, step 0.6667 ps
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp 25
+.options reltol=1e-5
+vdd vdd 0 1.2
+vin in 0 pwl(0 0 50p 0 183.3333p 1.2 743.3333p 1.2 876.6667p 0)
+x1 out in vdd 0 sg13g2_inv_1
+cload out 0 8f
+.tran 0.6667p 1447.1p
+.meas tran fall_delay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1
+.meas tran fall_slew trig v(out) val=0.96 fall=1 targ v(out) val=0.24 fall=1
+.meas tran rise_delay trig v(in) val=0.6 fall=1 targ v(out) val=0.6 rise=1
+.meas tran rise_slew trig v(out) val=0.24 rise=1 targ v(out) val=0.96 rise=1
+.end
+}
+}
+
+test char-nldm-second-sim-1 {inv_1 at 80 ps, 8 fF: nldm deck and the hand deck (4x finer step, reltol 1e-5) agree within 0.5%} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch nldm] -workers 2]
+} -body {
+    set ctx [::shoal::test::char::ctx]
+    set arc $::shoal::test::char::arc
+    set r [::shoal::char::simulate [dict create \
+        nldm [::shoal::char::nldm_deck $ctx $arc 80 8] hand $::shoal::test::char::hand_deck] second-sim]
+    set t [::shoal::char::tables_of $ctx $arc [dict get $r nldm] "slew,load 80,8"]
+    set h [dict get $r hand]
+    set out {}
+    foreach {table m} {cell_fall fall_delay fall_transition fall_slew cell_rise rise_delay rise_transition rise_slew} {
+        lappend out $table [::shoal::test::near [dict get $t $table] [expr {[dict get $h $m] * 1e12}] 0.005]
+    }
+    set out
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {cell_fall 1 fall_transition 1 cell_rise 1 rise_transition 1}
+
+# Hand figure of the input capacitance of sg13g2_inv_1: the gate area of its two
+# transistors times Cox.
+#   W, L: the kit netlist sg13g2_stdcell.spice, .subckt sg13g2_inv_1: XN0 w=740n l=130n,
+#     XP0 w=1.12u l=130n.
+#   Cox = EPSROXO * eps0 / TOXO, from sg13g2_moslv_parm.lib (loaded by sg13g2_moslv_mod.lib
+#     of cornerMOSlv.lib): EPSROXO 3.9; TOXO 2.2404 nm * sg13g2_lv_nmos_toxo (nmos) and
+#     1.9704 nm * sg13g2_lv_pmos_toxo (pmos); both factors 1.0000 in section mos_tt of
+#     cornerMOSlv.lib. eps0 = 8.8542e-12 F/m.
+#   nmos: Cox 15.413 fF/um^2, 0.74 * 0.13 um^2: 1.483 fF
+#   pmos: Cox 17.525 fF/um^2, 1.12 * 0.13 um^2: 2.552 fF
+#   sum: 4.034 fF.
+# Charge over swing counts more than W*L*Cox: the gate-drain overlap charge (LOV about
+# 29 nm and 25 nm a side) and its Miller charge, the output swinging against the input,
+# make it larger. It counts less where the channel is not inverted (Cox in series with
+# the depletion capacitance below threshold) and through the electrical oxide thickness
+# above TOXO. The bound is 20% either way. In the run of this file with ngspice-45 on the
+# kit here, charge over swing gave rise 3.748 fF and fall 3.746 fF: 7.1% under the hand
+# figure; the nldm and hand decks of char-nldm-second-sim-1 differed by 0.03% (cell_fall),
+# 0.21% (fall_transition), 0.003% (cell_rise) and 0.15% (rise_transition).
+namespace eval ::shoal::test::char {
+    variable cgate_ff [expr {(0.74 * 0.13 * 3.9 * 8.8542e-12 / 2.2404e-9
+                              + 1.12 * 0.13 * 3.9 * 8.8542e-12 / 1.9704e-9) * 1e3}]
+}
+
+test char-pincap-hand-0 {the hand figure W*L*Cox of inv_1's two gates is 4.034 fF} -body {
+    format %.3f $::shoal::test::char::cgate_ff
+} -result 4.034
+
+test char-pincap-hand-1 {inv_1 pin A capacitance (charge over swing) within 20% of W*L*Cox, 4.034 fF} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch pincap] -workers 2]
+} -body {
+    set c [::shoal::char::pincap [::shoal::test::char::ctx] $::shoal::test::char::arc]
+    list [::shoal::test::near [dict get $c rise] $::shoal::test::char::cgate_ff 0.20] \
+        [::shoal::test::near [dict get $c fall] $::shoal::test::char::cgate_ff 0.20]
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {1 1}
+
+# --- arc: the refinement loop, on a table of known curvature (no ngspice) ---
+# fill is replaced by a stub that gives every table f(s, l) = 10 + s^2 + l. Along the
+# load axis f is linear (no load interval misses); along the slew axis the midpoint of
+# [a, b] lies (b - a)^2 / 4 below the bilinear value (hand). At l = 1, the worst load
+# line, the starting intervals [1, 2], [2, 4], [4, 8] miss by 0.25/13.25 = 1.89% (within
+# 2%), 1/20 = 5.00% and 4/47 = 8.51%; after halving, [2, 3] 0.25/16.25, [3, 4] 0.25/23.25,
+# [4, 6] 1/36 = 2.78% (halved again), [6, 8] 1/60 = 1.67%, [4, 5] and [5, 6] below 1%.
+namespace eval ::shoal::test::char {
+    proc curved {s l} { return [expr {10.0 + $s * $s + $l}] }
+    proc stubfill {ctx arc memoVar pts label} {
+        upvar 1 $memoVar memo
+        foreach p $pts {
+            lassign $p x y
+            set k [::shoal::char::pt $x $y]
+            if {![dict exists $memo $k]} {
+                set v [curved $x $y]
+                dict set memo $k [dict create cell_rise $v cell_fall $v \
+                                      rise_transition $v fall_transition $v]
+            }
+        }
+    }
+    proc arcctx {max} {
+        return [dict create cell sg13g2_inv_1 slews_ps {1 2 4 8} \
+                    grid [dict create loads_ff {1 2 4}] \
+                    refine [dict create tolerance_pct 2 max_points $max]]
+    }
+    proc with_stub {script} {
+        rename ::shoal::char::fill ::shoal::test::char::realfill
+        proc ::shoal::char::fill {ctx arc memoVar pts label} {
+            upvar 1 $memoVar memo
+            ::shoal::test::char::stubfill $ctx $arc memo $pts $label
+        }
+        try {
+            uplevel 1 $script
+        } finally {
+            rename ::shoal::char::fill {}
+            rename ::shoal::test::char::realfill ::shoal::char::fill
+        }
+    }
+}
+
+test char-arc-refine-1 {f = 10 + s^2 + l on slews {1 2 4 8}: the slew axis is halved until every midpoint is within 2%, the load axis kept} -body {
+    ::shoal::test::char::with_stub {
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 12] {A Y negative_unate {}}]
+    }
+    list [dict get $r index_1] [dict get $r index_2] [dict get $r misses]
+} -result {{1 2 3.0 4 5.0 6.0 8} {1 2 4} {}}
+
+test char-arc-refine-2 {each worst midpoint of the final grid is the hand figure (b - a)^2/4 over f at the midpoint, below 2%} -body {
+    ::shoal::test::char::with_stub {
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 12] {A Y negative_unate {}}]
+    }
+    # Worst: interval [1, 2] at l = 1: 0.25 / 13.25 = 1.887%; next [6, 8]: 1.67%.
+    lindex [dict get $r worst] 0
+} -result {cell_rise 1.89 1.5 1}
+
+test char-arc-limit-1 {the same table with at most 5 points an axis: the arc still misses and lists its measured midpoint error} -body {
+    ::shoal::test::char::with_stub {
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 5] {A Y negative_unate {}}]
+    }
+    # Round 1 has room for one point and halves the worst interval, [4, 8] (8.51%):
+    # {1 2 4 6 8}. [2, 4] still misses at l = 1 by 1 / 20 = 5.00% (hand), the worst, and
+    # no point is left.
+    list [dict get $r index_1] [lindex [dict get $r misses] 0]
+} -result {{1 2 4 6.0 8} {cell_rise 5.00 3 1}}
+
+test char-arc-limit-2 {an arc whose starting axis already has more than max_points is an error naming the spec} -body {
+    ::shoal::test::char::with_stub {
+        ::shoal::char::arc [::shoal::test::char::arcctx 3] {A Y negative_unate {}}
+    }
+} -returnCodes error -match glob -result {*slews_ps of sg13g2_inv_1 has 4 points, not 2 to 3*}
+
+cleanupTests

@@ -1,0 +1,269 @@
+# liberty.test -- shoal::liberty (architecture, part 7) and the committed Liberty.
+#   (a) shoal::liberty::text on a cell result built here by hand: units (ps and fF
+#       times 1e-3 to ns and pF), row order, thresholds, sense, pin, function, pin
+#       capacitance; shoal::liberty::write leaves out and returns an arc that misses.
+#   (b) OpenSTA reads liberty/shoal_typ_1p20V_25C.lib with no warning and finds both
+#       cells; (c) Yosys reads it with no warning; (d) both checks fail on a copy with
+#       one closing brace removed, so they can fail.
+# Each tool is run as a child process on files in a temporary folder; a tool that is
+# missing or cannot start is an error of the test, never a pass.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
+
+namespace eval ::shoal::test::liberty {
+    variable committed [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]
+    # A context with nine thresholds that all differ from the kit's and one another's
+    # pairs, so that each must come from its own attribute.
+    variable ctx [dict create pvt typ_1p20V_25C vdd 1.20 temp 25 note {} thresholds {
+        input_threshold_pct_rise 51 input_threshold_pct_fall 49
+        output_threshold_pct_rise 52 output_threshold_pct_fall 48
+        slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 10
+        slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 90
+        slew_derate_from_library 0.6}]
+    # One arc on a 2x3 grid, slews {10 20} ps by loads {1 4 8} fF; every value differs.
+    variable arc [dict create index_1 {10 20} index_2 {1 4 8} \
+        cell_rise {{11 12 13} {21 22 23}} cell_fall {{31 32 33} {41 42 43}} \
+        rise_transition {{51 52 53} {61 62 63}} fall_transition {{71 72 73} {81 82 83}} \
+        related A pin Y sense negative_unate misses {}]
+    variable cell [dict create cell sg13g2_test_1 pvt typ_1p20V_25C area 5.4432 \
+        inputs [dict create A {rise 3.0 fall 4.0 max_transition 1440}] \
+        outputs [dict create Y {function "!A" max_capacitance 300}] arcs [list $arc]]
+}
+
+# The text of one table group of a Liberty text: {index_1 index_2 row...}.
+proc ::shoal::test::liberty::group {text name} {
+    set start [string first "$name (" $text]
+    if {$start < 0} {
+        error "no $name group"
+    }
+    set end [string first "\}" $text $start]
+    set g [string range $text $start $end]
+    if {![regexp {index_1 \("([^"]*)"\);} $g - i1] || ![regexp {index_2 \("([^"]*)"\);} $g - i2]
+        || ![regexp {values \((.*)\);} $g - values]} {
+        error "$name group without index_1, index_2 or values: $g"
+    }
+    set rows {}
+    foreach {- row} [regexp -all -inline {"([^"]*)"} $values] {
+        lappend rows $row
+    }
+    return [list $i1 $i2 {*}$rows]
+}
+
+# The value of a simple attribute 'name : value;' of a text (first one).
+proc ::shoal::test::liberty::attr {text name} {
+    if {![regexp -line "^\\s*$name : (\[^;\]*);" $text - v]} {
+        error "no attribute $name"
+    }
+    return $v
+}
+
+# Run a tool; result {status output}; a tool that cannot start is an error.
+proc ::shoal::test::liberty::tool {args} {
+    if {[catch {exec {*}$args << {} 2>@1} out opts]} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            regsub {\nchild process exited abnormally$} $out {} out
+            return [list [lindex $code 2] $out]
+        }
+        return -options $opts $out
+    }
+    return [list 0 $out]
+}
+
+# OpenSTA on a Liberty file: the problems (status, Warning and Error lines) and the
+# names of the library's cells.
+proc ::shoal::test::liberty::sta {lib} {
+    set dir [::shoal::test::scratch sta]
+    set script [::shoal::test::write [file join $dir read.tcl] [string map [list LIB $lib] {
+read_liberty {LIB}
+set names {}
+foreach c [get_lib_cells -quiet */*] {
+    lappend names [get_name $c]
+}
+puts "shoal-cells: [lsort $names]"
+foreach n [lsort $names] {
+    report_lib_cell [get_lib_cells */$n]
+}
+}]]
+    lassign [tool sta -no_init -no_splash -exit $script] status out
+    set problems {}
+    if {$status != 0} {
+        lappend problems "sta exited with status $status"
+    }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend problems $line
+        }
+    }
+    set cells {}
+    regexp -line {^shoal-cells: (.*)$} $out - cells
+    return [dict create problems $problems cells $cells output $out]
+}
+
+# Yosys on a Liberty file: the problems (status, Warning and ERROR lines) and the count
+# of imported cell types.
+proc ::shoal::test::liberty::yosys {lib} {
+    lassign [tool yosys -p "read_liberty -lib $lib"] status out
+    set problems {}
+    if {$status != 0} {
+        lappend problems "yosys exited with status $status"
+    }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend problems $line
+        }
+    }
+    set n {}
+    regexp -line {^Imported (\d+) cell types} $out - n
+    return [dict create problems $problems imported $n output $out]
+}
+
+# A copy of a Liberty file with the closing brace of the cell before sg13g2_buf_8
+# removed (the line '  }' just above 'cell (sg13g2_buf_8) {').
+proc ::shoal::test::liberty::garble {lib} {
+    set lines [split [::shoal::test::read $lib] \n]
+    set i [lsearch -regexp $lines {^\s*cell \(sg13g2_buf_8\) \{}]
+    if {$i < 1 || [lindex $lines $i-1] ne "  \}"} {
+        error "$lib: no line '  \}' just above 'cell (sg13g2_buf_8) \{'"
+    }
+    set out [::shoal::test::write [file join [::shoal::test::scratch garbled] garbled.lib] \
+        [join [lreplace $lines $i-1 $i-1] \n]]
+    return $out
+}
+
+# --- (a) the writer ---
+
+namespace eval ::shoal::test::liberty {
+    variable text [::shoal::liberty::text shoal_test $ctx [list $cell] {{made by tests/liberty.test}}]
+}
+
+test liberty-text-index-1 {index_1 in ns (10 20 ps: 0.01 0.02) and index_2 in pF (1 4 8 fF: 0.001 0.004 0.008)} -body {
+    lrange [::shoal::test::liberty::group $::shoal::test::liberty::text cell_rise] 0 1
+} -result {{0.01, 0.02} {0.001, 0.004, 0.008}}
+
+test liberty-text-values-1 {values rows in index_1 order, ps to ns, for each of the four tables} -body {
+    set out {}
+    foreach t {cell_rise cell_fall rise_transition fall_transition} {
+        lappend out $t [lrange [::shoal::test::liberty::group $::shoal::test::liberty::text $t] 2 end]
+    }
+    set out
+} -result {cell_rise {{0.011, 0.012, 0.013} {0.021, 0.022, 0.023}} cell_fall {{0.031, 0.032, 0.033} {0.041, 0.042, 0.043}} rise_transition {{0.051, 0.052, 0.053} {0.061, 0.062, 0.063}} fall_transition {{0.071, 0.072, 0.073} {0.081, 0.082, 0.083}}}
+
+test liberty-text-template-1 {the lu_table_template holds the arc's grid in ns and pF} -body {
+    regexp {lu_table_template \(delay_template_1\) \{\s*variable_1 : input_net_transition;\s*variable_2 : total_output_net_capacitance;\s*index_1 \("0.01, 0.02"\);\s*index_2 \("0.001, 0.004, 0.008"\);\s*\}} \
+        $::shoal::test::liberty::text
+} -result 1
+
+test liberty-text-thresholds-1 {the nine thresholds are the context's, each from its own attribute} -body {
+    set out {}
+    foreach a {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+               output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+        lappend out [::shoal::test::liberty::attr $::shoal::test::liberty::text $a]
+    }
+    set out
+} -result {51 49 52 48 20 10 80 90 0.6}
+
+test liberty-text-units-1 {units are the kit's: ns, V, uA, kohm, pW, pF; nominal 25 C and 1.2 V} -body {
+    set t $::shoal::test::liberty::text
+    list [::shoal::test::liberty::attr $t time_unit] [::shoal::test::liberty::attr $t voltage_unit] \
+        [::shoal::test::liberty::attr $t current_unit] [::shoal::test::liberty::attr $t pulling_resistance_unit] \
+        [::shoal::test::liberty::attr $t leakage_power_unit] [regexp {capacitive_load_unit \(1,pf\);} $t] \
+        [::shoal::test::liberty::attr $t nom_temperature] [::shoal::test::liberty::attr $t nom_voltage]
+} -result {{"1ns"} {"1V"} {"1uA"} {"1kohm"} {"1pW"} 1 25 1.2}
+
+test liberty-text-arc-1 {timing_sense, related_pin, timing_type and the output's function} -body {
+    set t $::shoal::test::liberty::text
+    list [::shoal::test::liberty::attr $t timing_sense] [::shoal::test::liberty::attr $t related_pin] \
+        [::shoal::test::liberty::attr $t timing_type] [::shoal::test::liberty::attr $t function]
+} -result {negative_unate {"A"} combinational {"!A"}}
+
+test liberty-text-pincap-1 {capacitance is the mean of rise 3 fF and fall 4 fF: 0.0035 pF} -body {
+    set t $::shoal::test::liberty::text
+    list [::shoal::test::liberty::attr $t capacitance] [::shoal::test::liberty::attr $t rise_capacitance] \
+        [::shoal::test::liberty::attr $t fall_capacitance]
+} -result {0.0035 0.003 0.004}
+
+test liberty-text-limits-1 {area in um^2, max_transition 1440 ps: 1.44 ns, max_capacitance 300 fF: 0.3 pF} -body {
+    set t $::shoal::test::liberty::text
+    list [::shoal::test::liberty::attr $t area] [::shoal::test::liberty::attr $t max_transition] \
+        [::shoal::test::liberty::attr $t max_capacitance]
+} -result {5.4432 1.44 0.3}
+
+test liberty-text-note-1 {a corner's note (150 C: extrapolated) stands in the header comment} -body {
+    set ctx [dict merge $::shoal::test::liberty::ctx {note {device models are extrapolated above 125 C}}]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell] {}]
+    expr {[string first " * Note: device models are extrapolated above 125 C." $t] > 0}
+} -result 1
+
+test liberty-text-sta-1 {OpenSTA reads the written text with no warning and finds the cell} -body {
+    set lib [::shoal::test::write [file join [::shoal::test::scratch text] shoal_test.lib] $::shoal::test::liberty::text]
+    set r [::shoal::test::liberty::sta $lib]
+    list [dict get $r problems] [dict get $r cells]
+} -result {{} sg13g2_test_1}
+
+test liberty-write-misses-1 {write leaves out an arc whose misses are not empty and returns it} -body {
+    set a [dict get $::shoal::test::liberty::arc]
+    set b [dict merge $a {related B misses {{cell_rise 3.10 15 2.5}}}]
+    set cell [dict merge $::shoal::test::liberty::cell [dict create cell sg13g2_test_2 \
+        inputs [dict create A {rise 3.0 fall 4.0 max_transition 1440} B {rise 3.5 fall 4.5 max_transition 1440}] \
+        outputs [dict create Y {function "!(A&B)" max_capacitance 300}] arcs [list $a $b]]]
+    set path [file join [::shoal::test::scratch write] shoal_test.lib]
+    set left [::shoal::liberty::write $path shoal_test $::shoal::test::liberty::ctx [list $cell] {}]
+    set t [::shoal::test::read $path]
+    list $left [regexp -all {related_pin : "A";} $t] [regexp -all {related_pin : "B";} $t] \
+        [regexp -all {pin \(B\)} $t] [glob -nocomplain -directory [file dirname $path] *.tmp*]
+} -result {{{sg13g2_test_2 B Y {{cell_rise 3.10 15 2.5}}}} 1 0 1 {}}
+
+test liberty-write-misses-2 {write with no misses returns an empty list and writes every arc} -body {
+    set path [file join [::shoal::test::scratch write] shoal_test.lib]
+    set left [::shoal::liberty::write $path shoal_test $::shoal::test::liberty::ctx \
+        [list $::shoal::test::liberty::cell] {{made by tests/liberty.test}}]
+    list $left [string equal [::shoal::test::read $path] $::shoal::test::liberty::text]
+} -result {{} 1}
+
+# --- (b) OpenSTA and (c) Yosys on the committed Liberty ---
+
+test liberty-committed-sta-1 {OpenSTA reads liberty/shoal_typ_1p20V_25C.lib with no warning or error} -body {
+    dict get [::shoal::test::liberty::sta $::shoal::test::liberty::committed] problems
+} -result {}
+
+test liberty-committed-sta-2 {OpenSTA finds both cells and their arcs in the committed Liberty} -body {
+    set r [::shoal::test::liberty::sta $::shoal::test::liberty::committed]
+    list [dict get $r cells] [regexp {Cell sg13g2_inv_1.*A -> Y} [dict get $r output]] \
+        [regexp {Cell sg13g2_buf_8.*A -> X} [dict get $r output]]
+} -result {{sg13g2_buf_8 sg13g2_inv_1} 1 1}
+
+test liberty-committed-yosys-1 {Yosys reads the committed Liberty with no warning or error and imports 2 cells} -body {
+    set r [::shoal::test::liberty::yosys $::shoal::test::liberty::committed]
+    list [dict get $r problems] [dict get $r imported]
+} -result {{} 2}
+
+# --- (d) the same checks on a garbled copy must fail ---
+
+test liberty-garbled-sta-1 {OpenSTA on a copy with the brace closing sg13g2_inv_1 removed reports a problem} -body {
+    set bad [::shoal::test::liberty::garble $::shoal::test::liberty::committed]
+    expr {[llength [dict get [::shoal::test::liberty::sta $bad] problems]] > 0}
+} -result 1
+
+test liberty-garbled-yosys-1 {Yosys on a copy with the brace closing sg13g2_inv_1 removed reports a problem} -body {
+    set bad [::shoal::test::liberty::garble $::shoal::test::liberty::committed]
+    expr {[llength [dict get [::shoal::test::liberty::yosys $bad] problems]] > 0}
+} -result 1
+
+test liberty-garbled-copy-1 {the garbled copy is the committed file less one line} -body {
+    set bad [::shoal::test::liberty::garble $::shoal::test::liberty::committed]
+    expr {[llength [split [::shoal::test::read $::shoal::test::liberty::committed] \n]]
+          - [llength [split [::shoal::test::read $bad] \n]]}
+} -result 1
+
+test liberty-tool-missing-1 {a tool that cannot start is an error, not a pass} -body {
+    ::shoal::test::liberty::tool shoal_no_such_tool_nokit -v
+} -returnCodes error -match glob -result {*couldn't execute*}
+
+cleanupTests

@@ -1,0 +1,413 @@
+# pool.test -- shoal::pool (architecture, part 6; design review DR-8): the cache key,
+# failed runs, the cache, options and the parsing of ngspice logs.
+#
+# Every run uses a temporary build folder (-dir) in the system's temporary folder, never
+# the project's build/. Decks: an RC step with a named .meas (hand figure below) and a
+# one-inverter deck on the kit's models. Model and OSDI files that a test changes are
+# copies in a temporary folder; the kit's own files are only read. Sixteen ngspice
+# runs of small RC decks, about 2 s in all.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+# The pool's progress lines go to stdout (see common.tcl).
+::shoal::test::stderr_to_stdout
+proc tcltest::cleanupTestsHook {} {
+    set ::shoal::pool::spiceinit {}
+    ::shoal::test::cleanup
+}
+
+namespace eval ::shoal::test::pool {
+    variable models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    variable osdidir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    variable saved [array get ::env PDK_ROOT]
+}
+
+# An RC step: 1 V ramp of 0.1 ns at 1 ns into R and 1 pF; t50 is the 50% crossing.
+#   r: resistance; temp, options: .temp and .options; extra: lines before .temp
+proc ::shoal::test::pool::rc {{r 1k} {temp 25} {options reltol=1e-4} {extra {}}} {
+    return "* rc: $r and 1p into a 0.1 ns ramp to 1 V at 1 ns
+v1 in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out $r
+c1 out 0 1p
+$extra
+.temp $temp
+.options $options
+.tran 10p 5n
+.meas tran t50 when v(out)=0.5 rise=1
+.end
+"
+}
+
+# One sg13g2_inv_1 on the kit's tt models into 8 fF.
+proc ::shoal::test::pool::inv {{temp 25} {options reltol=1e-4}} {
+    return "* inv: sg13g2_inv_1 into 8 fF, 100 ps input ramp
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.temp $temp
+.options $options
+vdd vdd 0 1.2
+vin in 0 pwl(0 0 50p 0 150p 1.2)
+x1 out in vdd 0 sg13g2_inv_1
+cload out 0 8f
+.tran 1p 600p
+.meas tran tfall when v(out)=0.6 fall=1
+.end
+"
+}
+
+# A copy of the kit's .spiceinit in dir whose osdi lines name copies of the kit's osdi
+# files placed in dir/osdi. extra: lines appended. Result: the copy's path.
+proc ::shoal::test::pool::initcopy {dir {extra {}}} {
+    variable osdidir
+    file mkdir [file join $dir osdi]
+    foreach f [glob -directory $osdidir *.osdi] {
+        file copy $f [file join $dir osdi [file tail $f]]
+    }
+    set text [::shoal::test::read [::shoal::kit::spiceinit]]
+    set n [regsub -all -line {^(\s*osdi\s+)'\$PDK_ROOT/\$PDK/libs.tech/ngspice/osdi/([^']+)'} $text \
+               "\\1'[file join $dir osdi]/\\2'" text]
+    if {$n != 4} {
+        error "the kit's .spiceinit has $n osdi lines of the expected form, not 4"
+    }
+    return [::shoal::test::write [file join $dir spiceinit] "$text$extra"]
+}
+
+proc ::shoal::test::pool::restore_env {} {
+    variable saved
+    unset -nocomplain ::env(PDK_ROOT)
+    array set ::env $saved
+}
+
+# --- the key ---
+
+test pool-key-stable-1 {the same deck twice gives the same key, 64 hex digits} -body {
+    set a [::shoal::pool::key [::shoal::test::pool::inv]]
+    set b [::shoal::pool::key [::shoal::test::pool::inv]]
+    list [string equal $a $b] [regexp {^[0-9a-f]{64}$} $a]
+} -result {1 1}
+
+test pool-key-temp-1 {only .temp changes (25 to 26): the key changes} -body {
+    expr {[::shoal::pool::key [::shoal::test::pool::inv 25]] ne [::shoal::pool::key [::shoal::test::pool::inv 26]]}
+} -result 1
+
+test pool-key-options-1 {only an .options value changes (reltol 1e-4 to 1e-5): the key changes} -body {
+    expr {[::shoal::pool::key [::shoal::test::pool::inv 25 reltol=1e-4]]
+          ne [::shoal::pool::key [::shoal::test::pool::inv 25 reltol=1e-5]]}
+} -result 1
+
+test pool-key-loads-1 {the inverter deck loads cornerMOSlv.lib, the lv model and parameter files, the cell netlist} -body {
+    set init [::shoal::pool::init_text]
+    set tails {}
+    foreach f [::shoal::pool::loads [::shoal::test::pool::inv] {} [::shoal::pool::sourcepath $init]] {
+        lappend tails [file tail $f]
+    }
+    list [expr {"cornerMOSlv.lib" in $tails}] [expr {"sg13g2_moslv_mod.lib" in $tails}] \
+        [expr {"sg13g2_moslv_parm.lib" in $tails}] [expr {"sg13g2_stdcell.spice" in $tails}]
+} -result {1 1 1 1}
+
+test pool-key-model-1 {one character of an .include'd model file (absolute path) changes: the key changes} -body {
+    set dir [::shoal::test::scratch model]
+    set copy [file join $dir capacitors_stat.lib]
+    file copy [file join $::shoal::test::pool::models capacitors_stat.lib] $copy
+    set deck [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".include $copy"]
+    set k1 [::shoal::pool::key $deck]
+    set k1b [::shoal::pool::key $deck]
+    # 'cap_carea_norm, 0.033' becomes 'cap_carea_norm, 0.034'
+    ::shoal::test::replace_once $copy {cap_carea_norm, 0.033} {cap_carea_norm, 0.034}
+    set k2 [::shoal::pool::key $deck]
+    list [string equal $k1 $k1b] [string equal $k1 $k2] [file size $copy]
+} -result [list 1 0 [file size [file join $::shoal::test::pool::models capacitors_stat.lib]]]
+
+test pool-key-model-2 {a file loaded by a loaded file (.include beside it) changes: the key changes} -body {
+    set dir [::shoal::test::scratch nested]
+    file copy [file join $::shoal::test::pool::models capacitors_stat.lib] [file join $dir inner.lib]
+    ::shoal::test::write [file join $dir outer.lib] "* outer: loads inner.lib beside it\n.include inner.lib\n"
+    set deck [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".include [file join $dir outer.lib]"]
+    set k1 [::shoal::pool::key $deck]
+    ::shoal::test::replace_once [file join $dir inner.lib] {cap_carea_norm, 0.033} {cap_carea_norm, 0.034}
+    expr {$k1 ne [::shoal::pool::key $deck]}
+} -result 1
+
+test pool-key-model-3 {one character of a .lib FILE SECTION copy (cornerMOSlv.lib, mos_tt) changes: the key changes} -body {
+    set dir [::shoal::test::scratch lib]
+    set copy [file join $dir cornerMOSlv.lib]
+    file copy [file join $::shoal::test::pool::models cornerMOSlv.lib] $copy
+    set deck [string map [list ".lib cornerMOSlv.lib mos_tt" ".lib $copy mos_tt"] [::shoal::test::pool::inv]]
+    set loaded [::shoal::pool::loads $deck {} [::shoal::pool::sourcepath [::shoal::pool::init_text]]]
+    set k1 [::shoal::pool::key $deck]
+    # The first line of section mos_tt, 'sg13g2_lv_nmos_vfbo   = 1.0', becomes 1.1.
+    ::shoal::test::replace_once $copy ".LIB mos_tt\n  .param sg13g2_lv_nmos_vfbo   = 1.0\n" \
+        ".LIB mos_tt\n  .param sg13g2_lv_nmos_vfbo   = 1.1\n"
+    list [expr {$copy in $loaded}] [expr {$k1 ne [::shoal::pool::key $deck]}]
+} -result {1 1}
+
+test pool-key-sourcepath-1 {a model file found through the .spiceinit's sourcepath changes: the key changes} -setup {
+    set dir [::shoal::test::scratch sourcepath]
+    file mkdir [file join $dir models]
+    file copy [file join $::shoal::test::pool::models capacitors_stat.lib] \
+        [file join $dir models shoal_test_caps.lib]
+    set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir \
+        "setcs sourcepath = ( \$sourcepath [file join $dir models] )\n"]
+} -body {
+    set deck [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".include shoal_test_caps.lib"]
+    set k1 [::shoal::pool::key $deck]
+    ::shoal::test::replace_once [file join $dir models shoal_test_caps.lib] \
+        {cap_carea_norm, 0.033} {cap_carea_norm, 0.034}
+    expr {$k1 ne [::shoal::pool::key $deck]}
+} -cleanup {
+    set ::shoal::pool::spiceinit {}
+} -result 1
+
+test pool-key-osdi-1 {one byte of an OSDI file the .spiceinit loads changes: the key changes (DR-8)} -setup {
+    set dir [::shoal::test::scratch osdi]
+    set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir]
+} -body {
+    # The copy's osdi lines name the four copies and nothing of the kit.
+    set named [::shoal::pool::osdi [::shoal::pool::init_text]]
+    set ours [llength [lsearch -all -glob $named [file join $dir osdi]/*.osdi]]
+    set deck [::shoal::test::pool::inv]
+    set k1 [::shoal::pool::key $deck]
+    set k1b [::shoal::pool::key $deck]
+    ::shoal::test::flipbyte [file join $dir osdi psp103.osdi] 4096
+    set k2 [::shoal::pool::key $deck]
+    list [llength $named] $ours [string equal $k1 $k1b] [string equal $k1 $k2]
+} -cleanup {
+    set ::shoal::pool::spiceinit {}
+} -result {4 4 1 0}
+
+test pool-key-osdi-2 {an OSDI file the .spiceinit names is missing: the key is an error naming it} -setup {
+    set dir [::shoal::test::scratch osdi_missing]
+    set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir]
+    file delete [file join $dir osdi r3_cmc.osdi]
+} -body {
+    ::shoal::pool::key [::shoal::test::pool::rc]
+} -cleanup {
+    set ::shoal::pool::spiceinit {}
+} -returnCodes error -match glob -result {*/osdi/r3_cmc.osdi: no such file*}
+
+test pool-key-spiceinit-1 {a change of the .spiceinit text changes the key} -setup {
+    set dir [::shoal::test::scratch init_text]
+    set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir]
+} -body {
+    set k1 [::shoal::pool::key [::shoal::test::pool::rc]]
+    ::shoal::test::write $::shoal::pool::spiceinit \
+        "[::shoal::test::read $::shoal::pool::spiceinit]option warn=1\n"
+    expr {$k1 ne [::shoal::pool::key [::shoal::test::pool::rc]]}
+} -cleanup {
+    set ::shoal::pool::spiceinit {}
+} -result 1
+
+test pool-key-missing-include-1 {a deck naming a missing .include (absolute) is an error naming the file} -body {
+    set f [file join [::shoal::test::tmpdir] no_such_model.lib]
+    ::shoal::pool::key [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".include $f"]
+} -returnCodes error -match glob -result {*/no_such_model.lib: not found*}
+
+test pool-key-missing-include-2 {a deck naming a missing .include (found nowhere on sourcepath) is an error naming it} -body {
+    ::shoal::pool::key [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".include shoal_no_such_model.lib"]
+} -returnCodes error -match glob -result {shoal_no_such_model.lib: not found*}
+
+test pool-key-missing-include-3 {a missing .lib file is an error naming it} -body {
+    ::shoal::pool::key [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".lib shoal_no_such_corner.lib mos_tt"]
+} -returnCodes error -match glob -result {shoal_no_such_corner.lib: not found*}
+
+test pool-run-missing-include-1 {a run of a deck naming a missing .include fails naming it and starts no ngspice} -body {
+    set dir [::shoal::test::scratch run_missing]
+    set f [file join $dir no_such_model.lib]
+    set rc [catch {::shoal::pool::run [dict create m [::shoal::test::pool::rc 1k 25 reltol=1e-4 \
+        ".include $f"]] -dir $dir -workers 1} msg]
+    list $rc [string match "*$f: not found*" $msg] [dict get $::shoal::pool::stats ran] \
+        [::shoal::test::cache_entries $dir]
+} -result {1 1 0 {}}
+
+test pool-key-nokit-1 {a wrong kit (PDK_ROOT on an empty folder, nokit): the key fails naming the folder} -setup {
+    set dir [::shoal::test::scratch nokit]
+    set ::env(PDK_ROOT) $dir
+} -body {
+    catch {::shoal::pool::key [::shoal::test::pool::rc]} msg
+    string match "*[file join $dir ihp-sg13g2]*" $msg
+} -cleanup {
+    ::shoal::test::pool::restore_env
+} -result 1
+
+# --- runs: measures, failures, the cache ---
+
+test pool-run-rc-1 {the RC step's t50 is 1.74356 ns (hand: 1 ns + ln(2 (e^0.1 - 1)/0.1) RC)} -body {
+    # Ramp of Tr = 0.1 ns into RC = 1 ns: after the ramp v = 1 - (RC/Tr)(e^(Tr/RC) - 1) e^(-t/RC),
+    # t from the ramp's start; v = 0.5 at t = ln(2 * 1.051709) ns = 0.743560 ns.
+    set dir [::shoal::test::scratch rc]
+    set r [::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -dir $dir -workers 1]
+    list [dict keys [dict get $r rc]] [::shoal::test::near [dict get $r rc t50] 1.743560e-9 1e-4] \
+        $::shoal::pool::stats
+} -result {t50 1 {ran 1 hit 0}}
+
+test pool-fail-meas-1 {a .meas that fails (when at 2 V, never reached): error names deck and log, no cache entry} -body {
+    set dir [::shoal::test::scratch fail_meas]
+    set deck [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".meas tran never when v(out)=2 rise=1"]
+    set rc [catch {::shoal::pool::run [dict create bad_meas $deck] -dir $dir -workers 1} msg]
+    set sp [file join $dir runs w0 bad_meas.sp]
+    set log [file join $dir runs w0 bad_meas.log]
+    list $rc [string match "*deck $sp, log $log*" $msg] [string match *never* $msg] \
+        [file isfile $sp] [file isfile $log] [::shoal::test::cache_entries $dir]
+} -result {1 1 1 1 1 {}}
+
+test pool-fail-syntax-1 {a deck with a syntax error (ngspice exits 1): error names deck and log, no cache entry} -body {
+    set dir [::shoal::test::scratch fail_syntax]
+    set deck "* syntax: a capacitor with an unknown parameter\nv1 in 0 1\nr1 in out 1k\nc1 out 0 1p zz\n.tran 10p 1n\n.meas tran vout find v(out) at=0.5n\n.end\n"
+    set rc [catch {::shoal::pool::run [dict create bad_syntax $deck] -dir $dir -workers 1} msg]
+    set sp [file join $dir runs w0 bad_syntax.sp]
+    set log [file join $dir runs w0 bad_syntax.log]
+    list $rc [string match "*deck $sp, log $log*" $msg] [file isfile $sp] [file isfile $log] \
+        [::shoal::test::cache_entries $dir]
+} -result {1 1 1 1 {}}
+
+test pool-fail-rerun-1 {a failed deck is not remembered: run again, it starts ngspice again and fails again} -body {
+    set dir [::shoal::test::scratch fail_rerun]
+    set deck [::shoal::test::pool::rc 1k 25 reltol=1e-4 ".meas tran never when v(out)=2 rise=1"]
+    set a [catch {::shoal::pool::run [dict create bad $deck] -dir $dir -workers 1}]
+    set b [catch {::shoal::pool::run [dict create bad $deck] -dir $dir -workers 1}]
+    list $a $b $::shoal::pool::stats [::shoal::test::cache_entries $dir]
+} -result {1 1 {ran 1 hit 0} {}}
+
+test pool-fail-batch-1 {a batch with one good and one failing deck: an error, and no entry under the failing deck's key} -body {
+    set dir [::shoal::test::scratch fail_batch]
+    set bad [::shoal::test::pool::rc 2k 25 reltol=1e-4 ".meas tran never when v(out)=2 rise=1"]
+    set rc [catch {::shoal::pool::run [dict create good [::shoal::test::pool::rc] bad $bad] \
+        -dir $dir -workers 2} msg]
+    list $rc [string match "*bad.sp*bad.log*" $msg] \
+        [file exists [file join $dir cache [::shoal::pool::key $bad]]]
+} -result {1 1 0}
+
+test pool-run-hit-1 {a second run of the same batch starts no ngspice: ran 0, hit 3, the same measures} -body {
+    set dir [::shoal::test::scratch hit]
+    set jobs [dict create r1 [::shoal::test::pool::rc 1k] r2 [::shoal::test::pool::rc 2k] \
+        r3 [::shoal::test::pool::rc 500]]
+    set first [::shoal::pool::run $jobs -dir $dir -workers 2]
+    set s1 $::shoal::pool::stats
+    set second [::shoal::pool::run $jobs -dir $dir -workers 2]
+    set s2 $::shoal::pool::stats
+    list $s1 $s2 [string equal $first $second] [dict keys $second] \
+        [llength [::shoal::test::cache_entries $dir]]
+} -result {{ran 3 hit 0} {ran 0 hit 3} 1 {r1 r2 r3} 3}
+
+test pool-run-hit-2 {the cache entries are named by the keys of the decks, and no temporary file is left} -body {
+    set dir [::shoal::test::scratch entries]
+    set jobs [dict create a [::shoal::test::pool::rc 1k] b [::shoal::test::pool::rc 3k]]
+    ::shoal::pool::run $jobs -dir $dir -workers 2
+    set want {}
+    dict for {name deck} $jobs {
+        lappend want [file join $dir cache [::shoal::pool::key $deck]]
+    }
+    string equal [::shoal::test::cache_entries $dir] [lsort $want]
+} -result 1
+
+test pool-run-same-deck-1 {two jobs with the same deck text in one batch start one ngspice} -body {
+    set dir [::shoal::test::scratch same]
+    set r [::shoal::pool::run [dict create x [::shoal::test::pool::rc] y [::shoal::test::pool::rc]] \
+        -dir $dir -workers 2]
+    list $::shoal::pool::stats [string equal [dict get $r x] [dict get $r y]] [dict keys $r]
+} -result {{ran 1 hit 0} 1 {x y}}
+
+test pool-run-osdi-1 {after one byte of an OSDI copy changes, the same batch is not taken from the cache} -setup {
+    set dir [::shoal::test::scratch run_osdi]
+    set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir]
+} -body {
+    set jobs [dict create rc [::shoal::test::pool::rc]]
+    ::shoal::pool::run $jobs -dir $dir -workers 1
+    set s1 $::shoal::pool::stats
+    ::shoal::pool::run $jobs -dir $dir -workers 1
+    set s2 $::shoal::pool::stats
+    # The last byte of r3_cmc.osdi: a changed build of the same model, as DR-8 supposes.
+    ::shoal::test::flipbyte [file join $dir osdi r3_cmc.osdi] -1
+    set rc [catch {::shoal::pool::run $jobs -dir $dir -workers 1} msg]
+    list $s1 $s2 [dict get $::shoal::pool::stats hit] [dict get $::shoal::pool::stats ran]
+} -cleanup {
+    set ::shoal::pool::spiceinit {}
+} -result {{ran 1 hit 0} {ran 0 hit 1} 0 1}
+
+test pool-cache-garbled-1 {a garbled cache entry is never returned as measures} -body {
+    set dir [::shoal::test::scratch garbled]
+    set deck [::shoal::test::pool::rc]
+    set good [::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1]
+    ::shoal::test::write [file join $dir cache [::shoal::pool::key $deck]] "t50 garbled\n"
+    set rc [catch {::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1} r]
+    # Either an error naming the entry, or the measures of a fresh run.
+    expr {$rc ? [string match "*[::shoal::pool::key $deck]*" $r] : [string equal $r $good]}
+} -result 1
+
+# --- options ---
+
+test pool-opt-workers-0 {-workers 0 is an error naming the value} -body {
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -workers 0 -dir [::shoal::test::scratch opt]
+} -returnCodes error -match glob -result {*-workers is '0'*}
+
+test pool-opt-workers-x {-workers x is an error naming the value} -body {
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -workers x -dir [::shoal::test::scratch opt]
+} -returnCodes error -match glob -result {*-workers is 'x'*}
+
+test pool-opt-workers-frac {-workers 1.5 is an error naming the value} -body {
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -workers 1.5 -dir [::shoal::test::scratch opt]
+} -returnCodes error -match glob -result {*-workers is '1.5'*}
+
+test pool-opt-unknown-1 {an unknown option is an error naming it} -body {
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -threads 2
+} -returnCodes error -match glob -result {*unknown option '-threads'*}
+
+test pool-opt-name-slash-1 {a job name with a '/' is an error naming it, and starts no ngspice} -body {
+    set dir [::shoal::test::scratch slash]
+    set rc [catch {::shoal::pool::run [dict create ../escape [::shoal::test::pool::rc]] -dir $dir -workers 1} msg]
+    list $rc [string match "*job name '../escape'*" $msg] [dict get $::shoal::pool::stats ran] \
+        [file exists [file join $dir runs]]
+} -result {1 1 0 0}
+
+test pool-opt-name-empty-1 {an empty job name is an error} -body {
+    ::shoal::pool::run [dict create {} [::shoal::test::pool::rc]] -dir [::shoal::test::scratch empty] -workers 1
+} -returnCodes error -match glob -result {*job name ''*}
+
+# --- parse: measures of a written log ---
+
+namespace eval ::shoal::test::pool {
+    variable pdeck "* two measures\n.meas tran T50 when v(out)=0.5 rise=1\n.meas tran t90 when v(out)=0.9 rise=1\n.end\n"
+}
+
+proc ::shoal::test::pool::log {text} {
+    return [::shoal::test::write [file join [::shoal::test::scratch log] run.log] $text]
+}
+
+test pool-parse-1 {a log with both measures gives them (names in lower case, as ngspice prints)} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck \
+        [::shoal::test::pool::log "  Measurements for Transient Analysis\n\nt50                 =   1.74357e-09\nt90                 =   3.30e-09\n"] 0
+} -result {t50 1.74357e-09 t90 3.30e-09}
+
+test pool-parse-missing-1 {a log without one measure is an error naming it} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck \
+        [::shoal::test::pool::log "t50                 =   1.74357e-09\n"] 0
+} -returnCodes error -result {measure t90 has no value in the log}
+
+test pool-parse-failed-1 {a log with a 'failed!' line is an error quoting it} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck [::shoal::test::pool::log \
+        "t50                 =   1.74357e-09\n .meas tran t90 when v(out)=0.9 rise=1 failed!\nt90 = 3e-9\n"] 0
+} -returnCodes error -match glob -result {ngspice: .meas tran t90 when v(out)=0.9 rise=1 failed!}
+
+test pool-parse-status-1 {a non-zero exit status is an error naming it, even with every measure in the log} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck \
+        [::shoal::test::pool::log "t50 = 1.74357e-09\nt90 = 3.30e-09\n"] 1
+} -returnCodes error -result {ngspice exited with status 1}
+
+test pool-parse-error-line-1 {a log with an 'Error:' line is an error quoting it} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck [::shoal::test::pool::log \
+        "Error: measure  t90  when(WHEN) : out of interval\nt50 = 1.74357e-09\nt90 = 3.30e-09\n"] 0
+} -returnCodes error -match glob -result {ngspice: Error: measure*}
+
+test pool-parse-garbled-1 {a measure whose value is not a number is an error naming it} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck \
+        [::shoal::test::pool::log "t50 = 1.74357e-09\nt90 = nan(ind)\n"] 0
+} -returnCodes error -result {measure t90 has no value in the log}
+
+test pool-parse-nolog-1 {no log written is an error} -body {
+    ::shoal::pool::parse $::shoal::test::pool::pdeck [file join [::shoal::test::tmpdir] no_such.log] 0
+} -returnCodes error -match glob -result {*no log*}
+
+cleanupTests
