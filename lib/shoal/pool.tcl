@@ -361,13 +361,14 @@ proc ::shoal::pool::start {dir job} {
     set cmd [list sh -c {cd "$1" && exec "$2" -b -o "$3" "$4" 2>&1} sh $wdir $ngspice $name.log $name.sp]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::shoal::pool::finish $chan $w $k $sp $log]
+    fileevent $chan readable [list ::shoal::pool::finish $chan $w $k $sp $log \
+                                  [file join $dir cache $k]]
     dict incr live running
     dict incr stats ran
 }
 
 # ::shoal::pool::finish -- collect a finished run: parse, cache or record the failure.
-proc ::shoal::pool::finish {chan w k sp log} {
+proc ::shoal::pool::finish {chan w k sp log entry} {
     variable live
     read $chan
     if {![eof $chan]} {
@@ -387,7 +388,6 @@ proc ::shoal::pool::finish {chan w k sp log} {
     if {[catch {parse $deck $log $status} measures]} {
         dict lappend live failed [list $sp $log $measures]
     } else {
-        set entry [file join [file dirname [file dirname [file dirname $sp]]] cache $k]
         ::shoal::writefile $entry $measures
         dict lappend live finished [list $k $measures]
         file delete -force $sp $log
