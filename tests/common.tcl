@@ -52,35 +52,6 @@ proc ::shoal::test::cleanup {} {
     set tmp {}
 }
 
-# ::shoal::test::stderr_to_stdout -- send what this process writes to stderr (the pool's
-# progress lines) to stdout. tests/all.tcl runs each test file as a child whose stderr
-# output tcltest counts as a test file error; the progress lines are part of the
-# pool's design (one line per 10% of a batch), not errors, so a test file that runs
-# the pool passes them on as output. A channel opened after stderr is closed becomes
-# stderr.
-proc ::shoal::test::stderr_to_stdout {} {
-    close stderr
-    set ch [chan create write ::shoal::test::tostdout]
-    fconfigure $ch -buffering line -translation lf -encoding utf-8
-    if {[file channels stderr] ne "stderr"} {
-        error "stderr could not be opened again"
-    }
-}
-
-# The reflected channel of stderr_to_stdout.
-proc ::shoal::test::tostdout {cmd chan args} {
-    switch -- $cmd {
-        initialize { return {initialize finalize watch write} }
-        finalize - watch { return }
-        write {
-            set bytes [lindex $args 0]
-            puts -nonewline stdout [encoding convertfrom utf-8 $bytes]
-            flush stdout
-            return [string length $bytes]
-        }
-    }
-}
-
 # ::shoal::test::write -- write a text file (lf line ends, utf-8).
 proc ::shoal::test::write {path text} {
     file mkdir [file dirname $path]

@@ -62,7 +62,7 @@ test deck-fill-garbled-slot-1 {a garbled slot {{R-1}} left in the template is an
 } -returnCodes error -match glob -result {deck rc:*{{R-1}}*}
 
 test deck-slots-1 {the slots of a template, each once, in order} -body {
-    ::shoal::deck::slots $::shoal::test::deck::rc
+    ::shoal::deck::slots rc $::shoal::test::deck::rc
 } -result {R C}
 
 # --- shipped templates ---
@@ -92,7 +92,7 @@ foreach name {nldm pincap} {
     } -result {1 {} 1}
 
     test deck-template-$name-slots-1 "decks/$name.sp holds the slots MODELS TEMP OPTIONS" -body {
-        set s [::shoal::deck::slots [::shoal::deck::template $name]]
+        set s [::shoal::deck::slots $name [::shoal::deck::template $name]]
         list [expr {"MODELS" in $s}] [expr {"TEMP" in $s}] [expr {"OPTIONS" in $s}]
     } -result {1 1 1}
 }

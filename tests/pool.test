@@ -12,8 +12,9 @@ package require shoal
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-# The pool's progress lines go to stdout (see common.tcl).
-::shoal::test::stderr_to_stdout
+# The pool's progress lines go to stdout: tcltest counts a test file's stderr output
+# as an error of the file.
+set ::shoal::pool::progress stdout
 proc tcltest::cleanupTestsHook {} {
     set ::shoal::pool::spiceinit {}
     ::shoal::test::cleanup

@@ -12,12 +12,16 @@ proc ::shoal::deck::template {name} {
     return [::shoal::readfile [::shoal::path decks $name.sp]]
 }
 
-# ::shoal::deck::slots -- the slot names a template holds, each once, in order.
-proc ::shoal::deck::slots {text} {
+# ::shoal::deck::slots -- the slot names a template holds, each once, in order; a
+# {{...}} that is not a name of letters, digits and '_' is an error naming the template.
+proc ::shoal::deck::slots {name text} {
     set names {}
-    foreach {- name} [regexp -all -inline {\{\{([A-Za-z0-9_]+)\}\}} $text] {
-        if {$name ni $names} {
-            lappend names $name
+    foreach {- slot} [regexp -all -inline {\{\{([^{}]*)\}\}} $text] {
+        if {![regexp {^[A-Za-z0-9_]+$} $slot]} {
+            error "deck $name: slot {{$slot}} is not a name of letters, digits and '_'"
+        }
+        if {$slot ni $names} {
+            lappend names $slot
         }
     }
     return $names
@@ -29,12 +33,7 @@ proc ::shoal::deck::slots {text} {
 #   values: dict SLOT -> text
 #   result: the deck text
 proc ::shoal::deck::fill {name text values} {
-    foreach {- inner} [regexp -all -inline {\{\{([^{}]*)\}\}} $text] {
-        if {![regexp {^[A-Za-z0-9_]+$} $inner]} {
-            error "deck $name: slot {{$inner}} is not a name of letters, digits and '_'"
-        }
-    }
-    set slots [slots $text]
+    set slots [slots $name $text]
     foreach slot $slots {
         if {![dict exists $values $slot]} {
             error "deck $name: slot {{$slot}} is not filled"

@@ -27,6 +27,8 @@ namespace eval ::shoal::pool {
     variable version [dict create]
     # 1 while a batch runs: only then are the digests memoised.
     variable inbatch 0
+    # Channel of the progress lines (one per 10% of a batch).
+    variable progress stderr
     # State of a running batch.
     variable live
 }
@@ -250,6 +252,7 @@ proc ::shoal::pool::run {jobs args} {
     variable stats
     variable digests
     variable inbatch
+    variable progress
     variable live
     set opts [dict create -workers [workers] -dir [::shoal::path build] -label batch]
     foreach {k v} $args {
@@ -314,7 +317,7 @@ proc ::shoal::pool::run {jobs args} {
                 vwait ::shoal::pool::live
                 set pct [expr {100 * [dict get $live done] / [dict get $live total]}]
                 if {$pct >= [dict get $live next]} {
-                    puts stderr "pool: $label: [dict get $live done]/[dict get $live total] runs,\
+                    puts $progress "pool: $label: [dict get $live done]/[dict get $live total] runs,\
                         [dict get $stats hit] cached"
                     dict set live next [expr {($pct / 10 + 1) * 10}]
                 }
