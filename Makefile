@@ -1,25 +1,28 @@
-# SHOAL Makefile: builds what is compiled and runs the tests.
-#   make            check the tools SHOAL needs (the C extension joins here with the solver)
-#   make test       the unit tests (tcltest, tests/all.tcl)
-#   make liberty    the main job on the default specs (bin/shoal all)
-#   make clean      remove build/
+# SHOAL build and test
+
 TCLSH ?= tclsh
 
-.PHONY: all tools test liberty clean
+.PHONY: all setup tools run test clean
 
 all: tools
 
-tools:
-	@for t in $(TCLSH) ngspice sta yosys sha256sum; do \
-	    command -v $$t >/dev/null || { echo "make: $$t is missing; run .ci/setup"; exit 1; }; done
-	@echo 'package require sha256; package require tcltest' | $(TCLSH) \
-	    || { echo "make: tcllib is missing; run .ci/setup"; exit 1; }
+# Install what is missing, as root or through sudo
+setup:
+	@if ! .ci/setup --check >/dev/null 2>&1; then \
+	    if [ "$$(id -u)" = 0 ]; then .ci/setup; else sudo -E .ci/setup; fi; \
+	fi
 
-test: all
-	$(TCLSH) tests/all.tcl
+tools: setup
+	@for t in $(TCLSH) ngspice sta yosys signoff; do \
+	    command -v $$t >/dev/null || { echo "make: $$t is missing"; exit 1; }; done
+	@echo 'package require sha256; package require tcltest; exit [expr {!$$::sha2::accel(critcl)}]' \
+	    | $(TCLSH) || { echo "make: tcllib with its critcl accelerators is missing"; exit 1; }
 
-liberty: all
+run: tools
 	bin/shoal all
+
+test: tools
+	$(TCLSH) tests/all.tcl
 
 clean:
 	rm -rf build

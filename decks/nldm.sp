@@ -1,16 +1,19 @@
-* nldm: one timing arc of {{CELL}}, {{RELATED}} -> {{PIN}}, input slew {{SLEW_PS}} ps, load {{LOAD_FF}} fF
-* Input edge a then edge b, each a straight ramp whose full swing follows from the wanted
-* slew, the header's slew thresholds and slew_derate_from_library. Delay from the input
-* threshold to the output threshold; slew between the output's slew thresholds.
+* NLDM arc {{CELL}} {{RELATED}} to {{PIN}}, {{SLEW_PS}} ps, {{LOAD_FF}} fF
 {{MODELS}}
 .temp {{TEMP}}
 .options {{OPTIONS}}
+
+* Power the cell and tie its side inputs
 vdd vdd 0 {{VDD}}
 {{SIDE}}
+
+* Drive two input edges into the loaded cell
 vin in 0 pwl(0 {{V0}} {{T0}} {{V0}} {{T1}} {{V1}} {{T2}} {{V1}} {{T3}} {{V0}})
 x1 {{PORTS}} {{CELL}}
 cload out 0 {{LOAD}}
 .tran {{STEP}} {{STOP}}
+
+* Measure delay, slew and settled output
 .meas tran delay_a trig v(in) val={{VIN_A}} {{IN_A}}=1 targ v(out) val={{VOUT_A}} {{OUT_A}}=1
 .meas tran slew_a trig v(out) val={{VS1_A}} {{OUT_A}}=1 targ v(out) val={{VS2_A}} {{OUT_A}}=1
 .meas tran settle_a find v(out) at={{T2}}

@@ -1,114 +1,312 @@
-===============================
-SHOAL design review, round 2
-===============================
+==================
+SHOAL review table
+==================
 
-The four cases of a second review of the plan (issue 5, "Cases from a second review of the
-plan"), each judged against the SHOAL architecture. Findings of round 1 (DR-1 to DR-15) stand
-in the SHOAL design review, round 1. The project's review table lists every finding and case
-beside the test, run or pending row that covers it.
+The table below gives you each finding of the SHOAL design review (DR-1 to DR-15 and the
+"Also seen" of round 1, S-1 to S-5 of round 2 on sequential arcs, P-1 to P-4 of round 3 on pin
+capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment), the four cases
+of the project's second review of the plan, and the faults that a probe of the walking
+skeleton found (Probe 1 to 8), each beside the tcltest case, signoff run or
+``signoff/pending`` row that covers it. It was written by reading the design review, the SHOAL
+architecture and the project's code, tests, sign-off configuration and pending list, not the
+logs of any run, and nothing new was simulated for it. Severity follows the consequence: high
+where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
+stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
 
-Scope
-=====
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 7 27 20
 
-- Read: the SHOAL architecture (all parts), the SHOAL design review, round 1, and the code
-  that exists (job pool and cache, ``nldm.sp`` and ``pincap.sp``, the characteriser and the
-  Liberty writer, for sg13g2_inv_1 and sg13g2_buf_8 at typ_1p20V_25C).
-- Not run: no case could be simulated. The ladder deck, OpenSTA dcalc, the field solver and
-  the sampler are not built. Each verdict below comes from reading the plan, and each figure
-  is the case's own illustration or an arithmetic bound stated as such.
-- Verdict: all four cases hold for the plan. None is built yet; each rule below goes into the
-  part it concerns, and each case stands in ``signoff/pending`` until then.
-
-Case 1: delta delay from the rail quiet delay
-=============================================
-
-:Case: OpenSTA grounds coupling caps (reduction factor 1), so the delay it reports is the
-   ``rail`` delay. xtalk_estimate takes its delta from the ``held`` quiet delay, which is
-   shorter because held aggressors follow the victim (about 12% apart in DR-1's case). STA
-   delay plus delta is then off by the rail-held gap, optimistic for hold and pessimistic for
-   setup. Neither comparison sees it: dcalc compares rail with rail, xtalk compares held
-   with held.
-:Concerns: SHOAL architecture, Parts, 9 STA; Parts, 10 xtalk_estimate; Parts, 5 Deck
-   templates (``ladder.sp`` modes).
-:Rule: delta_ps = coupled delay - ``rail`` quiet delay, in xtalk_estimate and in its ngspice
-   side alike, both measured from the victim driver's input threshold to the receiver pin's
-   threshold; the quiet run that sets the alignment window is the same rail run. ``held``
-   stays a reported Miller figure and is no baseline. One check, on the net set, asserts
-   OpenSTA delay (driver arc plus wire arc) + delta_ps = coupled ngspice delay within 5% or
-   2 ps, for same and opposite direction, victim rise and fall.
-:Status: not built yet. Pending: ``plan:review2:delta_base``; the rule stands in
-   ``plan:part:xtalk_estimate`` and ``plan:part:sta``.
-
-Case 2: combinations with no held-out point
-===========================================
-
-:Case: A combination is (driver, receiver, corner): 3 x 3 x 12 = 108 by the Budgets' count,
-   against 24 held-out points in CI, so at least 84 have none. xtalk_estimate refuses only a
-   combination whose points miss, so one with no point is offered untested, and "the gate
-   holds on all that is offered" does not follow. The full run's larger list is for
-   histograms and need not cover every combination.
-:Concerns: SHOAL architecture, Proof, accuracy gates; Budgets, the xtalk row; Parts,
-   10 xtalk_estimate.
-:Rule: xtalk_estimate answers a combination only if a committed pass list names it, and
-   refuses every other with an error naming the combination. The full run's held-out list
-   has at least one point in each of the 108 combinations and writes the pass list, committed
-   beside the driver models under ``models/xtalk/``; a combination that misses stands in
-   ``signoff/pending`` by name with its measured error. CI's 24 points come from passing
-   combinations, and one test asks for a combination off the list and expects the refusal.
-:Status: not built yet. Pending: ``plan:review2:untested_combinations``; the rule stands in
-   ``plan:part:xtalk_estimate``.
-
-Case 3: the aggressors' own ground capacitance
-==============================================
-
-:Case: The corner table holds only the victim's Cg, Cc_left and Cc_right; the ladder, the
-   aggressors' ``*D_NET`` entries and the estimator also need each aggressor's Cg, and the
-   plan gives none. An outer wire has an open side, so its Cg is larger than the shielded
-   victim's; with the victim's value a weakly driven aggressor switches too fast, and glitch
-   and delta delay are off. The estimator and its ngspice side share the ladder values, so
-   their comparison cannot see it.
-:Concerns: SHOAL architecture, Parts, 2 Field solver (``-matrix``); Parts, 4 Corners; Parts,
-   5 Deck templates (``ladder.sp``); Parts, 8 SPEF writer; Parts, 10 xtalk_estimate;
-   Outputs (``build/corners/LAYER.csv``).
-:Rule: at each corner's recorded geometry (nominal for typ) a ``-matrix`` solve gives the
-   left and right wires' own Cg and the left-right coupling, recorded with the corner beside
-   the victim's split. ``ladder.sp`` gives each aggressor line its own Cg; the aggressor nets'
-   ``*D_NET`` entries carry it; xtalk_estimate reads it from the corner table and its ngspice
-   side from its own fresh ``-matrix`` solve. Cg of any wire is never scaled; kM and km
-   scale the victim's couplings only. Checks: on Metal2 1x/1x each outer wire's Cg exceeds
-   the victim's; the element-by-element SPEF test covers the aggressors' ground caps.
-:Status: not built yet. Pending: ``plan:review2:aggressor_cg``; the rule stands in
-   ``plan:part:fd``, ``plan:part:corners``, ``plan:part:ladder``, ``plan:part:spef`` and
-   ``plan:part:xtalk_estimate``.
-
-Case 4: permittivity in the field-solve cache key
-=================================================
-
-:Case: Sample solves are cached by geometry, grid options and the solver build's hash; ER
-   comes from the kit's ITF at run time and is in none of them. After a kit update that
-   changes only an ER, every solve hits the cache and the corners keep the old values, while
-   the report carries the new run id. CI starts from an empty cache and never sees it; the
-   ngspice cache, which hashes every file it loads, has no such gap.
-:Concerns: SHOAL architecture, Parts, 3 Sampler; Parts, 6 Job pool and cache.
-:Rule: the key of a solve is SHA-256 of the solver's complete input as handed to
-   ``shoal::fd::solve``: every conductor rectangle, every dielectric layer's bottom, top and
-   ER, the ground plane, the walls, the grid options and the solver build's hash. One test
-   changes one dielectric's ER alone and asserts that the key changes.
-:Status: not built yet. Pending: ``plan:review2:fd_key_er``; the rule stands in
-   ``plan:part:sampler``.
-
-Judged wrong
-============
-
-None. Three details of the cases are off, and none changes a verdict:
-
-- Case 2 takes 12 RC corners from the Budgets row, while Outputs names four corners
-  (typ_25c, cmax_125c, cmin_m40c, cmax_150c); its example corner, cmin_150c, is not among
-  them. With four corners there are 36 combinations, and 24 points still leave at least 12
-  without one. The plan should settle its corner list.
-- Case 3 says STA of the aggressor nets is optimistic. The STA part times the victims only,
-  so within the plan the aggressors' ground caps are wrong in the SPEF output, not in a
-  check; the case stands on the ladder and the estimator.
-- Case 4's "up to 5%" is the bound for a field entirely in oxide: 3.9 / 4.1 = 0.951, old
-  values 5.1% high (the kit's typical ITF gives ox2 ER 4.1, read). A change of ox2 alone
-  moves Metal2 capacitance less, since Cg to the layer below passes through ox1.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1 dcalc compared unlike networks
+     - cmax_125c, Metal2 1x/1x, 500 um, buf_8 into inv_1/A: OpenSTA grounds Cc while held
+       aggressors follow the victim, about 12% apart against a 5% bar
+     - medium
+     - The dcalc comparison uses ngspice in ``rail`` mode, the network OpenSTA times; ``held``
+       is reported beside it as a Miller figure
+     - ``plan:part:sta``, ``plan:part:ladder``
+   * - DR-2 kM absorbed the gap between the point solve and the sampled Cmax
+     - Metal2 1x/1x at 200 samples: Cmax scatters 0.5% around the point's Ctot, so kM swings
+       by 0.7% and falls below 1 at cmax for many seeds
+     - high
+     - The point's split is scaled to Cmax and kM comes from the paired draws
+     - When built, the corners hand case and paired against unpaired kM;
+       ``plan:part:corners``
+   * - DR-3 the xtalk reference lacked kM
+     - cmax_125c, 1x/4x, 500 um: the estimator uses kM Cc, the reference a bare FD solve, and
+       kM - 1 of 1.5 to 5% uses most of the 5% and 15 mV bars
+     - high
+     - The reference takes a fresh FD solve at the recorded geometry times the recorded kM or
+       km
+     - When built, the held-out xtalk check, which the ``lr_swap`` fault must fail;
+       ``plan:part:xtalk_estimate``, ``plan:fault:lr_swap``
+   * - DR-4 two planted faults claimed by checks that cannot see them
+     - TC1 negated at 125 C moves estimator and reference alike; kM on Cg moves SPEF total
+       cap by 0.2% on 1x/1x
+     - high
+     - The TC1 fault runs the R test with 1.35 as a literal; the kM fault runs an
+       element-by-element SPEF test on a 1x/4x cmax net that asserts ``|kM - 1| > 0.01``
+       first
+     - ``plan:fault:tc1_sign_flip``, ``plan:fault:km_on_cg``, ``plan:part:r_per_um``,
+       ``plan:part:spef``
+   * - DR-5 no kit table at 150 C
+     - signoff's reference check at slow_1p08V_150C has no kit table to read, and a missed
+       median cannot stand pending, so CI stays red
+     - medium
+     - ``unlike_kit`` on that corner in the locked limits; logic, liberty and arcs still judge
+       it, and the reports say no reference median is made there
+     - In place: ``unlike_kit`` in ``signoff/shoal.limits.toml``, held by the lock check of
+       ``signoff run signoff/shoal.toml``; ``shoal:liberty:slow_1p08V_150C/present``,
+       ``plan:part:reports``
+   * - DR-6 kM at wide spacing is sampling noise
+     - Metal2 4x/4x at 200 samples: the standard error on kM is about 5% against an effect of
+       0.4%
+     - high
+     - As DR-2, plus a bootstrap standard error per coefficient, ``|k - 1| < 2 SE`` printed as
+       unresolved, shipped tables from the 3,000-sample run
+     - When built, bootstrap against analytic SE on a Gaussian case; ``plan:part:corners``,
+       ``plan:output:misalignment_tables``
+   * - DR-7 estimator and reference shared the alignment search
+     - 2 mm Metal2 at cmax_150c: the far end crosses 0.2 ns after the near end, outside an
+       11-point window, and both sides miss alike
+     - high
+     - A worst skew in an end interval is an error on each side; the reference sweeps its own
+       grid, a step of at most half the faster slew, at most 24 points, then 3 around the best
+     - ``plan:part:xtalk_estimate``
+   * - DR-8 the cache key left out the compiled device models
+     - psp103.osdi rebuilt in place: every key still hits and old results return as new
+     - high
+     - The key hashes each ``osdi`` file of the ``.spiceinit``, every file loaded through
+       ``.lib``, ``.include`` and sourcepath, the ``.spiceinit`` text, the ngspice version
+       line, PDK_ROOT and PDK; remote jobs recompute it
+     - Built: ``pool-key-osdi-1``, ``pool-run-osdi-1``, ``pool-key-model-1``,
+       ``pool-key-model-2``, ``pool-key-model-3``, ``pool-key-sourcepath-1``, ``pool-key-temp-1``,
+       ``pool-key-options-1``, ``pool-key-spiceinit-1``, ``pool-fail-meas-1``, ``pool-fail-syntax-1``,
+       ``pool-fail-batch-1``, ``pool-run-hit-1``; faults ``key_osdi`` and ``key_temperature`` in
+       ``signoff run``. Not built: ``plan:part:pool-remote``, ``plan:deck:signoff_header``
+   * - DR-9 the ITF repeats a dielectric name
+     - ``oxTopMetal2`` twice around TopMetal2: a reader keyed by name keeps one 1.5 um layer
+       and Cc drops about 20% silently
+     - high
+     - Dielectrics are an ordered list in which a repeat stacks; a conductor taller than the
+       dielectrics above its base is an error naming file, line and layer
+     - When built, stack reader tests on stacks in ``tests/cases/`` and on the kit's ITF;
+       ``plan:part:stack``
+   * - DR-10 150 C reference, DR-5 found again
+     - As DR-5
+     - medium
+     - As DR-5
+     - As DR-5
+   * - DR-11 CI with an empty cache did not fit
+     - Held-out ladder runs, full characterisation and serial FD took 80 to 115 min against 60
+     - medium
+     - A counted CI table in the Budgets, fixed held-out points in CI and the rest in the full
+       run, the Liberty judged as committed with one cell rebuilt
+     - No timed test, since budgets are benchmark figures; ``.ci/run`` rebuilds the typ
+       Liberty and ``reports/char-typ_1p20V_25C.md`` gives its run count and wall time; each
+       part's own pending row
+   * - DR-12 FD solves serial, uncached and run again in fault copies
+     - 12,928 solves at 0.05 to 0.2 s in one tclsh, and each fault copy re-ran the Monte Carlo
+     - medium
+     - Solves go through the pool, cached by the complete solver input; the corner arithmetic
+       reads the cache; each fault runs a targeted command
+     - The built faults run one test each (``signoff/shoal.toml``); ``plan:part:sampler``,
+       ``plan:fault:km_on_cg``, ``plan:fault:lr_swap``, ``plan:fault:tc1_sign_flip``,
+       ``plan:fault:lumped_coupling``
+   * - DR-13 kM at 200 samples, DR-2 and DR-6 found again
+     - Paired standard error of C'max - Cmax 0.10% against 0.50% unpaired
+     - high
+     - As DR-2 and DR-6
+     - ``plan:part:corners``
+   * - DR-14 xtalk_estimate could not meet 20 ms a query
+     - 96 transients at N = 100 take 0.5 to 2 s a query
+     - low
+     - The skew is searched on the superposed linear response and only the best skew and its
+       neighbours get the full model, 50 ms a figure
+     - A benchmark figure in the reports, not a timed test; ``plan:part:xtalk_estimate``,
+       ``plan:part:reports``
+   * - DR-15 a fixed-R Thevenin driver misses the delta-delay bar
+     - Metal2 1x/1x: opposite aggressors pull a saturated output back 150 mV, the model
+       restores about 25% too much current and reports too short a delta
+     - medium
+     - The driver's output stage is a current source I(V_in, V_out) from ngspice DC sweeps,
+       with Newton at the node
+     - When built, delta delay against ngspice within 5% or 2 ps; ``plan:part:xtalk_fits``,
+       ``plan:part:hold``, ``plan:part:xtalk_estimate``
+   * - Also seen, a 7x7 NLDM grid misses between points
+     - inv_1 fall at 2.51 ns and 12.2 fF: 378.9 ps simulated, 334.8 ps interpolated, -11.6%
+     - high
+     - Midpoint refinement to 2%, at most 12 points an axis; an arc still missing is left out
+       of the Liberty and listed
+     - Built: ``char-arc-refine-1``, ``char-arc-refine-2``, ``char-arc-limit-1``, ``char-splits-*``,
+       ``liberty-write-misses-1``, ``table-bilinear-offgrid-1``, ``table-bilinear-last-interval-1``,
+       ``table-bilinear-last-interval-2``; the arcs check of ``signoff run``
+   * - S-1 a failing probe stopped every setup bisection
+     - Slow corner, setup near 190 ps: the +10 ps probe fails, Q never rises, the CLK to Q
+       ``.meas`` finds no crossing and the run is an error
+     - medium
+     - ``seq.sp`` measures only values that always exist and reads the crossing only when Q
+       switched; no capture is a fail verdict, an ngspice error still an error
+     - ``plan:cell:sg13g2_dfrbp_1``
+   * - S-2 the pulse-width bracket ended below the narrowest full-swing pulse
+     - A 2.5 ns transition reaches the rails only above 4.2 ns, past the 2 ns bracket, so no
+       bracket is found at any PVT
+     - medium
+     - A full-swing trapezoid, bisected from S/0.6 to that floor plus 2 ns, entries set by the
+       floor marked
+     - ``plan:cell:sg13g2_dfrbp_1``
+   * - S-3 the pulse-width criterion converged on the metastable point
+     - With no push-out rule the bisection lands where the latch balances, and the verdict
+       depends on the stop time
+     - high
+     - The push-out rule for clock pulses; for RESET_B, Q within 10% of VSS at release and an
+       unpushed capture after it
+     - ``plan:cell:sg13g2_dfrbp_1``
+   * - S-4 the push-out allowance depended on the load
+     - CLK to Q rise is 0.29 ns at 1 fF and 1.58 ns at 0.3 pF, so a flop driving 5 fF with
+       data at the written setup is 150 ps late
+     - high
+     - The push-out reference is taken at the smallest index load, stated in the report
+     - ``plan:cell:sg13g2_dfrbp_1``
+   * - S-5 constraint refinement stopped at the check's own bound
+     - Fast-corner hold near -40 ps: edge midpoints at 1.9 ps pass, the cell centre is 3.8 ps
+       off, and the off-grid check drops the table
+     - medium
+     - Refinement at 2.5% or 1 ps, cell centres probed too, bisection to 0.1 ps
+     - When built, the off-grid constraint check within 5% or 2 ps;
+       ``plan:cell:sg13g2_dfrbp_1``
+   * - P-1 a delay-matched pin capacitance fails signoff's capacitance check
+     - inv_1/A at typ: 2.58 fF delay-matched against signoff's 3.75 fF, outside its factor of
+       1.35; every pin measured fails alike
+     - medium
+     - ``differs = {capacitance = ...}`` under ``[models]`` in ``signoff/shoal.toml`` with its
+       reason; clamping to the 1.35 floor was rejected as a value chosen to suit the judge
+     - ``plan:part:pincap_delay_matched``
+   * - P-2 the definition was ill-posed and its check too weak
+     - A 3% stage-delay window accepts 2.28 to 2.88 fF for inv_1 and cannot see a rise/fall
+       swap (0.8%) or a doubled dfrbp_1/D behind buf_8 (1.4%)
+     - high
+     - Per pin, edge and PVT, fitted with the cell's own output as driver at the middle slew;
+       a fresh fit within 1% with a planted rise/fall swap; 3% stage delay at unseen slews and
+       drivers
+     - ``plan:part:pincap_delay_matched``
+   * - P-3 the timed path on mux2_1/S
+     - OpenSTA reports the slower sense of S, 24 to 31% from the other, while the ngspice
+       chain holds one state: a 10% miss
+     - medium
+     - ``set_case_analysis`` on side pins and an assertion on the arc used
+     - ``plan:part:pincap_delay_matched``
+   * - P-4 a mixed chain that misses names no cell
+     - A miss on a chain of several cell types points at none of them
+     - low
+     - One cell type per chain; a mixed chain's miss lists every cell
+     - ``plan:part:pincap_delay_matched``
+   * - X-1 the alignment window missed the worst skew
+     - A window tied to the victim's input edge and slews put the worst on its edge in 22 of 32
+       delta figures; on 1000 um Metal2 the aggressor must switch 70 to 140 ps early
+     - high
+     - A window from quiet runs of victim and aggressor that holds every skew at which the
+       noise pulse can overlap the victim's transition at the receiver pin
+     - ``plan:part:xtalk_estimate``
+   * - X-2 a noise failure was timed as a delay
+     - a21oi_1 victim on 200 um Metal2 1x/1x with nand2_2 aggressors: a 535 to 662 mV glitch
+       drags it back across 50%, and the delta, up to +2 ns, grows with the window
+     - high
+     - More than one threshold crossing, or a quiet glitch across the threshold, is
+       ``noise_failure`` with the glitch peak, counted by the glitch check and listed by the
+       delta check
+     - ``plan:part:xtalk_estimate``
+   * - X-3 the xtalk check's budget
+     - A delta figure costs 23 to 105 runs of 0.5 to 2.8 s, so the CI points would not fit 60
+       minutes
+     - medium
+     - One ngspice process per skew sweep (``alterparam`` and repeated ``tran``), CI points at
+       or under 500 um, long routes in the full run
+     - ``plan:part:xtalk_estimate``
+   * - Case 1 delta delay from the rail quiet delay
+     - OpenSTA reports the ``rail`` delay while the delta came from the shorter ``held`` one,
+       so STA delay plus delta is off by their gap and neither comparison sees it
+     - high
+     - Delta delay from the ``rail`` quiet delay on both sides; one check that OpenSTA delay
+       plus delta equals the coupled ngspice delay within 5% or 2 ps
+     - ``plan:review2:delta_base``, with ``plan:part:xtalk_estimate`` and ``plan:part:sta``
+   * - Case 2 combinations with no held-out point
+     - Most (driver, receiver, corner) combinations have no held-out point, and xtalk_estimate
+       answers them untested
+     - high
+     - xtalk_estimate answers only the combinations on a committed pass list that the full
+       run writes; a test asks for one off the list and expects the refusal
+     - ``plan:review2:untested_combinations``, with ``plan:part:xtalk_estimate``
+   * - Case 3 aggressor wires' own Cg
+     - The ladder, the aggressors' ``*D_NET`` entries and the estimator have only the victim's
+       Cg, and estimator and ngspice share the error
+     - high
+     - Each corner records the left and right wires' own Cg from a ``-matrix`` solve, used by
+       every consumer; on Metal2 1x/1x each outer Cg must exceed the victim's
+     - ``plan:review2:aggressor_cg``, with ``plan:part:fd``, ``plan:part:corners``,
+       ``plan:part:ladder``, ``plan:part:spef`` and ``plan:part:xtalk_estimate``
+   * - Case 4 the FD cache key leaves out ER
+     - After a kit update that changes only an ER every solve hits the cache, the corners keep
+       the old values under a new run id, and CI's empty cache never sees it
+     - high
+     - The key hashes the complete solver input, every dielectric's bottom, top and ER
+       included; a test changes ER alone and sees the key change
+     - ``plan:review2:fd_key_er``, with ``plan:part:sampler``
+   * - Probe 1 a cache entry cut short or edited
+     - A pincap entry with one byte of an exponent cut wrote ``capacitance : 1.87284e+11`` with
+       exit 0, and an edited nldm value dropped an arc
+     - high
+     - Each entry's first line carries its key and the SHA-256 of key and measures, checked on
+       every read; a failed entry is moved to ``KEY.failed-check`` with a line and the deck runs
+       again; a pin capacitance must lie in 0 < C < ``pincap_max_ff``
+     - ``pool-cache-seal-1``, ``pool-cache-cut-1``, ``pool-cache-edit-1``,
+       ``pool-cache-header-1``, ``pool-cache-other-key-1``, ``pool-cache-garbled-1``,
+       ``char-pincap-check-*``
+   * - Probe 2 an error inside the pool's handler hung the batch
+     - An unwritable cache folder or a deck deleted under a running batch left ``vwait``
+       waiting forever
+     - high
+     - Any handler error ends the batch with that error, stops its ngspice runs and exits 1
+     - ``pool-handler-entry-1``, ``pool-handler-deck-1``
+   * - Probe 3 two runs in one build folder collided
+     - A second run in the same ``build/`` hung or reported a false missing measure
+     - medium
+     - A lock on the build folder for the length of a run; a second run stops at once naming
+       the lock and the pid that holds it; a lock of an ended process is taken over
+     - ``pool-lock-held-1``, ``pool-lock-stale-1``, ``pool-lock-empty-1``,
+       ``pool-lock-nested-1``, ``cli-locked-1``
+   * - Probe 4 an interrupted run left ngspice running and stray files
+     - Killing the run left its ngspice children and ``.sp``, ``.log`` and ``.tmp`` files
+     - medium
+     - Each ngspice is watched by a shell whose input is a pipe from the run; the run folders
+       are cleared at the start of a batch; temporary files are removed on every error path
+     - ``pool-interrupt-1``, ``pool-runs-cleared-1``, ``shoal-writefile-1``
+   * - Probe 5 the Liberty and its report out of step
+     - An unwritable ``reports/`` after the Liberty was renamed left a new Liberty beside an
+       old report
+     - medium
+     - Both are written to temporary names and renamed together
+     - ``shoal-writefiles-1`` to ``-3``
+   * - Probe 6 a threshold typo in a kit header
+     - ``input_threshold_pct_rise : 5`` in place of 50 was accepted
+     - high
+     - Delay thresholds must lie within the slew thresholds, else an error naming file,
+       attribute and value
+     - ``kit-thresholds-delay-typo-1``, ``-low-1``, ``-low-2``, ``-high-1``
+   * - Probe 7 unclear errors for an empty cell list or an unknown PVT
+     - ``-cells ""`` gave ``key "ctx" not known in dictionary``
+     - low
+     - Clear errors that list the valid cells and PVTs
+     - ``cli-cells-empty-1``, ``cli-pvt-unknown-1``, ``cli-cell-unknown-1``
+   * - Probe 8 mutants that survived the tests
+     - ``$rise <= 0 || $fall <= 0`` as ``&&``, and a broken redirection of ``ngspice -v``, passed
+       every test
+     - medium
+     - Cases with only one edge non-positive, and an ``ngspice -v`` that fails or prints on
+       stderr alone
+     - ``char-pincap-check-rise-1``, ``char-pincap-check-fall-1``, ``pool-version-fails-1``,
+       ``pool-version-stderr-1``

@@ -1,14 +1,4 @@
-# all.tcl -- runs every tests/*.test of SHOAL with tcltest, each file in its own tclsh,
-# and exits 1 unless every test ran and passed.
-#
-#   tclsh tests/all.tcl ?tcltest options?
-#   tclsh tests/all.tcl -file pool.test -match pool-key-temp-1     one test, as a fault runs it
-#
-# tcltest's runAllTests prints the totals but leaves the exit status alone. The totals
-# of all files are taken from tcltest::numTests as cleanupTests is entered at the end
-# of runAllTests (before it resets them); the run fails when a test failed, when no
-# test ran, when a test file exited with an error, and, in a whole run, when a test was
-# skipped or Passed differs from Total.
+# Test runner
 
 package require Tcl 8.6
 package require tcltest
@@ -21,7 +11,8 @@ namespace eval ::shoal::all {
     variable totals {}
 }
 
-# ::shoal::all::snapshot -- keep the totals as runAllTests calls cleanupTests 1.
+# Keep the totals as runAllTests enters cleanupTests, which resets them. runAllTests
+# prints the totals but leaves the exit status at 0, so this script sets it.
 proc ::shoal::all::snapshot {cmd op} {
     variable totals
     if {[lindex $cmd 1] eq "1"} {
@@ -30,8 +21,10 @@ proc ::shoal::all::snapshot {cmd op} {
 }
 trace add execution ::tcltest::cleanupTests enter ::shoal::all::snapshot
 
+# Run every test file, each in its own tclsh
 set failed_files [runAllTests]
 
+# Collect the problems
 set t [dict merge {Total 0 Passed 0 Skipped 0 Failed 0} $::shoal::all::totals]
 set problems {}
 if {$failed_files} {
@@ -43,9 +36,10 @@ if {[dict get $t Total] == 0} {
 if {[dict get $t Failed] > 0} {
     lappend problems "[dict get $t Failed] tests failed"
 }
-# A run narrowed by -match or -skip (a fault's targeted command) leaves the other tests
-# unselected, which tcltest counts as skipped; SHOAL's tests have no constraints, so in a
-# whole run a skip is a fault of the run.
+
+# Allow skips only in a run narrowed by -match or -skip, where tcltest counts the tests
+# left unselected as skipped. SHOAL's tests have no constraints, so a skip in a whole run
+# is a fault.
 set narrowed [expr {[lsearch -exact $argv -match] >= 0 || [lsearch -exact $argv -skip] >= 0}]
 if {$narrowed} {
     if {[dict get $t Passed] + [dict get $t Failed] == 0} {
@@ -59,6 +53,8 @@ if {$narrowed} {
         lappend problems "[dict get $t Passed] of [dict get $t Total] tests passed"
     }
 }
+
+# Report the totals
 puts [outputChannel] "all.tcl: [dict get $t Total] tests, [dict get $t Passed] passed,\
     [dict get $t Skipped] skipped, [dict get $t Failed] failed"
 if {[llength $problems]} {

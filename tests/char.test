@@ -1,19 +1,11 @@
-# char.test -- shoal::char (architecture, part 7): the pure parts (ramp, outdir, halve,
-# checks, centres, splits, worst, hookup, edges, tables_of) on hand cases, and two
-# short real simulations of sg13g2_inv_1 at typ_1p20V_25C through the pool, in a
-# temporary build folder (three ngspice runs, about 1 s):
-#   - one point of the nldm deck against a deck written here by hand, with a 4x finer
-#     .tran step and reltol=1e-5: the four table values agree within 0.5%;
-#   - pin capacitance by charge over swing against the gate capacitance W*L*Cox of the
-#     inverter's two transistors (hand figure), within 20%.
+# Characteriser tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-# The pool's progress lines go to stdout: tcltest counts a test file's stderr output
-# as an error of the file.
+# Send progress lines to stdout, since tcltest counts output on stderr as an error
 set ::shoal::pool::progress stdout
 proc tcltest::cleanupTestsHook {} {
     set ::shoal::char::pool_opts {}
@@ -36,7 +28,7 @@ proc ::shoal::test::char::thctx {args} {
     return [dict create thresholds [dict merge $kit_th $args]]
 }
 
-# --- ramp: full-swing time of the input ramp ---
+# Check the input ramp's full swing
 
 test char-ramp-1 {100 ps slew, 20/80, derate 1: full swing 100/0.6 = 166.67 ps (hand)} -body {
     ::shoal::test::near [::shoal::char::ramp [::shoal::test::char::thctx] 100 rise] [expr {100 / 0.6}] 1e-12
@@ -53,7 +45,7 @@ test char-ramp-3 {rise reads the rise thresholds (20/80: 166.67 ps), fall the fa
         [::shoal::test::near [::shoal::char::ramp $ctx 100 fall] 125 1e-12]
 } -result {1 1}
 
-# --- outdir ---
+# Check the output direction
 
 test char-outdir-1 {positive_unate keeps the direction, negative_unate turns it} -body {
     list [::shoal::char::outdir positive_unate rise] [::shoal::char::outdir positive_unate fall] \
@@ -64,7 +56,7 @@ test char-outdir-error-1 {non_unate is an error naming it} -body {
     ::shoal::char::outdir non_unate rise
 } -returnCodes error -match glob -result {timing_sense 'non_unate' is not*}
 
-# --- halve ---
+# Check halving
 
 test char-halve-1 {halving intervals 0 and 2 of {10 20 40 80} adds 15 and 60} -body {
     ::shoal::test::same_numbers [::shoal::char::halve {10 20 40 80} {0 2}] {10 15 20 40 60 80}
@@ -75,7 +67,7 @@ test char-halve-2 {halving the last interval of {10 20 40} adds 30; halving none
         [::shoal::char::halve {10 20 40} {}]
 } -result {1 {10 20 40}}
 
-# --- checks and centres on a 3x2 grid: slews {10 20 40}, loads {1 4} ---
+# Check midpoints and centres on slews {10 20 40} by loads {1 4}
 
 test char-checks-1 {3x2 grid: 2 slew intervals x 2 load lines + 1 load interval x 3 slew lines = 7 midpoints} -body {
     set c [::shoal::char::checks {10 20 40} {1 4}]
@@ -92,7 +84,7 @@ test char-checks-2 {2x2 grid: 2 + 2 midpoints, one centre} -body {
     list [llength [::shoal::char::checks {10 20} {1 4}]] [llength [::shoal::char::centres {10 20} {1 4}]]
 } -result {4 1}
 
-# --- splits: intervals to halve, worst first, within max_points ---
+# Check the intervals to halve
 
 test char-splits-worst-1 {slew intervals worst first: interval 2 (9%) before 0 (7%, its worse miss)} -body {
     ::shoal::char::splits {{5.0 s 0 0} {9.0 s 2 1} {3.0 l 1 1} {7.0 s 0 3}} s 7 12
@@ -124,7 +116,7 @@ test char-splits-max-3 {at the limit (12 of 12) and past it (13 of 12): none} -b
     list [::shoal::char::splits {{5.0 s 0 0}} s 12 12] [::shoal::char::splits {{5.0 s 0 0}} s 13 12]
 } -result {{} {}}
 
-# --- worst: per table, the largest error ---
+# Check the worst error per table
 
 test char-worst-1 {per table the largest error, given in both orders} -body {
     set errs {
@@ -144,7 +136,7 @@ test char-worst-2 {10% before 9.5%: numbers, not text, are compared} -body {
     lindex [::shoal::char::worst $errs] 0
 } -result {cell_rise 10.00 30 1}
 
-# --- hookup ---
+# Check the instance hookup
 
 # A made-up two-input cell, Y = !(A&B), ports Y A B VDD VSS.
 proc ::shoal::test::char::nandctx {} {
@@ -168,7 +160,7 @@ test char-hookup-error-3 {an output not in the netlist's ports is an error} -bod
     ::shoal::char::hookup [::shoal::test::char::nandctx] A Z {B 1}
 } -returnCodes error -match glob -result {*sg13g2_test_2*}
 
-# --- tables_of: measures (s, V) to the four table values (ps) ---
+# Check measures against table values
 
 proc ::shoal::test::char::tctx {args} {
     variable kit_th
@@ -202,7 +194,7 @@ test char-tables-of-settle-2 {an output 2.1% of 1.2 V off its rail (just past 2%
     ::shoal::char::tables_of [::shoal::test::char::tctx] {A Y negative_unate {}} $m here
 } -returnCodes error -match glob -result {sg13g2_test_1 A -> Y at here: output at 0.0252 V*not within 2%*}
 
-# --- real simulation: sg13g2_inv_1 at typ_1p20V_25C ---
+# Simulate sg13g2_inv_1 at typ_1p20V_25C
 
 namespace eval ::shoal::test::char {
     variable ctx {}
@@ -298,6 +290,38 @@ namespace eval ::shoal::test::char {
                               + 1.12 * 0.13 * 3.9 * 8.8542e-12 / 1.9704e-9) * 1e3}]
 }
 
+# Check the pin capacitance bounds
+
+test char-pincap-check-ok-1 {rise 2.5 fF and fall 2.4 fF, bound 1000 fF: accepted} -body {
+    ::shoal::char::pincap_check sg13g2_inv_1 A 2.5 2.4 1000
+} -result {}
+
+test char-pincap-check-rise-1 {rise -0.1 fF with fall 2.4 fF: an error naming cell, pin and edge} -body {
+    ::shoal::char::pincap_check sg13g2_inv_1 A -0.1 2.4 1000
+} -returnCodes error -errorCode {SHOAL CHAR PINCAP} -match glob -result {sg13g2_inv_1/A: rise capacitance -0.1 fF*}
+
+test char-pincap-check-fall-1 {fall -0.1 fF with rise 2.5 fF: an error naming the fall edge} -body {
+    ::shoal::char::pincap_check sg13g2_inv_1 A 2.5 -0.1 1000
+} -returnCodes error -errorCode {SHOAL CHAR PINCAP} -match glob -result {sg13g2_inv_1/A: fall capacitance -0.1 fF*}
+
+test char-pincap-check-zero-1 {fall exactly 0 fF (the limit: positive) is an error} -body {
+    ::shoal::char::pincap_check sg13g2_inv_1 A 2.5 0 1000
+} -returnCodes error -errorCode {SHOAL CHAR PINCAP} -match glob -result {*fall capacitance 0 fF*}
+
+test char-pincap-check-bound-1 {rise 1000.1 fF, just past the 1000 fF bound, is an error; 999.9 is accepted} -body {
+    list [catch {::shoal::char::pincap_check sg13g2_buf_8 A 1000.1 2.4 1000} message] $message \
+        [::shoal::char::pincap_check sg13g2_buf_8 A 999.9 2.4 1000]
+} -result {1 {sg13g2_buf_8/A: rise capacitance 1000.1 fF by charge over swing is not within 0 < C < 1000 fF} {}}
+
+test char-pincap-check-cut-1 {a value whose exponent was cut (4.49482e-1 C over 1.2 V, 3.7e14 fF) is an error} -body {
+    ::shoal::char::pincap_check sg13g2_inv_1 A 2.5 [expr {4.49482e-1 / 1.2 * 1e15}] 1000
+} -returnCodes error -errorCode {SHOAL CHAR PINCAP} -match glob -result {*fall capacitance 3.74568e+14 fF*}
+
+test char-pincap-check-nan-1 {NaN and a word are errors} -body {
+    list [catch {::shoal::char::pincap_check sg13g2_inv_1 A NaN 2.4 1000}] \
+        [catch {::shoal::char::pincap_check sg13g2_inv_1 A 2.5 q 1000}]
+} -result {1 1}
+
 test char-pincap-hand-0 {the hand figure W*L*Cox of inv_1's two gates is 4.034 fF} -body {
     format %.3f $::shoal::test::char::cgate_ff
 } -result 4.034
@@ -312,7 +336,7 @@ test char-pincap-hand-1 {inv_1 pin A capacitance (charge over swing) within 20% 
     set ::shoal::char::pool_opts {}
 } -result {1 1}
 
-# --- arc: the refinement loop, on a table of known curvature (no ngspice) ---
+# Refine a table of known curvature without ngspice
 # fill is replaced by a stub that gives every table f(s, l) = 10 + s^2 + l. Along the
 # load axis f is linear (no load interval misses); along the slew axis the midpoint of
 # [a, b] lies (b - a)^2 / 4 below the bilinear value (hand). At l = 1, the worst load

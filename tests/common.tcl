@@ -1,30 +1,25 @@
-# common.tcl -- helpers shared by SHOAL's unit tests (sourced by each tests/*.test):
-# the project's root, one fresh temporary folder per test file outside the project,
-# byte edits of copies, and comparison of numbers within a relative tolerance.
-#
-# Nothing here writes under the project or the kit: every file a test makes lies in
-# the folder of ::shoal::test::tmpdir, deleted when the test file ends.
+# Test helpers
 
 namespace eval ::shoal::test {
-    # The project's root: tests/common.tcl is one folder below it.
+    # Project root, one folder above tests
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # The test file's temporary folder, made on first use.
+    # Temporary folder of the test file, made on first use
     variable tmp {}
-    # Serial number of scratch folders.
+    # Serial number of scratch folders
     variable serial 0
 }
 
-# ::shoal::test::path -- a path under the project's root.
 proc ::shoal::test::path {args} {
     variable root
     return [file join $root {*}$args]
 }
 
-# ::shoal::test::tmpdir -- this test file's temporary folder, in the system's temporary
-# folder (file tempfile), never under the project.
+# Keep every file a test makes in the system's temporary folder, so that no test writes
+# under the project or the kit.
 proc ::shoal::test::tmpdir {} {
     variable tmp
     if {$tmp eq {}} {
+        # Put a folder in place of a file tempfile name, since Tcl 8.6 has no tempdir
         close [file tempfile name shoal_test_]
         file delete $name
         file mkdir $name
@@ -33,8 +28,6 @@ proc ::shoal::test::tmpdir {} {
     return $tmp
 }
 
-# ::shoal::test::scratch -- a new empty folder inside tmpdir.
-#   label: part of its name, to read in an error
 proc ::shoal::test::scratch {label} {
     variable serial
     set dir [file join [tmpdir] [incr serial]_$label]
@@ -43,7 +36,6 @@ proc ::shoal::test::scratch {label} {
     return $dir
 }
 
-# ::shoal::test::cleanup -- delete the temporary folder (tcltest's cleanupTestsHook).
 proc ::shoal::test::cleanup {} {
     variable tmp
     if {$tmp ne {} && [file isdirectory $tmp]} {
@@ -52,7 +44,6 @@ proc ::shoal::test::cleanup {} {
     set tmp {}
 }
 
-# ::shoal::test::write -- write a text file (lf line ends, utf-8).
 proc ::shoal::test::write {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]
@@ -62,7 +53,6 @@ proc ::shoal::test::write {path text} {
     return $path
 }
 
-# ::shoal::test::read -- the text of a file.
 proc ::shoal::test::read {path} {
     set f [open $path r]
     fconfigure $f -encoding utf-8
@@ -71,9 +61,8 @@ proc ::shoal::test::read {path} {
     return $text
 }
 
-# ::shoal::test::flipbyte -- XOR one byte of a file with 1, in place.
-#   offset: byte offset; end-relative when negative (-1: the last byte)
 proc ::shoal::test::flipbyte {path offset} {
+    # Count a negative offset from the end
     set size [file size $path]
     if {$offset < 0} {
         set offset [expr {$size + $offset}]
@@ -83,6 +72,8 @@ proc ::shoal::test::flipbyte {path offset} {
     }
     set f [open $path r+]
     fconfigure $f -translation binary
+
+    # Flip the low bit in place
     seek $f $offset
     binary scan [::read $f 1] c byte
     seek $f $offset
@@ -90,8 +81,7 @@ proc ::shoal::test::flipbyte {path offset} {
     close $f
 }
 
-# ::shoal::test::replace_once -- replace the one occurrence of old by new in a file;
-# an error if old occurs other than once (so that a test edits what it means to).
+# Refuse an old text that occurs other than once, so that a test edits only what it means to.
 proc ::shoal::test::replace_once {path old new} {
     set text [read $path]
     set n [llength [regexp -all -inline -indices -- [regsub -all {[][\\.*+?(){}^$|]} $old {\\&}] $text]]
@@ -101,8 +91,8 @@ proc ::shoal::test::replace_once {path old new} {
     write $path [string map [list $old $new] $text]
 }
 
-# ::shoal::test::near -- 1 when a lies within rel (a fraction) of b, else a message
-# naming both numbers and their relative difference.
+# Return 1 when a lies within rel (a fraction) of b, else a message naming both numbers
+# and their difference, so that a failed test shows what it compared.
 proc ::shoal::test::near {a b rel} {
     if {![string is double -strict $a] || ![string is double -strict $b]} {
         return "not numbers: '$a' and '$b'"
@@ -115,8 +105,8 @@ proc ::shoal::test::near {a b rel} {
             bound [format %.4g [expr {100.0 * $rel}]]%"
 }
 
-# ::shoal::test::same_numbers -- 1 when two lists of words agree word by word, numbers
-# compared as numbers within 1e-12 relative and other words as text; else a message.
+# Compare word by word, numbers within 1e-12 relative and other words as text, and return
+# 1 or a message as near does.
 proc ::shoal::test::same_numbers {a b} {
     if {[llength $a] != [llength $b]} {
         return "lengths differ: [llength $a] '$a' against [llength $b] '$b'"
@@ -136,8 +126,8 @@ proc ::shoal::test::same_numbers {a b} {
     return 1
 }
 
-# ::shoal::test::cache_entries -- the files in DIR/cache (empty if there is none).
 proc ::shoal::test::cache_entries {dir} {
+    # List hidden entries too
     set out {}
     foreach f [glob -nocomplain -directory [file join $dir cache] -- * .*] {
         if {[file tail $f] ni {. ..}} {

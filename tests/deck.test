@@ -1,7 +1,4 @@
-# deck.test -- shoal::deck (architecture, part 5): {{NAME}} slots filled by string
-# substitution, an unfilled or unknown slot an error naming it; the shipped templates
-# decks/nldm.sp and decks/pincap.sp are plain ngspice decks with a title line, named
-# .meas lines and a closing .end; the {{MODELS}} text of a device corner.
+# Deck template tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
@@ -11,14 +8,13 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
 
 namespace eval ::shoal::test::deck {
-    # A small template: one RC with a named measure.
+    # Small RC template with a named measure
     variable rc "* rc: {{R}} ohm and {{C}} into a step\nv1 in 0 pwl(0 0 1n 0 1.1n 1)\nr1 in out {{R}}\nc1 out 0 {{C}}\n.tran 10p 5n\n.meas tran t50 when v(out)=0.5 rise=1\n.end\n"
-    # Measure kinds of ngspice's .meas: a word of these in the name's place means the
-    # measure has no name.
+    # Measure kinds of ngspice's .meas. A kind in the name's place means the measure has no name.
     variable kinds {trig targ find when at integ integral avg rms min max pp deriv derivative param}
 }
 
-# The lines of a template that are .meas lines, each as {name kind}.
+# Name and kind of each .meas line
 proc ::shoal::test::deck::meas {text} {
     set out {}
     foreach line [split $text \n] {
@@ -30,12 +26,12 @@ proc ::shoal::test::deck::meas {text} {
     return $out
 }
 
-# The last line of a text that is not blank.
+# Last line that is not blank
 proc ::shoal::test::deck::lastline {text} {
     return [lindex [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}] end]
 }
 
-# --- fill ---
+# Fill slots
 
 test deck-fill-1 {every slot filled: each {{R}} and {{C}} replaced, nothing else changed} -body {
     ::shoal::deck::fill rc $::shoal::test::deck::rc [dict create R 1k C 1p]
@@ -65,7 +61,7 @@ test deck-slots-1 {the slots of a template, each once, in order} -body {
     ::shoal::deck::slots rc $::shoal::test::deck::rc
 } -result {R C}
 
-# --- shipped templates ---
+# Check the shipped templates
 
 foreach name {nldm pincap} {
     test deck-template-$name-title-1 "decks/$name.sp begins with a title line starting with '*'" -body {
@@ -113,7 +109,7 @@ test deck-template-missing-1 {a template that does not exist is an error naming 
     ::shoal::deck::template no_such_template
 } -returnCodes error -match glob -result {*decks/no_such_template.sp: no such file}
 
-# --- models ---
+# Choose the models
 
 test deck-models-tt-1 {the {{MODELS}} text of tt: the kit's mos_tt section and cell netlist} -body {
     ::shoal::deck::models tt

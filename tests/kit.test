@@ -1,8 +1,4 @@
-# kit.test -- shoal::kit: what SHOAL reads of the installed kit ($PDK_ROOT/ihp-sg13g2):
-# the threshold attributes of a Liberty header, a cell's area from the cell LEF's SIZE,
-# a cell's port order from the kit netlist, the kit folder itself.
-# Inputs: the kit where it lies (read only), tests/cases/header_*.lib (one change each,
-# named in its first line), temporary folders for the wrong kit (made-up name nokit).
+# Kit reader tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
@@ -13,7 +9,7 @@ proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
 
 namespace eval ::shoal::test::kit {
     variable cases [file join [file dirname [file normalize [info script]]] cases]
-    # PDK_ROOT as the tests found it; each wrong-kit test puts it back.
+    # Keep PDK_ROOT for the wrong-kit tests to restore
     variable saved [array get ::env PDK_ROOT]
 }
 
@@ -28,7 +24,7 @@ proc ::shoal::test::kit::restore {} {
     array set ::env $saved
 }
 
-# --- thresholds ---
+# Read header thresholds
 
 test kit-thresholds-kit-1 {the kit's typ_1p20V_25C header gives the nine attributes} -body {
     set th [::shoal::kit::thresholds [::shoal::kit::liberty typ_1p20V_25C]]
@@ -88,11 +84,29 @@ test kit-thresholds-range-1 {input_threshold_pct_rise 150, above 100% of the sup
     ::shoal::kit::thresholds [::shoal::test::kit::case header_input_threshold_above_100.lib]
 } -returnCodes error -match glob -result {*header_input_threshold_above_100.lib:*input_threshold_pct_rise*150*}
 
+test kit-thresholds-delay-typo-1 {input_threshold_pct_rise 5 (a typo for 50) fails naming file, attribute and value} -body {
+    ::shoal::kit::thresholds [::shoal::test::kit::case header_input_threshold_5.lib]
+} -returnCodes error -errorCode {SHOAL KIT THRESHOLD} \
+  -match glob -result {*header_input_threshold_5.lib: input_threshold_pct_rise is 5, outside the rise slew thresholds 20 to 80}
+
+test kit-thresholds-delay-low-1 {input_threshold_pct_rise 19.9, just below the lower rise slew threshold 20, fails} -body {
+    ::shoal::kit::thresholds [::shoal::test::kit::case header_input_threshold_19p9.lib]
+} -returnCodes error -errorCode {SHOAL KIT THRESHOLD} -match glob -result {*input_threshold_pct_rise is 19.9*}
+
+test kit-thresholds-delay-low-2 {input_threshold_pct_rise 20, on the lower rise slew threshold, is accepted} -body {
+    dict get [::shoal::kit::thresholds [::shoal::test::kit::case header_input_threshold_20.lib]] input_threshold_pct_rise
+} -result 20
+
+test kit-thresholds-delay-high-1 {output_threshold_pct_fall 80.1, just above the upper fall slew threshold 80, fails} -body {
+    ::shoal::kit::thresholds [::shoal::test::kit::case header_output_threshold_80p1.lib]
+} -returnCodes error -errorCode {SHOAL KIT THRESHOLD} \
+  -match glob -result {*output_threshold_pct_fall is 80.1, outside the fall slew thresholds 20 to 80}
+
 test kit-thresholds-nofile-1 {a missing Liberty file fails naming it} -body {
     ::shoal::kit::thresholds [::shoal::test::kit::case header_no_such_file.lib]
 } -returnCodes error -match glob -result {*header_no_such_file.lib: no such file}
 
-# --- area (cell LEF SIZE) ---
+# Read areas from the cell LEF
 
 test kit-area-1 {sg13g2_inv_1 is 1.44 um by 3.78 um in the cell LEF: 5.4432 um^2 (hand figure)} -body {
     # 1.44 * 3.78 = 5.4432
@@ -100,7 +114,7 @@ test kit-area-1 {sg13g2_inv_1 is 1.44 um by 3.78 um in the cell LEF: 5.4432 um^2
 } -result 1
 
 test kit-area-2 {sg13g2_inv_1 is not read from sg13g2_inv_16 (a longer name after it)} -body {
-    # sg13g2_inv_16 is 9.12 um by 3.78 um: 34.4736 um^2; neither equals the other.
+    # sg13g2_inv_16 is 9.12 um by 3.78 um, 34.4736 um^2
     list [::shoal::test::near [::shoal::kit::area sg13g2_inv_16] 34.4736 1e-12] \
         [::shoal::test::near [::shoal::kit::area sg13g2_inv_1] 5.4432 1e-12]
 } -result {1 1}
@@ -119,7 +133,7 @@ test kit-area-garbled-1 {a LEF whose SIZE is not a number fails naming the LEF, 
     ::shoal::kit::area sg13g2_test_1 $lef
 } -returnCodes error -match glob -result {*garbled.lef:*sg13g2_test_1*x.78*}
 
-# --- ports (kit netlist) ---
+# Read ports from the kit netlist
 
 test kit-ports-1 {sg13g2_inv_1's subcircuit ports are Y A VDD VSS} -body {
     ::shoal::kit::ports sg13g2_inv_1
@@ -129,7 +143,7 @@ test kit-ports-unknown-1 {an unknown cell fails naming the netlist and the cell}
     ::shoal::kit::ports sg13g2_nocell_1
 } -returnCodes error -match glob -result {*sg13g2_stdcell.spice: no .subckt sg13g2_nocell_1}
 
-# --- a wrong kit ---
+# Point at a wrong kit
 
 test kit-root-1 {the kit folder is $PDK_ROOT/ihp-sg13g2} -body {
     string equal [::shoal::kit::root] [file join $::env(PDK_ROOT) ihp-sg13g2]

@@ -1,12 +1,4 @@
-# liberty.test -- shoal::liberty (architecture, part 7) and the committed Liberty.
-#   (a) shoal::liberty::text on a cell result built here by hand: units (ps and fF
-#       times 1e-3 to ns and pF), row order, thresholds, sense, pin, function, pin
-#       capacitance; shoal::liberty::write leaves out and returns an arc that misses.
-#   (b) OpenSTA reads liberty/shoal_typ_1p20V_25C.lib with no warning and finds both
-#       cells; (c) Yosys reads it with no warning; (d) both checks fail on a copy with
-#       one closing brace removed, so they can fail.
-# Each tool is run as a child process on files in a temporary folder; a tool that is
-# missing or cannot start is an error of the test, never a pass.
+# Liberty writer tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
@@ -17,15 +9,15 @@ proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
 
 namespace eval ::shoal::test::liberty {
     variable committed [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]
-    # A context with nine thresholds that all differ from the kit's and one another's
-    # pairs, so that each must come from its own attribute.
+    # Nine thresholds that differ from the kit's and from their pairs, so that each must
+    # come from its own attribute
     variable ctx [dict create pvt typ_1p20V_25C vdd 1.20 temp 25 note {} thresholds {
         input_threshold_pct_rise 51 input_threshold_pct_fall 49
         output_threshold_pct_rise 52 output_threshold_pct_fall 48
         slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 10
         slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 90
         slew_derate_from_library 0.6}]
-    # One arc on a 2x3 grid, slews {10 20} ps by loads {1 4 8} fF; every value differs.
+    # One arc on a 2x3 grid of slews {10 20} ps by loads {1 4 8} fF, every value distinct
     variable arc [dict create index_1 {10 20} index_2 {1 4 8} \
         cell_rise {{11 12 13} {21 22 23}} cell_fall {{31 32 33} {41 42 43}} \
         rise_transition {{51 52 53} {61 62 63}} fall_transition {{71 72 73} {81 82 83}} \
@@ -35,7 +27,7 @@ namespace eval ::shoal::test::liberty {
         outputs [dict create Y {function "!A" max_capacitance 300}] arcs [list $arc]]
 }
 
-# The text of one table group of a Liberty text: {index_1 index_2 row...}.
+# Parse one table group as {index_1 index_2 row...}
 proc ::shoal::test::liberty::group {text name} {
     set start [string first "$name (" $text]
     if {$start < 0} {
@@ -54,7 +46,7 @@ proc ::shoal::test::liberty::group {text name} {
     return [list $i1 $i2 {*}$rows]
 }
 
-# The value of a simple attribute 'name : value;' of a text (first one).
+# Read the first simple attribute 'name : value;'
 proc ::shoal::test::liberty::attr {text name} {
     if {![regexp -line "^\\s*$name : (\[^;\]*);" $text - v]} {
         error "no attribute $name"
@@ -62,7 +54,8 @@ proc ::shoal::test::liberty::attr {text name} {
     return $v
 }
 
-# Run a tool; result {status output}; a tool that cannot start is an error.
+# Run a tool as a child process and return {status output}. A tool that is missing or
+# cannot start is an error, so that it never passes a test.
 proc ::shoal::test::liberty::tool {args} {
     if {[catch {exec {*}$args << {} 2>@1} out opts]} {
         set code [dict get $opts -errorcode]
@@ -75,8 +68,7 @@ proc ::shoal::test::liberty::tool {args} {
     return [list 0 $out]
 }
 
-# OpenSTA on a Liberty file: the problems (status, Warning and Error lines) and the
-# names of the library's cells.
+# Read a Liberty file in OpenSTA, giving its problems and cell names
 proc ::shoal::test::liberty::sta {lib} {
     set dir [::shoal::test::scratch sta]
     set script [::shoal::test::write [file join $dir read.tcl] [string map [list LIB $lib] {
@@ -105,8 +97,7 @@ foreach n [lsort $names] {
     return [dict create problems $problems cells $cells output $out]
 }
 
-# Yosys on a Liberty file: the problems (status, Warning and ERROR lines) and the count
-# of imported cell types.
+# Read a Liberty file in Yosys, giving its problems and imported cell count
 proc ::shoal::test::liberty::yosys {lib} {
     lassign [tool yosys -p "read_liberty -lib $lib"] status out
     set problems {}
@@ -123,8 +114,7 @@ proc ::shoal::test::liberty::yosys {lib} {
     return [dict create problems $problems imported $n output $out]
 }
 
-# A copy of a Liberty file with the closing brace of the cell before sg13g2_buf_8
-# removed (the line '  }' just above 'cell (sg13g2_buf_8) {').
+# Copy a Liberty file without the line '  }' just above 'cell (sg13g2_buf_8) {'
 proc ::shoal::test::liberty::garble {lib} {
     set lines [split [::shoal::test::read $lib] \n]
     set i [lsearch -regexp $lines {^\s*cell \(sg13g2_buf_8\) \{}]
@@ -136,7 +126,7 @@ proc ::shoal::test::liberty::garble {lib} {
     return $out
 }
 
-# --- (a) the writer ---
+# Check the writer on a cell built by hand
 
 namespace eval ::shoal::test::liberty {
     variable text [::shoal::liberty::text shoal_test $ctx [list $cell] {{made by tests/liberty.test}}]
@@ -227,7 +217,7 @@ test liberty-write-misses-2 {write with no misses returns an empty list and writ
     list $left [string equal [::shoal::test::read $path] $::shoal::test::liberty::text]
 } -result {{} 1}
 
-# --- (b) OpenSTA and (c) Yosys on the committed Liberty ---
+# Read the committed Liberty in OpenSTA and Yosys
 
 test liberty-committed-sta-1 {OpenSTA reads liberty/shoal_typ_1p20V_25C.lib with no warning or error} -body {
     dict get [::shoal::test::liberty::sta $::shoal::test::liberty::committed] problems
@@ -244,7 +234,7 @@ test liberty-committed-yosys-1 {Yosys reads the committed Liberty with no warnin
     list [dict get $r problems] [dict get $r imported]
 } -result {{} 2}
 
-# --- (d) the same checks on a garbled copy must fail ---
+# Show that both readers fail on a garbled copy
 
 test liberty-garbled-sta-1 {OpenSTA on a copy with the brace closing sg13g2_inv_1 removed reports a problem} -body {
     set bad [::shoal::test::liberty::garble $::shoal::test::liberty::committed]

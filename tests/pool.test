@@ -1,19 +1,11 @@
-# pool.test -- shoal::pool (architecture, part 6; design review DR-8): the cache key,
-# failed runs, the cache, options and the parsing of ngspice logs.
-#
-# Every run uses a temporary build folder (-dir) in the system's temporary folder, never
-# the project's build/. Decks: an RC step with a named .meas (hand figure below) and a
-# one-inverter deck on the kit's models. Model and OSDI files that a test changes are
-# copies in a temporary folder; the kit's own files are only read. Sixteen ngspice
-# runs of small RC decks, about 2 s in all.
+# Job pool and run cache tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-# The pool's progress lines go to stdout: tcltest counts a test file's stderr output
-# as an error of the file.
+# Send progress lines to stdout, since tcltest counts output on stderr as an error
 set ::shoal::pool::progress stdout
 proc tcltest::cleanupTestsHook {} {
     set ::shoal::pool::spiceinit {}
@@ -26,8 +18,7 @@ namespace eval ::shoal::test::pool {
     variable saved [array get ::env PDK_ROOT]
 }
 
-# An RC step: 1 V ramp of 0.1 ns at 1 ns into R and 1 pF; t50 is the 50% crossing.
-#   r: resistance; temp, options: .temp and .options; extra: lines before .temp
+# An RC step, 1 V ramp of 0.1 ns at 1 ns into R and 1 pF
 proc ::shoal::test::pool::rc {{r 1k} {temp 25} {options reltol=1e-4} {extra {}}} {
     return "* rc: $r and 1p into a 0.1 ns ramp to 1 V at 1 ns
 v1 in 0 pwl(0 0 1n 0 1.1n 1)
@@ -42,7 +33,7 @@ $extra
 "
 }
 
-# One sg13g2_inv_1 on the kit's tt models into 8 fF.
+# One sg13g2_inv_1 into 8 fF
 proc ::shoal::test::pool::inv {{temp 25} {options reltol=1e-4}} {
     return "* inv: sg13g2_inv_1 into 8 fF, 100 ps input ramp
 .lib cornerMOSlv.lib mos_tt
@@ -59,8 +50,7 @@ cload out 0 8f
 "
 }
 
-# A copy of the kit's .spiceinit in dir whose osdi lines name copies of the kit's osdi
-# files placed in dir/osdi. extra: lines appended. Result: the copy's path.
+# Copy the kit's .spiceinit with its osdi lines naming copies in dir/osdi
 proc ::shoal::test::pool::initcopy {dir {extra {}}} {
     variable osdidir
     file mkdir [file join $dir osdi]
@@ -82,7 +72,7 @@ proc ::shoal::test::pool::restore_env {} {
     array set ::env $saved
 }
 
-# --- the key ---
+# Check the cache key
 
 test pool-key-stable-1 {the same deck twice gives the same key, 64 hex digits} -body {
     set a [::shoal::pool::key [::shoal::test::pool::inv]]
@@ -162,7 +152,7 @@ test pool-key-sourcepath-1 {a model file found through the .spiceinit's sourcepa
     set ::shoal::pool::spiceinit {}
 } -result 1
 
-test pool-key-osdi-1 {one byte of an OSDI file the .spiceinit loads changes: the key changes (DR-8)} -setup {
+test pool-key-osdi-1 {one byte of an OSDI file the .spiceinit loads changes: the key changes} -setup {
     set dir [::shoal::test::scratch osdi]
     set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir]
 } -body {
@@ -233,7 +223,7 @@ test pool-key-nokit-1 {a wrong kit (PDK_ROOT on an empty folder, nokit): the key
     ::shoal::test::pool::restore_env
 } -result 1
 
-# --- runs: measures, failures, the cache ---
+# Run decks, failures and hits
 
 test pool-run-rc-1 {the RC step's t50 is 1.74356 ns (hand: 1 ns + ln(2 (e^0.1 - 1)/0.1) RC)} -body {
     # Ramp of Tr = 0.1 ns into RC = 1 ns: after the ramp v = 1 - (RC/Tr)(e^(Tr/RC) - 1) e^(-t/RC),
@@ -320,7 +310,7 @@ test pool-run-osdi-1 {after one byte of an OSDI copy changes, the same batch is 
     set s1 $::shoal::pool::stats
     ::shoal::pool::run $jobs -dir $dir -workers 1
     set s2 $::shoal::pool::stats
-    # The last byte of r3_cmc.osdi: a changed build of the same model, as DR-8 supposes.
+    # Flip the last byte of r3_cmc.osdi, as a rebuilt model would differ
     ::shoal::test::flipbyte [file join $dir osdi r3_cmc.osdi] -1
     set rc [catch {::shoal::pool::run $jobs -dir $dir -workers 1} msg]
     list $s1 $s2 [dict get $::shoal::pool::stats hit] [dict get $::shoal::pool::stats ran]
@@ -328,17 +318,285 @@ test pool-run-osdi-1 {after one byte of an OSDI copy changes, the same batch is 
     set ::shoal::pool::spiceinit {}
 } -result {{ran 1 hit 0} {ran 0 hit 1} 0 1}
 
-test pool-cache-garbled-1 {a garbled cache entry is never returned as measures} -body {
+test pool-cache-garbled-1 {a garbled cache entry is set aside and the deck runs again} -body {
     set dir [::shoal::test::scratch garbled]
     set deck [::shoal::test::pool::rc]
     set good [::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1]
-    ::shoal::test::write [file join $dir cache [::shoal::pool::key $deck]] "t50 garbled\n"
-    set rc [catch {::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1} r]
-    # Either an error naming the entry, or the measures of a fresh run.
-    expr {$rc ? [string match "*[::shoal::pool::key $deck]*" $r] : [string equal $r $good]}
-} -result 1
+    set path [file join $dir cache [::shoal::pool::key $deck]]
+    ::shoal::test::write $path "t50 garbled\n"
+    set again [::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1]
+    list [string equal $again $good] $::shoal::pool::stats [file isfile $path.failed-check]
+} -result {1 {ran 1 hit 0} 1}
 
-# --- options ---
+# Check cache entries
+
+# Run an RC deck, let edit change its cache entry, run again
+proc ::shoal::test::pool::tamper {label edit} {
+    set dir [::shoal::test::scratch $label]
+    set deck [::shoal::test::pool::rc]
+    set good [::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1]
+    set path [file join $dir cache [::shoal::pool::key $deck]]
+    {*}$edit $path
+    set log [file join $dir progress.txt]
+    set ::shoal::pool::progress [open $log w]
+    try {
+        set again [::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1]
+    } finally {
+        close $::shoal::pool::progress
+        set ::shoal::pool::progress stdout
+    }
+    list $::shoal::pool::stats [file isfile $path.failed-check] [string equal $again $good] \
+        [::shoal::test::read $log]
+}
+
+proc ::shoal::test::pool::cut_exponent {path} {
+    # Cut one byte out of the measure's exponent, as a short write would
+    set text [::shoal::test::read $path]
+    if {![regsub {e-0(\d)} $text {e-\1} text]} {
+        error "$path: no exponent to cut"
+    }
+    ::shoal::test::write $path $text
+}
+
+proc ::shoal::test::pool::edit_value {path} {
+    set text [::shoal::test::read $path]
+    regsub {t50 (\S+)} $text {t50 1.0e-9} text
+    ::shoal::test::write $path $text
+}
+
+proc ::shoal::test::pool::old_format {path} {
+    set text [::shoal::test::read $path]
+    ::shoal::test::write $path [string range $text [expr {[string first \n $text] + 1}] end]
+}
+
+test pool-cache-seal-1 {a cache entry names its key and the SHA-256 of key and body on its first line} -body {
+    set dir [::shoal::test::scratch seal]
+    set deck [::shoal::test::pool::rc]
+    ::shoal::pool::run [dict create rc $deck] -dir $dir -workers 1
+    set key [::shoal::pool::key $deck]
+    set text [::shoal::test::read [file join $dir cache $key]]
+    set body [string range $text [expr {[string first \n $text] + 1}] end]
+    list [regexp "^shoal cache entry 2 key $key sha256 ([::sha2::sha256 -hex "$key\n$body"])\n" $text] \
+        [lindex $body 0]
+} -result {1 t50}
+
+test pool-cache-cut-1 {an entry with one byte of an exponent cut is set aside under .failed-check, a line names it, the deck runs again} -body {
+    lassign [::shoal::test::pool::tamper cut ::shoal::test::pool::cut_exponent] stats aside same text
+    list $stats $aside $same [string match "*failed-check*runs again*" $text] \
+        [string match "*does not match its digest*" $text]
+} -result {{ran 1 hit 0} 1 1 1 1}
+
+test pool-cache-edit-1 {an entry whose value was edited to another number is set aside and the deck runs again} -body {
+    lrange [::shoal::test::pool::tamper edit ::shoal::test::pool::edit_value] 0 2
+} -result {{ran 1 hit 0} 1 1}
+
+test pool-cache-header-1 {an entry without its header line (the old format) is set aside and the deck runs again} -body {
+    lassign [::shoal::test::pool::tamper header ::shoal::test::pool::old_format] stats aside same text
+    list $stats $aside $same [string match "*no entry header*" $text]
+} -result {{ran 1 hit 0} 1 1 1}
+
+test pool-cache-other-key-1 {a sound entry of another deck copied under this key is set aside and the deck runs again} -body {
+    set dir [::shoal::test::scratch other_key]
+    set a [::shoal::test::pool::rc 1k]
+    set b [::shoal::test::pool::rc 2k]
+    set first [::shoal::pool::run [dict create a $a b $b] -dir $dir -workers 2]
+    file copy -force [file join $dir cache [::shoal::pool::key $b]] [file join $dir cache [::shoal::pool::key $a]]
+    set again [::shoal::pool::run [dict create a $a] -dir $dir -workers 1]
+    list $::shoal::pool::stats [string equal [dict get $again a] [dict get $first a]] \
+        [file isfile [file join $dir cache [::shoal::pool::key $a]].failed-check]
+} -result {{ran 1 hit 0} 1 1}
+
+test pool-cache-entry-1 {entry reads a sound entry and refuses one missing a measure of the deck} -body {
+    set dir [::shoal::test::scratch entry]
+    set key [string repeat ab 32]
+    set path [::shoal::test::write [file join $dir e] [::shoal::pool::seal $key {t50 1e-9}]]
+    set deck [::shoal::test::pool::rc]
+    set ok [::shoal::pool::entry $path $key $deck]
+    ::shoal::test::write $path [::shoal::pool::seal $key {t90 1e-9}]
+    list $ok [catch {::shoal::pool::entry $path $key $deck} message] \
+        [string equal $message "cache entry $path: measure t50 missing or not a number"]
+} -result {{t50 1e-9} 1 1}
+
+# Break a running batch
+
+# An RC deck that runs for several seconds
+proc ::shoal::test::pool::slow {} {
+    return [string map {".tran 10p 5n" ".tran 0.1p 200n"} [rc 1k]]
+}
+
+# Processes whose command line holds the text
+proc ::shoal::test::pool::processes {text} {
+    set out {}
+    foreach folder [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {[catch {::shoal::test::read [file join $folder cmdline]} line]} {
+            continue
+        }
+        if {[string first $text $line] >= 0} {
+            lappend out [file tail $folder]
+        }
+    }
+    return $out
+}
+
+test pool-handler-entry-1 {the cache entry can't be written: the batch ends with that error, the slow run is stopped, nothing hangs} -body {
+    set dir [::shoal::test::scratch handler_entry]
+    set quick [::shoal::test::pool::rc 1k]
+    file mkdir [file join $dir cache [::shoal::pool::key $quick].tmp[pid]]
+    set t0 [clock milliseconds]
+    set rc [catch {::shoal::pool::run [dict create quick $quick slow_one [::shoal::test::pool::slow]] \
+        -dir $dir -workers 2} message options]
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    after 300
+    list $rc [dict get $options -errorcode] [expr {$seconds < 3.0}] \
+        [::shoal::test::pool::processes [file join $dir runs w1 slow_one.sp]] \
+        [::shoal::test::pool::processes slow_one.sp] [file exists [file join $dir lock]]
+} -result {1 {SHOAL POOL HANDLER} 1 {} {} 0}
+
+test pool-handler-deck-1 {a deck deleted while it runs ends the batch with an error naming it} -body {
+    set dir [::shoal::test::scratch handler_deck]
+    set sp [file join $dir runs w0 gone.sp]
+    after 500 [list file delete $sp]
+    set rc [catch {::shoal::pool::run [dict create gone [::shoal::test::pool::slow]] -dir $dir -workers 1} \
+        message options]
+    list $rc [dict get $options -errorcode] [string match "*$sp was removed*" $message]
+} -result {1 {SHOAL POOL HANDLER} 1}
+
+test pool-interrupt-1 {the tclsh of a batch is killed: its ngspice runs end within 2 s} -body {
+    set dir [::shoal::test::scratch interrupt]
+    set script [::shoal::test::write [file join $dir batch.tcl] [string map \
+        [list @LIB@ [::shoal::test::path lib] @DIR@ $dir @DECK@ [list [::shoal::test::pool::slow]]] {
+lappend auto_path @LIB@
+package require shoal
+::shoal::pool::run [dict create interrupted_a @DECK@ interrupted_b [string map {1k 2k} @DECK@]] -dir @DIR@ -workers 2
+}]]
+    set child [exec tclsh $script >/dev/null 2>@1 &]
+    set running {}
+    for {set i 0} {$i < 50 && [llength $running] < 2} {incr i} {
+        after 100
+        set running [::shoal::test::pool::processes [file join $dir runs]]
+    }
+    exec kill -KILL $child
+    after 2000
+    list [expr {[llength $running] >= 2}] [::shoal::test::pool::processes [file join $dir runs]]
+} -result {1 {}}
+
+test pool-runs-cleared-1 {a run clears the run folders first: a stray deck and log from an earlier run are gone} -body {
+    set dir [::shoal::test::scratch cleared]
+    ::shoal::test::write [file join $dir runs w0 stray.sp] "* stray\n"
+    ::shoal::test::write [file join $dir runs w0 stray.log] "stray\n"
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc 4k]] -dir $dir -workers 1
+    list [file exists [file join $dir runs w0 stray.sp]] [file exists [file join $dir runs w0 stray.log]] \
+        [file exists [file join $dir runs w0 .spiceinit]]
+} -result {0 0 1}
+
+# Lock the build folder
+
+test pool-lock-held-1 {a folder locked by another live process: the run stops at once naming the lock and its pid} -body {
+    set dir [::shoal::test::scratch locked]
+    set holder [exec sleep 30 &]
+    ::shoal::test::write [file join $dir lock] "$holder\n"
+    set rc [catch {::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -dir $dir -workers 1} message options]
+    exec kill $holder
+    list $rc [dict get $options -errorcode] [string match "*in use by pid $holder (lock [file join $dir lock])*" $message] \
+        [dict get $::shoal::pool::stats ran] [file exists [file join $dir runs]]
+} -result {1 {SHOAL POOL LOCKED} 1 0 0}
+
+test pool-lock-stale-1 {a lock whose process has ended is taken over with a line, the run goes on, the lock is gone after} -body {
+    set dir [::shoal::test::scratch stale]
+    set gone [exec sh -c {sh -c 'echo $$' }]
+    ::shoal::test::write [file join $dir lock] "$gone\n"
+    set log [file join [::shoal::test::tmpdir] stale_progress.txt]
+    set ::shoal::pool::progress [open $log w]
+    try {
+        set r [::shoal::pool::run [dict create rc [::shoal::test::pool::rc 5k]] -dir $dir -workers 1]
+    } finally {
+        close $::shoal::pool::progress
+        set ::shoal::pool::progress stdout
+    }
+    list [dict keys [dict get $r rc]] [string match "*taking over the lock*of pid $gone*" [::shoal::test::read $log]] \
+        [file exists [file join $dir lock]]
+} -result {t50 1 0}
+
+test pool-lock-empty-1 {an empty lock file (a lock being taken) stops the run} -body {
+    set dir [::shoal::test::scratch lock_empty]
+    ::shoal::test::write [file join $dir lock] ""
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -dir $dir -workers 1
+} -returnCodes error -errorCode {SHOAL POOL LOCKED} -match glob -result {*in use by pid *}
+
+test pool-lock-nested-1 {a lock this process holds nests: an inner run goes on, the outer lock stays until released} -body {
+    set dir [::shoal::test::scratch nested_lock]
+    ::shoal::pool::lock $dir
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc 1.5k]] -dir $dir -workers 1
+    set during [::shoal::test::read [file join $dir lock]]
+    ::shoal::pool::unlock $dir
+    list [string trim $during] [file exists [file join $dir lock]]
+} -result [list [pid] 0]
+
+# Read the ngspice version
+
+test pool-version-fails-1 {an ngspice whose -v exits 1 is an error naming the command} -setup {
+    set fake [::shoal::test::write [file join [::shoal::test::scratch fake] ngspice] "#!/bin/sh\necho 'ngspice-45 broken' >&2\nexit 1\n"]
+    file attributes $fake -permissions 0755
+    set ::shoal::pool::ngspice $fake
+} -body {
+    ::shoal::pool::version
+} -cleanup {
+    set ::shoal::pool::ngspice ngspice
+} -returnCodes error -errorCode {SHOAL POOL NGSPICE} -match glob -result "*/ngspice -v failed: *broken*"
+
+test pool-version-stderr-1 {the version line printed on stderr alone is still read} -setup {
+    set fake [::shoal::test::write [file join [::shoal::test::scratch fake_stderr] ngspice] "#!/bin/sh\necho '** ngspice-45 : Circuit level simulation program' >&2\n"]
+    file attributes $fake -permissions 0755
+    set ::shoal::pool::ngspice $fake
+} -body {
+    ::shoal::pool::version
+} -cleanup {
+    set ::shoal::pool::ngspice ngspice
+} -result {** ngspice-45 : Circuit level simulation program}
+
+test pool-version-none-1 {an ngspice -v with no version line is an error} -setup {
+    set fake [::shoal::test::write [file join [::shoal::test::scratch fake_none] ngspice] "#!/bin/sh\necho hello\n"]
+    file attributes $fake -permissions 0755
+    set ::shoal::pool::ngspice $fake
+} -body {
+    ::shoal::pool::version
+} -cleanup {
+    set ::shoal::pool::ngspice ngspice
+} -returnCodes error -match glob -result "*printed no version line*"
+
+# Keep file digests
+
+test pool-digest-memo-1 {a file changed in the same second it was hashed is hashed again: the digest follows the bytes} -body {
+    set path [::shoal::test::write [file join [::shoal::test::scratch memo] f.txt] "0.033\n"]
+    set a [::shoal::pool::digest $path]
+    ::shoal::test::write $path "0.034\n"
+    set b [::shoal::pool::digest $path]
+    list [string equal $a $b] [string equal $b [::sha2::sha256 -hex "0.034\n"]]
+} -result {0 1}
+
+test pool-digest-memo-2 {a kit file older than its hash is taken from the memo (the same digest, no new hash)} -body {
+    set path [file join $::shoal::test::pool::models cornerMOSlv.lib]
+    set a [::shoal::pool::digest $path]
+    set hashed [lindex [dict get $::shoal::pool::digests $path] 1]
+    set b [::shoal::pool::digest $path]
+    list [string equal $a $b] [expr {[lindex [dict get $::shoal::pool::digests $path] 1] == $hashed}]
+} -result {1 1}
+
+test pool-opt-odd-1 {-label with no value is an error naming the command, not an empty label} -body {
+    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -label
+} -returnCodes error -errorCode {SHOAL USAGE ODD} -match glob -result {shoal::pool::run: options come in -key value pairs*}
+
+# Check options
+
+test pool-workers-omp-1 {the default worker count ignores OMP_NUM_THREADS=1, which every batch sets} -setup {
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[::shoal::pool::workers] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+} -result 1
 
 test pool-opt-workers-0 {-workers 0 is an error naming the value} -body {
     ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -workers 0 -dir [::shoal::test::scratch opt]
@@ -367,7 +625,7 @@ test pool-opt-name-empty-1 {an empty job name is an error} -body {
     ::shoal::pool::run [dict create {} [::shoal::test::pool::rc]] -dir [::shoal::test::scratch empty] -workers 1
 } -returnCodes error -match glob -result {*job name ''*}
 
-# --- parse: measures of a written log ---
+# Parse written logs
 
 namespace eval ::shoal::test::pool {
     variable pdeck "* two measures\n.meas tran T50 when v(out)=0.5 rise=1\n.meas tran t90 when v(out)=0.9 rise=1\n.end\n"

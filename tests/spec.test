@@ -1,6 +1,4 @@
-# spec.test -- shoal::spec::read and shoal::spec::get: spec files are Tcl dicts read as
-# data, comment lines dropped; a missing or garbled file is an error naming it; a
-# missing key is an error naming the file and the key. Inputs: tests/cases/spec_*.spec.
+# Spec reader tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
@@ -55,6 +53,6 @@ test spec-read-shipped-1 {the three shipped specs read as dicts with their top k
     list [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs cells.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs char.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs corners.spec]]]]
-} -result {{sg13g2_buf_8 sg13g2_inv_1} {cells options refine settle} pvt}
+} -result {{sg13g2_buf_8 sg13g2_inv_1} {cells options pincap_max_ff refine settle} pvt}
 
 cleanupTests

@@ -1,14 +1,4 @@
-# table.test -- shoal::table::bilinear and shoal::table::interval (architecture, Proof:
-# each interpolation off the grid in both axes and in the last interval, on a table
-# whose corners all differ).
-#
-# Two tables:
-#   F: f(x, y) = 2 + 3x + 5y + 7xy on index_1 {1 2 5}, index_2 {10 20 60} (non-uniform).
-#      f is bilinear, so the interpolated value equals f everywhere; the nine values
-#      125 245 725 / 198 388 1148 / 417 817 2417 all differ.
-#   G: a table that is not bilinear, index_1 {0 1 3}, index_2 {0 2 6}, rows
-#      {1 4 9} {2 8 3} {7 5 11}; each expected value below is worked by hand in its
-#      comment, with u, v the fractions along index_1 and index_2.
+# Table lookup tests
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require shoal
@@ -18,32 +8,36 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
 
 namespace eval ::shoal::test::table {
+    # Table F holds f(x, y) = 2 + 3x + 5y + 7xy on non-uniform axes. f is bilinear, so the
+    # interpolated value equals f everywhere, and its nine values all differ.
     variable fx {1 2 5}
     variable fy {10 20 60}
     variable fv {{125 245 725} {198 388 1148} {417 817 2417}}
+    # Table G is not bilinear. Each expected value is worked by hand in its test, with u and
+    # v the fractions along index_1 and index_2.
     variable gx {0 1 3}
     variable gy {0 2 6}
     variable gv {{1 4 9} {2 8 3} {7 5 11}}
 }
 
-# f(x, y) of table F.
+# f(x, y) of table F
 proc ::shoal::test::table::f {x y} {
     return [expr {2 + 3.0*$x + 5.0*$y + 7.0*$x*$y}]
 }
 
-# Bilinear value of table F at (x, y) against f(x, y), within 1e-12 relative.
+# Compare table F at (x, y) with f(x, y)
 proc ::shoal::test::table::onF {x y} {
     variable fx; variable fy; variable fv
     return [::shoal::test::near [::shoal::table::bilinear $fx $fy $fv $x $y] [f $x $y] 1e-12]
 }
 
-# Bilinear value of table G at (x, y).
+# Read table G at (x, y)
 proc ::shoal::test::table::onG {x y} {
     variable gx; variable gy; variable gv
     return [::shoal::table::bilinear $gx $gy $gv $x $y]
 }
 
-# --- table F: bilinear, so the answer is f(x, y) ---
+# Read table F against f(x, y)
 
 test table-bilinear-grid-1 {F at its nine grid points gives the nine values} -body {
     set out {}
@@ -94,7 +88,7 @@ test table-bilinear-unequal-axes-2 {2x4 table of f on {1 5} x {10 20 30 60}: (3,
         {{125 245 365 725} {417 817 1217 2417}} 3 25] 661 1e-12
 } -result 1
 
-# --- table G: not bilinear, hand figures ---
+# Read table G against hand figures
 
 test table-bilinear-hand-1 {G off the grid, first intervals: (0.25, 1.5) = 4.0625 by hand} -body {
     # u = 0.25, v = 0.75; corners 1 4 / 2 8:
@@ -123,7 +117,7 @@ test table-bilinear-hand-5 {G at the last point (3, 6) = 11 and at grid point (1
     list [::shoal::test::table::onG 3 6] [::shoal::test::table::onG 1 2]
 } -result {11.0 8.0}
 
-# --- limits and garbled input ---
+# Reject values off the axes and garbled tables
 
 test table-error-range-1 {index_1 value just below its first point (0.999 < 1) is an error naming it} -body {
     ::shoal::test::table::onF 0.999 20
@@ -182,7 +176,7 @@ test table-error-garbled-4 {a non-numeric place to read is an error naming it} -
     ::shoal::test::table::onF abc 15
 } -returnCodes error -match glob -result {*abc*}
 
-# --- interval ---
+# Find intervals
 
 test table-interval-1 {interval of {1 2 5}: first point, inside the first, inner point, last point} -body {
     list [::shoal::table::interval {1 2 5} 1] [::shoal::table::interval {1 2 5} 1.5] \

@@ -1,25 +1,20 @@
-# char.tcl -- the characteriser (architecture, part 7): NLDM cell_rise, cell_fall,
-# rise_transition and fall_transition of each arc on an input-slew by load grid that
-# starts at 7x7 and gains a point in any interval whose simulated midpoint lies more
-# than the spec's tolerance from the bilinear value (at most max_points an axis; an arc
-# still missing then is returned with its measured midpoint error and left out of the
-# Liberty), and input pin capacitance by charge over swing.
-#
-# Inside SHOAL times are in ps, capacitances in fF, voltages in V.
+# Cell characteriser
 
 namespace eval ::shoal::char {
     namespace export context arc pincap cell
-    # Options handed to shoal::pool::run (-workers, -dir).
+
+    # Options for shoal::pool::run
     variable pool_opts {}
-    # ngspice runs started and cache hits since the last reset.
+
+    # Runs and cache hits since the last reset
     variable counts [dict create ran 0 hit 0]
-    # Time of the first input edge (ps), before which the operating point holds.
+
+    # First input edge in ps; the operating point holds before it
     variable t0_ps 50.0
-    # The four tables, in Liberty's names.
+
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# ::shoal::char::specs -- the three spec files, read once a call.
 proc ::shoal::char::specs {} {
     return [dict create \
         cells   [::shoal::spec::read [::shoal::path specs cells.spec]] \
@@ -27,15 +22,20 @@ proc ::shoal::char::specs {} {
         char    [::shoal::spec::read [::shoal::path specs char.spec]]]
 }
 
-# ::shoal::char::context -- all a deck of one cell at one device corner needs.
-#   pvt: device corner name (specs/corners.spec); cell: full cell name
-#   result: dict pvt cell process vdd temp note thresholds ports spec cellspec
 proc ::shoal::char::context {pvt cell} {
     set specs [specs]
     set cf [::shoal::path specs corners.spec]
     set sf [::shoal::path specs char.spec]
     set lf [::shoal::path specs cells.spec]
-    set corner [::shoal::spec::get $cf [dict get $specs corners] pvt $pvt]
+    set corners [::shoal::spec::get $cf [dict get $specs corners] pvt]
+    if {![dict exists $corners $pvt]} {
+        throw {SHOAL SPEC UNKNOWN_PVT} "$cf: no device corner '$pvt' (valid: [join [dict keys $corners] {, }])"
+    }
+    set cells [dict get $specs cells]
+    if {![dict exists $cells $cell]} {
+        throw {SHOAL SPEC UNKNOWN_CELL} "$lf: no cell '$cell' (valid: [join [dict keys $cells] {, }])"
+    }
+    set corner [dict get $corners $pvt]
     set ctx [dict create pvt $pvt cell $cell]
     foreach k {process vdd temp header note} {
         dict set ctx $k [::shoal::spec::get $cf $corner $k]
@@ -56,13 +56,16 @@ proc ::shoal::char::context {pvt cell} {
     foreach k {slews_ps loads_ff settle_ps_per_ff pincap} {
         ::shoal::spec::get $sf $char cells $cell $k
     }
+    dict set ctx pincap_max_ff [::shoal::spec::get $sf $char pincap_max_ff]
+    if {![string is double -strict [dict get $ctx pincap_max_ff]] || [dict get $ctx pincap_max_ff] <= 0} {
+        throw {SHOAL SPEC VALUE} "$sf: key 'pincap_max_ff' is '[dict get $ctx pincap_max_ff]', not a positive number"
+    }
     dict set ctx slews_ps [dict get $ctx grid slews_ps]
     return $ctx
 }
 
-# ::shoal::char::ramp -- full-swing time (ps) of a straight ramp whose slew, between
-# the header's slew thresholds and after slew_derate_from_library, is slew_ps.
-#   dir: rise or fall
+# Full-swing time in ps of a straight ramp whose slew, between the header's slew
+# thresholds and after slew_derate_from_library, is slew_ps
 proc ::shoal::char::ramp {ctx slew_ps dir} {
     set th [dict get $ctx thresholds]
     set lo [dict get $th slew_lower_threshold_pct_$dir]
@@ -71,14 +74,10 @@ proc ::shoal::char::ramp {ctx slew_ps dir} {
     return [expr {$slew_ps * $derate / (($hi - $lo) / 100.0)}]
 }
 
-# ::shoal::char::si -- a time in ps or a capacitance in fF as SPICE text in s or F.
 proc ::shoal::char::si {value scale} {
     return [format %.7g [expr {$value * $scale}]]
 }
 
-# ::shoal::char::hookup -- the instance's port list and the side-input sources.
-#   related, pin: the arc's input and output; side: dict input -> 0 or 1
-#   result: {PORTS SIDE}
 proc ::shoal::char::hookup {ctx related pin side} {
     set cell [dict get $ctx cell]
     set spec [dict get $ctx cellspec]
@@ -115,9 +114,6 @@ proc ::shoal::char::hookup {ctx related pin side} {
     return [list [join $nodes] [join $lines \n]]
 }
 
-# ::shoal::char::edges -- slots of a two-edge input (up, then down) and their timing.
-#   settle_ff: the load whose settling time is allowed for
-#   result: dict of slots T0..T4, STOP, STEP, V0, V1 and the ramps (ps)
 proc ::shoal::char::edges {ctx slew_ps load_ff} {
     variable t0_ps
     set up [ramp $ctx $slew_ps rise]
@@ -128,20 +124,19 @@ proc ::shoal::char::edges {ctx slew_ps load_ff} {
     set t2 [expr {$t1 + $settle}]
     set t3 [expr {$t2 + $down}]
     set t4 [expr {$t3 + $settle}]
-    # Largest step: a fiftieth of the faster ramp, between 0.2 ps and 5 ps.
+
+    # Take a fiftieth of the faster ramp as the largest step, within 0.2 to 5 ps
     set step [format %.4g [expr {min(5.0, max(0.2, min($up, $down) / 50.0))}]]
-    # The stop time lies a third of a step past a round 10 ps after T4. ngspice 45 stops
-    # with "Timestep too small" where the quiet tail's steps, each the largest step,
-    # reach the stop time but for a rounding residue (seen on sg13g2_inv_1 at 15 ps and
-    # 0.5 fF, and on sg13g2_buf_8 at 120 ps and 1700 fF, each with the stop time a whole
-    # or half multiple of the step); a third of a step lies off every such lattice.
+
+    # Stop a third of a step past a round time. ngspice 45 stops with "Timestep too small"
+    # when the quiet tail's largest steps reach a stop time that is a whole or half multiple
+    # of the step but for a rounding residue.
     set stop [expr {$t4 + 10.0 + $step / 3.0}]
     return [dict create T0 [si $t0_ps 1e-12] T1 [si $t1 1e-12] T2 [si $t2 1e-12] \
                 T3 [si $t3 1e-12] T4 [si $t4 1e-12] STOP [format %.12g [expr {$stop * 1e-12}]] STEP [si $step 1e-12] \
                 V0 0 V1 [dict get $ctx vdd]]
 }
 
-# ::shoal::char::common -- slots every deck of a cell shares.
 proc ::shoal::char::common {ctx related pin side slew_ps load_ff} {
     lassign [hookup $ctx $related $pin $side] ports sidelines
     return [dict merge [edges $ctx $slew_ps $load_ff] [dict create \
@@ -152,7 +147,6 @@ proc ::shoal::char::common {ctx related pin side slew_ps load_ff} {
         VDD [dict get $ctx vdd] SIDE $sidelines PORTS $ports LOAD [si $load_ff 1e-15]]]
 }
 
-# ::shoal::char::outdir -- output direction for an input direction under a sense.
 proc ::shoal::char::outdir {sense indir} {
     switch -- $sense {
         positive_unate { return $indir }
@@ -161,8 +155,6 @@ proc ::shoal::char::outdir {sense indir} {
     }
 }
 
-# ::shoal::char::nldm_deck -- the nldm deck of one arc at one grid point.
-#   arc: {related pin sense side}
 proc ::shoal::char::nldm_deck {ctx arc slew_ps load_ff} {
     lassign $arc related pin sense side
     set vdd [dict get $ctx vdd]
@@ -182,8 +174,6 @@ proc ::shoal::char::nldm_deck {ctx arc slew_ps load_ff} {
     return [::shoal::deck::fill nldm [::shoal::deck::template nldm] $slots]
 }
 
-# ::shoal::char::simulate -- run a batch and count it.
-#   jobs: dict name -> deck
 proc ::shoal::char::simulate {jobs label} {
     variable pool_opts
     variable counts
@@ -193,8 +183,6 @@ proc ::shoal::char::simulate {jobs label} {
     return $out
 }
 
-# ::shoal::char::tables_of -- the four table values (ps) of one nldm run.
-#   m: the run's measures (s, V)
 proc ::shoal::char::tables_of {ctx arc m where} {
     lassign $arc related pin sense side
     set vdd [dict get $ctx vdd]
@@ -215,15 +203,12 @@ proc ::shoal::char::tables_of {ctx arc m where} {
     return $out
 }
 
-# ::shoal::char::pt -- the memo key of a grid point.
 proc ::shoal::char::pt {s l} {
     return [format %.6g,%.6g $s $l]
 }
 
-# ::shoal::char::checks -- the midpoints that test a grid: the midpoint of each slew
-# interval on each load line (kind s) and of each load interval on each slew line
-# (kind l). Centres of grid cells are not part of the rule; see centres.
-#   result: list of {kind i j slew load}
+# Midpoints that test a grid: each slew interval on each load line (kind s) and each
+# load interval on each slew line (kind l). Cell centres are reported, not refined on.
 proc ::shoal::char::checks {s l} {
     set out {}
     for {set i 0} {$i < [llength $s] - 1} {incr i} {
@@ -241,8 +226,6 @@ proc ::shoal::char::checks {s l} {
     return $out
 }
 
-# ::shoal::char::centres -- the centre of each grid cell (kind c), where the errors of
-# both axes add; simulated on the final grid and reported, not refined on.
 proc ::shoal::char::centres {s l} {
     set out {}
     for {set i 0} {$i < [llength $s] - 1} {incr i} {
@@ -255,11 +238,8 @@ proc ::shoal::char::centres {s l} {
     return $out
 }
 
-# ::shoal::char::splits -- the intervals to halve on one axis, worst first, within
-# max_points: a missed midpoint of kind s blames its slew interval, of kind l its load
-# interval.
-#   misses: list of {err kind i j ...}; axis: s or l; n: current points; max: limit
-#   result: interval numbers, worst first, at most max - n
+# Intervals to halve on one axis, worst first, within max_points. A missed midpoint of
+# kind s blames its slew interval, of kind l its load interval.
 proc ::shoal::char::splits {misses axis n max} {
     set worst [dict create]
     foreach m $misses {
@@ -284,7 +264,6 @@ proc ::shoal::char::splits {misses axis n max} {
     return $out
 }
 
-# ::shoal::char::halve -- an axis with the given intervals halved.
 proc ::shoal::char::halve {axis intervals} {
     set out {}
     for {set i 0} {$i < [llength $axis]} {incr i} {
@@ -296,8 +275,6 @@ proc ::shoal::char::halve {axis intervals} {
     return $out
 }
 
-# ::shoal::char::fill -- simulate the points of a list not yet in the memo, as one batch.
-#   memo: name of the caller's dict "slew,load" -> tables; pts: list of {slew load}
 proc ::shoal::char::fill {ctx arc memoVar pts label} {
     upvar 1 $memoVar memo
     lassign $arc related pin
@@ -323,9 +300,6 @@ proc ::shoal::char::fill {ctx arc memoVar pts label} {
     }
 }
 
-# ::shoal::char::errors -- the error (%) of the bilinear value against each simulated
-# point of a list, for each table.
-#   result: list of {err kind i j table slew load}
 proc ::shoal::char::errors {memo s l pts} {
     variable tables
     set out {}
@@ -346,8 +320,6 @@ proc ::shoal::char::errors {memo s l pts} {
     return $out
 }
 
-# ::shoal::char::worst -- per table, the worst of a list of errors, as
-# {table err_pct slew_ps load_ff}.
 proc ::shoal::char::worst {errs} {
     variable tables
     set out {}
@@ -359,13 +331,8 @@ proc ::shoal::char::worst {errs} {
     return $out
 }
 
-# ::shoal::char::arc -- characterise one arc, refining its grid.
-#   ctx: from context; arc: {related pin sense side}
-#   result: dict index_1 (ps) index_2 (fF), the four tables (rows over index_1, ps),
-#           worst (per table {table err_pct slew_ps load_ff}: the worst interval
-#           midpoint of the final grid), misses (those of worst over tolerance; empty
-#           when the arc holds), centres (the same for the centres of the final grid's
-#           cells, reported only), rounds, points (points simulated)
+# Characterise one arc, refining its grid. An arc that still misses after max_points
+# an axis comes back with its misses and is left out of the Liberty.
 proc ::shoal::char::arc {ctx arc} {
     variable tables
     lassign $arc related pin sense side
@@ -383,11 +350,15 @@ proc ::shoal::char::arc {ctx arc} {
     set round 0
     while 1 {
         incr round
+
+        # Simulate the grid and its midpoints
         set pts {}
         foreach x $s { foreach y $l { lappend pts [list $x $y] } }
         set mids [checks $s $l]
         foreach c $mids { lappend pts [lrange $c 3 4] }
         fill $ctx $arc memo $pts "$cell $related->$pin round $round"
+
+        # Halve the intervals whose midpoints miss
         set errs [errors $memo $s $l $mids]
         set misses {}
         foreach e $errs {
@@ -406,12 +377,16 @@ proc ::shoal::char::arc {ctx arc} {
         set s [halve $s $ss]
         set l [halve $l $ls]
     }
+
+    # Simulate the cell centres for the report
     set cs [centres $s $l]
     set pts {}
     foreach c $cs { lappend pts [lrange $c 3 4] }
     fill $ctx $arc memo $pts "$cell $related->$pin centres"
     set out [dict create index_1 $s index_2 $l rounds $round points [dict size $memo] \
                  worst [worst $errs] centres [worst [errors $memo $s $l $cs]]]
+
+    # Collect the tables and the misses
     foreach t $tables {
         set rows {}
         foreach x $s {
@@ -431,8 +406,6 @@ proc ::shoal::char::arc {ctx arc} {
     return $out
 }
 
-# ::shoal::char::pincap -- rise and fall capacitance (fF) of an input, charge over swing.
-#   arc: an arc whose related pin is the input (its side levels and output are used)
 proc ::shoal::char::pincap {ctx arc} {
     lassign $arc related pin sense side
     set cell [dict get $ctx cell]
@@ -445,17 +418,24 @@ proc ::shoal::char::pincap {ctx arc} {
     set vdd [dict get $ctx vdd]
     set rise [expr {-[dict get $m q_a] / $vdd * 1e15}]
     set fall [expr {[dict get $m q_b] / $vdd * 1e15}]
-    if {$rise <= 0 || $fall <= 0} {
-        error "$cell $related: charge over swing gives rise $rise fF and fall $fall fF;\
-               a pin capacitance must be positive"
-    }
+    pincap_check $cell $related $rise $fall [dict get $ctx pincap_max_ff]
     return [dict create rise $rise fall $fall]
 }
 
-# ::shoal::char::cell -- characterise a cell at a device corner.
-#   result: dict cell pvt area inputs (pin -> {rise fall max_transition})
-#           outputs (pin -> {function max_capacitance}) arcs (list of arc dicts with
-#           related pin sense and the arc's result)
+# A pin capacitance must be positive and below the spec's bound; a cache entry or log
+# that lost its exponent would otherwise reach the Liberty as a huge value.
+proc ::shoal::char::pincap_check {cell pin rise fall bound} {
+    foreach edge {rise fall} value [list $rise $fall] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0 || $value >= $bound} {
+            if {[string is double -strict $value]} {
+                set value [format %.6g $value]
+            }
+            throw {SHOAL CHAR PINCAP} "$cell/$pin: $edge capacitance $value fF by charge over swing\
+                is not within 0 < C < $bound fF"
+        }
+    }
+}
+
 proc ::shoal::char::cell {pvt cell} {
     set ctx [context $pvt $cell]
     set spec [dict get $ctx cellspec]

@@ -1,19 +1,13 @@
-# deck.tcl -- SPICE deck templates (decks/*.sp): {{NAME}} slots filled by string
-# substitution. A slot left unfilled, or a value given for a slot the template
-# lacks, is an error naming the template and the slot.
+# Deck templates
 
 namespace eval ::shoal::deck {
     namespace export template fill models
 }
 
-# ::shoal::deck::template -- the text of a deck template.
-#   name: template name, e.g. nldm (reads decks/nldm.sp)
 proc ::shoal::deck::template {name} {
     return [::shoal::readfile [::shoal::path decks $name.sp]]
 }
 
-# ::shoal::deck::slots -- the slot names a template holds, each once, in order; a
-# {{...}} that is not a name of letters, digits and '_' is an error naming the template.
 proc ::shoal::deck::slots {name text} {
     set names {}
     foreach {- slot} [regexp -all -inline {\{\{([^{}]*)\}\}} $text] {
@@ -27,18 +21,16 @@ proc ::shoal::deck::slots {name text} {
     return $names
 }
 
-# ::shoal::deck::fill -- fill a template's slots.
-#   name: the template's name (for errors)
-#   text: the template text
-#   values: dict SLOT -> text
-#   result: the deck text
 proc ::shoal::deck::fill {name text values} {
+    # Check every slot has a value
     set slots [slots $name $text]
     foreach slot $slots {
         if {![dict exists $values $slot]} {
             error "deck $name: slot {{$slot}} is not filled"
         }
     }
+
+    # Map each value into its slot
     set map {}
     dict for {slot value} $values {
         if {$slot ni $slots} {
@@ -47,18 +39,18 @@ proc ::shoal::deck::fill {name text values} {
         lappend map "{{$slot}}" $value
     }
     set deck [string map $map $text]
+
+    # Reject a value that holds a slot, which the one pass of string map leaves unfilled
     if {[regexp {\{\{[A-Za-z0-9_]*\}\}} $deck rest]} {
         error "deck $name: a value brought in a slot $rest"
     }
     return $deck
 }
 
-# ::shoal::deck::models -- the {{MODELS}} text for a device corner: the kit's
-# MOS corner section and cell netlist, found through the .spiceinit's sourcepath.
-#   process: tt, ss or ff
 proc ::shoal::deck::models {process} {
     if {$process ni {tt ss ff sf fs}} {
         error "process '$process' is not one of tt ss ff sf fs"
     }
+    # Name the kit files bare, since the kit's .spiceinit puts their folders on the sourcepath
     return ".lib cornerMOSlv.lib mos_$process\n.include sg13g2_stdcell.spice"
 }

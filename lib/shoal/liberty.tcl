@@ -1,19 +1,13 @@
-# liberty.tcl -- the Liberty writer (architecture, part 7). Writes one library of a
-# device corner from the characteriser's results, in the kit's units (ns, pF, V, kohm,
-# uA, pW) and with the kit header's thresholds. An arc whose grid still misses is not
-# written, and is returned to the caller to be listed with its measured error.
+# Liberty writer
 
 namespace eval ::shoal::liberty {
     namespace export write text
 }
 
-# ::shoal::liberty::num -- a number as Liberty text, 6 significant digits.
 proc ::shoal::liberty::num {x} {
     return [format %.6g $x]
 }
 
-# ::shoal::liberty::index -- a quoted, comma-separated index list.
-#   values: list; scale: factor from SHOAL's unit to Liberty's
 proc ::shoal::liberty::index {values scale} {
     set out {}
     foreach v $values {
@@ -22,8 +16,6 @@ proc ::shoal::liberty::index {values scale} {
     return "\"[join $out {, }]\""
 }
 
-# ::shoal::liberty::table -- one NLDM table group.
-#   name: cell_rise ...; template: lu_table_template name; arc: the arc's result
 proc ::shoal::liberty::table {name template arc pad} {
     set lines [list "$pad$name ($template) \{"]
     lappend lines "$pad  index_1 ([index [dict get $arc index_1] 1e-3]);"
@@ -36,13 +28,12 @@ proc ::shoal::liberty::table {name template arc pad} {
     return [join $lines \n]
 }
 
-# ::shoal::liberty::text -- the Liberty text of a library.
-#   name: library name; ctx: a characterisation context of the corner (for thresholds,
-#   vdd, temp, note); cells: list of cell results from shoal::char::cell;
-#   provenance: list of comment lines for the header
+# Results are in ps and fF, so each 1e-3 below scales them to the kit's ns and pF.
 proc ::shoal::liberty::text {name ctx cells provenance} {
     set th [dict get $ctx thresholds]
     set out {}
+
+    # Write the header comment
     lappend out "/* $name: Liberty of SHOAL, generated; do not edit."
     foreach line $provenance {
         lappend out " * $line"
@@ -51,6 +42,8 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
         lappend out " * Note: [dict get $ctx note]."
     }
     lappend out " */"
+
+    # Write the units and the kit header's thresholds
     lappend out "library ($name) \{"
     lappend out "  delay_model : table_lookup;"
     lappend out "  time_unit : \"1ns\";"
@@ -65,6 +58,8 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
                slew_upper_threshold_pct_fall slew_derate_from_library} {
         lappend out "  $a : [num [dict get $th $a]];"
     }
+
+    # Write the operating conditions
     lappend out "  nom_process : 1;"
     lappend out "  nom_temperature : [num [dict get $ctx temp]];"
     lappend out "  nom_voltage : [num [dict get $ctx vdd]];"
@@ -74,7 +69,8 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
     lappend out "    voltage : [num [dict get $ctx vdd]];"
     lappend out "  \}"
     lappend out "  default_operating_conditions : $name;"
-    # One template per distinct grid, in order of first use.
+
+    # Declare one template per grid, in order of first use
     set templates [dict create]
     foreach c $cells {
         foreach arc [dict get $c arcs] {
@@ -92,9 +88,13 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             }
         }
     }
+
+    # Write each cell
     foreach c $cells {
         lappend out "  cell ([dict get $c cell]) \{"
         lappend out "    area : [num [dict get $c area]];"
+
+        # Write the output pins and their arcs
         dict for {pin p} [dict get $c outputs] {
             lappend out "    pin ($pin) \{"
             lappend out "      direction : output;"
@@ -116,6 +116,8 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             }
             lappend out "    \}"
         }
+
+        # Write the input pins
         dict for {pin p} [dict get $c inputs] {
             set rise [expr {[dict get $p rise] * 1e-3}]
             set fall [expr {[dict get $p fall] * 1e-3}]
@@ -129,14 +131,15 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
         }
         lappend out "  \}"
     }
+
+    # Close the library
     lappend out "\}"
     return "[join $out \n]\n"
 }
 
-# ::shoal::liberty::write -- write a library; an arc whose grid still misses is left out.
-#   path: file; the rest as for text
-#   result: list of {cell related pin misses}, the arcs left out
-proc ::shoal::liberty::write {path name ctx cells provenance} {
+# Leave out each arc whose grid still misses its tolerance, and return it as {cell related
+# pin misses} beside the kept cells, so that the caller can list it with its error.
+proc ::shoal::liberty::keep {cells} {
     set kept {}
     set left {}
     foreach c $cells {
@@ -152,6 +155,11 @@ proc ::shoal::liberty::write {path name ctx cells provenance} {
         dict set c arcs $arcs
         lappend kept $c
     }
+    return [list $kept $left]
+}
+
+proc ::shoal::liberty::write {path name ctx cells provenance} {
+    lassign [keep $cells] kept left
     ::shoal::writefile $path [text $name $ctx $kept $provenance]
     return $left
 }

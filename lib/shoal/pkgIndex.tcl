@@ -1,4 +1,4 @@
-# pkgIndex.tcl -- package index of SHOAL: one file a part of the architecture (Parts).
+# Package index
 package ifneeded shoal 0.1 [list apply {dir {
     foreach part {shoal spec kit table deck pool char liberty} {
         uplevel #0 [list source [file join $dir $part.tcl]]

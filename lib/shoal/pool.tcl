@@ -1,54 +1,51 @@
-# pool.tcl -- the job pool and run cache (architecture, part 6).
-#
-# shoal::pool::run takes a batch of ngspice decks and keeps up to -workers ngspice
-# processes busy, one run folder per worker (DIR/runs/wK) holding the kit's
-# .spiceinit plus "set num_threads=1", with OMP_NUM_THREADS=1. Each run's measures
-# are cached in DIR/cache/KEY, KEY = SHA-256 of the deck text, the bytes of every
-# file it loads (through .lib, .include and the .spiceinit's sourcepath), the bytes
-# of every osdi file the .spiceinit loads, the .spiceinit text, the ngspice version
-# line and PDK_ROOT/PDK (DR-8). Only complete successful runs are stored, written
-# to a temporary name and renamed. A failed run (ngspice error, non-zero exit, a
-# failed or missing .meas) is an error naming the deck and its log, never a default.
+# Job pool and run cache
 
 package require sha256
 
 namespace eval ::shoal::pool {
-    namespace export run key workers
-    # The ngspice command; tests point it elsewhere.
+    namespace export run key workers lock unlock
+
+    # The ngspice command; tests point it elsewhere
     variable ngspice ngspice
-    # The .spiceinit copied into each run folder, before "set num_threads=1";
-    # empty: the kit's.
+
+    # Run folders' .spiceinit before "set num_threads=1"; empty means the kit's
     variable spiceinit {}
-    # Counts of the last batch: ngspice processes started, cache hits.
+
+    # Counts of the last batch
     variable stats [dict create ran 0 hit 0]
-    # Per-batch memo of file digests (path -> SHA-256) and of the files a text loads,
-    # emptied at the start and end of a batch.
+
+    # File digests and load lists, kept for the whole process
     variable digests [dict create]
+    variable loaded [dict create]
     variable version [dict create]
-    # 1 while a batch runs: only then are the digests memoised.
-    variable inbatch 0
-    # Channel of the progress lines (one per 10% of a batch).
+
+    # Progress lines, one per 10% of a batch
     variable progress stderr
-    # State of a running batch.
+
+    # Locks this process holds: folder -> depth
+    variable locks [dict create]
+
+    # State of the running batch
     variable live
+
+    variable synopsis {shoal::pool::run JOBS ?-workers N? ?-dir DIR? ?-label TEXT?}
 }
 
-# ::shoal::pool::workers -- the default worker count: the machine's cores, at least 1.
+# Count the cores without OMP_NUM_THREADS, which nproc obeys and env sets to 1
 proc ::shoal::pool::workers {} {
-    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n]
+        || ![string is integer -strict $n] || $n < 1} {
         set n 1
     }
     return $n
 }
 
-# ::shoal::pool::env -- set PDK for the kit's .spiceinit; check PDK_ROOT.
 proc ::shoal::pool::env {} {
     ::shoal::kit::root
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
 }
 
-# ::shoal::pool::init_text -- the text of a run folder's .spiceinit.
 proc ::shoal::pool::init_text {} {
     variable spiceinit
     set path $spiceinit
@@ -58,12 +55,10 @@ proc ::shoal::pool::init_text {} {
     return "[string trimright [::shoal::readfile $path]]\nset num_threads=1\n"
 }
 
-# ::shoal::pool::expand -- expand $PDK_ROOT and $PDK in a path of the .spiceinit.
 proc ::shoal::pool::expand {path} {
     return [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} $::env(PDK)] $path]
 }
 
-# ::shoal::pool::sourcepath -- the folders a .spiceinit adds to sourcepath.
 proc ::shoal::pool::sourcepath {init} {
     set dirs {}
     foreach line [split $init \n] {
@@ -78,7 +73,6 @@ proc ::shoal::pool::sourcepath {init} {
     return $dirs
 }
 
-# ::shoal::pool::osdi -- the OSDI files a .spiceinit loads.
 proc ::shoal::pool::osdi {init} {
     set files {}
     foreach line [split $init \n] {
@@ -89,8 +83,8 @@ proc ::shoal::pool::osdi {init} {
     return $files
 }
 
-# ::shoal::pool::resolve -- the file a .lib or .include names, as ngspice finds it:
-# absolute; else beside the including file; else in sourcepath.
+# Find a .lib or .include file as ngspice does: absolute, else beside the including
+# file, else on sourcepath.
 proc ::shoal::pool::resolve {name from dirs} {
     if {[file pathtype $name] eq "absolute"} {
         if {[file isfile $name]} {
@@ -107,72 +101,87 @@ proc ::shoal::pool::resolve {name from dirs} {
     error "$name: not found beside the deck or in sourcepath ([join $dirs {, }])"
 }
 
-# ::shoal::pool::loads -- every file a deck loads, recursively, each once.
-#   text: deck text; from: folders beside it (empty for a deck); dirs: sourcepath
-#   seen: files already found (recursion)
+# Every file a deck loads, recursively, each once. A memo holds the list with the
+# digests of its files and is used only while every digest still matches.
 proc ::shoal::pool::loads {text from dirs {seen {}}} {
-    variable digests
-    # Within a batch, the files a text loads follow from its .lib and .include lines.
+    variable loaded
     set lines [lsearch -all -inline -regexp [split $text \n] {^\s*\.(?:[lL][iI][bB]|[iI][nN][cC])}]
-    set memo [list loads $lines $from $dirs $seen]
-    if {[dict exists $digests $memo]} {
-        return [dict get $digests $memo]
+    set memo [list $lines $from $dirs $seen]
+    if {[dict exists $loaded $memo]} {
+        lassign [dict get $loaded $memo] files sums
+        set same 1
+        foreach path $files sum $sums {
+            if {[catch {digest $path} now] || $now ne $sum} {
+                set same 0
+                break
+            }
+        }
+        if {$same} {
+            return $files
+        }
     }
+    set files $seen
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        set cmd [string tolower [lindex $words 0]]
-        # ".lib FILE SECTION" loads; ".lib SECTION" opens a section of this file.
-        if {($cmd eq ".lib" && [llength $words] >= 3) || $cmd in {.include .inc}} {
+        set command [string tolower [lindex $words 0]]
+
+        # ".lib FILE SECTION" loads a file, ".lib SECTION" opens a section of this one
+        if {($command eq ".lib" && [llength $words] >= 3) || $command in {.include .inc}} {
             set name [string trim [lindex $words 1] {"'}]
             set path [resolve $name $from $dirs]
-            if {$path ni $seen} {
-                lappend seen $path
-                set seen [loads [::shoal::readfile $path] [list [file dirname $path]] $dirs $seen]
+            if {$path ni $files} {
+                lappend files $path
+                set files [loads [::shoal::readfile $path] [list [file dirname $path]] $dirs $files]
             }
         }
     }
-    dict set digests $memo $seen
-    return $seen
+    set sums {}
+    foreach path $files {
+        lappend sums [digest $path]
+    }
+    dict set loaded $memo [list $files $sums]
+    return $files
 }
 
-# ::shoal::pool::digest -- SHA-256 of a file's bytes (memoised within a batch).
+# SHA-256 of a file's bytes. A digest is reused while the file's inode, size, mtime and
+# ctime are unchanged and its ctime lies in an earlier second than the hash was taken.
+# A file changed within the second of hashing is hashed again on every call, since Tcl
+# sees times to the second only.
 proc ::shoal::pool::digest {path} {
     variable digests
-    if {![dict exists $digests $path]} {
-        if {![file isfile $path]} {
-            error "$path: no such file to hash"
-        }
-        set line [exec sha256sum -b $path]
-        dict set digests $path [lindex $line 0]
+    if {![file isfile $path]} {
+        throw {SHOAL POOL NO_FILE} "$path: no such file to hash"
     }
-    return [dict get $digests $path]
+    file stat $path st
+    set signature [list $st(dev) $st(ino) $st(size) $st(mtime) $st(ctime)]
+    if {[dict exists $digests $path]} {
+        lassign [dict get $digests $path] seen hashed sum
+        if {$seen eq $signature && $st(ctime) < $hashed && $st(mtime) < $hashed} {
+            return $sum
+        }
+    }
+    set hashed [clock seconds]
+    set sum [::sha2::sha256 -hex -filename $path]
+    dict set digests $path [list $signature $hashed $sum]
+    return $sum
 }
 
-# ::shoal::pool::version -- the ngspice version line ("** ngspice-45 : ...").
 proc ::shoal::pool::version {} {
     variable ngspice
     variable version
     if {![dict exists $version $ngspice]} {
         if {[catch {exec {*}$ngspice -v 2>@1} out]} {
-            error "$ngspice -v failed: $out"
+            throw {SHOAL POOL NGSPICE} "$ngspice -v failed: $out"
         }
         if {![regexp -line {^.*ngspice-\S+.*$} $out line]} {
-            error "$ngspice -v printed no version line: $out"
+            throw {SHOAL POOL NGSPICE} "$ngspice -v printed no version line: $out"
         }
         dict set version $ngspice [string trim $line]
     }
     return [dict get $version $ngspice]
 }
 
-# ::shoal::pool::key -- the cache key of a deck.
-#   deck: deck text
-#   result: 64 hex digits
 proc ::shoal::pool::key {deck} {
-    variable inbatch
-    variable digests
-    if {!$inbatch} {
-        set digests [dict create]
-    }
     env
     set init [init_text]
     set dirs [sourcepath $init]
@@ -187,7 +196,6 @@ proc ::shoal::pool::key {deck} {
     return [::sha2::sha256 -hex [join $parts \n]]
 }
 
-# ::shoal::pool::measures -- the named .meas lines of a deck.
 proc ::shoal::pool::measures {deck} {
     set names {}
     foreach line [split $deck \n] {
@@ -198,9 +206,6 @@ proc ::shoal::pool::measures {deck} {
     return $names
 }
 
-# ::shoal::pool::parse -- the measures of a finished run, from its log.
-#   deck: deck text; log: log file; status: exit status
-#   result: dict name -> value; an error naming what failed
 proc ::shoal::pool::parse {deck log status} {
     if {![file isfile $log]} {
         error "no log written"
@@ -225,177 +230,345 @@ proc ::shoal::pool::parse {deck log status} {
     return $out
 }
 
-# ::shoal::pool::entry -- the measures of a cache entry, checked against the deck.
-#   path: the entry; deck: the deck text whose key named it
-#   result: dict name -> value; an error naming the entry if it is garbled or lacks a
-#           measure of the deck
-proc ::shoal::pool::entry {path deck} {
-    set m [::shoal::readfile $path]
-    if {[catch {dict size $m}]} {
-        error "cache entry $path: not a dict of measures; remove it"
-    }
-    foreach name [measures $deck] {
-        if {![dict exists $m $name] || ![string is double -strict [dict get $m $name]]} {
-            error "cache entry $path: measure $name missing or not a number; remove it"
-        }
-    }
-    return $m
+# --- cache entries ---
+
+proc ::shoal::pool::seal {key measures} {
+    set body "$measures\n"
+    return "shoal cache entry 2 key $key sha256 [::sha2::sha256 -hex "$key\n$body"]\n$body"
 }
 
-# ::shoal::pool::run -- run a batch of decks through the pool.
-#   jobs: dict NAME -> deck text (NAME: letters, digits, '_', '-', '.')
-#   -workers N: processes at once (default: cores, at least 1)
-#   -dir DIR: build folder holding runs/ and cache/ (default: build/ of the project)
-#   -label TEXT: name of the batch in progress lines
-#   result: dict NAME -> dict of measures
+# The measures of a cache entry. The first line names the entry's key and the digest of
+# key and body; an entry whose key, digest or measures fail is an error.
+proc ::shoal::pool::entry {path key deck} {
+    set text [::shoal::readfile $path]
+    set newline [string first \n $text]
+    set head [string range $text 0 $newline-1]
+    set body [string range $text $newline+1 end]
+    if {$newline < 0 || ![regexp {^shoal cache entry 2 key ([0-9a-f]{64}) sha256 ([0-9a-f]{64})$} \
+                              $head - named sum]} {
+        throw {SHOAL POOL ENTRY} "cache entry $path: no entry header"
+    }
+    if {$named ne $key} {
+        throw {SHOAL POOL ENTRY} "cache entry $path: made for key $named"
+    }
+    if {[::sha2::sha256 -hex "$key\n$body"] ne $sum} {
+        throw {SHOAL POOL ENTRY} "cache entry $path: its content does not match its digest"
+    }
+    set measures [string trimright $body \n]
+    if {[catch {dict size $measures}]} {
+        throw {SHOAL POOL ENTRY} "cache entry $path: not a dict of measures"
+    }
+    foreach name [measures $deck] {
+        if {![dict exists $measures $name] || ![string is double -strict [dict get $measures $name]]} {
+            throw {SHOAL POOL ENTRY} "cache entry $path: measure $name missing or not a number"
+        }
+    }
+    return $measures
+}
+
+# Move a failed entry aside under a name that says so; it is never read again.
+proc ::shoal::pool::set_aside {path why} {
+    variable progress
+    set aside $path.failed-check
+    file rename -force $path $aside
+    puts $progress "pool: $why; moved to $aside, the deck runs again"
+}
+
+# --- the build folder's lock ---
+
+proc ::shoal::pool::alive {pid} {
+    return [expr {[string is integer -strict $pid] && [file isdirectory /proc/$pid]}]
+}
+
+# Take the lock on a build folder for this process; a second call nests. A lock whose
+# process is gone is taken over with a line saying so.
+proc ::shoal::pool::lock {dir} {
+    variable locks
+    variable progress
+    set dir [file normalize $dir]
+    if {[dict exists $locks $dir]} {
+        dict incr locks $dir
+        return
+    }
+    file mkdir $dir
+    set path [file join $dir lock]
+    for {set try 0} {$try < 2} {incr try} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            dict set locks $dir 1
+            return
+        }
+        if {![file exists $path]} {
+            throw {SHOAL POOL LOCK} "$path: can't create the lock: $channel"
+        }
+        set holder [string trim [::shoal::readfile $path]]
+        if {[alive $holder] || $holder eq {}} {
+            throw {SHOAL POOL LOCKED} "$dir is in use by pid $holder (lock $path); wait for that run or stop it"
+        }
+        puts $progress "pool: taking over the lock $path of pid $holder, which has ended"
+        file delete -force $path
+    }
+    throw {SHOAL POOL LOCK} "$path: can't take the lock"
+}
+
+proc ::shoal::pool::unlock {dir} {
+    variable locks
+    set dir [file normalize $dir]
+    if {![dict exists $locks $dir]} {
+        return
+    }
+    dict incr locks $dir -1
+    if {[dict get $locks $dir] > 0} {
+        return
+    }
+    dict unset locks $dir
+    set path [file join $dir lock]
+    if {[file exists $path] && [string trim [::shoal::readfile $path]] eq [pid]} {
+        file delete -force $path
+    }
+}
+
+# --- the batch ---
+
 proc ::shoal::pool::run {jobs args} {
     variable stats
-    variable digests
-    variable inbatch
     variable progress
     variable live
-    set opts [dict create -workers [workers] -dir [::shoal::path build] -label batch]
-    foreach {k v} $args {
-        if {![dict exists $opts $k]} {
-            error "shoal::pool::run: unknown option '$k' (valid: [join [dict keys $opts] {, }])"
-        }
-        dict set opts $k $v
+    variable synopsis
+    set options [::shoal::options $synopsis \
+                     [dict create -workers [workers] -dir [::shoal::path build] -label batch] $args]
+    set count [dict get $options -workers]
+    if {![string is integer -strict $count] || $count < 1} {
+        throw {SHOAL USAGE VALUE} "shoal::pool::run: -workers is '$count', not a whole number of at least 1"
     }
-    set nworkers [dict get $opts -workers]
-    if {![string is integer -strict $nworkers] || $nworkers < 1} {
-        error "shoal::pool::run: -workers is '$nworkers', not a whole number of at least 1"
-    }
-    set dir [file normalize [dict get $opts -dir]]
-    set label [dict get $opts -label]
+    set dir [file normalize [dict get $options -dir]]
+    set label [dict get $options -label]
     env
     set stats [dict create ran 0 hit 0]
-    set digests [dict create]
-    set inbatch 1
+
+    # Check the job names
+    dict for {name deck} $jobs {
+        if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
+            throw {SHOAL POOL JOB_NAME} "shoal::pool::run: job name '$name' has a character outside \[A-Za-z0-9_.-\]"
+        }
+    }
+
+    lock $dir
     try {
-        # Keys first; hits are read back, misses queued once per key.
+        # Read hits, queue each missing key once
         set results [dict create]
         set queue {}
         set waiting [dict create]
         dict for {name deck} $jobs {
-            if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
-                error "shoal::pool::run: job name '$name' has a character outside \[A-Za-z0-9_.-\]"
+            set key [key $deck]
+            set path [file join $dir cache $key]
+            if {[file isfile $path]} {
+                if {![catch {entry $path $key $deck} measures]} {
+                    dict set results $name $measures
+                    dict incr stats hit
+                    continue
+                }
+                set_aside $path $measures
             }
-            set k [key $deck]
-            set entry [file join $dir cache $k]
-            if {[file isfile $entry]} {
-                dict set results $name [entry $entry $deck]
-                dict incr stats hit
-            } elseif {[dict exists $waiting $k]} {
-                dict lappend waiting $k $name
+            if {[dict exists $waiting $key]} {
+                dict lappend waiting $key $name
             } else {
-                dict set waiting $k [list $name]
-                lappend queue [list $k $name $deck]
+                dict set waiting $key [list $name]
+                lappend queue [list $key $name $deck]
             }
         }
+
         if {[llength $queue]} {
+            # Clear the run folders
             set init [init_text]
-            for {set w 0} {$w < $nworkers} {incr w} {
-                file mkdir [file join $dir runs w$w]
-                ::shoal::writefile [file join $dir runs w$w .spiceinit] $init
-            }
-            file mkdir [file join $dir cache]
             set free {}
-            for {set w 0} {$w < $nworkers} {incr w} {
+            for {set w 0} {$w < $count} {incr w} {
+                set folder [file join $dir runs w$w]
+                file delete -force $folder
+                file mkdir $folder
+                ::shoal::writefile [file join $folder .spiceinit] $init
                 lappend free $w
             }
-            set live [dict create free $free running 0 done 0 total [llength $queue] \
-                          failed {} finished {} next 10]
-            while {[llength $queue] || [dict get $live running]} {
-                while {[llength $queue] && [llength [dict get $live free]]
-                       && ![llength [dict get $live failed]]} {
-                    set queue [lassign $queue job]
-                    start $dir $job
+            file mkdir [file join $dir cache]
+            set live [dict create dir $dir free $free running [dict create] done 0 \
+                          total [llength $queue] failed {} error {} finished {} next 10]
+
+            # Keep every worker busy until the queue is empty
+            try {
+                while {[llength $queue] || [dict size [dict get $live running]]} {
+                    while {[llength $queue] && [llength [dict get $live free]]
+                           && ![llength [dict get $live failed]] && [dict get $live error] eq {}} {
+                        set queue [lassign $queue job]
+                        start $job
+                    }
+                    if {[dict size [dict get $live running]] == 0} {
+                        break
+                    }
+                    vwait ::shoal::pool::live
+                    if {[dict get $live error] ne {}} {
+                        break
+                    }
+                    set percent [expr {100 * [dict get $live done] / [dict get $live total]}]
+                    if {$percent >= [dict get $live next]} {
+                        puts $progress "pool: $label: [dict get $live done]/[dict get $live total] runs,\
+                            [dict get $stats hit] cached"
+                        dict set live next [expr {($percent / 10 + 1) * 10}]
+                    }
                 }
-                if {[dict get $live running] == 0} {
-                    break
-                }
-                vwait ::shoal::pool::live
-                set pct [expr {100 * [dict get $live done] / [dict get $live total]}]
-                if {$pct >= [dict get $live next]} {
-                    puts $progress "pool: $label: [dict get $live done]/[dict get $live total] runs,\
-                        [dict get $stats hit] cached"
-                    dict set live next [expr {($pct / 10 + 1) * 10}]
-                }
+            } finally {
+                stop_all
+            }
+
+            # Report the first failure
+            if {[dict get $live error] ne {}} {
+                return -code error -errorcode {SHOAL POOL HANDLER} \
+                    "pool: $label stopped: [dict get $live error]"
             }
             set failed [dict get $live failed]
             if {[llength $failed]} {
-                lassign [lindex $failed 0] deck log msg
+                lassign [lindex $failed 0] sp log message
                 set more [expr {[llength $failed] > 1 ? " ([llength $failed] runs failed)" : ""}]
-                error "ngspice run failed: deck $deck, log $log: $msg$more"
+                return -code error -errorcode {SHOAL POOL RUN_FAILED} \
+                    "ngspice run failed: deck $sp, log $log: $message$more"
             }
             foreach job [dict get $live finished] {
-                lassign $job k measures
-                foreach name [dict get $waiting $k] {
+                lassign $job key measures
+                foreach name [dict get $waiting $key] {
                     dict set results $name $measures
                 }
             }
         }
-        # Results in the order of the batch.
+
+        # Return results in the batch's order
         set out [dict create]
         foreach name [dict keys $jobs] {
             dict set out $name [dict get $results $name]
         }
         return $out
     } finally {
-        set digests [dict create]
-        set inbatch 0
+        unlock $dir
     }
 }
 
-# ::shoal::pool::start -- start one ngspice run in a free worker's folder.
-proc ::shoal::pool::start {dir job} {
+# A shell waits for ngspice so that the pipe ends when the run does (ngspice -o closes its
+# own output early). The shell's stdin is a pipe from this process: when this process
+# ends, however it ends, the pipe closes and the shell's watcher kills ngspice.
+set ::shoal::pool::wrapper {
+cd "$1" || exit 125
+exec 3<&0
+"$2" -b -o "$3" "$4" </dev/null >/dev/null 2>&1 &
+run=$!
+echo "pid $run"
+( while read -r line; do :; done; kill $run 2>/dev/null ) <&3 >/dev/null 2>&1 &
+watch=$!
+wait $run
+status=$?
+kill $watch 2>/dev/null
+echo "status $status"
+}
+
+proc ::shoal::pool::start {job} {
     variable live
     variable ngspice
     variable stats
-    lassign $job k name deck
+    variable wrapper
+    lassign $job key name deck
+    set dir [dict get $live dir]
     set free [dict get $live free]
     dict set live free [lrange $free 1 end]
     set w [lindex $free 0]
-    set wdir [file join $dir runs w$w]
-    set sp [file join $wdir $name.sp]
-    set log [file join $wdir $name.log]
+    set folder [file join $dir runs w$w]
+    set sp [file join $folder $name.sp]
+    set log [file join $folder $name.log]
     ::shoal::writefile $sp $deck
     file delete -force $log
-    set cmd [list sh -c {cd "$1" && exec "$2" -b -o "$3" "$4" 2>&1} sh $wdir $ngspice $name.log $name.sp]
-    set chan [open |$cmd r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::shoal::pool::finish $chan $w $k $sp $log \
-                                  [file join $dir cache $k]]
-    dict incr live running
+    set channel [open |[list sh -c $wrapper sh $folder $ngspice $name.log $name.sp 2>@1] r+]
+    fconfigure $channel -blocking 0 -buffering line
+    set run [dict create worker $w key $key sp $sp log $log deck $deck \
+                 entry [file join $dir cache $key] pid {} status {}]
+    dict set live running $channel $run
+    fileevent $channel readable [list ::shoal::pool::finish $channel]
     dict incr stats ran
 }
 
-# ::shoal::pool::finish -- collect a finished run: parse, cache or record the failure.
-proc ::shoal::pool::finish {chan w k sp log entry} {
+# Any error here ends the batch: it is recorded, and the loop in run stops the others.
+proc ::shoal::pool::finish {channel} {
     variable live
-    read $chan
-    if {![eof $chan]} {
-        return
-    }
-    fconfigure $chan -blocking 1
-    set status 0
-    if {[catch {close $chan} msg opts]} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] ne "NONE"} {
-            set status -1
+    try {
+        collect $channel
+    } on error {message} {
+        dict set live error $message
+        if {[dict exists $live running $channel]} {
+            close_run $channel
         }
     }
-    set deck [::shoal::readfile $sp]
-    if {[catch {parse $deck $log $status} measures]} {
-        dict lappend live failed [list $sp $log $measures]
-    } else {
-        ::shoal::writefile $entry $measures
-        dict lappend live finished [list $k $measures]
-        file delete -force $sp $log
+}
+
+proc ::shoal::pool::collect {channel} {
+    variable live
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^pid (\d+)$} $line - pid]} {
+            dict set live running $channel pid $pid
+        } elseif {[regexp {^status (\d+)$} $line - status]} {
+            dict set live running $channel status $status
+        }
     }
-    dict incr live running -1
+    if {![eof $channel]} {
+        return
+    }
+    set run [dict get $live running $channel]
+    close_run $channel
+    set status [dict get $run status]
+    if {$status eq {}} {
+        set status -1
+    }
+    set deck [dict get $run deck]
+    if {![file isfile [dict get $run sp]]} {
+        error "deck [dict get $run sp] was removed while it ran"
+    }
+    if {[catch {parse $deck [dict get $run log] $status} measures]} {
+        dict lappend live failed [list [dict get $run sp] [dict get $run log] $measures]
+    } else {
+        ::shoal::writefile [dict get $run entry] [seal [dict get $run key] $measures]
+        dict lappend live finished [list [dict get $run key] $measures]
+        file delete -force [dict get $run sp] [dict get $run log]
+    }
     dict incr live done
-    dict lappend live free $w
+}
+
+# Close one run's pipe and free its worker. The shell has ended by now, or ends as its
+# stdin closes, so the close does not wait on a running ngspice.
+proc ::shoal::pool::close_run {channel} {
+    variable live
+    set run [dict get $live running $channel]
+    dict unset live running $channel
+    dict lappend live free [dict get $run worker]
+    if {[dict get $run status] eq {}} {
+        terminate [dict get $run pid] [pid $channel]
+    }
+    catch {close $channel write}
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+}
+
+proc ::shoal::pool::terminate {args} {
+    set pids {}
+    foreach pid $args {
+        if {[string is integer -strict $pid]} {
+            lappend pids $pid
+        }
+    }
+    if {[llength $pids]} {
+        catch {exec kill {*}$pids 2>/dev/null}
+    }
+}
+
+# Stop every run still going: its ngspice is killed and its pipe closed.
+proc ::shoal::pool::stop_all {} {
+    variable live
+    foreach channel [dict keys [dict get $live running]] {
+        fileevent $channel readable {}
+        close_run $channel
+    }
 }

@@ -1,64 +1,104 @@
-# shoal.tcl -- root namespace of SHOAL: the project's paths and small file helpers
-# shared by every part.
-#
-# Every error names the file it concerns. Files are written to a temporary name in
-# the same folder and renamed, so a failed run never leaves a half-written file.
+# SHOAL paths and file helpers
 
 package require Tcl 8.6
 
 namespace eval ::shoal {
-    namespace export path readfile writefile
-    # The project's root: lib/shoal/shoal.tcl is two folders below it.
+    namespace export path readfile writefile writefiles options
+
+    # The project's root, two folders above lib/shoal
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# ::shoal::path -- a path under the project's root.
-#   args: path components
-#   result: the joined path
 proc ::shoal::path {args} {
     variable root
     return [file join $root {*}$args]
 }
 
-# ::shoal::readfile -- the whole text of a file.
-#   path: file to read
-#   result: its text; an error naming the file if it can't be read
 proc ::shoal::readfile {path} {
     if {![file isfile $path]} {
-        error "$path: no such file"
+        throw {SHOAL FILE MISSING} "$path: no such file"
     }
-    set f [open $path r]
+    set channel [open $path r]
     try {
-        fconfigure $f -encoding utf-8
-        return [read $f]
+        fconfigure $channel -encoding utf-8
+        return [read $channel]
     } finally {
-        close $f
+        close $channel
     }
 }
 
-# ::shoal::writefile -- write text to a file atomically (temporary name, then rename).
-#   path: file to write; its folder is made if missing
-#   text: the text
+# Parse -key value options against a dict of defaults. The synopsis names the command
+# in every error.
+proc ::shoal::options {synopsis defaults arguments} {
+    set command {}
+    foreach word $synopsis {
+        if {[string match {[?A-Z]*} $word]} {
+            break
+        }
+        lappend command $word
+    }
+    set command [join $command]
+    if {[llength $arguments] % 2} {
+        throw {SHOAL USAGE ODD} "$command: options come in -key value pairs, got '$arguments'; usage: $synopsis"
+    }
+    set values $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            throw {SHOAL USAGE UNKNOWN_OPTION} \
+                "$command: unknown option '$key' (valid: [join [dict keys $defaults] {, }]); usage: $synopsis"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
 proc ::shoal::writefile {path text} {
-    file mkdir [file dirname $path]
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    try {
-        fconfigure $f -encoding utf-8 -translation lf
-        puts -nonewline $f $text
-    } on error {msg opts} {
-        close $f
-        file delete -force $tmp
-        return -options $opts $msg
-    }
-    close $f
-    file rename -force $tmp $path
+    writefiles [list $path $text]
 }
 
-# ::shoal::runid -- the run id: the first 16 hex digits of SHA-256 over the bytes of
-# the inputs (each file's path below the project or the kit, and its digest) and the
-# ngspice version line.
-#   files: input files
+# Write several files as one step: every text goes to a temporary name in its target's
+# folder first, and only when all are written are they renamed. A failure removes every
+# temporary file and names the files already renamed, if any.
+proc ::shoal::writefiles {pairs} {
+    foreach {path text} $pairs {
+        if {[file isdirectory $path]} {
+            throw {SHOAL FILE RENAME} "$path: can't write it: a folder stands at that name"
+        }
+    }
+    set temporary {}
+    try {
+        # Write each text to a temporary name
+        foreach {path text} $pairs {
+            file mkdir [file dirname $path]
+            set tmp $path.tmp[pid]
+            lappend temporary $tmp
+            set channel [open $tmp w]
+            try {
+                fconfigure $channel -encoding utf-8 -translation lf
+                puts -nonewline $channel $text
+            } finally {
+                close $channel
+            }
+        }
+
+        # Rename them together
+        set renamed {}
+        foreach {path text} $pairs tmp $temporary {
+            if {[catch {file rename -force $tmp $path} message]} {
+                set done [expr {[llength $renamed] ? " ([join $renamed {, }] already written)" : ""}]
+                throw {SHOAL FILE RENAME} "$path: can't write it: $message$done"
+            }
+            lappend renamed $path
+        }
+    } finally {
+        foreach tmp $temporary {
+            file delete -force $tmp
+        }
+    }
+}
+
+# The run id: the first 16 hex digits of SHA-256 over each input's path below the project
+# or the kit with its digest, and the ngspice version line.
 proc ::shoal::runid {files} {
     variable root
     set parts [list "shoal run id 1" [::shoal::pool::version]]
@@ -70,14 +110,14 @@ proc ::shoal::runid {files} {
     return [string range [::sha2::sha256 -hex [join $parts \n]] 0 15]
 }
 
-# ::shoal::commit -- the project's commit, with '+changes' where sources differ from it.
+# The project's commit, with '+changes' where sources differ from it
 proc ::shoal::commit {} {
     variable root
     if {[catch {exec git -C $root rev-parse --short=12 HEAD 2>/dev/null} hash]} {
         return "none (not a git checkout)"
     }
-    if {![catch {exec git -C $root status --porcelain -- bin lib decks specs src sta} st]
-        && [string trim $st] ne ""} {
+    if {![catch {exec git -C $root status --porcelain -- bin lib decks specs src sta} status]
+        && [string trim $status] ne ""} {
         append hash +changes
     }
     return $hash

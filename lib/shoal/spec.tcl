@@ -1,14 +1,11 @@
-# spec.tcl -- reader of SHOAL's spec files (specs/*.spec): Tcl dicts read as data,
-# never evaluated. Lines whose first non-blank character is '#' are comments.
+# Spec file reader
 
 namespace eval ::shoal::spec {
     namespace export read get
 }
 
-# ::shoal::spec::read -- parse a spec file.
-#   path: the spec file
-#   result: its dict; an error naming the file if it is missing or not a dict
 proc ::shoal::spec::read {path} {
+    # Drop comment lines first, since a dict has no comment syntax of its own
     set text {}
     set n 0
     foreach line [split [::shoal::readfile $path] \n] {
@@ -24,11 +21,6 @@ proc ::shoal::spec::read {path} {
     return [dict create {*}$text]
 }
 
-# ::shoal::spec::get -- a value from a spec dict, by a key path.
-#   file: the spec file the dict came from (for the error)
-#   d: the dict
-#   args: the key path
-#   result: the value; an error naming file and key if it is absent
 proc ::shoal::spec::get {file d args} {
     if {![dict exists $d {*}$args]} {
         error "$file: key '[join $args /]' is missing"

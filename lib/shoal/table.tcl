@@ -1,19 +1,16 @@
-# table.tcl -- NLDM tables: bilinear interpolation on a two-axis grid, as OpenSTA
-# reads a table_lookup table between its index points.
+# NLDM table lookup
 
 namespace eval ::shoal::table {
     namespace export bilinear interval
 }
 
-# ::shoal::table::interval -- the interval of a strictly rising axis that holds x.
-#   axis: list of index values, strictly rising, at least two
-#   x: the value, within [first, last]
-#   result: i such that axis(i) <= x <= axis(i+1); the last interval holds the last value
 proc ::shoal::table::interval {axis x} {
+    # Check the axis
     set n [llength $axis]
     if {$n < 2} {
         error "axis '$axis' has fewer than two points"
     }
+    # Reject NaN by v != v, since string is double accepts it
     foreach v $axis {
         if {![string is double -strict $v] || $v != $v} {
             error "axis '$axis' holds '$v', not a number"
@@ -24,10 +21,14 @@ proc ::shoal::table::interval {axis x} {
             error "axis '$axis' is not strictly rising at point $i"
         }
     }
+
+    # Check the value
     if {![string is double -strict $x] || $x != $x
         || $x < [lindex $axis 0] || $x > [lindex $axis end]} {
         error "value '$x' lies outside the axis [lindex $axis 0] .. [lindex $axis end]"
     }
+
+    # Find the interval, the last one holding the last point
     for {set i 0} {$i < $n - 2} {incr i} {
         if {$x < [lindex $axis $i+1]} {
             return $i
@@ -36,12 +37,8 @@ proc ::shoal::table::interval {axis x} {
     return [expr {$n - 2}]
 }
 
-# ::shoal::table::bilinear -- bilinear value of a table at (x1, x2).
-#   index_1, index_2: the axes (rows follow index_1, columns index_2)
-#   values: list of rows, one a point of index_1, each with a value per point of index_2
-#   x1, x2: where to read
-#   result: the interpolated value
 proc ::shoal::table::bilinear {index_1 index_2 values x1 x2} {
+    # Check the table
     if {[llength $values] != [llength $index_1]} {
         error "table has [llength $values] rows for [llength $index_1] points of index_1"
     }
@@ -55,6 +52,8 @@ proc ::shoal::table::bilinear {index_1 index_2 values x1 x2} {
             }
         }
     }
+
+    # Interpolate in the interval
     set i [interval $index_1 $x1]
     set j [interval $index_2 $x2]
     set a0 [lindex $index_1 $i]; set a1 [lindex $index_1 $i+1]

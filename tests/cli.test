@@ -1,0 +1,76 @@
+# Command line tests
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
+
+# Run bin/shoal; result {exit status, standard error}
+proc ::shoal::test::shoal {args} {
+    set status 0
+    if {[catch {exec tclsh [::shoal::test::path bin shoal] {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+test cli-cells-empty-1 {-cells {} is an error listing the cells, exit 1, nothing written} -body {
+    set dir [::shoal::test::scratch empty]
+    lassign [::shoal::test::shoal char -cells {} -dir $dir -out [file join $dir x.lib] \
+        -report [file join $dir x.md]] status output
+    list $status [string match "*-cells is empty; give one or more of sg13g2_inv_1, sg13g2_buf_8*" $output] \
+        [file exists [file join $dir x.lib]]
+} -result {1 1 0}
+
+test cli-pvt-unknown-1 {an unknown PVT is an error listing the valid ones, exit 1} -body {
+    set dir [::shoal::test::scratch pvt]
+    lassign [::shoal::test::shoal char -pvt typ_1p20V_26C -cells sg13g2_inv_1 -dir $dir \
+        -out [file join $dir x.lib] -report [file join $dir x.md]] status output
+    list $status [string match "*no device corner 'typ_1p20V_26C' (valid: typ_1p20V_25C, slow_1p08V_125C,*" $output] \
+        [file exists [file join $dir lock]]
+} -result {1 1 0}
+
+test cli-cell-unknown-1 {an unknown cell is an error listing the valid ones, exit 1} -body {
+    set dir [::shoal::test::scratch cell]
+    lassign [::shoal::test::shoal char -cells sg13g2_inv_99 -dir $dir \
+        -out [file join $dir x.lib] -report [file join $dir x.md]] status output
+    list $status [string match "*no cell 'sg13g2_inv_99' (valid: sg13g2_inv_1, sg13g2_buf_8)*" $output]
+} -result {1 1}
+
+test cli-odd-1 {an option with no value is an error with the usage, exit 1} -body {
+    ::shoal::test::shoal char -pvt
+} -result {1 {shoal char: options come in -key value pairs, got '-pvt'; usage: shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS?}}
+
+test cli-unknown-command-1 {an unknown command prints the usage of every command, exit 1} -body {
+    lassign [::shoal::test::shoal chars] status output
+    list $status [string match "*unknown command 'chars'*usage:*shoal char ?-pvt PVT?*shoal all*" $output]
+} -result {1 1}
+
+test cli-all-args-1 {shoal all takes no options} -body {
+    lassign [::shoal::test::shoal all -pvt x] status output
+    list $status [string match "*unknown option '-pvt'*usage: shoal all*" $output]
+} -result {1 1}
+
+test cli-locked-1 {a second run on a build folder in use stops at once naming the lock and the pid, exit 1} -body {
+    set dir [::shoal::test::scratch locked]
+    set holder [exec sleep 30 &]
+    ::shoal::test::write [file join $dir lock] "$holder\n"
+    set t0 [clock milliseconds]
+    lassign [::shoal::test::shoal char -cells sg13g2_inv_1 -dir $dir -out [file join $dir x.lib] \
+        -report [file join $dir x.md]] status output
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    exec kill $holder
+    list $status [string match "*$dir is in use by pid $holder (lock [file join $dir lock])*" $output] \
+        [expr {$seconds < 5}] [file exists [file join $dir x.lib]]
+} -result {1 1 1 0}
+
+test cli-bench-bad-1 {-bench with a count of 0 is an error naming it} -body {
+    lassign [::shoal::test::shoal char -bench {1 0} -dir [::shoal::test::scratch bench]] status output
+    list $status [string match "*-bench holds '0'*" $output]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,65 @@
+# File helper and option parser tests
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
+
+# Files in a folder, temporary ones included
+proc ::shoal::test::files {dir} {
+    return [lsort [lmap f [glob -nocomplain -directory $dir -tails * .*] {
+        expr {$f in {. ..} ? [continue] : $f}
+    }]]
+}
+
+# Write files together
+
+test shoal-writefiles-1 {two files written together, no temporary file left} -body {
+    set dir [::shoal::test::scratch pair]
+    ::shoal::writefiles [list [file join $dir a.lib] "library a\n" [file join $dir reports b.md] "# b\n"]
+    list [::shoal::test::read [file join $dir a.lib]] [::shoal::test::read [file join $dir reports b.md]] \
+        [::shoal::test::files $dir] [::shoal::test::files [file join $dir reports]]
+} -result [list "library a\n" "# b\n" {a.lib reports} b.md]
+
+test shoal-writefiles-2 {the report's folder can't be made (a file stands there): neither file changes, no temporary file is left} -body {
+    set dir [::shoal::test::scratch blocked]
+    ::shoal::test::write [file join $dir a.lib] "old liberty\n"
+    ::shoal::test::write [file join $dir reports] "a file where the folder should be\n"
+    set rc [catch {::shoal::writefiles [list [file join $dir a.lib] "new liberty\n" \
+        [file join $dir reports b.md] "# b\n"]}]
+    list $rc [::shoal::test::read [file join $dir a.lib]] [::shoal::test::files $dir]
+} -result [list 1 "old liberty\n" {a.lib reports}]
+
+test shoal-writefiles-3 {a folder stands at the report's name: an error naming it, neither file written, no temporary file} -body {
+    set dir [::shoal::test::scratch rename]
+    file mkdir [file join $dir b.md]
+    ::shoal::test::write [file join $dir b.md keep] "x\n"
+    set rc [catch {::shoal::writefiles [list [file join $dir a.lib] "new\n" [file join $dir b.md] "# b\n"]} message options]
+    list $rc [dict get $options -errorcode] [string match "*b.md: can't write it: a folder*" $message] \
+        [::shoal::test::files $dir] [::shoal::test::files [file join $dir b.md]]
+} -result {1 {SHOAL FILE RENAME} 1 b.md keep}
+
+test shoal-writefile-1 {writefile on a path under a file fails and leaves no temporary file} -body {
+    set dir [::shoal::test::scratch single]
+    ::shoal::test::write [file join $dir plain] "x\n"
+    set rc [catch {::shoal::writefile [file join $dir plain sub.txt] "y\n"}]
+    list $rc [::shoal::test::files $dir]
+} -result {1 plain}
+
+# Parse options
+
+test shoal-options-1 {defaults, then the given values} -body {
+    ::shoal::options {tool ?-a A? ?-b B?} {-a 1 -b 2} {-b 3}
+} -result {-a 1 -b 3}
+
+test shoal-options-odd-1 {an option with no value is an error naming the command and its usage} -body {
+    ::shoal::options {tool ?-a A?} {-a 1} {-a}
+} -returnCodes error -errorCode {SHOAL USAGE ODD} -result {tool: options come in -key value pairs, got '-a'; usage: tool ?-a A?}
+
+test shoal-options-unknown-1 {an unknown option is an error naming it and the valid ones} -body {
+    ::shoal::options {tool ?-a A?} {-a 1} {-z 2}
+} -returnCodes error -errorCode {SHOAL USAGE UNKNOWN_OPTION} -match glob -result {tool: unknown option '-z' (valid: -a)*}
+
+cleanupTests
