@@ -275,10 +275,11 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
    * - Probe 3 two runs in one build folder collided
      - A second run in the same ``build/`` hung or reported a false missing measure
      - medium
-     - A lock on the build folder for the length of a run; a second run stops at once naming
-       the lock and the pid that holds it; a lock of an ended process is taken over
-     - ``pool-lock-held-1``, ``pool-lock-stale-1``, ``pool-lock-empty-1``,
-       ``pool-lock-nested-1``, ``cli-locked-1``
+     - A kernel lock (``flock``) on the build folder for the length of a run, which ends with
+       the run however it ends; a second run stops at once naming the lock and the pid that
+       holds it
+     - ``pool-lock-held-1``, ``pool-lock-unknown-1``, ``pool-lock-stale-1``,
+       ``pool-lock-nested-1``, ``pool-interrupt-1``, ``cli-locked-1``
    * - Probe 4 an interrupted run left ngspice running and stray files
      - Killing the run left its ngspice children and ``.sp``, ``.log`` and ``.tmp`` files
      - medium

@@ -26,13 +26,13 @@ test cli-cells-empty-1 {-cells {} is an error listing the cells, exit 1, nothing
         [file exists [file join $dir x.lib]]
 } -result {1 1 0}
 
-test cli-pvt-unknown-1 {an unknown PVT is an error listing the valid ones, exit 1} -body {
+test cli-pvt-unknown-1 {an unknown PVT is an error listing the valid ones, exit 1, the lock left free} -body {
     set dir [::shoal::test::scratch pvt]
     lassign [::shoal::test::shoal char -pvt typ_1p20V_26C -cells sg13g2_inv_1 -dir $dir \
         -out [file join $dir x.lib] -report [file join $dir x.md]] status output
     list $status [string match "*no device corner 'typ_1p20V_26C' (valid: typ_1p20V_25C, slow_1p08V_125C,*" $output] \
-        [file exists [file join $dir lock]]
-} -result {1 1 0}
+        [expr {![catch {exec flock -n [file join $dir lock] true}]}]
+} -result {1 1 1}
 
 test cli-cell-unknown-1 {an unknown cell is an error listing the valid ones, exit 1} -body {
     set dir [::shoal::test::scratch cell]
@@ -57,7 +57,10 @@ test cli-all-args-1 {shoal all takes no options} -body {
 
 test cli-locked-1 {a second run on a build folder in use stops at once naming the lock and the pid, exit 1} -body {
     set dir [::shoal::test::scratch locked]
-    set holder [exec sleep 30 &]
+    set holder [exec flock --no-fork [file join $dir lock] sleep 30 >/dev/null 2>/dev/null &]
+    for {set i 0} {$i < 50 && ![catch {exec flock -n [file join $dir lock] true}]} {incr i} {
+        after 50
+    }
     ::shoal::test::write [file join $dir lock] "$holder\n"
     set t0 [clock milliseconds]
     lassign [::shoal::test::shoal char -cells sg13g2_inv_1 -dir $dir -out [file join $dir x.lib] \

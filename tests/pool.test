@@ -438,6 +438,22 @@ proc ::shoal::test::pool::processes {text} {
     return $out
 }
 
+# Hold the lock of a folder from another process; result: its pid
+proc ::shoal::test::pool::hold {dir} {
+    set path [file join $dir lock]
+    file mkdir $dir
+    set holder [exec flock --no-fork $path sleep 30 >/dev/null 2>/dev/null &]
+    for {set i 0} {$i < 50 && [free $dir]} {incr i} {
+        after 50
+    }
+    return $holder
+}
+
+# 1 when no process holds the folder's lock
+proc ::shoal::test::pool::free {dir} {
+    return [expr {![catch {exec flock -n [file join $dir lock] true}]}]
+}
+
 test pool-handler-entry-1 {the cache entry can't be written: the batch ends with that error, the slow run is stopped, nothing hangs} -body {
     set dir [::shoal::test::scratch handler_entry]
     set quick [::shoal::test::pool::rc 1k]
@@ -449,8 +465,8 @@ test pool-handler-entry-1 {the cache entry can't be written: the batch ends with
     after 300
     list $rc [dict get $options -errorcode] [expr {$seconds < 3.0}] \
         [::shoal::test::pool::processes [file join $dir runs w1 slow_one.sp]] \
-        [::shoal::test::pool::processes slow_one.sp] [file exists [file join $dir lock]]
-} -result {1 {SHOAL POOL HANDLER} 1 {} {} 0}
+        [::shoal::test::pool::processes slow_one.sp] [::shoal::test::pool::free $dir]
+} -result {1 {SHOAL POOL HANDLER} 1 {} {} 1}
 
 test pool-handler-deck-1 {a deck deleted while it runs ends the batch with an error naming it} -body {
     set dir [::shoal::test::scratch handler_deck]
@@ -461,7 +477,7 @@ test pool-handler-deck-1 {a deck deleted while it runs ends the batch with an er
     list $rc [dict get $options -errorcode] [string match "*$sp was removed*" $message]
 } -result {1 {SHOAL POOL HANDLER} 1}
 
-test pool-interrupt-1 {the tclsh of a batch is killed: its ngspice runs end within 2 s} -body {
+test pool-interrupt-1 {the tclsh of a batch is killed: its ngspice runs end within 2 s and its lock is free} -body {
     set dir [::shoal::test::scratch interrupt]
     set script [::shoal::test::write [file join $dir batch.tcl] [string map \
         [list @LIB@ [::shoal::test::path lib] @DIR@ $dir @DECK@ [list [::shoal::test::pool::slow]]] {
@@ -477,23 +493,25 @@ package require shoal
     }
     exec kill -KILL $child
     after 2000
-    list [expr {[llength $running] >= 2}] [::shoal::test::pool::processes [file join $dir runs]]
-} -result {1 {}}
+    list [expr {[llength $running] >= 2}] [::shoal::test::pool::processes [file join $dir runs]] \
+        [::shoal::test::pool::free $dir]
+} -result {1 {} 1}
 
-test pool-runs-cleared-1 {a run clears the run folders first: a stray deck and log from an earlier run are gone} -body {
+test pool-runs-cleared-1 {a run clears the run folders first: a stray deck and log, and the folder of a fourth worker, are gone} -body {
     set dir [::shoal::test::scratch cleared]
     ::shoal::test::write [file join $dir runs w0 stray.sp] "* stray\n"
     ::shoal::test::write [file join $dir runs w0 stray.log] "stray\n"
+    ::shoal::test::write [file join $dir runs w3 stray.sp] "* stray of a run on four workers\n"
     ::shoal::pool::run [dict create rc [::shoal::test::pool::rc 4k]] -dir $dir -workers 1
     list [file exists [file join $dir runs w0 stray.sp]] [file exists [file join $dir runs w0 stray.log]] \
-        [file exists [file join $dir runs w0 .spiceinit]]
-} -result {0 0 1}
+        [file exists [file join $dir runs w3]] [file exists [file join $dir runs w0 .spiceinit]]
+} -result {0 0 0 1}
 
 # Lock the build folder
 
 test pool-lock-held-1 {a folder locked by another live process: the run stops at once naming the lock and its pid} -body {
     set dir [::shoal::test::scratch locked]
-    set holder [exec sleep 30 &]
+    set holder [::shoal::test::pool::hold $dir]
     ::shoal::test::write [file join $dir lock] "$holder\n"
     set rc [catch {::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -dir $dir -workers 1} message options]
     exec kill $holder
@@ -501,36 +519,31 @@ test pool-lock-held-1 {a folder locked by another live process: the run stops at
         [dict get $::shoal::pool::stats ran] [file exists [file join $dir runs]]
 } -result {1 {SHOAL POOL LOCKED} 1 0 0}
 
-test pool-lock-stale-1 {a lock whose process has ended is taken over with a line, the run goes on, the lock is gone after} -body {
-    set dir [::shoal::test::scratch stale]
-    set gone [exec sh -c {sh -c 'echo $$' }]
-    ::shoal::test::write [file join $dir lock] "$gone\n"
-    set log [file join [::shoal::test::tmpdir] stale_progress.txt]
-    set ::shoal::pool::progress [open $log w]
-    try {
-        set r [::shoal::pool::run [dict create rc [::shoal::test::pool::rc 5k]] -dir $dir -workers 1]
-    } finally {
-        close $::shoal::pool::progress
-        set ::shoal::pool::progress stdout
-    }
-    list [dict keys [dict get $r rc]] [string match "*taking over the lock*of pid $gone*" [::shoal::test::read $log]] \
-        [file exists [file join $dir lock]]
-} -result {t50 1 0}
+test pool-lock-unknown-1 {a lock held by a process that wrote no pid: the run stops, naming the pid unknown} -body {
+    set dir [::shoal::test::scratch lock_unknown]
+    set holder [::shoal::test::pool::hold $dir]
+    set rc [catch {::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -dir $dir -workers 1} message options]
+    exec kill $holder
+    list $rc [dict get $options -errorcode] [string match "*in use by pid unknown (lock *)*" $message]
+} -result {1 {SHOAL POOL LOCKED} 1}
 
-test pool-lock-empty-1 {an empty lock file (a lock being taken) stops the run} -body {
-    set dir [::shoal::test::scratch lock_empty]
-    ::shoal::test::write [file join $dir lock] ""
-    ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -dir $dir -workers 1
-} -returnCodes error -errorCode {SHOAL POOL LOCKED} -match glob -result {*in use by pid *}
+test pool-lock-stale-1 {a lock file naming an ended process, with no lock held: the run goes on and the lock is free after} -body {
+    set dir [::shoal::test::scratch stale]
+    set gone [exec sh -c {sh -c 'echo $$'}]
+    ::shoal::test::write [file join $dir lock] "$gone\n"
+    set r [::shoal::pool::run [dict create rc [::shoal::test::pool::rc 5k]] -dir $dir -workers 1]
+    list [dict keys [dict get $r rc]] [::shoal::test::pool::free $dir] \
+        [string trim [::shoal::test::read [file join $dir lock]]]
+} -result {t50 1 {}}
 
 test pool-lock-nested-1 {a lock this process holds nests: an inner run goes on, the outer lock stays until released} -body {
     set dir [::shoal::test::scratch nested_lock]
     ::shoal::pool::lock $dir
     ::shoal::pool::run [dict create rc [::shoal::test::pool::rc 1.5k]] -dir $dir -workers 1
-    set during [::shoal::test::read [file join $dir lock]]
+    set during [list [string trim [::shoal::test::read [file join $dir lock]]] [::shoal::test::pool::free $dir]]
     ::shoal::pool::unlock $dir
-    list [string trim $during] [file exists [file join $dir lock]]
-} -result [list [pid] 0]
+    list {*}$during [::shoal::test::pool::free $dir]
+} -result [list [pid] 0 1]
 
 # Read the ngspice version
 

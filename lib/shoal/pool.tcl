@@ -230,7 +230,7 @@ proc ::shoal::pool::parse {deck log status} {
     return $out
 }
 
-# --- cache entries ---
+# Cache entries
 
 proc ::shoal::pool::seal {key measures} {
     set body "$measures\n"
@@ -274,42 +274,37 @@ proc ::shoal::pool::set_aside {path why} {
     puts $progress "pool: $why; moved to $aside, the deck runs again"
 }
 
-# --- the build folder's lock ---
+# Build folder lock
 
 proc ::shoal::pool::alive {pid} {
     return [expr {[string is integer -strict $pid] && [file isdirectory /proc/$pid]}]
 }
 
-# Take the lock on a build folder for this process; a second call nests. A lock whose
-# process is gone is taken over with a line saying so.
+# Take the lock on a build folder for this process; a second call nests. A child flock
+# holds a kernel lock on the file while its cat waits on a pipe from this process, so the
+# lock ends with this process however it ends, and no stale lock is ever left to judge.
 proc ::shoal::pool::lock {dir} {
     variable locks
-    variable progress
     set dir [file normalize $dir]
     if {[dict exists $locks $dir]} {
-        dict incr locks $dir
+        dict set locks $dir depth [expr {[dict get $locks $dir depth] + 1}]
         return
     }
     file mkdir $dir
     set path [file join $dir lock]
-    for {set try 0} {$try < 2} {incr try} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
-            close $channel
-            dict set locks $dir 1
-            return
-        }
-        if {![file exists $path]} {
-            throw {SHOAL POOL LOCK} "$path: can't create the lock: $channel"
-        }
+    set channel [open |[list flock -n -E 75 $path -c {echo locked; exec cat >/dev/null} 2>@1] r+]
+    if {[gets $channel line] < 0 || $line ne "locked"} {
+        catch {close $channel}
         set holder [string trim [::shoal::readfile $path]]
-        if {[alive $holder] || $holder eq {}} {
-            throw {SHOAL POOL LOCKED} "$dir is in use by pid $holder (lock $path); wait for that run or stop it"
+        if {![alive $holder]} {
+            set holder unknown
         }
-        puts $progress "pool: taking over the lock $path of pid $holder, which has ended"
-        file delete -force $path
+        throw {SHOAL POOL LOCKED} "$dir is in use by pid $holder (lock $path); wait for that run or stop it"
     }
-    throw {SHOAL POOL LOCK} "$path: can't take the lock"
+    set file [open $path w]
+    puts $file [pid]
+    close $file
+    dict set locks $dir [dict create depth 1 channel $channel]
 }
 
 proc ::shoal::pool::unlock {dir} {
@@ -318,18 +313,21 @@ proc ::shoal::pool::unlock {dir} {
     if {![dict exists $locks $dir]} {
         return
     }
-    dict incr locks $dir -1
-    if {[dict get $locks $dir] > 0} {
+    set depth [expr {[dict get $locks $dir depth] - 1}]
+    if {$depth > 0} {
+        dict set locks $dir depth $depth
         return
     }
+    set channel [dict get $locks $dir channel]
     dict unset locks $dir
-    set path [file join $dir lock]
-    if {[file exists $path] && [string trim [::shoal::readfile $path]] eq [pid]} {
-        file delete -force $path
-    }
+
+    # Empty the pid before the kernel lock ends, so no reader names this process
+    set file [open [file join $dir lock] w]
+    close $file
+    catch {close $channel}
 }
 
-# --- the batch ---
+# Batches
 
 proc ::shoal::pool::run {jobs args} {
     variable stats
@@ -383,9 +381,9 @@ proc ::shoal::pool::run {jobs args} {
             # Clear the run folders
             set init [init_text]
             set free {}
+            file delete -force [file join $dir runs]
             for {set w 0} {$w < $count} {incr w} {
                 set folder [file join $dir runs w$w]
-                file delete -force $folder
                 file mkdir $folder
                 ::shoal::writefile [file join $folder .spiceinit] $init
                 lappend free $w

@@ -65,17 +65,17 @@ The command prints its usage when you give an unknown command or option.
 | `build/cache/KEY` | the measures of one ngspice run; KEY is the SHA-256 of the deck and of every file it loads |
 | `build/cache/KEY.failed-check` | an entry that failed its check, set aside and never read again |
 | `build/runs/wK` | the run folder of worker K, cleared at the start of each batch |
-| `build/lock` | the pid of the run using the folder |
+| `build/lock` | the lock file; it holds the pid of the run using the folder |
 
 A cache entry's first line names its key and the SHA-256 of key and measures. SHOAL checks both
 on every read. When an entry fails, SHOAL moves it aside, prints a line that names it, and runs
 the deck again. Only complete, successful runs are stored.
 
 Only one run at a time may use a build folder. A second run stops at once with an error that
-names the lock and the pid that holds it. When that process has ended, the next run takes the
-lock over and says so. If you interrupt a run, its ngspice processes end with it: each is
-watched by a shell whose input is a pipe from the run, and that pipe closes however the run
-ends.
+names the lock and the pid that holds it. The lock is a kernel lock held for the run by a child
+`flock`, so it ends with the run however the run ends, and you never remove a stale lock by
+hand. If you interrupt a run, its ngspice processes end with it too: each is watched by a shell
+whose input is a pipe from the run, and that pipe closes however the run ends.
 
 ## Specs
 
