@@ -285,13 +285,16 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - medium
      - Each ngspice is watched by a shell whose input is a pipe from the run; the run folders
        are cleared at the start of a batch; temporary files are removed on every error path
-     - ``pool-interrupt-1``, ``pool-runs-cleared-1``, ``shoal-writefile-1``
+     - ``pool-interrupt-1``, ``pool-runs-cleared-1``, ``shoal-writefile-1``,
+       ``shoal-writefile-2``
    * - Probe 5 the Liberty and its report out of step
      - An unwritable ``reports/`` after the Liberty was renamed left a new Liberty beside an
        old report
      - medium
-     - Both are written to temporary names and renamed together
-     - ``shoal-writefiles-1`` to ``-3``
+     - Both are written to temporary names and renamed together, and ``bin/shoal char`` checks
+       that both can be written before any run starts
+     - ``shoal-writefiles-1`` to ``-3``, ``shoal-writefile-2``, ``cli-output-1``,
+       ``cli-output-2``
    * - Probe 6 a threshold typo in a kit header
      - ``input_threshold_pct_rise : 5`` in place of 50 was accepted
      - high

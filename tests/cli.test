@@ -71,6 +71,25 @@ test cli-locked-1 {a second run on a build folder in use stops at once naming th
         [expr {$seconds < 5}] [file exists [file join $dir x.lib]]
 } -result {1 1 1 0}
 
+test cli-output-1 {a report under a plain file can't be written: the run stops before any ngspice run, no Liberty is written} -body {
+    set dir [::shoal::test::scratch output]
+    ::shoal::test::write [file join $dir reports] "a file where the folder should be\n"
+    set t0 [clock milliseconds]
+    lassign [::shoal::test::shoal char -cells sg13g2_inv_1 -dir $dir -out [file join $dir x.lib] \
+        -report [file join $dir reports x.md]] status output
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    list $status [string match "*-report */reports/x.md can't be written*" $output] [expr {$seconds < 5}] \
+        [file exists [file join $dir x.lib]] [file exists [file join $dir cache]]
+} -result {1 1 1 0 0}
+
+test cli-output-2 {a folder at the Liberty's name: the run stops before any ngspice run} -body {
+    set dir [::shoal::test::scratch output_folder]
+    file mkdir [file join $dir x.lib]
+    lassign [::shoal::test::shoal char -cells sg13g2_inv_1 -dir $dir -out [file join $dir x.lib] \
+        -report [file join $dir x.md]] status output
+    list $status [string match "*-out */x.lib can't be written*" $output] [file exists [file join $dir cache]]
+} -result {1 1 0}
+
 test cli-bench-bad-1 {-bench with a count of 0 is an error naming it} -body {
     lassign [::shoal::test::shoal char -bench {1 0} -dir [::shoal::test::scratch bench]] status output
     list $status [string match "*-bench holds '0'*" $output]

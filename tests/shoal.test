@@ -48,6 +48,14 @@ test shoal-writefile-1 {writefile on a path under a file fails and leaves no tem
     list $rc [::shoal::test::files $dir]
 } -result {1 plain}
 
+test shoal-writefile-2 {a folder stands at the file's name: an error naming it, and no temporary file left in or beside it} -body {
+    set dir [::shoal::test::scratch folder_target]
+    file mkdir [file join $dir out.lib]
+    set rc [catch {::shoal::writefile [file join $dir out.lib] "y\n"} message]
+    list $rc [string match "*out.lib: can't write it: a folder stands at that name" $message] \
+        [::shoal::test::files $dir] [::shoal::test::files [file join $dir out.lib]]
+} -result {1 1 out.lib {}}
+
 # Parse options
 
 test shoal-options-1 {defaults, then the given values} -body {

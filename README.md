@@ -31,8 +31,9 @@ that holds `ihp-sg13g2`. `.ci/setup` names each one that is missing.
 ## Characterising cells
 
 `bin/shoal char` characterises the cells of `specs/cells.spec` at one device corner and writes
-the Liberty and its report together: both are written to temporary names and renamed only when
-both are complete, so they never go out of step.
+the Liberty and its report together. It checks that both can be written before any run
+starts, writes both to temporary names and renames them only when both are complete, so they
+never go out of step.
 
     bin/shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS?
 
