@@ -76,6 +76,11 @@ test char-checks-1 {3x2 grid: 2 slew intervals x 2 load lines + 1 load interval 
         {l 0 0 10 2.5} {l 1 0 20 2.5} {l 2 0 40 2.5}}]
 } -result {7 1}
 
+test char-round-points-1 {3x2 grid: the 6 grid points, then the 7 midpoints in the order of checks} -body {
+    set p [::shoal::char::round_points {10 20 40} {1 4}]
+    list [llength $p] [lrange $p 0 5] [lrange $p 6 end]
+} -result {13 {{10 1} {10 4} {20 1} {20 4} {40 1} {40 4}} {{15.0 1} {15.0 4} {30.0 1} {30.0 4} {10 2.5} {20 2.5} {40 2.5}}}
+
 test char-centres-1 {3x2 grid: two cell centres, (15, 2.5) and (30, 2.5)} -body {
     ::shoal::test::same_numbers [::shoal::char::centres {10 20 40} {1 4}] {{c 0 0 15 2.5} {c 1 0 30 2.5}}
 } -result 1

@@ -95,4 +95,9 @@ test cli-bench-bad-1 {-bench with a count of 0 is an error naming it} -body {
     list $status [string match "*-bench holds '0'*" $output]
 } -result {1 1}
 
+test cli-bench-first-1 {-bench {2 4}, not starting at 1, is an error: the speed-up is taken over one worker} -body {
+    lassign [::shoal::test::shoal char -bench {2 4} -dir [::shoal::test::scratch bench_first]] status output
+    list $status [string match "*-bench starts at '2'*must be 1*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -207,6 +207,20 @@ proc ::shoal::char::pt {s l} {
     return [format %.6g,%.6g $s $l]
 }
 
+# The points of one refinement round: every grid point, then every midpoint
+proc ::shoal::char::round_points {s l} {
+    set points {}
+    foreach x $s {
+        foreach y $l {
+            lappend points [list $x $y]
+        }
+    }
+    foreach c [checks $s $l] {
+        lappend points [lrange $c 3 4]
+    }
+    return $points
+}
+
 # Midpoints that test a grid: each slew interval on each load line (kind s) and each
 # load interval on each slew line (kind l). Cell centres are reported, not refined on.
 proc ::shoal::char::checks {s l} {
@@ -352,11 +366,8 @@ proc ::shoal::char::arc {ctx arc} {
         incr round
 
         # Simulate the grid and its midpoints
-        set pts {}
-        foreach x $s { foreach y $l { lappend pts [list $x $y] } }
         set mids [checks $s $l]
-        foreach c $mids { lappend pts [lrange $c 3 4] }
-        fill $ctx $arc memo $pts "$cell $related->$pin round $round"
+        fill $ctx $arc memo [round_points $s $l] "$cell $related->$pin round $round"
 
         # Halve the intervals whose midpoints miss
         set errs [errors $memo $s $l $mids]

@@ -45,7 +45,7 @@ never go out of step.
 | `-report` | `reports/char-PVT.md` | Markdown report |
 | `-workers` | the machine's cores | ngspice runs at once |
 | `-dir` | `build` | build folder with the run cache and the run folders |
-| `-bench` | none | worker counts at which to time one batch for the report |
+| `-bench` | none | worker counts, starting at 1, at which to time one batch for the report |
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
 `bin/shoal char` at typ_1p20V_25C.
