@@ -1,8 +1,14 @@
 # SHOAL build and test
 
 TCLSH ?= tclsh
+CC ?= gcc
+TCL_CONFIG ?= /usr/lib/tcl8.6/tclConfig.sh
 
-.PHONY: all setup tools run test clean
+# Never add -march=native: gcc 12 miscompiles under it on some hosts
+CFLAGS ?= -O2
+SOLVER = build/lib/libshoalfd.so
+
+.PHONY: all setup tools solver run test clean
 
 all: tools
 
@@ -17,6 +23,17 @@ tools: setup
 	    command -v $$t >/dev/null || { echo "make: $$t is missing"; exit 1; }; done
 	@echo 'package require sha256; package require tcltest; exit [expr {!$$::sha2::accel(critcl)}]' \
 	    | $(TCLSH) || { echo "make: tcllib with its critcl accelerators is missing"; exit 1; }
+	@$(MAKE) --no-print-directory solver
+
+# Build the field solver against Tcl's stubs, its source's digest compiled in
+solver: $(SOLVER)
+
+$(SOLVER): src/fd.c
+	@mkdir -p build/lib
+	. $(TCL_CONFIG) && $(CC) -std=c99 $(CFLAGS) -fPIC -Wall -Wextra -DUSE_TCL_STUBS \
+	    -DSHOAL_FD_SOURCE='"'"$$(sha256sum src/fd.c | cut -c1-64)"'"' \
+	    $$TCL_INCLUDE_SPEC -shared -o $@.part src/fd.c $$TCL_STUB_LIB_SPEC -lm
+	@mv $@.part $@
 
 run: tools
 	bin/shoal all

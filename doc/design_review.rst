@@ -94,8 +94,11 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - high
      - Dielectrics are an ordered list in which a repeat stacks; a conductor taller than the
        dielectrics above its base is an error naming file, line and layer
-     - When built, stack reader tests on stacks in ``tests/cases/`` and on the kit's ITF;
-       ``plan:part:stack``
+     - ``stack-kit-topmetal2-1`` and ``stack-kit-dielectrics-1`` (the kit's two
+       ``oxTopMetal2`` stack to 11.63, 13.13 and 14.63 um), ``stack-repeat-1``,
+       ``stack-equal-1``, ``stack-too-tall-1`` to ``-3`` (1 nm and 10 pm too tall, and no room)
+       on stacks in ``tests/cases/``; ``fd-section-2`` (TopMetal1's section holds the nitride
+       and air above it)
    * - DR-10 150 C reference, DR-5 found again
      - As DR-5
      - medium
@@ -247,7 +250,9 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - high
      - Each corner records the left and right wires' own Cg from a ``-matrix`` solve, used by
        every consumer; on Metal2 1x/1x each outer Cg must exceed the victim's
-     - ``plan:review2:aggressor_cg``, with ``plan:part:fd``, ``plan:part:corners``,
+     - The solver's part: ``fd-sides-4`` (``-matrix`` gives each outer wire its Cg, mirrored
+       on 1x/4x and 4x/1x) and ``fd-sides-5`` (on Metal2 1x/1x each outer Cg exceeds the
+       victim's). The rest: ``plan:review2:aggressor_cg``, with ``plan:part:corners``,
        ``plan:part:ladder``, ``plan:part:spef`` and ``plan:part:xtalk_estimate``
    * - Case 4 the FD cache key leaves out ER
      - After a kit update that changes only an ER every solve hits the cache, the corners keep

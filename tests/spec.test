@@ -53,6 +53,6 @@ test spec-read-shipped-1 {the three shipped specs read as dicts with their top k
     list [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs cells.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs char.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs corners.spec]]]]
-} -result {{sg13g2_buf_8 sg13g2_inv_1} {cells options pincap_max_ff refine settle} pvt}
+} -result {{sg13g2_buf_8 sg13g2_inv_1} {cells options pincap_max_ff refine settle} {interconnect pvt}}
 
 cleanupTests

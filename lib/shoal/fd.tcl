@@ -1,0 +1,377 @@
+# Field solver cross-sections
+
+package require sha256
+
+namespace eval ::shoal::fd {
+    namespace export cross_section capacitance solve build
+
+    # Neumann walls stand this many times the largest of pitch, T and H beyond the outer wires
+    variable walls 10
+}
+
+# Load the solver, refusing a build whose source is not the one in src
+proc ::shoal::fd::load_solver {{library {}} {source {}}} {
+    if {$library eq {}} {
+        set library [::shoal::path build lib libshoalfd.so]
+    }
+    if {$source eq {}} {
+        set source [::shoal::path src fd.c]
+    }
+    if {![file isfile $library]} {
+        throw {SHOAL FD NOT_BUILT} "$library: the field solver is not built; run make in [::shoal::path]"
+    }
+    if {![llength [info commands ::shoal::fd::source]]} {
+        load $library Shoalfd
+    }
+    set digest [::sha2::sha256 -hex -filename $source]
+    if {[::shoal::fd::source] ne $digest} {
+        throw {SHOAL FD STALE} "$library was built from another $source; run make in [::shoal::path]"
+    }
+}
+
+# The digest of the solver's source, for cache keys
+proc ::shoal::fd::build {} {
+    return [::shoal::fd::source]
+}
+
+proc ::shoal::fd::cross_section {stack layer args} {
+    variable walls
+    set synopsis {shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M?}
+    if {![dict exists $stack layers $layer]} {
+        throw {SHOAL FD UNKNOWN_LAYER} "shoal::fd::cross_section: no layer $layer in the stack"
+    }
+    set nominal [dict get $stack layers $layer]
+    foreach key {width pitch thickness height z_bottom plane_z} {
+        if {![dict exists $nominal $key]} {
+            throw {SHOAL FD UNKNOWN_LAYER} "shoal::fd::cross_section: layer $layer has no $key"
+        }
+    }
+    set options [::shoal::options $synopsis [dict create -left 1 -right 1 \
+        -width [dict get $nominal width] -thickness [dict get $nominal thickness] \
+        -height [dict get $nominal height] -offset 0.0] $args]
+    dict with options {}
+    foreach {name value} [list -left ${-left} -right ${-right}] {
+        if {![string is double -strict $value] || $value <= 0} {
+            throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: $name $value is not a positive number of pitches"
+        }
+    }
+    foreach {name value} [list -width ${-width} -thickness ${-thickness} -height ${-height}] {
+        if {![string is double -strict $value] || $value <= 0} {
+            throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: $name $value is not a positive length"
+        }
+    }
+    if {![string is double -strict ${-offset}]} {
+        throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: -offset ${-offset} is not a number"
+    }
+    set pitch [dict get $nominal pitch]
+    set W ${-width}
+    set T ${-thickness}
+    set H ${-height}
+    set M ${-offset}
+
+    # Place the wires, victim in the middle
+    set left [expr {-${-left} * $pitch}]
+    set right [expr {${-right} * $pitch}]
+    set conductors {}
+    foreach {name centre} [list left $left victim $M right $right] {
+        lappend conductors [list $name [round_length [expr {$centre - $W / 2.0}]] \
+            [round_length [expr {$centre + $W / 2.0}]] [round_length $H] [round_length [expr {$H + $T}]]]
+    }
+    foreach {a b} {0 1 1 2} {
+        set gap [expr {[lindex $conductors $b 1] - [lindex $conductors $a 2]}]
+        if {$gap <= 0} {
+            throw {SHOAL FD GEOMETRY} "shoal::fd::cross_section: $layer wires [lindex $conductors $a 0]\
+                and [lindex $conductors $b 0] leave a spacing of [format %.6g $gap] um"
+        }
+    }
+
+    # Open the box around them
+    set margin [expr {$walls * max($pitch, $T, $H)}]
+    set top [round_length [expr {$H + $T + $margin}]]
+    set box [list [round_length [expr {[lindex $conductors 0 1] - $margin}]] \
+        [round_length [expr {[lindex $conductors 2 2] + $margin}]] 0.0 [round_length $top]]
+
+    # Map the stack's dielectrics onto the section. Below the wires they scale with H,
+    # beside them with T, and above them they keep their own thickness.
+    set plane [dict get $nominal plane_z]
+    set base [dict get $nominal z_bottom]
+    set H0 [dict get $nominal height]
+    set T0 [dict get $nominal thickness]
+    set dielectrics {}
+    foreach dielectric [dict get $stack dielectrics] {
+        set z0 [map_height [dict get $dielectric z_bottom] $plane $base $H0 $T0 $H $T]
+        set z1 [map_height [dict get $dielectric z_top] $plane $base $H0 $T0 $H $T]
+        set z0 [expr {max($z0, 0.0)}]
+        if {$z1 - $z0 <= 1e-9 || $z0 >= $top} {
+            continue
+        }
+        lappend dielectrics [list $z0 $z1 [dict get $dielectric er]]
+    }
+    if {![llength $dielectrics]} {
+        throw {SHOAL FD GEOMETRY} "shoal::fd::cross_section: no dielectric lies above the plane of $layer"
+    }
+
+    # Carry the topmost dielectric up to the box when the stack ends below it
+    set last [lindex $dielectrics end]
+    if {[lindex $last 1] < $top} {
+        lset dielectrics end 1 $top
+    }
+    return [dict create box $box conductors $conductors dielectrics $dielectrics]
+}
+
+# The structures of a spec file: name, left and right spacing in pitches
+proc ::shoal::fd::structures {{path {}}} {
+    if {$path eq {}} {
+        set path [::shoal::path specs structures.spec]
+    }
+    set spec [::shoal::spec::read $path]
+    set spacings [::shoal::spec::get $path $spec spacings]
+    if {[::shoal::spec::get $path $spec width] ne "lef"} {
+        throw {SHOAL FD SPEC} "$path: width [dict get $spec width] is not lef, the only width treated"
+    }
+    if {![llength $spacings]} {
+        throw {SHOAL FD SPEC} "$path: spacings is empty"
+    }
+    foreach k $spacings {
+        if {![string is integer -strict $k] || $k < 1} {
+            throw {SHOAL FD SPEC} "$path: spacing $k is not a whole number of pitches of at least 1"
+        }
+    }
+    set structures {}
+    foreach left $spacings {
+        foreach right $spacings {
+            lappend structures [list ${left}x/${right}x $left $right]
+        }
+    }
+    return $structures
+}
+
+# Round to the picometre, so that sums such as 0.5 + 1.03 read 1.53 in keys and reports
+proc ::shoal::fd::round_length {value} {
+    return [expr {round($value * 1e6) / 1e6}]
+}
+
+proc ::shoal::fd::map_height {z plane base H0 T0 H T} {
+    set top [expr {$base + $T0}]
+    if {$z <= $base} {
+        return [round_length [expr {($z - $plane) * $H / $H0}]]
+    }
+    if {$z <= $top} {
+        return [round_length [expr {$H + ($z - $base) * $T / $T0}]]
+    }
+    return [round_length [expr {$H + $T + ($z - $top)}]]
+}
+
+# Solve a three-wire section and split the victim's charge. With -matrix, every wire is
+# excited in turn, which also gives the outer wires' own ground capacitance.
+proc ::shoal::fd::capacitance {section args} {
+    set synopsis {shoal::fd::capacitance SECTION ?-refine N? ?-matrix BOOLEAN? ?-cells N?}
+    set options [::shoal::options $synopsis {-refine 1 -matrix 0 -cells 12} $args]
+    set solve [list ::shoal::fd::solve $section -refine [dict get $options -refine] \
+        -cells [dict get $options -cells]]
+    if {[dict get $options -matrix]} {
+        lappend solve -matrix
+    }
+    set start [clock microseconds]
+    set result [{*}$solve]
+    set seconds [expr {([clock microseconds] - $start) / 1e6}]
+
+    # Split the victim's charge
+    set charge [dict get $result charge]
+    set Ctot [dict get $charge victim victim]
+    set Cc_left [expr {-[dict get $charge victim left]}]
+    set Cc_right [expr {-[dict get $charge victim right]}]
+    set split [dict create Ctot $Ctot Cc_left $Cc_left Cc_right $Cc_right \
+        Cg [expr {$Ctot - $Cc_left - $Cc_right}]]
+
+    # Take each outer wire's ground capacitance from its own excitation
+    if {[dict get $options -matrix]} {
+        foreach wire {left right} {
+            dict set split Cg_$wire [expr {-[dict get $charge $wire ground]}]
+        }
+        dict set split matrix $charge
+    }
+    dict set split unknowns [dict get $result unknowns]
+    dict set split iterations [dict get $result iterations]
+    dict set split cells [dict get $result cells]
+    dict set split seconds $seconds
+    return $split
+}
+
+# Percent differences of the split against the grid twice as fine
+proc ::shoal::fd::grid_difference {section args} {
+    set options [::shoal::options {shoal::fd::grid_difference SECTION ?-cells N?} {-cells 12} $args]
+    set base [capacitance $section -cells [dict get $options -cells]]
+    set fine [capacitance $section -cells [dict get $options -cells] -refine 2]
+    set worst 0.0
+    set result {}
+    foreach key {Ctot Cc_left Cc_right Cg} {
+        set difference [expr {100.0 * ([dict get $base $key] - [dict get $fine $key]) / [dict get $fine $key]}]
+        dict set result $key $difference
+        if {$key ne "Cg"} {
+            set worst [expr {max($worst, abs($difference))}]
+        }
+    }
+    dict set result worst $worst
+    dict set result base $base
+    dict set result fine $fine
+    return $result
+}
+
+# Worst asymmetry of a -matrix charge table, in percent of the larger entry
+proc ::shoal::fd::reciprocity {matrix} {
+    set names [dict keys $matrix]
+    if {[llength $names] < 2} {
+        throw {SHOAL FD MATRIX} "reciprocity: the matrix has [llength $names] excited conductors, not two or more"
+    }
+    set worst 0.0
+    foreach a $names {
+        foreach b $names {
+            if {$a eq $b} {
+                continue
+            }
+            foreach {row column} [list $a $b $b $a] {
+                if {![dict exists $matrix $row $column] ||
+                    ![string is double -strict [dict get $matrix $row $column]]} {
+                    throw {SHOAL FD MATRIX} "reciprocity: no number for $column when $row is excited"
+                }
+            }
+            set ab [dict get $matrix $a $b]
+            set ba [dict get $matrix $b $a]
+            set scale [expr {max(abs($ab), abs($ba))}]
+            if {$scale == 0.0} {
+                throw {SHOAL FD MATRIX} "reciprocity: $a and $b do not couple at all"
+            }
+            set worst [expr {max($worst, 100.0 * abs($ab - $ba) / $scale)}]
+        }
+    }
+    return $worst
+}
+
+# Capacitance between two conductors of a -matrix table with the plane left floating
+proc ::shoal::fd::pair_capacitance {matrix a b} {
+    foreach {row column} [list $a $b $a ground $b ground] {
+        if {![dict exists $matrix $row $column]} {
+            throw {SHOAL FD MATRIX} "pair_capacitance: no charge on $column when $row is excited"
+        }
+    }
+    set mutual [expr {-[dict get $matrix $a $b]}]
+    set ground_a [expr {-[dict get $matrix $a ground]}]
+    set ground_b [expr {-[dict get $matrix $b ground]}]
+    return [expr {$mutual + $ground_a * $ground_b / ($ground_a + $ground_b)}]
+}
+
+proc ::shoal::fd::elliptic_k {k} {
+    set a 1.0
+    set b [expr {sqrt(1.0 - $k * $k)}]
+    while {abs($a - $b) > 1e-15 * $a} {
+        lassign [list [expr {($a + $b) / 2.0}] [expr {sqrt($a * $b)}]] a b
+    }
+    return [expr {acos(-1.0) / (2.0 * $a)}]
+}
+
+# Conformal-mapping capacitance of two coplanar strips of zero thickness, fF/um per unit ER
+proc ::shoal::fd::coplanar_strips {width spacing} {
+    foreach {name value} [list width $width spacing $spacing] {
+        if {![string is double -strict $value] || $value <= 0} {
+            throw {SHOAL FD ARGUMENT} "coplanar_strips: $name $value is not a positive length"
+        }
+    }
+    set k [expr {double($spacing) / ($spacing + 2.0 * $width)}]
+    set kprime [expr {sqrt(1.0 - $k * $k)}]
+    return [expr {8.8541878128e-3 * [elliptic_k $kprime] / [elliptic_k $k]}]
+}
+
+# Area capacitance of a layer over its plane, aF/um^2, from the slope of C over two wide widths
+proc ::shoal::fd::area_capacitance {stack layer args} {
+    set options [::shoal::options {shoal::fd::area_capacitance STACK LAYER ?-widths LIST? ?-height H?} \
+        [dict create -widths {20 40} -height {}] $args]
+    lassign [dict get $options -widths] narrow wide
+    if {![string is double -strict $narrow] || ![string is double -strict $wide] || $wide <= $narrow ||
+        $narrow <= 0 || [llength [dict get $options -widths]] != 2} {
+        throw {SHOAL FD ARGUMENT} "area_capacitance: -widths needs two positive widths, the second larger"
+    }
+    set extra {}
+    if {[dict get $options -height] ne {}} {
+        lappend extra -height [dict get $options -height]
+    }
+    set charges {}
+    foreach width [list $narrow $wide] {
+        set section [single_wire $stack $layer $width {*}$extra]
+        lappend charges [dict get [solve $section] charge victim victim]
+    }
+    lassign $charges low high
+    return [expr {1000.0 * ($high - $low) / ($wide - $narrow)}]
+}
+
+# One wide wire of a layer over its plane, cut from a three-wire section
+proc ::shoal::fd::single_wire {stack layer width args} {
+    set section [cross_section $stack $layer -width $width -left [expr {4.0 * $width}] \
+        -right [expr {4.0 * $width}] {*}$args]
+    dict set section conductors [list [lindex [dict get $section conductors] 1]]
+    return $section
+}
+
+# Two plates of width ratio*H at distance H in vacuum, far above the plane: percent by which
+# their capacitance exceeds eps*W/H. A -matrix solve with the plane left floating gives the
+# pair's own capacitance.
+proc ::shoal::fd::plates_excess {ratio {thickness 0.02}} {
+    if {![string is double -strict $ratio] || $ratio <= 0} {
+        throw {SHOAL FD ARGUMENT} "plates_excess: W/H $ratio is not a positive number"
+    }
+    set H 1.0
+    set W [expr {$ratio * $H}]
+    set far [expr {10.0 * $W}]
+    set top [expr {$far + 2 * $thickness + $H + $far}]
+    set section [list box [list [expr {-$W / 2 - $far}] [expr {$W / 2 + $far}] 0 $top] \
+        conductors [list \
+            [list low [expr {-$W / 2}] [expr {$W / 2}] $far [expr {$far + $thickness}]] \
+            [list high [expr {-$W / 2}] [expr {$W / 2}] [expr {$far + $thickness + $H}] \
+                [expr {$far + 2 * $thickness + $H}]]] \
+        dielectrics [list [list 0 $top 1.0]]]
+    set matrix [dict get [solve $section -matrix] charge]
+    set C [pair_capacitance $matrix high low]
+    return [expr {100.0 * ($C * $H / (8.8541878128e-3 * $W) - 1.0)}]
+}
+
+# Two coplanar strips of width w at spacing s and thickness t in vacuum, far from the plane:
+# percent from the conformal-mapping value
+proc ::shoal::fd::strips_error {w s t} {
+    foreach {name value} [list width $w spacing $s thickness $t] {
+        if {![string is double -strict $value] || $value <= 0} {
+            throw {SHOAL FD ARGUMENT} "strips_error: $name $value is not a positive length"
+        }
+    }
+    set far [expr {100.0 * ($s + 2.0 * $w)}]
+    set section [list box [list -$far $far 0 [expr {2.0 * $far}]] \
+        conductors [list \
+            [list a [expr {-$s / 2.0 - $w}] [expr {-$s / 2.0}] [expr {$far - $t / 2.0}] [expr {$far + $t / 2.0}]] \
+            [list b [expr {$s / 2.0}] [expr {$s / 2.0 + $w}] [expr {$far - $t / 2.0}] [expr {$far + $t / 2.0}]]] \
+        dielectrics [list [list 0 [expr {2.0 * $far}] 1.0]]]
+    set matrix [dict get [solve $section -matrix] charge]
+    set C [pair_capacitance $matrix a b]
+    set conformal [coplanar_strips $w $s]
+    return [expr {100.0 * ($C - $conformal) / $conformal}]
+}
+
+# Ctot at x, x + d and x + 2d: both steps keep one sign and the second is twice the first
+# within the tolerance in percent; returns the ratio of the steps
+proc ::shoal::fd::smoothness {c0 c1 c2 {tolerance 20.0}} {
+    foreach value [list $c0 $c1 $c2] {
+        if {![string is double -strict $value]} {
+            throw {SHOAL FD ARGUMENT} "smoothness: $value is not a number"
+        }
+    }
+    set first [expr {$c1 - $c0}]
+    set second [expr {$c2 - $c0}]
+    if {$first == 0.0 || $first * $second <= 0.0} {
+        throw {SHOAL FD ROUGH} "smoothness: steps [format %.4g $first] and [format %.4g $second] do not share a sign"
+    }
+    set ratio [expr {$second / $first}]
+    if {abs($ratio - 2.0) > 2.0 * $tolerance / 100.0} {
+        throw {SHOAL FD ROUGH} "smoothness: the second step is [format %.4g $ratio] times the first, not 2 within $tolerance%"
+    }
+    return $ratio
+}
+
+::shoal::fd::load_solver

@@ -12,8 +12,10 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 ## What is built
 
 Today SHOAL characterises sg13g2_inv_1 and sg13g2_buf_8 at typ_1p20V_25C and writes
-`liberty/shoal_typ_1p20V_25C.lib` with its report `reports/char-typ_1p20V_25C.md`. Every other
-part of the design is listed with its reason in `signoff/pending`.
+`liberty/shoal_typ_1p20V_25C.lib` with its report `reports/char-typ_1p20V_25C.md`. It reads
+the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
+own 2-D field solver, reported in `reports/solver.md`. Every other part of the design is listed
+with its reason in `signoff/pending`.
 
 ## Getting started
 
@@ -23,8 +25,8 @@ On a fresh machine you need two commands, each run from the project's folder:
     make test     # the unit tests (tcltest, tests/all.tcl)
 
 Each of them first installs the Debian packages SHOAL uses (tcl, tcl-dev, tcllib and
-tcllib-critcl among them) through `.ci/setup`, as root or through sudo, and then checks the
-tools. SHOAL does not install these tools, and you need them on PATH: `ngspice` (45), OpenSTA's
+tcllib-critcl among them) through `.ci/setup`, as root or through sudo, checks the tools and
+builds the field solver. SHOAL does not install these tools, and you need them on PATH: `ngspice` (45), OpenSTA's
 `sta`, `yosys`, and `signoff`, the project's sign-off command. `PDK_ROOT` must name the folder
 that holds `ihp-sg13g2`. `.ci/setup` names each one that is missing.
 
@@ -48,7 +50,7 @@ never go out of step.
 | `-bench` | none | worker counts, starting at 1, at which to time one batch for the report |
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
-`bin/shoal char` at typ_1p20V_25C.
+`bin/shoal char` at typ_1p20V_25C followed by `bin/shoal solver`.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
 simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. An arc
@@ -59,6 +61,75 @@ cell and pin.
 A bad input stops the run with exit status 1 and an error that names the file, key and value.
 The command prints its usage when you give an unknown command or option.
 
+## Solving cross-sections
+
+SHOAL reads the kit's stack where it lies: the ITF (`libs.tech/parasitics/itf/sg13g2_typ.itf`)
+for layer thickness, ER and RPSQ, and the tech LEF (`sg13g2_tech.lef`) for WIDTH, PITCH and
+spacing. The ITF lists layers top to bottom. Dielectrics stack in that order, a repeated name
+stacking like any other layer (the kit lists `oxTopMetal2` twice around TopMetal2). A conductor
+sits on the dielectric listed under it and is embedded in the dielectrics above, so Metal2 runs
+from 2.40 to 2.89 um inside ox2 with 0.54 um of oxide over it. A conductor taller than the
+dielectrics above its base is an error naming file, line and layer. Where the ITF and the LEF
+disagree (Metal2 is 0.49 um thick in the ITF and 0.45 um in the LEF), the ITF's value is used
+and the disagreement is listed in `reports/solver.md`. The ITF puts 0.50 um of oxide between
+Metal1 and Metal2, where the SG13G2 Process Specification (section 2.16, TILD1) gives 540 nm.
+SHOAL uses the ITF's value.
+
+A cross-section is three parallel wires of one layer: the victim in the middle and its left
+and right neighbours at centre distances of a whole number of pitches. The layer below is a
+grounded plane (the substrate for Metal1). The sides and top are open, as Neumann walls 10
+times the largest of pitch, T and H beyond the outer wires. Below the wires the dielectrics
+scale with H, beside them with T, and above them they keep their own thickness.
+
+The solver is a C extension, `src/fd.c`, that `make` builds against Tcl's stubs into
+`build/lib/libshoalfd.so` and `package require shoal` loads. It refuses a library built from
+another `src/fd.c`, so run `make` after you change the source. It solves Laplace's equation by
+five-point finite volumes on a tensor grid on which every conductor edge and every interface of
+two different ERs is a grid line. Cells are smallest at those lines and grow away from them by
+at most the ratio, so the grid follows nm-sized changes of W, T, H and the offset smoothly. A
+preconditioned conjugate gradient (incomplete Cholesky) solves to the tolerance within the
+iteration limit, and a solve that does not converge is an error. The charge on each conductor
+is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V.
+
+    bin/shoal solver ?-layers LIST? ?-report FILE?
+
+| option | default | meaning |
+|---|---|---|
+| `-layers` | `interconnect layers` of `specs/corners.spec` | routing layers to report |
+| `-report` | `reports/solver.md` | Markdown report |
+
+The report gives, for every structure of `specs/structures.spec` at nominal geometry, Cg,
+Cc_left, Cc_right and Ctot per micron, the difference from the grid twice as fine, the
+unknowns, the iterations and the solve time, and then the checks against hand values: the
+area capacitance of each layer over its plane against section 2.17 of the process
+specification, two wide plates and two coplanar strips.
+
+From Tcl you use three commands:
+
+| command | gives |
+|---|---|
+| `shoal::stack::load ?-itf PATH? ?-lef PATH? ?-layers LIST? ?-spec PATH?` | the stack dict: `dielectrics` bottom to top, `layers` with `z_bottom`, `thickness`, `height`, `plane`, `width`, `pitch`, `spacing`, `rpsq`, `tc1` and the `source` of each, and `disagreements` |
+| `shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M?` | the solver's input: `box`, `conductors` (`left`, `victim`, `right`) and `dielectrics`; W, T and H default to the layer's, M (the victim's offset to the right) to 0 |
+| `shoal::fd::capacitance SECTION ?-refine N? ?-matrix BOOLEAN? ?-cells N?` | Ctot, Cc_left, Cc_right and Cg; with `-matrix 1` also Cg_left and Cg_right, each outer wire's own ground capacitance |
+
+`shoal::fd::solve SECTION ?options?` is the solver itself. It returns each excited conductor's
+charges on every conductor and on the plane (`ground`), the unknowns, the iterations and the
+cells in x and z.
+
+| option | default | meaning |
+|---|---|---|
+| `-victim NAME` | `victim` | the conductor at 1 V |
+| `-matrix` | off | excite every conductor in turn, for the full matrix |
+| `-refine N` | 1 | split every cell into N, 1 to 8; 2 gives the grid twice as fine |
+| `-cells N` | 12 | cells across the narrowest interval between grid lines, 2 to 1000 |
+| `-ratio R` | 1.2 | largest ratio of neighbouring cells, above 1 and at most 1.3 |
+| `-tolerance X` | 1e-10 | relative residual at which the solve stops |
+| `-maxiter N` | 20000 | iteration limit |
+
+A bad argument, conductors that overlap or touch, a conductor of no width or height or outside
+the box, and dielectrics that leave a gap are errors with the code `SHOAL FD` and a word that
+names the kind (`ARGUMENT`, `GEOMETRY`, `DIELECTRIC`, `NOT_CONVERGED`).
+
 ## The build folder
 
 | path | what |
@@ -67,6 +138,7 @@ The command prints its usage when you give an unknown command or option.
 | `build/cache/KEY.failed-check` | an entry that failed its check, set aside and never read again |
 | `build/runs/wK` | the run folder of worker K, cleared at the start of each batch |
 | `build/lock` | the lock file; it holds the pid of the run using the folder |
+| `build/lib/libshoalfd.so` | the field solver, built by `make` from `src/fd.c` |
 
 A cache entry's first line names its key and the SHA-256 of key and measures. SHOAL checks both
 on every read. When an entry fails, SHOAL moves it aside, prints a line that names it, and runs
@@ -103,6 +175,12 @@ The specs are Tcl dicts read as data, never evaluated. Lines that begin with `#`
 | `corners.spec` | `pvt CORNER temp` | C | ngspice `.temp`, also `nom_temperature` |
 | `corners.spec` | `pvt CORNER header` | kit corner | the kit Liberty whose header gives the thresholds and `slew_derate_from_library` |
 | `corners.spec` | `pvt CORNER note` | text | stated in the header of every file written for the corner |
+| `corners.spec` | `interconnect stack` | paths | the ITF and the tech LEF, relative to `$PDK_ROOT/ihp-sg13g2` |
+| `corners.spec` | `interconnect layers` | layer names | routing layers to treat |
+| `corners.spec` | `interconnect assumptions tc1 LAYER` | ppm/K | temperature coefficient of RPSQ, with its source |
+| `corners.spec` | `interconnect assumptions t_ref` | C | temperature at which RPSQ holds, with its source |
+| `structures.spec` | `spacings` | pitches | left and right spacings; every pair is a structure |
+| `structures.spec` | `width` | `lef` | every wire takes the layer's LEF WIDTH |
 
 ## Sign-off
 
@@ -119,10 +197,11 @@ lock.
 
 | path | what |
 |---|---|
-| `bin/shoal` | command line: `char`, `all` |
-| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `liberty`) |
+| `bin/shoal` | command line: `char`, `solver`, `all` |
+| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `liberty`, `stack`, `fd`) |
+| `src/fd.c` | the field solver, a C extension built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
-| `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec` |
+| `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec`, `structures.spec` |
 | `liberty/` | committed, generated Liberty |
 | `reports/` | committed, generated short reports |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
