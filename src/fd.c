@@ -14,7 +14,7 @@
 #define EPSILON0 8.8541878128e-3 /* fF/um */
 #define MERGE 1e-9               /* um: key lines closer than this are one line */
 #define FEATURE 1e-6             /* um: the least width, height or gap */
-#define NODES_MAX 20000000
+#define NODES_MAX 4000000
 
 enum { FREE = -2, GROUND = -1 };
 
@@ -215,18 +215,11 @@ static int fill_lines(Lines *out, const Lines *keys, int grade_first, int grade_
 
 /* Argument parsing */
 
-static int get_doubles(Tcl_Interp *interp, Tcl_Obj *list, int count, double *values,
+static int get_numbers(Tcl_Interp *interp, int count, Tcl_Obj *const items[], double *values,
                        const char *what)
 {
-    Tcl_Obj **items;
-    int n, i;
-    if (Tcl_ListObjGetElements(interp, list, &n, &items) != TCL_OK) {
-        return TCL_ERROR;
-    }
-    if (n != count) {
-        return failf(interp, "ARGUMENT", "%s: expected %d numbers, got %d", what, count, n);
-    }
-    for (i = 0; i < n; i++) {
+    int i;
+    for (i = 0; i < count; i++) {
         if (Tcl_GetDoubleFromObj(NULL, items[i], &values[i]) != TCL_OK || !isfinite(values[i])) {
             return failf(interp, "ARGUMENT", "%s: \"%s\" is not a finite number", what,
                          Tcl_GetString(items[i]));
@@ -235,17 +228,45 @@ static int get_doubles(Tcl_Interp *interp, Tcl_Obj *list, int count, double *val
     return TCL_OK;
 }
 
+static int get_doubles(Tcl_Interp *interp, Tcl_Obj *list, int count, double *values,
+                       const char *what)
+{
+    Tcl_Obj **items;
+    int n;
+    if (Tcl_ListObjGetElements(interp, list, &n, &items) != TCL_OK) {
+        Tcl_SetErrorCode(interp, "SHOAL", "FD", "ARGUMENT", NULL);
+        return TCL_ERROR;
+    }
+    if (n != count) {
+        return failf(interp, "ARGUMENT", "%s: expected %d numbers, got %d", what, count, n);
+    }
+    return get_numbers(interp, n, items, values, what);
+}
+
+/* Look a key up without leaking the key object */
+static int dict_get(Tcl_Interp *interp, Tcl_Obj *dict, const char *key, Tcl_Obj **value)
+{
+    Tcl_Obj *name = Tcl_NewStringObj(key, -1);
+    int status;
+    Tcl_IncrRefCount(name);
+    status = Tcl_DictObjGet(interp, dict, name, value);
+    Tcl_DecrRefCount(name);
+    if (status != TCL_OK) {
+        Tcl_SetErrorCode(interp, "SHOAL", "FD", "ARGUMENT", NULL);
+    }
+    return status;
+}
+
 static int parse_section(Tcl_Interp *interp, Tcl_Obj *dict, Section *section)
 {
     Tcl_Obj *box, *conductors, *dielectrics, **items;
     int n, i, j;
 
-    if (Tcl_DictObjGet(interp, dict, Tcl_NewStringObj("box", -1), &box) != TCL_OK) {
-        Tcl_SetErrorCode(interp, "SHOAL", "FD", "ARGUMENT", NULL);
+    if (dict_get(interp, dict, "box", &box) != TCL_OK ||
+        dict_get(interp, dict, "conductors", &conductors) != TCL_OK ||
+        dict_get(interp, dict, "dielectrics", &dielectrics) != TCL_OK) {
         return TCL_ERROR;
     }
-    Tcl_DictObjGet(interp, dict, Tcl_NewStringObj("conductors", -1), &conductors);
-    Tcl_DictObjGet(interp, dict, Tcl_NewStringObj("dielectrics", -1), &dielectrics);
     if (!box || !conductors || !dielectrics) {
         return fail(interp, "ARGUMENT", "section: keys box, conductors and dielectrics are required");
     }
@@ -260,6 +281,7 @@ static int parse_section(Tcl_Interp *interp, Tcl_Obj *dict, Section *section)
 
     /* Read the conductors */
     if (Tcl_ListObjGetElements(interp, conductors, &n, &items) != TCL_OK) {
+        Tcl_SetErrorCode(interp, "SHOAL", "FD", "ARGUMENT", NULL);
         return TCL_ERROR;
     }
     if (n < 1) {
@@ -276,6 +298,7 @@ static int parse_section(Tcl_Interp *interp, Tcl_Obj *dict, Section *section)
         int m;
         double v[4];
         if (Tcl_ListObjGetElements(interp, items[i], &m, &fields) != TCL_OK) {
+            Tcl_SetErrorCode(interp, "SHOAL", "FD", "ARGUMENT", NULL);
             return TCL_ERROR;
         }
         if (m != 5) {
@@ -283,7 +306,7 @@ static int parse_section(Tcl_Interp *interp, Tcl_Obj *dict, Section *section)
                          i + 1, m);
         }
         c->name = fields[0];
-        if (get_doubles(interp, Tcl_NewListObj(4, fields + 1), 4, v, Tcl_GetString(c->name)) != TCL_OK) {
+        if (get_numbers(interp, 4, fields + 1, v, Tcl_GetString(c->name)) != TCL_OK) {
             return TCL_ERROR;
         }
         c->x0 = v[0];
@@ -318,6 +341,7 @@ static int parse_section(Tcl_Interp *interp, Tcl_Obj *dict, Section *section)
 
     /* Read the dielectrics, which must tile the box from bottom to top */
     if (Tcl_ListObjGetElements(interp, dielectrics, &n, &items) != TCL_OK) {
+        Tcl_SetErrorCode(interp, "SHOAL", "FD", "ARGUMENT", NULL);
         return TCL_ERROR;
     }
     if (n < 1) {
@@ -370,7 +394,7 @@ static int parse_options(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[], Op
     options->cells = 12;
     options->tolerance = 1e-10;
     options->ratio = 1.2;
-    options->victim = Tcl_NewStringObj("victim", -1);
+    options->victim = NULL;
 
     for (i = 0; i < objc; i++) {
         int which;
@@ -779,18 +803,17 @@ static int solve_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
         parse_section(interp, objv[1], &section) != TCL_OK) {
         goto done;
     }
-    Tcl_IncrRefCount(options.victim);
     for (c = 0; c < section.nconductors; c++) {
-        if (strcmp(Tcl_GetString(section.conductors[c].name), Tcl_GetString(options.victim)) == 0) {
+        const char *wanted = options.victim ? Tcl_GetString(options.victim) : "victim";
+        if (strcmp(Tcl_GetString(section.conductors[c].name), wanted) == 0) {
             victim = c;
         }
     }
     if (!options.matrix && victim < 0) {
-        failf(interp, "ARGUMENT", "-victim %s: no conductor of that name", Tcl_GetString(options.victim));
-        Tcl_DecrRefCount(options.victim);
+        failf(interp, "ARGUMENT", "-victim %s: no conductor of that name",
+              options.victim ? Tcl_GetString(options.victim) : "victim");
         goto done;
     }
-    Tcl_DecrRefCount(options.victim);
 
     if (grid_build(interp, &section, &options, &grid) != TCL_OK) {
         goto done;
@@ -809,6 +832,8 @@ static int solve_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
     iterations = Tcl_NewDictObj();
     charge_dict = Tcl_NewDictObj();
     result = Tcl_NewDictObj();
+    Tcl_IncrRefCount(iterations);
+    Tcl_IncrRefCount(charge_dict);
     Tcl_IncrRefCount(result);
     for (c = 0; c < section.nconductors; c++) {
         Tcl_Obj *row;
@@ -817,6 +842,8 @@ static int solve_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
             continue;
         }
         if (solve_one(interp, &grid, &section, c, &options, phi, work, &count) != TCL_OK) {
+            Tcl_DecrRefCount(iterations);
+            Tcl_DecrRefCount(charge_dict);
             Tcl_DecrRefCount(result);
             goto done;
         }
@@ -840,6 +867,8 @@ static int solve_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj 
     }
     Tcl_DictObjPut(NULL, result, Tcl_NewStringObj("corner_cell", -1), Tcl_NewDoubleObj(grid.h0));
     Tcl_SetObjResult(interp, result);
+    Tcl_DecrRefCount(iterations);
+    Tcl_DecrRefCount(charge_dict);
     Tcl_DecrRefCount(result);
     status = TCL_OK;
 
