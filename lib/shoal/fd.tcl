@@ -74,8 +74,10 @@ proc ::shoal::fd::cross_section {stack layer args} {
     set right [expr {${-right} * $pitch}]
     set conductors {}
     foreach {name centre} [list left $left victim $M right $right] {
-        lappend conductors [list $name [round_length [expr {$centre - $W / 2.0}]] \
-            [round_length [expr {$centre + $W / 2.0}]] [round_length $H] [round_length [expr {$H + $T}]]]
+        lappend conductors [list $name \
+            [::shoal::stack::number [expr {$centre - $W / 2.0}]] \
+            [::shoal::stack::number [expr {$centre + $W / 2.0}]] \
+            [::shoal::stack::number $H] [::shoal::stack::number [expr {$H + $T}]]]
     }
     foreach {a b} {0 1 1 2} {
         set gap [expr {[lindex $conductors $b 1] - [lindex $conductors $a 2]}]
@@ -87,9 +89,9 @@ proc ::shoal::fd::cross_section {stack layer args} {
 
     # Open the box around them
     set margin [expr {$walls * max($pitch, $T, $H)}]
-    set top [round_length [expr {$H + $T + $margin}]]
-    set box [list [round_length [expr {[lindex $conductors 0 1] - $margin}]] \
-        [round_length [expr {[lindex $conductors 2 2] + $margin}]] 0.0 [round_length $top]]
+    set top [::shoal::stack::number [expr {$H + $T + $margin}]]
+    set box [list [::shoal::stack::number [expr {[lindex $conductors 0 1] - $margin}]] \
+        [::shoal::stack::number [expr {[lindex $conductors 2 2] + $margin}]] 0.0 [::shoal::stack::number $top]]
 
     # Map the stack's dielectrics onto the section. Below the wires they scale with H,
     # beside them with T, and above them they keep their own thickness.
@@ -146,20 +148,15 @@ proc ::shoal::fd::structures {{path {}}} {
     return $structures
 }
 
-# Round to the picometre, so that sums such as 0.5 + 1.03 read 1.53 in keys and reports
-proc ::shoal::fd::round_length {value} {
-    return [expr {round($value * 1e6) / 1e6}]
-}
-
 proc ::shoal::fd::map_height {z plane base H0 T0 H T} {
     set top [expr {$base + $T0}]
     if {$z <= $base} {
-        return [round_length [expr {($z - $plane) * $H / $H0}]]
+        return [::shoal::stack::number [expr {($z - $plane) * $H / $H0}]]
     }
     if {$z <= $top} {
-        return [round_length [expr {$H + ($z - $base) * $T / $T0}]]
+        return [::shoal::stack::number [expr {$H + ($z - $base) * $T / $T0}]]
     }
-    return [round_length [expr {$H + $T + ($z - $top)}]]
+    return [::shoal::stack::number [expr {$H + $T + ($z - $top)}]]
 }
 
 # Solve a three-wire section and split the victim's charge. With -matrix, every wire is
