@@ -7,6 +7,7 @@ TCL_CONFIG ?= /usr/lib/tcl8.6/tclConfig.sh
 # Never add -march=native: gcc 12 miscompiles under it on some hosts
 CFLAGS ?= -O2
 SOLVER = build/lib/libshoalfd.so
+SAMPLER = build/lib/libshoalsample.so
 
 .PHONY: all setup tools solver run test clean
 
@@ -25,14 +26,16 @@ tools: setup
 	    | $(TCLSH) || { echo "make: tcllib with its critcl accelerators is missing"; exit 1; }
 	@$(MAKE) --no-print-directory solver
 
-# Build the field solver against Tcl's stubs, its source's digest compiled in
-solver: $(SOLVER)
+# Build the field solver and the sampler against Tcl's stubs, each with its source's
+# digest compiled in. They are two libraries, so that a change to the sampler leaves the
+# solver's digest, and with it the solve cache, as it is.
+solver: $(SOLVER) $(SAMPLER)
 
-$(SOLVER): src/fd.c
+build/lib/libshoal%.so: src/%.c
 	@mkdir -p build/lib
 	. $(TCL_CONFIG) && $(CC) -std=c99 $(CFLAGS) -fPIC -Wall -Wextra -DUSE_TCL_STUBS \
-	    -DSHOAL_FD_SOURCE='"'"$$(sha256sum src/fd.c | cut -c1-64)"'"' \
-	    $$TCL_INCLUDE_SPEC -shared -o $@.part src/fd.c $$TCL_STUB_LIB_SPEC -lm
+	    -DSHOAL_$$(echo $* | tr a-z A-Z)_SOURCE='"'"$$(sha256sum $< | cut -c1-64)"'"' \
+	    $$TCL_INCLUDE_SPEC -shared -o $@.part $< $$TCL_STUB_LIB_SPEC -lm
 	@mv $@.part $@
 
 run: tools

@@ -34,8 +34,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        by 0.7% and falls below 1 at cmax for many seeds
      - high
      - The point's split is scaled to Cmax and kM comes from the paired draws
-     - When built, the corners hand case and paired against unpaired kM;
-       ``plan:part:corners``
+     - Built: ``corner-joint-1``, ``corner-k-1``, ``corner-scale-1``, ``corner-paired-1``,
+       ``corner-paired-2``, ``corners-scale-1``
    * - DR-3 the xtalk reference lacked kM
      - cmax_125c, 1x/4x, 500 um: the estimator uses kM Cc, the reference a bare FD solve, and
        kM - 1 of 1.5 to 5% uses most of the 5% and 15 mV bars
@@ -51,8 +51,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - The TC1 fault runs the R test with 1.35 as a literal; the kM fault runs an
        element-by-element SPEF test on a 1x/4x cmax net that asserts ``|kM - 1| > 0.01``
        first
-     - ``plan:fault:tc1_sign_flip``, ``plan:fault:km_on_cg``, ``plan:part:r_per_um``,
-       ``plan:part:spef``
+     - Built: ``corner-r-1`` with fault ``tc1_sign_flip`` in ``signoff run``. Not built:
+       ``plan:fault:km_on_cg``, ``plan:part:spef``
    * - DR-5 no kit table at 150 C
      - signoff's reference check at slow_1p08V_150C has no kit table to read, and a missed
        median cannot stand pending, so CI stays red
@@ -68,7 +68,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - high
      - As DR-2, plus a bootstrap standard error per coefficient, ``|k - 1| < 2 SE`` printed as
        unresolved, shipped tables from the 3,000-sample run
-     - When built, bootstrap against analytic SE on a Gaussian case; ``plan:part:corners``,
+     - Built: ``corner-gauss-1``, ``corner-gauss-2``, ``corner-resolved-1`` to ``-3``; the
+       table's ``k_se`` and ``unresolved`` columns. Not built: the 3,000-sample tables,
        ``plan:output:misalignment_tables``
    * - DR-7 estimator and reference shared the alignment search
      - 2 mm Metal2 at cmax_150c: the far end crosses 0.2 ns after the near end, outside an
@@ -117,14 +118,14 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - medium
      - Solves go through the pool, cached by the complete solver input; the corner arithmetic
        reads the cache; each fault runs a targeted command
-     - The built faults run one test each (``signoff/shoal.toml``); ``plan:part:sampler``,
-       ``plan:fault:km_on_cg``, ``plan:fault:lr_swap``, ``plan:fault:tc1_sign_flip``,
-       ``plan:fault:lumped_coupling``
+     - Built: ``pool-solve-run-1``, ``corners-cache-1`` (a changed arithmetic solves
+       nothing), and the built faults run one test each (``signoff/shoal.toml``). Not built:
+       ``plan:fault:km_on_cg``, ``plan:fault:lr_swap``, ``plan:fault:lumped_coupling``
    * - DR-13 kM at 200 samples, DR-2 and DR-6 found again
      - Paired standard error of C'max - Cmax 0.10% against 0.50% unpaired
      - high
      - As DR-2 and DR-6
-     - ``plan:part:corners``
+     - As DR-2 and DR-6; ``corner-paired-1`` prints the paired and unpaired standard errors
    * - DR-14 xtalk_estimate could not meet 20 ms a query
      - 96 transients at N = 100 take 0.5 to 2 s a query
      - low
@@ -250,9 +251,9 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - high
      - Each corner records the left and right wires' own Cg from a ``-matrix`` solve, used by
        every consumer; on Metal2 1x/1x each outer Cg must exceed the victim's
-     - The solver's part: ``fd-sides-4`` (``-matrix`` gives each outer wire its Cg, mirrored
-       on 1x/4x and 4x/1x) and ``fd-sides-5`` (on Metal2 1x/1x each outer Cg exceeds the
-       victim's). The rest: ``plan:review2:aggressor_cg``, with ``plan:part:corners``,
+     - Built: ``fd-sides-4``, ``fd-sides-5``, ``corners-outer-1`` (each corner's outer Cg
+       exceeds the victim's on Metal2 1x/1x), ``corners-fresh-1``, ``corners-mirror-1``; the
+       table's ``Cg_left`` and ``Cg_right``. Not built: ``plan:review2:aggressor_cg``, with
        ``plan:part:ladder``, ``plan:part:spef`` and ``plan:part:xtalk_estimate``
    * - Case 4 the FD cache key leaves out ER
      - After a kit update that changes only an ER every solve hits the cache, the corners keep
@@ -260,7 +261,7 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - high
      - The key hashes the complete solver input, every dielectric's bottom, top and ER
        included; a test changes ER alone and sees the key change
-     - ``plan:review2:fd_key_er``, with ``plan:part:sampler``
+     - Built: ``pool-solve-key-1`` (ER alone), ``pool-solve-key-2`` to ``-5``
    * - Probe 1 a cache entry cut short or edited
      - A pincap entry with one byte of an exponent cut wrote ``capacitance : 1.87284e+11`` with
        exit 0, and an edited nldm value dropped an arc

@@ -122,4 +122,61 @@ test cli-solver-3 {shoal solver on a layer the stack lacks is an error naming it
     list $status [string match "*Metal9*" $output] [file exists [file join $dir solver.md]]
 } -result {1 1 0}
 
+test cli-corners-1 {shoal corners on Metal2 1x/4x at 10 samples writes a table of 12 rows, Cc_left above Cc_right} -body {
+    set dir [::shoal::test::scratch corners]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/4x -workers 2 \
+                 -dir $dir -out [file join $dir out]] status output
+    set rows {}
+    foreach line [split [string trim [::shoal::readfile [file join $dir out Metal2.csv]]] \n] {
+        if {![string match #* $line]} {
+            lappend rows [split $line ,]
+        }
+    }
+    set header [lindex $rows 0]
+    set left [lsearch -exact $header Cc_left]
+    set right [lsearch -exact $header Cc_right]
+    set sides [lsort -unique [lmap row [lrange $rows 1 end] {expr {[lindex $row $left] > [lindex $row $right]}}]]
+    puts "cli-corners-1: [lindex [split [string trim $output] \n] end]"
+    list $status [llength $rows] $sides [string match "*corners: Metal2 1x/4x kM *km *linearity*" $output]
+} -result {0 13 1 1}
+
+test cli-corners-2 {-samples just past its limit (9), a word, and an unknown structure are errors, exit 1} -body {
+    set dir [::shoal::test::scratch corners_bad]
+    set out {}
+    foreach arguments {{-samples 9} {-samples many} {-structures 5x/1x} {-workers 0} {-bench {2 4}} {-layers {}}} {
+        lassign [::shoal::test::shoal corners {*}$arguments -dir $dir -out [file join $dir out]] status output
+        lappend out $status [regsub {^shoal corners: } [lindex [split $output \n] 0] {}]
+    }
+    join $out \n
+} -result "1
+-samples is '9', not ci, full or a whole number of at least 10
+1
+-samples is 'many', not ci, full or a whole number of at least 10
+1
+-structures holds '5x/1x', not one of 1x/1x, 1x/2x, 1x/3x, 1x/4x, 2x/1x, 2x/2x, 2x/3x, 2x/4x, 3x/1x, 3x/2x, 3x/3x, 3x/4x, 4x/1x, 4x/2x, 4x/3x, 4x/4x
+1
+-workers is '0', not a whole number of at least 1
+1
+-bench starts at '2'; the speed-up is taken over the first count, which must be 1
+1
+-layers is empty"
+
+test cli-corners-3 {a table under a plain file can't be written: the run stops before any solve} -body {
+    set dir [::shoal::test::scratch corners_output]
+    ::shoal::test::write [file join $dir plain] ""
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -dir $dir \
+                 -out [file join $dir plain]] status output
+    list $status [string match "*-out */plain/Metal2.csv can't be written*" $output] [string match "*pool:*" $output]
+} -result {1 1 0}
+
+test cli-corners-4 {a spec without the Metal3 sigmas is an error naming the file and key, exit 1} -body {
+    set dir [::shoal::test::scratch corners_spec]
+    set text [::shoal::readfile [::shoal::path specs corners.spec]]
+    set start [string first "            Metal3 \{\n                W \{value" $text]
+    set end [string first "        \}\n        # Assume RPSQ" $text]
+    set path [::shoal::test::write [file join $dir corners.spec] [string replace $text $start $end-1]]
+    lassign [::shoal::test::shoal corners -spec $path -layers Metal3 -samples 10 -dir $dir -out [file join $dir out]] status output
+    list $status [string match "*corners.spec: key 'interconnect/assumptions/sigma/Metal3/W' is missing" $output]
+} -result {1 1}
+
 cleanupTests

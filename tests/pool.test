@@ -411,9 +411,9 @@ test pool-cache-entry-1 {entry reads a sound entry and refuses one missing a mea
     set key [string repeat ab 32]
     set path [::shoal::test::write [file join $dir e] [::shoal::pool::seal $key {t50 1e-9}]]
     set deck [::shoal::test::pool::rc]
-    set ok [::shoal::pool::entry $path $key $deck]
+    set ok [::shoal::pool::entry $path $key [::shoal::pool::measures $deck]]
     ::shoal::test::write $path [::shoal::pool::seal $key {t90 1e-9}]
-    list $ok [catch {::shoal::pool::entry $path $key $deck} message] \
+    list $ok [catch {::shoal::pool::entry $path $key [::shoal::pool::measures $deck]} message] \
         [string equal $message "cache entry $path: measure t50 missing or not a number"]
 } -result {{t50 1e-9} 1 1}
 
@@ -681,5 +681,135 @@ test pool-parse-garbled-1 {a measure whose value is not a number is an error nam
 test pool-parse-nolog-1 {no log written is an error} -body {
     ::shoal::pool::parse $::shoal::test::pool::pdeck [file join [::shoal::test::tmpdir] no_such.log] 0
 } -returnCodes error -match glob -result {*no log*}
+
+# Field solves
+
+namespace eval ::shoal::test::pool {
+    variable stack [::shoal::stack::load]
+}
+
+proc ::shoal::test::pool::solve_job {args} {
+    variable stack
+    set matrix 0
+    if {[dict exists $args -matrix]} {
+        set matrix [dict get $args -matrix]
+        dict unset args -matrix
+    }
+    return [dict create section [::shoal::fd::cross_section $stack Metal2 {*}$args] \
+                refine 1 cells 12 matrix $matrix]
+}
+
+test pool-solve-key-1 {only one dielectric's ER changes (4.1 to 4.2): the solve key changes} -body {
+    set job [::shoal::test::pool::solve_job]
+    set other $job
+    set dielectrics [dict get $job section dielectrics]
+    lset dielectrics 1 2 4.2
+    dict set other section dielectrics $dielectrics
+    puts "pool-solve-key-1: dielectric 2 of [llength $dielectrics] at ER 4.1 and 4.2"
+    expr {[::shoal::pool::solve_key $job] ne [::shoal::pool::solve_key $other]}
+} -result 1
+
+test pool-solve-key-2 {only one dielectric boundary moves by 1 nm: the solve key changes} -body {
+    set job [::shoal::test::pool::solve_job]
+    set other $job
+    set dielectrics [dict get $job section dielectrics]
+    lset dielectrics 1 1 [expr {[lindex $dielectrics 1 1] + 0.001}]
+    lset dielectrics 2 0 [lindex $dielectrics 1 1]
+    dict set other section dielectrics $dielectrics
+    expr {[::shoal::pool::solve_key $job] ne [::shoal::pool::solve_key $other]}
+} -result 1
+
+test pool-solve-key-3 {the victim's offset, one wire's width, the cells and -matrix each change the key} -body {
+    set base [::shoal::pool::solve_key [::shoal::test::pool::solve_job]]
+    set keys [list \
+        [::shoal::pool::solve_key [::shoal::test::pool::solve_job -offset 0.001]] \
+        [::shoal::pool::solve_key [::shoal::test::pool::solve_job -width 0.201]] \
+        [::shoal::pool::solve_key [dict replace [::shoal::test::pool::solve_job] cells 13]] \
+        [::shoal::pool::solve_key [::shoal::test::pool::solve_job -matrix 1]]]
+    list [lsearch -exact $keys $base] [llength [lsort -unique $keys]]
+} -result {-1 4}
+
+test pool-solve-key-4 {another solver build changes the key; two spellings of one number do not} -body {
+    set job [::shoal::test::pool::solve_job]
+    set base [::shoal::pool::solve_key $job]
+    set spelled $job
+    set box [dict get $job section box]
+    lset box 2 [format %.3f [lindex $box 2]]
+    dict set spelled section box $box
+    rename ::shoal::fd::build ::shoal::test::pool::build
+    proc ::shoal::fd::build {} {return [string repeat 0 64]}
+    try {
+        set rebuilt [::shoal::pool::solve_key $job]
+    } finally {
+        rename ::shoal::fd::build {}
+        rename ::shoal::test::pool::build ::shoal::fd::build
+    }
+    puts "pool-solve-key-4: box bottom written [lindex $box 2] against [lindex [dict get $job section box] 2]"
+    list [expr {$rebuilt ne $base}] [expr {[::shoal::pool::solve_key $spelled] eq $base}]
+} -result {1 1}
+
+test pool-solve-key-5 {a job or section with a key the solve key would not cover is refused} -body {
+    set job [::shoal::test::pool::solve_job]
+    set codes {}
+    foreach bad [list [dict replace $job ratio 1.3] [dict remove $job cells] \
+                     [dict replace $job section [dict replace [dict get $job section] walls 0]] \
+                     [dict replace $job matrix maybe] {section {box}}] {
+        catch {::shoal::pool::solve_key $bad} message options
+        lappend codes [dict get $options -errorcode]
+    }
+    lsort -unique $codes
+} -result {{SHOAL POOL JOB}}
+
+test pool-solve-run-1 {a batch of solves equals direct solves, and a second run takes every one from the cache} -body {
+    set dir [::shoal::test::scratch solve_run]
+    set jobs [dict create]
+    foreach w {0.18 0.19 0.20 0.21 0.22} {
+        dict set jobs w$w [::shoal::test::pool::solve_job -width $w]
+    }
+    dict set jobs m [::shoal::test::pool::solve_job -left 1 -right 4 -matrix 1]
+    set first [::shoal::pool::run $jobs -kind solve -dir $dir -workers 2]
+    set s1 $::shoal::pool::stats
+    set again [::shoal::pool::run $jobs -kind solve -dir $dir -workers 2]
+    set s2 $::shoal::pool::stats
+    set direct [::shoal::fd::capacitance [dict get $jobs m section] -matrix 1]
+    set same 1
+    foreach name {Ctot Cc_left Cc_right Cg Cg_left Cg_right} {
+        if {[dict get $first m $name] != [dict get $direct $name]} {
+            set same 0
+        }
+    }
+    puts "pool-solve-run-1: 1x/4x Cg_left [dict get $first m Cg_left], Cg_right [dict get $first m Cg_right] fF/um"
+    list $s1 $s2 $same [string equal $first $again] [dict keys [dict get $first w0.18]]
+} -result {{ran 6 hit 0} {ran 0 hit 6} 1 1 {Ctot Cc_left Cc_right Cg unknowns}}
+
+test pool-solve-fail-1 {a solve the solver refuses stops the batch naming its input and log and stores no entry for it} -body {
+    set dir [::shoal::test::scratch solve_fail]
+    set good [::shoal::test::pool::solve_job]
+    set bad $good
+    dict set bad section dielectrics {{0 1 4.1}}
+    set rc [catch {::shoal::pool::run [dict create good $good bad $bad] -kind solve -dir $dir -workers 1} message options]
+    puts "pool-solve-fail-1: $message"
+    list $rc [dict get $options -errorcode] \
+        [string match "field solve failed: batch */solve2.in, log */solve2.log: worker exited with status 1: dielectrics span 0..1, short of the box*" $message] \
+        [lmap path [::shoal::test::cache_entries $dir] {expr {[file tail $path] eq [::shoal::pool::solve_key $good] ? "good" : "other"}}]
+} -result {1 {SHOAL POOL SOLVE_FAILED} 1 good}
+
+test pool-solve-output-1 {a worker output missing an item, garbled or with a measure that is not a number fails} -body {
+    set dir [::shoal::test::scratch solve_output]
+    set job [::shoal::test::pool::solve_job]
+    set batch [list [list aaa one $job [::shoal::pool::solve_names $job]]]
+    set out [file join $dir out]
+    set log [::shoal::test::write [file join $dir log] ""]
+    set messages {}
+    foreach text [list {bbb {Ctot 1}} "aaa \{" {aaa {Ctot 1 Cc_left 1 Cc_right 1 Cg x unknowns 9}}] {
+        ::shoal::test::write $out $text
+        catch {::shoal::pool::solved $batch $out $log 0} message
+        lappend messages $message
+    }
+    file delete $out
+    catch {::shoal::pool::solved $batch $out $log 0} message
+    lappend messages $message
+    join $messages \n
+} -match glob -result "*has no result for one\n*is not a dict of keys and measures\n*Cg of one missing or not a number\n*worker exited with status 0*"
 
 cleanupTests

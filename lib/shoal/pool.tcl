@@ -28,7 +28,7 @@ namespace eval ::shoal::pool {
     # State of the running batch
     variable live
 
-    variable synopsis {shoal::pool::run JOBS ?-workers N? ?-dir DIR? ?-label TEXT?}
+    variable synopsis {shoal::pool::run JOBS ?-workers N? ?-dir DIR? ?-label TEXT? ?-kind deck|solve? ?-batch N?}
 }
 
 # Count the cores without OMP_NUM_THREADS, which nproc obeys and env sets to 1
@@ -206,6 +206,59 @@ proc ::shoal::pool::measures {deck} {
     return $names
 }
 
+# Field solves
+
+# The key of a field solve is its complete input: every rectangle, every dielectric's
+# boundaries and ER, the grid options and the digest of the solver's source. Numbers are
+# written at 17 digits, so two spellings of one value give one key.
+proc ::shoal::pool::solve_key {job} {
+    check_solve $job
+    set section [dict get $job section]
+    set parts [list "shoal solve key 1" "build [::shoal::fd::build]" \
+                   "options refine [dict get $job refine] cells [dict get $job cells] matrix [dict get $job matrix]" \
+                   "box [exact [dict get $section box]]"]
+    foreach conductor [dict get $section conductors] {
+        lappend parts "conductor [lindex $conductor 0] [exact [lrange $conductor 1 end]]"
+    }
+    foreach dielectric [dict get $section dielectrics] {
+        lappend parts "dielectric [exact $dielectric]"
+    }
+    return [::sha2::sha256 -hex [join $parts \n]]
+}
+
+proc ::shoal::pool::exact {numbers} {
+    set out {}
+    foreach number $numbers {
+        if {![string is double -strict $number]} {
+            throw {SHOAL POOL JOB} "field solve: '$number' is not a number"
+        }
+        lappend out [format %.17g $number]
+    }
+    return $out
+}
+
+# Refuse a solve job with a key the key would not cover
+proc ::shoal::pool::check_solve {job} {
+    if {[catch {dict size $job}] || [lsort [dict keys $job]] ne {cells matrix refine section}} {
+        throw {SHOAL POOL JOB} "field solve job has keys '[expr {[catch {dict keys $job} k] ? $job : $k}]', not section, refine, cells and matrix"
+    }
+    set section [dict get $job section]
+    if {[catch {dict size $section}] || [lsort [dict keys $section]] ne {box conductors dielectrics}} {
+        throw {SHOAL POOL JOB} "field solve section has keys other than box, conductors and dielectrics"
+    }
+    if {![string is boolean -strict [dict get $job matrix]]} {
+        throw {SHOAL POOL JOB} "field solve: matrix '[dict get $job matrix]' is not a boolean"
+    }
+}
+
+proc ::shoal::pool::solve_names {job} {
+    set names {Ctot Cc_left Cc_right Cg unknowns}
+    if {[dict get $job matrix]} {
+        lappend names Cg_left Cg_right
+    }
+    return $names
+}
+
 proc ::shoal::pool::parse {deck log status} {
     if {![file isfile $log]} {
         error "no log written"
@@ -239,7 +292,7 @@ proc ::shoal::pool::seal {key measures} {
 
 # The measures of a cache entry. The first line names the entry's key and the digest of
 # key and body; an entry whose key, digest or measures fail is an error.
-proc ::shoal::pool::entry {path key deck} {
+proc ::shoal::pool::entry {path key names} {
     set text [::shoal::readfile $path]
     set newline [string first \n $text]
     set head [string range $text 0 $newline-1]
@@ -258,7 +311,7 @@ proc ::shoal::pool::entry {path key deck} {
     if {[catch {dict size $measures}]} {
         throw {SHOAL POOL ENTRY} "cache entry $path: not a dict of measures"
     }
-    foreach name [measures $deck] {
+    foreach name $names {
         if {![dict exists $measures $name] || ![string is double -strict [dict get $measures $name]]} {
             throw {SHOAL POOL ENTRY} "cache entry $path: measure $name missing or not a number"
         }
@@ -335,18 +388,26 @@ proc ::shoal::pool::run {jobs args} {
     variable live
     variable synopsis
     set options [::shoal::options $synopsis \
-                     [dict create -workers [workers] -dir [::shoal::path build] -label batch] $args]
-    set count [dict get $options -workers]
-    if {![string is integer -strict $count] || $count < 1} {
-        throw {SHOAL USAGE VALUE} "shoal::pool::run: -workers is '$count', not a whole number of at least 1"
+                     [dict create -workers [workers] -dir [::shoal::path build] -label batch \
+                          -kind deck -batch 100] $args]
+    foreach option {-workers -batch} {
+        set value [dict get $options $option]
+        if {![string is integer -strict $value] || $value < 1} {
+            throw {SHOAL USAGE VALUE} "shoal::pool::run: $option is '$value', not a whole number of at least 1"
+        }
     }
+    set kind [dict get $options -kind]
+    if {$kind ni {deck solve}} {
+        throw {SHOAL USAGE VALUE} "shoal::pool::run: -kind is '$kind', not deck or solve"
+    }
+    set count [dict get $options -workers]
     set dir [file normalize [dict get $options -dir]]
     set label [dict get $options -label]
     env
     set stats [dict create ran 0 hit 0]
 
     # Check the job names
-    dict for {name deck} $jobs {
+    dict for {name job} $jobs {
         if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
             throw {SHOAL POOL JOB_NAME} "shoal::pool::run: job name '$name' has a character outside \[A-Za-z0-9_.-\]"
         }
@@ -356,13 +417,19 @@ proc ::shoal::pool::run {jobs args} {
     try {
         # Read hits, queue each missing key once
         set results [dict create]
-        set queue {}
+        set items {}
         set waiting [dict create]
-        dict for {name deck} $jobs {
-            set key [key $deck]
+        dict for {name job} $jobs {
+            if {$kind eq "deck"} {
+                set key [key $job]
+                set names [measures $job]
+            } else {
+                set key [solve_key $job]
+                set names [solve_names $job]
+            }
             set path [file join $dir cache $key]
             if {[file isfile $path]} {
-                if {![catch {entry $path $key $deck} measures]} {
+                if {![catch {entry $path $key $names} measures]} {
                     dict set results $name $measures
                     dict incr stats hit
                     continue
@@ -373,8 +440,20 @@ proc ::shoal::pool::run {jobs args} {
                 dict lappend waiting $key $name
             } else {
                 dict set waiting $key [list $name]
-                lappend queue [list $key $name $deck]
+                lappend items [list $key $name $job $names]
             }
+        }
+
+        # Group the misses into runs, one deck or a batch of solves each. A small batch
+        # is cut finer, so that every worker gets about four runs.
+        set size 1
+        if {$kind eq "solve"} {
+            set share [expr {int(ceil([llength $items] / (4.0 * $count)))}]
+            set size [expr {max(1, min([dict get $options -batch], $share))}]
+        }
+        set queue {}
+        for {set i 0} {$i < [llength $items]} {incr i $size} {
+            lappend queue [lrange $items $i [expr {$i + $size - 1}]]
         }
 
         if {[llength $queue]} {
@@ -389,16 +468,16 @@ proc ::shoal::pool::run {jobs args} {
                 lappend free $w
             }
             file mkdir [file join $dir cache]
-            set live [dict create dir $dir free $free running [dict create] done 0 \
-                          total [llength $queue] failed {} error {} finished {} next 10]
+            set live [dict create dir $dir kind $kind free $free running [dict create] done 0 \
+                          total [llength $items] failed {} error {} finished {} next 10 serial 0]
 
             # Keep every worker busy until the queue is empty
             try {
                 while {[llength $queue] || [dict size [dict get $live running]]} {
                     while {[llength $queue] && [llength [dict get $live free]]
                            && ![llength [dict get $live failed]] && [dict get $live error] eq {}} {
-                        set queue [lassign $queue job]
-                        start $job
+                        set queue [lassign $queue batch]
+                        start $batch
                     }
                     if {[dict size [dict get $live running]] == 0} {
                         break
@@ -409,8 +488,8 @@ proc ::shoal::pool::run {jobs args} {
                     }
                     set percent [expr {100 * [dict get $live done] / [dict get $live total]}]
                     if {$percent >= [dict get $live next]} {
-                        puts $progress "pool: $label: [dict get $live done]/[dict get $live total] runs,\
-                            [dict get $stats hit] cached"
+                        puts $progress "pool: $label: [dict get $live done]/[dict get $live total]\
+                            [expr {$kind eq "deck" ? "runs" : "solves"}], [dict get $stats hit] cached"
                         dict set live next [expr {($percent / 10 + 1) * 10}]
                     }
                 }
@@ -425,10 +504,14 @@ proc ::shoal::pool::run {jobs args} {
             }
             set failed [dict get $live failed]
             if {[llength $failed]} {
-                lassign [lindex $failed 0] sp log message
+                lassign [lindex $failed 0] input log message
                 set more [expr {[llength $failed] > 1 ? " ([llength $failed] runs failed)" : ""}]
-                return -code error -errorcode {SHOAL POOL RUN_FAILED} \
-                    "ngspice run failed: deck $sp, log $log: $message$more"
+                if {$kind eq "deck"} {
+                    return -code error -errorcode {SHOAL POOL RUN_FAILED} \
+                        "ngspice run failed: deck $input, log $log: $message$more"
+                }
+                return -code error -errorcode {SHOAL POOL SOLVE_FAILED} \
+                    "field solve failed: batch $input, log $log: $message$more"
             }
             foreach job [dict get $live finished] {
                 lassign $job key measures
@@ -449,13 +532,15 @@ proc ::shoal::pool::run {jobs args} {
     }
 }
 
-# A shell waits for ngspice so that the pipe ends when the run does (ngspice -o closes its
+# A shell waits for the run so that the pipe ends when the run does (ngspice -o closes its
 # own output early). The shell's stdin is a pipe from this process: when this process
-# ends, however it ends, the pipe closes and the shell's watcher kills ngspice.
+# ends, however it ends, the pipe closes and the shell's watcher kills the run.
 set ::shoal::pool::wrapper {
 cd "$1" || exit 125
+out=$2
+shift 2
 exec 3<&0
-"$2" -b -o "$3" "$4" </dev/null >/dev/null 2>&1 &
+"$@" </dev/null >"$out" 2>&1 &
 run=$!
 echo "pid $run"
 ( while read -r line; do :; done; kill $run 2>/dev/null ) <&3 >/dev/null 2>&1 &
@@ -466,28 +551,52 @@ kill $watch 2>/dev/null
 echo "status $status"
 }
 
-proc ::shoal::pool::start {job} {
+# The field solve worker, run by this tclsh
+set ::shoal::pool::solver [file join [file dirname [file normalize [info script]]] solve_worker.tcl]
+
+proc ::shoal::pool::start {batch} {
     variable live
     variable ngspice
     variable stats
     variable wrapper
-    lassign $job key name deck
+    variable solver
     set dir [dict get $live dir]
     set free [dict get $live free]
     dict set live free [lrange $free 1 end]
     set w [lindex $free 0]
     set folder [file join $dir runs w$w]
-    set sp [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    ::shoal::writefile $sp $deck
+
+    # Write the run's input
+    if {[dict get $live kind] eq "deck"} {
+        lassign [lindex $batch 0] key name deck
+        set input [file join $folder $name.sp]
+        set log [file join $folder $name.log]
+        ::shoal::writefile $input $deck
+        set command [list $folder /dev/null $ngspice -b -o $name.log $name.sp]
+    } else {
+        dict incr live serial
+        set name solve[dict get $live serial]
+        set input [file join $folder $name.in]
+        set log [file join $folder $name.log]
+        set text {}
+        foreach item $batch {
+            lassign $item key - job
+            append text [list $key $job] \n
+        }
+        ::shoal::writefile $input $text
+        file delete -force [file join $folder $name.out]
+        set command [list $folder $name.log [info nameofexecutable] $solver $name.in $name.out]
+    }
     file delete -force $log
-    set channel [open |[list sh -c $wrapper sh $folder $ngspice $name.log $name.sp 2>@1] r+]
+
+    # Start it under the wrapper
+    set channel [open |[list sh -c $wrapper sh {*}$command 2>@1] r+]
     fconfigure $channel -blocking 0 -buffering line
-    set run [dict create worker $w key $key sp $sp log $log deck $deck \
-                 entry [file join $dir cache $key] pid {} status {}]
+    set run [dict create worker $w batch $batch input $input log $log \
+                 output [file rootname $input].out pid {} status {}]
     dict set live running $channel $run
     fileevent $channel readable [list ::shoal::pool::finish $channel]
-    dict incr stats ran
+    dict incr stats ran [llength $batch]
 }
 
 # Any error here ends the batch: it is recorded, and the loop in run stops the others.
@@ -521,22 +630,62 @@ proc ::shoal::pool::collect {channel} {
     if {$status eq {}} {
         set status -1
     }
-    set deck [dict get $run deck]
-    if {![file isfile [dict get $run sp]]} {
-        error "deck [dict get $run sp] was removed while it ran"
+    set batch [dict get $run batch]
+    if {![file isfile [dict get $run input]]} {
+        error "input [dict get $run input] was removed while it ran"
     }
-    if {[catch {parse $deck [dict get $run log] $status} measures]} {
-        dict lappend live failed [list [dict get $run sp] [dict get $run log] $measures]
+
+    # Read the measures of each item
+    if {[dict get $live kind] eq "deck"} {
+        set failure [catch {
+            lassign [lindex $batch 0] key - deck
+            list $key [parse $deck [dict get $run log] $status]
+        } found]
     } else {
-        ::shoal::writefile [dict get $run entry] [seal [dict get $run key] $measures]
-        dict lappend live finished [list [dict get $run key] $measures]
-        file delete -force [dict get $run sp] [dict get $run log]
+        set failure [catch {solved $batch [dict get $run output] [dict get $run log] $status} found]
     }
-    dict incr live done
+    if {$failure} {
+        dict lappend live failed [list [dict get $run input] [dict get $run log] $found]
+    } else {
+        foreach {key measures} $found {
+            ::shoal::writefile [file join [dict get $live dir] cache $key] [seal $key $measures]
+            dict lappend live finished [list $key $measures]
+        }
+        file delete -force [dict get $run input] [dict get $run log] [dict get $run output]
+    }
+    dict incr live done [llength $batch]
+}
+
+# The measures of a solve batch, every item's and nothing else
+proc ::shoal::pool::solved {batch output log status} {
+    if {$status != 0 || ![file isfile $output]} {
+        set lines [split [string trim [expr {[file isfile $log] ? [::shoal::readfile $log] : "no log written"}]] \n]
+        set first [lsearch -inline -regexp $lines {\S}]
+        error "worker exited with status $status: $first"
+    }
+    set text [::shoal::readfile $output]
+    if {[catch {dict size $text}]} {
+        error "output $output is not a dict of keys and measures"
+    }
+    set found {}
+    foreach item $batch {
+        lassign $item key name - names
+        if {![dict exists $text $key]} {
+            error "output $output has no result for $name"
+        }
+        set measures [dict get $text $key]
+        foreach measure $names {
+            if {[catch {dict get $measures $measure} value] || ![string is double -strict $value]} {
+                error "output $output: $measure of $name missing or not a number"
+            }
+        }
+        lappend found $key $measures
+    }
+    return $found
 }
 
 # Close one run's pipe and free its worker. The shell has ended by now, or ends as its
-# stdin closes, so the close does not wait on a running ngspice.
+# stdin closes, so the close does not wait on a running process.
 proc ::shoal::pool::close_run {channel} {
     variable live
     set run [dict get $live running $channel]
@@ -562,7 +711,7 @@ proc ::shoal::pool::terminate {args} {
     }
 }
 
-# Stop every run still going: its ngspice is killed and its pipe closed.
+# Stop every run still going: its process is killed and its pipe closed.
 proc ::shoal::pool::stop_all {} {
     variable live
     foreach channel [dict keys [dict get $live running]] {

@@ -1,0 +1,742 @@
+# RC corner arithmetic
+
+namespace eval ::shoal::corner {
+    namespace export bounds fit point scale coefficient bootstrap bootstrap_bound \
+        bootstrap_unpaired resolved joint resistance
+
+    # Relative mismatch allowed between Cg + Cc_left + Cc_right and Ctot of a split
+    variable split_tolerance 1e-9
+
+    # Call a fit column dependent when less than this fraction of it, scaled to unit length,
+    # lies outside the span of the columns before it. Rounding leaves about 1e-15 of a truly
+    # dependent column, and at the limit the slopes carry rounding errors near 1e-6.
+    variable dependence 1e-9
+}
+
+proc ::shoal::corner::check_numbers {command what values {code SAMPLES}} {
+    foreach value $values {
+        # Reject NaN by v != v and Inf by its size, since string is double accepts both
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            throw [list SHOAL CORNER $code] "shoal::corner::$command: $what '$value' is not a number"
+        }
+    }
+}
+
+proc ::shoal::corner::check_sample {command what values} {
+    set n [llength $values]
+    if {$n < 2} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::$command: $what has $n\
+            value[expr {$n == 1 ? {} : {s}}], at least 2 needed"
+    }
+    check_numbers $command "$what value" $values
+    return $n
+}
+
+# Standard deviation with n - 1
+proc ::shoal::corner::deviation {values} {
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) * ($value - $mean)}]
+    }
+    return [expr {sqrt($squares / ($n - 1))}]
+}
+
+proc ::shoal::corner::split_parts {command split} {
+    if {[catch {dict size $split}]} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: split '$split' is not a dict"
+    }
+    set out {}
+    foreach key {Cg Cc_left Cc_right Ctot} {
+        if {![dict exists $split $key]} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: split '$split' has no $key"
+        }
+        set value [dict get $split $key]
+        check_numbers $command "$key of the split" [list $value] ARGUMENT
+        if {$value < 0} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: $key $value of the split is negative"
+        }
+        lappend out $value
+    }
+    return $out
+}
+
+# Check a split and return its Cg, Cc_left, Cc_right and Ctot
+proc ::shoal::corner::check_split {command split} {
+    variable split_tolerance
+    lassign [split_parts $command $split] cg left right ctot
+    if {$ctot <= 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: Ctot $ctot of the split is not positive"
+    }
+    set sum [expr {$cg + $left + $right}]
+    if {abs($sum - $ctot) > $split_tolerance * $ctot} {
+        throw {SHOAL CORNER SPLIT} "shoal::corner::$command: Cg + Cc_left + Cc_right is $sum against Ctot $ctot,\
+            [format %.3g [expr {($sum - $ctot) / $ctot}]] relative, beyond $split_tolerance"
+    }
+    return [list $cg $left $right $ctot]
+}
+
+proc ::shoal::corner::check_resamples {command n resamples} {
+    set count [llength $resamples]
+    if {$count < 2} {
+        throw {SHOAL CORNER RESAMPLES} "shoal::corner::$command: $count resample[expr {$count == 1 ? {} : {s}}],\
+            at least 2 needed"
+    }
+    set r 0
+    foreach indices $resamples {
+        if {[llength $indices] != $n} {
+            throw {SHOAL CORNER RESAMPLES} "shoal::corner::$command: resample $r has [llength $indices] indices\
+                for $n samples"
+        }
+
+        # Sort to find the least and greatest index at C speed
+        if {[catch {lsort -integer $indices} sorted] || [lindex $sorted 0] < 0 || [lindex $sorted end] >= $n} {
+            foreach index $indices {
+                if {![string is entier -strict $index] || $index < 0 || $index >= $n} {
+                    break
+                }
+            }
+            throw {SHOAL CORNER RESAMPLES} "shoal::corner::$command: resample $r holds index '$index',\
+                outside 0 to [expr {$n - 1}]"
+        }
+        incr r
+    }
+    return $count
+}
+
+# Mean + 3 sd and mean - 3 sd of each resample, as two lists
+proc ::shoal::corner::resampled_bounds {values resamples} {
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set shifted [lmap value $values {expr {$value - $mean}}]
+    set plus {}
+    set minus {}
+    foreach indices $resamples {
+        # Sum in a foreach, which measured twice as fast as lmap with tcl::mathop::+ here.
+        # The values are shifted by their mean, so the one-pass variance loses no digits.
+        set sum 0.0
+        set squares 0.0
+        foreach index $indices {
+            set d [lindex $shifted $index]
+            set sum [expr {$sum + $d}]
+            set squares [expr {$squares + $d * $d}]
+        }
+        set offset [expr {$sum / $n}]
+        set sd [expr {sqrt(max(0.0, $squares - $sum * $offset) / ($n - 1))}]
+        lappend plus [expr {$mean + $offset + 3.0 * $sd}]
+        lappend minus [expr {$mean + $offset - 3.0 * $sd}]
+    }
+    return [list $plus $minus]
+}
+
+# Standard deviation of k over the resamples, from bounds of the same side
+proc ::shoal::corner::k_deviation {command bounds3 bounds4 coupling ctot} {
+    if {[tcl::mathfunc::min {*}$bounds3] <= 0} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::$command: a resample gives a 3-variable bound of\
+            [tcl::mathfunc::min {*}$bounds3], not positive"
+    }
+    return [deviation [lmap b3 $bounds3 b4 $bounds4 {expr {1.0 + ($b4 - $b3) * $ctot / ($coupling * $b3)}}]]
+}
+
+proc ::shoal::corner::point_coupling {command split} {
+    lassign [check_split $command $split] cg left right ctot
+    set coupling [expr {$left + $right}]
+    if {$coupling <= 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: Cc_left + Cc_right of the split is $coupling,\
+            no coupling to scale"
+    }
+    return [list $coupling $ctot]
+}
+
+proc ::shoal::corner::side_index {command side} {
+    set i [lsearch -exact {max min} $side]
+    if {$i < 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: side '$side' is not max or min"
+    }
+    return $i
+}
+
+proc ::shoal::corner::bounds {values} {
+    set n [check_sample bounds sample $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set sd [deviation $values]
+    return [dict create mean $mean sd $sd max [expr {$mean + 3.0 * $sd}] min [expr {$mean - 3.0 * $sd}] count $n]
+}
+
+proc ::shoal::corner::fit {rows values} {
+    variable dependence
+    set n [llength $rows]
+    if {[llength $values] != $n} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::fit: $n rows against [llength $values] values"
+    }
+    set k [llength [lindex $rows 0]]
+    if {$k < 1} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::fit: row 0 is empty"
+    }
+    set r 0
+    foreach row $rows {
+        if {[llength $row] != $k} {
+            throw {SHOAL CORNER SAMPLES} "shoal::corner::fit: row $r has [llength $row] numbers, row 0 has $k"
+        }
+        check_numbers fit "value in row $r" $row
+        incr r
+    }
+    check_numbers fit response $values
+    if {$n <= $k} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::fit: $n samples for $k variables, more than $k needed"
+    }
+
+    # Centre the response
+    set ymean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set y [lmap value $values {expr {$value - $ymean}}]
+
+    # Centre each column and scale it to unit length
+    set means {}
+    set scales {}
+    set columns {}
+    for {set j 0} {$j < $k} {incr j} {
+        set column [lmap row $rows {lindex $row $j}]
+        set mean [expr {[tcl::mathop::+ {*}$column] / double($n)}]
+        set column [lmap x $column {expr {$x - $mean}}]
+        set length [expr {sqrt([tcl::mathop::+ {*}[lmap x $column {expr {$x * $x}}]])}]
+        # Call a column constant when its RMS spread is below the same fraction of its size
+        set size [tcl::mathfunc::max {*}[lmap row $rows {expr {abs([lindex $row $j])}}]]
+        if {$length == 0 || $length <= $dependence * $size * sqrt($n)} {
+            throw {SHOAL CORNER FIT} "shoal::corner::fit: column $j never varies, the fit is singular"
+        }
+        lappend means $mean
+        lappend scales $length
+        lappend columns [lmap x $column {expr {$x / $length}}]
+    }
+
+    # Reduce to R by Householder reflections
+    set diagonal {}
+    for {set j 0} {$j < $k} {incr j} {
+        set v [lrange [lindex $columns $j] $j end]
+        set norm [expr {sqrt([tcl::mathop::+ {*}[lmap x $v {expr {$x * $x}}]])}]
+        if {$norm <= $dependence} {
+            throw {SHOAL CORNER FIT} "shoal::corner::fit: column $j depends on the columns before it\
+                ([format %.3g $norm] of it outside their span), the fit is singular"
+        }
+        set alpha [expr {[lindex $v 0] > 0 ? -$norm : $norm}]
+        lset v 0 [expr {[lindex $v 0] - $alpha}]
+        set vv [tcl::mathop::+ {*}[lmap x $v {expr {$x * $x}}]]
+        lappend diagonal $alpha
+
+        # Reflect the later columns and the response
+        for {set l [expr {$j + 1}]} {$l <= $k} {incr l} {
+            set target [expr {$l < $k ? [lindex $columns $l] : $y}]
+            set tail [lrange $target $j end]
+            set f [expr {2.0 * [tcl::mathop::+ {*}[lmap a $tail b $v {expr {$a * $b}}]] / $vv}]
+            set target [concat [lrange $target 0 [expr {$j - 1}]] [lmap a $tail b $v {expr {$a - $f * $b}}]]
+            if {$l < $k} {
+                lset columns $l $target
+            } else {
+                set y $target
+            }
+        }
+    }
+
+    # Solve R b = Q'y from the bottom
+    set b [lrepeat $k 0.0]
+    for {set j [expr {$k - 1}]} {$j >= 0} {incr j -1} {
+        set sum [lindex $y $j]
+        for {set l [expr {$j + 1}]} {$l < $k} {incr l} {
+            set sum [expr {$sum - [lindex $columns $l $j] * [lindex $b $l]}]
+        }
+        lset b $j [expr {$sum / [lindex $diagonal $j]}]
+    }
+
+    # Undo the scaling
+    set slopes [lmap bj $b scale $scales {expr {$bj / $scale}}]
+    set intercept $ymean
+    foreach a $slopes mean $means {
+        set intercept [expr {$intercept - $a * $mean}]
+    }
+
+    # Take the residual from the original numbers
+    set squares 0.0
+    foreach row $rows value $values {
+        set predicted $intercept
+        foreach a $slopes x $row {
+            set predicted [expr {$predicted + $a * $x}]
+        }
+        set squares [expr {$squares + ($value - $predicted) ** 2}]
+    }
+    return [dict create intercept $intercept slopes $slopes residual [expr {sqrt($squares / $n)}]]
+}
+
+proc ::shoal::corner::point {nominal sigmas slopes sign} {
+    if {![string is double -strict $sign] || abs($sign) != 1} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::point: sign '$sign' is not +1 or -1"
+    }
+    set k [llength $nominal]
+    if {$k < 1 || [llength $sigmas] != $k || [llength $slopes] != $k} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::point: $k nominal values, [llength $sigmas] sigmas and\
+            [llength $slopes] slopes, not one each of at least one variable"
+    }
+    check_numbers point "nominal value" $nominal ARGUMENT
+    check_numbers point sigma $sigmas ARGUMENT
+    check_numbers point slope $slopes ARGUMENT
+    foreach sigma $sigmas {
+        if {$sigma < 0} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::point: sigma $sigma is negative"
+        }
+    }
+
+    # Scale by the spread of the linear model
+    set length [expr {sqrt([tcl::mathop::+ {*}[lmap a $slopes s $sigmas {expr {($a * $s) ** 2}}]])}]
+    if {$length == 0} {
+        throw {SHOAL CORNER FIT} "shoal::corner::point: every slope times sigma is zero, no direction to a corner"
+    }
+    return [lmap mean $nominal s $sigmas a $slopes {
+        expr {$mean + $sign * 3.0 * $a * $s * $s / $length}
+    }]
+}
+
+proc ::shoal::corner::scale {split target} {
+    lassign [check_split scale $split] cg left right ctot
+    check_numbers scale target [list $target] ARGUMENT
+    if {$target <= 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::scale: target $target is not positive"
+    }
+    set factor [expr {$target / double($ctot)}]
+    dict set split Cg [expr {$cg * $factor}]
+    dict set split Cc_left [expr {$left * $factor}]
+    dict set split Cc_right [expr {$right * $factor}]
+    dict set split Ctot $target
+    return $split
+}
+
+proc ::shoal::corner::coefficient {bound3 bound4 split} {
+    check_numbers coefficient bound [list $bound3 $bound4] ARGUMENT
+    if {[catch {dict size $split}]} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::coefficient: split '$split' is not a dict"
+    }
+    foreach key {Cc_left Cc_right} {
+        if {![dict exists $split $key]} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::coefficient: split '$split' has no $key"
+        }
+        check_numbers coefficient "$key of the split" [list [dict get $split $key]] ARGUMENT
+    }
+    set coupling [expr {[dict get $split Cc_left] + [dict get $split Cc_right]}]
+    if {$coupling <= 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::coefficient: Cc_left + Cc_right of the split is $coupling,\
+            no coupling to scale"
+    }
+    return [expr {1.0 + ($bound4 - $bound3) / $coupling}]
+}
+
+proc ::shoal::corner::bootstrap_bound {values resamples sign} {
+    if {![string is double -strict $sign] || abs($sign) != 1} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::bootstrap_bound: sign '$sign' is not +1 or -1"
+    }
+    set n [check_sample bootstrap_bound sample $values]
+    check_resamples bootstrap_bound $n $resamples
+    return [deviation [lindex [resampled_bounds $values $resamples] [expr {$sign > 0 ? 0 : 1}]]]
+}
+
+proc ::shoal::corner::bootstrap {c3 c4 point side resamples} {
+    set n [check_sample bootstrap C3 $c3]
+    check_sample bootstrap C4 $c4
+    if {[llength $c4] != $n} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::bootstrap: C3 has $n values, C4 [llength $c4], not paired"
+    }
+    set i [side_index bootstrap $side]
+    lassign [point_coupling bootstrap $point] coupling ctot
+    check_resamples bootstrap $n $resamples
+
+    # Pick both values of a sample by the same index
+    set bounds3 [lindex [resampled_bounds $c3 $resamples] $i]
+    set bounds4 [lindex [resampled_bounds $c4 $resamples] $i]
+    return [k_deviation bootstrap $bounds3 $bounds4 $coupling $ctot]
+}
+
+# As bootstrap, for C3 and C4 drawn apart, each resampled by its own lists
+proc ::shoal::corner::bootstrap_unpaired {c3 c4 point side resamples3 resamples4} {
+    set n3 [check_sample bootstrap_unpaired C3 $c3]
+    set n4 [check_sample bootstrap_unpaired C4 $c4]
+    set i [side_index bootstrap_unpaired $side]
+    lassign [point_coupling bootstrap_unpaired $point] coupling ctot
+    set count [check_resamples bootstrap_unpaired $n3 $resamples3]
+    if {[check_resamples bootstrap_unpaired $n4 $resamples4] != $count} {
+        throw {SHOAL CORNER RESAMPLES} "shoal::corner::bootstrap_unpaired: $count resamples of C3 against\
+            [llength $resamples4] of C4"
+    }
+    set bounds3 [lindex [resampled_bounds $c3 $resamples3] $i]
+    set bounds4 [lindex [resampled_bounds $c4 $resamples4] $i]
+    return [k_deviation bootstrap_unpaired $bounds3 $bounds4 $coupling $ctot]
+}
+
+proc ::shoal::corner::resolved {k se} {
+    check_numbers resolved k [list $k] ARGUMENT
+    check_numbers resolved SE [list $se] ARGUMENT
+    if {$se < 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::resolved: SE $se is negative"
+    }
+    return [expr {abs($k - 1.0) < 2.0 * $se ? 0 : 1}]
+}
+
+proc ::shoal::corner::joint {c3 c4 points resamples} {
+    set n [check_sample joint C3 $c3]
+    check_sample joint C4 $c4
+    if {[llength $c4] != $n} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::joint: C3 has $n values, C4 [llength $c4], not paired"
+    }
+    if {[catch {dict size $points}]} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::joint: points '$points' is not a dict"
+    }
+    foreach side {max min} {
+        if {![dict exists $points $side]} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::joint: points has no $side split"
+        }
+        point_coupling joint [dict get $points $side]
+    }
+    check_resamples joint $n $resamples
+
+    # Bound both sets
+    set b3 [bounds $c3]
+    set b4 [bounds $c4]
+    set out [dict create Cmax [dict get $b3 max] Cmin [dict get $b3 min] \
+        Cmax4 [dict get $b4 max] Cmin4 [dict get $b4 min] \
+        mean [dict get $b3 mean] sd [dict get $b3 sd] mean4 [dict get $b4 mean] sd4 [dict get $b4 sd] count $n]
+
+    # Resample once for both sides
+    set resampled3 [resampled_bounds $c3 $resamples]
+    set resampled4 [resampled_bounds $c4 $resamples]
+
+    # Scale each point to its bound
+    foreach side {max min} i {0 1} {
+        set unscaled [dict get $points $side]
+        set bound3 [dict get $b3 $side]
+        set bound4 [dict get $b4 $side]
+        set scaled [scale $unscaled $bound3]
+        set k [coefficient $bound3 $bound4 $scaled]
+        lassign [point_coupling joint $unscaled] coupling ctot
+        set se [k_deviation joint [lindex $resampled3 $i] [lindex $resampled4 $i] $coupling $ctot]
+        dict set out $side [dict create split $scaled unscaled $unscaled k $k se $se \
+            resolved [resolved $k $se] linearity [expr {($ctot - $bound3) / $bound3}]]
+    }
+    return $out
+}
+
+proc ::shoal::corner::resistance {layer width thickness temperature} {
+    if {[catch {dict size $layer}]} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::resistance: layer '$layer' is not a dict"
+    }
+    foreach key {rpsq thickness tc1 t_ref} {
+        if {![dict exists $layer $key]} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::resistance: the layer has no $key"
+        }
+        check_numbers resistance "$key of the layer" [list [dict get $layer $key]] ARGUMENT
+    }
+    check_numbers resistance width [list $width] ARGUMENT
+    check_numbers resistance thickness [list $thickness] ARGUMENT
+    check_numbers resistance temperature [list $temperature] ARGUMENT
+    foreach {name value} [list width $width thickness $thickness "layer thickness" [dict get $layer thickness]] {
+        if {$value <= 0} {
+            throw {SHOAL CORNER ARGUMENT} "shoal::corner::resistance: $name $value is not positive"
+        }
+    }
+
+    # Take TC1 in ppm/K
+    set rpsq [dict get $layer rpsq]
+    set tc1 [expr {[dict get $layer tc1] * 1e-6}]
+    set factor [expr {1.0 + $tc1 * ($temperature - [dict get $layer t_ref])}]
+    if {$rpsq <= 0 || $factor <= 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::resistance: RPSQ $rpsq with 1 + TC1 dt $factor at\
+            $temperature C gives no positive R"
+    }
+    return [expr {$rpsq * ([dict get $layer thickness] / $thickness) / $width * $factor}]
+}
+
+# Corner settings
+
+# The interconnect part of a corner spec, each value checked. Every sigma and width bias
+# is a stated assumption with value, unit and source.
+proc ::shoal::corner::settings {specfile layers} {
+    set spec [::shoal::spec::read $specfile]
+
+    # Read the temperatures
+    set temperatures [::shoal::spec::get $specfile $spec interconnect temperatures]
+    if {![llength $temperatures]} {
+        throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/temperatures' is empty"
+    }
+    foreach t $temperatures {
+        if {![string is double -strict $t] || $t < -273.15} {
+            throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/temperatures' holds '$t', not a temperature in C"
+        }
+    }
+    if {[llength [lsort -unique -real $temperatures]] != [llength $temperatures]} {
+        throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/temperatures' repeats a temperature: $temperatures"
+    }
+
+    # Read the counts and seeds
+    set samples [::shoal::spec::get $specfile $spec interconnect samples]
+    foreach run {ci full} {
+        set count [::shoal::spec::get $specfile $spec interconnect samples $run]
+        if {![string is integer -strict $count] || $count < 10} {
+            throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/samples/$run' is '$count', not a whole number of at least 10"
+        }
+    }
+    foreach key {{seed} {bootstrap seed}} {
+        set seed [::shoal::spec::get $specfile $spec interconnect {*}$key]
+        # Take decimal digits only, since Tcl reads a leading 0 as octal and the generator does not
+        if {![regexp {^(0|[1-9][0-9]*)$} $seed] || $seed >= 2**64} {
+            throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/[join $key /]' is '$seed', not a whole number from 0 to 2^64 - 1"
+        }
+    }
+    set resamples [::shoal::spec::get $specfile $spec interconnect bootstrap resamples]
+    if {![string is integer -strict $resamples] || $resamples < 2} {
+        throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/bootstrap/resamples' is '$resamples', not a whole number of at least 2"
+    }
+
+    # Read each layer's assumptions
+    set per [dict create]
+    foreach layer $layers {
+        set key interconnect/assumptions/width_bias/$layer
+        if {![dict exists $spec interconnect assumptions width_bias $layer]} {
+            throw {SHOAL SPEC VALUE} "$specfile: key '$key' is missing"
+        }
+        set bias [::shoal::stack::assumption $specfile \
+                      [dict get $spec interconnect assumptions width_bias $layer] $key um]
+        set sigma {}
+        set sources [dict create width_bias [dict get $bias source]]
+        foreach variable {W T H M} {
+            set key interconnect/assumptions/sigma/$layer/$variable
+            if {![dict exists $spec interconnect assumptions sigma $layer $variable]} {
+                throw {SHOAL SPEC VALUE} "$specfile: key '$key' is missing"
+            }
+            set entry [::shoal::stack::assumption $specfile \
+                           [dict get $spec interconnect assumptions sigma $layer $variable] $key um]
+            if {[dict get $entry value] <= 0} {
+                throw {SHOAL SPEC VALUE} "$specfile: key '$key/value' is [dict get $entry value], not above 0"
+            }
+            lappend sigma [dict get $entry value]
+            dict set sources $variable [dict get $entry source]
+        }
+        dict set per $layer [dict create bias [dict get $bias value] sigma $sigma sources $sources]
+    }
+
+    return [dict create file $specfile temperatures $temperatures \
+                samples [dict create ci [dict get $samples ci] full [dict get $samples full]] \
+                seed [dict get $spec interconnect seed] \
+                resamples $resamples bootstrap_seed [dict get $spec interconnect bootstrap seed] \
+                layers $per]
+}
+
+# Corner runs
+
+# Name a structure for job names and tables: 1x/4x becomes 1x4x
+proc ::shoal::corner::tag {name} {
+    return [string map {/ {}} $name]
+}
+
+# The joint corners of one layer from COUNT samples of each structure
+proc ::shoal::corner::layer {stack layer settings count args} {
+    set synopsis {shoal::corner::layer STACK LAYER SETTINGS COUNT ?-structures LIST? ?-workers N? ?-dir DIR?}
+    set options [::shoal::options $synopsis [dict create -structures [::shoal::fd::structures] \
+        -workers [::shoal::pool::workers] -dir [::shoal::path build]] $args]
+    set pool [list -workers [dict get $options -workers] -dir [dict get $options -dir]]
+    set structures [dict get $options -structures]
+    set nominal_layer [dict get $stack layers $layer]
+    set pitch [dict get $nominal_layer pitch]
+    set bias [dict get $settings layers $layer bias]
+    set sigma [dict get $settings layers $layer sigma]
+    set nominal [list [expr {[dict get $nominal_layer width] + $bias}] \
+                     [dict get $nominal_layer thickness] [dict get $nominal_layer height]]
+
+    # Draw the samples once for every structure
+    set draws [::shoal::sample::draws [dict get $settings seed] $count]
+    set joint [::shoal::sample::geometry $nominal $sigma $draws]
+    set aligned [::shoal::sample::aligned $joint]
+
+    # Check every sample before any solve
+    foreach structure $structures {
+        lassign $structure name left right
+        ::shoal::sample::check "$layer $name, 3-variable set," $pitch $left $right $aligned
+        ::shoal::sample::check "$layer $name, 4-variable set," $pitch $left $right $joint
+    }
+
+    # Solve the samples
+    set jobs [dict create]
+    foreach structure $structures {
+        lassign $structure name left right
+        set i 0
+        foreach three $aligned four $joint {
+            incr i
+            dict set jobs $layer.[tag $name].3.$i [::shoal::sample::job $stack $layer $left $right $three]
+            dict set jobs $layer.[tag $name].4.$i [::shoal::sample::job $stack $layer $left $right $four]
+        }
+    }
+    set solved [::shoal::sample::solve $jobs {*}$pool -label "$layer samples"]
+    set counts [dict create ran [dict get $::shoal::pool::stats ran] hit [dict get $::shoal::pool::stats hit]]
+
+    # Fit each structure and find its points
+    set rows [lmap sample $aligned {lrange $sample 0 2}]
+    set fits [dict create]
+    set points [dict create]
+    foreach structure $structures {
+        lassign $structure name left right
+        set C3 {}
+        set C4 {}
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend C3 [dict get $solved $layer.[tag $name].3.$i Ctot]
+            lappend C4 [dict get $solved $layer.[tag $name].4.$i Ctot]
+        }
+        set fit [fit $rows $C3]
+        dict set fits $name [dict create C3 $C3 C4 $C4 fit $fit]
+        dict set points $name typ [list {*}$nominal 0.0]
+        foreach {side sign} {max 1 min -1} {
+            dict set points $name $side [list {*}[point $nominal [lrange $sigma 0 2] [dict get $fit slopes] $sign] 0.0]
+        }
+    }
+
+    # Solve each structure at its points, every wire excited
+    set jobs [dict create]
+    foreach structure $structures {
+        lassign $structure name left right
+        foreach side {typ max min} {
+            set geometry [dict get $points $name $side]
+            ::shoal::sample::check "$layer $name, $side point," $pitch $left $right [list $geometry]
+            dict set jobs $layer.[tag $name].$side [::shoal::sample::job $stack $layer $left $right $geometry 1]
+        }
+    }
+    set split [::shoal::sample::solve $jobs {*}$pool -label "$layer points"]
+    dict incr counts ran [dict get $::shoal::pool::stats ran]
+    dict incr counts hit [dict get $::shoal::pool::stats hit]
+
+    # Work out the coefficients
+    set resamples [::shoal::sample::resamples [dict get $settings bootstrap_seed] \
+                       [dict get $settings resamples] $count]
+    set out [dict create]
+    foreach structure $structures {
+        lassign $structure name left right
+        set at {}
+        foreach side {typ max min} {
+            dict set at $side [dict get $split $layer.[tag $name].$side]
+        }
+        set result [joint [dict get $fits $name C3] [dict get $fits $name C4] \
+                        [dict create max [dict get $at max] min [dict get $at min]] $resamples]
+        dict set out $name [dict create left $left right $right fit [dict get $fits $name fit] \
+                                points [dict get $points $name] splits $at joint $result]
+    }
+    return [dict create layer $layer count $count nominal $nominal sigma $sigma bias $bias \
+                structures $out counts $counts]
+}
+
+# Table rows of one layer: every structure at typ, cmax and cmin at each temperature
+proc ::shoal::corner::rows {stack result temperatures} {
+    set layer [dict get $result layer]
+    set layer_values [dict get $stack layers $layer]
+    set rows {}
+    dict for {name structure} [dict get $result structures] {
+        set joint [dict get $structure joint]
+        foreach rc {typ cmax cmin} {
+            set side [dict get {typ typ cmax max cmin min} $rc]
+            set unscaled [dict get $structure splits $side]
+            lassign [dict get $structure points $side] W T H M
+            if {$side eq "typ"} {
+                set split $unscaled
+                lassign {1.0 0.0 0 0.0} k se unresolved linearity
+            } else {
+                set corner [dict get $joint $side]
+                set split [dict get $corner split]
+                set k [dict get $corner k]
+                set se [dict get $corner se]
+                set unresolved [expr {![dict get $corner resolved]}]
+                set linearity [dict get $corner linearity]
+            }
+            foreach t $temperatures {
+                lappend rows [dict create layer $layer structure $name \
+                    left [dict get $structure left] right [dict get $structure right] \
+                    corner ${rc}_[temperature_name $t] temperature $t \
+                    W $W T $T H $H M $M \
+                    Cg [dict get $split Cg] Cc_left [dict get $split Cc_left] \
+                    Cc_right [dict get $split Cc_right] Ctot [dict get $split Ctot] \
+                    R [resistance $layer_values $W $T $t] \
+                    k $k k_se $se unresolved $unresolved linearity $linearity \
+                    Cg_point [dict get $unscaled Cg] Cc_left_point [dict get $unscaled Cc_left] \
+                    Cc_right_point [dict get $unscaled Cc_right] Ctot_point [dict get $unscaled Ctot] \
+                    Cg_left [dict get $unscaled Cg_left] Cg_right [dict get $unscaled Cg_right]]
+            }
+        }
+    }
+    return $rows
+}
+
+# Corner names write -40 as m40: cmin_m40c
+proc ::shoal::corner::temperature_name {t} {
+    set text [string map {- m . p} [format %g $t]]
+    return ${text}c
+}
+
+# The columns of the corner table, each with its unit and format
+variable ::shoal::corner::columns {
+    layer - %s structure - %s left pitches %d right pitches %d corner - %s temperature C %g
+    W um %.6f T um %.6f H um %.6f M um %.6f
+    Cg fF/um %.6f Cc_left fF/um %.6f Cc_right fF/um %.6f Ctot fF/um %.6f R ohm/um %.6f
+    k - %.5f k_se - %.5f unresolved - %d linearity - %.5f
+    Cg_point fF/um %.6f Cc_left_point fF/um %.6f Cc_right_point fF/um %.6f Ctot_point fF/um %.6f
+    Cg_left fF/um %.6f Cg_right fF/um %.6f
+}
+
+# The corner table of one layer as CSV, its provenance in comment lines first
+proc ::shoal::corner::csv {rows provenance} {
+    variable columns
+    set out [lmap line $provenance {string cat "# " $line}]
+    set names {}
+    foreach {name unit format} $columns {
+        lappend names $name
+    }
+    lappend out [join $names ,]
+    foreach row $rows {
+        set fields {}
+        foreach {name unit format} $columns {
+            lappend fields [format $format [dict get $row $name]]
+        }
+        lappend out [join $fields ,]
+    }
+    return "[join $out \n]\n"
+}
+
+# The comment lines that open a corner table
+proc ::shoal::corner::provenance {stack settings result run command} {
+    set layer [dict get $result layer]
+    set values [dict get $stack layers $layer]
+    set sources [dict get $settings layers $layer sources]
+    lassign [dict get $result nominal] W T H
+    lassign [dict get $result sigma] sW sT sH sM
+    set lines {}
+    lappend lines "Joint RC corners of $layer. Generated by $command; do not edit."
+    lappend lines "Run $run."
+    lappend lines "Each structure takes [dict get $result count] samples of W, T, H and M drawn together\
+        (xoshiro256** seeded by splitmix64, seed [dict get $settings seed]) and the 3-variable set on the\
+        same W, T and H with M = 0. Bootstrap standard errors come from [dict get $settings resamples]\
+        resamples of the sample pairs (seed [dict get $settings bootstrap_seed])."
+    lappend lines "Nominal W [format %.4f $W] um (tech LEF WIDTH [dict get $values width] um plus the width\
+        bias [dict get $result bias] um), T $T um, H $H um over the [dict get $values plane] plane.\
+        Sigma of W $sW, T $sT, H $sH and M $sM um."
+    lappend lines "Assumption, width bias: [dict get $sources width_bias]"
+    foreach variable {W T H M} {
+        lappend lines "Assumption, sigma of $variable: [dict get $sources $variable]"
+    }
+    lappend lines "Assumption, TC1 [dict get $values tc1] ppm/K: [lindex [dict get $values source tc1] 2]"
+    lappend lines "Assumption, reference temperature of RPSQ [dict get $values t_ref] C: [lindex [dict get $values source t_ref] 2]"
+    lappend lines "Cg, Cc_left, Cc_right and Ctot are in fF/um and R in ohm/um. At cmax and cmin they are the\
+        split solved at the most probable point, scaled so that it sums to Cmax or Cmin; the _point\
+        columns are that solve unscaled. Cg_left and Cg_right are the outer wires' own ground\
+        capacitance from the same solve, unscaled."
+    lappend lines "k is kM on cmax rows, km on cmin rows and 1 on typ rows, k_se its bootstrap standard\
+        error and unresolved 1 where |k - 1| < 2 k_se. linearity is (Ctot at the point - Cmax) / Cmax,\
+        or the same with Cmin."
+    lappend lines "Capacitance is the same at every temperature, since the ITF gives each dielectric one ER.\
+        R = RPSQ x (T_nom / T) / W x (1 + TC1 (t - t_ref)) at the row's W, T and temperature."
+    if {[lsearch -real [dict get $settings temperatures] 150] >= 0} {
+        lappend lines "At 150 C the models are extrapolated. R takes TC1 beyond -40 to 125 C, the range over\
+            which the SG13G2 Process Specification measured it (appendix A.af), and the kit's device\
+            models are extrapolated above 125 C too."
+    }
+    return $lines
+}

@@ -14,8 +14,9 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 Today SHOAL characterises sg13g2_inv_1 and sg13g2_buf_8 at typ_1p20V_25C and writes
 `liberty/shoal_typ_1p20V_25C.lib` with its report `reports/char-typ_1p20V_25C.md`. It reads
 the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
-own 2-D field solver, reported in `reports/solver.md`. Every other part of the design is listed
-with its reason in `signoff/pending`.
+own 2-D field solver, reported in `reports/solver.md`. It derives the joint RC corners of
+Metal2 and Metal3 by Monte Carlo over W, T, H and M and writes them as per-micron tables under
+`build/corners`. Every other part of the design is listed with its reason in `signoff/pending`.
 
 ## Getting started
 
@@ -50,7 +51,8 @@ never go out of step.
 | `-bench` | none | worker counts, starting at 1, at which to time one batch for the report |
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
-`bin/shoal char` at typ_1p20V_25C followed by `bin/shoal solver`.
+`bin/shoal corners` on the full sample count, `bin/shoal char` at typ_1p20V_25C and
+`bin/shoal solver`, in that order.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
 simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. An arc
@@ -130,15 +132,86 @@ A bad argument, conductors that overlap or touch, a conductor of no width or hei
 the box, and dielectrics that leave a gap are errors with the code `SHOAL FD` and a word that
 names the kind (`ARGUMENT`, `GEOMETRY`, `DIELECTRIC`, `NOT_CONVERGED`).
 
+## Deriving RC corners
+
+`bin/shoal corners` derives the joint RC corners of each routing layer by the method of Hyun and
+Shin, sections 2 and 3. For every structure of `specs/structures.spec` it draws W, T, H and M
+together for each sample. W, T and H apply to all three wires, and M moves the victim alone. The
+same W, T and H with M at 0 make the 3-variable set. Each sample is one field solve at nominal
+grid settings.
+
+    bin/shoal corners ?-spec FILE? ?-layers LIST? ?-samples ci|full|N? ?-structures LIST? ?-workers N? ?-dir DIR? ?-out DIR? ?-bench COUNTS?
+
+| option | default | meaning |
+|---|---|---|
+| `-spec` | `specs/corners.spec` | corner spec; any file of the same form |
+| `-layers` | `interconnect layers` of the spec | routing layers; each gets its own table |
+| `-samples` | `full` | `ci` or `full` of the spec's `interconnect samples`, or a count of at least 10 |
+| `-structures` | all 16 | structures by name, `1x/4x` and so on |
+| `-workers` | the machine's cores | solve processes at once |
+| `-dir` | `build` | build folder with the solve cache and the run folders |
+| `-out` | `build/corners` | folder of the tables, `LAYER.csv` |
+| `-bench` | none | worker counts, starting at 1, at which to time the solves of two structures |
+
+The corner arithmetic is that of the SHOAL architecture (Parts, item 4):
+
+- Cmax and Cmin are the mean plus and minus 3 standard deviations of Ctot over the 3-variable
+  set. C'max and C'min are the same over the 4-variable set.
+- A least-squares fit of Ctot on W, T and H gives the most probable point on the 3-sigma
+  contour. One solve there, with every wire excited, gives the split into Cg, Cc_left and
+  Cc_right, which is scaled so that it sums to Cmax (or Cmin).
+- kM = 1 + (C'max - Cmax) / (Cc_left + Cc_right) with the scaled split, and km likewise at the
+  minus point. A structure has one coefficient for both sides, so 1x/4x and 4x/1x have their
+  own.
+- Each coefficient carries a bootstrap standard error over the sample pairs. One with
+  |k - 1| < 2 SE is flagged as unresolved at that sample count.
+- R per um is RPSQ x (T_nom / T) / W x (1 + TC1 (t - t_ref)) at the corner's W and T.
+
+The nominal W is the tech LEF WIDTH plus the line width delta of the SG13G2 Process
+Specification (section 2.13), since the sheet resistance is defined with that delta. Each sigma
+and the width bias are stated assumptions in the spec, each with value, unit and source, and
+every table repeats them. Capacitance does not change with temperature, because the ITF gives
+each dielectric one ER, so the four temperatures differ in R only.
+
+Each table has a row for every structure at typ, cmax and cmin at each of -40, 25, 125 and
+150 C (`typ_m40c` to `cmin_150c`). It opens with comment lines that name the run, the samples,
+the seeds and the assumptions, and that state that the models are extrapolated at 150 C.
+
+| column | unit | meaning |
+|---|---|---|
+| `W`, `T`, `H`, `M` | um | the corner's geometry: nominal at typ, the most probable point at cmax and cmin |
+| `Cg`, `Cc_left`, `Cc_right`, `Ctot` | fF/um | the victim's split; at cmax and cmin scaled to Cmax or Cmin |
+| `R` | ohm/um | R per um at the row's geometry and temperature |
+| `k`, `k_se`, `unresolved` | | kM on cmax rows, km on cmin rows, 1 on typ rows; its bootstrap standard error; 1 where unresolved |
+| `linearity` | | (Ctot at the point - Cmax) / Cmax, or the same with Cmin |
+| `Cg_point`, `Cc_left_point`, `Cc_right_point`, `Ctot_point` | fF/um | the solve at the row's geometry, unscaled |
+| `Cg_left`, `Cg_right` | fF/um | each outer wire's own ground capacitance from the same solve |
+
+Sample solves run through the job pool as batches of solves in worker tclsh processes, one
+thread each, and each solve is cached in `build/cache` under the SHA-256 of its complete input:
+every conductor rectangle, every dielectric's bottom, top and ER, the grid options and the
+digest of `src/fd.c`. The arithmetic reads the cached results, so a second run, or a run after
+a change to the arithmetic, solves nothing. A sample with a width, thickness, height or
+spacing at or below 0 stops the run with an error naming the structure, the sample and the
+variable. It is never drawn again.
+
+The generator is xoshiro256** seeded by splitmix64, with Gaussians by the polar method, in
+`src/sample.c`. From Tcl it gives `shoal::sample::normal SEED COUNT`,
+`shoal::sample::uniform SEED COUNT`, `shoal::sample::indices SEED COUNT N` and
+`shoal::sample::raw SEED COUNT`, each starting afresh from SEED. The same seed gives the same
+samples on every machine.
+
 ## The build folder
 
 | path | what |
 |---|---|
-| `build/cache/KEY` | the measures of one ngspice run; KEY is the SHA-256 of the deck and of every file it loads |
+| `build/cache/KEY` | the measures of one ngspice run or field solve; KEY is the SHA-256 of the deck and of every file it loads, or of the solve's complete input |
 | `build/cache/KEY.failed-check` | an entry that failed its check, set aside and never read again |
 | `build/runs/wK` | the run folder of worker K, cleared at the start of each batch |
 | `build/lock` | the lock file; it holds the pid of the run using the folder |
 | `build/lib/libshoalfd.so` | the field solver, built by `make` from `src/fd.c` |
+| `build/lib/libshoalsample.so` | the generator, built by `make` from `src/sample.c` |
+| `build/corners/LAYER.csv` | the corner table of one layer |
 
 A cache entry's first line names its key and the SHA-256 of key and measures. SHOAL checks both
 on every read. When an entry fails, SHOAL moves it aside, prints a line that names it, and runs
@@ -179,6 +252,12 @@ The specs are Tcl dicts read as data, never evaluated. Lines that begin with `#`
 | `corners.spec` | `interconnect layers` | layer names | routing layers to treat |
 | `corners.spec` | `interconnect assumptions tc1 LAYER` | ppm/K | temperature coefficient of RPSQ, with its source |
 | `corners.spec` | `interconnect assumptions t_ref` | C | temperature at which RPSQ holds, with its source |
+| `corners.spec` | `interconnect assumptions width_bias LAYER` | um | added to the LEF WIDTH for the nominal width, with its source |
+| `corners.spec` | `interconnect assumptions sigma LAYER W`, `T`, `H`, `M` | um | one sigma of each geometry variable, with its source |
+| `corners.spec` | `interconnect temperatures` | C | corner temperatures |
+| `corners.spec` | `interconnect samples` | samples | per structure, `ci` and `full` |
+| `corners.spec` | `interconnect seed` | | seed of the sample draws |
+| `corners.spec` | `interconnect bootstrap` | | `resamples` and `seed` of the bootstrap |
 | `structures.spec` | `spacings` | pitches | left and right spacings; every pair is a structure |
 | `structures.spec` | `width` | `lef` | every wire takes the layer's LEF WIDTH |
 
@@ -190,16 +269,17 @@ line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed sta
 made while that list holds a row. `signoff/shoal.limits.toml` is an unchanged copy of the shared
 lock.
 
-`.ci/run` is the whole of CI. It runs `make setup`, `make test`, a rebuild of the typ Liberty,
+`.ci/run` is the whole of CI. It runs `make setup`, `make test`, the joint corners of Metal2
+at the `ci` sample count from an empty cache, a rebuild of the typ Liberty,
 `signoff run signoff/shoal.toml` and prints `signoff/pending`. It ends with `N passed, N failed`.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `bin/shoal` | command line: `char`, `solver`, `all` |
-| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `liberty`, `stack`, `fd`) |
-| `src/fd.c` | the field solver, a C extension built by `make` |
+| `bin/shoal` | command line: `corners`, `char`, `solver`, `all` |
+| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `liberty`, `stack`, `fd`, `sample`, `corner`), and `solve_worker.tcl`, the pool's solve process |
+| `src/fd.c`, `src/sample.c` | the field solver and the generator, C extensions built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
 | `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec`, `structures.spec` |
 | `liberty/` | committed, generated Liberty |
