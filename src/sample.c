@@ -171,16 +171,26 @@ static int set_list(Tcl_Interp *interp, Tcl_Obj **items, int count)
 
 /* Commands */
 
-static int raw_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
+typedef enum { RAW, UNIFORM, NORMAL, INDICES } Kind;
+
+static const char *const command_names[] = {
+    "shoal::sample::raw", "shoal::sample::uniform", "shoal::sample::normal", "shoal::sample::indices"
+};
+
+/* One command a kind of draw, told apart by the command's client data */
+static int draw_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
-    static const char command[] = "shoal::sample::raw";
     static const char hex[] = "0123456789abcdef";
+    Kind kind = (Kind)(intptr_t)data;
+    const char *command = command_names[kind];
     Generator generator;
     Tcl_Obj **items;
+    uint64_t span = 1;
     int count, i;
 
-    (void)data;
-    if (read_arguments(interp, command, objc, objv, 3, "SEED COUNT", &generator, &count) != TCL_OK) {
+    if (read_arguments(interp, command, objc, objv, kind == INDICES ? 4 : 3,
+                       kind == INDICES ? "SEED COUNT N" : "SEED COUNT", &generator, &count) != TCL_OK ||
+        (kind == INDICES && get_span(interp, command, objv[3], &span) != TCL_OK)) {
         return TCL_ERROR;
     }
     items = allocate_items(interp, command, count);
@@ -188,101 +198,40 @@ static int raw_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *c
         return TCL_ERROR;
     }
 
-    for (i = 0; i < count; i++) {
-        uint64_t x = generator_next(&generator);
-        char text[16];
-        int k;
-
-        /* Spell the word in hex, high nibble first */
-        for (k = 15; k >= 0; k--) {
-            text[k] = hex[x & 15];
-            x >>= 4;
-        }
-        items[i] = Tcl_NewStringObj(text, 16);
-    }
-    return set_list(interp, items, count);
-}
-
-static int uniform_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
-{
-    static const char command[] = "shoal::sample::uniform";
-    Generator generator;
-    Tcl_Obj **items;
-    int count, i;
-
-    (void)data;
-    if (read_arguments(interp, command, objc, objv, 3, "SEED COUNT", &generator, &count) != TCL_OK) {
-        return TCL_ERROR;
-    }
-    items = allocate_items(interp, command, count);
-    if (items == NULL) {
-        return TCL_ERROR;
-    }
-
-    for (i = 0; i < count; i++) {
-        items[i] = Tcl_NewDoubleObj(generator_uniform(&generator));
-    }
-    return set_list(interp, items, count);
-}
-
-static int normal_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
-{
-    static const char command[] = "shoal::sample::normal";
-    Generator generator;
-    Tcl_Obj **items;
-    int count, i;
-
-    (void)data;
-    if (read_arguments(interp, command, objc, objv, 3, "SEED COUNT", &generator, &count) != TCL_OK) {
-        return TCL_ERROR;
-    }
-    items = allocate_items(interp, command, count);
-    if (items == NULL) {
-        return TCL_ERROR;
-    }
-
-    /* Draw polar pairs, u's value first */
     i = 0;
     while (i < count) {
-        double u = 2.0 * generator_uniform(&generator) - 1.0;
-        double v = 2.0 * generator_uniform(&generator) - 1.0;
-        double s = u * u + v * v;
-        double f;
+        if (kind == RAW) {
+            uint64_t x = generator_next(&generator);
+            char text[16];
+            int k;
 
-        if (s >= 1.0 || s == 0.0) {
-            continue;
+            /* Spell the word in hex, high nibble first */
+            for (k = 15; k >= 0; k--) {
+                text[k] = hex[x & 15];
+                x >>= 4;
+            }
+            items[i++] = Tcl_NewStringObj(text, 16);
+        } else if (kind == UNIFORM) {
+            items[i++] = Tcl_NewDoubleObj(generator_uniform(&generator));
+        } else if (kind == INDICES) {
+            double u = generator_uniform(&generator);
+            items[i++] = Tcl_NewWideIntObj((Tcl_WideInt)floor(u * (double)span));
+        } else {
+            /* Draw a polar pair, u's value first */
+            double u = 2.0 * generator_uniform(&generator) - 1.0;
+            double v = 2.0 * generator_uniform(&generator) - 1.0;
+            double s = u * u + v * v;
+            double f;
+
+            if (s >= 1.0 || s == 0.0) {
+                continue;
+            }
+            f = sqrt(-2.0 * log(s) / s);
+            items[i++] = Tcl_NewDoubleObj(u * f);
+            if (i < count) {
+                items[i++] = Tcl_NewDoubleObj(v * f);
+            }
         }
-        f = sqrt(-2.0 * log(s) / s);
-        items[i++] = Tcl_NewDoubleObj(u * f);
-        if (i < count) {
-            items[i++] = Tcl_NewDoubleObj(v * f);
-        }
-    }
-    return set_list(interp, items, count);
-}
-
-static int indices_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
-{
-    static const char command[] = "shoal::sample::indices";
-    Generator generator;
-    Tcl_Obj **items;
-    uint64_t span;
-    double scale;
-    int count, i;
-
-    (void)data;
-    if (read_arguments(interp, command, objc, objv, 4, "SEED COUNT N", &generator, &count) != TCL_OK ||
-        get_span(interp, command, objv[3], &span) != TCL_OK) {
-        return TCL_ERROR;
-    }
-    items = allocate_items(interp, command, count);
-    if (items == NULL) {
-        return TCL_ERROR;
-    }
-
-    scale = (double)span;
-    for (i = 0; i < count; i++) {
-        items[i] = Tcl_NewWideIntObj((Tcl_WideInt)floor(generator_uniform(&generator) * scale));
     }
     return set_list(interp, items, count);
 }
@@ -303,10 +252,10 @@ int Shoalsample_Init(Tcl_Interp *interp)
     if (Tcl_InitStubs(interp, "8.6", 0) == NULL) {
         return TCL_ERROR;
     }
-    Tcl_CreateObjCommand(interp, "::shoal::sample::raw", raw_command, NULL, NULL);
-    Tcl_CreateObjCommand(interp, "::shoal::sample::uniform", uniform_command, NULL, NULL);
-    Tcl_CreateObjCommand(interp, "::shoal::sample::normal", normal_command, NULL, NULL);
-    Tcl_CreateObjCommand(interp, "::shoal::sample::indices", indices_command, NULL, NULL);
+    Tcl_CreateObjCommand(interp, "::shoal::sample::raw", draw_command, (ClientData)(intptr_t)RAW, NULL);
+    Tcl_CreateObjCommand(interp, "::shoal::sample::uniform", draw_command, (ClientData)(intptr_t)UNIFORM, NULL);
+    Tcl_CreateObjCommand(interp, "::shoal::sample::normal", draw_command, (ClientData)(intptr_t)NORMAL, NULL);
+    Tcl_CreateObjCommand(interp, "::shoal::sample::indices", draw_command, (ClientData)(intptr_t)INDICES, NULL);
     Tcl_CreateObjCommand(interp, "::shoal::sample::source", source_command, NULL, NULL);
     return TCL_OK;
 }

@@ -677,7 +677,7 @@ variable ::shoal::corner::columns {
     layer - %s structure - %s left pitches %d right pitches %d corner - %s temperature C %g
     W um %.6f T um %.6f H um %.6f M um %.6f
     Cg fF/um %.6f Cc_left fF/um %.6f Cc_right fF/um %.6f Ctot fF/um %.6f R ohm/um %.6f
-    k - %.5f k_se - %.5f unresolved - %d linearity - %.5f
+    k - %.6f k_se - %.6f unresolved - %d linearity - %.6f
     Cg_point fF/um %.6f Cc_left_point fF/um %.6f Cc_right_point fF/um %.6f Ctot_point fF/um %.6f
     Cg_left fF/um %.6f Cg_right fF/um %.6f
 }

@@ -9,7 +9,6 @@ namespace eval ::shoal::fd {
     variable walls 10
 }
 
-# Load the solver, refusing a build whose source is not the one in src
 proc ::shoal::fd::load_solver {{library {}} {source {}}} {
     if {$library eq {}} {
         set library [::shoal::path build lib libshoalfd.so]
@@ -17,16 +16,7 @@ proc ::shoal::fd::load_solver {{library {}} {source {}}} {
     if {$source eq {}} {
         set source [::shoal::path src fd.c]
     }
-    if {![file isfile $library]} {
-        throw {SHOAL FD NOT_BUILT} "$library: the field solver is not built; run make in [::shoal::path]"
-    }
-    if {![llength [info commands ::shoal::fd::source]]} {
-        load $library Shoalfd
-    }
-    set digest [::sha2::sha256 -hex -filename $source]
-    if {[::shoal::fd::source] ne $digest} {
-        throw {SHOAL FD STALE} "$library was built from another $source; run make in [::shoal::path]"
-    }
+    ::shoal::extension FD "field solver" Shoalfd ::shoal::fd::source $library $source
 }
 
 # The digest of the solver's source, for cache keys

@@ -5,7 +5,6 @@ package require sha256
 namespace eval ::shoal::sample {
 }
 
-# Load the generator, refusing a build whose source is not the one in src
 proc ::shoal::sample::load_sampler {{library {}} {source {}}} {
     if {$library eq {}} {
         set library [::shoal::path build lib libshoalsample.so]
@@ -13,16 +12,7 @@ proc ::shoal::sample::load_sampler {{library {}} {source {}}} {
     if {$source eq {}} {
         set source [::shoal::path src sample.c]
     }
-    if {![file isfile $library]} {
-        throw {SHOAL SAMPLE NOT_BUILT} "$library: the sampler is not built; run make in [::shoal::path]"
-    }
-    if {![llength [info commands ::shoal::sample::source]]} {
-        load $library Shoalsample
-    }
-    set digest [::sha2::sha256 -hex -filename $source]
-    if {[::shoal::sample::source] ne $digest} {
-        throw {SHOAL SAMPLE STALE} "$library was built from another $source; run make in [::shoal::path]"
-    }
+    ::shoal::extension SAMPLE sampler Shoalsample ::shoal::sample::source $library $source
 }
 
 # Sampled geometry

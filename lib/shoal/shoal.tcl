@@ -97,6 +97,19 @@ proc ::shoal::writefiles {pairs} {
     }
 }
 
+# Load a C extension of src, refusing a build whose source is not the one there
+proc ::shoal::extension {code what prefix digest library source} {
+    if {![file isfile $library]} {
+        throw [list SHOAL $code NOT_BUILT] "$library: the $what is not built; run make in [path]"
+    }
+    if {![llength [info commands $digest]]} {
+        load $library $prefix
+    }
+    if {[$digest] ne [::sha2::sha256 -hex -filename $source]} {
+        throw [list SHOAL $code STALE] "$library was built from another $source; run make in [path]"
+    }
+}
+
 # The run id: the first 16 hex digits of SHA-256 over each input's path below the project
 # or the kit with its digest, and the ngspice version line.
 proc ::shoal::runid {files} {
