@@ -240,7 +240,7 @@ proc ::shoal::pool::exact {numbers} {
 # Refuse a solve job with a key the key would not cover
 proc ::shoal::pool::check_solve {job} {
     if {[catch {dict size $job}] || [lsort [dict keys $job]] ne {cells matrix refine section}} {
-        throw {SHOAL POOL JOB} "field solve job has keys '[expr {[catch {dict keys $job} k] ? $job : $k}]', not section, refine, cells and matrix"
+        throw {SHOAL POOL JOB} "field solve job '$job' is not a dict of section, refine, cells and matrix"
     }
     set section [dict get $job section]
     if {[catch {dict size $section}] || [lsort [dict keys $section]] ne {box conductors dielectrics}} {
@@ -581,7 +581,7 @@ proc ::shoal::pool::start {batch} {
         set text {}
         foreach item $batch {
             lassign $item key - job
-            append text [list $key $job] \n
+            lappend text $key $job
         }
         ::shoal::writefile $input $text
         file delete -force [file join $folder $name.out]

@@ -5,10 +5,8 @@ package require shoal
 
 lassign $argv input output
 set results {}
-foreach line [split [string trim [::shoal::readfile $input]] \n] {
-    lassign $line key job
-
-    # Solve one section
+# Solve each section of the batch
+foreach {key job} [::shoal::readfile $input] {
     set split [::shoal::fd::capacitance [dict get $job section] -refine [dict get $job refine] \
                    -cells [dict get $job cells] -matrix [dict get $job matrix]]
     set measures {}
