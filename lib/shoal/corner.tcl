@@ -533,6 +533,32 @@ proc ::shoal::corner::tag {name} {
     return [string map {/ {}} $name]
 }
 
+# The nominal geometry, the sigmas and the samples of a layer, drawn once for every
+# structure: {nominal sigma joint aligned}
+proc ::shoal::corner::samples {stack layer settings count} {
+    set values [dict get $stack layers $layer]
+    set nominal [list [expr {[dict get $values width] + [dict get $settings layers $layer bias]}] \
+                     [dict get $values thickness] [dict get $values height]]
+    set sigma [dict get $settings layers $layer sigma]
+    set joint [::shoal::sample::geometry $nominal $sigma [::shoal::sample::draws [dict get $settings seed] $count]]
+    return [list $nominal $sigma $joint [::shoal::sample::aligned $joint]]
+}
+
+# Solve jobs of both sets for each structure, named PREFIX.STRUCTURE.SET.SAMPLE
+proc ::shoal::corner::sample_jobs {stack layer structures joint aligned prefix} {
+    set jobs [dict create]
+    foreach structure $structures {
+        lassign $structure name left right
+        set i 0
+        foreach three $aligned four $joint {
+            incr i
+            dict set jobs $prefix.[tag $name].3.$i [::shoal::sample::job $stack $layer $left $right $three]
+            dict set jobs $prefix.[tag $name].4.$i [::shoal::sample::job $stack $layer $left $right $four]
+        }
+    }
+    return $jobs
+}
+
 # The joint corners of one layer from COUNT samples of each structure
 proc ::shoal::corner::layer {stack layer settings count args} {
     set synopsis {shoal::corner::layer STACK LAYER SETTINGS COUNT ?-structures LIST? ?-workers N? ?-dir DIR?}
@@ -540,17 +566,9 @@ proc ::shoal::corner::layer {stack layer settings count args} {
         -workers [::shoal::pool::workers] -dir [::shoal::path build]] $args]
     set pool [list -workers [dict get $options -workers] -dir [dict get $options -dir]]
     set structures [dict get $options -structures]
-    set nominal_layer [dict get $stack layers $layer]
-    set pitch [dict get $nominal_layer pitch]
+    set pitch [dict get $stack layers $layer pitch]
+    lassign [samples $stack $layer $settings $count] nominal sigma joint aligned
     set bias [dict get $settings layers $layer bias]
-    set sigma [dict get $settings layers $layer sigma]
-    set nominal [list [expr {[dict get $nominal_layer width] + $bias}] \
-                     [dict get $nominal_layer thickness] [dict get $nominal_layer height]]
-
-    # Draw the samples once for every structure
-    set draws [::shoal::sample::draws [dict get $settings seed] $count]
-    set joint [::shoal::sample::geometry $nominal $sigma $draws]
-    set aligned [::shoal::sample::aligned $joint]
 
     # Check every sample before any solve
     foreach structure $structures {
@@ -560,16 +578,7 @@ proc ::shoal::corner::layer {stack layer settings count args} {
     }
 
     # Solve the samples
-    set jobs [dict create]
-    foreach structure $structures {
-        lassign $structure name left right
-        set i 0
-        foreach three $aligned four $joint {
-            incr i
-            dict set jobs $layer.[tag $name].3.$i [::shoal::sample::job $stack $layer $left $right $three]
-            dict set jobs $layer.[tag $name].4.$i [::shoal::sample::job $stack $layer $left $right $four]
-        }
-    }
+    set jobs [sample_jobs $stack $layer $structures $joint $aligned $layer]
     set solved [::shoal::sample::solve $jobs {*}$pool -label "$layer samples"]
     set counts [dict create ran [dict get $::shoal::pool::stats ran] hit [dict get $::shoal::pool::stats hit]]
 
