@@ -134,66 +134,128 @@ static int lines_find(const Lines *lines, double value)
 
 /* Graded filling of one interval */
 
-/* Cells grow away from a graded end as h = h0 + g d, with g = ln(ratio), so that
- * neighbouring cells differ by the ratio at most. Cell edges follow the integral of
- * 1/h, so that they move continuously with the interval's ends; only the count jumps. */
-static double grade_integral(double d, double h0, double g)
+/* Cells grow away from the nearest source line (a conductor edge or the plane) as
+ * h = h0 + g d, with g = ln(ratio), so that neighbouring cells differ by the ratio at most.
+ * A dielectric interface is a grid line but seeds no fine cells, so that the stack far above
+ * the wires costs few nodes. Cell edges follow the integral of 1/h, so that they move
+ * continuously with the interval's ends; only the count jumps. */
+typedef struct {
+    double h0, g, left, right;
+    int has_left, has_right;
+} Grade;
+
+static double grade_from_left(const Grade *s, double x)
 {
-    return log1p(g * d / h0) / g;
+    return log1p(s->g * (x - s->left) / s->h0) / s->g;
 }
 
-static double grade_inverse(double t, double h0, double g)
+static double grade_from_right(const Grade *s, double x)
 {
-    return h0 * expm1(g * t) / g;
+    return log1p(s->g * (s->right - x) / s->h0) / s->g;
 }
 
-static int fill_interval(Lines *out, double a, double b, int grade_a, int grade_b,
-                         double h0, double g)
+/* The turning point, where the nearest source changes side */
+static double grade_middle(const Grade *s)
 {
-    double length = b - a, total, step;
+    if (s->has_left && s->has_right) {
+        return 0.5 * (s->left + s->right);
+    }
+    return s->has_left ? HUGE_VAL : -HUGE_VAL;
+}
+
+/* Cell count from a to x */
+static double grade_count(const Grade *s, double a, double x)
+{
+    double m = grade_middle(s);
+    if (x <= m) {
+        return grade_from_left(s, x) - grade_from_left(s, a);
+    }
+    if (a >= m) {
+        return grade_from_right(s, a) - grade_from_right(s, x);
+    }
+    return grade_from_left(s, m) - grade_from_left(s, a) + grade_from_right(s, m) -
+           grade_from_right(s, x);
+}
+
+/* The point at cell count t from a */
+static double grade_point(const Grade *s, double a, double t)
+{
+    double m = grade_middle(s), before = 0.0;
+    if (a < m) {
+        double x;
+        if (m < HUGE_VAL) {
+            before = grade_count(s, a, m);
+        }
+        if (m == HUGE_VAL || t <= before) {
+            x = s->left + s->h0 * expm1(s->g * (t + grade_from_left(s, a))) / s->g;
+            return x;
+        }
+        t -= before;
+        a = m;
+    }
+    return s->right - s->h0 * expm1(s->g * (grade_from_right(s, a) - t)) / s->g;
+}
+
+static int fill_interval(Lines *out, double a, double b, const Grade *grade)
+{
+    double total = grade_count(grade, a, b), step;
     int n, i;
 
-    if (grade_a && grade_b) {
-        total = 2.0 * grade_integral(0.5 * length, h0, g);
-    } else {
-        total = grade_integral(length, h0, g);
-    }
     n = (int)ceil(total);
     if (n < 1) {
         n = 1;
     }
     step = total / n;
     for (i = 1; i < n; i++) {
-        double t = i * step, x;
-        if (grade_a && grade_b) {
-            if (t <= 0.5 * total) {
-                x = a + grade_inverse(t, h0, g);
-            } else {
-                x = b - grade_inverse(total - t, h0, g);
-            }
-        } else if (grade_a) {
-            x = a + grade_inverse(t, h0, g);
-        } else {
-            x = b - grade_inverse(total - t, h0, g);
-        }
-        if (!lines_add(out, x)) {
+        if (!lines_add(out, grade_point(grade, a, i * step))) {
             return 0;
         }
     }
     return lines_add(out, b);
 }
 
-static int fill_lines(Lines *out, const Lines *keys, int grade_first, int grade_last,
-                      double h0, double g, int refine)
+/* The narrowest interval between key lines of which one end is a source */
+static double narrowest(const Lines *keys, const Lines *sources)
+{
+    double least = HUGE_VAL;
+    int j;
+    for (j = 0; j + 1 < keys->n; j++) {
+        if (lines_find(sources, keys->v[j]) >= 0 || lines_find(sources, keys->v[j + 1]) >= 0) {
+            least = fmin(least, keys->v[j + 1] - keys->v[j]);
+        }
+    }
+    return least;
+}
+
+/* Fill between the key lines, grading from the sources among them */
+static int fill_lines(Lines *out, const Lines *keys, const Lines *sources, double h0, double g,
+                      int refine)
 {
     Lines coarse = {0};
-    int j, r, ok = 1;
+    int j, r, s = 0, ok = 1;
 
     ok = lines_add(&coarse, keys->v[0]);
     for (j = 0; ok && j + 1 < keys->n; j++) {
-        int grade_a = j > 0 || grade_first;
-        int grade_b = j + 2 < keys->n || grade_last;
-        ok = fill_interval(&coarse, keys->v[j], keys->v[j + 1], grade_a, grade_b, h0, g);
+        double a = keys->v[j], b = keys->v[j + 1];
+        Grade grade = {h0, g, 0.0, 0.0, 0, 0};
+
+        /* Find the nearest sources at or before a and at or after b */
+        while (s < sources->n && sources->v[s] <= a + MERGE) {
+            s++;
+        }
+        if (s > 0) {
+            grade.left = sources->v[s - 1];
+            grade.has_left = 1;
+        }
+        if (s < sources->n && sources->v[s] >= b - MERGE) {
+            grade.right = sources->v[s];
+            grade.has_right = 1;
+        }
+        if (!grade.has_left && !grade.has_right) {
+            free(coarse.v);
+            return 0;
+        }
+        ok = fill_interval(&coarse, a, b, &grade);
     }
 
     /* Halve every cell for -refine 2, and so on */
@@ -391,7 +453,7 @@ static int parse_options(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[], Op
     options->refine = 1;
     options->matrix = 0;
     options->maxiter = 20000;
-    options->cells = 12;
+    options->cells = 8;
     options->tolerance = 1e-10;
     options->ratio = 1.2;
     options->victim = NULL;
@@ -484,7 +546,7 @@ static void grid_free(Grid *grid)
 
 static int grid_build(Tcl_Interp *interp, const Section *section, const Options *options, Grid *grid)
 {
-    Lines xkeys = {0}, zkeys = {0};
+    Lines xkeys = {0}, zkeys = {0}, xsources = {0}, zsources = {0};
     double dmin, g = log(options->ratio);
     int ok = 1, i, k, c, nx, nz;
 
@@ -494,8 +556,13 @@ static int grid_build(Tcl_Interp *interp, const Section *section, const Options 
     for (c = 0; ok && c < section->nconductors; c++) {
         const Conductor *cd = &section->conductors[c];
         ok = lines_add(&xkeys, cd->x0) && lines_add(&xkeys, cd->x1) &&
-             lines_add(&zkeys, cd->z0) && lines_add(&zkeys, cd->z1);
+             lines_add(&zkeys, cd->z0) && lines_add(&zkeys, cd->z1) &&
+             lines_add(&xsources, cd->x0) && lines_add(&xsources, cd->x1) &&
+             lines_add(&zsources, cd->z0) && lines_add(&zsources, cd->z1);
     }
+
+    /* Grade from the conductor edges and from the plane */
+    ok = ok && lines_add(&zsources, section->box[2]);
 
     /* Place a line only where the permittivity changes */
     for (i = 0; ok && i + 1 < section->ndielectrics; i++) {
@@ -508,26 +575,29 @@ static int grid_build(Tcl_Interp *interp, const Section *section, const Options 
     if (!ok) {
         free(xkeys.v);
         free(zkeys.v);
+        free(xsources.v);
+        free(zsources.v);
         return fail(interp, "MEMORY", "out of memory");
     }
     lines_merge(&xkeys);
     lines_merge(&zkeys);
+    lines_merge(&xsources);
+    lines_merge(&zsources);
 
-    /* Size the corner cells from the narrowest interval */
-    dmin = section->box[1] - section->box[0];
-    for (i = 0; i + 1 < xkeys.n; i++) {
-        dmin = fmin(dmin, xkeys.v[i + 1] - xkeys.v[i]);
-    }
-    for (i = 0; i + 1 < zkeys.n; i++) {
-        dmin = fmin(dmin, zkeys.v[i + 1] - zkeys.v[i]);
-    }
+    /* Size the corner cells from the narrowest interval that touches a source. A thin
+     * slice between an interface and the top of the box would otherwise shrink every cell. */
+    dmin = fmax(section->box[1] - section->box[0], section->box[3] - section->box[2]);
+    dmin = fmin(dmin, narrowest(&xkeys, &xsources));
+    dmin = fmin(dmin, narrowest(&zkeys, &zsources));
     grid->h0 = dmin / options->cells;
 
-    /* Fill x with the side walls ungraded, z with the ground plane graded */
-    ok = fill_lines(&grid->x, &xkeys, 0, 0, grid->h0, g, options->refine) &&
-         fill_lines(&grid->z, &zkeys, 1, 0, grid->h0, g, options->refine);
+    /* Fill both axes, the walls and the top ungraded */
+    ok = fill_lines(&grid->x, &xkeys, &xsources, grid->h0, g, options->refine) &&
+         fill_lines(&grid->z, &zkeys, &zsources, grid->h0, g, options->refine);
     free(xkeys.v);
     free(zkeys.v);
+    free(xsources.v);
+    free(zsources.v);
     if (!ok) {
         return fail(interp, "MEMORY", "out of memory");
     }

@@ -385,10 +385,10 @@ test fd-args-17 {cross_section refuses a width of zero} -body {
 
 # Cross-sections of the kit's stack
 
-test fd-section-1 {Metal2: plane at 0, wires 0.5 to 0.99 um, walls 5 um (10 H) beyond, one oxide of ER 4.1 below them} -body {
+test fd-section-1 {Metal2: plane at 0, wires 0.5 to 0.99 um, walls and top 21 um (42 H) beyond, one oxide of ER 4.1 below them} -body {
     set section [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2]
     list [dict get $section box] [lindex [dict get $section conductors] 1] [lindex [dict get $section dielectrics] 0]
-} -result {{-5.58 5.58 0.0 5.99} {victim -0.1 0.1 0.5 0.99} {0.0 0.5 4.1}}
+} -result {{-21.58 21.58 0.0 21.99} {victim -0.1 0.1 0.5 0.99} {0.0 0.5 4.1}}
 
 test fd-section-2 {TopMetal1: the nitride and air above it enter the section} -body {
     set section [::shoal::fd::cross_section $::shoal::test::fd::stack TopMetal1]

@@ -5,8 +5,19 @@ package require sha256
 namespace eval ::shoal::fd {
     namespace export cross_section capacitance solve build
 
-    # Neumann walls stand this many times the largest of pitch, T and H beyond the outer wires
-    variable walls 10
+    # Neumann walls and top stand this many times the largest of pitch, T and H beyond the
+    # wires. It is the least whole factor at which doubling the box moves no component of any
+    # structure of Metal2 or Metal3 by 0.2% or more; 41 gives 0.207% on Metal2 4x/4x.
+    variable walls 42
+
+    # Corner cells across the narrowest interval at a conductor edge or the plane. It is the
+    # least count at which no component of those structures moves by 1% or more on the grid
+    # twice as fine; 7 gives 1.05% on Metal3 1x/1x.
+    variable cells 8
+
+    # Bounds of the grid and box checks, percent
+    variable grid_limit 1.0
+    variable box_limit 0.2
 }
 
 proc ::shoal::fd::load_solver {{library {}} {source {}}} {
@@ -26,7 +37,7 @@ proc ::shoal::fd::build {} {
 
 proc ::shoal::fd::cross_section {stack layer args} {
     variable walls
-    set synopsis {shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M?}
+    set synopsis {shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M? ?-walls K?}
     if {![dict exists $stack layers $layer]} {
         throw {SHOAL FD UNKNOWN_LAYER} "shoal::fd::cross_section: no layer $layer in the stack"
     }
@@ -38,9 +49,9 @@ proc ::shoal::fd::cross_section {stack layer args} {
     }
     set options [::shoal::options $synopsis [dict create -left 1 -right 1 \
         -width [dict get $nominal width] -thickness [dict get $nominal thickness] \
-        -height [dict get $nominal height] -offset 0.0] $args]
+        -height [dict get $nominal height] -offset 0.0 -walls $walls] $args]
     dict with options {}
-    foreach {name value} [list -left ${-left} -right ${-right}] {
+    foreach {name value} [list -left ${-left} -right ${-right} -walls ${-walls}] {
         if {![string is double -strict $value] || $value <= 0} {
             throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: $name $value is not a positive number of pitches"
         }
@@ -78,7 +89,7 @@ proc ::shoal::fd::cross_section {stack layer args} {
     }
 
     # Open the box around them
-    set margin [expr {$walls * max($pitch, $T, $H)}]
+    set margin [expr {${-walls} * max($pitch, $T, $H)}]
     set top [::shoal::stack::number [expr {$H + $T + $margin}]]
     set box [list [::shoal::stack::number [expr {[lindex $conductors 0 1] - $margin}]] \
         [::shoal::stack::number [expr {[lindex $conductors 2 2] + $margin}]] 0.0 [::shoal::stack::number $top]]
@@ -152,8 +163,9 @@ proc ::shoal::fd::map_height {z plane base H0 T0 H T} {
 # Solve a three-wire section and split the victim's charge. With -matrix, every wire is
 # excited in turn, which also gives the outer wires' own ground capacitance.
 proc ::shoal::fd::capacitance {section args} {
+    variable cells
     set synopsis {shoal::fd::capacitance SECTION ?-refine N? ?-matrix BOOLEAN? ?-cells N?}
-    set options [::shoal::options $synopsis {-refine 1 -matrix 0 -cells 12} $args]
+    set options [::shoal::options $synopsis [dict create -refine 1 -matrix 0 -cells $cells] $args]
     set solve [list ::shoal::fd::solve $section -refine [dict get $options -refine] \
         -cells [dict get $options -cells]]
     if {[dict get $options -matrix]} {
@@ -185,23 +197,123 @@ proc ::shoal::fd::capacitance {section args} {
     return $split
 }
 
-# Percent differences of the split against the grid twice as fine
-proc ::shoal::fd::grid_difference {section args} {
-    set options [::shoal::options {shoal::fd::grid_difference SECTION ?-cells N?} {-cells 12} $args]
-    set base [capacitance $section -cells [dict get $options -cells]]
-    set fine [capacitance $section -cells [dict get $options -cells] -refine 2]
-    set worst 0.0
+# Percent differences of each component of a split against a reference split, and the
+# worst of Cg, Cc_left and Cc_right by size, the first named on a tie
+proc ::shoal::fd::differences {split reference} {
     set result {}
-    foreach key {Ctot Cc_left Cc_right Cg} {
-        set difference [expr {100.0 * ([dict get $base $key] - [dict get $fine $key]) / [dict get $fine $key]}]
+    set worst -1.0
+    foreach key {Cg Cc_left Cc_right Ctot} {
+        foreach {name value} [list split $split reference $reference] {
+            if {[catch {dict exists $value $key} present] || !$present ||
+                ![string is double -strict [dict get $value $key]]} {
+                throw {SHOAL FD ARGUMENT} "differences: the $name has no number for $key"
+            }
+        }
+        set base [dict get $reference $key]
+        if {$base == 0.0} {
+            throw {SHOAL FD ARGUMENT} "differences: $key of the reference is 0, no relative difference"
+        }
+        set difference [expr {100.0 * ([dict get $split $key] - $base) / $base}]
         dict set result $key $difference
-        if {$key ne "Cg"} {
-            set worst [expr {max($worst, abs($difference))}]
+        if {$key ne "Ctot" && abs($difference) > $worst} {
+            set worst [expr {abs($difference)}]
+            dict set result component $key
         }
     }
     dict set result worst $worst
+    return $result
+}
+
+# Percent differences of the split against the grid twice as fine
+proc ::shoal::fd::grid_difference {section args} {
+    variable cells
+    set options [::shoal::options {shoal::fd::grid_difference SECTION ?-cells N?} [dict create -cells $cells] $args]
+    set base [capacitance $section -cells [dict get $options -cells]]
+    set fine [capacitance $section -cells [dict get $options -cells] -refine 2]
+    set result [differences $base $fine]
     dict set result base $base
     dict set result fine $fine
+    return $result
+}
+
+# Percent differences of the split against the box twice as far out, walls and top alike
+proc ::shoal::fd::box_difference {stack layer args} {
+    variable walls
+    variable cells
+    set synopsis {shoal::fd::box_difference STACK LAYER ?-walls K? ?-cells N? ?cross_section options?}
+    set options [dict create -walls $walls -cells $cells]
+    set passed {}
+    if {[llength $args] % 2} {
+        throw {SHOAL USAGE ODD} "shoal::fd::box_difference: options come in -key value pairs, got '$args'; usage: $synopsis"
+    }
+    foreach {key value} $args {
+        if {$key in {-walls -cells}} {
+            dict set options $key $value
+        } else {
+            lappend passed $key $value
+        }
+    }
+    set near [dict get $options -walls]
+    if {![string is double -strict $near] || $near <= 0} {
+        throw {SHOAL FD ARGUMENT} "shoal::fd::box_difference: -walls $near is not a positive number"
+    }
+    set base [capacitance [cross_section $stack $layer {*}$passed -walls $near] -cells [dict get $options -cells]]
+    set wide [capacitance [cross_section $stack $layer {*}$passed -walls [expr {2.0 * $near}]] \
+                  -cells [dict get $options -cells]]
+    set result [differences $base $wide]
+    dict set result base $base
+    dict set result wide $wide
+    return $result
+}
+
+# Hold a grid or box figure to its bound in percent
+proc ::shoal::fd::bound {what figure limit} {
+    foreach key {worst component} {
+        if {![dict exists $figure $key]} {
+            throw {SHOAL FD ARGUMENT} "$what: the figure has no $key"
+        }
+    }
+    if {![string is double -strict $limit] || $limit <= 0} {
+        throw {SHOAL FD ARGUMENT} "$what: limit $limit is not a positive percentage"
+    }
+    set worst [dict get $figure worst]
+    if {!($worst < $limit)} {
+        throw {SHOAL FD BOUND} "$what: [dict get $figure component] moves by [format %.3f $worst]%,\
+            not below $limit%"
+    }
+    return $worst
+}
+
+# Observed order and Richardson value of a figure at refine 1, 2 and 4
+proc ::shoal::fd::richardson {c1 c2 c4} {
+    foreach value [list $c1 $c2 $c4] {
+        if {![string is double -strict $value]} {
+            throw {SHOAL FD ARGUMENT} "richardson: '$value' is not a number"
+        }
+    }
+    set coarse [expr {$c1 - $c2}]
+    set fine [expr {$c2 - $c4}]
+    if {$fine == 0.0 || $coarse / $fine <= 1.0} {
+        throw {SHOAL FD ROUGH} "richardson: steps [format %.4g $coarse] and [format %.4g $fine] do not shrink\
+            in one direction, no order to observe"
+    }
+    set order [expr {log($coarse / $fine) / log(2.0)}]
+    return [dict create order $order value [expr {$c4 - $fine / (2.0 ** $order - 1.0)}]]
+}
+
+# Each component at refine 1, 2 and 4 with its observed order and Richardson value
+proc ::shoal::fd::convergence {section args} {
+    variable cells
+    set options [::shoal::options {shoal::fd::convergence SECTION ?-cells N?} [dict create -cells $cells] $args]
+    set runs {}
+    foreach refine {1 2 4} {
+        lappend runs [capacitance $section -cells [dict get $options -cells] -refine $refine]
+    }
+    set result {}
+    foreach key {Cg Cc_left Cc_right Ctot} {
+        set values [lmap run $runs {dict get $run $key}]
+        dict set result $key [dict merge [dict create values $values] [richardson {*}$values]]
+    }
     return $result
 }
 

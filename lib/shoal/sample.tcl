@@ -64,7 +64,7 @@ proc ::shoal::sample::job {stack layer left right sample {matrix 0}} {
     lassign $sample W T H M
     set section [::shoal::fd::cross_section $stack $layer -left $left -right $right \
                      -width $W -thickness $T -height $H -offset $M]
-    return [dict create section $section refine 1 cells 12 matrix $matrix]
+    return [dict create section $section refine 1 cells $::shoal::fd::cells matrix $matrix]
 }
 
 # Bootstrap resamples: RESAMPLES lists of COUNT indices below COUNT
