@@ -142,7 +142,7 @@ test corners-cache-1 {a second run, with the corner arithmetic changed, solves n
     puts "corners-cache-1: first run [dict get $::shoal::test::corners::result counts], second [dict get $again counts]"
     list [dict get $::shoal::test::corners::result counts] [dict get $again counts] \
         [dict get $again structures 1x/4x joint changed]
-} -result {{ran 189 hit 0} {ran 0 hit 189} 1}
+} -result {{ran 279 hit 0} {ran 0 hit 279} 1}
 
 # Settings
 

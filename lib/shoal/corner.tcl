@@ -22,6 +22,31 @@ proc ::shoal::corner::check_numbers {command what values {code SAMPLES}} {
     }
 }
 
+# Check the 4-variable set: one group a draw, each the draw's offset solves. A plain
+# number is a group of one.
+proc ::shoal::corner::check_groups {command what groups} {
+    set n [llength $groups]
+    if {$n < 2} {
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::$command: $what has $n\
+            draw[expr {$n == 1 ? {} : {s}}], at least 2 needed"
+    }
+    set d 0
+    set first {}
+    foreach group $groups {
+        if {[catch {llength $group} size] || $size < 1} {
+            throw {SHOAL CORNER SAMPLES} "shoal::corner::$command: $what draw $d holds no values"
+        }
+        if {$first eq {}} {
+            set first $size
+        } elseif {$size != $first} {
+            throw {SHOAL CORNER SAMPLES} "shoal::corner::$command: $what draw $d holds $size values, draw 0 $first"
+        }
+        check_numbers $command "$what value" $group
+        incr d
+    }
+    return $n
+}
+
 proc ::shoal::corner::check_sample {command what values} {
     set n [llength $values]
     if {$n < 2} {
@@ -105,29 +130,76 @@ proc ::shoal::corner::check_resamples {command n resamples} {
     return $count
 }
 
-# Mean + 3 sd and mean - 3 sd of each resample, as two lists
-proc ::shoal::corner::resampled_bounds {values resamples} {
-    set n [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
-    set shifted [lmap value $values {expr {$value - $mean}}]
+# Each draw's mean, squared mean and spread about its mean, shifted by the mean of all
+# values, for the resampled bounds
+proc ::shoal::corner::draw_sums {groups} {
+    set values [concat {*}$groups]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set size [llength [lindex $groups 0]]
+    set sums {}
+    foreach group $groups {
+        if {[llength $group] != $size} {
+            throw {SHOAL CORNER SAMPLES} "draws of [llength $group] and of $size solves are mixed"
+        }
+        set m 0.0
+        foreach value $group {
+            set m [expr {$m + ($value - $mean)}]
+        }
+        set m [expr {$m / $size}]
+        set within 0.0
+        foreach value $group {
+            set d [expr {$value - $mean - $m}]
+            set within [expr {$within + $d * $d}]
+        }
+        lappend sums [list $m [expr {$m * $m}] $within]
+    }
+    return [list $mean $size $sums]
+}
+
+# Mean + 3 sd and mean - 3 sd of each resample, as two lists. Each element of GROUPS is a
+# draw's values, all draws of one size, and a resample takes a draw with all its solves.
+# The solves of one draw are correlated, so the plain sd of all values would run low: for
+# pairs by a factor (2n - 1 - rho) / (2n - 1), 1 SE of kM at 200 draws. The variance is
+# taken as within / (n g) + between / (n - 1), which is unbiased whatever rho is, and for
+# draws of one value is the usual sample variance.
+proc ::shoal::corner::resampled_bounds {groups resamples} {
+    lassign [draw_sums $groups] mean size sums
     set plus {}
     set minus {}
     foreach indices $resamples {
-        # Sum in a foreach, which measured twice as fast as lmap with tcl::mathop::+ here.
-        # The values are shifted by their mean, so the one-pass variance loses no digits.
+        # Sum in a foreach, which measured twice as fast as lmap with tcl::mathop::+ here
         set sum 0.0
         set squares 0.0
+        set within 0.0
         foreach index $indices {
-            set d [lindex $shifted $index]
-            set sum [expr {$sum + $d}]
-            set squares [expr {$squares + $d * $d}]
+            lassign [lindex $sums $index] m q w
+            set sum [expr {$sum + $m}]
+            set squares [expr {$squares + $q}]
+            set within [expr {$within + $w}]
         }
+        set n [llength $indices]
         set offset [expr {$sum / $n}]
-        set sd [expr {sqrt(max(0.0, $squares - $sum * $offset) / ($n - 1))}]
+        set variance [expr {$within / ($n * $size) + max(0.0, $squares - $sum * $offset) / ($n - 1)}]
+        set sd [expr {sqrt($variance)}]
         lappend plus [expr {$mean + $offset + 3.0 * $sd}]
         lappend minus [expr {$mean + $offset - 3.0 * $sd}]
     }
     return [list $plus $minus]
+}
+
+# Bounds of the 4-variable set by the same estimator, over all draws once
+proc ::shoal::corner::group_bounds {groups} {
+    set n [llength $groups]
+    set all {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend all $i
+    }
+    lassign [resampled_bounds $groups [list $all]] plus minus
+    set max [lindex $plus 0]
+    set min [lindex $minus 0]
+    set values [concat {*}$groups]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    return [dict create mean $mean sd [expr {($max - $min) / 6.0}] max $max min $min count $n]
 }
 
 # Standard deviation of k over the resamples, from bounds of the same side
@@ -339,9 +411,9 @@ proc ::shoal::corner::bootstrap_bound {values resamples sign} {
 
 proc ::shoal::corner::bootstrap {c3 c4 point side resamples} {
     set n [check_sample bootstrap C3 $c3]
-    check_sample bootstrap C4 $c4
+    check_groups bootstrap C4 $c4
     if {[llength $c4] != $n} {
-        throw {SHOAL CORNER SAMPLES} "shoal::corner::bootstrap: C3 has $n values, C4 [llength $c4], not paired"
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::bootstrap: C3 has $n values, C4 [llength $c4] draws, not paired"
     }
     set i [side_index bootstrap $side]
     lassign [point_coupling bootstrap $point] coupling ctot
@@ -356,7 +428,7 @@ proc ::shoal::corner::bootstrap {c3 c4 point side resamples} {
 # As bootstrap, for C3 and C4 drawn apart, each resampled by its own lists
 proc ::shoal::corner::bootstrap_unpaired {c3 c4 point side resamples3 resamples4} {
     set n3 [check_sample bootstrap_unpaired C3 $c3]
-    set n4 [check_sample bootstrap_unpaired C4 $c4]
+    set n4 [check_groups bootstrap_unpaired C4 $c4]
     set i [side_index bootstrap_unpaired $side]
     lassign [point_coupling bootstrap_unpaired $point] coupling ctot
     set count [check_resamples bootstrap_unpaired $n3 $resamples3]
@@ -378,11 +450,13 @@ proc ::shoal::corner::resolved {k se} {
     return [expr {abs($k - 1.0) < 2.0 * $se ? 0 : 1}]
 }
 
+# The joint corners of one structure. C3 holds a value a draw, C4 a group a draw with the
+# draw's offset solves (+M and -M), and a resample takes whole draws.
 proc ::shoal::corner::joint {c3 c4 points resamples} {
     set n [check_sample joint C3 $c3]
-    check_sample joint C4 $c4
+    check_groups joint C4 $c4
     if {[llength $c4] != $n} {
-        throw {SHOAL CORNER SAMPLES} "shoal::corner::joint: C3 has $n values, C4 [llength $c4], not paired"
+        throw {SHOAL CORNER SAMPLES} "shoal::corner::joint: C3 has $n values, C4 [llength $c4] draws, not paired"
     }
     if {[catch {dict size $points}]} {
         throw {SHOAL CORNER ARGUMENT} "shoal::corner::joint: points '$points' is not a dict"
@@ -397,7 +471,7 @@ proc ::shoal::corner::joint {c3 c4 points resamples} {
 
     # Bound both sets
     set b3 [bounds $c3]
-    set b4 [bounds $c4]
+    set b4 [group_bounds $c4]
     set out [dict create Cmax [dict get $b3 max] Cmin [dict get $b3 min] \
         Cmax4 [dict get $b4 max] Cmin4 [dict get $b4 min] \
         mean [dict get $b3 mean] sd [dict get $b3 sd] mean4 [dict get $b4 mean] sd4 [dict get $b4 sd] count $n]
@@ -534,32 +608,47 @@ proc ::shoal::corner::tag {name} {
 }
 
 # The nominal geometry, the sigmas and the samples of a layer, drawn once for every
-# structure: {nominal sigma joint aligned}
+# structure: {nominal sigma joint aligned opposed}, the last three one sample a draw at +M,
+# at M = 0 and at -M
 proc ::shoal::corner::samples {stack layer settings count} {
     set values [dict get $stack layers $layer]
     set nominal [list [expr {[dict get $values width] + [dict get $settings layers $layer bias]}] \
                      [dict get $values thickness] [dict get $values height]]
     set sigma [dict get $settings layers $layer sigma]
     set joint [::shoal::sample::geometry $nominal $sigma [::shoal::sample::draws [dict get $settings seed] $count]]
-    return [list $nominal $sigma $joint [::shoal::sample::aligned $joint]]
+    return [list $nominal $sigma $joint [::shoal::sample::aligned $joint] [::shoal::sample::opposed $joint]]
 }
 
-# Solve jobs of both sets for each structure, named PREFIX.STRUCTURE.SET.SAMPLE
-proc ::shoal::corner::sample_jobs {stack layer structures joint aligned prefix} {
+# Solve jobs of the three sets for each structure, named PREFIX.STRUCTURE.SET.DRAW with
+# SET aligned (M = 0), plus (+M) or minus (-M)
+proc ::shoal::corner::sample_jobs {stack layer structures joint aligned opposed prefix} {
     set jobs [dict create]
     foreach structure $structures {
         lassign $structure name left right
         set i 0
-        foreach three $aligned four $joint {
+        foreach three $aligned plus $joint minus $opposed {
             incr i
-            dict set jobs $prefix.[tag $name].3.$i [::shoal::sample::job $stack $layer $left $right $three]
-            dict set jobs $prefix.[tag $name].4.$i [::shoal::sample::job $stack $layer $left $right $four]
+            foreach set {aligned plus minus} sample [list $three $plus $minus] {
+                dict set jobs $prefix.[tag $name].$set.$i [::shoal::sample::job $stack $layer $left $right $sample]
+            }
         }
     }
     return $jobs
 }
 
-# The joint corners of one layer from COUNT samples of each structure
+# The solved Ctot of one structure: C3 a value a draw, C4 the draw's +M and -M values
+proc ::shoal::corner::totals {solved prefix name count} {
+    set C3 {}
+    set C4 {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend C3 [dict get $solved $prefix.[tag $name].aligned.$i Ctot]
+        lappend C4 [list [dict get $solved $prefix.[tag $name].plus.$i Ctot] \
+                        [dict get $solved $prefix.[tag $name].minus.$i Ctot]]
+    }
+    return [list $C3 $C4]
+}
+
+# The joint corners of one layer from COUNT draws of each structure
 proc ::shoal::corner::layer {stack layer settings count args} {
     set synopsis {shoal::corner::layer STACK LAYER SETTINGS COUNT ?-structures LIST? ?-workers N? ?-dir DIR?}
     set options [::shoal::options $synopsis [dict create -structures [::shoal::fd::structures] \
@@ -567,18 +656,19 @@ proc ::shoal::corner::layer {stack layer settings count args} {
     set pool [list -workers [dict get $options -workers] -dir [dict get $options -dir]]
     set structures [dict get $options -structures]
     set pitch [dict get $stack layers $layer pitch]
-    lassign [samples $stack $layer $settings $count] nominal sigma joint aligned
+    lassign [samples $stack $layer $settings $count] nominal sigma joint aligned opposed
     set bias [dict get $settings layers $layer bias]
 
     # Check every sample before any solve
     foreach structure $structures {
         lassign $structure name left right
         ::shoal::sample::check "$layer $name, 3-variable set," $pitch $left $right $aligned
-        ::shoal::sample::check "$layer $name, 4-variable set," $pitch $left $right $joint
+        ::shoal::sample::check "$layer $name, 4-variable set at +M," $pitch $left $right $joint
+        ::shoal::sample::check "$layer $name, 4-variable set at -M," $pitch $left $right $opposed
     }
 
     # Solve the samples
-    set jobs [sample_jobs $stack $layer $structures $joint $aligned $layer]
+    set jobs [sample_jobs $stack $layer $structures $joint $aligned $opposed $layer]
     set solved [::shoal::sample::solve $jobs {*}$pool -label "$layer samples"]
     set counts [dict create ran [dict get $::shoal::pool::stats ran] hit [dict get $::shoal::pool::stats hit]]
 
@@ -588,12 +678,7 @@ proc ::shoal::corner::layer {stack layer settings count args} {
     set points [dict create]
     foreach structure $structures {
         lassign $structure name left right
-        set C3 {}
-        set C4 {}
-        for {set i 1} {$i <= $count} {incr i} {
-            lappend C3 [dict get $solved $layer.[tag $name].3.$i Ctot]
-            lappend C4 [dict get $solved $layer.[tag $name].4.$i Ctot]
-        }
+        lassign [totals $solved $layer $name $count] C3 C4
         set fit [fit $rows $C3]
         dict set fits $name [dict create C3 $C3 C4 $C4 fit $fit]
         dict set points $name typ [list {*}$nominal 0.0]
@@ -629,10 +714,11 @@ proc ::shoal::corner::layer {stack layer settings count args} {
         set result [joint [dict get $fits $name C3] [dict get $fits $name C4] \
                         [dict create max [dict get $at max] min [dict get $at min]] $resamples]
         dict set out $name [dict create left $left right $right fit [dict get $fits $name fit] \
-                                points [dict get $points $name] splits $at joint $result]
+                                points [dict get $points $name] splits $at joint $result \
+                                C3 [dict get $fits $name C3] C4 [dict get $fits $name C4]]
     }
     return [dict create layer $layer count $count nominal $nominal sigma $sigma bias $bias \
-                structures $out counts $counts]
+                structures $out counts $counts resamples $resamples]
 }
 
 # Table rows of one layer: every structure at typ, cmax and cmin at each temperature
@@ -720,10 +806,11 @@ proc ::shoal::corner::provenance {stack settings result run command} {
     set lines {}
     lappend lines "Joint RC corners of $layer. Generated by $command; do not edit."
     lappend lines "Run $run."
-    lappend lines "Each structure takes [dict get $result count] samples of W, T, H and M drawn together\
-        (xoshiro256** seeded by splitmix64, seed [dict get $settings seed]) and the 3-variable set on the\
-        same W, T and H with M = 0. Bootstrap standard errors come from [dict get $settings resamples]\
-        resamples of the sample pairs (seed [dict get $settings bootstrap_seed])."
+    lappend lines "Each structure takes [dict get $result count] draws of W, T, H and M drawn together\
+        (xoshiro256** seeded by splitmix64, seed [dict get $settings seed]). The 4-variable set solves\
+        each draw at +M and at -M (antithetic offsets), and the 3-variable set at M = 0 on the same\
+        W, T and H. Bootstrap standard errors come from [dict get $settings resamples] resamples of\
+        whole draws, each with its three solves (seed [dict get $settings bootstrap_seed])."
     lappend lines "Nominal W [format %.4f $W] um (tech LEF WIDTH [dict get $values width] um plus the width\
         bias [dict get $result bias] um), T $T um, H $H um over the [dict get $values plane] plane.\
         Sigma of W $sW, T $sT, H $sH and M $sM um."
@@ -748,4 +835,123 @@ proc ::shoal::corner::provenance {stack settings result run command} {
             models are extrapolated above 125 C too."
     }
     return $lines
+}
+
+# Offset sensitivity
+
+# Settings with every layer's sigma of M set in place of the spec's
+proc ::shoal::corner::offset_sigma {settings value} {
+    if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+        throw {SHOAL USAGE VALUE} "-sigma_m '$value' is not a positive length in um"
+    }
+    dict for {layer per} [dict get $settings layers] {
+        set sigma [dict get $per sigma]
+        dict set settings layers $layer sigma [lreplace $sigma 3 3 $value]
+        dict set settings layers $layer sources M "Set on the command line by -sigma_m $value, in place of\
+            the spec's [lindex $sigma 3] um."
+    }
+    return $settings
+}
+
+# Percent change of Cc_left, Cc_right and Ctot of 1x/1x at nominal geometry when the victim
+# moves 3 sigma of M to the right, one dict a sigma
+proc ::shoal::corner::offset_shift {stack layer settings sigmas args} {
+    set nominal [lrange [lindex [samples $stack $layer $settings 1] 0] 0 2]
+    set jobs [dict create $layer.1x1x.centred [::shoal::sample::job $stack $layer 1 1 [list {*}$nominal 0.0]]]
+    foreach sigma $sigmas {
+        dict set jobs $layer.1x1x.shift.$sigma \
+            [::shoal::sample::job $stack $layer 1 1 [list {*}$nominal [expr {3.0 * $sigma}]]]
+    }
+    set solved [::shoal::sample::solve $jobs {*}$args -label "$layer offset shifts"]
+    set centred [dict get $solved $layer.1x1x.centred]
+    set out [dict create]
+    foreach sigma $sigmas {
+        set shifted [dict get $solved $layer.1x1x.shift.$sigma]
+        foreach key {Cc_left Cc_right Ctot} {
+            dict set out $sigma $key [expr {100.0 * ([dict get $shifted $key] - [dict get $centred $key]) /\
+                                            [dict get $centred $key]}]
+        }
+    }
+    return $out
+}
+
+# The offset sensitivity section of reports/corners.md
+proc ::shoal::corner::sensitivity_report {stack settings results shifts run command samples} {
+    set out {}
+    lappend out "# RC corners" ""
+    lappend out "Generated by \`$command\`; run $run." ""
+    lappend out "## Offset sensitivity" ""
+    lappend out "You set the sigma of M, the victim's lateral offset against its neighbours, in\
+        specs/corners.spec (interconnect assumptions sigma LAYER M). The spec gives 5 nm on each\
+        layer, an assumption of its own, since the SG13G2 Process Specification states no overlay or\
+        line placement figure. The table shows how large the offset must be before it moves the\
+        corners of this stack. Each row is what \`bin/shoal corners -layers LAYER -structures\
+        STRUCTURE -samples $samples -sigma_m SIGMA\` gives, with SIGMA in um: the spec's sigmas of W, T and H, each draw\
+        solved at M = 0, +M and -M. k is kM at cmax and km at cmin, SE its bootstrap standard error\
+        over resamples of whole draws, and a coefficient with |k - 1| < 2 SE is unresolved. The\
+        spacing column gives 3 sigma of M as a share of the nearer spacing at nominal width." ""
+    lappend out "| layer | structure | sigma of M nm | 3 sigma of M, % of spacing | draws | kM | SE | kM resolved | km | SE | km resolved |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
+    dict for {layer bysigma} $results {
+        set pitch [dict get $stack layers $layer pitch]
+        dict for {sigma result} $bysigma {
+            set W [lindex [dict get $result nominal] 0]
+            dict for {name structure} [dict get $result structures] {
+                set spacing [expr {min([dict get $structure left], [dict get $structure right]) * $pitch - $W}]
+                set cells [list $layer $name [format %g [expr {1000.0 * $sigma}]] \
+                               [format %.1f [expr {300.0 * $sigma / $spacing}]] [dict get $result count]]
+                foreach side {max min} {
+                    set part [dict get $structure joint $side]
+                    lappend cells [format %.5f [dict get $part k]] [format %.5f [dict get $part se]] \
+                        [expr {[dict get $part resolved] ? "yes" : "no"}]
+                }
+                lappend out "| [join $cells { | }] |"
+            }
+        }
+    }
+
+    # Compare with the paper's 1x structure
+    lappend out "" "### Against the paper's Table 1" ""
+    lappend out "Hyun and Shin's Table 1 (section 2.2) moves the two couplings of its 1x structure by +25.9% and\
+        -17.9% at the maximum offset, with a total change of +2.6% and a conventional kM of 1.039.\
+        The rows below move the victim of 1x/1x on this stack 3 sigma of M to the right at nominal\
+        geometry (one field solve each, through the solve cache), so you can set them beside the paper's\
+        figures. The paper's figures are quoted for comparison only." ""
+    lappend out "| layer | sigma of M nm | 3 sigma of M nm | Cc_left % | Cc_right % | Ctot % |" "|---|---|---|---|---|---|"
+    dict for {layer bysigma} $shifts {
+        dict for {sigma change} $bysigma {
+            lappend out "| $layer | [format %g [expr {1000.0 * $sigma}]] | [format %g [expr {3000.0 * $sigma}]] |\
+                [format %+.2f [dict get $change Cc_left]] | [format %+.2f [dict get $change Cc_right]] |\
+                [format %+.2f [dict get $change Ctot]] |"
+        }
+    }
+    lappend out "" [sensitivity_summary $results $shifts]
+    return "[join $out \n]\n"
+}
+
+# A plain sentence on the largest offset of the run against the paper's 1x structure
+proc ::shoal::corner::sensitivity_summary {results shifts} {
+    set sentences {}
+    dict for {layer bysigma} $results {
+        set sigma [lindex [lsort -real [dict keys $bysigma]] end]
+        set result [dict get $bysigma $sigma]
+        set largest 0.0
+        set where {}
+        dict for {name structure} [dict get $result structures] {
+            foreach side {max min} {
+                set k [dict get $structure joint $side k]
+                if {abs($k - 1.0) > $largest} {
+                    set largest [expr {abs($k - 1.0)}]
+                    set where "[dict get {max kM min km} $side] of $name, [format %.5f $k]"
+                }
+            }
+        }
+        set change [dict get $shifts $layer $sigma]
+        lappend sentences "On $layer a sigma of M of [format %g [expr {1000.0 * $sigma}]] nm moves the\
+            couplings of 1x/1x by [format %+.1f [dict get $change Cc_right]]% and\
+            [format %+.1f [dict get $change Cc_left]]% at 3 sigma, against the paper's +25.9% and -17.9%,\
+            and the largest joint coefficient departs from 1 by [format %.2f [expr {100.0 * $largest}]]%\
+            ($where), against the 3.9% of the paper's conventional 1x kM."
+    }
+    return [join $sentences " "]
 }

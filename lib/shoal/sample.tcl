@@ -42,6 +42,11 @@ proc ::shoal::sample::aligned {geometry} {
     return [lmap sample $geometry {lreplace $sample 3 3 0.0}]
 }
 
+# The antithetic offsets: the same W, T and H with M negated
+proc ::shoal::sample::opposed {geometry} {
+    return [lmap sample $geometry {lreplace $sample 3 3 [expr {-[lindex $sample 3]}]}]
+}
+
 # Refuse a sample with a width, thickness, height or spacing at or below 0. Such a sample
 # is never drawn again, since a redraw would bend the distribution.
 proc ::shoal::sample::check {label pitch left right geometry} {
