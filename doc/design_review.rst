@@ -4,12 +4,15 @@ SHOAL review table
 
 The table below gives you each finding of the SHOAL design review (DR-1 to DR-15 and the
 "Also seen" of round 1, S-1 to S-5 of round 2 on sequential arcs, P-1 to P-4 of round 3 on pin
-capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment), the four cases
-of the project's second review of the plan, and the faults that a probe of the walking
-skeleton found (Probe 1 to 8), each beside the tcltest case, signoff run or
-``signoff/pending`` row that covers it. It was written by reading the design review, the SHOAL
-architecture and the project's code, tests, sign-off configuration and pending list, not the
-logs of any run, and nothing new was simulated for it. Severity follows the consequence: high
+capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment, T-1 to T-7 of
+round 5 on the solver's box and step 5), the four cases of the project's second review of the
+plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and the repairs
+from the second review of the solver and the joint corners (Repair 1 to 6), each beside the
+tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
+the design review, the SHOAL architecture and the project's code, tests, sign-off
+configuration and pending list, not the logs of any run, and nothing new was simulated for it,
+except the figures of T-6 and Repair 6, which come from ``bin/shoal solver`` and
+``tests/corner.test`` as run. Severity follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
 
@@ -262,6 +265,103 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - The key hashes the complete solver input, every dielectric's bottom, top and ER
        included; a test changes ER alone and sees the key change
      - Built: ``pool-solve-key-1`` (ER alone), ``pool-solve-key-2`` to ``-5``
+   * - T-1 the box was too small, and no check could see it
+     - Walls at 10 times the largest of pitch, T and H (5 um on Metal2): walls 8 times as far
+       move Metal2 4x/4x Cc_left by -5.0% and Cg by +2.1%, while the 2x grid check passes at
+       0.66%
+     - high
+     - Walls and top at 42 times, the least whole factor at which doubling the box moves no
+       component of any Metal2 or Metal3 structure by 0.2% or more; a dielectric interface
+       seeds no fine cells, so the larger box costs no more nodes; a box check per component
+     - ``fd-box-1`` to ``-4``, ``fd-box-2`` just past the limit at walls 41, ``fd-section-1``;
+       the 2x box column of ``reports/solver.md``
+   * - T-2 the SPEF element test's premise failed on this stack
+     - At the spec's 5 nm sigma of M, Metal2 1x/4x kM is 1.0057 at 200 draws, below the 0.01
+       the test asserted first
+     - high
+     - Each element compared to 0.01%, the file's 6 significant digits, and |kM - 1| of at
+       least ten times that asserted first; the sigma stays; the offset table shows the user
+       how much offset matters
+     - Not built: ``plan:part:spef`` (the rule is in its reason). Built: the offset table of
+       ``reports/corners.md``, ``cli-sensitivity-1``
+   * - T-3 the dcalc gate read the wire delay from report_dcalc
+     - ``report_dcalc -from u1/X -to u2/A`` prints nothing for a wire arc, so a 1000 um
+       Metal2 stage would lose 40 to 50 ps against ngspice
+     - high
+     - The stage delay is the receiver pin's arrival in ``report_checks -unconstrained
+       -format full`` in ps
+     - ``plan:part:sta`` (the rule is in its reason)
+   * - T-4 "every net annotated" fails on a correct SPEF
+     - ``report_parasitic_annotation -report_unannotated`` lists every input port and every
+       receiver output as an unannotated driver
+     - medium
+     - No driver of a net-set net unannotated or partly annotated, and the listed ones
+       exactly the ports and receiver outputs
+     - ``plan:part:spef``, ``plan:part:sta`` (the rule is in their reasons)
+   * - T-5 the element test ignored the pi ladder's end nodes
+     - On 500 um with N = 25 the two end nodes carry half of Cg L / N, 50% off a 0.01%
+       tolerance
+     - high
+     - Interior nodes and ends stated apart, and each net's caps summing to Cg L and kM Cc L
+     - ``plan:part:spef`` (the rule is in its reason)
+   * - T-6 the full run's budget
+     - 192,000 solves plus 54,000 for the offset table at 40 to 60 ms a solve in the larger
+       box could not meet the budget on 8 cores
+     - medium
+     - One solve under 60 ms on one core: the graded box keeps Metal2 and Metal3 at 4,670 to
+       6,154 unknowns, a median of 16.5 ms in ``bin/shoal solver``; the full run counts 3
+       solves a draw
+     - ``reports/solver.md``; the full run stands in ``plan:part:corners``
+   * - T-7 a structure and its mirror disagreed on kM
+     - At 3,000 draws Metal2 1x/4x kM 1.00412 against 4x/1x 1.00169 (SE 0.00058 each); every
+       1x/Nx above its Nx/1x mirror
+     - high
+     - Antithetic offsets: each draw solved at +M and at -M, so the covariance of M with W,
+       T and H is exactly 0; the bootstrap resamples whole draws
+     - ``corners-mirror-2`` (1e-9 at 30 draws), ``corners-mirror-3`` (one -M solve replaced
+       must fail it), ``corners-antithetic-1``, ``corner-antithetic-1``
+   * - Repair 1 Cg had no bound of its own
+     - ``shoal::fd::grid_difference`` left Cg out of its worst, though SPEF carries Cg
+       unscaled
+     - high
+     - The grid and box checks bound each of Cg, Cc_left and Cc_right, and name the one that
+       differs most
+     - ``fd-grid-1`` to ``-3``, ``fd-grid-8`` just past the limit at 7 cells, ``fd-grid-9``,
+       ``fd-differences-1`` to ``-7``, ``fd-bound-1`` to ``-4``
+   * - Repair 2 at the spec's sigma of M, misalignment barely shows
+     - 30 of 32 coefficients a layer unresolved at 200 draws; Metal2 1x/4x kM 1.0057 (SE
+       0.0031)
+     - medium
+     - ``bin/shoal sensitivity`` gives kM and km of 1x/1x, 1x/4x and 2x/2x at 5, 10, 20 and
+       40 nm with their SE, and ``-sigma_m`` runs the corners at another sigma without editing
+       the spec
+     - ``cli-sensitivity-1``, ``-2``, ``cli-corners-5`` to ``-7``; ``reports/corners.md``
+   * - Repair 3 a structure and its mirror disagreed on kM
+     - As T-7
+     - high
+     - As T-7
+     - As T-7
+   * - Repair 4 a mutation in the spacing check survived
+     - In ``shoal::fd::structures`` the ``||`` of the spacing check turned to ``&&`` passed
+       every test
+     - medium
+     - A spacing of 0, -1, 1.5 and text in a structures spec is each an error naming the
+       file and value
+     - ``fd-structures-1`` to ``-5``
+   * - Repair 5 the plain sd of antithetic pairs runs low
+     - With two correlated solves a draw, the sd of all 2n values is low by a factor
+       (2n - 1 - rho) / (2n - 1): about one SE of kM of Metal2 1x/1x at 200 draws
+     - high
+     - The 4-variable variance is the spread within draws over 2n plus the spread of the
+       draws' means over n - 1, unbiased whatever rho is; the same in every resample
+     - ``corner-group-1`` to ``-4``
+   * - Repair 6 the bootstrap's check over 50 seeds
+     - On the linear model at 200 draws, the spread of kM over seeds 1 to 50 lies 21% under
+       the mean bootstrap SE; over 400 seeds the two agree within 1%
+     - low
+     - The check runs at 400 seeds; the 50-seed case stays in as a listed miss
+     - ``corner-antithetic-1``, ``corner-antithetic-2``,
+       ``plan:miss:antithetic_bootstrap_50_seeds``
    * - Probe 1 a cache entry cut short or edited
      - A pincap entry with one byte of an exponent cut wrote ``capacitance : 1.87284e+11`` with
        exit 0, and an edited nldm value dropped an arc

@@ -179,4 +179,76 @@ test cli-corners-4 {a spec without the Metal3 sigmas is an error naming the file
     list $status [string match "*corners.spec: key 'interconnect/assumptions/sigma/Metal3/W' is missing" $output]
 } -result {1 1}
 
+test cli-corners-5 {-sigma_m 0.02 runs at that sigma of M and the table names the option in its command and assumptions} -body {
+    set dir [::shoal::test::scratch corners_sigma]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/4x -sigma_m 0.02 -workers 2 \
+                 -dir $dir -out [file join $dir out]] status output
+    set text [::shoal::readfile [file join $dir out Metal2.csv]]
+    puts "cli-corners-5: [lindex [split [string trim $output] \n] end]"
+    list $status [string match "*-samples 10 -structures {1x/4x} -sigma_m 0.02*" $text] \
+        [string match "*Sigma of W 0.01333, T 0.02784, H 0.03431 and M 0.02 um.*" $text] \
+        [string match "*Assumption, sigma of M: Set on the command line by -sigma_m 0.02, in place of the spec's 0.005 um.*" $text] \
+        [string match "*sigma of M 0.02 um*" $output]
+} -result {0 1 1 1 1}
+
+test cli-corners-6 {-sigma_m of 0, below 0, a word, NaN and Inf each stop the run naming it, exit 1} -body {
+    set dir [::shoal::test::scratch corners_sigma_bad]
+    set out {}
+    foreach value {0 -0.005 wide NaN Inf} {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m $value \
+                     -dir $dir -out [file join $dir out]] status output
+        lappend out $status [lindex [split $output \n] 0]
+    }
+    list [lsort -unique [lmap {status line} $out {set status}]] [join [lmap {status line} $out {set line}] \n] \
+        [file exists [file join $dir out Metal2.csv]]
+} -result "1 {shoal: -sigma_m '0' is not a positive length in um
+shoal: -sigma_m '-0.005' is not a positive length in um
+shoal: -sigma_m 'wide' is not a positive length in um
+shoal: -sigma_m 'NaN' is not a positive length in um
+shoal: -sigma_m 'Inf' is not a positive length in um} 0"
+
+test cli-corners-7 {a sigma of M that makes the wires touch stops the run naming layer, structure, draw and spacing} -body {
+    set dir [::shoal::test::scratch corners_touch]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m 1.0 \
+                 -dir $dir -out [file join $dir out]] status output
+    puts "cli-corners-7: $output"
+    list $status [regexp {Metal2 1x/1x, 4-variable set at [+-]M, sample [0-9]+: (left|right) spacing -?[0-9.e-]+ um is not positive} $output] \
+        [string match "*pool:*" $output] [file exists [file join $dir out Metal2.csv]]
+} -result {1 1 0 0}
+
+test cli-sensitivity-1 {shoal sensitivity on Metal2 1x/4x at 10 draws and two sigmas writes both rows, the shifts and the comparison} -body {
+    set dir [::shoal::test::scratch sensitivity]
+    set report [file join $dir corners.md]
+    lassign [::shoal::test::shoal sensitivity -layers Metal2 -structures 1x/4x -sigmas {0.005 0.02} -samples 10 \
+                 -workers 2 -dir $dir -report $report] status output
+    set text [::shoal::readfile $report]
+    puts "cli-sensitivity-1: [lindex [split [string trim $output] \n] end]"
+    list $status [regexp -all -line {^\| Metal2 \| 1x/4x \| (5|20) \| } $text] \
+        [regexp -all -line {^\| Metal2 \| (5|20) \| (15|60) \| -[0-9.]+ \| \+[0-9.]+ \| \+[0-9.]+ \|$} $text] \
+        [string match "*On Metal2 a sigma of M of 20 nm moves the couplings of 1x/1x by +*against the paper's +25.9% and -17.9%*" $text]
+} -result {0 2 2 1}
+
+test cli-sensitivity-2 {an empty or repeated -sigmas, a sigma of 0 and a report under a plain file stop before any solve, exit 1} -body {
+    set dir [::shoal::test::scratch sensitivity_bad]
+    ::shoal::test::write [file join $dir plain] ""
+    set out {}
+    foreach arguments [list {-sigmas {}} {-sigmas {0.01 0.010}} {-sigmas {0.005 0}} \
+                           [list -report [file join $dir plain corners.md]]] {
+        lassign [::shoal::test::shoal sensitivity -layers Metal2 -samples 10 -dir $dir {*}$arguments] status output
+        lappend out $status [regsub -all {/\S+/plain} [lindex [split $output \n] 0] PLAIN] [string match "*pool:*" $output]
+    }
+    join $out \n
+} -result "1
+shoal sensitivity: -sigmas is empty
+0
+1
+shoal sensitivity: -sigmas repeats a value: 0.01 0.010
+0
+1
+shoal: -sigma_m '0' is not a positive length in um
+0
+1
+shoal sensitivity: -report PLAIN/corners.md can't be written
+0"
+
 cleanupTests

@@ -424,6 +424,122 @@ test corner-gauss-2 {the bootstrap SE of the mean alone, a factor-of-2 error, mi
     expr {[::shoal::test::near [dict get $b sd] $analytic 0.2] ne "1"}
 } -result 1
 
+# Bounds over draws of several solves
+
+test corner-group-1 {hand case: draws {0 2} and {2 4} give mean 2 and sd sqrt(3), the plain sd of the four values sqrt(8/3)} -body {
+    set grouped [::shoal::corner::group_bounds {{0 2} {2 4}}]
+    set plain [::shoal::corner::bounds {0 2 2 4}]
+    puts "corner-group-1: grouped sd [dict get $grouped sd], plain [dict get $plain sd]"
+    list [::shoal::test::same_numbers [list [dict get $grouped mean] [dict get $grouped sd] [dict get $grouped max] \
+              [dict get $grouped min] [dict get $grouped count]] [list 2.0 [expr {sqrt(3.0)}] \
+              [expr {2.0 + 3.0 * sqrt(3.0)}] [expr {2.0 - 3.0 * sqrt(3.0)}] 2]] \
+        [::shoal::test::near [dict get $plain sd] [expr {sqrt(8.0 / 3.0)}] 1e-12]
+} -result {1 1}
+
+test corner-group-2 {a draw solved twice to the same value counts once: {1 1} and {3 3} give the sd of 1 and 3} -body {
+    set grouped [::shoal::corner::group_bounds {{1 1} {3 3}}]
+    set single [::shoal::corner::bounds {1 3}]
+    puts "corner-group-2: grouped sd [dict get $grouped sd], of the draws [dict get $single sd],\
+        plain over four values [dict get [::shoal::corner::bounds {1 1 3 3}] sd]"
+    ::shoal::test::near [dict get $grouped sd] [dict get $single sd] 1e-12
+} -result 1
+
+test corner-group-3 {draws of one value give the usual bounds, and resample as before} -body {
+    set grouped [::shoal::corner::group_bounds {10 11 12}]
+    set plain [::shoal::corner::bounds {10 11 12}]
+    list [::shoal::test::same_numbers [list [dict get $grouped max] [dict get $grouped min]] \
+              [list [dict get $plain max] [dict get $plain min]]] \
+        [::shoal::test::same_numbers [::shoal::corner::bootstrap_bound {10 11 12} {{0 1 2} {2 2 2}} 1] 1.4142135623730951]
+} -result {1 1}
+
+test corner-group-4 {draws of mixed sizes, an empty draw, a word and one draw each fail} -body {
+    set out {}
+    set points {max {Cg 1 Cc_left 0.4 Cc_right 0.6 Ctot 2} min {Cg 1 Cc_left 0.4 Cc_right 0.6 Ctot 2}}
+    foreach c4 {{{1 2} {3} {4 5}} {{1 2} {} {4 5}} {{1 2} {3 x} {4 5}}} {
+        catch {::shoal::corner::joint {1 2 3} $c4 $points {{0 1 2} {2 2 2}}} message options
+        puts "corner-group-4: $message"
+        lappend out [lindex [dict get $options -errorcode] 2]
+    }
+    catch {::shoal::corner::bootstrap {1} {{1 2}} [dict get $points max] max {{0} {0}}} message options
+    puts "corner-group-4: $message"
+    lappend out [lindex [dict get $options -errorcode] 2]
+} -result {SAMPLES SAMPLES SAMPLES SAMPLES}
+
+# Antithetic offsets on a model linear in W and M: C3 = c0 + a (W - W0), C4 the same at +M
+# and -M plus b M. The bootstrap resamples whole draws, so its SE of kM should match the
+# spread of kM over independent seeds. The spread of N seeds is known to about
+# 1/sqrt(2 (N - 1)): 10% at 50 seeds, which leaves a 20% bar open to chance, and 3.5% at
+# 400, which this test takes. Resampling the +M and -M solves apart loses the pairing and
+# must miss the bar.
+namespace eval ::shoal::test::corner {
+    variable linear_points {
+        max {Cg 0.05 Cc_left 0.06 Cc_right 0.06 Ctot 0.17}
+        min {Cg 0.05 Cc_left 0.06 Cc_right 0.06 Ctot 0.17}
+    }
+}
+
+proc ::shoal::test::corner::linear_draws {seed n} {
+    set z [::shoal::sample::normal $seed [expr {2 * $n}]]
+    set c3 {}
+    set c4 {}
+    foreach {zW zM} $z {
+        set base [expr {0.17 + 0.5 * 0.01333 * $zW}]
+        set shift [expr {0.4 * 0.005 * $zM}]
+        lappend c3 $base
+        lappend c4 [list [expr {$base + $shift}] [expr {$base - $shift}]]
+    }
+    return [list $c3 $c4]
+}
+
+namespace eval ::shoal::test::corner {
+    variable linear_n 200
+    variable linear_resamples [::shoal::sample::resamples 9782 200 $linear_n]
+    variable linear_k {}
+    variable linear_se {}
+    variable linear_apart {}
+    puts "corner.test: kM of the linear model at 400 seeds"
+    for {set seed 1} {$seed <= 400} {incr seed} {
+        lassign [linear_draws $seed $linear_n] c3 c4
+        set j [::shoal::corner::joint $c3 $c4 $linear_points $linear_resamples]
+        lappend linear_k [dict get $j max k]
+        lappend linear_se [dict get $j max se]
+
+        # Resample the +M and -M solves apart from each other and from C3
+        if {$seed <= 50} {
+            set apart [::shoal::sample::resamples [expr {9800 + $seed}] 200 [expr {2 * $linear_n}]]
+            lappend linear_apart [::shoal::corner::bootstrap_unpaired $c3 [concat {*}$c4] \
+                                      [dict get $linear_points max] max $linear_resamples $apart]
+        }
+    }
+}
+
+proc ::shoal::test::corner::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+test corner-antithetic-1 {linear model, 200 draws: bootstrap SE of kM over whole draws within 20% of the spread over 400 seeds} -body {
+    set spread [::shoal::corner::deviation $::shoal::test::corner::linear_k]
+    set se [::shoal::test::corner::mean $::shoal::test::corner::linear_se]
+    set apart [::shoal::test::corner::mean $::shoal::test::corner::linear_apart]
+    puts "corner-antithetic-1: mean kM [format %.6f [::shoal::test::corner::mean $::shoal::test::corner::linear_k]],\
+        spread over 400 seeds [format %.3e $spread], mean bootstrap SE [format %.3e $se]\
+        (ratio [format %.3f [expr {$se / $spread}]]), solves resampled apart [format %.3e $apart]\
+        (ratio [format %.3f [expr {$apart / $spread}]])"
+    list [::shoal::test::near $se $spread 0.2] [expr {[::shoal::test::near $apart $spread 0.2] ne "1"}]
+} -result {1 1}
+
+# A listed miss, kept as run: seeds 1 to 50 give a spread 21% under the mean SE, where the
+# 400 seeds of corner-antithetic-1 agree within 1%. The test asserts the miss, so that it
+# fails, and the pending row is dropped, when the figure changes.
+test corner-antithetic-2 {listed miss: at 50 seeds (1 to 50) the spread of kM lies more than 20% from the bootstrap SE} -body {
+    set k [lrange $::shoal::test::corner::linear_k 0 49]
+    set spread [::shoal::corner::deviation $k]
+    set se [::shoal::test::corner::mean [lrange $::shoal::test::corner::linear_se 0 49]]
+    puts "corner-antithetic-2: listed miss: spread over seeds 1 to 50 [format %.3e $spread],\
+        mean bootstrap SE [format %.3e $se], ratio [format %.3f [expr {$se / $spread}]]"
+    expr {[::shoal::test::near $se $spread 0.2] ne "1"}
+} -result 1
+
 # Paired against unpaired kM
 
 namespace eval ::shoal::test::corner {

@@ -84,6 +84,74 @@ test corners-mirror-1 {Metal2 1x/4x and 4x/1x solve mirror images at their point
         [expr {abs([dict get $a Cg_left] - [dict get $b Cg_right]) < 1e-9}]
 } -result {1 1}
 
+# Largest gap between the kM and km of two structures
+proc ::shoal::test::corners::mirror_gap {a b} {
+    set gap 0.0
+    foreach side {max min} {
+        set gap [expr {max($gap, abs([dict get $a joint $side k] - [dict get $b joint $side k]))}]
+    }
+    return $gap
+}
+
+test corners-mirror-2 {antithetic offsets: Metal2 1x/4x and 4x/1x give kM and km equal within 1e-9 at 30 draws} -body {
+    set structures [dict get $::shoal::test::corners::result structures]
+    set gap [::shoal::test::corners::mirror_gap [dict get $structures 1x/4x] [dict get $structures 4x/1x]]
+    foreach side {max min} label {kM km} {
+        puts "corners-mirror-2: $label 1x/4x [format %.9f [dict get $structures 1x/4x joint $side k]],\
+            4x/1x [format %.9f [dict get $structures 4x/1x joint $side k]]"
+    }
+    puts "corners-mirror-2: largest gap [format %.2e $gap]"
+    expr {$gap < 1e-9}
+} -result 1
+
+test corners-mirror-3 {planted case: one -M solve of 1x/4x replaced by a solve at a fresh M fails the mirror test} -body {
+    set stack $::shoal::test::corners::stack
+    set settings $::shoal::test::corners::settings
+    set structure [dict get $::shoal::test::corners::result structures 1x/4x]
+    lassign [::shoal::corner::samples $stack Metal2 $settings 30] - sigma joint
+
+    # Solve draw 7 at a fresh offset, drawn from another seed
+    set draw 6
+    lassign [lindex $joint $draw] W T H
+    set fresh [expr {[lindex $sigma 3] * [lindex [::shoal::sample::normal 4242 1] 0]}]
+    set jobs [dict create fresh [::shoal::sample::job $stack Metal2 1 4 [list $W $T $H $fresh]]]
+    set solved [::shoal::sample::solve $jobs -workers 1 -dir $::shoal::test::corners::dir -label "fresh offset"]
+    set C4 [dict get $structure C4]
+    lset C4 $draw 1 [dict get $solved fresh Ctot]
+
+    # Work out 1x/4x again on the changed set
+    set points [dict create max [dict get $structure splits max] min [dict get $structure splits min]]
+    dict set structure joint [::shoal::corner::joint [dict get $structure C3] $C4 $points \
+                                  [dict get $::shoal::test::corners::result resamples]]
+    set gap [::shoal::test::corners::mirror_gap $structure \
+                 [dict get $::shoal::test::corners::result structures 4x/1x]]
+    puts "corners-mirror-3: M [format %.5f $fresh] um in place of -M at draw [expr {$draw + 1}]: largest gap [format %.2e $gap]"
+    expr {$gap > 1e-9}
+} -result 1
+
+test corners-antithetic-1 {each draw is solved at +M and -M on the same W, T and H, so M has no covariance with them} -body {
+    lassign [::shoal::corner::samples $::shoal::test::corners::stack Metal2 $::shoal::test::corners::settings 30] \
+        - - joint aligned opposed
+    set same 1
+    set sums {0.0 0.0 0.0 0.0}
+    foreach plus $joint zero $aligned minus $opposed {
+        lassign $plus W T H M
+        if {[lrange $minus 0 2] ne [lrange $plus 0 2] || [lindex $minus 3] != -$M ||
+            [lrange $zero 0 2] ne [lrange $plus 0 2] || [lindex $zero 3] != 0.0} {
+            set same 0
+        }
+
+        # Add each draw's two solves first, which cancel exactly
+        set Mminus [lindex $minus 3]
+        foreach i {0 1 2} value [list $W $T $H] {
+            lset sums $i [expr {[lindex $sums $i] + ($M * $value + $Mminus * $value)}]
+        }
+        lset sums 3 [expr {[lindex $sums 3] + ($M + $Mminus)}]
+    }
+    puts "corners-antithetic-1: sums of M W, M T, M H and M over the 4-variable set: $sums"
+    list $same $sums
+} -result {1 {0.0 0.0 0.0 0.0}}
+
 test corners-scale-1 {at cmax and cmin the written split sums to Cmax and Cmin of the 3-variable set} -body {
     set out {}
     foreach {rc side} {cmax Cmax cmin Cmin} {
@@ -125,6 +193,7 @@ test corners-typ-1 {typ is the nominal geometry, the LEF WIDTH plus the width bi
 
 # Cache
 
+# The first run solved 3 structures x 30 draws x 3 offsets and 9 points
 test corners-cache-1 {a second run, with the corner arithmetic changed, solves nothing and reads every result from the cache} -body {
     rename ::shoal::corner::joint ::shoal::corner::joint_before_test
     proc ::shoal::corner::joint {args} {

@@ -32,25 +32,28 @@ proc ::shoal::test::fd::small {args} {
 
 # Grid convergence
 
-test fd-grid-1 {Metal2 1x/1x: Ctot, Cc_left and Cc_right within 1% of the grid twice as fine} -body {
+test fd-grid-1 {Metal2 1x/1x: Cg, Cc_left and Cc_right within 1% of the grid twice as fine} -body {
     set d [::shoal::fd::grid_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2]]
-    puts "fd-grid-1: Metal2 1x/1x 2x-grid differences Ctot [format %+.3f [dict get $d Ctot]]%,\
-        Cc_left [format %+.3f [dict get $d Cc_left]]%, Cc_right [format %+.3f [dict get $d Cc_right]]%"
-    expr {[dict get $d worst] < 1.0}
+    puts "fd-grid-1: Metal2 1x/1x 2x-grid differences Cg [format %+.3f [dict get $d Cg]]%,\
+        Cc_left [format %+.3f [dict get $d Cc_left]]%, Cc_right [format %+.3f [dict get $d Cc_right]]%,\
+        Ctot [format %+.3f [dict get $d Ctot]]%"
+    expr {[::shoal::fd::bound {Metal2 1x/1x grid} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
 } -result 1
 
-test fd-grid-2 {Metal2 1x/4x: Ctot, Cc_left and Cc_right within 1% of the grid twice as fine} -body {
+test fd-grid-2 {Metal2 1x/4x: Cg, Cc_left and Cc_right within 1% of the grid twice as fine} -body {
     set section [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2 -left 1 -right 4]
     set d [::shoal::fd::grid_difference $section]
-    puts "fd-grid-2: Metal2 1x/4x worst 2x-grid difference [format %.3f [dict get $d worst]]%"
-    expr {[dict get $d worst] < 1.0}
+    puts "fd-grid-2: Metal2 1x/4x worst 2x-grid difference [format %.3f [dict get $d worst]]%\
+        ([dict get $d component]), Cg [format %+.3f [dict get $d Cg]]%"
+    expr {[::shoal::fd::bound {Metal2 1x/4x grid} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
 } -result 1
 
-test fd-grid-3 {TopMetal1 1x/2x: Ctot, Cc_left and Cc_right within 1% of the grid twice as fine} -body {
+test fd-grid-3 {TopMetal1 1x/2x: Cg, Cc_left and Cc_right within 1% of the grid twice as fine} -body {
     set section [::shoal::fd::cross_section $::shoal::test::fd::stack TopMetal1 -left 1 -right 2]
     set d [::shoal::fd::grid_difference $section]
-    puts "fd-grid-3: TopMetal1 1x/2x worst 2x-grid difference [format %.3f [dict get $d worst]]%"
-    expr {[dict get $d worst] < 1.0}
+    puts "fd-grid-3: TopMetal1 1x/2x worst 2x-grid difference [format %.3f [dict get $d worst]]%\
+        ([dict get $d component]), Cg [format %+.3f [dict get $d Cg]]%"
+    expr {[::shoal::fd::bound {TopMetal1 1x/2x grid} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
 } -result 1
 
 test fd-grid-4 {just past the limit: Metal2 1x/4x on a grid with 6 corner cells misses 1%} -body {
@@ -77,6 +80,205 @@ test fd-grid-7 {an interface of two ERs is a grid line, an interface of equal ER
 test fd-grid-6 {a garbled section fails the grid check} -body {
     ::shoal::fd::grid_difference {box {0 1 0} conductors {} dielectrics {}}
 } -returnCodes error -errorCode {SHOAL FD ARGUMENT} -match glob -result {box*expected 4 numbers*}
+
+test fd-grid-8 {just past the limit: Metal3 1x/1x on a grid with 7 corner cells fails the bound} -body {
+    set section [::shoal::fd::cross_section $::shoal::test::fd::stack Metal3]
+    set d [::shoal::fd::grid_difference $section -cells 7]
+    set code [catch {::shoal::fd::bound {Metal3 1x/1x grid} $d $::shoal::fd::grid_limit} message options]
+    puts "fd-grid-8: with -cells 7 the worst difference is [format %.3f [dict get $d worst]]%\
+        ([dict get $d component]); $message"
+    list $code [dict get $options -errorcode] [expr {[dict get $d worst] > 1.0 && [dict get $d worst] < 1.5}]
+} -result {1 {SHOAL FD BOUND} 1}
+
+test fd-grid-9 {Metal3 1x/1x at the default 8 corner cells passes the bound} -body {
+    set d [::shoal::fd::grid_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal3]]
+    puts "fd-grid-9: Metal3 1x/1x worst 2x-grid difference [format %.3f [dict get $d worst]]%\
+        ([dict get $d component]), Cg [format %+.3f [dict get $d Cg]]%"
+    expr {[::shoal::fd::bound {Metal3 1x/1x grid} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
+} -result 1
+
+# Box size
+
+test fd-box-1 {Metal2 4x/4x: every component moves by less than 0.2% when the walls and top stand twice as far out} -body {
+    set d [::shoal::fd::box_difference $::shoal::test::fd::stack Metal2 -left 4 -right 4]
+    puts "fd-box-1: Metal2 4x/4x at walls $::shoal::fd::walls, worst 2x-box difference\
+        [format %.4f [dict get $d worst]]% ([dict get $d component])"
+    list [expr {[dict get $d worst] < 0.2}] \
+        [expr {[::shoal::fd::bound {Metal2 4x/4x box} $d $::shoal::fd::box_limit] == [dict get $d worst]}]
+} -result {1 1}
+
+test fd-box-2 {just past the limit: walls at 41 on Metal2 4x/4x fail the bound} -body {
+    set d [::shoal::fd::box_difference $::shoal::test::fd::stack Metal2 -left 4 -right 4 -walls 41]
+    set code [catch {::shoal::fd::bound {Metal2 4x/4x box} $d $::shoal::fd::box_limit} message options]
+    puts "fd-box-2: at walls 41 the worst difference is [format %.4f [dict get $d worst]]%; $message"
+    list $code [dict get $options -errorcode] [expr {[dict get $d worst] > 0.2 && [dict get $d worst] < 0.25}]
+} -result {1 {SHOAL FD BOUND} 1}
+
+test fd-box-3 {Metal2 1x/1x: Cg, Cc_left and Cc_right each move by less than 0.2% in the box twice as far out} -body {
+    set d [::shoal::fd::box_difference $::shoal::test::fd::stack Metal2]
+    puts "fd-box-3: Metal2 1x/1x 2x-box differences Cg [format %+.4f [dict get $d Cg]]%,\
+        Cc_left [format %+.4f [dict get $d Cc_left]]%, Cc_right [format %+.4f [dict get $d Cc_right]]%"
+    lmap key {Cg Cc_left Cc_right} {expr {abs([dict get $d $key]) < 0.2}}
+} -result {1 1 1}
+
+test fd-box-4 {Metal3 1x/1x: Cg, Cc_left and Cc_right each move by less than 0.2% in the box twice as far out} -body {
+    set d [::shoal::fd::box_difference $::shoal::test::fd::stack Metal3]
+    puts "fd-box-4: Metal3 1x/1x 2x-box differences Cg [format %+.4f [dict get $d Cg]]%,\
+        Cc_left [format %+.4f [dict get $d Cc_left]]%, Cc_right [format %+.4f [dict get $d Cc_right]]%"
+    lmap key {Cg Cc_left Cc_right} {expr {abs([dict get $d $key]) < 0.2}}
+} -result {1 1 1}
+
+test fd-box-5 {a word for -walls is an error in the box check} -body {
+    ::shoal::fd::box_difference $::shoal::test::fd::stack Metal2 -walls far
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {shoal::fd::box_difference: -walls far is not a positive number}
+
+test fd-box-6 {-walls 0 is an error in the box check} -body {
+    ::shoal::fd::box_difference $::shoal::test::fd::stack Metal2 -walls 0
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {shoal::fd::box_difference: -walls 0 is not a positive number}
+
+test fd-box-7 {a word for -walls is an error in cross_section} -body {
+    ::shoal::fd::cross_section $::shoal::test::fd::stack Metal2 -walls far
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {shoal::fd::cross_section: -walls far is not a positive multiple of the largest of pitch, T and H}
+
+test fd-box-8 {-walls 0 is an error in cross_section} -body {
+    ::shoal::fd::cross_section $::shoal::test::fd::stack Metal2 -walls 0
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {shoal::fd::cross_section: -walls 0 is not a positive multiple of the largest of pitch, T and H}
+
+# Differences and bounds
+
+test fd-differences-1 {unequal values in both orders: Cg at 3% and Cc_right at 1% picks Cg, the reverse Cc_right} -body {
+    set reference {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0}
+    set ground [::shoal::fd::differences {Cg 1.03 Cc_left 2.01 Cc_right 2.02 Ctot 5.06} $reference]
+    set right [::shoal::fd::differences {Cg 1.01 Cc_left 2.01 Cc_right 2.06 Ctot 5.08} $reference]
+    lmap d [list $ground $right] {list [dict get $d component] [format %.6f [dict get $d worst]]}
+} -result {{Cg 3.000000} {Cc_right 3.000000}}
+
+test fd-differences-2 {the sign does not count: a larger difference below the reference is the worst} -body {
+    set reference {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0}
+    set ground [::shoal::fd::differences {Cg 0.97 Cc_left 2.0 Cc_right 2.02 Ctot 4.99} $reference]
+    set right [::shoal::fd::differences {Cg 1.01 Cc_left 2.0 Cc_right 1.94 Ctot 4.95} $reference]
+    lmap d [list $ground $right] {list [dict get $d component] [format %.6f [dict get $d worst]]}
+} -result {{Cg 3.000000} {Cc_right 3.000000}}
+
+test fd-differences-3 {Ctot is no component: moving most, it still leaves the worst to Cc_left} -body {
+    set d [::shoal::fd::differences {Cg 1.0 Cc_left 2.04 Cc_right 2.0 Ctot 5.5} {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0}]
+    list [dict get $d component] [format %.6f [dict get $d worst]] [format %.6f [dict get $d Ctot]]
+} -result {Cc_left 2.000000 10.000000}
+
+test fd-differences-4 {on a tie the first named component is the worst} -body {
+    set d [::shoal::fd::differences {Cg 1.0 Cc_left 2.04 Cc_right 2.04 Ctot 5.08} {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0}]
+    dict get $d component
+} -result Cc_left
+
+test fd-differences-5 {a split missing Cc_left is an error} -body {
+    ::shoal::fd::differences {Cg 1.0 Cc_right 2.0 Ctot 5.0} {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0}
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {differences: the split has no number for Cc_left}
+
+test fd-differences-6 {a word in place of a number is an error} -body {
+    ::shoal::fd::differences {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0} {Cg 1.0 Cc_left 2.0 Cc_right wide Ctot 5.0}
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {differences: the reference has no number for Cc_right}
+
+test fd-differences-7 {a reference component of zero is an error} -body {
+    ::shoal::fd::differences {Cg 1.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0} {Cg 0.0 Cc_left 2.0 Cc_right 2.0 Ctot 5.0}
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {differences: Cg of the reference is 0, no relative difference}
+
+test fd-bound-1 {just past the limit: a worst equal to the limit fails, just below it passes} -body {
+    list [catch {::shoal::fd::bound check {worst 1.0 component Cg} 1.0} message options] \
+        [dict get $options -errorcode] [::shoal::fd::bound check {worst 0.999 component Cg} 1.0]
+} -result {1 {SHOAL FD BOUND} 0.999}
+
+test fd-bound-2 {a figure without worst is an error} -body {
+    ::shoal::fd::bound check {component Cg Cg 0.5} 1.0
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {check: the figure has no worst}
+
+test fd-bound-3 {a limit of 0 is an error} -body {
+    ::shoal::fd::bound check {worst 0.5 component Cg} 0
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {check: limit 0 is not a positive percentage}
+
+test fd-bound-4 {a word for the limit is an error} -body {
+    ::shoal::fd::bound check {worst 0.5 component Cg} tight
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {check: limit tight is not a positive percentage}
+
+# Richardson extrapolation
+
+test fd-richardson-1 {second order by hand: 1.04, 1.01, 1.0025 give order 2 and the value 1} -body {
+    set r [::shoal::fd::richardson 1.04 1.01 1.0025]
+    puts "fd-richardson-1: 1.04 1.01 1.0025 give order [format %.12f [dict get $r order]], value [format %.12f [dict get $r value]]"
+    list [expr {abs([dict get $r order] - 2.0) < 1e-12}] [expr {abs([dict get $r value] - 1.0) < 1e-12}]
+} -result {1 1}
+
+test fd-richardson-2 {third order by hand: 1 + 0.08 h^3 at h 1, 1/2, 1/4 gives order 3 and the value 1} -body {
+    set r [::shoal::fd::richardson 1.08 1.01 1.00125]
+    puts "fd-richardson-2: 1.08 1.01 1.00125 give order [format %.12f [dict get $r order]], value [format %.12f [dict get $r value]]"
+    list [expr {abs([dict get $r order] - 3.0) < 1e-12}] [expr {abs([dict get $r value] - 1.0) < 1e-12}]
+} -result {1 1}
+
+test fd-richardson-3 {figures rising to their limit: 0.96, 0.99, 0.9975 give order 2 and the value 1} -body {
+    set r [::shoal::fd::richardson 0.96 0.99 0.9975]
+    puts "fd-richardson-3: 0.96 0.99 0.9975 give order [format %.12f [dict get $r order]], value [format %.12f [dict get $r value]]"
+    list [expr {abs([dict get $r order] - 2.0) < 1e-12}] [expr {abs([dict get $r value] - 1.0) < 1e-12}]
+} -result {1 1}
+
+test fd-richardson-4 {steps that grow have no order} -body {
+    ::shoal::fd::richardson 1.0025 1.01 1.04
+} -returnCodes error -errorCode {SHOAL FD ROUGH} -match glob -result {*do not shrink in one direction*}
+
+test fd-richardson-5 {steps that change sign have no order} -body {
+    ::shoal::fd::richardson 1.04 1.01 1.02
+} -returnCodes error -errorCode {SHOAL FD ROUGH} -match glob -result {*do not shrink in one direction*}
+
+test fd-richardson-6 {just past the limit: equal steps have no order} -body {
+    ::shoal::fd::richardson 1.04 1.02 1.0
+} -returnCodes error -errorCode {SHOAL FD ROUGH} -match glob -result {*do not shrink in one direction*}
+
+test fd-richardson-7 {a word in place of a figure is an error} -body {
+    ::shoal::fd::richardson 1.04 fine 1.0025
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {richardson: 'fine' is not a number}
+
+test fd-convergence-1 {Metal2 1x/1x: Cg, Cc_left, Cc_right and Ctot converge at an order between 1 and 3} -body {
+    set c [::shoal::fd::convergence [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2]]
+    set checks {}
+    foreach key {Cg Cc_left Cc_right Ctot} {
+        set order [dict get $c $key order]
+        puts "fd-convergence-1: Metal2 1x/1x $key at refine 1 2 4\
+            [lmap v [dict get $c $key values] {format %.5f $v}] fF/um, order [format %.3f $order],\
+            Richardson value [format %.5f [dict get $c $key value]] fF/um"
+        lappend checks [expr {$order > 1.0 && $order < 3.0}]
+    }
+    set checks
+} -result {1 1 1 1}
+
+# Structures spec
+
+proc ::shoal::test::fd::structures_spec {label spacings} {
+    set path [file join [::shoal::test::scratch $label] structures.spec]
+    ::shoal::test::write $path "# Coupled-wire structures\nspacings {$spacings}\n# Width from the tech LEF\nwidth lef\n"
+    return $path
+}
+
+test fd-structures-1 {a spacing of 0 is an error naming the file and the value} -body {
+    ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_zero {1 0}]
+} -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
+    -result {*_fd_spacing_zero/structures.spec: spacing 0 is not a whole number of pitches of at least 1}
+
+test fd-structures-2 {a spacing of -1 is an error naming the file and the value} -body {
+    ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_negative {1 -1}]
+} -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
+    -result {*_fd_spacing_negative/structures.spec: spacing -1 is not a whole number of pitches of at least 1}
+
+test fd-structures-3 {a spacing of 1.5 is an error naming the file and the value} -body {
+    ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_half {1 1.5}]
+} -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
+    -result {*_fd_spacing_half/structures.spec: spacing 1.5 is not a whole number of pitches of at least 1}
+
+test fd-structures-4 {a word for a spacing is an error naming the file and the value} -body {
+    ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_word {1 wide}]
+} -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
+    -result {*_fd_spacing_word/structures.spec: spacing wide is not a whole number of pitches of at least 1}
+
+test fd-structures-5 {spacings 1 and 3 give the four structures 1x/1x, 1x/3x, 3x/1x and 3x/3x} -body {
+    ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_valid {1 3}]
+} -result {{1x/1x 1 1} {1x/3x 1 3} {3x/1x 3 1} {3x/3x 3 3}}
 
 # Parallel plates
 

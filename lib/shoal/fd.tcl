@@ -51,10 +51,14 @@ proc ::shoal::fd::cross_section {stack layer args} {
         -width [dict get $nominal width] -thickness [dict get $nominal thickness] \
         -height [dict get $nominal height] -offset 0.0 -walls $walls] $args]
     dict with options {}
-    foreach {name value} [list -left ${-left} -right ${-right} -walls ${-walls}] {
+    foreach {name value} [list -left ${-left} -right ${-right}] {
         if {![string is double -strict $value] || $value <= 0} {
             throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: $name $value is not a positive number of pitches"
         }
+    }
+    if {![string is double -strict ${-walls}] || ${-walls} <= 0} {
+        throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: -walls ${-walls} is not a positive multiple of the\
+            largest of pitch, T and H"
     }
     foreach {name value} [list -width ${-width} -thickness ${-thickness} -height ${-height}] {
         if {![string is double -strict $value] || $value <= 0} {

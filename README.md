@@ -16,7 +16,8 @@ Today SHOAL characterises sg13g2_inv_1 and sg13g2_buf_8 at typ_1p20V_25C and wri
 the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
 own 2-D field solver, reported in `reports/solver.md`. It derives the joint RC corners of
 Metal2 and Metal3 by Monte Carlo over W, T, H and M and writes them as per-micron tables under
-`build/corners`. Every other part of the design is listed with its reason in `signoff/pending`.
+`build/corners`, and it reports how kM and km grow with the sigma of M in `reports/corners.md`.
+Every other part of the design is listed with its reason in `signoff/pending`.
 
 ## Getting started
 
@@ -51,8 +52,8 @@ never go out of step.
 | `-bench` | none | worker counts, starting at 1, at which to time one batch for the report |
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
-`bin/shoal corners` on the full sample count, `bin/shoal char` at typ_1p20V_25C and
-`bin/shoal solver`, in that order.
+`bin/shoal corners` on the full sample count, `bin/shoal sensitivity`, `bin/shoal char` at
+typ_1p20V_25C and `bin/shoal solver`, in that order.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
 simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. An arc
@@ -79,16 +80,24 @@ SHOAL uses the ITF's value.
 
 A cross-section is three parallel wires of one layer: the victim in the middle and its left
 and right neighbours at centre distances of a whole number of pitches. The layer below is a
-grounded plane (the substrate for Metal1). The sides and top are open, as Neumann walls 10
-times the largest of pitch, T and H beyond the outer wires. Below the wires the dielectrics
-scale with H, beside them with T, and above them they keep their own thickness.
+grounded plane (the substrate for Metal1). The sides and top are open, as Neumann walls that
+stand 42 times the largest of pitch, T and H beyond the wires (21 um on Metal2). That is the
+least whole factor at which doubling the box moves none of Cg, Cc_left and Cc_right of any
+structure of Metal2 or Metal3 by 0.2% or more. A box a tenth of that size took 1.5% off Cg and
+added 4 to 6% to the coupling at 4x pitch, and refining the grid inside it could not show the
+error. Below the wires the dielectrics scale with H, beside them with T, and above them they
+keep their own thickness.
 
 The solver is a C extension, `src/fd.c`, that `make` builds against Tcl's stubs into
 `build/lib/libshoalfd.so` and `package require shoal` loads. It refuses a library built from
 another `src/fd.c`, so run `make` after you change the source. It solves Laplace's equation by
 five-point finite volumes on a tensor grid on which every conductor edge and every interface of
-two different ERs is a grid line. Cells are smallest at those lines and grow away from them by
-at most the ratio, so the grid follows nm-sized changes of W, T, H and the offset smoothly. A
+two different ERs is a grid line. Cells are smallest at the conductor edges and the plane and
+grow away from them by at most the ratio, so the grid follows nm-sized changes of W, T, H and
+the offset smoothly. A dielectric interface is a grid line but seeds no fine cells of its own,
+so the stack above the wires costs few nodes. The default of 8 corner cells is the least count
+at which no component of any structure of Metal2 or Metal3 moves by 1% or more on the grid
+twice as fine. A
 preconditioned conjugate gradient (incomplete Cholesky) solves to the tolerance within the
 iteration limit, and a solve that does not converge is an error. The charge on each conductor
 is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V.
@@ -101,18 +110,24 @@ is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V
 | `-report` | `reports/solver.md` | Markdown report |
 
 The report gives, for every structure of `specs/structures.spec` at nominal geometry, Cg,
-Cc_left, Cc_right and Ctot per micron, the difference from the grid twice as fine, the
-unknowns, the iterations and the solve time, and then the checks against hand values: the
-area capacitance of each layer over its plane against section 2.17 of the process
-specification, two wide plates and two coplanar strips.
+Cc_left, Cc_right and Ctot per micron, the largest difference of the three components from the
+grid twice as fine and from the box twice as large, each naming the component, the unknowns,
+the iterations and the solve time. For Metal2 1x/1x and 4x/4x it follows each component over
+refine 1, 2 and 4 with the observed order and the Richardson value. Last come the checks
+against hand values: the area capacitance of each layer over its plane against section 2.17 of
+the process specification, two wide plates and two coplanar strips.
 
 From Tcl you use three commands:
 
 | command | gives |
 |---|---|
 | `shoal::stack::load ?-itf PATH? ?-lef PATH? ?-layers LIST? ?-spec PATH?` | the stack dict: `dielectrics` bottom to top, `layers` with `z_bottom`, `thickness`, `height`, `plane`, `width`, `pitch`, `spacing`, `rpsq`, `tc1` and the `source` of each, and `disagreements` |
-| `shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M?` | the solver's input: `box`, `conductors` (`left`, `victim`, `right`) and `dielectrics`; W, T and H default to the layer's, M (the victim's offset to the right) to 0 |
+| `shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M? ?-walls K?` | the solver's input: `box`, `conductors` (`left`, `victim`, `right`) and `dielectrics`; W, T and H default to the layer's, M (the victim's offset to the right) to 0, the walls to 42 |
 | `shoal::fd::capacitance SECTION ?-refine N? ?-matrix BOOLEAN? ?-cells N?` | Ctot, Cc_left, Cc_right and Cg; with `-matrix 1` also Cg_left and Cg_right, each outer wire's own ground capacitance |
+| `shoal::fd::grid_difference SECTION ?-cells N?` | the percent difference of each component from the grid twice as fine, and `worst` and `component`, the largest of Cg, Cc_left and Cc_right |
+| `shoal::fd::box_difference STACK LAYER ?-walls K? ?-cells N? ?options?` | the same against the box twice as large; other options go to `cross_section` |
+| `shoal::fd::bound WHAT FIGURE LIMIT` | the worst of a grid or box figure, or an error `SHOAL FD BOUND` when it is not below LIMIT percent (1 for the grid, 0.2 for the box) |
+| `shoal::fd::convergence SECTION ?-cells N?` | each component at refine 1, 2 and 4 with its observed order and Richardson value |
 
 `shoal::fd::solve SECTION ?options?` is the solver itself. It returns each excited conductor's
 charges on every conductor and on the plane (`ground`), the unknowns, the iterations and the
@@ -123,7 +138,7 @@ cells in x and z.
 | `-victim NAME` | `victim` | the conductor at 1 V |
 | `-matrix` | off | excite every conductor in turn, for the full matrix |
 | `-refine N` | 1 | split every cell into N, 1 to 8; 2 gives the grid twice as fine |
-| `-cells N` | 12 | cells across the narrowest interval between grid lines, 2 to 1000 |
+| `-cells N` | 8 | cells across the narrowest interval at a conductor edge or the plane, 2 to 1000 |
 | `-ratio R` | 1.2 | largest ratio of neighbouring cells, above 1 and at most 1.3 |
 | `-tolerance X` | 1e-10 | relative residual at which the solve stops |
 | `-maxiter N` | 20000 | iteration limit |
@@ -136,11 +151,14 @@ names the kind (`ARGUMENT`, `GEOMETRY`, `DIELECTRIC`, `NOT_CONVERGED`).
 
 `bin/shoal corners` derives the joint RC corners of each routing layer by the method of Hyun and
 Shin, sections 2 and 3. For every structure of `specs/structures.spec` it draws W, T, H and M
-together for each sample. W, T and H apply to all three wires, and M moves the victim alone. The
-same W, T and H with M at 0 make the 3-variable set. Each sample is one field solve at nominal
-grid settings.
+together. W, T and H apply to all three wires, and M moves the victim alone. Each draw is
+solved three times at the default grid: at M = 0, which makes the 3-variable set, and at +M and
+at -M, which make the 4-variable set. These antithetic offsets make the sample covariance of M
+with W, T and H exactly 0, so a structure and its mirror give the same kM and km. With one
+offset a draw, the chance covariance of 3,000 draws had moved the kM of every 1x/Nx structure
+one way and its Nx/1x mirror the other. A sample count n therefore means n draws and 3n solves.
 
-    bin/shoal corners ?-spec FILE? ?-layers LIST? ?-samples ci|full|N? ?-structures LIST? ?-workers N? ?-dir DIR? ?-out DIR? ?-bench COUNTS?
+    bin/shoal corners ?-spec FILE? ?-layers LIST? ?-samples ci|full|N? ?-structures LIST? ?-sigma_m UM? ?-workers N? ?-dir DIR? ?-out DIR? ?-bench COUNTS?
 
 | option | default | meaning |
 |---|---|---|
@@ -148,6 +166,7 @@ grid settings.
 | `-layers` | `interconnect layers` of the spec | routing layers; each gets its own table |
 | `-samples` | `full` | `ci` or `full` of the spec's `interconnect samples`, or a count of at least 10 |
 | `-structures` | all 16 | structures by name, `1x/4x` and so on |
+| `-sigma_m` | the spec's | sigma of M in um for every layer, in place of the spec's; the tables name it |
 | `-workers` | the machine's cores | solve processes at once |
 | `-dir` | `build` | build folder with the solve cache and the run folders |
 | `-out` | `build/corners` | folder of the tables, `LAYER.csv` |
@@ -156,15 +175,19 @@ grid settings.
 The corner arithmetic is that of the SHOAL architecture (Parts, item 4):
 
 - Cmax and Cmin are the mean plus and minus 3 standard deviations of Ctot over the 3-variable
-  set. C'max and C'min are the same over the 4-variable set.
+  set. C'max and C'min are the same over the 4-variable set, whose variance is taken as the
+  spread within draws over 2n plus the spread of the draws' means over n - 1. The two solves
+  of a draw are correlated, so the plain standard deviation of all 2n values would run low,
+  by as much as one standard error of kM at 200 draws.
 - A least-squares fit of Ctot on W, T and H gives the most probable point on the 3-sigma
   contour. One solve there, with every wire excited, gives the split into Cg, Cc_left and
   Cc_right, which is scaled so that it sums to Cmax (or Cmin).
 - kM = 1 + (C'max - Cmax) / (Cc_left + Cc_right) with the scaled split, and km likewise at the
   minus point. A structure has one coefficient for both sides, so 1x/4x and 4x/1x have their
   own.
-- Each coefficient carries a bootstrap standard error over the sample pairs. One with
-  |k - 1| < 2 SE is flagged as unresolved at that sample count.
+- Each coefficient carries a bootstrap standard error over resamples of whole draws, each
+  with its three solves. One with |k - 1| < 2 SE is flagged as unresolved at that sample
+  count.
 - R per um is RPSQ x (T_nom / T) / W x (1 + TC1 (t - t_ref)) at the corner's W and T.
 
 The nominal W is the tech LEF WIDTH plus the line width delta of the SG13G2 Process
@@ -200,6 +223,29 @@ The generator is xoshiro256** seeded by splitmix64, with Gaussians by the polar 
 `shoal::sample::uniform SEED COUNT`, `shoal::sample::indices SEED COUNT N` and
 `shoal::sample::raw SEED COUNT`, each starting afresh from SEED. The same seed gives the same
 samples on every machine.
+
+## Offset sensitivity
+
+The spec's sigma of M, 5 nm, is an assumption of its own, and at that value most kM and km of
+this stack differ from 1 by less than 200 draws can resolve. `bin/shoal sensitivity` shows you
+how large the offset must be before it moves the corners. It runs `bin/shoal corners` on a few
+structures at several sigmas of M, the spec's other sigmas unchanged and the spec itself as it
+is, and writes the table with each coefficient, its standard error and whether it is resolved
+to `reports/corners.md`. It also moves the victim of 1x/1x by 3 sigma of M at nominal geometry,
+so that you can set the change of each coupling beside the paper's Table 1.
+
+    bin/shoal sensitivity ?-spec FILE? ?-layers LIST? ?-structures LIST? ?-sigmas LIST? ?-samples ci|full|N? ?-workers N? ?-dir DIR? ?-report FILE?
+
+| option | default | meaning |
+|---|---|---|
+| `-layers` | `interconnect layers` of the spec | routing layers |
+| `-structures` | `1x/1x 1x/4x 2x/2x` | structures by name |
+| `-sigmas` | `0.005 0.010 0.020 0.040` | sigmas of M in um, one run of the layer's structures each |
+| `-samples` | `full` | draws per structure, as for `corners` |
+| `-report` | `reports/corners.md` | Markdown report |
+
+The other options are those of `corners`. Every run shares the solve cache, so the 3-variable
+set is solved once for all sigmas.
 
 ## The build folder
 
@@ -277,7 +323,7 @@ at the `ci` sample count from an empty cache, a rebuild of the typ Liberty,
 
 | path | what |
 |---|---|
-| `bin/shoal` | command line: `corners`, `char`, `solver`, `all` |
+| `bin/shoal` | command line: `corners`, `sensitivity`, `char`, `solver`, `all` |
 | `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `liberty`, `stack`, `fd`, `sample`, `corner`), and `solve_worker.tcl`, the pool's solve process |
 | `src/fd.c`, `src/sample.c` | the field solver and the generator, C extensions built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
