@@ -696,7 +696,7 @@ proc ::shoal::test::pool::solve_job {args} {
         dict unset args -matrix
     }
     return [dict create section [::shoal::fd::cross_section $stack Metal2 {*}$args] \
-                refine 1 cells 12 matrix $matrix]
+                refine 1 cells $::shoal::fd::cells matrix $matrix]
 }
 
 test pool-solve-key-1 {only one dielectric's ER changes (4.1 to 4.2): the solve key changes} -body {
