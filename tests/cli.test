@@ -225,7 +225,7 @@ test cli-sensitivity-1 {shoal sensitivity on Metal2 1x/4x at 10 draws and two si
     puts "cli-sensitivity-1: [lindex [split [string trim $output] \n] end]"
     list $status [regexp -all -line {^\| Metal2 \| 1x/4x \| (5|20) \| } $text] \
         [regexp -all -line {^\| Metal2 \| (5|20) \| (15|60) \| -[0-9.]+ \| \+[0-9.]+ \| \+[0-9.]+ \|$} $text] \
-        [string match "*On Metal2 a sigma of M of 20 nm moves the couplings of 1x/1x by +*against the paper's +25.9% and -17.9%*" $text]
+        [string match "*On Metal2 a 3 sigma offset moves the couplings of 1x/1x nearest the paper's +25.9% and -17.9% at a sigma of M of 20 nm (+*%), 4 times the spec's 5 nm. At the spec's sigma they move by +*At 20 nm the coefficient furthest from 1 is k? of 1x/4x*" $text]
 } -result {0 2 2 1}
 
 test cli-sensitivity-2 {an empty or repeated -sigmas, a sigma of 0 and a report under a plain file stop before any solve, exit 1} -body {

@@ -889,7 +889,9 @@ proc ::shoal::corner::sensitivity_report {stack settings results shifts run comm
         STRUCTURE -samples $samples -sigma_m SIGMA\` gives, with SIGMA in um: the spec's sigmas of W, T and H, each draw\
         solved at M = 0, +M and -M. k is kM at cmax and km at cmin, SE its bootstrap standard error\
         over resamples of whole draws, and a coefficient with |k - 1| < 2 SE is unresolved. The\
-        spacing column gives 3 sigma of M as a share of the nearer spacing at nominal width." ""
+        spacing column gives 3 sigma of M as a share of the nearer spacing at nominal width. An\
+        asymmetric structure such as 1x/4x changes Ctot to first order in M and a symmetric one only\
+        to second order, so the asymmetric coefficients move furthest, kM up and km down." ""
     lappend out "| layer | structure | sigma of M nm | 3 sigma of M, % of spacing | draws | kM | SE | kM resolved | km | SE | km resolved |"
     lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {layer bysigma} $results {
@@ -925,19 +927,49 @@ proc ::shoal::corner::sensitivity_report {stack settings results shifts run comm
                 [format %+.2f [dict get $change Ctot]] |"
         }
     }
-    lappend out "" [sensitivity_summary $results $shifts]
+    lappend out "" [sensitivity_summary $settings $results $shifts]
     return "[join $out \n]\n"
 }
 
-# A plain sentence on the largest offset of the run against the paper's 1x structure
-proc ::shoal::corner::sensitivity_summary {results shifts} {
+# Plain sentences on the run against the paper's 1x structure: the sigma whose 3 sigma shift
+# moves the couplings of 1x/1x nearest the paper's, and the largest coefficient of the run
+proc ::shoal::corner::sensitivity_summary {settings results shifts} {
     set sentences {}
     dict for {layer bysigma} $results {
+        set spec [lindex [dict get $settings layers $layer sigma] 3]
+        set changes [dict get $shifts $layer]
+
+        # Find the shift nearest the paper's
+        set nearest {}
+        set distance Inf
+        dict for {sigma change} $changes {
+            set d [expr {abs([dict get $change Cc_right] - 25.9) + abs([dict get $change Cc_left] + 17.9)}]
+            if {$d < $distance} {
+                set distance $d
+                set nearest $sigma
+            }
+        }
+        set change [dict get $changes $nearest]
+        set sentence "On $layer a 3 sigma offset moves the couplings of 1x/1x nearest the paper's +25.9% and\
+            -17.9% at a sigma of M of [format %g [expr {1000.0 * $nearest}]] nm\
+            ([format %+.1f [dict get $change Cc_right]]% and [format %+.1f [dict get $change Cc_left]]%),\
+            [format %g [expr {$nearest / $spec}]] times the spec's [format %g [expr {1000.0 * $spec}]] nm"
+        if {[dict exists $bysigma $nearest structures 1x/1x]} {
+            append sentence ", where the joint kM of 1x/1x is\
+                [format %.5f [dict get $bysigma $nearest structures 1x/1x joint max k]] against the paper's\
+                conventional 1.039"
+        }
+        if {[dict exists $changes $spec]} {
+            set at [dict get $changes $spec]
+            append sentence ". At the spec's sigma they move by [format %+.1f [dict get $at Cc_right]]% and\
+                [format %+.1f [dict get $at Cc_left]]%"
+        }
+        lappend sentences "$sentence."
+
+        # Name the largest coefficient at the largest sigma
         set sigma [lindex [lsort -real [dict keys $bysigma]] end]
-        set result [dict get $bysigma $sigma]
-        set largest 0.0
-        set where {}
-        dict for {name structure} [dict get $result structures] {
+        set largest -1.0
+        dict for {name structure} [dict get $bysigma $sigma structures] {
             foreach side {max min} {
                 set k [dict get $structure joint $side k]
                 if {abs($k - 1.0) > $largest} {
@@ -946,12 +978,8 @@ proc ::shoal::corner::sensitivity_summary {results shifts} {
                 }
             }
         }
-        set change [dict get $shifts $layer $sigma]
-        lappend sentences "On $layer a sigma of M of [format %g [expr {1000.0 * $sigma}]] nm moves the\
-            couplings of 1x/1x by [format %+.1f [dict get $change Cc_right]]% and\
-            [format %+.1f [dict get $change Cc_left]]% at 3 sigma, against the paper's +25.9% and -17.9%,\
-            and the largest joint coefficient departs from 1 by [format %.2f [expr {100.0 * $largest}]]%\
-            ($where), against the 3.9% of the paper's conventional 1x kM."
+        lappend sentences "At [format %g [expr {1000.0 * $sigma}]] nm the coefficient furthest from 1 is $where,\
+            [format %.2f [expr {100.0 * $largest}]]% from it, against the 3.9% of the paper's conventional 1x kM."
     }
     return [join $sentences " "]
 }
