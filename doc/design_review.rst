@@ -11,7 +11,8 @@ from the second review of the solver and the joint corners (Repair 1 to 6), each
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
 the design review, the SHOAL architecture and the project's code, tests, sign-off
 configuration and pending list, not the logs of any run, and nothing new was simulated for it,
-except the figures of T-6 and Repair 6, which come from ``bin/shoal solver`` and
+except the figures of T-6, Repair 5 and Repair 6, which come from ``bin/shoal solver``, a run
+of ``bin/shoal corners -layers Metal2 -samples ci`` recomputed with the plain variance, and
 ``tests/corner.test`` as run. Severity follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
@@ -349,8 +350,9 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        file and value
      - ``fd-structures-1`` to ``-5``
    * - Repair 5 the plain sd of antithetic pairs runs low
-     - With two correlated solves a draw, the sd of all 2n values is low by a factor
-       (2n - 1 - rho) / (2n - 1): about one SE of kM of Metal2 1x/1x at 200 draws
+     - With two correlated solves a draw, the variance of all 2n values is low by a factor
+       (2n - 1 - rho) / (2n - 1); on Metal2 1x/1x at 200 draws it moved kM by 2.1 SE and km
+       by 2.3 SE
      - high
      - The 4-variable variance is the spread within draws over 2n plus the spread of the
        draws' means over n - 1, unbiased whatever rho is; the same in every resample

@@ -139,7 +139,8 @@ proc ::shoal::corner::draw_sums {groups} {
     set sums {}
     foreach group $groups {
         if {[llength $group] != $size} {
-            throw {SHOAL CORNER SAMPLES} "draws of [llength $group] and of $size solves are mixed"
+            throw {SHOAL CORNER SAMPLES} "shoal::corner::resampled_bounds: draws of [llength $group] and of\
+                $size solves are mixed"
         }
         set m 0.0
         foreach value $group {
@@ -158,10 +159,10 @@ proc ::shoal::corner::draw_sums {groups} {
 
 # Mean + 3 sd and mean - 3 sd of each resample, as two lists. Each element of GROUPS is a
 # draw's values, all draws of one size, and a resample takes a draw with all its solves.
-# The solves of one draw are correlated, so the plain sd of all values would run low: for
-# pairs by a factor (2n - 1 - rho) / (2n - 1), 1 SE of kM at 200 draws. The variance is
-# taken as within / (n g) + between / (n - 1), which is unbiased whatever rho is, and for
-# draws of one value is the usual sample variance.
+# The solves of one draw are correlated, so the plain variance of all values would run low,
+# for pairs by a factor (2n - 1 - rho) / (2n - 1); on Metal2 1x/1x at 200 draws that moved
+# kM and km by 2 SE. The variance is taken as within / (n g) + between / (n - 1), which is
+# unbiased whatever rho is, and for draws of one value is the usual sample variance.
 proc ::shoal::corner::resampled_bounds {groups resamples} {
     lassign [draw_sums $groups] mean size sums
     set plus {}

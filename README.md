@@ -177,8 +177,9 @@ The corner arithmetic is that of the SHOAL architecture (Parts, item 4):
 - Cmax and Cmin are the mean plus and minus 3 standard deviations of Ctot over the 3-variable
   set. C'max and C'min are the same over the 4-variable set, whose variance is taken as the
   spread within draws over 2n plus the spread of the draws' means over n - 1. The two solves
-  of a draw are correlated, so the plain standard deviation of all 2n values would run low,
-  by as much as one standard error of kM at 200 draws.
+  of a draw are correlated, so the plain variance of all 2n values would run low. On Metal2
+  1x/1x at 200 draws it moved kM and km by about two standard errors (a run of
+  `bin/shoal corners -layers Metal2 -samples ci` at commit bb16a99, recomputed both ways).
 - A least-squares fit of Ctot on W, T and H gives the most probable point on the 3-sigma
   contour. One solve there, with every wire excited, gives the split into Cg, Cc_left and
   Cc_right, which is scaled so that it sums to Cmax (or Cmin).
