@@ -83,8 +83,10 @@ and right neighbours at centre distances of a whole number of pitches. The layer
 grounded plane (the substrate for Metal1). The sides and top are open, as Neumann walls that
 stand 42 times the largest of pitch, T and H beyond the wires (21 um on Metal2). That is the
 least whole factor at which doubling the box moves none of Cg, Cc_left and Cc_right of any
-structure of Metal2 or Metal3 by 0.2% or more. A box a tenth of that size took 1.5% off Cg and
-added 4 to 6% to the coupling at 4x pitch, and refining the grid inside it could not show the
+structure of Metal2 or Metal3 by 0.2% or more: `reports/solver.md` gives 0.194% at most at 42,
+and test fd-box-2 gives 0.207% on Metal2 4x/4x at 41. An earlier box at 10 times (5 um on
+Metal2) left Cg of Metal2 4x/4x 2.1% low and its Cc_left 5.0% high against walls at 80 times,
+in a probe of the solver at refine 1, and refining the grid inside that box could not show the
 error. Below the wires the dielectrics scale with H, beside them with T, and above them they
 keep their own thickness.
 
@@ -97,7 +99,8 @@ grow away from them by at most the ratio, so the grid follows nm-sized changes o
 the offset smoothly. A dielectric interface is a grid line but seeds no fine cells of its own,
 so the stack above the wires costs few nodes. The default of 8 corner cells is the least count
 at which no component of any structure of Metal2 or Metal3 moves by 1% or more on the grid
-twice as fine. A
+twice as fine: `reports/solver.md` gives 0.899% at most at 8, and test fd-grid-8 gives 1.05% on
+Metal3 1x/1x at 7. A
 preconditioned conjugate gradient (incomplete Cholesky) solves to the tolerance within the
 iteration limit, and a solve that does not converge is an error. The charge on each conductor
 is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V.
