@@ -310,7 +310,7 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        box could not meet the budget on 8 cores
      - medium
      - One solve under 60 ms on one core: the graded box keeps Metal2 and Metal3 at 4,670 to
-       6,154 unknowns, a median of 16.5 ms in ``bin/shoal solver``; the full run counts 3
+       6,154 unknowns, a median of 17.0 ms in ``bin/shoal solver`` at bb16a99; the full run counts 3
        solves a draw
      - ``reports/solver.md``; the full run stands in ``plan:part:corners``
    * - T-7 a structure and its mirror disagreed on kM
