@@ -274,7 +274,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - Walls and top at 42 times, the least whole factor at which doubling the box moves no
        component of any Metal2 or Metal3 structure by 0.2% or more; a dielectric interface
        seeds no fine cells, so the larger box costs no more nodes; a box check per component
-     - ``fd-box-1`` to ``-4``, ``fd-box-2`` just past the limit at walls 41, ``fd-section-1``;
+     - ``fd-box-1`` to ``-4``, ``fd-box-9`` (all 32 structures, both bounds), ``fd-box-2`` just
+       past the limit at walls 41, ``fd-section-1``;
        the 2x box column of ``reports/solver.md``
    * - T-2 the SPEF element test's premise failed on this stack
      - At the spec's 5 nm sigma of M, Metal2 1x/4x kM is 1.0057 at 200 draws, below the 0.01

@@ -228,11 +228,11 @@ test cli-sensitivity-1 {shoal sensitivity on Metal2 1x/4x at 10 draws and two si
         [string match "*On Metal2 a 3 sigma offset moves the couplings of 1x/1x nearest the paper's +25.9% and -17.9% at a sigma of M of 20 nm (+*%), 4 times the spec's 5 nm. At the spec's sigma they move by +*At 20 nm the coefficient furthest from 1 is k? of 1x/4x*" $text]
 } -result {0 2 2 1}
 
-test cli-sensitivity-2 {an empty or repeated -sigmas, a sigma of 0 and a report under a plain file stop before any solve, exit 1} -body {
+test cli-sensitivity-2 {an empty or repeated -sigmas, a sigma of 0 or a word and a report under a plain file stop before any solve, exit 1} -body {
     set dir [::shoal::test::scratch sensitivity_bad]
     ::shoal::test::write [file join $dir plain] ""
     set out {}
-    foreach arguments [list {-sigmas {}} {-sigmas {0.01 0.010}} {-sigmas {0.005 0}} \
+    foreach arguments [list {-sigmas {}} {-sigmas {0.01 0.010}} {-sigmas {0.005 0}} {-sigmas {0.005 wide}} \
                            [list -report [file join $dir plain corners.md]]] {
         lassign [::shoal::test::shoal sensitivity -layers Metal2 -samples 10 -dir $dir {*}$arguments] status output
         lappend out $status [regsub -all {/\S+/plain} [lindex [split $output \n] 0] PLAIN] [string match "*pool:*" $output]
@@ -246,6 +246,9 @@ shoal sensitivity: -sigmas repeats a value: 0.01 0.010
 0
 1
 shoal: -sigma_m '0' is not a positive length in um
+0
+1
+shoal: -sigma_m 'wide' is not a positive length in um
 0
 1
 shoal sensitivity: -report PLAIN/corners.md can't be written

@@ -144,6 +144,28 @@ test fd-box-8 {-walls 0 is an error in cross_section} -body {
     ::shoal::fd::cross_section $::shoal::test::fd::stack Metal2 -walls 0
 } -returnCodes error -errorCode {SHOAL FD ARGUMENT} -result {shoal::fd::cross_section: -walls 0 is not a positive multiple of the largest of pitch, T and H}
 
+test fd-box-9 {every structure of Metal2 and Metal3 holds both bounds: 1% on the grid twice as fine, 0.2% in the box twice as large} -body {
+    set worst {grid {0.0 {}} box {0.0 {}}}
+    foreach layer {Metal2 Metal3} {
+        foreach structure [::shoal::fd::structures] {
+            lassign $structure name left right
+            set section [::shoal::fd::cross_section $::shoal::test::fd::stack $layer -left $left -right $right]
+            set figures [list grid [::shoal::fd::grid_difference $section] \
+                             box [::shoal::fd::box_difference $::shoal::test::fd::stack $layer -left $left -right $right]]
+            foreach {kind figure} $figures {
+                ::shoal::fd::bound "$layer $name, $kind" $figure [set ::shoal::fd::${kind}_limit]
+                if {[dict get $figure worst] > [lindex [dict get $worst $kind] 0]} {
+                    dict set worst $kind [list [dict get $figure worst] "$layer $name [dict get $figure component]"]
+                }
+            }
+        }
+    }
+    dict for {kind figure} $worst {
+        puts "fd-box-9: largest $kind difference [format %.4f [lindex $figure 0]]% ([lindex $figure 1])"
+    }
+    llength [dict keys $worst]
+} -result 2
+
 # Differences and bounds
 
 test fd-differences-1 {unequal values in both orders: Cg at 3% and Cc_right at 1% picks Cg, the reverse Cc_right} -body {

@@ -608,13 +608,18 @@ proc ::shoal::corner::tag {name} {
     return [string map {/ {}} $name]
 }
 
+# The nominal W, T and H of a layer: the LEF WIDTH plus the width bias, the ITF's T and H
+proc ::shoal::corner::nominal {stack layer settings} {
+    set values [dict get $stack layers $layer]
+    return [list [expr {[dict get $values width] + [dict get $settings layers $layer bias]}] \
+                [dict get $values thickness] [dict get $values height]]
+}
+
 # The nominal geometry, the sigmas and the samples of a layer, drawn once for every
 # structure: {nominal sigma joint aligned opposed}, the last three one sample a draw at +M,
 # at M = 0 and at -M
 proc ::shoal::corner::samples {stack layer settings count} {
-    set values [dict get $stack layers $layer]
-    set nominal [list [expr {[dict get $values width] + [dict get $settings layers $layer bias]}] \
-                     [dict get $values thickness] [dict get $values height]]
+    set nominal [nominal $stack $layer $settings]
     set sigma [dict get $settings layers $layer sigma]
     set joint [::shoal::sample::geometry $nominal $sigma [::shoal::sample::draws [dict get $settings seed] $count]]
     return [list $nominal $sigma $joint [::shoal::sample::aligned $joint] [::shoal::sample::opposed $joint]]
@@ -857,7 +862,7 @@ proc ::shoal::corner::offset_sigma {settings value} {
 # Percent change of Cc_left, Cc_right and Ctot of 1x/1x at nominal geometry when the victim
 # moves 3 sigma of M to the right, one dict a sigma
 proc ::shoal::corner::offset_shift {stack layer settings sigmas args} {
-    set nominal [lrange [lindex [samples $stack $layer $settings 1] 0] 0 2]
+    set nominal [nominal $stack $layer $settings]
     set jobs [dict create $layer.1x1x.centred [::shoal::sample::job $stack $layer 1 1 [list {*}$nominal 0.0]]]
     foreach sigma $sigmas {
         dict set jobs $layer.1x1x.shift.$sigma \
