@@ -7,8 +7,8 @@
 vdd vdd 0 {{VDD}}
 {{SIDE}}
 
-* Drive two input edges into the loaded cell
-vin in 0 pwl(0 {{V0}} {{T0}} {{V0}} {{T1}} {{V1}} {{T2}} {{V1}} {{T3}} {{V0}})
+* Drive two input edges into the loaded cell, rising at {{T0}} and falling at {{T2}}
+vin in 0 pwl({{PWL}})
 x1 {{PORTS}} {{CELL}}
 cload out 0 {{LOAD}}
 .tran {{STEP}} {{STOP}}

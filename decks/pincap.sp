@@ -7,8 +7,8 @@
 vdd vdd 0 {{VDD}}
 {{SIDE}}
 
-* Drive the pin up and down
-vin in 0 pwl(0 {{V0}} {{T0}} {{V0}} {{T1}} {{V1}} {{T2}} {{V1}} {{T3}} {{V0}})
+* Drive the pin up at {{T0}} and down at {{T2}}
+vin in 0 pwl({{PWL}})
 x1 {{PORTS}} {{CELL}}
 cload out 0 {{LOAD}}
 .tran {{STEP}} {{STOP}}

@@ -49,10 +49,11 @@ test spec-get-missing-2 {a missing top key is an error naming the file and the k
     ::shoal::spec::get $f [::shoal::spec::read $f] nokey
 } -returnCodes error -match glob -result {*cases/spec_comments.spec: key 'nokey' is missing}
 
-test spec-read-shipped-1 {the three shipped specs read as dicts with their top keys} -body {
+test spec-read-shipped-1 {the four shipped specs read as dicts with their top keys} -body {
     list [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs cells.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs char.spec]]]] \
-        [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs corners.spec]]]]
-} -result {{sg13g2_buf_8 sg13g2_inv_1} {cells options pincap_max_ff refine settle} {interconnect pvt}}
+        [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs corners.spec]]]] \
+        [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs waveform.spec]]]]
+} -result {{sg13g2_buf_8 sg13g2_inv_1} {cells options paths pincap_max_ff pinload_checks refine settle} {interconnect pvt} waveform}
 
 cleanupTests

@@ -52,6 +52,10 @@ proc ::shoal::char::context {pvt cell} {
     foreach k {refine settle options} {
         dict set ctx $k [::shoal::spec::get $sf $char $k]
     }
+    set wf [::shoal::path specs waveform.spec]
+    if {[file isfile $wf]} {
+        dict set ctx waveform [::shoal::spec::get $wf [::shoal::spec::read $wf] waveform]
+    }
     dict set ctx grid [::shoal::spec::get $sf $char cells $cell]
     foreach k {slews_ps loads_ff settle_ps_per_ff pincap} {
         ::shoal::spec::get $sf $char cells $cell $k
@@ -64,14 +68,72 @@ proc ::shoal::char::context {pvt cell} {
     return $ctx
 }
 
-# Full-swing time in ps of a straight ramp whose slew, between the header's slew
-# thresholds and after slew_derate_from_library, is slew_ps
-proc ::shoal::char::ramp {ctx slew_ps dir} {
+# The input edge: the waveform's points as {time_ps share} from the start of the edge,
+# scaled so that its slew between the header's slew thresholds, after
+# slew_derate_from_library, is slew_ps. A falling edge takes the same shape downwards.
+proc ::shoal::char::shape {ctx slew_ps dir} {
     set th [dict get $ctx thresholds]
-    set lo [dict get $th slew_lower_threshold_pct_$dir]
-    set hi [dict get $th slew_upper_threshold_pct_$dir]
+    set lo [expr {[dict get $th slew_lower_threshold_pct_$dir] / 100.0}]
+    set hi [expr {[dict get $th slew_upper_threshold_pct_$dir] / 100.0}]
     set derate [dict get $th slew_derate_from_library]
-    return [expr {$slew_ps * $derate / (($hi - $lo) / 100.0)}]
+    set points [waveform_points $ctx]
+    set scale [expr {$slew_ps * $derate / ([crossing $points $hi] - [crossing $points $lo])}]
+    set start [lindex $points 0 0]
+    set out {}
+    foreach p $points {
+        lassign $p t share
+        lappend out [list [expr {($t - $start) * $scale}] $share]
+    }
+    return $out
+}
+
+# Time at which a waveform reaches a share of the swing, between its points
+proc ::shoal::char::crossing {points share} {
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points $i-1] t0 s0
+        lassign [lindex $points $i] t1 s1
+        if {$share <= $s1} {
+            return [expr {$t0 + ($share - $s0) * ($t1 - $t0) / ($s1 - $s0)}]
+        }
+    }
+    error "waveform never reaches share $share"
+}
+
+# The context's input waveform, {{0 0} {1 1}} (a straight ramp) where it has none. Times
+# must rise strictly, and shares rise strictly from 0 to 1.
+proc ::shoal::char::waveform_points {ctx} {
+    set points {{0 0} {1 1}}
+    if {[dict exists $ctx waveform]} {
+        set points [dict get $ctx waveform]
+    }
+    set what "specs/char.spec: key 'waveform'"
+    if {[llength $points] < 2} {
+        error "$what has [llength $points] points, not two or more"
+    }
+    set last {}
+    foreach p $points {
+        if {[llength $p] != 2} {
+            error "$what holds '$p', not {time share}"
+        }
+        foreach v $p {
+            if {![string is double -strict $v] || $v != $v} {
+                error "$what holds '$p', not two numbers"
+            }
+        }
+        if {$last ne {} && ([lindex $p 0] <= [lindex $last 0] || [lindex $p 1] <= [lindex $last 1])} {
+            error "$what: point '$p' does not rise in time and share after '$last'"
+        }
+        set last $p
+    }
+    if {[lindex $points 0 1] != 0 || [lindex $points end 1] != 1} {
+        error "$what runs from share [lindex $points 0 1] to [lindex $points end 1], not from 0 to 1"
+    }
+    return $points
+}
+
+# Full-swing time in ps of the input edge whose slew is slew_ps
+proc ::shoal::char::ramp {ctx slew_ps dir} {
+    return [lindex [shape $ctx $slew_ps $dir] end 0]
 }
 
 proc ::shoal::char::si {value scale} {
@@ -79,15 +141,21 @@ proc ::shoal::char::si {value scale} {
 }
 
 proc ::shoal::char::hookup {ctx related pin side} {
+    return [connect $ctx $related in $pin out $side {}]
+}
+
+# Node list of one instance and the sources of its side inputs. Side and open nodes take
+# the prefix, so that several instances in one deck keep their own.
+proc ::shoal::char::connect {ctx related innode pin outnode side prefix} {
     set cell [dict get $ctx cell]
     set spec [dict get $ctx cellspec]
     set nodes {}
     set lines {}
     foreach port [dict get $ctx ports] {
         if {$port eq $related} {
-            lappend nodes in
+            lappend nodes $innode
         } elseif {$port eq $pin} {
-            lappend nodes out
+            lappend nodes $outnode
         } elseif {$port eq "VDD"} {
             lappend nodes vdd
         } elseif {$port eq "VSS"} {
@@ -97,10 +165,10 @@ proc ::shoal::char::hookup {ctx related pin side} {
             if {$level ni {0 1}} {
                 error "specs/cells.spec: $cell side input $port is '$level', not 0 or 1"
             }
-            lappend nodes side_$port
-            lappend lines "vside_$port side_$port 0 [expr {$level * [dict get $ctx vdd]}]"
+            lappend nodes ${prefix}side_$port
+            lappend lines "v${prefix}side_$port ${prefix}side_$port 0 [expr {$level * [dict get $ctx vdd]}]"
         } elseif {[dict exists $spec outputs $port]} {
-            lappend nodes open_$port
+            lappend nodes ${prefix}open_$port
         } else {
             error "specs/cells.spec: $cell arc $related -> $pin gives input $port no side level"
         }
@@ -125,8 +193,19 @@ proc ::shoal::char::edges {ctx slew_ps load_ff} {
     set t3 [expr {$t2 + $down}]
     set t4 [expr {$t3 + $settle}]
 
-    # Take a fiftieth of the faster ramp as the largest step, within 0.2 to 5 ps
-    set step [format %.4g [expr {min(5.0, max(0.2, min($up, $down) / 50.0))}]]
+    # Take a thirtieth of the slew as the largest step, within 0.2 to 5 ps
+    set derate [dict get $ctx thresholds slew_derate_from_library]
+    set step [format %.4g [expr {min(5.0, max(0.2, $slew_ps * $derate / 30.0))}]]
+
+    # Write the rising edge at T0 and the falling one at T2
+    set vdd [dict get $ctx vdd]
+    set pwl [list 0 0]
+    foreach p [shape $ctx $slew_ps rise] {
+        lappend pwl [si [expr {$t0_ps + [lindex $p 0]}] 1e-12] [format %.6g [expr {[lindex $p 1] * $vdd}]]
+    }
+    foreach p [shape $ctx $slew_ps fall] {
+        lappend pwl [si [expr {$t2 + [lindex $p 0]}] 1e-12] [format %.6g [expr {(1.0 - [lindex $p 1]) * $vdd}]]
+    }
 
     # Stop a third of a step past a round time. ngspice 45 stops with "Timestep too small"
     # when the quiet tail's largest steps reach a stop time that is a whole or half multiple
@@ -134,12 +213,17 @@ proc ::shoal::char::edges {ctx slew_ps load_ff} {
     set stop [expr {$t4 + 10.0 + $step / 3.0}]
     return [dict create T0 [si $t0_ps 1e-12] T1 [si $t1 1e-12] T2 [si $t2 1e-12] \
                 T3 [si $t3 1e-12] T4 [si $t4 1e-12] STOP [format %.12g [expr {$stop * 1e-12}]] STEP [si $step 1e-12] \
-                V0 0 V1 [dict get $ctx vdd]]
+                V0 0 V1 [dict get $ctx vdd] PWL [join $pwl]]
+}
+
+# The deck slots of the input edges
+proc ::shoal::char::timing {ctx slew_ps load_ff} {
+    return [dict remove [edges $ctx $slew_ps $load_ff] T1 T3 V0 V1]
 }
 
 proc ::shoal::char::common {ctx related pin side slew_ps load_ff} {
     lassign [hookup $ctx $related $pin $side] ports sidelines
-    return [dict merge [edges $ctx $slew_ps $load_ff] [dict create \
+    return [dict merge [timing $ctx $slew_ps $load_ff] [dict create \
         CELL [dict get $ctx cell] RELATED $related PIN $pin \
         SLEW_PS [format %.6g $slew_ps] LOAD_FF [format %.6g $load_ff] \
         MODELS [::shoal::deck::models [dict get $ctx process]] \
@@ -157,9 +241,16 @@ proc ::shoal::char::outdir {sense indir} {
 
 proc ::shoal::char::nldm_deck {ctx arc slew_ps load_ff} {
     lassign $arc related pin sense side
+    set slots [dict merge [common $ctx $related $pin $side $slew_ps $load_ff] [edge_slots $ctx $sense]]
+    return [::shoal::deck::fill nldm [::shoal::deck::template nldm] $slots]
+}
+
+# Directions and threshold voltages of the input edges A (rising) and B (falling) and of
+# the output edges they cause
+proc ::shoal::char::edge_slots {ctx sense} {
     set vdd [dict get $ctx vdd]
     set th [dict get $ctx thresholds]
-    set slots [common $ctx $related $pin $side $slew_ps $load_ff]
+    set slots [dict create]
     foreach e {A B} indir {rise fall} {
         set od [outdir $sense $indir]
         set lo [expr {$vdd * [dict get $th slew_lower_threshold_pct_$od] / 100.0}]
@@ -171,7 +262,7 @@ proc ::shoal::char::nldm_deck {ctx arc slew_ps load_ff} {
         dict set slots VS1_$e [format %.6g [expr {$od eq "rise" ? $lo : $hi}]]
         dict set slots VS2_$e [format %.6g [expr {$od eq "rise" ? $hi : $lo}]]
     }
-    return [::shoal::deck::fill nldm [::shoal::deck::template nldm] $slots]
+    return $slots
 }
 
 proc ::shoal::char::simulate {jobs label} {
@@ -429,19 +520,19 @@ proc ::shoal::char::pincap {ctx arc} {
     set vdd [dict get $ctx vdd]
     set rise [expr {-[dict get $m q_a] / $vdd * 1e15}]
     set fall [expr {[dict get $m q_b] / $vdd * 1e15}]
-    pincap_check $cell $related $rise $fall [dict get $ctx pincap_max_ff]
+    pincap_check $cell $related $rise $fall [dict get $ctx pincap_max_ff] "charge over swing"
     return [dict create rise $rise fall $fall]
 }
 
 # A pin capacitance must be positive and below the spec's bound; a cache entry or log
 # that lost its exponent would otherwise reach the Liberty as a huge value.
-proc ::shoal::char::pincap_check {cell pin rise fall bound} {
+proc ::shoal::char::pincap_check {cell pin rise fall bound {method "charge over swing"}} {
     foreach edge {rise fall} value [list $rise $fall] {
         if {![string is double -strict $value] || $value != $value || $value <= 0 || $value >= $bound} {
             if {[string is double -strict $value]} {
                 set value [format %.6g $value]
             }
-            throw {SHOAL CHAR PINCAP} "$cell/$pin: $edge capacitance $value fF by charge over swing\
+            throw {SHOAL CHAR PINCAP} "$cell/$pin: $edge capacitance $value fF by $method\
                 is not within 0 < C < $bound fF"
         }
     }
@@ -463,14 +554,30 @@ proc ::shoal::char::cell {pvt cell} {
         dict set r sense $sense
         dict set out arcs [list {*}[dict get $out arcs] $r]
     }
+    set fits [dict create]
     foreach input [dict get $spec inputs] {
         set a [lsearch -inline -index 0 [dict get $spec arcs] $input]
         if {$a eq {}} {
             error "specs/cells.spec: $cell input $input has no arc"
         }
-        set c [pincap $ctx $a]
-        dict set c max_transition [lindex [dict get $ctx slews_ps] end]
-        dict set out inputs $input $c
+        set charge [pincap $ctx $a]
+        set fit [::shoal::pinload::fit $ctx $input]
+        pincap_check $cell $input [dict get $fit rise] [dict get $fit fall] \
+            [dict get $ctx pincap_max_ff] "delay-matched fit"
+        dict set fits $input $fit
+        dict set out inputs $input [dict create rise [dict get $fit rise] fall [dict get $fit fall] \
+            charge $charge fit $fit]
+    }
+
+    # Check the capacitances at points the fit never saw and narrow the slew range to them
+    set slews {}
+    if {[dict get [lindex [::shoal::pinload::driver $ctx] 0] cell] eq $cell} {
+        set slews [dict get [lindex [dict get $out arcs] 0] index_1]
+    }
+    set range [::shoal::pinload::range $ctx $fits [::shoal::pinload::limits] $slews]
+    dict set out range $range
+    foreach input [dict get $spec inputs] {
+        dict set out inputs $input max_transition [dict get $range max_transition]
     }
     dict for {pin function} [dict get $spec outputs] {
         dict set out outputs $pin [dict create function $function \

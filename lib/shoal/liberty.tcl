@@ -89,6 +89,38 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
         }
     }
 
+    # State the input edge the tables were made with, at the least and greatest slew
+    set slews {}
+    foreach grid [dict keys $templates] {
+        lappend slews {*}[lindex $grid 0]
+    }
+    if {[llength $slews]} {
+        set slews [lsort -real -unique $slews]
+        set ends [list [lindex $slews 0] [lindex $slews end]]
+        set shares {}
+        foreach p [::shoal::char::shape $ctx [lindex $ends 0] rise] {
+            lappend shares [lindex $p 1]
+        }
+        lappend out "  lu_table_template (driver_waveform_template) \{"
+        lappend out "    variable_1 : input_net_transition;"
+        lappend out "    variable_2 : normalized_voltage;"
+        lappend out "    index_1 ([index $ends 1e-3]);"
+        lappend out "    index_2 ([index $shares 1]);"
+        lappend out "  \}"
+        lappend out "  normalized_driver_waveform (driver_waveform_template) \{"
+        lappend out "    index_1 ([index $ends 1e-3]);"
+        lappend out "    index_2 ([index $shares 1]);"
+        set rows {}
+        foreach slew $ends {
+            set times {}
+            foreach p [::shoal::char::shape $ctx $slew rise] {
+                lappend times [lindex $p 0]
+            }
+            lappend rows "      [index $times 1e-3]"
+        }
+        lappend out "    values ( \\" "[join $rows ", \\\n"] \\" "    );" "  \}"
+    }
+
     # Write each cell
     foreach c $cells {
         lappend out "  cell ([dict get $c cell]) \{"
@@ -137,12 +169,26 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
     return "[join $out \n]\n"
 }
 
-# Leave out each arc whose grid still misses its tolerance, and return it as {cell related
-# pin misses} beside the kept cells, so that the caller can list it with its error.
+# Leave out each arc whose grid still misses its tolerance, and each cell whose pin
+# capacitance misses the stage check at a point no narrower range can drop, and return it
+# as {cell related pin misses} beside the kept cells (related and pin * for a whole cell),
+# so that the caller can list it with its error.
 proc ::shoal::liberty::keep {cells} {
     set kept {}
     set left {}
     foreach c $cells {
+        if {[dict exists $c range] && ![dict get $c range pass]} {
+            set missed {}
+            foreach row [dict get $c range rows] {
+                if {![dict get $row pass]} {
+                    lappend missed "[dict get $row pin] [dict get $row edge] driven by\
+                        [dict get $row driver] at [format %.6g [dict get $row slew_ps]] ps\
+                        [format %+.2f [dict get $row error_pct]]%"
+                }
+            }
+            lappend left [list [dict get $c cell] * * [list "stage delay into the written pin capacitance" {*}$missed]]
+            continue
+        }
         set arcs {}
         foreach arc [dict get $c arcs] {
             if {[llength [dict get $arc misses]]} {
@@ -162,4 +208,84 @@ proc ::shoal::liberty::write {path name ctx cells provenance} {
     lassign [keep $cells] kept left
     ::shoal::writefile $path [text $name $ctx $kept $provenance]
     return $left
+}
+
+# The input pins' capacitances of a Liberty text in fF, as {cell/pin {rise R fall F}},
+# with max_transition in ps where the pin has one. Only the units this writer uses are
+# read, and an input pin without both capacitances, a value that is no number or an
+# unbalanced group is an error.
+proc ::shoal::liberty::pincaps {text what} {
+    set scale {}
+    set tscale {}
+    set stack {}
+    set pins [dict create]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {[regexp {^capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)\s*;$} $line - unit]} {
+            set scale [expr {$unit eq "pf" ? 1000.0 : 1.0}]
+        } elseif {[regexp {^capacitive_load_unit\y} $line]} {
+            error "$what line $n: '$line' is not (1,pf) or (1,ff)"
+        }
+        if {[regexp {^time_unit\s*:\s*"1(ns|ps)"\s*;$} $line - unit]} {
+            set tscale [expr {$unit eq "ns" ? 1000.0 : 1.0}]
+        } elseif {[regexp {^time_unit\y} $line]} {
+            error "$what line $n: '$line' is not \"1ns\" or \"1ps\""
+        }
+        if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line - group name]} {
+            set name [string trim $name "\" "]
+            lappend stack [list $group $name]
+            if {$group eq "pin" && [lindex $stack end-1 0] eq "cell"} {
+                set key [lindex $stack end-1 1]/$name
+                if {[dict exists $pins $key]} {
+                    error "$what line $n: pin $key is written twice"
+                }
+                dict set pins $key [dict create line $n]
+            }
+            continue
+        }
+        if {$line eq "\}"} {
+            if {![llength $stack]} {
+                error "$what line $n: a '\}' closes no group"
+            }
+            set stack [lrange $stack 0 end-1]
+            continue
+        }
+        if {[lindex $stack end 0] eq "pin" && [lindex $stack end-1 0] eq "cell"
+            && [regexp {^(direction|rise_capacitance|fall_capacitance|max_transition)\s*:\s*([^;]*);$} $line - attribute value]} {
+            set key [lindex $stack end-1 1]/[lindex $stack end 1]
+            set value [string trim $value "\" "]
+            if {$attribute ne "direction"} {
+                if {![string is double -strict $value] || $value != $value} {
+                    error "$what line $n: $key $attribute is '$value', not a number"
+                }
+                set unit [expr {$attribute eq "max_transition" ? $tscale : $scale}]
+                if {$unit eq {}} {
+                    error "$what line $n: $key $attribute comes before the library's unit"
+                }
+                set value [expr {$value * $unit}]
+            }
+            dict set pins $key [string map {_capacitance {}} $attribute] $value
+        }
+    }
+    if {[llength $stack]} {
+        error "$what: the group '[lindex $stack end]' is not closed"
+    }
+    set out [dict create]
+    dict for {key pin} $pins {
+        if {![dict exists $pin direction] || [dict get $pin direction] ne "input"} {
+            continue
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $pin $edge]} {
+                error "$what line [dict get $pin line]: input pin $key has no ${edge}_capacitance"
+            }
+        }
+        dict set out $key [dict remove $pin line direction]
+    }
+    if {![dict size $out]} {
+        error "$what: no input pin"
+    }
+    return $out
 }

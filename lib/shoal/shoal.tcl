@@ -135,3 +135,21 @@ proc ::shoal::commit {} {
     }
     return $hash
 }
+
+# The row of a list of dicts whose value at key is largest in size; an empty list is an error
+proc ::shoal::largest {rows key} {
+    if {![llength $rows]} {
+        error "no rows to pick the largest $key from"
+    }
+    set out {}
+    foreach row $rows {
+        set value [dict get $row $key]
+        if {![string is double -strict $value] || $value != $value} {
+            error "$key '$value' is not a number"
+        }
+        if {$out eq {} || abs($value) > abs([dict get $out $key])} {
+            set out $row
+        }
+    }
+    return $out
+}

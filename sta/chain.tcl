@@ -1,0 +1,23 @@
+# Timed path of a cell chain
+
+read_liberty $liberty
+read_verilog $verilog
+link_design $top
+set_cmd_units -time ps -capacitance fF
+
+# Drive the input as the ngspice ramp and load the end
+set_input_transition $slew_ps [get_ports in]
+set_load $load_ff [get_ports out]
+
+# Hold the side pins at the chain's levels
+foreach {port level} $cases {
+    set_case_analysis $level [get_ports $port]
+}
+
+# Report each input edge's path with its input pins
+foreach edge {rise fall} {
+    puts "shoal path $edge"
+    report_checks -unconstrained -${edge}_from [get_ports in] -to [get_ports out] \
+        -format full -digits 2 -fields {input_pins}
+}
+puts "shoal path end"
