@@ -214,13 +214,22 @@ proc ::shoal::test::char::ctx {} {
     return $ctx
 }
 
-test char-edges-1 {80 ps slew, 8 fF on inv_1: edge times as worked by hand} -body {
+test char-edges-1 {80 ps slew, 8 fF on inv_1 with a straight ramp: edge times as worked by hand} -body {
     # ramp 80/0.6 = 133.333 ps both ways; settle 400 + 20*8 = 560 ps (specs/char.spec);
-    # T0 50, T1 183.333, T2 743.333, T3 876.667, T4 1436.667 ps; step 133.333/50 = 2.667 ps
-    set e [::shoal::char::edges [::shoal::test::char::ctx] 80 8]
+    # T0 50, T1 183.333, T2 743.333, T3 876.667, T4 1436.667 ps; step 80/30 = 2.667 ps
+    set e [::shoal::char::edges [dict replace [::shoal::test::char::ctx] waveform {{0 0} {1 1}}] 80 8]
     ::shoal::test::same_numbers [list [dict get $e T0] [dict get $e T1] [dict get $e T2] \
         [dict get $e T3] [dict get $e T4] [dict get $e STEP] [dict get $e V1]] \
         {5e-11 1.833333e-10 7.433333e-10 8.766667e-10 1.436667e-09 2.667e-12 1.20}
+} -result 1
+
+test char-edges-2 {a shaped edge {0 0} {1 0.2} {2 0.8} {4 1} at 80 ps, 20/80: 80 ps a unit, full swing 320 ps, PWL as worked by hand} -body {
+    # 20% at unit 1 and 80% at unit 2, so 80 ps of slew is 80 ps a unit. Rise from T0 = 50
+    # ps: 50, 130, 210, 370 ps at 0, 0.24, 0.96, 1.2 V. T2 = 370 + 560 = 930 ps, and the fall
+    # runs 930, 1010, 1090, 1250 ps at 1.2, 0.96, 0.24, 0 V.
+    set e [::shoal::char::edges [dict replace [::shoal::test::char::ctx] waveform {{0 0} {1 0.2} {2 0.8} {4 1}}] 80 8]
+    ::shoal::test::same_numbers [dict get $e PWL] \
+        {0 0 5e-11 0 1.3e-10 0.24 2.1e-10 0.96 3.7e-10 1.2 9.3e-10 1.2 1.01e-09 0.96 1.09e-09 0.24 1.25e-09 0}
 } -result 1
 
 test char-nldm-deck-1 {the nldm deck of inv_1 is filled: title, no slot left, kit models, .end} -body {
@@ -253,10 +262,10 @@ cload out 0 8f
 }
 }
 
-test char-nldm-second-sim-1 {inv_1 at 80 ps, 8 fF: nldm deck and the hand deck (4x finer step, reltol 1e-5) agree within 0.5%} -setup {
+test char-nldm-second-sim-1 {inv_1 at 80 ps, 8 fF, straight ramp: nldm deck and the hand deck (4x finer step, reltol 1e-5) agree within 0.5%} -setup {
     set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch nldm] -workers 2]
 } -body {
-    set ctx [::shoal::test::char::ctx]
+    set ctx [dict replace [::shoal::test::char::ctx] waveform {{0 0} {1 1}}]
     set arc $::shoal::test::char::arc
     set r [::shoal::char::simulate [dict create \
         nldm [::shoal::char::nldm_deck $ctx $arc 80 8] hand $::shoal::test::char::hand_deck] second-sim]

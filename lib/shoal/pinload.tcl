@@ -156,7 +156,7 @@ proc ::shoal::pinload::invert {loads delays target what} {
     set d1 [lindex $delays $i+1]
     set c0 [lindex $loads $i]
     set c1 [lindex $loads $i+1]
-    return [expr {$c0 + ($target - $d0) * ($c1 - $c0) / ($d1 - $d0)}]
+    return [expr {$c0 + ($target - $d0) * ($c1 - $c0) / double($d1 - $d0)}]
 }
 
 # Fit rise_capacitance and fall_capacitance of one receiver pin. Each is the lumped load

@@ -1,0 +1,289 @@
+# Delay-matched pin capacitance tests
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+# Send progress lines to stdout, since tcltest counts output on stderr as an error
+set ::shoal::pool::progress stdout
+proc tcltest::cleanupTestsHook {} {
+    set ::shoal::char::pool_opts {}
+    ::shoal::test::cleanup
+}
+
+namespace eval ::shoal::test::pinload {
+    variable ctx {}
+    # A delay line d = 10 + 5 C ps over loads 1 to 4 fF
+    variable loads {1 2 3 4}
+    variable delays {15 20 25 30}
+}
+
+proc ::shoal::test::pinload::ctx {} {
+    variable ctx
+    if {$ctx eq {}} {
+        set ctx [::shoal::char::context typ_1p20V_25C sg13g2_inv_1]
+    }
+    return $ctx
+}
+
+# Replace a proc for the length of a script
+proc ::shoal::test::pinload::with {name arguments body script} {
+    rename $name ${name}_saved
+    proc $name $arguments $body
+    try {
+        uplevel 1 $script
+    } finally {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+}
+
+# Invert a delay line
+
+test pinload-invert-hand-1 {on d = 10 + 5 C, a target of 22.5 ps is 2.5 fF and 29 ps, in the last interval, 3.8 fF (hand)} -body {
+    list [::shoal::test::near [::shoal::pinload::invert $::shoal::test::pinload::loads \
+                                   $::shoal::test::pinload::delays 22.5 x] 2.5 1e-12] \
+        [::shoal::test::near [::shoal::pinload::invert $::shoal::test::pinload::loads \
+                                  $::shoal::test::pinload::delays 29 x] 3.8 1e-12]
+} -result {1 1}
+
+test pinload-invert-ends-1 {targets at the ends of the line give the ends of the load index} -body {
+    list [::shoal::pinload::invert {1 2 3 4} {15 20 25 30} 15 x] [::shoal::pinload::invert {1 2 3 4} {15 20 25 30} 30 x]
+} -result {1.0 4.0}
+
+test pinload-invert-integers-1 {whole-number loads and delays give 3.8 fF at 29 ps, not a whole-number quotient} -body {
+    ::shoal::pinload::invert {1 2 3 4} {15 20 25 30} 29 x
+} -result 3.8
+
+test pinload-invert-outside-1 {a target 0.001 ps below the first delay is a fit outside the load index, an error naming cell, pin and edge} -body {
+    ::shoal::pinload::invert {1 2 3 4} {15 20 25 30} 14.999 "sg13g2_inv_1/A rise"
+} -returnCodes error -match glob -result {sg13g2_inv_1/A rise: delay 14.9990 ps into the receiver lies outside 15.0000 to 30.0000 ps*1 to 4 fF}
+
+test pinload-invert-outside-2 {a target 0.001 ps above the last delay is an error naming cell, pin and edge} -body {
+    ::shoal::pinload::invert {1 2 3 4} {15 20 25 30} 30.001 "sg13g2_inv_1/A fall"
+} -returnCodes error -match glob -result {sg13g2_inv_1/A fall: delay 30.0010 ps*outside*}
+
+test pinload-invert-garbled-1 {delays that fall with load, a load index not rising, a word and unequal lengths are errors} -body {
+    set out {}
+    foreach case {
+        {{1 2 3} {15 20 19} 16}
+        {{1 3 2} {15 20 25} 16}
+        {{1 2 3} {15 x 25} 16}
+        {{1 2 3} {15 20} 16}
+        {{1 2 3} {15 20 25} NaN}
+    } {
+        lassign $case l d t
+        lappend out [catch {::shoal::pinload::invert $l $d $t "cell/pin rise"}]
+    }
+    set out
+} -result {1 1 1 1 1}
+
+# Judge a fresh fit
+
+test pinload-refit-judge-1 {written 1.0099 against a fresh 1 fF passes the 1% check and 1.0101, just past, fails; rise and fall in both orders} -body {
+    set a [::shoal::pinload::judge_refit c/A {rise 1.0099 fall 1.0101} {rise 1 fall 1} 1]
+    set b [::shoal::pinload::judge_refit c/A {rise 1.0101 fall 1.0099} {rise 1 fall 1} 1]
+    list [lmap r $a {dict get $r pass}] [lmap r $b {dict get $r pass}]
+} -result {{1 0} {0 1}}
+
+test pinload-refit-judge-2 {a written value 1.0101 below the fresh one (0.98990) fails by its size} -body {
+    set r [::shoal::pinload::judge_refit c/A {rise 0.9899 fall 1} {rise 1 fall 1} 1]
+    list [dict get [lindex $r 0] pass] [format %.2f [dict get [lindex $r 0] error_pct]]
+} -result {0 -1.01}
+
+test pinload-refit-judge-3 {a missing edge, a word and a value of 0 are errors, never a pass} -body {
+    list [catch {::shoal::pinload::judge_refit c/A {rise 1} {rise 1 fall 1} 1}] \
+        [catch {::shoal::pinload::judge_refit c/A {rise 1 fall x} {rise 1 fall 1} 1}] \
+        [catch {::shoal::pinload::judge_refit c/A {rise 1 fall 1} {rise 0 fall 1} 1}]
+} -result {1 1 1}
+
+test pinload-stage-judge-1 {3% stage check: 2.99% and -2.99% pass, 3.01% and -3.01% fail} -body {
+    lmap r [::shoal::pinload::judge_stages [list {error_pct 2.99} {error_pct -2.99} {error_pct 3.01} {error_pct -3.01}] 3] {
+        dict get $r pass
+    }
+} -result {1 1 0 0}
+
+test pinload-largest-1 {the largest error in size is picked with unequal errors in both orders, a negative one by its size} -body {
+    set rows [list {name a error_pct 1.5} {name b error_pct -2.5} {name c error_pct 2.0}]
+    list [dict get [::shoal::largest $rows error_pct] name] \
+        [dict get [::shoal::largest [lreverse $rows] error_pct] name] \
+        [catch {::shoal::largest {} error_pct}] [catch {::shoal::largest {{error_pct x}} error_pct}]
+} -result {b b 1 1}
+
+# Narrow the range
+
+# check_points is replaced by one that gives each slew a known error: the error grows by
+# 1% a step of the index, so 1440 ps gives 4% and misses 3%.
+namespace eval ::shoal::test::pinload {
+    variable errors {10 0.5 20 0.4 40 0.3 80 0 160 1.0 480 2.0 960 2.9 1440 4.0}
+}
+
+proc ::shoal::test::pinload::fake_points {rctx fits points} {
+    variable errors
+    set rows {}
+    foreach point $points {
+        lassign $point dctx darc slew
+        set e [expr {[dict exists $errors $slew] ? [dict get $errors $slew] : 0.1}]
+        foreach edge {rise fall} sign {1 -1} {
+            lappend rows [dict create pin cell/A edge $edge driver [dict get $dctx cell] slew_ps $slew \
+                receiver_ps 100 lumped_ps 100 error_pct [expr {$sign * $e}]]
+        }
+    }
+    return [dict create A $rows]
+}
+
+test pinload-range-1 {errors of 2.9% at 960 ps and 4.0% at 1440 ps: max_transition 960 ps, the 1440 ps rows kept as the figure that stopped it} -body {
+    ::shoal::test::pinload::with ::shoal::pinload::check_points {rctx fits points} {
+        ::shoal::test::pinload::fake_points $rctx $fits $points
+    } {
+        set r [::shoal::pinload::range [::shoal::test::pinload::ctx] {A {rise 2 fall 2}} \
+                   {drivers {sg13g2_buf_8} refit_pct 1 stage_pct 3} {10 20 40 80 160 480 960 1440}]
+    }
+    list [dict get $r pass] [dict get $r max_transition] [lsort -unique [lmap s [dict get $r stopped] {dict get $s slew_ps}]]
+} -result {1 960 1440}
+
+test pinload-range-2 {every slew passing gives the index's last slew and nothing stopped} -body {
+    set ::shoal::test::pinload::errors {10 0.5 1440 2.99}
+    try {
+        ::shoal::test::pinload::with ::shoal::pinload::check_points {rctx fits points} {
+            ::shoal::test::pinload::fake_points $rctx $fits $points
+        } {
+            set r [::shoal::pinload::range [::shoal::test::pinload::ctx] {A {rise 2 fall 2}} \
+                       {drivers {} refit_pct 1 stage_pct 3} {10 80 1440}]
+        }
+    } finally {
+        set ::shoal::test::pinload::errors {10 0.5 20 0.4 40 0.3 80 0 160 1.0 480 2.0 960 2.9 1440 4.0}
+    }
+    list [dict get $r pass] [dict get $r max_transition] [dict get $r stopped]
+} -result {1 1440 {}}
+
+test pinload-range-3 {a miss at the first slew, which no narrower range drops, fails the cell} -body {
+    set ::shoal::test::pinload::errors {10 3.01 1440 0}
+    try {
+        ::shoal::test::pinload::with ::shoal::pinload::check_points {rctx fits points} {
+            ::shoal::test::pinload::fake_points $rctx $fits $points
+        } {
+            set r [::shoal::pinload::range [::shoal::test::pinload::ctx] {A {rise 2 fall 2}} \
+                       {drivers {} refit_pct 1 stage_pct 3} {10 80 1440}]
+        }
+    } finally {
+        set ::shoal::test::pinload::errors {10 0.5 20 0.4 40 0.3 80 0 160 1.0 480 2.0 960 2.9 1440 4.0}
+    }
+    dict get $r pass
+} -result 0
+
+test pinload-range-4 {every slew above the middle missing stops at the middle slew, where the fit was made} -body {
+    set ::shoal::test::pinload::errors {10 0.5 80 0 160 3.5 1440 5}
+    try {
+        ::shoal::test::pinload::with ::shoal::pinload::check_points {rctx fits points} {
+            ::shoal::test::pinload::fake_points $rctx $fits $points
+        } {
+            set r [::shoal::pinload::range [::shoal::test::pinload::ctx] {A {rise 2 fall 2}} \
+                       {drivers {} refit_pct 1 stage_pct 3} {10 80 160 1440}]
+        }
+    } finally {
+        set ::shoal::test::pinload::errors {10 0.5 20 0.4 40 0.3 80 0 160 1.0 480 2.0 960 2.9 1440 4.0}
+    }
+    list [dict get $r pass] [dict get $r max_transition]
+} -result {1 80}
+
+test pinload-liberty-keep-1 {a cell whose stage check misses at a fixed point is left out and listed with its error} -body {
+    set cell [dict create cell sg13g2_test_1 arcs {} range [dict create pass 0 rows [list \
+        {pin sg13g2_test_1/A edge rise driver sg13g2_test_1 slew_ps 10 error_pct 3.2 pass 0} \
+        {pin sg13g2_test_1/A edge fall driver sg13g2_test_1 slew_ps 10 error_pct 1.0 pass 1}]]]
+    lassign [::shoal::liberty::keep [list $cell]] kept left
+    list [llength $kept] [lrange [lindex $left 0] 0 2] [string match "*sg13g2_test_1/A rise driven by sg13g2_test_1 at 10 ps +3.20%*" [lindex $left 0 3]]
+} -result {0 {sg13g2_test_1 * *} 1}
+
+# Build the stage decks
+
+test pinload-deck-1 {a lumped stage deck loads out with the capacitor and measures delay, slew and settle by the driven edge} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    set d [::shoal::pinload::deck $ctx [lindex [dict get $ctx cellspec arcs] 0] 80 [list lumped 2.5]]
+    list [regexp -line {^cload out 0 2.5e-15$} $d] [regexp -line {^xdriver out in vdd 0 sg13g2_inv_1$} $d] \
+        [lsort [::shoal::pool::measures $d]] [string first "\{\{" $d]
+} -result {1 1 {delay_fall delay_rise settle_fall settle_rise slew_fall slew_rise} -1}
+
+test pinload-deck-2 {a receiver stage deck drives the receiver's A from out and loads it with one copy of itself} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    set d [::shoal::pinload::deck $ctx [lindex [dict get $ctx cellspec arcs] 0] 80 [list receiver $ctx A]]
+    list [regexp -line {^xreceiver next out vdd 0 sg13g2_inv_1$} $d] [regexp -line {^xcopy last next vdd 0 sg13g2_inv_1$} $d] \
+        [regexp -line {^cload} $d]
+} -result {1 1 0}
+
+test pinload-deck-3 {a lumped load of 0, a word, and a load of another kind are errors} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    set arc [lindex [dict get $ctx cellspec arcs] 0]
+    list [catch {::shoal::pinload::deck $ctx $arc 80 {lumped 0}}] [catch {::shoal::pinload::deck $ctx $arc 80 {lumped x}}] \
+        [catch {::shoal::pinload::deck $ctx $arc 80 {resistor 5}}]
+} -result {1 1 1}
+
+test pinload-delays-1 {a missing measure and an unsettled output are errors naming the stage} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    set good {delay_rise 4e-11 slew_rise 3e-11 settle_rise 1.2 delay_fall 4e-11 slew_fall 3e-11 settle_fall 0}
+    list [dict get [::shoal::pinload::delays $ctx $good stage] rise] \
+        [catch {::shoal::pinload::delays $ctx [dict remove $good delay_fall] "inv_1/A stage"} m1] $m1 \
+        [catch {::shoal::pinload::delays $ctx [dict replace $good settle_rise 1.1] "inv_1/A stage"}]
+} -result {40.0 1 {inv_1/A stage: no measure delay_fall} 1}
+
+test pinload-missing-crossing-1 {a run whose receiver never crosses is an error naming cell, pin and edge} -body {
+    ::shoal::test::pinload::with ::shoal::char::simulate {jobs label} {
+        error "ngspice: delay_fall failed!"
+    } {
+        catch {::shoal::pinload::fit [::shoal::test::pinload::ctx] A} message
+    }
+    set message
+} -match glob -result {sg13g2_inv_1/A delay-matched fit: ngspice: delay_fall failed!}
+
+# Fit inv_1/A with ngspice and check the written value
+
+test pinload-fit-1 {inv_1/A at typ: the fit lies between 2 and 3.5 fF on each edge, below the charge over swing, and rise above fall} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch fit] -workers 2]
+} -body {
+    set f [::shoal::pinload::fit [::shoal::test::pinload::ctx] A]
+    puts "pinload-fit-1: rise [format %.4f [dict get $f rise]] fF, fall [format %.4f [dict get $f fall]] fF"
+    list [expr {[dict get $f rise] > 2 && [dict get $f rise] < 3.5}] \
+        [expr {[dict get $f fall] > 2 && [dict get $f fall] < 3.5}] \
+        [expr {[dict get $f rise] > [dict get $f fall]}] [dict get $f driver] [dict get $f slew_ps]
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {1 1 1 sg13g2_inv_1 80}
+
+# The written value goes through the Liberty writer and reader, so that a swap of rise
+# and fall on its way out fails here.
+test pinload-refit-1 {inv_1/A at typ: the rise and fall capacitance written to Liberty are each within 1% of a fresh fit} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch refit] -workers 2]
+} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    set f [::shoal::pinload::fit $ctx A]
+    set cell [dict create cell sg13g2_inv_1 area 1 outputs [dict create Y {function "!A" max_capacitance 300}] \
+        arcs {} inputs [dict create A [dict create rise [dict get $f rise] fall [dict get $f fall] max_transition 960]]]
+    set text [::shoal::liberty::text shoal_test $ctx [list $cell] {}]
+    set written [dict get [::shoal::liberty::pincaps $text written] sg13g2_inv_1/A]
+    set fresh [dict create]
+    foreach edge {rise fall} {
+        dict set fresh $edge [dict get [::shoal::pinload::refit $ctx A $edge] value]
+    }
+    set rows [::shoal::pinload::judge_refit sg13g2_inv_1/A $written $fresh 1]
+    foreach r $rows {
+        puts "pinload-refit-1: [dict get $r edge] written [format %.4f [dict get $r written_ff]] fresh\
+            [format %.4f [dict get $r fresh_ff]] fF, [format %+.3f [dict get $r error_pct]]%"
+    }
+    lmap r $rows {dict get $r pass}
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {1 1}
+
+test pinload-refit-steps-1 {a fresh fit that needs more steps than the limit is an error, never a value} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch steps] -workers 2]
+    set saved $::shoal::pinload::max_steps
+    set ::shoal::pinload::max_steps 1
+} -body {
+    ::shoal::pinload::refit [::shoal::test::pinload::ctx] A rise
+} -cleanup {
+    set ::shoal::pinload::max_steps $saved
+    set ::shoal::char::pool_opts {}
+} -returnCodes error -match glob -result {sg13g2_inv_1/A rise fresh fit: no load within*after 1 steps}
+
+cleanupTests
