@@ -7,13 +7,15 @@ The table below gives you each finding of the SHOAL design review (DR-1 to DR-15
 capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment, T-1 to T-7 of
 round 5 on the solver's box and step 5), the four cases of the project's second review of the
 plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and the repairs
-from the second review of the solver and the joint corners (Repair 1 to 6), each beside the
+from the second review of the solver and the joint corners (Repair 1 to 6), and what the
+project's own timed-path gate found when it was added (Gate 1), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
 the design review, the SHOAL architecture and the project's code, tests, sign-off
 configuration and pending list, not the logs of any run, and nothing new was simulated for it,
 except the figures of T-6, Repair 5 and Repair 6, which come from ``bin/shoal solver``, a run
 of ``bin/shoal corners -layers Metal2 -samples ci`` recomputed with the plain variance, and
-``tests/corner.test`` as run. Severity follows the consequence: high
+``tests/corner.test`` as run, and those of Gate 1, which come from ``bin/shoal check`` on the
+typ_1p20V_25C Liberty before and after the change of input edge. Severity follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
 
@@ -193,7 +195,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - medium
      - ``differs = {capacitance = ...}`` under ``[models]`` in ``signoff/shoal.toml`` with its
        reason; clamping to the 1.35 floor was rejected as a value chosen to suit the judge
-     - ``plan:part:pincap_delay_matched``
+     - ``signoff run`` (its arcs note says capacitance was not compared), ``bin/shoal check``
+       in ``.ci/run``
    * - P-2 the definition was ill-posed and its check too weak
      - A 3% stage-delay window accepts 2.28 to 2.88 fF for inv_1 and cannot see a rise/fall
        swap (0.8%) or a doubled dfrbp_1/D behind buf_8 (1.4%)
@@ -201,18 +204,35 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - Per pin, edge and PVT, fitted with the cell's own output as driver at the middle slew;
        a fresh fit within 1% with a planted rise/fall swap; 3% stage delay at unseen slews and
        drivers
-     - ``plan:part:pincap_delay_matched``
+     - ``pinload-refit-1`` with the ``[[fault]]`` pincap_swap, ``pinload-refit-judge-1`` to
+       ``-3``, ``pinload-stage-judge-1``, ``pinload-range-1`` to ``-4``, ``bin/shoal check``
+       in ``.ci/run``; a21oi_1 as a check driver stands in ``plan:part:pincap_a21oi_1_driver``
    * - P-3 the timed path on mux2_1/S
      - OpenSTA reports the slower sense of S, 24 to 31% from the other, while the ngspice
        chain holds one state: a 10% miss
      - medium
      - ``set_case_analysis`` on side pins and an assertion on the arc used
-     - ``plan:part:pincap_delay_matched``
+     - ``tests/paths.test`` (the arc assertion and the side pins as ports with their levels);
+       mux2_1 itself stands in ``plan:cell:sg13g2_mux2_1``
    * - P-4 a mixed chain that misses names no cell
      - A miss on a chain of several cell types points at none of them
      - low
      - One cell type per chain; a mixed chain's miss lists every cell
-     - ``plan:part:pincap_delay_matched``
+     - ``tests/paths.test`` for one type per chain; the mixed chains of the net set stand in
+       ``plan:part:mixed_chains``
+   * - Gate 1 the timed-path gate found ramp-made tables fast
+     - Six inv_1 at typ, 80 ps input, 8 fF at the end: with delay-matched pin capacitance and
+       tables made with a straight ramp, OpenSTA gave 172.35 ps against ngspice's 192.69 ps on
+       the rising input, -10.55%. A real edge of the same 20% to 80% slew has a long tail above
+       80%, so each later stage of the chain is slower than the ramp-made table says (stage 3:
+       21.53 ps in OpenSTA against 26.50 ps in an ngspice run of the same chain deck with a
+       measure at each node)
+     - high
+     - Every table and fit is made with the measured edge of an inv_1 chain
+       (``specs/waveform.spec``, made by ``bin/shoal waveform``), declared to signoff as
+       ``models.waveform`` and written to the Liberty as ``normalized_driver_waveform``; the
+       same chain then gives +1.87% (``reports/checks.md``)
+     - ``bin/shoal check`` in ``.ci/run``, ``tests/waveform.test``, ``char-edges-2``
    * - X-1 the alignment window missed the worst skew
      - A window tied to the victim's input edge and slews put the worst on its edge in 22 of 32
        delta figures; on 1000 um Metal2 the aggressor must switch 70 to 140 ps early

@@ -254,4 +254,46 @@ shoal: -sigma_m 'wide' is not a positive length in um
 shoal sensitivity: -report PLAIN/corners.md can't be written
 0"
 
+test cli-check-1 {shoal check: an unknown PVT, an empty -pvt, a PVT whose Liberty is missing and a report under a plain file stop before any run, exit 1} -body {
+    set dir [::shoal::test::scratch check_bad]
+    ::shoal::test::write [file join $dir plain] ""
+    set out {}
+    foreach arguments [list {-pvt typ_1p20V_26C} {-pvt {}} {-pvt slow_1p08V_125C} \
+                           [list -report [file join $dir plain checks.md]]] {
+        lassign [::shoal::test::shoal check -dir $dir {*}$arguments] status output
+        lappend out $status [regsub -all {/\S+/(plain|liberty)} [lindex [split $output \n] 0] {\1}] [string match "*pool:*" $output]
+    }
+    join $out \n
+} -result "1
+shoal check: -pvt holds 'typ_1p20V_26C', not a PVT of specs/corners.spec (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, slow_1p08V_150C)
+0
+1
+shoal check: -pvt is empty; give one or more of typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, slow_1p08V_150C
+0
+1
+shoal check: liberty/shoal_slow_1p08V_125C.lib is missing
+0
+1
+shoal check: -report plain/checks.md can't be written
+0"
+
+test cli-check-2 {shoal check on a folder with no Liberty, and on a Liberty holding a cell the specs lack, is an error naming it} -body {
+    set dir [::shoal::test::scratch check_cell]
+    lassign [::shoal::test::shoal check -dir $dir -liberty $dir -report [file join $dir c.md]] s1 o1
+    set text [::shoal::test::read [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]]
+    ::shoal::test::write [file join $dir shoal_typ_1p20V_25C.lib] [string map {sg13g2_buf_8 sg13g2_buf_16} $text]
+    lassign [::shoal::test::shoal check -dir $dir -liberty $dir -report [file join $dir c.md]] s2 o2
+    list $s1 [string match "*no Liberty shoal_PVT.lib in * for any PVT of specs/corners.spec*" $o1] \
+        $s2 [string match "*: cell sg13g2_buf_16 is not in specs/cells.spec*" $o2] [file exists [file join $dir c.md]]
+} -result {1 1 1 1 0}
+
+test cli-waveform-1 {shoal waveform with -out under a plain file and with an unknown cell stop before any run, exit 1} -body {
+    set dir [::shoal::test::scratch waveform_bad]
+    ::shoal::test::write [file join $dir plain] ""
+    lassign [::shoal::test::shoal waveform -dir $dir -out [file join $dir plain waveform.spec]] s1 o1
+    lassign [::shoal::test::shoal waveform -dir $dir -cell sg13g2_inv_99 -out [file join $dir w.spec]] s2 o2
+    list $s1 [string match "*-out * can't be written*" $o1] $s2 [string match "*no cell 'sg13g2_inv_99'*" $o2] \
+        [string match "*pool:*" "$o1$o2"]
+} -result {1 1 1 1 0}
+
 cleanupTests

@@ -256,4 +256,181 @@ test liberty-tool-missing-1 {a tool that cannot start is an error, not a pass} -
     ::shoal::test::liberty::tool shoal_no_such_tool_nokit -v
 } -returnCodes error -match glob -result {*couldn't execute*}
 
+# Read input pin capacitances back from a Liberty text
+
+namespace eval ::shoal::test::liberty {
+    variable pincaps_case [::shoal::test::path tests cases liberty_pincaps_ok.lib]
+    variable kit_lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+        sg13g2_stdcell_typ_1p20V_25C.lib]
+}
+
+# Give each pin of pincaps' answer as {cell/pin rise fall max_transition}, values to six
+# digits and - where the pin has none, in order of the pin's name
+proc ::shoal::test::liberty::caps {parsed} {
+    set out {}
+    foreach key [lsort [dict keys $parsed]] {
+        set row [list $key]
+        foreach a {rise fall max_transition} {
+            if {[dict exists $parsed $key $a]} {
+                lappend row [format %.6g [dict get $parsed $key $a]]
+            } else {
+                lappend row -
+            }
+        }
+        lappend out $row
+    }
+    return $out
+}
+
+# Copy the small case text with each old string replaced by its new one. Refuse an old
+# string that occurs other than once, so that a variant changes only what it means to.
+proc ::shoal::test::liberty::variant {args} {
+    variable pincaps_case
+    set text [::shoal::test::read $pincaps_case]
+    foreach {old new} $args {
+        set n [llength [regexp -all -inline -indices -- [regsub -all {[][\\.*+?(){}^$|]} $old {\\&}] $text]]
+        if {$n != 1} {
+            error "liberty_pincaps_ok.lib: '$old' occurs $n times, not once"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+test liberty-pincaps-committed-1 {the committed Liberty: inv_1/A 0.00264508, 0.00257171 pF and 0.96 ns give 2.64508, 2.57171 fF and 960 ps; buf_8/A 0.0069945, 0.00684627 pF and 2 ns give 6.9945, 6.84627 fF and 2000 ps} -body {
+    puts "liberty-pincaps-committed-1: reading $::shoal::test::liberty::committed"
+    ::shoal::test::liberty::caps [::shoal::liberty::pincaps \
+        [::shoal::test::read $::shoal::test::liberty::committed] committed]
+} -result {{sg13g2_buf_8/A 6.9945 6.84627 2000} {sg13g2_inv_1/A 2.64508 2.57171 960}}
+
+test liberty-pincaps-case-1 {the small case in pF and ns: 0.003 pF is 3 fF, 1.44 ns is 1440 ps; B has no max_transition} -body {
+    ::shoal::test::liberty::caps [::shoal::liberty::pincaps [::shoal::test::liberty::variant] case]
+} -result {{sg13g2_test_1/A 3 4 1440} {sg13g2_test_2/A 2.5 2.6 2000} {sg13g2_test_2/B 2.7 2.8 -}}
+
+test liberty-pincaps-unit-ff-1 {capacitive_load_unit (1,ff): the values read as they are, 0.003 fF} -body {
+    ::shoal::test::liberty::caps [::shoal::liberty::pincaps [::shoal::test::liberty::variant \
+        "capacitive_load_unit (1,pf);" "capacitive_load_unit (1,ff);"] case]
+} -result {{sg13g2_test_1/A 0.003 0.004 1440} {sg13g2_test_2/A 0.0025 0.0026 2000} {sg13g2_test_2/B 0.0027 0.0028 -}}
+
+test liberty-pincaps-unit-nf-1 {capacitive_load_unit (1,nf) is an error naming the line} -body {
+    ::shoal::liberty::pincaps [::shoal::test::liberty::variant \
+        "capacitive_load_unit (1,pf);" "capacitive_load_unit (1,nf);"] case
+} -returnCodes error -result {case line 8: 'capacitive_load_unit (1,nf);' is not (1,pf) or (1,ff)}
+
+test liberty-pincaps-time-ps-1 {time_unit "1ps": max_transition reads as it is, 1.44 ps} -body {
+    ::shoal::test::liberty::caps [::shoal::liberty::pincaps [::shoal::test::liberty::variant \
+        {time_unit : "1ns";} {time_unit : "1ps";}] case]
+} -result {{sg13g2_test_1/A 3 4 1.44} {sg13g2_test_2/A 2.5 2.6 2} {sg13g2_test_2/B 2.7 2.8 -}}
+
+test liberty-pincaps-time-us-1 {time_unit "1us" is an error naming the line} -body {
+    ::shoal::liberty::pincaps [::shoal::test::liberty::variant {time_unit : "1ns";} {time_unit : "1us";}] case
+} -returnCodes error -result {case line 6: 'time_unit : "1us";' is not "1ns" or "1ps"}
+
+test liberty-pincaps-no-fall-1 {an input pin without fall_capacitance is an error naming the pin and its line} -body {
+    ::shoal::liberty::pincaps [::shoal::test::liberty::variant "      fall_capacitance : 0.004;\n" {}] case
+} -returnCodes error -result {case line 16: input pin sg13g2_test_1/A has no fall_capacitance}
+
+test liberty-pincaps-not-number-1 {rise_capacitance 0.00x26 is an error naming the pin and the attribute} -body {
+    ::shoal::liberty::pincaps [::shoal::test::liberty::variant \
+        "rise_capacitance : 0.0025;" "rise_capacitance : 0.00x26;"] case
+} -returnCodes error -result {case line 34: sg13g2_test_2/A rise_capacitance is '0.00x26', not a number}
+
+test liberty-pincaps-open-1 {a text whose library group is left open is an error} -body {
+    ::shoal::liberty::pincaps [string range [::shoal::test::liberty::variant] 0 end-2] case
+} -returnCodes error -result {case: the group 'library liberty_pincaps_ok' is not closed}
+
+test liberty-pincaps-stray-1 {a closing brace after the library's is an error naming its line} -body {
+    ::shoal::liberty::pincaps "[::shoal::test::liberty::variant]\}\n" case
+} -returnCodes error -result "case line 46: a '\}' closes no group"
+
+test liberty-pincaps-no-input-1 {a text whose pins are all outputs is an error} -body {
+    ::shoal::liberty::pincaps [string map {{direction : input;} {direction : output;}
+        {direction : "input";} {direction : "output";}} [::shoal::test::liberty::variant]] case
+} -returnCodes error -result {case: no input pin}
+
+test liberty-pincaps-before-unit-1 {capacitive_load_unit after the cells: the first capacitance read is an error naming pin and attribute} -body {
+    ::shoal::liberty::pincaps [::shoal::test::liberty::variant "  capacitive_load_unit (1,pf);\n" {} \
+        "    \}\n  \}\n\}\n" "    \}\n  \}\n  capacitive_load_unit (1,pf);\n\}\n"] case
+} -returnCodes error -result {case line 18: sg13g2_test_1/A rise_capacitance comes before the library's unit}
+
+test liberty-pincaps-twice-1 {pin A of sg13g2_test_1 written twice is an error naming it} -body {
+    ::shoal::liberty::pincaps [::shoal::test::liberty::variant "      max_transition : 1.44;\n    \}\n" \
+        "      max_transition : 1.44;\n    \}\n    pin (A) \{\n      direction : input;\n    \}\n"] case
+} -returnCodes error -result {case line 23: pin sg13g2_test_1/A is written twice}
+
+test liberty-pincaps-outputs-1 {output pins are not listed: the case's two pins Y and the committed Liberty's Y and X} -body {
+    set case [::shoal::liberty::pincaps [::shoal::test::liberty::variant] case]
+    set committed [::shoal::liberty::pincaps [::shoal::test::read $::shoal::test::liberty::committed] committed]
+    list [lsort [dict keys $case]] [lsort [dict keys $committed]]
+} -result {{sg13g2_test_1/A sg13g2_test_2/A sg13g2_test_2/B} {sg13g2_buf_8/A sg13g2_inv_1/A}}
+
+test liberty-pincaps-kit-1 {the kit's typ_1p20V_25C Liberty: 199 input pins in cell groups; inv_1/A 0.0029192, 0.00281571 pF and 2.5074 ns give 2.9192, 2.81571 fF and 2507.4 ps} -body {
+    puts "liberty-pincaps-kit-1: reading $::shoal::test::liberty::kit_lib"
+    set parsed [::shoal::liberty::pincaps [::shoal::test::read $::shoal::test::liberty::kit_lib] kit]
+    list [dict size $parsed] [lsearch -inline -index 0 [::shoal::test::liberty::caps $parsed] sg13g2_inv_1/A]
+} -result {199 {sg13g2_inv_1/A 2.9192 2.81571 2507.4}}
+
+# Check the driver waveform the tables were made with
+
+namespace eval ::shoal::test::liberty {
+    # A second cell whose grid holds slews {5 15 40} ps, below and above the first's {10 20}
+    variable wide [dict merge $cell [dict create cell sg13g2_test_3 \
+        arcs [list [dict merge $arc {index_1 {5 15 40} index_2 {1 4}
+            cell_rise {{1 2} {3 4} {5 6}} cell_fall {{1 2} {3 4} {5 6}}
+            rise_transition {{1 2} {3 4} {5 6}} fall_transition {{1 2} {3 4} {5 6}}}]]]]
+}
+
+test liberty-driver-waveform-1 {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}, 20/80 rise, derate 0.6: slews 5 and 40 ps scale by 3 and 24 ps, times 0 3 6 12 ps and 0 24 48 96 ps, in ns} -body {
+    set ctx [dict merge $::shoal::test::liberty::ctx {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}}]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell $::shoal::test::liberty::wide] {}]
+    ::shoal::test::liberty::group $t normalized_driver_waveform
+} -result {{0.005, 0.04} {0, 0.2, 0.8, 1} {0, 0.003, 0.006, 0.012} {0, 0.024, 0.048, 0.096}}
+
+test liberty-driver-waveform-2 {each values row is char::shape's rise times at its slew, ps to ns (committed waveform, kit thresholds, slews 5 and 40 ps)} -body {
+    set ctx [::shoal::char::context typ_1p20V_25C sg13g2_inv_1]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell $::shoal::test::liberty::wide] {}]
+    set rows [lrange [::shoal::test::liberty::group $t normalized_driver_waveform] 2 end]
+    set out {}
+    foreach slew {5 40} row $rows {
+        set want {}
+        foreach p [::shoal::char::shape $ctx $slew rise] {
+            lappend want [lindex $p 0]
+        }
+        set got {}
+        foreach v [split $row ,] {
+            lappend got [expr {[string trim $v] * 1e3}]
+        }
+        set r [llength $got]
+        foreach g $got w $want {
+            # The text holds six significant digits
+            if {abs($g - $w) > 1e-5 * max(abs($w), 1e-3)} {
+                set r "$g ps against $w ps"
+                break
+            }
+        }
+        lappend out $r
+    }
+    set out
+} -result {15 15}
+
+test liberty-driver-waveform-template-1 {driver_waveform_template has the group's index_1 and index_2 and the Liberty variables} -body {
+    set ctx [dict merge $::shoal::test::liberty::ctx {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}}]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell $::shoal::test::liberty::wide] {}]
+    regexp {lu_table_template \(driver_waveform_template\) \{\s*variable_1 : input_net_transition;\s*variable_2 : normalized_voltage;\s*index_1 \("0.005, 0.04"\);\s*index_2 \("0, 0.2, 0.8, 1"\);\s*\}} $t
+} -result 1
+
+test liberty-driver-waveform-ramp-1 {a context without a waveform: two shares 0 and 1, the full swing 20/80 over derate 0.6 equal to the slew (5 ps, 40 ps)} -body {
+    set t [::shoal::liberty::text shoal_test $::shoal::test::liberty::ctx \
+        [list $::shoal::test::liberty::cell $::shoal::test::liberty::wide] {}]
+    ::shoal::test::liberty::group $t normalized_driver_waveform
+} -result {{0.005, 0.04} {0, 1} {0, 0.005} {0, 0.04}}
+
+test liberty-driver-waveform-sta-1 {OpenSTA reads a text with the driver waveform with no warning} -body {
+    set ctx [dict merge $::shoal::test::liberty::ctx {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}}]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell $::shoal::test::liberty::wide] {}]
+    set lib [::shoal::test::write [file join [::shoal::test::scratch waveform] shoal_test.lib] $t]
+    set r [::shoal::test::liberty::sta $lib]
+    list [dict get $r problems] [dict get $r cells]
+} -result {{} {sg13g2_test_1 sg13g2_test_3}}
+
 cleanupTests

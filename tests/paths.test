@@ -1,0 +1,419 @@
+# Timed-path tests
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require shoal
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+# Send progress lines to stdout, since tcltest counts output on stderr as an error
+set ::shoal::pool::progress stdout
+proc tcltest::cleanupTestsHook {} {
+    set ::shoal::char::pool_opts {}
+    set ::shoal::paths::sta sta
+    ::shoal::test::cleanup
+}
+
+# paths_inv_1_chain.log is what OpenSTA 3.1.0 printed for the run.tcl that sta_delays
+# writes for the sg13g2_inv_1 chain at typ_1p20V_25C (6 stages, 80 ps, 8 fF), run as
+# sta -no_init -no_splash -exit run.tcl against liberty/shoal_typ_1p20V_25C.lib.
+namespace eval ::shoal::test::paths {
+    variable report [::shoal::test::path tests cases paths_inv_1_chain.log]
+    variable liberty [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]
+    variable ctx {}
+    variable rows {}
+}
+
+proc ::shoal::test::paths::ctx {} {
+    variable ctx
+    if {$ctx eq {}} {
+        set ctx [::shoal::char::context typ_1p20V_25C sg13g2_inv_1]
+    }
+    return $ctx
+}
+
+proc ::shoal::test::paths::inv_chain {} {
+    return [::shoal::paths::chain [ctx] {A Y negative_unate {}}]
+}
+
+# A made-up cell context: what chain and netlist read
+proc ::shoal::test::paths::madectx {cell ports {stages 6}} {
+    return [dict create cell $cell ports $ports slews_ps {10 20 40 80 160} \
+        grid [dict create chain [dict create stages $stages load_ff 8 settle_ps 1000]]]
+}
+
+# One input edge's section of the captured OpenSTA log
+proc ::shoal::test::paths::section {edge} {
+    variable report
+    set next [dict get {rise fall fall end} $edge]
+    if {![regexp "shoal path $edge\n(.*?)shoal path $next" [::shoal::test::read $report] - text]} {
+        error "$report: no $edge section"
+    }
+    return $text
+}
+
+proc ::shoal::test::paths::captured {edge} {
+    return [::shoal::paths::report_path [section $edge] "captured $edge"]
+}
+
+# Check a path whose points were edited
+proc ::shoal::test::paths::check_points {points} {
+    ::shoal::paths::check_arcs [inv_chain] rise [dict create points $points arrival 199.54]
+}
+
+# A stand-in for OpenSTA: a shell script in a scratch folder
+proc ::shoal::test::paths::fake_sta {label body} {
+    set path [file join [::shoal::test::scratch $label] sta]
+    ::shoal::test::write $path "#!/bin/sh\n$body\n"
+    file attributes $path -permissions 0755
+    return $path
+}
+
+# Run sta_delays on the inv_1 chain with another program as OpenSTA
+proc ::shoal::test::paths::sta_with {program} {
+    variable liberty
+    set saved $::shoal::paths::sta
+    set ::shoal::paths::sta $program
+    try {
+        return [::shoal::paths::sta_delays [ctx] [inv_chain] $liberty [::shoal::test::scratch sta_run]]
+    } finally {
+        set ::shoal::paths::sta $saved
+    }
+}
+
+# Time the inv_1 chain with ngspice and OpenSTA once for the tests that read it
+proc ::shoal::test::paths::real_rows {} {
+    variable rows
+    variable liberty
+    if {$rows eq {}} {
+        puts stdout "paths: timing the sg13g2_inv_1 chain at typ_1p20V_25C"
+        set rows [::shoal::paths::cell typ_1p20V_25C sg13g2_inv_1 $liberty [::shoal::test::scratch cell]]
+        foreach row $rows {
+            puts stdout [format "paths: %s %s: OpenSTA %.2f ps, ngspice %.2f ps, error %+.2f%%" \
+                [dict get $row chain] [dict get $row edge] [dict get $row sta_ps] \
+                [dict get $row spice_ps] [dict get $row error_pct]]
+        }
+    }
+    return $rows
+}
+
+# Parse OpenSTA's report
+
+test paths-report-path-1 {captured inv_1 chain, rise input: arrival 199.54 ps and the 14 points as in the text} -body {
+    set p [::shoal::test::paths::captured rise]
+    list [dict get $p arrival] [dict get $p points]
+} -result {199.54 {{in rise 0.00 in} {x1/A rise 0.00 sg13g2_inv_1} {x1/Y fall 44.20 sg13g2_inv_1}\
+{x2/A fall 44.20 sg13g2_inv_1} {x2/Y rise 75.62 sg13g2_inv_1} {x3/A rise 75.62 sg13g2_inv_1}\
+{x3/Y fall 102.55 sg13g2_inv_1} {x4/A fall 102.55 sg13g2_inv_1} {x4/Y rise 129.69 sg13g2_inv_1}\
+{x5/A rise 129.69 sg13g2_inv_1} {x5/Y fall 155.71 sg13g2_inv_1} {x6/A fall 155.71 sg13g2_inv_1}\
+{x6/Y rise 199.54 sg13g2_inv_1} {out rise 199.54 out}}}
+
+test paths-report-path-2 {captured inv_1 chain, fall input: arrival 199.56 ps, first point in fall, last out fall} -body {
+    set p [::shoal::test::paths::captured fall]
+    list [dict get $p arrival] [llength [dict get $p points]] [lindex [dict get $p points] 0] \
+        [lindex [dict get $p points] end]
+} -result {199.56 14 {in fall 0.00 in} {out fall 199.56 out}}
+
+test paths-report-path-garbled-1 {a line cut short between the rule and the arrival is an error quoting it} -body {
+    set text [string map {"  26.93  102.55 v x3/Y (sg13g2_inv_1)" "  26.93  102.5"} \
+        [::shoal::test::paths::section rise]]
+    ::shoal::paths::report_path $text "captured rise"
+} -returnCodes error -result {captured rise: OpenSTA's report line '26.93  102.5' is not a path point}
+
+test paths-report-path-no-arrival-1 {a report cut after its last point, with no data arrival time, is an error} -body {
+    set text [::shoal::test::paths::section rise]
+    set text [string range $text 0 [string first "   0.00  199.54 ^ out (out)" $text]+27]
+    ::shoal::paths::report_path $text "captured rise"
+} -returnCodes error -match glob -result {captured rise: OpenSTA's report *}
+
+test paths-report-path-no-arrival-2 {a whole report with its data arrival time line taken out is an error} -body {
+    set text [string map {"         199.54   data arrival time\n" ""} [::shoal::test::paths::section rise]]
+    ::shoal::paths::report_path $text "captured rise"
+} -returnCodes error -match glob -result {captured rise: OpenSTA's report *}
+
+test paths-report-path-empty-1 {an empty report is an error} -body {
+    ::shoal::paths::report_path "" "captured rise"
+} -returnCodes error -result {captured rise: OpenSTA's report has no data arrival time}
+
+# Check the reported arcs
+
+test paths-check-arcs-1 {the captured rise path of the inv_1 chain is the intended one} -body {
+    ::shoal::paths::check_arcs [::shoal::test::paths::inv_chain] rise [::shoal::test::paths::captured rise]
+} -result {}
+
+test paths-check-arcs-pin-1 {a path through x3/B instead of x3/A is an error naming the chain} -body {
+    set points [dict get [::shoal::test::paths::captured rise] points]
+    lset points 5 0 x3/B
+    ::shoal::test::paths::check_points $points
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y rise: OpenSTA's path reaches 'x3/B rise' where the intended arc A -> Y of sg13g2_inv_1 gives 'x3/A rise'}
+
+test paths-check-arcs-edge-1 {a path with x4/Y falling where it rises is an error naming the chain} -body {
+    set points [dict get [::shoal::test::paths::captured rise] points]
+    lset points 8 1 fall
+    ::shoal::test::paths::check_points $points
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y rise: OpenSTA's path reaches 'x4/Y fall' where the intended arc A -> Y of sg13g2_inv_1 gives 'x4/Y rise'}
+
+test paths-check-arcs-kind-1 {a path through x3/Y of sg13g2_buf_1 is an error naming the chain and the other cell} -body {
+    set points [dict get [::shoal::test::paths::captured rise] points]
+    lset points 6 3 sg13g2_buf_1
+    ::shoal::test::paths::check_points $points
+} -returnCodes error -match glob -result {chain_sg13g2_inv_1_A_Y *: OpenSTA's path runs through x3/Y of sg13g2_buf_1, not of sg13g2_inv_1}
+
+test paths-check-arcs-short-1 {a path one point short (no out) is an error naming the chain} -body {
+    set points [lrange [dict get [::shoal::test::paths::captured rise] points] 0 end-1]
+    ::shoal::test::paths::check_points $points
+} -returnCodes error -match glob -result {chain_sg13g2_inv_1_A_Y rise: OpenSTA's path reaches '' where*gives 'out rise'}
+
+test paths-check-arcs-swapped-1 {the fall input's path checked as the rise input's is an error (a swapped edge)} -body {
+    ::shoal::paths::check_arcs [::shoal::test::paths::inv_chain] rise [::shoal::test::paths::captured fall]
+} -returnCodes error -match glob -result {chain_sg13g2_inv_1_A_Y rise: OpenSTA's path reaches 'in fall' where*gives 'in rise'}
+
+test paths-check-arcs-odd-1 {7 negative_unate stages: the intended path of the rise input passes} -body {
+    set chain [::shoal::paths::chain [::shoal::test::paths::madectx sg13g2_inv_1 {Y A VDD VSS} 7] \
+        {A Y negative_unate {}}]
+    set points {}
+    foreach p [::shoal::paths::intended $chain rise] {
+        lassign $p pin edge
+        lappend points [list $pin $edge 0.00 [expr {[string match */* $pin] ? "sg13g2_inv_1" : $pin}]]
+    }
+    ::shoal::paths::check_arcs $chain rise [dict create points $points arrival 230.0]
+} -result {}
+
+# Work out the intended edges
+
+test paths-intended-1 {6 negative_unate stages from rise: the edges turn at each output and end on rise} -body {
+    ::shoal::paths::intended [::shoal::test::paths::inv_chain] rise
+} -result {{in rise} {x1/A rise} {x1/Y fall} {x2/A fall} {x2/Y rise} {x3/A rise} {x3/Y fall}\
+{x4/A fall} {x4/Y rise} {x5/A rise} {x5/Y fall} {x6/A fall} {x6/Y rise} {out rise}}
+
+test paths-intended-2 {6 positive_unate stages from fall: every point falls} -body {
+    set chain [::shoal::paths::chain [::shoal::test::paths::madectx sg13g2_test_buf {X A VDD VSS}] \
+        {A X positive_unate {}}]
+    set points [::shoal::paths::intended $chain fall]
+    list [llength $points] [lsort -unique [lmap p $points {lindex $p 1}]] [lindex $points 2] [lindex $points end]
+} -result {14 fall {x1/X fall} {out fall}}
+
+# Compare, judge and pick the worst
+
+namespace eval ::shoal::test::paths {
+    variable hand_chain {name chain_sg13g2_inv_1_A_Y cell sg13g2_inv_1 related A pin Y}
+}
+
+proc ::shoal::test::paths::row {chain edge error} {
+    return [dict create chain $chain cell sg13g2_inv_1 arc {A -> Y} edge $edge \
+        sta_ps 100 spice_ps 100 error_pct $error]
+}
+
+test paths-compare-1 {OpenSTA 230 and 170 ps against ngspice 200 ps, whole numbers: errors +15% and -15% (hand)} -body {
+    set rows [::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230 fall 170} {rise 200 fall 200}]
+    list [llength $rows] [::shoal::test::same_numbers [lindex $rows 0] \
+        {chain chain_sg13g2_inv_1_A_Y cell sg13g2_inv_1 arc {A -> Y} edge rise sta_ps 230 spice_ps 200 error_pct 15}] \
+        [dict get [lindex $rows 1] edge] [::shoal::test::near [dict get [lindex $rows 1] error_pct] -15 1e-12]
+} -result {2 1 fall 1}
+
+test paths-compare-2 {OpenSTA 199.54 ps against ngspice 195.8747 ps: 3.6653 / 1.958747 = +1.8712% (hand)} -body {
+    set rows [::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 199.54 fall 199.56} \
+        {rise 195.8747 fall 199.56}]
+    list [::shoal::test::near [dict get [lindex $rows 0] error_pct] 1.87125 1e-5] \
+        [dict get [lindex $rows 1] error_pct]
+} -result {1 0.0}
+
+test paths-compare-missing-1 {an OpenSTA result with no fall edge is an error naming the chain and edge} -body {
+    ::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230} {rise 200 fall 200}
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y fall: no delay to compare}
+
+test paths-compare-missing-2 {an ngspice result with no rise edge is an error} -body {
+    ::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230 fall 170} {fall 200}
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y rise: no delay to compare}
+
+test paths-compare-spice-1 {an ngspice delay of 0 ps, or -5 ps, is an error} -body {
+    list [catch {::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230 fall 170} {rise 0 fall 200}} m1] $m1 \
+        [catch {::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230 fall 170} {rise 200 fall -5}} m2] $m2
+} -result {1 {chain_sg13g2_inv_1_A_Y rise: ngspice's delay 0 ps is not positive} 1 {chain_sg13g2_inv_1_A_Y fall: ngspice's delay -5 ps is not positive}}
+
+test paths-judge-1 {limit 10: +10.01% fails, +9.99% passes, -10.01% fails by its size, -9.99% passes} -body {
+    set rows [lmap e {10.01 9.99 -10.01 -9.99} {::shoal::test::paths::row c rise $e}]
+    lmap row [::shoal::paths::judge $rows 10] {dict get $row pass}
+} -result {0 1 0 1}
+
+test paths-judge-nan-1 {an error of NaN is an error naming the row} -body {
+    ::shoal::paths::judge [list [::shoal::test::paths::row chain_sg13g2_inv_1_A_Y fall NaN]] 10
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y fall: error 'NaN' is not a number}
+
+test paths-judge-text-1 {an error of text is an error naming the row} -body {
+    ::shoal::paths::judge [list [::shoal::test::paths::row chain_sg13g2_inv_1_A_Y rise 1.2%]] 10
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y rise: error '1.2%' is not a number}
+
+test paths-worst-1 {errors 3, 9.5 and 10 in both orders: the 10% row is the worst (numbers, not text)} -body {
+    set rows [list [::shoal::test::paths::row a rise 3] [::shoal::test::paths::row b rise 9.5] \
+        [::shoal::test::paths::row c fall 10]]
+    list [dict get [::shoal::paths::worst $rows] chain] [dict get [::shoal::paths::worst [lreverse $rows]] chain]
+} -result {c c}
+
+test paths-worst-2 {-6% beats +5% in both orders: the size counts, not the sign} -body {
+    set rows [list [::shoal::test::paths::row a rise 5] [::shoal::test::paths::row b fall -6]]
+    list [dict get [::shoal::paths::worst $rows] error_pct] [dict get [::shoal::paths::worst [lreverse $rows]] error_pct]
+} -result {-6 -6}
+
+test paths-worst-empty-1 {no rows is an error} -body {
+    ::shoal::paths::worst {}
+} -returnCodes error -result {no timed path to judge}
+
+# Build a chain from the specs
+
+test paths-chain-1 {inv_1 at typ: name, 6 stages, 8 fF, the middle slew 80 ps, and 6 inverting stages give positive_unate} -body {
+    set chain [::shoal::test::paths::inv_chain]
+    lmap key {name stages load_ff settle_ps slew_ps sense total} {dict get $chain $key}
+} -result {chain_sg13g2_inv_1_A_Y 6 8 1000 80 negative_unate positive_unate}
+
+test paths-chain-2 {7 inverting stages give negative_unate; 6 or 7 positive_unate stages give positive_unate} -body {
+    set out {}
+    foreach {stages sense} {7 negative_unate 6 positive_unate 7 positive_unate} {
+        set ctx [::shoal::test::paths::madectx sg13g2_inv_1 {Y A VDD VSS} $stages]
+        lappend out [dict get [::shoal::paths::chain $ctx [list A Y $sense {}]] total]
+    }
+    set out
+} -result {negative_unate positive_unate positive_unate}
+
+test paths-chain-stages-1 {5 stages in the spec is an error naming the key} -body {
+    set ctx [::shoal::test::paths::ctx]
+    dict set ctx grid chain stages 5
+    ::shoal::paths::chain $ctx {A Y negative_unate {}}
+} -returnCodes error -result {specs/char.spec: key 'cells/sg13g2_inv_1/chain/stages' is '5', not a whole number of at least 6}
+
+test paths-chain-non-unate-1 {a non_unate arc is an error naming the cell and arc} -body {
+    ::shoal::paths::chain [::shoal::test::paths::madectx sg13g2_test_xor2 {X A B VDD VSS}] {A X non_unate {B 0}}
+} -returnCodes error -result {specs/cells.spec: sg13g2_test_xor2 arc A -> X is non_unate; a chain needs a unate arc}
+
+# Write the Verilog
+
+test paths-netlist-1 {inv_1 chain: ports in and out, wires n1..n5, instances x1..x6, no cases} -body {
+    ::shoal::paths::netlist [::shoal::test::paths::ctx] [::shoal::test::paths::inv_chain]
+} -result {{// chain_sg13g2_inv_1_A_Y: generated by SHOAL's timed-path check; do not edit
+module chain_sg13g2_inv_1_A_Y (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5;
+  sg13g2_inv_1 x1 (.Y(n1), .A(in));
+  sg13g2_inv_1 x2 (.Y(n2), .A(n1));
+  sg13g2_inv_1 x3 (.Y(n3), .A(n2));
+  sg13g2_inv_1 x4 (.Y(n4), .A(n3));
+  sg13g2_inv_1 x5 (.Y(n5), .A(n4));
+  sg13g2_inv_1 x6 (.Y(out), .A(n5));
+endmodule
+} {}}
+
+test paths-netlist-side-1 {made-up two-input cell, A -> Y with B at 1: B is port side_B on every stage and a case at 1} -body {
+    set ctx [::shoal::test::paths::madectx sg13g2_test_2 {Y A B VDD VSS}]
+    lassign [::shoal::paths::netlist $ctx [::shoal::paths::chain $ctx {A Y negative_unate {B 1}}]] verilog cases
+    set lines [split $verilog \n]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 5] [lindex $lines 10] \
+        [llength [lsearch -all $lines "*.B(side_B))*"]] $cases
+} -result {{module chain_sg13g2_test_2_A_Y (in, out, side_B);} {  input in, side_B;} {  sg13g2_test_2 x1 (.Y(n1), .A(in), .B(side_B));} {  sg13g2_test_2 x6 (.Y(out), .A(n5), .B(side_B));} 6 {side_B 1}}
+
+# Read ngspice's measures
+
+test paths-spice-delays-1 {measures in seconds give ps; outputs 1.67% off their rails (limit 2%) are accepted} -body {
+    ::shoal::test::same_numbers [::shoal::paths::spice_delays [::shoal::test::paths::ctx] \
+        [::shoal::test::paths::inv_chain] {delay_rise 2e-10 settle_rise 1.18 delay_fall 2.1e-10 settle_fall 0.02}] \
+        {rise 200 fall 210}
+} -result 1
+
+test paths-spice-delays-missing-1 {no settle_fall measure is an error naming the chain and measure} -body {
+    ::shoal::paths::spice_delays [::shoal::test::paths::ctx] [::shoal::test::paths::inv_chain] \
+        {delay_rise 2e-10 settle_rise 1.2 delay_fall 2.1e-10}
+} -returnCodes error -result {chain_sg13g2_inv_1_A_Y: no measure settle_fall}
+
+test paths-spice-delays-settle-1 {after the rise edge, out at 1.17 V (2.5% below 1.2 V, limit 2%) is an error naming the chain} -body {
+    ::shoal::paths::spice_delays [::shoal::test::paths::ctx] [::shoal::test::paths::inv_chain] \
+        {delay_rise 2e-10 settle_rise 1.17 delay_fall 2.1e-10 settle_fall 0}
+} -returnCodes error -match glob -result {chain_sg13g2_inv_1_A_Y: output at 1.17 V after the input's rise edge, not within 2% of 1.2* V*}
+
+test paths-spice-delays-settle-2 {after the fall edge, out at 0.03 V (2.5% above 0 V) is an error naming the chain} -body {
+    ::shoal::paths::spice_delays [::shoal::test::paths::ctx] [::shoal::test::paths::inv_chain] \
+        {delay_rise 2e-10 settle_rise 1.2 delay_fall 2.1e-10 settle_fall 0.03}
+} -returnCodes error -match glob -result {chain_sg13g2_inv_1_A_Y: output at 0.03 V after the input's fall edge, not within 2% of 0.0 V*}
+
+# Fail when ngspice fails
+
+test paths-cell-ngspice-error-1 {a chain whose ngspice batch fails makes paths::cell an error, never rows} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch spice_error] -workers 2]
+} -body {
+    rename ::shoal::char::simulate ::shoal::test::paths::realsimulate
+    proc ::shoal::char::simulate {jobs label} {
+        error "ngspice: $label: doAnalyses: TRAN: Timestep too small"
+    }
+    try {
+        list [catch {::shoal::paths::cell typ_1p20V_25C sg13g2_inv_1 $::shoal::test::paths::liberty \
+            [::shoal::test::scratch spice_error_run]} message] $message
+    } finally {
+        rename ::shoal::char::simulate {}
+        rename ::shoal::test::paths::realsimulate ::shoal::char::simulate
+    }
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {1 {ngspice: sg13g2_inv_1 chains at typ_1p20V_25C: doAnalyses: TRAN: Timestep too small}}
+
+# Fail when OpenSTA fails
+
+test paths-sta-delays-captured-1 {a stand-in OpenSTA that prints the captured log gives 199.54 and 199.56 ps} -body {
+    ::shoal::test::paths::sta_with [::shoal::test::paths::fake_sta captured \
+        "cat '$::shoal::test::paths::report'"]
+} -result {rise 199.54 fall 199.56}
+
+test paths-sta-delays-garbage-1 {an OpenSTA that prints garbage and exits 0 is an error naming the chain} -body {
+    ::shoal::test::paths::sta_with [::shoal::test::paths::fake_sta garbage \
+        "echo '#@! 0x7f3a 12 34'\necho 'segmentation of nothing'"]
+} -returnCodes error -match glob -result {chain_sg13g2_inv_1_A_Y: OpenSTA's log */sta.log has no rise section}
+
+test paths-sta-delays-exit-1 {an OpenSTA that exits 1, and one that cannot be found, are errors naming the chain} -body {
+    set fake [::shoal::test::paths::fake_sta exit "cat '$::shoal::test::paths::report'\nexit 1"]
+    list [catch {::shoal::test::paths::sta_with $fake} m1] [string match {chain_sg13g2_inv_1_A_Y: OpenSTA failed (*); see */sta.log} $m1] \
+        [catch {::shoal::test::paths::sta_with [file join [::shoal::test::scratch none] sta]} m2] \
+        [string match {chain_sg13g2_inv_1_A_Y: OpenSTA failed (*} $m2]
+} -result {1 1 1 1}
+
+test paths-sta-delays-error-line-1 {an Error or a Warning line beside a whole report is an error quoting it} -body {
+    set out {}
+    foreach word {Error Warning} {
+        set fake [::shoal::test::paths::fake_sta [string tolower $word] \
+            "echo '$word: run.tcl line 3, liberty cell sg13g2_inv_1 not found.'\ncat '$::shoal::test::paths::report'"]
+        catch {::shoal::test::paths::sta_with $fake} message
+        lappend out [string match "chain_sg13g2_inv_1_A_Y: OpenSTA says '$word: run.tcl line 3, *'; see */sta.log" $message]
+    }
+    set out
+} -result {1 1}
+
+test paths-sta-delays-no-path-1 {empty sections, or "No paths found." in each, are errors, never zero} -body {
+    set out {}
+    foreach body {
+        "printf 'shoal path rise\\nshoal path fall\\nshoal path end\\n'"
+        "printf 'shoal path rise\\nNo paths found.\\nshoal path fall\\nNo paths found.\\nshoal path end\\n'"
+    } {
+        lappend out [catch {::shoal::test::paths::sta_with [::shoal::test::paths::fake_sta no_path $body]} message] \
+            $message
+    }
+    set out
+} -result {1 {chain_sg13g2_inv_1_A_Y rise: OpenSTA's report has no data arrival time} 1 {chain_sg13g2_inv_1_A_Y rise: OpenSTA's report has no data arrival time}}
+
+# Time the inv_1 chain with ngspice and OpenSTA
+
+test paths-cell-real-1 {inv_1 at typ_1p20V_25C against liberty/shoal_typ_1p20V_25C.lib: rise and fall rows, each within 10%} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch pool] -workers 2]
+} -body {
+    set rows [::shoal::test::paths::real_rows]
+    list [lmap row $rows {dict get $row edge}] [lmap row [::shoal::paths::judge $rows 10] {dict get $row pass}]
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {{rise fall} {1 1}}
+
+test paths-cell-hand-1 {inv_1 chain at typ: OpenSTA's rise-input arrival and ngspice's delay lie in 100 to 400 ps (6 stages of 20 to 60 ps; ps read as ns gives 0.2)} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch pool_hand] -workers 2]
+} -body {
+    set row [lindex [::shoal::test::paths::real_rows] 0]
+    list [dict get $row edge] [expr {[dict get $row sta_ps] >= 100 && [dict get $row sta_ps] <= 400}] \
+        [expr {[dict get $row spice_ps] >= 100 && [dict get $row spice_ps] <= 400}]
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {rise 1 1}
+
+cleanupTests

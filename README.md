@@ -12,7 +12,9 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 ## What is built
 
 Today SHOAL characterises sg13g2_inv_1 and sg13g2_buf_8 at typ_1p20V_25C and writes
-`liberty/shoal_typ_1p20V_25C.lib` with its report `reports/char-typ_1p20V_25C.md`. It reads
+`liberty/shoal_typ_1p20V_25C.lib` with its report `reports/char-typ_1p20V_25C.md`. It checks
+the written pin capacitance and times chains of each cell in OpenSTA against ngspice, in
+`reports/checks.md`. It reads
 the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
 own 2-D field solver, reported in `reports/solver.md`. It derives the joint RC corners of
 Metal2 and Metal3 by Monte Carlo over W, T, H and M and writes them as per-micron tables under
@@ -53,13 +55,86 @@ never go out of step.
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
 `bin/shoal corners` on the full sample count, `bin/shoal sensitivity`, `bin/shoal char` at
-typ_1p20V_25C and `bin/shoal solver`, in that order.
+typ_1p20V_25C, `bin/shoal check` and `bin/shoal solver`, in that order.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
 simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. An arc
 that still misses is left out of the Liberty and listed in the report with its measured error.
 A pin capacitance must be positive and below `pincap_max_ff`, else the run stops and names the
 cell and pin.
+
+### The input edge
+
+Every table, fit and chain is driven by the same input edge, the one a real inverter makes.
+It is not a straight ramp: above 80% of the swing it has a long tail, and a cell driven by it
+is slower than one driven by a ramp of the same 20% to 80% slew. Tables made with a ramp timed
+a chain of six inv_1 10.6% fast in OpenSTA, in a run of `bin/shoal check` on such a Liberty
+(Gate 1 of `doc/design_review.rst`). The edge's shape is `specs/waveform.spec`, which
+`bin/shoal waveform` measures on stages 3 and 4 of an inv_1 chain at typ_1p20V_25C, driven by a
+ramp so that the shape never depends on the one before it. It is the mean of the rising and
+falling edges, in units of the 20% to 80% slew from the 50% point. For each table slew the
+edge is scaled so that its slew between the header's thresholds is the table's. The Liberty
+states it as `normalized_driver_waveform`, and `signoff/shoal.toml` declares the same points
+as `models.waveform`, so that signoff simulates its arcs with the same edge. A test holds the
+two lists equal and runs the generator again.
+
+    bin/shoal waveform ?-pvt PVT? ?-cell CELL? ?-out FILE? ?-workers N? ?-dir DIR?
+
+| option | default | meaning |
+|---|---|---|
+| `-pvt` | `typ_1p20V_25C` | device corner of the chain |
+| `-cell` | `sg13g2_inv_1` | an inverting cell whose chain gives the edge |
+| `-out` | `specs/waveform.spec` | the generated spec |
+
+The command prints the list to put under `[models]` in `signoff/shoal.toml`. After you change
+the edge, characterise every PVT again.
+
+### Pin capacitance
+
+The Liberty's `rise_capacitance` and `fall_capacitance` are delay-matched. Each is the lumped
+load that gives a driver the same delay, input 50% to pin 50%, as the transistor-level
+receiver loaded by one copy of itself, on the edge where the pin rises or falls. The driver is
+the cell's own first arc at the middle slew of its index, with side pins at the arc's levels,
+and the load is found on straight lines between the points of the cell's `pinload loads_ff`.
+`capacitance` is the mean of the two. The charge a pin draws over a full swing is larger
+(3.75 fF against 2.65 fF rising on inv_1/A at typ, `reports/char-typ_1p20V_25C.md`) and makes a fanout-of-one stage slow, so
+signoff's capacitance check, which compares with that charge within a factor of 1.35, does
+not judge these values: `signoff/shoal.toml` declares `capacitance` under `differs` with the
+reason. The report lists both beside the kit's values.
+
+The driver's delay into the written value must stay within 3% of its delay into the real
+receiver at points the fit never saw: the first slew of the index, and each check driver of
+`pinload_checks` (today buf_8) at its middle slew. A miss there leaves the cell out. From the
+last slew of the index down, the stage check runs again, and the cell's inputs take as
+`max_transition` the largest slew at which every pin passes. A receiver's effective
+capacitance grows with its input slew, so at typ inv_1/A passes at 960 ps and misses at
+1440 ps (rise -3.50%), and its `max_transition` is 0.96 ns. The report gives each row.
+
+## Checking the written Liberty
+
+`bin/shoal check` runs the project's own checks on the Liberty of every PVT that has one, as
+written, and fails when any row misses. CI runs it on every change.
+
+    bin/shoal check ?-pvt LIST? ?-liberty DIR? ?-workers N? ?-dir DIR? ?-report FILE?
+
+| option | default | meaning |
+|---|---|---|
+| `-pvt` | every PVT with a `shoal_PVT.lib` | device corners to check; an empty list is an error |
+| `-liberty` | `liberty` | folder of the Liberty files |
+| `-report` | `reports/checks.md` | Markdown report |
+
+| check | what is compared | limit |
+|---|---|---|
+| fresh fit | each pin's written rise and fall capacitance against a new fit by the secant method on the lumped load | 1% |
+| stage delay | the driver's delay into the written value against its delay into the real receiver, at the first slew, at the written `max_transition` and with each check driver | 3% |
+| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge | 10% |
+
+A chain holds six copies of one cell, each stage loading the next and the last a fixed
+capacitor (`chain` in `specs/char.spec`), with side pins held by `set_case_analysis` at the
+levels of the ngspice chain. The input has the middle slew of the cell's index. OpenSTA's
+path must run through the intended arc of every stage, else the check fails naming the pin
+where it leaves it. The limits are those of the SHOAL architecture and stand in
+`specs/char.spec`. The report says plainly that signoff does not judge pin capacitance and why.
 
 A bad input stops the run with exit status 1 and an error that names the file, key and value.
 The command prints its usage when you give an unknown command or option.
@@ -262,6 +337,7 @@ set is solved once for all sigmas.
 | `build/lib/libshoalfd.so` | the field solver, built by `make` from `src/fd.c` |
 | `build/lib/libshoalsample.so` | the generator, built by `make` from `src/sample.c` |
 | `build/corners/LAYER.csv` | the corner table of one layer |
+| `build/paths/PVT/CHAIN/` | the Verilog, OpenSTA script and log of one timed chain |
 
 A cache entry's first line names its key and the SHA-256 of key and measures. SHOAL checks both
 on every read. When an entry fails, SHOAL moves it aside, prints a line that names it, and runs
@@ -280,7 +356,7 @@ The specs are Tcl dicts read as data, never evaluated. Lines that begin with `#`
 | file | key | unit | meaning |
 |---|---|---|---|
 | `cells.spec` | `CELL read` | text | what was read in the cell's subcircuit of the kit's `sg13g2_stdcell.spice` to write its function; a record, not used by SHOAL |
-| `cells.spec` | `CELL inputs` | pin names | input pins; each gets `rise_capacitance` and `fall_capacitance`, and its `max_transition` is the last slew point |
+| `cells.spec` | `CELL inputs` | pin names | input pins; each gets `rise_capacitance` and `fall_capacitance`, and `max_transition` from the stage check |
 | `cells.spec` | `CELL outputs` | pin and function | output pins with their Liberty `function`; `max_capacitance` is the last load point |
 | `cells.spec` | `CELL arcs` | `{related pin timing_sense side}` | timing arcs; `side` sets every other input to 0 or 1, its non-controlling level |
 | `char.spec` | `refine tolerance_pct` | % | largest error of the bilinear value against a simulated interval midpoint |
@@ -292,7 +368,13 @@ The specs are Tcl dicts read as data, never evaluated. Lines that begin with `#`
 | `char.spec` | `cells CELL slews_ps` | ps | starting `index_1` (`input_net_transition`) points |
 | `char.spec` | `cells CELL loads_ff` | fF | starting `index_2` (`total_output_net_capacitance`) points |
 | `char.spec` | `cells CELL settle_ps_per_ff` | ps/fF | settling time added per fF of load |
-| `char.spec` | `cells CELL pincap` | `slew_ps`, `load_ff` | input slew and output load of the pin capacitance run |
+| `char.spec` | `cells CELL pincap` | `slew_ps`, `load_ff` | input slew and output load of the charge-over-swing run, reported beside the Liberty's value |
+| `char.spec` | `cells CELL pinload loads_ff` | fF | lumped loads between which the delay-matched capacitance is found |
+| `char.spec` | `cells CELL pinload driver` | cell | the fit's driver, when not the cell itself |
+| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps` | the cell's chain for the timed paths |
+| `char.spec` | `pinload_checks` | `drivers`, `refit_pct`, `stage_pct` | the stage check's other drivers and the limits of the two pin capacitance checks |
+| `char.spec` | `paths limit_pct` | % | limit of the timed paths |
+| `waveform.spec` | `waveform` | `{time share}` | the input edge, generated by `bin/shoal waveform` |
 | `corners.spec` | `pvt CORNER process` | `tt`, `ss`, `ff` | section `mos_PROCESS` of the kit's `cornerMOSlv.lib` |
 | `corners.spec` | `pvt CORNER vdd` | V | supply, also `nom_voltage` |
 | `corners.spec` | `pvt CORNER temp` | C | ngspice `.temp`, also `nom_temperature` |
@@ -320,18 +402,20 @@ made while that list holds a row. `signoff/shoal.limits.toml` is an unchanged co
 lock.
 
 `.ci/run` is the whole of CI. It runs `make setup`, `make test`, the joint corners of Metal2
-at the `ci` sample count from an empty cache, a rebuild of the typ Liberty,
-`signoff run signoff/shoal.toml` and prints `signoff/pending`. It ends with `N passed, N failed`.
+at the `ci` sample count from an empty cache, a rebuild of the typ Liberty, `bin/shoal check`
+on the committed Liberty, `signoff run signoff/shoal.toml` and prints `signoff/pending`. It
+ends with `N passed, N failed`.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `bin/shoal` | command line: `corners`, `sensitivity`, `char`, `solver`, `all` |
-| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `liberty`, `stack`, `fd`, `sample`, `corner`), and `solve_worker.tcl`, the pool's solve process |
+| `bin/shoal` | command line: `corners`, `sensitivity`, `char`, `check`, `waveform`, `solver`, `all` |
+| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `pinload`, `paths`, `waveform`, `liberty`, `check`, `stack`, `fd`, `sample`, `corner`), and `solve_worker.tcl`, the pool's solve process |
+| `sta/` | OpenSTA scripts: `chain.tcl` times one chain |
 | `src/fd.c`, `src/sample.c` | the field solver and the generator, C extensions built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
-| `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec`, `structures.spec` |
+| `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec`, `structures.spec`, and `waveform.spec`, generated |
 | `liberty/` | committed, generated Liberty |
 | `reports/` | committed, generated short reports |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
