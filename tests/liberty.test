@@ -364,6 +364,10 @@ test liberty-pincaps-outputs-1 {output pins are not listed: the case's two pins 
     list [lsort [dict keys $case]] [lsort [dict keys $committed]]
 } -result {{sg13g2_test_1/A sg13g2_test_2/A sg13g2_test_2/B} {sg13g2_buf_8/A sg13g2_inv_1/A}}
 
+test liberty-pincaps-roundtrip-1 {the writer's text reads back: A of sg13g2_test_1 at 3 and 4 fF and 1440 ps} -body {
+    ::shoal::test::liberty::caps [::shoal::liberty::pincaps $::shoal::test::liberty::text written]
+} -result {{sg13g2_test_1/A 3 4 1440}}
+
 test liberty-pincaps-kit-1 {the kit's typ_1p20V_25C Liberty: 199 input pins in cell groups; inv_1/A 0.0029192, 0.00281571 pF and 2.5074 ns give 2.9192, 2.81571 fF and 2507.4 ps} -body {
     puts "liberty-pincaps-kit-1: reading $::shoal::test::liberty::kit_lib"
     set parsed [::shoal::liberty::pincaps [::shoal::test::read $::shoal::test::liberty::kit_lib] kit]
@@ -432,5 +436,24 @@ test liberty-driver-waveform-sta-1 {OpenSTA reads a text with the driver wavefor
     set r [::shoal::test::liberty::sta $lib]
     list [dict get $r problems] [dict get $r cells]
 } -result {{} {sg13g2_test_1 sg13g2_test_3}}
+
+test liberty-driver-waveform-named-1 {rise thresholds 20/80 and fall 10/90 give two named waveforms, shoal_rise and shoal_fall, and each cell names them; the kit's 20/80 both ways gives one unnamed} -body {
+    set ctx [dict merge $::shoal::test::liberty::ctx {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}}]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell] {}]
+    set kit [::shoal::liberty::text shoal_test [::shoal::char::context typ_1p20V_25C sg13g2_inv_1] \
+                 [list $::shoal::test::liberty::cell] {}]
+    list [regexp -all {normalized_driver_waveform \(} $t] [regexp -all {driver_waveform_name : "shoal_(rise|fall)";} $t] \
+        [regexp -all {driver_waveform_rise : "shoal_rise";} $t] [regexp -all {driver_waveform_fall : "shoal_fall";} $t] \
+        [regexp -all {normalized_driver_waveform \(} $kit] [regexp -all {driver_waveform_(name|rise|fall)} $kit]
+} -result {2 2 1 1 1 0}
+
+test liberty-driver-waveform-named-2 {the falling waveform of fall thresholds 10/90 on {0 0} {1 0.2} {2 0.8} {4 1}: 90% at share 0.1 (unit 0.5), 10% at share 0.9 (unit 3), so the first slew, 10 ps at derate 0.6, is 2.4 ps a unit over 2.5 units: times 0 2.4 4.8 9.6 ps} -body {
+    set ctx [dict merge $::shoal::test::liberty::ctx {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}}]
+    set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell] {}]
+    set start [string first {driver_waveform_name : "shoal_fall";} $t]
+    set group [string range $t $start [string first "\}" $t $start]]
+    regexp {values \( \\\n\s*"([^"]*)"} $group - first
+    set first
+} -result {0, 0.0024, 0.0048, 0.0096}
 
 cleanupTests

@@ -13,11 +13,11 @@ proc tcltest::cleanupTestsHook {} {
     ::shoal::test::cleanup
 }
 
-# paths_inv_1_chain.log is what OpenSTA 3.1.0 printed for the run.tcl that sta_delays
+# paths_inv_1_chain.txt is what OpenSTA 3.1.0 printed for the run.tcl that sta_delays
 # writes for the sg13g2_inv_1 chain at typ_1p20V_25C (6 stages, 80 ps, 8 fF), run as
 # sta -no_init -no_splash -exit run.tcl against liberty/shoal_typ_1p20V_25C.lib.
 namespace eval ::shoal::test::paths {
-    variable report [::shoal::test::path tests cases paths_inv_1_chain.log]
+    variable report [::shoal::test::path tests cases paths_inv_1_chain.txt]
     variable liberty [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]
     variable ctx {}
     variable rows {}

@@ -104,7 +104,7 @@ test waveform-normalise-nan-1 {a NaN crossing time is an error naming it} -body 
     ::shoal::waveform::normalise [lreplace [::shoal::test::waveform::ramp_times] 3 3 NaN] ramp
 } -returnCodes error -result {ramp: crossing time 'NaN' is not a number}
 
-test waveform-normalise-text-1 {a crossing time of text (ngspice's 'failed') is an error naming it} -body {
+test waveform-normalise-text-1 {a crossing time of text ('failed') is an error naming it} -body {
     ::shoal::waveform::normalise [lreplace [::shoal::test::waveform::ramp_times] 3 3 failed] ramp
 } -returnCodes error -result {ramp: crossing time 'failed' is not a number}
 
@@ -190,6 +190,22 @@ test waveform-char-ramp-1 {char::ramp is the last time of char::shape: 320 ps (h
     set out
 } -result {320 1 100 1 133.333 1}
 
+test waveform-char-shape-fall-1 {fall thresholds 10/70, hand waveform, 55 ps: the falling voltage crosses 70% at share 0.3 (unit 7/6) and 10% at share 0.9 (unit 3), 11/6 units apart, so 30 ps a unit: times 0 30 60 120 ps} -body {
+    set ctx [::shoal::test::waveform::ctx $::shoal::test::waveform::hand \
+        slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 70]
+    set points [::shoal::char::shape $ctx 55 fall]
+    list [::shoal::test::waveform::times $points] \
+        [format %.6g [expr {[::shoal::char::crossing $points 0.9] - [::shoal::char::crossing $points 0.3]}]]
+} -result {{0 30 60 120} 55}
+
+test waveform-char-shape-rise-1 {rise thresholds 10/70, hand waveform, 55 ps: 10% at unit 0.5 and 70% at unit 11/6, 4/3 units apart, so 41.25 ps a unit} -body {
+    set ctx [::shoal::test::waveform::ctx $::shoal::test::waveform::hand \
+        slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 70]
+    set points [::shoal::char::shape $ctx 55 rise]
+    list [::shoal::test::waveform::times $points] \
+        [format %.6g [expr {[::shoal::char::crossing $points 0.7] - [::shoal::char::crossing $points 0.1]}]]
+} -result {{0 41.25 82.5 165} 55}
+
 test waveform-char-shape-committed-1 {committed waveform, kit thresholds: crossing(0.8) - crossing(0.2) of the scaled edge is the slew, 10 and 1440 ps, both edges} -body {
     set ctx [::shoal::char::context typ_1p20V_25C sg13g2_inv_1]
     dict set ctx waveform [::shoal::test::waveform::committed]
@@ -208,31 +224,31 @@ test waveform-char-shape-committed-1 {committed waveform, kit thresholds: crossi
 
 test waveform-points-one-1 {one point is an error} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform' has 1 points, not two or more}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform' has 1 points, not two or more}
 
 test waveform-points-time-1 {a time that does not rise (1 after 1) is an error naming the point} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0} {1 0.5} {1 0.7} {2 1}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform': point '1 0.7' does not rise in time and share after '1 0.5'}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform': point '1 0.7' does not rise in time and share after '1 0.5'}
 
 test waveform-points-share-1 {a share that does not rise (0.5 after 0.5) is an error naming the point} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0} {1 0.5} {2 0.5} {3 1}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform': point '2 0.5' does not rise in time and share after '1 0.5'}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform': point '2 0.5' does not rise in time and share after '1 0.5'}
 
 test waveform-points-first-1 {a first share of 0.1 is an error} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0.1} {1 1}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform' runs from share 0.1 to 1, not from 0 to 1}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform' runs from share 0.1 to 1, not from 0 to 1}
 
 test waveform-points-last-1 {a last share of 0.9 is an error} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0} {1 0.9}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform' runs from share 0 to 0.9, not from 0 to 1}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform' runs from share 0 to 0.9, not from 0 to 1}
 
 test waveform-points-three-1 {a point of three numbers is an error naming it} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0} {1 0.5 2} {2 1}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform' holds '1 0.5 2', not {time share}}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform' holds '1 0.5 2', not {time share}}
 
 test waveform-points-text-1 {a point of text is an error naming it} -body {
     ::shoal::char::waveform_points [::shoal::test::waveform::ctx {{0 0} {half 0.5} {2 1}}]
-} -returnCodes error -result {specs/char.spec: key 'waveform' holds 'half 0.5', not two numbers}
+} -returnCodes error -result {specs/waveform.spec: key 'waveform' holds 'half 0.5', not two numbers}
 
 # Hold the committed copies equal
 

@@ -77,7 +77,14 @@ proc ::shoal::char::shape {ctx slew_ps dir} {
     set hi [expr {[dict get $th slew_upper_threshold_pct_$dir] / 100.0}]
     set derate [dict get $th slew_derate_from_library]
     set points [waveform_points $ctx]
-    set scale [expr {$slew_ps * $derate / ([crossing $points $hi] - [crossing $points $lo])}]
+
+    # Find the thresholds on the waveform: a falling edge meets its upper threshold first
+    if {$dir eq "rise"} {
+        set span [expr {[crossing $points $hi] - [crossing $points $lo]}]
+    } else {
+        set span [expr {[crossing $points [expr {1.0 - $lo}]] - [crossing $points [expr {1.0 - $hi}]]}]
+    }
+    set scale [expr {$slew_ps * $derate / $span}]
     set start [lindex $points 0 0]
     set out {}
     foreach p $points {
@@ -99,14 +106,15 @@ proc ::shoal::char::crossing {points share} {
     error "waveform never reaches share $share"
 }
 
-# The context's input waveform, {{0 0} {1 1}} (a straight ramp) where it has none. Times
+# The context's input waveform from specs/waveform.spec, {{0 0} {1 1}} (a straight ramp)
+# where it has none. Times
 # must rise strictly, and shares rise strictly from 0 to 1.
 proc ::shoal::char::waveform_points {ctx} {
     set points {{0 0} {1 1}}
     if {[dict exists $ctx waveform]} {
         set points [dict get $ctx waveform]
     }
-    set what "specs/char.spec: key 'waveform'"
+    set what "specs/waveform.spec: key 'waveform'"
     if {[llength $points] < 2} {
         error "$what has [llength $points] points, not two or more"
     }

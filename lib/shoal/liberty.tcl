@@ -107,24 +107,38 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
         lappend out "    index_1 ([index $ends 1e-3]);"
         lappend out "    index_2 ([index $shares 1]);"
         lappend out "  \}"
-        lappend out "  normalized_driver_waveform (driver_waveform_template) \{"
-        lappend out "    index_1 ([index $ends 1e-3]);"
-        lappend out "    index_2 ([index $shares 1]);"
-        set rows {}
-        foreach slew $ends {
-            set times {}
-            foreach p [::shoal::char::shape $ctx $slew rise] {
-                lappend times [lindex $p 0]
+        set rows [dict create]
+        foreach dir {rise fall} {
+            foreach slew $ends {
+                set times {}
+                foreach p [::shoal::char::shape $ctx $slew $dir] {
+                    lappend times [lindex $p 0]
+                }
+                dict lappend rows $dir "      [index $times 1e-3]"
             }
-            lappend rows "      [index $times 1e-3]"
         }
-        lappend out "    values ( \\" "[join $rows ", \\\n"] \\" "    );" "  \}"
+
+        # Name a waveform for each edge only where the thresholds make them differ
+        set named [expr {[dict get $rows rise] ne [dict get $rows fall]}]
+        foreach dir [expr {$named ? {rise fall} : {rise}}] {
+            lappend out "  normalized_driver_waveform (driver_waveform_template) \{"
+            if {$named} {
+                lappend out "    driver_waveform_name : \"shoal_$dir\";"
+            }
+            lappend out "    index_1 ([index $ends 1e-3]);"
+            lappend out "    index_2 ([index $shares 1]);"
+            lappend out "    values ( \\" "[join [dict get $rows $dir] ", \\\n"] \\" "    );" "  \}"
+        }
     }
 
     # Write each cell
     foreach c $cells {
         lappend out "  cell ([dict get $c cell]) \{"
         lappend out "    area : [num [dict get $c area]];"
+        if {[llength $slews] && $named} {
+            lappend out "    driver_waveform_rise : \"shoal_rise\";"
+            lappend out "    driver_waveform_fall : \"shoal_fall\";"
+        }
 
         # Write the output pins and their arcs
         dict for {pin p} [dict get $c outputs] {

@@ -198,11 +198,11 @@ proc ::shoal::paths::intended {chain edge} {
 proc ::shoal::paths::check_arcs {chain edge path} {
     set seen {}
     foreach p [dict get $path points] {
-        lassign $p pin edge - kind
+        lassign $p pin point_edge - kind
         if {[string match */* $pin] && $kind ne [dict get $chain cell]} {
             error "[dict get $chain name] $edge: OpenSTA's path runs through $pin of $kind, not of [dict get $chain cell]"
         }
-        lappend seen [list $pin $edge]
+        lappend seen [list $pin $point_edge]
     }
     set want [intended $chain $edge]
     if {$seen ne $want} {
@@ -268,7 +268,7 @@ proc ::shoal::paths::compare {chain sta spice} {
         set a [dict get $sta $edge]
         lappend rows [dict create chain [dict get $chain name] cell [dict get $chain cell] \
             arc "[dict get $chain related] -> [dict get $chain pin]" edge $edge \
-            sta_ps $a spice_ps $s error_pct [expr {($a - $s) / $s * 100.0}]]
+            sta_ps $a spice_ps $s error_pct [expr {($a - $s) / double($s) * 100.0}]]
     }
     return $rows
 }
