@@ -282,20 +282,25 @@ proc ::shoal::char::simulate {jobs label} {
     return $out
 }
 
-proc ::shoal::char::tables_of {ctx arc m where} {
-    lassign $arc related pin sense side
+# An output that is not within the spec's share of its rail when settling ends is an error
+proc ::shoal::char::settled {ctx value edge what hint} {
     set vdd [dict get $ctx vdd]
     set pct [dict get $ctx settle settle_pct]
+    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+    if {abs($value - $rail) > $pct / 100.0 * $vdd} {
+        error "$what, not within $pct% of $rail V: lengthen $hint in specs/char.spec"
+    }
+}
+
+proc ::shoal::char::tables_of {ctx arc m where} {
+    lassign $arc related pin sense side
     set derate [dict get [dict get $ctx thresholds] slew_derate_from_library]
     set out [dict create]
     foreach e {a b} indir {rise fall} {
         set od [outdir $sense $indir]
-        set rail [expr {$od eq "rise" ? $vdd : 0.0}]
         set v [dict get $m settle_$e]
-        if {abs($v - $rail) > $pct / 100.0 * $vdd} {
-            error "[dict get $ctx cell] $related -> $pin at $where: output at $v V after\
-                input edge $e, not within $pct% of $rail V: lengthen settle in specs/char.spec"
-        }
+        settled $ctx $v $od "[dict get $ctx cell] $related -> $pin at $where: output at $v V after\
+            input edge $e" settle
         dict set out cell_$od [expr {[dict get $m delay_$e] * 1e12}]
         dict set out ${od}_transition [expr {[dict get $m slew_$e] * 1e12 / $derate}]
     }

@@ -62,7 +62,7 @@ proc ::shoal::check::library {pvt liberty dir} {
             }
             set points [list [list $dctx $darc [lindex [dict get $dctx slews_ps] 0]] \
                             [list $dctx $darc [dict get $values max_transition]]]
-            lappend points {*}[lrange [::shoal::pinload::stage_points $rctx [dict get $limits drivers]] 2 end]
+            lappend points {*}[::shoal::pinload::driver_points $rctx [dict get $limits drivers]]
             set rows [dict get [::shoal::pinload::check_points $rctx [dict create $pin $values] $points] $pin]
             lappend stage {*}[::shoal::pinload::judge_stages $rows [dict get $limits stage_pct]]
         }

@@ -81,8 +81,6 @@ proc ::shoal::paths::deck {ctx chain} {
 
 # ngspice's path delay in ps by input edge. An output that has not settled is an error.
 proc ::shoal::paths::spice_delays {ctx chain m} {
-    set vdd [dict get $ctx vdd]
-    set pct [dict get $ctx settle settle_pct]
     set out [dict create]
     foreach edge {rise fall} {
         foreach name [list delay_$edge settle_$edge] {
@@ -90,13 +88,9 @@ proc ::shoal::paths::spice_delays {ctx chain m} {
                 error "[dict get $chain name]: no measure $name"
             }
         }
-        set final [::shoal::char::outdir [dict get $chain total] $edge]
-        set rail [expr {$final eq "rise" ? $vdd : 0.0}]
         set v [dict get $m settle_$edge]
-        if {abs($v - $rail) > $pct / 100.0 * $vdd} {
-            error "[dict get $chain name]: output at $v V after the input's $edge edge, not within\
-                $pct% of $rail V: lengthen chain settle_ps in specs/char.spec"
-        }
+        ::shoal::char::settled $ctx $v [::shoal::char::outdir [dict get $chain total] $edge] \
+            "[dict get $chain name]: output at $v V after the input's $edge edge" "chain settle_ps"
         dict set out $edge [expr {[dict get $m delay_$edge] * 1e12}]
     }
     return $out

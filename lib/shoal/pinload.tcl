@@ -1,7 +1,7 @@
 # Delay-matched pin capacitance
 
 namespace eval ::shoal::pinload {
-    namespace export fit refit stages invert
+    namespace export fit refit invert range
 
     # Secant steps of a fresh fit, and the relative delay difference at which it stops
     variable max_steps 12
@@ -88,21 +88,15 @@ proc ::shoal::pinload::deck {dctx darc slew_ps load} {
 # Stage delays in ps by the edge of the driven node. An output that has not settled
 # within the spec's share of its rail is an error, as for the NLDM decks.
 proc ::shoal::pinload::delays {dctx m what} {
-    set vdd [dict get $dctx vdd]
-    set pct [dict get $dctx settle settle_pct]
     set out [dict create]
     foreach edge {rise fall} {
-        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
         foreach name [list delay_$edge slew_$edge settle_$edge] {
             if {![dict exists $m $name]} {
                 error "$what: no measure $name"
             }
         }
         set v [dict get $m settle_$edge]
-        if {abs($v - $rail) > $pct / 100.0 * $vdd} {
-            error "$what: driven node at $v V after its $edge edge, not within $pct% of\
-                $rail V: lengthen settle in specs/char.spec"
-        }
+        ::shoal::char::settled $dctx $v $edge "$what: driven node at $v V after its $edge edge" settle
         dict set out $edge [expr {[dict get $m delay_$edge] * 1e12}]
     }
     return $out
@@ -111,11 +105,7 @@ proc ::shoal::pinload::delays {dctx m what} {
 # Run stage decks, one a name, and give each its delays by edge. A failed run, a missing
 # crossing among them, is an error naming the stage.
 proc ::shoal::pinload::run {dctx stages label} {
-    set jobs [dict create]
-    dict for {name deck} $stages {
-        dict set jobs $name $deck
-    }
-    if {[catch {::shoal::char::simulate $jobs $label} res opts]} {
+    if {[catch {::shoal::char::simulate $stages $label} res opts]} {
         return -options $opts "$label: $res"
     }
     set out [dict create]
@@ -294,14 +284,13 @@ proc ::shoal::pinload::judge_stages {rows limit} {
     return $out
 }
 
-# The stage check's points for one receiver pin, none of which the fit saw: its own
-# driver at both ends of the slew index, and each check driver at its middle slew
-proc ::shoal::pinload::stage_points {rctx drivers} {
-    lassign [driver $rctx] dctx darc
-    set s [dict get $dctx slews_ps]
-    set points [list [list $dctx $darc [lindex $s 0]] [list $dctx $darc [lindex $s end]]]
+# The stage check's points with the check drivers, each at its middle slew. The receiver's
+# own driver, which made the fit, is left to the caller's slews.
+proc ::shoal::pinload::driver_points {rctx drivers} {
+    set own [dict get [lindex [driver $rctx] 0] cell]
+    set points {}
     foreach name $drivers {
-        if {$name eq [dict get $dctx cell]} {
+        if {$name eq $own} {
             continue
         }
         set cctx [::shoal::char::context [dict get $rctx pvt] $name]
@@ -310,30 +299,34 @@ proc ::shoal::pinload::stage_points {rctx drivers} {
     return $points
 }
 
-# Run the stage check of a cell's input pins at the given points, {pin rows} by pin
+# Run the stage check of a cell's input pins at the given points as one batch, {pin rows}
+# by pin
 proc ::shoal::pinload::check_points {rctx fits points} {
     set cell [dict get $rctx cell]
-    set out [dict create]
+    set stages [dict create]
+    set tags {}
     dict for {pin fit} $fits {
-        set rows {}
-        set k 0
         foreach point $points {
             lassign $point dctx darc slew
             set tag "stage_${cell}_${pin}_[dict get $rctx pvt]_[dict get $dctx cell]_[format %.6g $slew]"
-            set stages [dict create ${tag}_receiver [deck $dctx $darc $slew [list receiver $rctx $pin]]]
+            dict set stages ${tag}_receiver [deck $dctx $darc $slew [list receiver $rctx $pin]]
             foreach edge {rise fall} {
                 dict set stages ${tag}_$edge [deck $dctx $darc $slew [list lumped [dict get $fit $edge]]]
             }
-            set res [run $dctx $stages "$cell/$pin stage check, [dict get $dctx cell] at [format %.6g $slew] ps"]
-            foreach edge {rise fall} {
-                set real [dict get $res ${tag}_receiver $edge]
-                set lumped [dict get $res ${tag}_$edge $edge]
-                lappend rows [dict create pin $cell/$pin edge $edge driver [dict get $dctx cell] \
-                    slew_ps $slew receiver_ps $real lumped_ps $lumped \
-                    error_pct [expr {($lumped - $real) / $real * 100.0}]]
-            }
+            lappend tags [list $pin $tag [dict get $dctx cell] $slew]
         }
-        dict set out $pin $rows
+    }
+    set res [run [lindex $points 0 0] $stages "$cell stage check"]
+    set out [dict create]
+    foreach item $tags {
+        lassign $item pin tag driver slew
+        foreach edge {rise fall} {
+            set real [dict get $res ${tag}_receiver $edge]
+            set lumped [dict get $res ${tag}_$edge $edge]
+            dict lappend out $pin [dict create pin $cell/$pin edge $edge driver $driver \
+                slew_ps $slew receiver_ps $real lumped_ps $lumped \
+                error_pct [expr {($lumped - $real) / $real * 100.0}]]
+        }
     }
     return $out
 }
@@ -363,10 +356,7 @@ proc ::shoal::pinload::range {rctx fits limits {slews {}}} {
     set middle [middle_slew $dctx]
 
     # Check the first slew and the other drivers
-    set fixed [list [list $dctx $darc [lindex $slews 0]]]
-    foreach point [lrange [stage_points $rctx [dict get $limits drivers]] 2 end] {
-        lappend fixed $point
-    }
+    set fixed [list [list $dctx $darc [lindex $slews 0]] {*}[driver_points $rctx [dict get $limits drivers]]]
     set rows {}
     dict for {pin pinrows} [check_points $rctx $fits $fixed] {
         lappend rows {*}[judge_stages $pinrows $limit]
