@@ -8,7 +8,8 @@ capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment, T-1 t
 round 5 on the solver's box and step 5), the four cases of the project's second review of the
 plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and the repairs
 from the second review of the solver and the joint corners (Repair 1 to 6), and what the
-project's own timed-path gate found when it was added (Gate 1), each beside the
+project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
+found (CI 1), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
 the design review, the SHOAL architecture and the project's code, tests, sign-off
 configuration and pending list, not the logs of any run, and nothing new was simulated for it,
@@ -220,6 +221,14 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - One cell type per chain; a mixed chain's miss lists every cell
      - ``tests/paths.test`` for one type per chain; the mixed chains of the net set stand in
        ``plan:part:mixed_chains``
+   * - CI 1 a cache-key case that read the caller's PDK
+     - Run alone under an environment with no PDK, as signoff's fault step runs it,
+       ``pool-key-osdi-1`` stopped on ``::env(PDK)``; with the machine's PDK of another kit it
+       expanded ``$PDK`` to that kit
+     - medium
+     - ``shoal::pool::expand`` sets the pool's environment first, so ``$PDK`` is always the
+       kit's own name
+     - ``pool-expand-pdk-1``
    * - Gate 1 the timed-path gate found ramp-made tables fast
      - Six inv_1 at typ, 80 ps input, 8 fF at the end: with delay-matched pin capacitance and
        tables made with a straight ramp, OpenSTA gave 172.35 ps against ngspice's 192.69 ps on

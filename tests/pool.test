@@ -152,6 +152,21 @@ test pool-key-sourcepath-1 {a model file found through the .spiceinit's sourcepa
     set ::shoal::pool::spiceinit {}
 } -result 1
 
+test pool-expand-pdk-1 {$PDK expands to ihp-sg13g2 with the caller's PDK unset or naming another kit} -body {
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : {}}]
+    try {
+        unset -nocomplain ::env(PDK)
+        set a [::shoal::pool::expand {$PDK_ROOT/$PDK/libs.tech}]
+        set ::env(PDK) nokit
+        set b [::shoal::pool::expand {$PDK_ROOT/$PDK/libs.tech}]
+    } finally {
+        if {$saved ne {}} {
+            set ::env(PDK) $saved
+        }
+    }
+    list [string equal $a $::env(PDK_ROOT)/ihp-sg13g2/libs.tech] [string equal $b $a]
+} -result {1 1}
+
 test pool-key-osdi-1 {one byte of an OSDI file the .spiceinit loads changes: the key changes} -setup {
     set dir [::shoal::test::scratch osdi]
     set ::shoal::pool::spiceinit [::shoal::test::pool::initcopy $dir]

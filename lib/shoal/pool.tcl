@@ -55,7 +55,9 @@ proc ::shoal::pool::init_text {} {
     return "[string trimright [::shoal::readfile $path]]\nset num_threads=1\n"
 }
 
+# Expand the kit's variables as the pool's ngspice sees them, whatever the caller's PDK
 proc ::shoal::pool::expand {path} {
+    env
     return [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} $::env(PDK)] $path]
 }
 
