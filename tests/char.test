@@ -359,15 +359,15 @@ test char-pincap-hand-1 {inv_1 pin A capacitance (charge over swing) within 20% 
 # [4, 6] 1/36 = 2.78% (halved again), [6, 8] 1/60 = 1.67%, [4, 5] and [5, 6] below 1%.
 namespace eval ::shoal::test::char {
     proc curved {s l} { return [expr {10.0 + $s * $s + $l}] }
-    proc stubfill {ctx arc memoVar pts label} {
+    proc stubfill {ctx states memoVar pts label} {
         upvar 1 $memoVar memo
         foreach p $pts {
             lassign $p x y
             set k [::shoal::char::pt $x $y]
             if {![dict exists $memo $k]} {
                 set v [curved $x $y]
-                dict set memo $k [dict create cell_rise $v cell_fall $v \
-                                      rise_transition $v fall_transition $v]
+                dict set memo $k [lrepeat [llength $states] [dict create cell_rise $v cell_fall $v \
+                                      rise_transition $v fall_transition $v]]
             }
         }
     }
@@ -378,9 +378,9 @@ namespace eval ::shoal::test::char {
     }
     proc with_stub {script} {
         rename ::shoal::char::fill ::shoal::test::char::realfill
-        proc ::shoal::char::fill {ctx arc memoVar pts label} {
+        proc ::shoal::char::fill {ctx states memoVar pts label} {
             upvar 1 $memoVar memo
-            ::shoal::test::char::stubfill $ctx $arc memo $pts $label
+            ::shoal::test::char::stubfill $ctx $states memo $pts $label
         }
         try {
             uplevel 1 $script
@@ -393,14 +393,14 @@ namespace eval ::shoal::test::char {
 
 test char-arc-refine-1 {f = 10 + s^2 + l on slews {1 2 4 8}: the slew axis is halved until every midpoint is within 2%, the load axis kept} -body {
     ::shoal::test::char::with_stub {
-        set r [::shoal::char::arc [::shoal::test::char::arcctx 12] {A Y negative_unate {}}]
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 12] {{A Y negative_unate {}}}]
     }
     list [dict get $r index_1] [dict get $r index_2] [dict get $r misses]
 } -result {{1 2 3.0 4 5.0 6.0 8} {1 2 4} {}}
 
 test char-arc-refine-2 {each worst midpoint of the final grid is the hand figure (b - a)^2/4 over f at the midpoint, below 2%} -body {
     ::shoal::test::char::with_stub {
-        set r [::shoal::char::arc [::shoal::test::char::arcctx 12] {A Y negative_unate {}}]
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 12] {{A Y negative_unate {}}}]
     }
     # Worst: interval [1, 2] at l = 1: 0.25 / 13.25 = 1.887%; next [6, 8]: 1.67%.
     lindex [dict get $r worst] 0
@@ -408,7 +408,7 @@ test char-arc-refine-2 {each worst midpoint of the final grid is the hand figure
 
 test char-arc-limit-1 {the same table with at most 5 points an axis: the arc still misses and lists its measured midpoint error} -body {
     ::shoal::test::char::with_stub {
-        set r [::shoal::char::arc [::shoal::test::char::arcctx 5] {A Y negative_unate {}}]
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 5] {{A Y negative_unate {}}}]
     }
     # Round 1 has room for one point and halves the worst interval, [4, 8] (8.51%):
     # {1 2 4 6 8}. [2, 4] still misses at l = 1 by 1 / 20 = 5.00% (hand), the worst, and
@@ -418,7 +418,7 @@ test char-arc-limit-1 {the same table with at most 5 points an axis: the arc sti
 
 test char-arc-limit-2 {an arc whose starting axis already has more than max_points is an error naming the spec} -body {
     ::shoal::test::char::with_stub {
-        ::shoal::char::arc [::shoal::test::char::arcctx 3] {A Y negative_unate {}}
+        ::shoal::char::arc [::shoal::test::char::arcctx 3] {{A Y negative_unate {}}}
     }
 } -returnCodes error -match glob -result {*slews_ps of sg13g2_inv_1 has 4 points, not 2 to 3*}
 

@@ -351,7 +351,7 @@ test liberty-pincaps-no-input-1 {a text whose pins are all outputs is an error} 
 test liberty-pincaps-before-unit-1 {capacitive_load_unit after the cells: the first capacitance read is an error naming pin and attribute} -body {
     ::shoal::liberty::pincaps [::shoal::test::liberty::variant "  capacitive_load_unit (1,pf);\n" {} \
         "    \}\n  \}\n\}\n" "    \}\n  \}\n  capacitive_load_unit (1,pf);\n\}\n"] case
-} -returnCodes error -result {case line 18: sg13g2_test_1/A rise_capacitance comes before the library's unit}
+} -returnCodes error -result {case line 13: sg13g2_test_1/Y max_capacitance comes before the library's unit}
 
 test liberty-pincaps-twice-1 {pin A of sg13g2_test_1 written twice is an error naming it} -body {
     ::shoal::liberty::pincaps [::shoal::test::liberty::variant "      max_transition : 1.44;\n    \}\n" \

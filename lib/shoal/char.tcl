@@ -201,9 +201,13 @@ proc ::shoal::char::edges {ctx slew_ps load_ff} {
     set t3 [expr {$t2 + $down}]
     set t4 [expr {$t3 + $settle}]
 
-    # Take a thirtieth of the slew as the largest step, within 0.2 to 5 ps
+    # Take a thirtieth of the slower of the input edge and the output's, within 0.2 to 5 ps.
+    # The output's time is guessed as a fortieth of its settling allowance: a step bound by a
+    # fast input alone made a 300 fF run take 57,000 steps, and the input's PWL corners are
+    # time points whatever the step.
     set derate [dict get $ctx thresholds slew_derate_from_library]
-    set step [format %.4g [expr {min(5.0, max(0.2, $slew_ps * $derate / 30.0))}]]
+    set output [expr {[dict get $ctx grid settle_ps_per_ff] * $load_ff / 40.0}]
+    set step [format %.4g [expr {min(5.0, max(0.2, max($slew_ps * $derate, $output) / 30.0))}]]
 
     # Write the rising edge at T0 and the falling one at T2
     set vdd [dict get $ctx vdd]
@@ -393,9 +397,11 @@ proc ::shoal::char::halve {axis intervals} {
     return $out
 }
 
-proc ::shoal::char::fill {ctx arc memoVar pts label} {
+# Simulate every state of an arc at the points not simulated yet. The memo holds, for each
+# point, one dict of tables a state, in the order of the states.
+proc ::shoal::char::fill {ctx states memoVar pts label} {
     upvar 1 $memoVar memo
-    lassign $arc related pin
+    lassign [lindex $states 0] related pin
     set cell [dict get $ctx cell]
     set jobs [dict create]
     set names [dict create]
@@ -405,34 +411,54 @@ proc ::shoal::char::fill {ctx arc memoVar pts label} {
         if {[dict exists $memo $k] || [dict exists $names $k]} {
             continue
         }
-        set name nldm_${cell}_${related}_${pin}_[expr {[dict size $memo] + [dict size $names] + 1}]
-        dict set names $k $name
-        dict set jobs $name [nldm_deck $ctx $arc $x $y]
+        set n [expr {[dict size $memo] + [dict size $names] + 1}]
+        set list {}
+        set i 0
+        foreach arc $states {
+            set name nldm_${cell}_${related}_${pin}_${n}_[incr i]
+            dict set jobs $name [nldm_deck $ctx $arc $x $y]
+            lappend list $name
+        }
+        dict set names $k $list
     }
     if {![dict size $jobs]} {
         return
     }
     set res [simulate $jobs $label]
-    dict for {k name} $names {
-        dict set memo $k [tables_of $ctx $arc [dict get $res $name] "slew,load $k"]
+    dict for {k list} $names {
+        set per {}
+        foreach name $list arc $states {
+            lappend per [tables_of $ctx $arc [dict get $res $name] "slew,load $k"]
+        }
+        dict set memo $k $per
     }
 }
 
+# The table of one state on a grid
+proc ::shoal::char::grid_table {memo state table s l} {
+    set rows {}
+    foreach x $s {
+        set row {}
+        foreach y $l { lappend row [dict get [lindex [dict get $memo [pt $x $y]] $state] $table] }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Each state's error at each check point, as {error kind i j table slew load state}
 proc ::shoal::char::errors {memo s l pts} {
     variable tables
     set out {}
-    foreach t $tables {
-        set rows {}
-        foreach x $s {
-            set row {}
-            foreach y $l { lappend row [dict get $memo [pt $x $y] $t] }
-            lappend rows $row
-        }
-        foreach c $pts {
-            lassign $c kind i j x y
-            set sim [dict get $memo [pt $x $y] $t]
-            set bil [::shoal::table::bilinear $s $l $rows $x $y]
-            lappend out [list [expr {abs($bil - $sim) / abs($sim) * 100.0}] $kind $i $j $t $x $y]
+    set count [llength [dict get $memo [pt [lindex $s 0] [lindex $l 0]]]]
+    for {set state 0} {$state < $count} {incr state} {
+        foreach t $tables {
+            set rows [grid_table $memo $state $t $s $l]
+            foreach c $pts {
+                lassign $c kind i j x y
+                set sim [dict get [lindex [dict get $memo [pt $x $y]] $state] $t]
+                set bil [::shoal::table::bilinear $s $l $rows $x $y]
+                lappend out [list [expr {abs($bil - $sim) / abs($sim) * 100.0}] $kind $i $j $t $x $y $state]
+            }
         }
     }
     return $out
@@ -449,11 +475,46 @@ proc ::shoal::char::worst {errs} {
     return $out
 }
 
-# Characterise one arc, refining its grid. An arc that still misses after max_points
-# an axis comes back with its misses and is left out of the Liberty.
-proc ::shoal::char::arc {ctx arc} {
+# The default arc of several states: at each grid point the state with the larger delay
+# gives both the delay and its transition, edge by edge. Returns the tables and, per
+# output edge, how many points each state supplied.
+proc ::shoal::char::slowest {memo count s l} {
+    set out [dict create]
+    foreach edge {rise fall} {
+        set delays [dict create]
+        set slews [dict create]
+        set tally [lrepeat $count 0]
+        foreach x $s {
+            set drow {}
+            set srow {}
+            foreach y $l {
+                set per [dict get $memo [pt $x $y]]
+                set best 0
+                for {set state 1} {$state < $count} {incr state} {
+                    if {[dict get [lindex $per $state] cell_$edge] > [dict get [lindex $per $best] cell_$edge]} {
+                        set best $state
+                    }
+                }
+                lset tally $best [expr {[lindex $tally $best] + 1}]
+                lappend drow [dict get [lindex $per $best] cell_$edge]
+                lappend srow [dict get [lindex $per $best] ${edge}_transition]
+            }
+            dict lappend delays rows $drow
+            dict lappend slews rows $srow
+        }
+        dict set out cell_$edge [dict get $delays rows]
+        dict set out ${edge}_transition [dict get $slews rows]
+        dict set out tally_$edge $tally
+    }
+    return $out
+}
+
+# Characterise one arc in each of its side states on one grid, refining it until every
+# state's midpoints are within tolerance. An arc that still misses after max_points an
+# axis comes back with its misses and is left out of the Liberty.
+proc ::shoal::char::arc {ctx states} {
     variable tables
-    lassign $arc related pin sense side
+    lassign [lindex $states 0] related pin sense side
     set cell [dict get $ctx cell]
     set s [dict get $ctx slews_ps]
     set l [dict get $ctx grid loads_ff]
@@ -471,7 +532,7 @@ proc ::shoal::char::arc {ctx arc} {
 
         # Simulate the grid and its midpoints
         set mids [checks $s $l]
-        fill $ctx $arc memo [round_points $s $l] "$cell $related->$pin round $round"
+        fill $ctx $states memo [round_points $s $l] "$cell $related->$pin round $round"
 
         # Halve the intervals whose midpoints miss
         set errs [errors $memo $s $l $mids]
@@ -493,24 +554,61 @@ proc ::shoal::char::arc {ctx arc} {
         set l [halve $l $ls]
     }
 
+    # Narrow the grid at its far ends while the worst miss lies in a last interval
+    set narrowed {}
+    while 1 {
+        set worst_miss {}
+        foreach e $errs {
+            if {[lindex $e 0] > $tol && ($worst_miss eq {} || [lindex $e 0] > [lindex $worst_miss 0])} {
+                set worst_miss $e
+            }
+        }
+        if {$worst_miss eq {}} {
+            break
+        }
+        lassign $worst_miss err kind i j table x y
+        if {$kind eq "s" && $i == [llength $s] - 2 && [llength $s] > 2} {
+            lappend narrowed [list index_1 [lindex $s end] $table [format %.2f $err] [format %.6g $x] [format %.6g $y]]
+            set s [lrange $s 0 end-1]
+        } elseif {$kind eq "l" && $j == [llength $l] - 2 && [llength $l] > 2} {
+            lappend narrowed [list index_2 [lindex $l end] $table [format %.2f $err] [format %.6g $x] [format %.6g $y]]
+            set l [lrange $l 0 end-1]
+        } else {
+            break
+        }
+        set errs [errors $memo $s $l [checks $s $l]]
+    }
+
     # Simulate the cell centres for the report
     set cs [centres $s $l]
     set pts {}
     foreach c $cs { lappend pts [lrange $c 3 4] }
-    fill $ctx $arc memo $pts "$cell $related->$pin centres"
+    fill $ctx $states memo $pts "$cell $related->$pin centres"
     set out [dict create index_1 $s index_2 $l rounds $round points [dict size $memo] \
-                 worst [worst $errs] centres [worst [errors $memo $s $l $cs]]]
+                 worst [worst $errs] centres [worst [errors $memo $s $l $cs]] narrowed $narrowed]
 
-    # Collect the tables and the misses
-    foreach t $tables {
-        set rows {}
-        foreach x $s {
-            set row {}
-            foreach y $l { lappend row [dict get $memo [pt $x $y] $t] }
-            lappend rows $row
+    # Collect each state's tables and the slowest of them
+    set list {}
+    set i 0
+    foreach arc $states {
+        lassign $arc - - state_sense state_side
+        set one [dict create sense $state_sense side $state_side]
+        foreach t $tables {
+            dict set one $t [grid_table $memo $i $t $s $l]
         }
-        dict set out $t $rows
+        lappend list $one
+        incr i
     }
+    dict set out states $list
+    if {[llength $states] == 1} {
+        foreach t $tables {
+            dict set out $t [dict get [lindex $list 0] $t]
+        }
+    } else {
+        set out [dict merge $out [slowest $memo [llength $states] $s $l]]
+    }
+
+    # Collect the misses
     set missing {}
     foreach w [dict get $out worst] {
         if {[lindex $w 1] > $tol} {
@@ -551,20 +649,58 @@ proc ::shoal::char::pincap_check {cell pin rise fall bound {method "charge over 
     }
 }
 
+# The spec's arcs as groups of side states, one group a related pin and pin in the order
+# of their first arc
+proc ::shoal::char::groups {cell arcs} {
+    set order {}
+    set out [dict create]
+    foreach a $arcs {
+        if {[llength $a] != 4} {
+            error "specs/cells.spec: $cell arc '$a' is not {related pin sense side}"
+        }
+        lassign $a related pin sense side
+        if {$sense ni {positive_unate negative_unate}} {
+            error "specs/cells.spec: $cell arc $related -> $pin is '$sense'; give each side state its own unate arc"
+        }
+        set key [list $related $pin]
+        foreach other [expr {[dict exists $out $key] ? [dict get $out $key] : {}}] {
+            if {[lsort -stride 2 [lindex $other 3]] eq [lsort -stride 2 $side]} {
+                error "specs/cells.spec: $cell arc $related -> $pin lists the side state '$side' twice"
+            }
+        }
+        dict lappend out $key $a
+    }
+    return [dict values $out]
+}
+
+# The sense of a group: its states' common sense, else non_unate
+proc ::shoal::char::group_sense {states} {
+    set senses [lsort -unique [lmap a $states {lindex $a 2}]]
+    return [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+}
+
+# Liberty's when and sdf_cond of a side state
+proc ::shoal::char::when {side} {
+    set terms {}
+    set conds {}
+    foreach {port level} $side {
+        lappend terms [expr {$level ? $port : "!$port"}]
+        lappend conds "$port == 1'b$level"
+    }
+    return [list [join $terms &] [join $conds { && }]]
+}
+
 proc ::shoal::char::cell {pvt cell} {
     set ctx [context $pvt $cell]
     set spec [dict get $ctx cellspec]
     set out [dict create cell $cell pvt $pvt area [::shoal::kit::area $cell] \
                  inputs [dict create] outputs [dict create] arcs {}]
-    foreach a [dict get $spec arcs] {
-        if {[llength $a] != 4} {
-            error "specs/cells.spec: $cell arc '$a' is not {related pin sense side}"
-        }
-        lassign $a related pin sense side
-        set r [arc $ctx $a]
+    foreach states [groups $cell [dict get $spec arcs]] {
+        lassign [lindex $states 0] related pin
+        set r [arc $ctx $states]
         dict set r related $related
         dict set r pin $pin
-        dict set r sense $sense
+        dict set r sense [group_sense $states]
         dict set out arcs [list {*}[dict get $out arcs] $r]
     }
     set fits [dict create]
@@ -592,9 +728,23 @@ proc ::shoal::char::cell {pvt cell} {
     foreach input [dict get $spec inputs] {
         dict set out inputs $input max_transition [dict get $range max_transition]
     }
+    # Bound each pin by the least range of its arcs
+    foreach input [dict get $spec inputs] {
+        foreach a [dict get $out arcs] {
+            if {[dict get $a related] eq $input && [llength [dict get $a misses]] == 0
+                && [lindex [dict get $a index_1] end] < [dict get $out inputs $input max_transition]} {
+                dict set out inputs $input max_transition [lindex [dict get $a index_1] end]
+            }
+        }
+    }
     dict for {pin function} [dict get $spec outputs] {
-        dict set out outputs $pin [dict create function $function \
-            max_capacitance [lindex [dict get $ctx grid loads_ff] end]]
+        set load [lindex [dict get $ctx grid loads_ff] end]
+        foreach a [dict get $out arcs] {
+            if {[dict get $a pin] eq $pin && [llength [dict get $a misses]] == 0} {
+                set load [expr {min($load, [lindex [dict get $a index_2] end])}]
+            }
+        }
+        dict set out outputs $pin [dict create function $function max_capacitance $load]
     }
     dict set out ctx $ctx
     return $out

@@ -151,14 +151,30 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
                     continue
                 }
                 set t [dict get $templates [list [dict get $arc index_1] [dict get $arc index_2]]]
-                lappend out "      timing () \{"
-                lappend out "        related_pin : \"[dict get $arc related]\";"
-                lappend out "        timing_sense : [dict get $arc sense];"
-                lappend out "        timing_type : combinational;"
-                foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                    lappend out [table $name $t $arc "        "]
+
+                # Write one group a side state where several make the arc, then the slowest
+                set groups {}
+                if {[dict exists $arc states] && [llength [dict get $arc states]] > 1} {
+                    foreach state [dict get $arc states] {
+                        lappend groups [dict merge $arc $state [dict create when [::shoal::char::when [dict get $state side]]]]
+                    }
                 }
-                lappend out "      \}"
+                lappend groups $arc
+                foreach group $groups {
+                    lappend out "      timing () \{"
+                    lappend out "        related_pin : \"[dict get $group related]\";"
+                    lappend out "        timing_sense : [dict get $group sense];"
+                    lappend out "        timing_type : combinational;"
+                    if {[dict exists $group when]} {
+                        lassign [dict get $group when] when sdf
+                        lappend out "        when : \"$when\";"
+                        lappend out "        sdf_cond : \"$sdf\";"
+                    }
+                    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                        lappend out [table $name $t $group "        "]
+                    }
+                    lappend out "      \}"
+                }
             }
             lappend out "    \}"
         }
@@ -225,10 +241,11 @@ proc ::shoal::liberty::write {path name ctx cells provenance} {
 }
 
 # The input pins' capacitances of a Liberty text in fF, as {cell/pin {rise R fall F}},
-# with max_transition in ps where the pin has one. Only the units this writer uses are
+# with max_transition in ps where the pin has one; with direction output, the output
+# pins with their max_capacitance in fF. Only the units this writer uses are
 # read, and an input pin without both capacitances, a value that is no number or an
 # unbalanced group is an error.
-proc ::shoal::liberty::pincaps {text what} {
+proc ::shoal::liberty::pincaps {text what {direction input}} {
     set scale {}
     set tscale {}
     set stack {}
@@ -267,7 +284,7 @@ proc ::shoal::liberty::pincaps {text what} {
             continue
         }
         if {[lindex $stack end 0] eq "pin" && [lindex $stack end-1 0] eq "cell"
-            && [regexp {^(direction|rise_capacitance|fall_capacitance|max_transition)\s*:\s*([^;]*);$} $line - attribute value]} {
+            && [regexp {^(direction|rise_capacitance|fall_capacitance|max_transition|max_capacitance)\s*:\s*([^;]*);$} $line - attribute value]} {
             set key [lindex $stack end-1 1]/[lindex $stack end 1]
             set value [string trim $value "\" "]
             if {$attribute ne "direction"} {
@@ -280,7 +297,7 @@ proc ::shoal::liberty::pincaps {text what} {
                 }
                 set value [expr {$value * $unit}]
             }
-            dict set pins $key [string map {_capacitance {}} $attribute] $value
+            dict set pins $key [string map {rise_capacitance rise fall_capacitance fall} $attribute] $value
         }
     }
     if {[llength $stack]} {
@@ -288,18 +305,20 @@ proc ::shoal::liberty::pincaps {text what} {
     }
     set out [dict create]
     dict for {key pin} $pins {
-        if {![dict exists $pin direction] || [dict get $pin direction] ne "input"} {
+        if {![dict exists $pin direction] || [dict get $pin direction] ne $direction} {
             continue
         }
-        foreach edge {rise fall} {
-            if {![dict exists $pin $edge]} {
-                error "$what line [dict get $pin line]: input pin $key has no ${edge}_capacitance"
+        if {$direction eq "input"} {
+            foreach edge {rise fall} {
+                if {![dict exists $pin $edge]} {
+                    error "$what line [dict get $pin line]: input pin $key has no ${edge}_capacitance"
+                }
             }
         }
         dict set out $key [dict remove $pin line direction]
     }
     if {![dict size $out]} {
-        error "$what: no input pin"
+        error "$what: no $direction pin"
     }
     return $out
 }

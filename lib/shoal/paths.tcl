@@ -289,14 +289,14 @@ proc ::shoal::paths::worst {rows} {
     return [::shoal::largest $rows error_pct]
 }
 
-# Time every arc of a cell as a chain at one PVT: one ngspice batch, then OpenSTA chain
-# by chain in its own run folder
+# Time every arc of a cell as a chain at one PVT, in the first of its side states: one
+# ngspice batch, then OpenSTA chain by chain in its own run folder
 proc ::shoal::paths::cell {pvt cell liberty dir} {
     set ctx [::shoal::char::context $pvt $cell]
     set chains {}
     set jobs [dict create]
-    foreach arc [dict get $ctx cellspec arcs] {
-        set chain [chain $ctx $arc]
+    foreach states [::shoal::char::groups $cell [dict get $ctx cellspec arcs]] {
+        set chain [chain $ctx [lindex $states 0]]
         lappend chains $chain
         dict set jobs [dict get $chain name]_$pvt [deck $ctx $chain]
     }

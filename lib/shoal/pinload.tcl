@@ -346,7 +346,7 @@ proc ::shoal::pinload::all_pass {rows} {
 # miss there leaves the cell out. It then runs at the index's slews from the last one down,
 # and the cell's inputs take as max_transition the largest slew at which every pin passes,
 # so that a range where one capacitance can't stand for the receiver is not written. The
-# rows of the first slew that missed are kept as the figure that stopped it.
+# rows of the least slew that missed are kept as the figure that stopped it.
 proc ::shoal::pinload::range {rctx fits limits {slews {}}} {
     set limit [dict get $limits stage_pct]
     lassign [driver $rctx] dctx darc
@@ -379,9 +379,7 @@ proc ::shoal::pinload::range {rctx fits limits {slews {}}} {
         if {[all_pass $top]} {
             break
         }
-        if {$stopped eq {}} {
-            set stopped $top
-        }
+        set stopped $top
     }
     if {$slew <= $middle} {
         set slew $middle
