@@ -213,8 +213,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        chain holds one state: a 10% miss
      - medium
      - ``set_case_analysis`` on side pins and an assertion on the arc used
-     - ``tests/paths.test`` (the arc assertion and the side pins as ports with their levels);
-       mux2_1 itself stands in ``plan:cell:sg13g2_mux2_1``
+     - ``tests/paths.test`` (the arc assertion and the side pins as ports with their levels),
+       the mux2_1 S chain of ``bin/shoal check`` at every PVT, ``states-liberty-sta-1``
    * - P-4 a mixed chain that misses names no cell
      - A miss on a chain of several cell types points at none of them
      - low

@@ -422,4 +422,32 @@ test char-arc-limit-2 {an arc whose starting axis already has more than max_poin
     }
 } -returnCodes error -match glob -result {*slews_ps of sg13g2_inv_1 has 4 points, not 2 to 3*}
 
+# Narrow a table that misses at its far end
+
+test char-arc-narrow-1 {f = 10 + s^2 + l on slews {1 2 4 8} with 4 points at most: [4, 8] misses by 4/47 = 8.51%, so 8 goes, then [2, 4] by 1/20 = 5.00%, so 4 goes (hand)} -body {
+    ::shoal::test::char::with_stub {
+        set r [::shoal::char::arc [::shoal::test::char::arcctx 4] {{A Y negative_unate {}}}]
+    }
+    list [dict get $r index_1] [dict get $r misses] [lmap n [dict get $r narrowed] {lrange $n 0 3}]
+} -result {{1 2} {} {{index_1 8 cell_rise 8.51} {index_1 4 cell_rise 5.00}}}
+
+# The stub's function turns in slew 8 and is straight beyond it, f = 10 + l + s^2 up to 8
+# and 74 + l + 100 (s - 8) above, so only the inner interval [4, 8] misses.
+test char-arc-narrow-2 {a miss in an inner interval is not narrowed away: the arc keeps its grid and its miss} -body {
+    rename ::shoal::test::char::curved ::shoal::test::char::curved_saved
+    proc ::shoal::test::char::curved {s l} {
+        return [expr {$s <= 8 ? 10.0 + $s * $s + $l : 74.0 + $l + 100.0 * ($s - 8)}]
+    }
+    try {
+        ::shoal::test::char::with_stub {
+            set ctx [dict replace [::shoal::test::char::arcctx 5] slews_ps {1 2 4 8 16}]
+            set r [::shoal::char::arc $ctx {{A Y negative_unate {}}}]
+        }
+    } finally {
+        rename ::shoal::test::char::curved {}
+        rename ::shoal::test::char::curved_saved ::shoal::test::char::curved
+    }
+    list [dict get $r index_1] [lindex [dict get $r misses] 0] [dict get $r narrowed]
+} -result {{1 2 4 8 16} {cell_rise 8.51 6 1} {}}
+
 cleanupTests

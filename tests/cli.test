@@ -38,12 +38,12 @@ test cli-cell-unknown-1 {an unknown cell is an error listing the valid ones, exi
     set dir [::shoal::test::scratch cell]
     lassign [::shoal::test::shoal char -cells sg13g2_inv_99 -dir $dir \
         -out [file join $dir x.lib] -report [file join $dir x.md]] status output
-    list $status [string match "*no cell 'sg13g2_inv_99' (valid: sg13g2_inv_1, sg13g2_buf_8)*" $output]
+    list $status [string match "*no cell 'sg13g2_inv_99' (valid: sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_mux2_1)*" $output]
 } -result {1 1}
 
 test cli-odd-1 {an option with no value is an error with the usage, exit 1} -body {
     ::shoal::test::shoal char -pvt
-} -result {1 {shoal char: options come in -key value pairs, got '-pvt'; usage: shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS?}}
+} -result {1 {shoal char: options come in -key value pairs, got '-pvt'; usage: shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS? ?-signoff FILE?}}
 
 test cli-unknown-command-1 {an unknown command prints the usage of every command, exit 1} -body {
     lassign [::shoal::test::shoal chars] status output

@@ -223,16 +223,18 @@ test liberty-committed-sta-1 {OpenSTA reads liberty/shoal_typ_1p20V_25C.lib with
     dict get [::shoal::test::liberty::sta $::shoal::test::liberty::committed] problems
 } -result {}
 
-test liberty-committed-sta-2 {OpenSTA finds both cells and their arcs in the committed Liberty} -body {
+test liberty-committed-sta-2 {OpenSTA finds the five cells and an arc of each in the committed Liberty} -body {
     set r [::shoal::test::liberty::sta $::shoal::test::liberty::committed]
     list [dict get $r cells] [regexp {Cell sg13g2_inv_1.*A -> Y} [dict get $r output]] \
-        [regexp {Cell sg13g2_buf_8.*A -> X} [dict get $r output]]
-} -result {{sg13g2_buf_8 sg13g2_inv_1} 1 1}
+        [regexp {Cell sg13g2_buf_8.*A -> X} [dict get $r output]] \
+        [regexp {Cell sg13g2_a21oi_1.*B1 -> Y} [dict get $r output]] \
+        [regexp {Cell sg13g2_mux2_1.*S -> X} [dict get $r output]]
+} -result {{sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} 1 1 1 1}
 
-test liberty-committed-yosys-1 {Yosys reads the committed Liberty with no warning or error and imports 2 cells} -body {
+test liberty-committed-yosys-1 {Yosys reads the committed Liberty with no warning or error and imports its 5 cells} -body {
     set r [::shoal::test::liberty::yosys $::shoal::test::liberty::committed]
     list [dict get $r problems] [dict get $r imported]
-} -result {{} 2}
+} -result {{} 5}
 
 # Show that both readers fail on a garbled copy
 
@@ -297,11 +299,21 @@ proc ::shoal::test::liberty::variant {args} {
     return $text
 }
 
-test liberty-pincaps-committed-1 {the committed Liberty: inv_1/A 0.00264508, 0.00257171 pF and 0.96 ns give 2.64508, 2.57171 fF and 960 ps; buf_8/A 0.0069945, 0.00684627 pF and 2 ns give 6.9945, 6.84627 fF and 2000 ps} -body {
-    puts "liberty-pincaps-committed-1: reading $::shoal::test::liberty::committed"
-    ::shoal::test::liberty::caps [::shoal::liberty::pincaps \
-        [::shoal::test::read $::shoal::test::liberty::committed] committed]
-} -result {{sg13g2_buf_8/A 6.9945 6.84627 2000} {sg13g2_inv_1/A 2.64508 2.57171 960}}
+# The committed values change with each characterisation, so the reader is compared with a
+# plain scan of the inv_1 cell's text, pF and ns turned to fF and ps by hand.
+test liberty-pincaps-committed-1 {the committed Liberty: inv_1/A's rise and fall capacitance and max_transition are the file's pF and ns times 1000} -body {
+    set text [::shoal::test::read $::shoal::test::liberty::committed]
+    set caps [::shoal::liberty::pincaps $text committed]
+    set start [string first "cell (sg13g2_inv_1)" $text]
+    set block [string range $text [string first "pin (A)" $text $start] end]
+    regexp {rise_capacitance : ([0-9.e-]+);} $block - rise
+    regexp {fall_capacitance : ([0-9.e-]+);} $block - fall
+    regexp {max_transition : ([0-9.e-]+);} $block - slew
+    puts "liberty-pincaps-committed-1: inv_1/A $rise pF, $fall pF, $slew ns"
+    list [::shoal::test::near [dict get $caps sg13g2_inv_1/A rise] [expr {$rise * 1000}] 1e-12] \
+        [::shoal::test::near [dict get $caps sg13g2_inv_1/A fall] [expr {$fall * 1000}] 1e-12] \
+        [::shoal::test::near [dict get $caps sg13g2_inv_1/A max_transition] [expr {$slew * 1000}] 1e-12]
+} -result {1 1 1}
 
 test liberty-pincaps-case-1 {the small case in pF and ns: 0.003 pF is 3 fF, 1.44 ns is 1440 ps; B has no max_transition} -body {
     ::shoal::test::liberty::caps [::shoal::liberty::pincaps [::shoal::test::liberty::variant] case]
@@ -358,11 +370,22 @@ test liberty-pincaps-twice-1 {pin A of sg13g2_test_1 written twice is an error n
         "      max_transition : 1.44;\n    \}\n    pin (A) \{\n      direction : input;\n    \}\n"] case
 } -returnCodes error -result {case line 23: pin sg13g2_test_1/A is written twice}
 
-test liberty-pincaps-outputs-1 {output pins are not listed: the case's two pins Y and the committed Liberty's Y and X} -body {
+test liberty-pincaps-outputs-1 {output pins are not listed: the case's inputs only, and the committed Liberty's inputs as specs/cells.spec lists them} -body {
     set case [::shoal::liberty::pincaps [::shoal::test::liberty::variant] case]
     set committed [::shoal::liberty::pincaps [::shoal::test::read $::shoal::test::liberty::committed] committed]
-    list [lsort [dict keys $case]] [lsort [dict keys $committed]]
-} -result {{sg13g2_test_1/A sg13g2_test_2/A sg13g2_test_2/B} {sg13g2_buf_8/A sg13g2_inv_1/A}}
+    set want {}
+    dict for {cell spec} [::shoal::spec::read [::shoal::test::path specs cells.spec]] {
+        foreach pin [dict get $spec inputs] {
+            lappend want $cell/$pin
+        }
+    }
+    list [lsort [dict keys $case]] [string equal [lsort [dict keys $committed]] [lsort $want]]
+} -result {{sg13g2_test_1/A sg13g2_test_2/A sg13g2_test_2/B} 1}
+
+test liberty-pincaps-outputs-2 {with direction output the committed Liberty gives each output's max_capacitance in fF: mux2_1/X 300 fF at most, as the kit's} -body {
+    set out [::shoal::liberty::pincaps [::shoal::test::read $::shoal::test::liberty::committed] committed output]
+    list [lsort [dict keys $out]] [expr {[dict get $out sg13g2_mux2_1/X max_capacitance] <= 300}]
+} -result {{sg13g2_a21oi_1/Y sg13g2_buf_8/X sg13g2_inv_1/Y sg13g2_mux2_1/X sg13g2_nand2_2/Y} 1}
 
 test liberty-pincaps-roundtrip-1 {the writer's text reads back: A of sg13g2_test_1 at 3 and 4 fF and 1440 ps} -body {
     ::shoal::test::liberty::caps [::shoal::liberty::pincaps $::shoal::test::liberty::text written]

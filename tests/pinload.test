@@ -188,6 +188,21 @@ test pinload-range-4 {every slew above the middle missing stops at the middle sl
     list [dict get $r pass] [dict get $r max_transition]
 } -result {1 80}
 
+test pinload-range-5 {misses at 480, 960 and 1440 ps: max_transition 160 ps, and the 480 ps rows, the least slew that missed, kept as the figure} -body {
+    set ::shoal::test::pinload::errors {10 0.5 80 0 160 1.0 480 3.5 960 3.8 1440 4.0}
+    try {
+        ::shoal::test::pinload::with ::shoal::pinload::check_points {rctx fits points} {
+            ::shoal::test::pinload::fake_points $rctx $fits $points
+        } {
+            set r [::shoal::pinload::range [::shoal::test::pinload::ctx] {A {rise 2 fall 2}} \
+                       {drivers {} refit_pct 1 stage_pct 3} {10 80 160 480 960 1440}]
+        }
+    } finally {
+        set ::shoal::test::pinload::errors {10 0.5 20 0.4 40 0.3 80 0 160 1.0 480 2.0 960 2.9 1440 4.0}
+    }
+    list [dict get $r max_transition] [lsort -unique [lmap s [dict get $r stopped] {dict get $s slew_ps}]]
+} -result {160 480}
+
 test pinload-liberty-keep-1 {a cell whose stage check misses at a fixed point is left out and listed with its error} -body {
     set cell [dict create cell sg13g2_test_1 arcs {} range [dict create pass 0 rows [list \
         {pin sg13g2_test_1/A edge rise driver sg13g2_test_1 slew_ps 10 error_pct 3.2 pass 0} \

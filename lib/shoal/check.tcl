@@ -1,7 +1,7 @@
 # Checks of a written Liberty
 
 namespace eval ::shoal::check {
-    namespace export library limit
+    namespace export library limit kit_median
 }
 
 # The timed-path limit of specs/char.spec
@@ -74,4 +74,31 @@ proc ::shoal::check::library {pvt liberty dir} {
     return [dict create refit $refit stage $stage paths $judged \
                 pass [expr {[::shoal::pinload::all_pass $refit] && [::shoal::pinload::all_pass $stage]
                             && [::shoal::pinload::all_pass $judged]}]]
+}
+
+# Signoff's kit median error for a PVT, when its report.json judged this very Liberty text
+# at the path it is written to: {value text} or {none reason}
+proc ::shoal::check::kit_median {json path liberty pvt} {
+    set corner [::shoal::spec::get specs/corners.spec \
+                    [::shoal::spec::read [::shoal::path specs corners.spec]] pvt $pvt]
+    if {[dict get $corner header] ne $pvt} {
+        return [list none "the kit ships no Liberty at $pvt, so signoff makes no kit median there"]
+    }
+    set shown [string map [list [::shoal::path]/ {}] [file normalize $json]]
+    if {![file isfile $json]} {
+        return [list none "$shown is not there; run signoff run signoff/shoal.toml, then this command again"]
+    }
+    package require json
+    set report [::json::json2dict [::shoal::readfile $json]]
+    set name [string map [list [::shoal::path]/ {}] [file normalize $path]]
+    set digest [::sha2::sha256 -hex [encoding convertto utf-8 $liberty]]
+    if {![dict exists $report inputs $name] || [dict get $report inputs $name] ne $digest} {
+        return [list none "signoff's report ($shown) did not judge this Liberty as written; run signoff run signoff/shoal.toml, then this command again"]
+    }
+    foreach item [dict get $report checks reference items] {
+        if {[dict get $item name] eq "$pvt/plain"} {
+            return [list value "[dict get $item text] ([dict get $item status])"]
+        }
+    }
+    error "$shown: the reference check has no item $pvt/plain, though it judged $name"
 }

@@ -11,8 +11,9 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 
 ## What is built
 
-Today SHOAL characterises sg13g2_inv_1 and sg13g2_buf_8 at typ_1p20V_25C and writes
-`liberty/shoal_typ_1p20V_25C.lib` with its report `reports/char-typ_1p20V_25C.md`. It checks
+Today SHOAL characterises sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1 and
+sg13g2_mux2_1 at the four device corners of `specs/corners.spec` and writes
+`liberty/shoal_PVT.lib` with its report `reports/char-PVT.md` for each. It checks
 the written pin capacitance and times chains of each cell in OpenSTA against ngspice, in
 `reports/checks.md`. It reads
 the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
@@ -41,7 +42,7 @@ the Liberty and its report together. It checks that both can be written before a
 starts, writes both to temporary names and renames them only when both are complete, so they
 never go out of step.
 
-    bin/shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS?
+    bin/shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS? ?-signoff FILE?
 
 | option | default | meaning |
 |---|---|---|
@@ -52,16 +53,43 @@ never go out of step.
 | `-workers` | the machine's cores | ngspice runs at once |
 | `-dir` | `build` | build folder with the run cache and the run folders |
 | `-bench` | none | worker counts, starting at 1, at which to time one batch for the report |
+| `-signoff` | `build/signoff/shoal/report.json` | signoff's report, read for the kit median error of this very Liberty |
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
 `bin/shoal corners` on the full sample count, `bin/shoal sensitivity`, `bin/shoal char` at
-typ_1p20V_25C, `bin/shoal check` and `bin/shoal solver`, in that order.
+each of the four PVTs, `bin/shoal check` and `bin/shoal solver`, in that order.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
-simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. An arc
-that still misses is left out of the Liberty and listed in the report with its measured error.
-A pin capacitance must be positive and below `pincap_max_ff`, else the run stops and names the
-cell and pin.
+simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. Each
+grid starts at or beyond the kit's own range (2507.4 ps of input transition, and the kit's
+`max_capacitance` of the cell). A table that still misses after refinement loses its last slew
+or load for as long as its worst miss lies in the last interval, and the Liberty writes the
+narrower range as `max_transition` or `max_capacitance`. An arc whose miss lies further in is
+left out of the Liberty and listed in the report with its measured error. The report gives
+each pin's range beside the kit's and names the figure that stopped it. A pin capacitance must
+be positive and below `pincap_max_ff`, else the run stops and names the cell and pin.
+
+### Side states
+
+An arc in `specs/cells.spec` is `{related pin timing_sense side}`, where `side` holds every
+other input at a level. Where more than one side state makes an arc sensitive, as for
+a21oi_1's B1 (A1 and A2 at 00, 01 or 10) or mux2_1's S (A0 and A1 at 01 or 10), the spec lists
+one entry a state, each with its own unate sense. SHOAL refines all states of an arc on one
+grid. The Liberty writes one timing group a state with its `when` and `sdf_cond`, then a
+default group without `when` that takes, at each grid point and edge, the delay and
+transition of the slowest state, as signoff expects of a default arc. Its `timing_sense` is
+the states' common sense, else `non_unate`. The report names the state that is slowest at
+most points. A `non_unate` entry in the spec is an error, as is a state listed twice.
+
+### Device corners
+
+Each PVT of `specs/corners.spec` takes the thresholds of the kit Liberty its `header` names.
+slow_1p08V_150C takes the slow_1p08V_125C header, since the kit ships no Liberty above 125 C,
+and its Liberty says in its header that the device models are extrapolated there. Each report
+ends with signoff's kit median error for that PVT, read from `build/signoff/shoal/report.json`
+when signoff judged that very Liberty. Run `signoff run signoff/shoal.toml` and then `bin/shoal
+char` again, which takes every run from the cache, to fill it in. At 150 C there is none, and
+the report says so.
 
 ### The input edge
 
@@ -403,9 +431,11 @@ made while that list holds a row. `signoff/shoal.limits.toml` is an unchanged co
 lock.
 
 `.ci/run` is the whole of CI. It runs `make setup`, `make test`, the joint corners of Metal2
-at the `ci` sample count from an empty cache, a rebuild of the typ Liberty, `bin/shoal check`
-on the committed Liberty, `signoff run signoff/shoal.toml` and prints `signoff/pending`. It
-ends with `N passed, N failed`.
+at the `ci` sample count from an empty cache, a rebuild of the typ Liberty, a rebuild of
+inv_1 alone at slow_1p08V_150C (against `liberty/sample/`, so that the extrapolated corner's
+path runs on every change), `bin/shoal check` on the committed Liberty,
+`signoff run signoff/shoal.toml` and prints `signoff/pending`. It ends with
+`N passed, N failed`, and each step prints its time.
 
 ## Layout
 
@@ -417,7 +447,7 @@ ends with `N passed, N failed`.
 | `src/fd.c`, `src/sample.c` | the field solver and the generator, C extensions built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
 | `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec`, `structures.spec`, and `waveform.spec`, generated |
-| `liberty/` | committed, generated Liberty |
+| `liberty/` | committed, generated Liberty, one file a PVT, and `sample/`, inv_1 alone at slow_1p08V_150C, which CI rebuilds |
 | `reports/` | committed, generated short reports |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | tcltest files, `cases/` (inputs the project wrote), `faults/` (planted bugs) |
