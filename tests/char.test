@@ -450,4 +450,25 @@ test char-arc-narrow-2 {a miss in an inner interval is not narrowed away: the ar
     list [dict get $r index_1] [lindex [dict get $r misses] 0] [dict get $r narrowed]
 } -result {{1 2 4 8 16} {cell_rise 8.51 6 1} {}}
 
+# The stub's f = 10 + s + l + 0.9 s / l is straight along the slews and bends at small loads,
+# most at the last slew: the midpoint of [1, 2] lies 0.0833 x 0.9 x s above the table's, 2.47%
+# at slew 8 and 1.68% at slew 4 (hand), so the miss sits on the last slew line in the first
+# load interval, and no point is left to add.
+test char-arc-narrow-3 {a miss on the last slew line, in an inner load interval, drops the last slew: 2.47% at (8, 1.5), then none (hand)} -body {
+    rename ::shoal::test::char::curved ::shoal::test::char::curved_saved
+    proc ::shoal::test::char::curved {s l} {
+        return [expr {10.0 + $s + $l + 0.9 * $s / $l}]
+    }
+    try {
+        ::shoal::test::char::with_stub {
+            set ctx [dict replace [::shoal::test::char::arcctx 3] slews_ps {2 4 8}]
+            set r [::shoal::char::arc $ctx {{A Y negative_unate {}}}]
+        }
+    } finally {
+        rename ::shoal::test::char::curved {}
+        rename ::shoal::test::char::curved_saved ::shoal::test::char::curved
+    }
+    list [dict get $r index_1] [dict get $r index_2] [dict get $r misses] [lmap n [dict get $r narrowed] {lrange $n 0 5}]
+} -result {{2 4} {1 2 4} {} {{index_1 8 cell_rise 2.47 8 1.5}}}
+
 cleanupTests

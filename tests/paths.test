@@ -416,4 +416,58 @@ test paths-cell-hand-1 {inv_1 chain at typ: OpenSTA's rise-input arrival and ngs
     set ::shoal::char::pool_opts {}
 } -result {rise 1 1}
 
+# Pick the chain's side state and the arcs the Liberty holds
+
+test paths-state-1 {a21oi_1's B1 chain holds the spec's side state A1 1, A2 0, given in the spec's order or another} -body {
+    set ctx [::shoal::char::context typ_1p20V_25C sg13g2_a21oi_1]
+    set groups [::shoal::char::groups sg13g2_a21oi_1 [dict get $ctx cellspec arcs]]
+    set b1 [lindex $groups 2]
+    set a [::shoal::paths::state $ctx $b1]
+    dict set ctx grid chain side B1 {A2 0 A1 1}
+    set b [::shoal::paths::state $ctx $b1]
+    list [lindex $a 3] [lindex $b 3] [lindex [::shoal::paths::state $ctx [lindex $groups 0]] 3]
+} -result {{A1 1 A2 0} {A1 1 A2 0} {A2 1 B1 0}}
+
+test paths-state-2 {a chain side that is no side state of the arc is an error naming the spec key} -body {
+    set ctx [::shoal::char::context typ_1p20V_25C sg13g2_a21oi_1]
+    dict set ctx grid chain side B1 {A1 1 A2 1}
+    ::shoal::paths::state $ctx [lindex [::shoal::char::groups sg13g2_a21oi_1 [dict get $ctx cellspec arcs]] 2]
+} -returnCodes error -match glob -result {specs/char.spec: key 'cells/sg13g2_a21oi_1/chain/side/B1' is 'A1 1 A2 1', not a side state*}
+
+test paths-arcs-1 {the committed typ Liberty holds an arc for every related pin and pin of specs/cells.spec} -body {
+    set arcs [::shoal::liberty::arcs [::shoal::test::read [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]] typ]
+    set want {}
+    dict for {cell spec} [::shoal::spec::read [::shoal::test::path specs cells.spec]] {
+        foreach a [dict get $spec arcs] {
+            lappend want [list $cell [lindex $a 0] [lindex $a 1]]
+        }
+    }
+    string equal $arcs [lsort -unique $want]
+} -result 1
+
+test paths-arcs-2 {a Liberty text with a group left open is an error, and one without the A -> Y group lists none for it} -body {
+    set text [::shoal::test::read [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]]
+    set open [catch {::shoal::liberty::arcs [string range $text 0 end-3] cut}]
+    set start [string first {related_pin : "A";} $text]
+    set dropped [string replace $text $start [expr {$start + 17}] {related_pin : "Z";}]
+    list $open [expr {{sg13g2_inv_1 A Y} in [::shoal::liberty::arcs $dropped dropped]}]
+} -result {1 0}
+
+test paths-cell-left-out-1 {an arc the Liberty left out gets no chain, and the other arcs of the cell are still timed} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch left_out] -workers 2]
+} -body {
+    set text [::shoal::test::read [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]]
+    set start [string first {cell (sg13g2_nand2_2)} $text]
+    set at [string first {related_pin : "A";} $text $start]
+    while {$at >= 0 && $at < [string first {cell (sg13g2_a21oi_1)} $text]} {
+        set text [string replace $text $at [expr {$at + 17}] {related_pin : "B";}]
+        set at [string first {related_pin : "A";} $text $start]
+    }
+    set lib [::shoal::test::write [file join [::shoal::test::scratch left_out_lib] shoal_typ_1p20V_25C.lib] $text]
+    set rows [::shoal::paths::cell typ_1p20V_25C sg13g2_nand2_2 $lib [::shoal::test::scratch left_out_runs]]
+    lsort -unique [lmap r $rows {dict get $r chain}]
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result chain_sg13g2_nand2_2_B_Y
+
 cleanupTests

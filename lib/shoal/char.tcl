@@ -554,7 +554,8 @@ proc ::shoal::char::arc {ctx states} {
         set l [halve $l $ls]
     }
 
-    # Narrow the grid at its far ends while the worst miss lies in a last interval
+    # Narrow the grid at its far ends while the worst miss lies in a last interval or on a
+    # last line
     set narrowed {}
     while 1 {
         set worst_miss {}
@@ -567,10 +568,14 @@ proc ::shoal::char::arc {ctx states} {
             break
         }
         lassign $worst_miss err kind i j table x y
-        if {$kind eq "s" && $i == [llength $s] - 2 && [llength $s] > 2} {
+
+        # Drop the last slew when the miss lies in its interval or on its line, else the last load
+        set last_slew [expr {($kind eq "s" && $i == [llength $s] - 2) || ($kind eq "l" && $i == [llength $s] - 1)}]
+        set last_load [expr {($kind eq "l" && $j == [llength $l] - 2) || ($kind eq "s" && $j == [llength $l] - 1)}]
+        if {$last_slew && [llength $s] > 2} {
             lappend narrowed [list index_1 [lindex $s end] $table [format %.2f $err] [format %.6g $x] [format %.6g $y]]
             set s [lrange $s 0 end-1]
-        } elseif {$kind eq "l" && $j == [llength $l] - 2 && [llength $l] > 2} {
+        } elseif {$last_load && [llength $l] > 2} {
             lappend narrowed [list index_2 [lindex $l end] $table [format %.2f $err] [format %.6g $x] [format %.6g $y]]
             set l [lrange $l 0 end-1]
         } else {

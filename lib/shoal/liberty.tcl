@@ -322,3 +322,33 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
     }
     return $out
 }
+
+# The timing arcs of a Liberty text, as a sorted list of {cell related_pin pin}
+proc ::shoal::liberty::arcs {text what} {
+    set stack {}
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line - group name]} {
+            lappend stack [list $group [string trim $name "\" "]]
+            continue
+        }
+        if {$line eq "\}"} {
+            if {![llength $stack]} {
+                error "$what line $n: a '\}' closes no group"
+            }
+            set stack [lrange $stack 0 end-1]
+            continue
+        }
+        if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin" && [lindex $stack end-2 0] eq "cell"
+            && [regexp {^related_pin\s*:\s*"?([^";]*)"?\s*;$} $line - related]} {
+            lappend out [list [lindex $stack end-2 1] $related [lindex $stack end-1 1]]
+        }
+    }
+    if {[llength $stack]} {
+        error "$what: the group '[lindex $stack end]' is not closed"
+    }
+    return [lsort -unique $out]
+}

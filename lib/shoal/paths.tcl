@@ -289,16 +289,45 @@ proc ::shoal::paths::worst {rows} {
     return [::shoal::largest $rows error_pct]
 }
 
-# Time every arc of a cell as a chain at one PVT, in the first of its side states: one
+# The side state a chain holds: the spec's chain side for the related pin, else the first.
+# OpenSTA merges the slews of every arc of a pin whatever the case analysis, so a chain of a
+# faster state than the default's is timed slow; the spec names the slowest state instead.
+proc ::shoal::paths::state {ctx states} {
+    lassign [lindex $states 0] related
+    set cell [dict get $ctx cell]
+    if {![dict exists $ctx grid chain side $related]} {
+        return [lindex $states 0]
+    }
+    set want [lsort -stride 2 [dict get $ctx grid chain side $related]]
+    foreach arc $states {
+        if {[lsort -stride 2 [lindex $arc 3]] eq $want} {
+            return $arc
+        }
+    }
+    error "specs/char.spec: key 'cells/$cell/chain/side/$related' is '[dict get $ctx grid chain side $related]', not a side state of $cell's arc from $related"
+}
+
+# Time every arc of a cell as a chain at one PVT, each in the side state that state picks: one
 # ngspice batch, then OpenSTA chain by chain in its own run folder
 proc ::shoal::paths::cell {pvt cell liberty dir} {
     set ctx [::shoal::char::context $pvt $cell]
+    set present [::shoal::liberty::arcs [::shoal::readfile $liberty] $liberty]
     set chains {}
     set jobs [dict create]
     foreach states [::shoal::char::groups $cell [dict get $ctx cellspec arcs]] {
-        set chain [chain $ctx [lindex $states 0]]
+        lassign [lindex $states 0] related pin
+
+        # Leave out an arc the Liberty left out, which its report and the pending list name
+        if {[list $cell $related $pin] ni $present} {
+            puts "paths: $cell $related -> $pin is not in $liberty; no chain"
+            continue
+        }
+        set chain [chain $ctx [state $ctx $states]]
         lappend chains $chain
         dict set jobs [dict get $chain name]_$pvt [deck $ctx $chain]
+    }
+    if {![dict size $jobs]} {
+        return {}
     }
     set res [::shoal::char::simulate $jobs "$cell chains at $pvt"]
     set rows {}
