@@ -166,7 +166,8 @@ analysis, so it times a chain held in a faster state than the default's slow: a2
 chain with A1 and A2 at 0 came out 13.6% slow at typ, in a run of `bin/shoal check` before
 `chain side` existed. That chain therefore holds A1 at 1 and A2
 at 0, the state the default arc takes. An arc that the Liberty left out gets no chain; the
-report of its PVT and `signoff/pending` name it. The input has the middle slew of the cell's index. OpenSTA's
+report of its PVT and `signoff/pending` name it. The input has the middle slew of the cell's
+index. OpenSTA's
 path must run through the intended arc of every stage, else the check fails naming the pin
 where it leaves it. The limits are those of the SHOAL architecture and stand in
 `specs/char.spec`. The report says plainly that signoff does not judge pin capacitance and why.
