@@ -258,10 +258,10 @@ test cli-check-1 {shoal check: an unknown PVT, an empty -pvt, a PVT whose Libert
     set dir [::shoal::test::scratch check_bad]
     ::shoal::test::write [file join $dir plain] ""
     set out {}
-    foreach arguments [list {-pvt typ_1p20V_26C} {-pvt {}} {-pvt slow_1p08V_125C} \
+    foreach arguments [list {-pvt typ_1p20V_26C} {-pvt {}} [list -pvt slow_1p08V_125C -liberty [file join $dir empty]] \
                            [list -report [file join $dir plain checks.md]]] {
         lassign [::shoal::test::shoal check -dir $dir {*}$arguments] status output
-        lappend out $status [regsub -all {/\S+/(plain|liberty)} [lindex [split $output \n] 0] {\1}] [string match "*pool:*" $output]
+        lappend out $status [regsub -all {/\S+/(plain|empty)} [lindex [split $output \n] 0] {\1}] [string match "*pool:*" $output]
     }
     join $out \n
 } -result "1
@@ -271,7 +271,7 @@ shoal check: -pvt holds 'typ_1p20V_26C', not a PVT of specs/corners.spec (typ_1p
 shoal check: -pvt is empty; give one or more of typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, slow_1p08V_150C
 0
 1
-shoal check: liberty/shoal_slow_1p08V_125C.lib is missing
+shoal check: empty/shoal_slow_1p08V_125C.lib is missing
 0
 1
 shoal check: -report plain/checks.md can't be written
