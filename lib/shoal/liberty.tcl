@@ -248,12 +248,9 @@ proc ::shoal::liberty::write {path name ctx cells provenance} {
 proc ::shoal::liberty::pincaps {text what {direction input}} {
     set scale {}
     set tscale {}
-    set stack {}
     set pins [dict create]
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set line [string trim $line]
+    foreach entry [lines $text $what] {
+        lassign $entry n stack line opens
         if {[regexp {^capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)\s*;$} $line - unit]} {
             set scale [expr {$unit eq "pf" ? 1000.0 : 1.0}]
         } elseif {[regexp {^capacitive_load_unit\y} $line]} {
@@ -264,28 +261,18 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
         } elseif {[regexp {^time_unit\y} $line]} {
             error "$what line $n: '$line' is not \"1ns\" or \"1ps\""
         }
-        if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line - group name]} {
-            set name [string trim $name "\" "]
-            lappend stack [list $group $name]
-            if {$group eq "pin" && [lindex $stack end-1 0] eq "cell"} {
-                set key [lindex $stack end-1 1]/$name
-                if {[dict exists $pins $key]} {
-                    error "$what line $n: pin $key is written twice"
-                }
-                dict set pins $key [dict create line $n]
-            }
+        if {[lindex $stack end 0] ne "pin" || [lindex $stack end-1 0] ne "cell"} {
             continue
         }
-        if {$line eq "\}"} {
-            if {![llength $stack]} {
-                error "$what line $n: a '\}' closes no group"
+        set key [lindex $stack end-1 1]/[lindex $stack end 1]
+        if {$opens} {
+            if {[dict exists $pins $key]} {
+                error "$what line $n: pin $key is written twice"
             }
-            set stack [lrange $stack 0 end-1]
+            dict set pins $key [dict create line $n]
             continue
         }
-        if {[lindex $stack end 0] eq "pin" && [lindex $stack end-1 0] eq "cell"
-            && [regexp {^(direction|rise_capacitance|fall_capacitance|max_transition|max_capacitance)\s*:\s*([^;]*);$} $line - attribute value]} {
-            set key [lindex $stack end-1 1]/[lindex $stack end 1]
+        if {[regexp {^(direction|rise_capacitance|fall_capacitance|max_transition|max_capacitance)\s*:\s*([^;]*);$} $line - attribute value]} {
             set value [string trim $value "\" "]
             if {$attribute ne "direction"} {
                 if {![string is double -strict $value] || $value != $value} {
@@ -299,9 +286,6 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
             }
             dict set pins $key [string map {rise_capacitance rise fall_capacitance fall} $attribute] $value
         }
-    }
-    if {[llength $stack]} {
-        error "$what: the group '[lindex $stack end]' is not closed"
     }
     set out [dict create]
     dict for {key pin} $pins {
@@ -325,6 +309,21 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
 
 # The timing arcs of a Liberty text, as a sorted list of {cell related_pin pin}
 proc ::shoal::liberty::arcs {text what} {
+    set out {}
+    foreach entry [lines $text $what] {
+        lassign $entry n stack line
+        if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin" && [lindex $stack end-2 0] eq "cell"
+            && [regexp {^related_pin\s*:\s*"?([^";]*)"?\s*;$} $line - related]} {
+            lappend out [list [lindex $stack end-2 1] $related [lindex $stack end-1 1]]
+        }
+    }
+    return [lsort -unique $out]
+}
+
+# Each line of a Liberty text, trimmed, as {number groups line opens}: the groups it lies in,
+# innermost last, and whether it opens the last of them. A closing brace that closes no group
+# and a group left open are errors.
+proc ::shoal::liberty::lines {text what} {
     set stack {}
     set out {}
     set n 0
@@ -333,6 +332,7 @@ proc ::shoal::liberty::arcs {text what} {
         set line [string trim $line]
         if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $line - group name]} {
             lappend stack [list $group [string trim $name "\" "]]
+            lappend out [list $n $stack $line 1]
             continue
         }
         if {$line eq "\}"} {
@@ -342,13 +342,10 @@ proc ::shoal::liberty::arcs {text what} {
             set stack [lrange $stack 0 end-1]
             continue
         }
-        if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin" && [lindex $stack end-2 0] eq "cell"
-            && [regexp {^related_pin\s*:\s*"?([^";]*)"?\s*;$} $line - related]} {
-            lappend out [list [lindex $stack end-2 1] $related [lindex $stack end-1 1]]
-        }
+        lappend out [list $n $stack $line 0]
     }
     if {[llength $stack]} {
         error "$what: the group '[lindex $stack end]' is not closed"
     }
-    return [lsort -unique $out]
+    return $out
 }
