@@ -211,6 +211,30 @@ test pinload-liberty-keep-1 {a cell whose stage check misses at a fixed point is
     list [llength $kept] [lrange [lindex $left 0] 0 2] [string match "*sg13g2_test_1/A rise driven by sg13g2_test_1 at 10 ps +3.20%*" [lindex $left 0 3]]
 } -result {0 {sg13g2_test_1 * *} 1}
 
+test pinload-cell-left-out-1 {a cell whose stage check misses at its first slew has no max_transition on its inputs and is left out of the Liberty} -body {
+    ::shoal::test::pinload::with ::shoal::pinload::range {rctx fits limits {slews {}}} {
+        return [dict create pass 0 max_transition {} stopped {} rows [list \
+            {pin sg13g2_inv_1/A edge rise driver sg13g2_inv_1 slew_ps 10 error_pct 3.5 pass 0}]]
+    } {
+        ::shoal::test::pinload::with ::shoal::char::arc {ctx states} {
+            return [dict create index_1 {10 20} index_2 {1 2} misses {} narrowed {} states {} \
+                        cell_rise {{1 2} {3 4}} cell_fall {{1 2} {3 4}} rise_transition {{1 2} {3 4}} fall_transition {{1 2} {3 4}}]
+        } {
+            ::shoal::test::pinload::with ::shoal::char::pincap {ctx arc} {
+                return {rise 3 fall 3}
+            } {
+                ::shoal::test::pinload::with ::shoal::pinload::fit {ctx pin} {
+                    return {rise 2.6 fall 2.5 driver sg13g2_inv_1 slew_ps 80}
+                } {
+                    set c [::shoal::char::cell typ_1p20V_25C sg13g2_inv_1]
+                }
+            }
+        }
+    }
+    lassign [::shoal::liberty::keep [list $c]] kept left
+    list [dict exists $c inputs A max_transition] [llength $kept] [lindex $left 0 0]
+} -result {0 0 sg13g2_inv_1}
+
 # Build the stage decks
 
 test pinload-deck-1 {a lumped stage deck loads out with the capacitor and measures delay, slew and settle by the driven edge} -body {

@@ -107,8 +107,7 @@ proc ::shoal::char::crossing {points share} {
 }
 
 # The context's input waveform from specs/waveform.spec, {{0 0} {1 1}} (a straight ramp)
-# where it has none. Times
-# must rise strictly, and shares rise strictly from 0 to 1.
+# where it has none. Times must rise strictly, and shares rise strictly from 0 to 1.
 proc ::shoal::char::waveform_points {ctx} {
     set points {{0 0} {1 1}}
     if {[dict exists $ctx waveform]} {
@@ -481,8 +480,8 @@ proc ::shoal::char::worst {errs} {
 proc ::shoal::char::slowest {memo count s l} {
     set out [dict create]
     foreach edge {rise fall} {
-        set delays [dict create]
-        set slews [dict create]
+        set delays {}
+        set slews {}
         set tally [lrepeat $count 0]
         foreach x $s {
             set drow {}
@@ -499,11 +498,11 @@ proc ::shoal::char::slowest {memo count s l} {
                 lappend drow [dict get [lindex $per $best] cell_$edge]
                 lappend srow [dict get [lindex $per $best] ${edge}_transition]
             }
-            dict lappend delays rows $drow
-            dict lappend slews rows $srow
+            lappend delays $drow
+            lappend slews $srow
         }
-        dict set out cell_$edge [dict get $delays rows]
-        dict set out ${edge}_transition [dict get $slews rows]
+        dict set out cell_$edge $delays
+        dict set out ${edge}_transition $slews
         dict set out tally_$edge $tally
     }
     return $out
@@ -657,7 +656,6 @@ proc ::shoal::char::pincap_check {cell pin rise fall bound {method "charge over 
 # The spec's arcs as groups of side states, one group a related pin and pin in the order
 # of their first arc
 proc ::shoal::char::groups {cell arcs} {
-    set order {}
     set out [dict create]
     foreach a $arcs {
         if {[llength $a] != 4} {
@@ -730,17 +728,17 @@ proc ::shoal::char::cell {pvt cell} {
     }
     set range [::shoal::pinload::range $ctx $fits [::shoal::pinload::limits] $slews]
     dict set out range $range
-    foreach input [dict get $spec inputs] {
-        dict set out inputs $input max_transition [dict get $range max_transition]
-    }
-    # Bound each pin by the least range of its arcs
-    foreach input [dict get $spec inputs] {
+
+    # Bound each pin by the stage check and the least range of its arcs. A cell that misses
+    # the stage check has no range and is left out of the Liberty.
+    foreach input [expr {[dict get $range pass] ? [dict get $spec inputs] : {}}] {
+        set slew [dict get $range max_transition]
         foreach a [dict get $out arcs] {
-            if {[dict get $a related] eq $input && [llength [dict get $a misses]] == 0
-                && [lindex [dict get $a index_1] end] < [dict get $out inputs $input max_transition]} {
-                dict set out inputs $input max_transition [lindex [dict get $a index_1] end]
+            if {[dict get $a related] eq $input && [llength [dict get $a misses]] == 0} {
+                set slew [expr {min($slew, [lindex [dict get $a index_1] end])}]
             }
         }
+        dict set out inputs $input max_transition $slew
     }
     dict for {pin function} [dict get $spec outputs] {
         set load [lindex [dict get $ctx grid loads_ff] end]
