@@ -135,8 +135,8 @@ receiver at points the fit never saw: the first slew of the index, and each chec
 `pinload_checks` (today buf_8) at its middle slew. A miss there leaves the cell out. From the
 last slew of the index down, the stage check runs again, and the cell's inputs take as
 `max_transition` the largest slew at which every pin passes. A receiver's effective
-capacitance grows with its input slew, so at typ inv_1/A passes at 960 ps and misses at
-1440 ps (rise -3.50%), and its `max_transition` is 0.96 ns. The report,
+capacitance grows with its input slew, so at typ inv_1/A passes at 720 ps and misses at
+1167.5 ps (rise -3.08%), and its `max_transition` is 0.72 ns. The report,
 `reports/char-typ_1p20V_25C.md` for typ, gives each row.
 
 ## Checking the written Liberty
