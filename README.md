@@ -132,7 +132,7 @@ reason. The report lists both beside the kit's values.
 
 The driver's delay into the written value must stay within 3% of its delay into the real
 receiver at points the fit never saw: the first slew of the index, and each check driver of
-`pinload_checks` (today buf_8) at its middle slew. A miss there leaves the cell out. From the
+`pinload_checks` (today buf_8 and a21oi_1) at its middle slew. A miss there leaves the cell out. From the
 last slew of the index down, the stage check runs again, and the cell's inputs take as
 `max_transition` the largest slew at which every pin passes. A receiver's effective
 capacitance grows with its input slew, so at typ inv_1/A passes at 720 ps and misses at
