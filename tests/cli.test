@@ -124,7 +124,7 @@ test cli-solver-3 {shoal solver on a layer the stack lacks is an error naming it
 
 test cli-corners-1 {shoal corners on Metal2 1x/4x at 10 samples writes a table of 12 rows, Cc_left above Cc_right} -body {
     set dir [::shoal::test::scratch corners]
-    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/4x -workers 2 \
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/4x -method joint -workers 2 \
                  -dir $dir -out [file join $dir out]] status output
     set rows {}
     foreach line [split [string trim [::shoal::readfile [file join $dir out Metal2.csv]]] \n] {
@@ -181,11 +181,11 @@ test cli-corners-4 {a spec without the Metal3 sigmas is an error naming the file
 
 test cli-corners-5 {-sigma_m 0.02 runs at that sigma of M and the table names the option in its command and assumptions} -body {
     set dir [::shoal::test::scratch corners_sigma]
-    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/4x -sigma_m 0.02 -workers 2 \
-                 -dir $dir -out [file join $dir out]] status output
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/4x -sigma_m 0.02 -method joint \
+                 -workers 2 -dir $dir -out [file join $dir out]] status output
     set text [::shoal::readfile [file join $dir out Metal2.csv]]
     puts "cli-corners-5: [lindex [split [string trim $output] \n] end]"
-    list $status [string match "*-samples 10 -structures {1x/4x} -sigma_m 0.02*" $text] \
+    list $status [string match "*-samples 10 -structures {1x/4x} -sigma_m 0.02 -method joint*" $text] \
         [string match "*Sigma of W 0.01333, T 0.02784, H 0.03431 and M 0.02 um.*" $text] \
         [string match "*Assumption, sigma of M: Set on the command line by -sigma_m 0.02, in place of the spec's 0.005 um.*" $text] \
         [string match "*sigma of M 0.02 um*" $output]
@@ -207,14 +207,61 @@ shoal: -sigma_m 'wide' is not a positive length in um
 shoal: -sigma_m 'NaN' is not a positive length in um
 shoal: -sigma_m 'Inf' is not a positive length in um} 0"
 
-test cli-corners-7 {a sigma of M that makes the wires touch stops the run naming layer, structure, draw and spacing} -body {
+test cli-corners-7 {a sigma of M that makes the wires touch stops the joint run naming layer, structure, value, draw and spacing} -body {
     set dir [::shoal::test::scratch corners_touch]
-    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m 1.0 \
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m 1.0 -method joint \
                  -dir $dir -out [file join $dir out]] status output
     puts "cli-corners-7: $output"
-    list $status [regexp {Metal2 1x/1x, 4-variable set at [+-]M, sample [0-9]+: (left|right) spacing -?[0-9.e-]+ um is not positive} $output] \
+    list $status [regexp {Metal2 1x/1x, 4-variable set at [+-]M \(sigma of M 1.0 um\), sample [0-9]+: (left|right) spacing -?[0-9.e-]+ um is not positive} $output] \
         [string match "*pool:*" $output] [file exists [file join $dir out Metal2.csv]]
 } -result {1 1 0 0}
+
+test cli-corners-8 {the same sigma of M with both methods stops before any solve naming layer, structure and value} -body {
+    set dir [::shoal::test::scratch corners_touch_both]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m 1.0 \
+                 -dir $dir -out [file join $dir out]] status output
+    puts "cli-corners-8: $output"
+    list $status [string match "*Metal2 1x/1x: 3 sigma of M, 3 um (sigma of M 1 um)*the wires touch*" $output] \
+        [string match "*pool:*" $output] [file exists [file join $dir out Metal2-conventional.csv]]
+} -result {1 1 0 0}
+
+test cli-corners-9 {a bad -method, a report with -method joint and 1x/4x without 1x/1x and 4x/4x are errors before any solve} -body {
+    set dir [::shoal::test::scratch corners_method]
+    set out {}
+    foreach arguments [list {-method conventionnal} [list -method joint -report [file join $dir r.md]] \
+                           [list -method conventional -tables [file join $dir t.md]] {-structures 1x/4x}] {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 {*}$arguments -dir $dir -out [file join $dir out]] status output
+        lappend out $status [string match "*pool:*" $output] [lindex [split $output \n] 0]
+    }
+    join $out \n
+} -result "1
+0
+shoal corners: -method is 'conventionnal', not joint, conventional or both
+1
+0
+shoal corners: -report compares the joint and conventional corners, so it needs -method both
+1
+0
+shoal corners: -tables compares the joint and conventional corners, so it needs -method both
+1
+0
+shoal: shoal::corner: Metal2 1x/4x: the conventional corner takes the coefficient of a 1x spacing from 1x/1x, which is not among the structures (1x/4x); add it, or take -method joint"
+
+test cli-corners-10 {-method both on 1x/1x, 1x/4x and 4x/4x at 10 draws writes both tables and both reports under -dir} -body {
+    set dir [::shoal::test::scratch corners_both]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures {1x/1x 1x/4x 4x/4x} -workers 2 \
+                 -dir $dir -out [file join $dir out]] status output
+    puts "cli-corners-10: [lindex [split [string trim $output] \n] end]"
+    set conventional [::shoal::readfile [file join $dir out Metal2-conventional.csv]]
+    set guide [::shoal::readfile [file join $dir reports corners.md]]
+    set tables [::shoal::readfile [file join $dir reports misalignment-tables.md]]
+    list $status [file exists [file join $dir out Metal2.csv]] \
+        [regexp -all -line {^Metal2,1x/4x,1,4,cmax_conv_} $conventional] \
+        [regexp -all -line {,models extrapolated$} $conventional] \
+        [string match "*## Joint and conventional corners*## Assumptions*## At 150 C*## Pessimism*## Unresolved*## Benchmark*" $guide] \
+        [regexp -all -line {^\| Metal2 \| 10 \| [0-9]+ \| 6 \|$} $guide] \
+        [string match "*## Table 1*| 1x | 1x | *| +2.6 | +25.9 | -17.9 | 1.039 |*## Table 2*| 1x | 4x |*| +2.95 | +3.15 |*## Against the paper*" $tables]
+} -result {0 1 4 6 1 1 1}
 
 test cli-sensitivity-1 {shoal sensitivity on Metal2 1x/4x at 10 draws and two sigmas writes both rows, the shifts and the comparison} -body {
     set dir [::shoal::test::scratch sensitivity]

@@ -627,7 +627,7 @@ proc ::shoal::corner::samples {stack layer settings count} {
 
 # Solve jobs of the three sets for each structure, named PREFIX.STRUCTURE.SET.DRAW with
 # SET aligned (M = 0), plus (+M) or minus (-M)
-proc ::shoal::corner::sample_jobs {stack layer structures joint aligned opposed prefix} {
+proc ::shoal::corner::sample_jobs {stack layer structures joint aligned opposed prefix {sets {aligned plus minus}}} {
     set jobs [dict create]
     foreach structure $structures {
         lassign $structure name left right
@@ -635,7 +635,9 @@ proc ::shoal::corner::sample_jobs {stack layer structures joint aligned opposed 
         foreach three $aligned plus $joint minus $opposed {
             incr i
             foreach set {aligned plus minus} sample [list $three $plus $minus] {
-                dict set jobs $prefix.[tag $name].$set.$i [::shoal::sample::job $stack $layer $left $right $sample]
+                if {$set in $sets} {
+                    dict set jobs $prefix.[tag $name].$set.$i [::shoal::sample::job $stack $layer $left $right $sample]
+                }
             }
         }
     }
@@ -648,33 +650,59 @@ proc ::shoal::corner::totals {solved prefix name count} {
     set C4 {}
     for {set i 1} {$i <= $count} {incr i} {
         lappend C3 [dict get $solved $prefix.[tag $name].aligned.$i Ctot]
-        lappend C4 [list [dict get $solved $prefix.[tag $name].plus.$i Ctot] \
-                        [dict get $solved $prefix.[tag $name].minus.$i Ctot]]
+        if {[dict exists $solved $prefix.[tag $name].plus.$i]} {
+            lappend C4 [list [dict get $solved $prefix.[tag $name].plus.$i Ctot] \
+                            [dict get $solved $prefix.[tag $name].minus.$i Ctot]]
+        }
     }
     return [list $C3 $C4]
 }
 
 # The joint corners of one layer from COUNT draws of each structure
 proc ::shoal::corner::layer {stack layer settings count args} {
-    set synopsis {shoal::corner::layer STACK LAYER SETTINGS COUNT ?-structures LIST? ?-workers N? ?-dir DIR?}
+    set synopsis {shoal::corner::layer STACK LAYER SETTINGS COUNT ?-structures LIST? ?-method joint|conventional|both? ?-workers N? ?-dir DIR?}
     set options [::shoal::options $synopsis [dict create -structures [::shoal::fd::structures] \
-        -workers [::shoal::pool::workers] -dir [::shoal::path build]] $args]
+        -method joint -workers [::shoal::pool::workers] -dir [::shoal::path build]] $args]
     set pool [list -workers [dict get $options -workers] -dir [dict get $options -dir]]
     set structures [dict get $options -structures]
+    set method [dict get $options -method]
+    if {$method ni {joint conventional both}} {
+        throw {SHOAL USAGE VALUE} "shoal::corner::layer: -method is '$method', not joint, conventional or both"
+    }
+    if {$method ne "joint"} {
+        symmetric_for $layer $structures
+    }
     set pitch [dict get $stack layers $layer pitch]
     lassign [samples $stack $layer $settings $count] nominal sigma joint aligned opposed
     set bias [dict get $settings layers $layer bias]
 
-    # Check every sample before any solve
+    # Check the conventional moves at nominal width, then every sample, before any solve
+    if {$method ne "joint"} {
+        set shift [expr {3.0 * [lindex $sigma 3]}]
+        foreach structure $structures {
+            lassign $structure name left right
+            set spacing [expr {$left * $pitch - [lindex $nominal 0] - $shift}]
+            if {$left == $right && $spacing <= 0} {
+                throw {SHOAL CORNER GEOMETRY} "shoal::corner: $layer $name: 3 sigma of M, [format %.6g $shift] um\
+                    (sigma of M [format %.6g [lindex $sigma 3]] um), moves the victim into its left neighbour at\
+                    nominal width, leaving a spacing of [format %.6g $spacing] um; the wires touch"
+            }
+        }
+    }
+    set sets [expr {$method eq "conventional" ? {aligned} : {aligned plus minus}}]
     foreach structure $structures {
         lassign $structure name left right
         ::shoal::sample::check "$layer $name, 3-variable set," $pitch $left $right $aligned
-        ::shoal::sample::check "$layer $name, 4-variable set at +M," $pitch $left $right $joint
-        ::shoal::sample::check "$layer $name, 4-variable set at -M," $pitch $left $right $opposed
+        if {$method ne "conventional"} {
+            ::shoal::sample::check "$layer $name, 4-variable set at +M (sigma of M [lindex $sigma 3] um)," \
+                $pitch $left $right $joint
+            ::shoal::sample::check "$layer $name, 4-variable set at -M (sigma of M [lindex $sigma 3] um)," \
+                $pitch $left $right $opposed
+        }
     }
 
     # Solve the samples
-    set jobs [sample_jobs $stack $layer $structures $joint $aligned $opposed $layer]
+    set jobs [sample_jobs $stack $layer $structures $joint $aligned $opposed $layer $sets]
     set solved [::shoal::sample::solve $jobs {*}$pool -label "$layer samples"]
     set counts [dict create ran [dict get $::shoal::pool::stats ran] hit [dict get $::shoal::pool::stats hit]]
 
@@ -717,14 +745,25 @@ proc ::shoal::corner::layer {stack layer settings count args} {
         foreach side {typ max min} {
             dict set at $side [dict get $split $layer.[tag $name].$side]
         }
-        set result [joint [dict get $fits $name C3] [dict get $fits $name C4] \
-                        [dict create max [dict get $at max] min [dict get $at min]] $resamples]
         dict set out $name [dict create left $left right $right fit [dict get $fits $name fit] \
-                                points [dict get $points $name] splits $at joint $result \
+                                points [dict get $points $name] splits $at \
                                 C3 [dict get $fits $name C3] C4 [dict get $fits $name C4]]
+        if {$method ne "conventional"} {
+            dict set out $name joint [joint [dict get $fits $name C3] [dict get $fits $name C4] \
+                                          [dict create max [dict get $at max] min [dict get $at min]] $resamples]
+        }
     }
-    return [dict create layer $layer count $count nominal $nominal sigma $sigma bias $bias \
-                structures $out counts $counts resamples $resamples]
+    set result [dict create layer $layer count $count nominal $nominal sigma $sigma bias $bias method $method \
+                    structures $out counts $counts resamples $resamples]
+
+    # Add the conventional corners
+    if {$method ne "joint"} {
+        set result [conventional_layer $stack $settings $result {*}$pool]
+        foreach key {ran hit} {
+            dict set result counts $key [expr {[dict get $result counts $key] + [dict get $result conventional counts $key]}]
+        }
+    }
+    return $result
 }
 
 # Table rows of one layer: every structure at typ, cmax and cmin at each temperature
@@ -760,7 +799,8 @@ proc ::shoal::corner::rows {stack result temperatures} {
                     k $k k_se $se unresolved $unresolved linearity $linearity \
                     Cg_point [dict get $unscaled Cg] Cc_left_point [dict get $unscaled Cc_left] \
                     Cc_right_point [dict get $unscaled Cc_right] Ctot_point [dict get $unscaled Ctot] \
-                    Cg_left [dict get $unscaled Cg_left] Cg_right [dict get $unscaled Cg_right]]
+                    Cg_left [dict get $unscaled Cg_left] Cg_right [dict get $unscaled Cg_right] \
+                    note [row_note $t]]
             }
         }
     }
@@ -780,22 +820,27 @@ variable ::shoal::corner::columns {
     Cg fF/um %.6f Cc_left fF/um %.6f Cc_right fF/um %.6f Ctot fF/um %.6f R ohm/um %.6f
     k - %.6f k_se - %.6f unresolved - %d linearity - %.6f
     Cg_point fF/um %.6f Cc_left_point fF/um %.6f Cc_right_point fF/um %.6f Ctot_point fF/um %.6f
-    Cg_left fF/um %.6f Cg_right fF/um %.6f
+    Cg_left fF/um %.6f Cg_right fF/um %.6f note - %s
 }
 
 # The corner table of one layer as CSV, its provenance in comment lines first
-proc ::shoal::corner::csv {rows provenance} {
+proc ::shoal::corner::csv {rows provenance {layout {}}} {
     variable columns
+    if {$layout eq {}} {
+        set layout $columns
+    }
     set out [lmap line $provenance {string cat "# " $line}]
     set names {}
-    foreach {name unit format} $columns {
+    foreach {name unit format} $layout {
         lappend names $name
     }
     lappend out [join $names ,]
     foreach row $rows {
         set fields {}
-        foreach {name unit format} $columns {
-            lappend fields [format $format [dict get $row $name]]
+        foreach {name unit format} $layout {
+            # Leave a figure the run did not make empty
+            set value [dict get $row $name]
+            lappend fields [expr {$value eq {} ? {} : [format $format $value]}]
         }
         lappend out [join $fields ,]
     }
@@ -838,7 +883,7 @@ proc ::shoal::corner::provenance {stack settings result run command} {
     if {[lsearch -real [dict get $settings temperatures] 150] >= 0} {
         lappend lines "At 150 C the models are extrapolated. R takes TC1 beyond -40 to 125 C, the range over\
             which the SG13G2 Process Specification measured it (appendix A.af), and the kit's device\
-            models are extrapolated above 125 C too."
+            models are extrapolated above 125 C too. Each 150 C row says so in its note."
     }
     return $lines
 }
@@ -884,9 +929,8 @@ proc ::shoal::corner::offset_shift {stack layer settings sigmas args} {
 # The offset sensitivity section of reports/corners.md
 proc ::shoal::corner::sensitivity_report {stack settings results shifts run command samples} {
     set out {}
-    lappend out "# RC corners" ""
+    lappend out "# Offset sensitivity" ""
     lappend out "Generated by \`$command\`; run $run." ""
-    lappend out "## Offset sensitivity" ""
     lappend out "You set the sigma of M, the victim's lateral offset against its neighbours, in\
         specs/corners.spec (interconnect assumptions sigma LAYER M). The spec gives 5 nm on each\
         layer, an assumption of its own, since the SG13G2 Process Specification states no overlay or\
@@ -919,7 +963,7 @@ proc ::shoal::corner::sensitivity_report {stack settings results shifts run comm
     }
 
     # Compare with the paper's 1x structure
-    lappend out "" "### Against the paper's Table 1" ""
+    lappend out "" "## Against the paper's Table 1" ""
     lappend out "Hyun and Shin's Table 1 (section 2.2) moves the two couplings of its 1x structure by +25.9% and\
         -17.9% at the maximum offset, with a total change of +2.6% and a conventional kM of 1.039.\
         The rows below move the victim of 1x/1x on this stack 3 sigma of M to the right at nominal\
@@ -988,4 +1032,385 @@ proc ::shoal::corner::sensitivity_summary {settings results shifts} {
             [format %.2f [expr {100.0 * $largest}]]% from it, against the 3.9% of the paper's conventional 1x kM."
     }
     return [join $sentences " "]
+}
+
+# Conventional corners
+
+# The conventional method takes its coefficients from the symmetric structures, so each
+# spacing of the run needs its own symmetric structure
+proc ::shoal::corner::symmetric_for {layer structures} {
+    set names [lmap structure $structures {lindex $structure 0}]
+    foreach structure $structures {
+        lassign $structure name left right
+        foreach spacing [list $left $right] {
+            set symmetric ${spacing}x/${spacing}x
+            if {$symmetric ni $names} {
+                throw {SHOAL CORNER STRUCTURES} "shoal::corner: $layer $name: the conventional corner takes the\
+                    coefficient of a ${spacing}x spacing from $symmetric, which is not among the structures\
+                    ([join $names {, }]); add it, or take -method joint"
+            }
+        }
+    }
+}
+
+# Split of the victim's charge, checked, as a dict with Cg, Cc_left, Cc_right and Ctot
+proc ::shoal::corner::check_shift_split {command what split} {
+    lassign [check_split $command $split] cg left right ctot
+    if {$left + $right <= 0} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::$command: Cc_left + Cc_right of the $what is [expr {$left + $right}],\
+            no coupling to scale"
+    }
+    return [list $cg $left $right $ctot]
+}
+
+# dCmax and kM, eqs 1 and 3: the victim moved toward one neighbour at the Cmax point raises
+# Ctot by dCmax, and kM = 1 + dCmax / (Cc_left + Cc_right) at that point. Changes are in %.
+proc ::shoal::corner::shift_max {base moved} {
+    lassign [check_shift_split shift_max "split at the point" $base] cg left right ctot
+    lassign [check_shift_split shift_max "moved split" $moved] - mleft mright mctot
+    set delta [expr {$mctot - $ctot}]
+    return [dict create delta $delta k [expr {1.0 + $delta / ($left + $right)}] \
+                changes [dict create Ctot [expr {100.0 * $delta / $ctot}] \
+                             Cc_left [expr {100.0 * ($mleft - $left) / $left}] \
+                             Cc_right [expr {100.0 * ($mright - $right) / $right}]]]
+}
+
+# dCmin and km, eqs 2 and 4: of the two moves at the Cmin point, each widening the spacing
+# to one neighbour, the one that lowers Ctot most gives dCmin, and km = 1 - dCmin / (Cc_left
+# + Cc_right). MOVES holds the split after widening the left and after widening the right
+# spacing. A tie takes the left.
+proc ::shoal::corner::shift_min {base moves} {
+    lassign [check_shift_split shift_min "split at the point" $base] cg left right ctot
+    if {[catch {dict size $moves}] || ![dict exists $moves left] || ![dict exists $moves right]} {
+        throw {SHOAL CORNER ARGUMENT} "shoal::corner::shift_min: moves '$moves' has no left and right split"
+    }
+    set best {}
+    foreach side {left right} {
+        lassign [check_shift_split shift_min "split widened on the $side" [dict get $moves $side]] - mleft mright mctot
+        set delta [expr {$ctot - $mctot}]
+        if {$best eq {} || $delta > [dict get $best delta]} {
+            set best [dict create side $side delta $delta k [expr {1.0 - $delta / ($left + $right)}] \
+                          changes [dict create Ctot [expr {-100.0 * $delta / $ctot}] \
+                                       Cc_left [expr {100.0 * ($mleft - $left) / $left}] \
+                                       Cc_right [expr {100.0 * ($mright - $right) / $right}]]]
+        }
+    }
+    return $best
+}
+
+# Eq 5: the coefficient of each side's spacing on that side's coupling, Cg unscaled
+proc ::shoal::corner::conventional {split kleft kright} {
+    lassign [check_split conventional $split] cg left right ctot
+    check_numbers conventional coefficient [list $kleft $kright] ARGUMENT
+    set left [expr {$kleft * $left}]
+    set right [expr {$kright * $right}]
+    return [dict create Cg $cg Cc_left $left Cc_right $right Ctot [expr {$cg + $left + $right}] \
+                k_left $kleft k_right $kright]
+}
+
+# The geometry of the conventional moves at one structure's points, as a dict of
+# {left right geometry} by move. At the Cmax point the victim moves SHIFT toward its left
+# neighbour. At the Cmin point the victim and one neighbour move SHIFT away from the other
+# neighbour, which widens that one spacing and leaves the other, so the move is taken as
+# that spacing's pitch count grown by SHIFT / PITCH with the victim kept in the middle.
+proc ::shoal::corner::shift_geometry {layer name left right points shift pitch} {
+    lassign [dict get $points max] W T H M
+    set spacing [expr {$left * $pitch - $W + $M - $shift}]
+    if {$spacing <= 0} {
+        throw {SHOAL CORNER GEOMETRY} "shoal::corner: $layer $name: 3 sigma of M, [format %.6g $shift] um\
+            (sigma of M [format %.6g [expr {$shift / 3.0}]] um), moves the victim into its left neighbour at the Cmax point (W [format %.6g $W] um), leaving a spacing of\
+            [format %.6g $spacing] um; the wires touch"
+    }
+    set min [dict get $points min]
+    return [dict create \
+        max_shift [list $left $right [lreplace [dict get $points max] 3 3 [expr {$M - $shift}]]] \
+        min_left [list [expr {$left + $shift / $pitch}] $right $min] \
+        min_right [list $left [expr {$right + $shift / $pitch}] $min]]
+}
+
+# Slopes of the fit of each response on ROWS for every resample. The rows are shared, so
+# each resample's cross products of the rows are summed once for all responses. Each
+# variable is centred on its mean over all rows first, which keeps the sums well
+# conditioned.
+proc ::shoal::corner::resampled_slopes {rows responses resamples} {
+    set k [llength [lindex $rows 0]]
+    set n [llength $rows]
+    set means {}
+    for {set j 0} {$j < $k} {incr j} {
+        lappend means [expr {[tcl::mathop::+ {*}[lmap row $rows {lindex $row $j}]] / double($n)}]
+    }
+    set centred [lmap row $rows {lmap x $row m $means {expr {$x - $m}}}]
+    set pairs {}
+    for {set a 0} {$a < $k} {incr a} {
+        for {set b $a} {$b < $k} {incr b} {
+            lappend pairs $a $b
+        }
+    }
+    set products [lmap row $centred {
+        set p {}
+        foreach {a b} $pairs {
+            lappend p [expr {[lindex $row $a] * [lindex $row $b]}]
+        }
+        set p
+    }]
+    set prepared [dict create]
+    dict for {name values} $responses {
+        set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+        dict set prepared $name [lmap row $centred value $values {
+            set y [expr {$value - $mean}]
+            list $y {*}[lmap x $row {expr {$x * $y}}]
+        }]
+    }
+
+    set out [dict create]
+    foreach indices $resamples {
+        # Sum the rows' moments
+        set sx [lrepeat $k 0.0]
+        set sxx [lrepeat [expr {[llength $pairs] / 2}] 0.0]
+        foreach index $indices {
+            set row [lindex $centred $index]
+            set sx [lmap s $sx x $row {expr {$s + $x}}]
+            set sxx [lmap s $sxx p [lindex $products $index] {expr {$s + $p}}]
+        }
+        set m [llength $indices]
+        set matrix [lrepeat $k [lrepeat $k 0.0]]
+        foreach {a b} $pairs s $sxx {
+            set value [expr {$s - [lindex $sx $a] * [lindex $sx $b] / $m}]
+            lset matrix $a $b $value
+            lset matrix $b $a $value
+        }
+
+        # Sum each response's moments and solve
+        dict for {name moments} $prepared {
+            set sums [lrepeat [expr {$k + 1}] 0.0]
+            foreach index $indices {
+                set sums [lmap s $sums v [lindex $moments $index] {expr {$s + $v}}]
+            }
+            set sy [lindex $sums 0]
+            set rhs [lmap s [lrange $sums 1 end] x $sx {expr {$s - $x * $sy / $m}}]
+            dict lappend out $name [solve_small $matrix $rhs]
+        }
+    }
+    return $out
+}
+
+# Solve a small dense system by Gaussian elimination with partial pivoting
+proc ::shoal::corner::solve_small {matrix rhs} {
+    set k [llength $rhs]
+    for {set i 0} {$i < $k} {incr i} {
+        lset matrix $i end+1 [lindex $rhs $i]
+    }
+    for {set c 0} {$c < $k} {incr c} {
+        set pivot $c
+        for {set r [expr {$c + 1}]} {$r < $k} {incr r} {
+            if {abs([lindex $matrix $r $c]) > abs([lindex $matrix $pivot $c])} {
+                set pivot $r
+            }
+        }
+        if {[lindex $matrix $pivot $c] == 0} {
+            throw {SHOAL CORNER FIT} "shoal::corner::solve_small: the resampled fit is singular"
+        }
+        set swap [lindex $matrix $c]
+        lset matrix $c [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set r [expr {$c + 1}]} {$r < $k} {incr r} {
+            set f [expr {[lindex $matrix $r $c] / [lindex $matrix $c $c]}]
+            lset matrix $r [lmap a [lindex $matrix $r] b [lindex $matrix $c] {expr {$a - $f * $b}}]
+        }
+    }
+    set x [lrepeat $k 0.0]
+    for {set i [expr {$k - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i end]
+        for {set j [expr {$i + 1}]} {$j < $k} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $x $j]}]
+        }
+        lset x $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $x
+}
+
+# The conventional figures of one layer from its solved points and one set of moved solves:
+# the coefficients of each symmetric spacing and each structure's conventional corners. With
+# the 4-variable bounds given, each corner is compared with the joint one, in % of the
+# conventional Ctot as the paper's Table 2 takes it.
+proc ::shoal::corner::conventional_figures {structures splits moved bounds3 bounds4} {
+    set coefficients [dict create]
+    dict for {name structure} $structures {
+        lassign [lrange $structure 0 1] left right
+        if {$left != $right} {
+            continue
+        }
+        set maximum [shift_max [dict get $splits $name max] [dict get $moved $name max_shift]]
+        set minimum [shift_min [dict get $splits $name min] \
+                         [dict create left [dict get $moved $name min_left] right [dict get $moved $name min_right]]]
+        dict set coefficients $left [dict create max $maximum min $minimum]
+    }
+    set corners [dict create]
+    dict for {name structure} $structures {
+        lassign [lrange $structure 0 1] left right
+        foreach side {max min} {
+            set scaled [scale [dict get $splits $name $side] [dict get $bounds3 $name $side]]
+            set corner [conventional $scaled [dict get $coefficients $left $side k] \
+                            [dict get $coefficients $right $side k]]
+            if {$bounds4 ne {}} {
+                set joint [dict get $bounds4 $name $side]
+                dict set corner joint $joint
+                dict set corner difference [expr {100.0 * ($joint - [dict get $corner Ctot]) / [dict get $corner Ctot]}]
+            }
+            dict set corners $name $side $corner
+        }
+    }
+    return [dict create coefficients $coefficients corners $corners]
+}
+
+# Standard error of each number in the figures over the resamples' figures, in the same
+# layout, each leaf a number
+proc ::shoal::corner::figure_errors {figures resampled {path {}}} {
+    set value [dict get $figures {*}$path]
+    if {[string is double -strict $value]} {
+        return [deviation [lmap r $resampled {dict get $r {*}$path}]]
+    }
+    if {[catch {dict size $value}]} {
+        return {}
+    }
+    set out [dict create]
+    dict for {key -} $value {
+        set error [figure_errors $figures $resampled [list {*}$path $key]]
+        if {$error ne {}} {
+            dict set out $key $error
+        }
+    }
+    return $out
+}
+
+# The conventional corners of one layer, eqs 1, 2 and 5, from the points of a corner run.
+# Each figure carries a bootstrap standard error over the run's resamples, where a resample
+# takes its own fit, finds its own points and solves there again, since the conventional
+# figures depend on the draws chiefly through the points.
+proc ::shoal::corner::conventional_layer {stack settings result args} {
+    set layer [dict get $result layer]
+    set structures [dict get $result structures]
+    set shift [expr {3.0 * [lindex [dict get $result sigma] 3]}]
+    set pitch [dict get $stack layers $layer pitch]
+    set nominal [dict get $result nominal]
+    set sigma [lrange [dict get $result sigma] 0 2]
+    set resamples [dict get $result resamples]
+    set counts [dict create ran 0 hit 0]
+    set joint [expr {[dict get $result method] ne "conventional"}]
+
+    # Solve the moves at each symmetric structure's points
+    set jobs [dict create]
+    set moves [dict create]
+    dict for {name structure} $structures {
+        set left [dict get $structure left]
+        set right [dict get $structure right]
+        if {$left != $right} {
+            continue
+        }
+        dict set moves $name [shift_geometry $layer $name $left $right [dict get $structure points] $shift $pitch]
+        dict for {move geometry} [dict get $moves $name] {
+            lassign $geometry l r sample
+            ::shoal::sample::check "$layer $name, conventional $move," $pitch $l $r [list $sample]
+            dict set jobs $layer.conv.[tag $name].$move [::shoal::sample::job $stack $layer $l $r $sample]
+        }
+    }
+    set solved [::shoal::sample::solve $jobs {*}$args -label "$layer conventional moves"]
+    dict incr counts ran [dict get $::shoal::pool::stats ran]
+    dict incr counts hit [dict get $::shoal::pool::stats hit]
+
+    # Work out the figures at the run's points
+    set table [dict create]
+    set splits [dict create]
+    set moved [dict create]
+    set bounds3 [dict create]
+    set bounds4 [dict create]
+    dict for {name structure} $structures {
+        dict set table $name [list [dict get $structure left] [dict get $structure right]]
+        foreach side {max min} {
+            dict set splits $name $side [dict get $structure splits $side]
+        }
+        if {[dict exists $moves $name]} {
+            foreach move [dict keys [dict get $moves $name]] {
+                dict set moved $name $move [dict get $solved $layer.conv.[tag $name].$move]
+            }
+        }
+        set b3 [bounds [dict get $structure C3]]
+        dict set bounds3 $name [dict create max [dict get $b3 max] min [dict get $b3 min]]
+        if {$joint} {
+            dict set bounds4 $name [dict create max [dict get $structure joint Cmax4] min [dict get $structure joint Cmin4]]
+        }
+    }
+    set figures [conventional_figures $table $splits $moved $bounds3 [expr {$joint ? $bounds4 : {}}]]
+
+    # Fit each resample and find its points
+    set count [dict get $result count]
+    set responses [dict create]
+    dict for {name structure} $structures {
+        dict set responses $name [dict get $structure C3]
+    }
+    lassign [samples $stack $layer $settings $count] - - - aligned
+    set rows [lmap sample $aligned {lrange $sample 0 2}]
+    puts $::shoal::pool::progress "corners: $layer conventional, fitting [llength $resamples] resamples"
+    set slopes [resampled_slopes $rows $responses $resamples]
+    set jobs [dict create]
+    set places [dict create]
+    for {set r 0} {$r < [llength $resamples]} {incr r} {
+        dict for {name structure} $structures {
+            set left [dict get $structure left]
+            set right [dict get $structure right]
+            set points [dict create]
+            foreach {side sign} {max 1 min -1} {
+                dict set points $side [list {*}[point $nominal $sigma [lindex [dict get $slopes $name] $r] $sign] 0.0]
+                ::shoal::sample::check "$layer $name, resample [expr {$r + 1}] $side point," $pitch $left $right \
+                    [list [dict get $points $side]]
+                dict set jobs $layer.conv.$r.[tag $name].$side \
+                    [::shoal::sample::job $stack $layer $left $right [dict get $points $side]]
+            }
+            if {$left == $right} {
+                dict for {move geometry} [shift_geometry $layer $name $left $right $points $shift $pitch] {
+                    lassign $geometry l r2 sample
+                    dict set jobs $layer.conv.$r.[tag $name].$move [::shoal::sample::job $stack $layer $l $r2 $sample]
+                }
+            }
+        }
+    }
+    set solved [::shoal::sample::solve $jobs {*}$args -label "$layer conventional resamples"]
+    dict incr counts ran [dict get $::shoal::pool::stats ran]
+    dict incr counts hit [dict get $::shoal::pool::stats hit]
+
+    # Work out the figures of each resample
+    set resampled3 [dict create]
+    set resampled4 [dict create]
+    dict for {name structure} $structures {
+        dict set resampled3 $name [resampled_bounds [dict get $structure C3] $resamples]
+        if {$joint} {
+            dict set resampled4 $name [resampled_bounds [dict get $structure C4] $resamples]
+        }
+    }
+    set resampled {}
+    for {set r 0} {$r < [llength $resamples]} {incr r} {
+        set splits [dict create]
+        set shifted [dict create]
+        set b3 [dict create]
+        set b4 [dict create]
+        dict for {name structure} $structures {
+            foreach side {max min} i {0 1} {
+                dict set splits $name $side [dict get $solved $layer.conv.$r.[tag $name].$side]
+                dict set b3 $name $side [lindex [dict get $resampled3 $name] $i $r]
+                if {$joint} {
+                    dict set b4 $name $side [lindex [dict get $resampled4 $name] $i $r]
+                }
+            }
+            if {[dict exists $moves $name]} {
+                foreach move {max_shift min_left min_right} {
+                    dict set shifted $name $move [dict get $solved $layer.conv.$r.[tag $name].$move]
+                }
+            }
+        }
+        lappend resampled [conventional_figures $table $splits $shifted $b3 [expr {$joint ? $b4 : {}}]]
+    }
+
+    dict set result conventional [dict create shift $shift figures $figures \
+        errors [figure_errors $figures $resampled] moved $moved counts $counts]
+    return $result
 }
