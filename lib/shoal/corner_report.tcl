@@ -258,7 +258,7 @@ proc ::shoal::corner::guide {stack settings results companions bench run command
     # Give the benchmark
     lappend out "## Benchmark" ""
     if {![dict size $bench]} {
-        lappend out "This run was not timed. \`bin/shoal corners -bench {1 2 4 8}\` times the pool and adds\
+        lappend out "This run was not timed. \`bin/shoal corners -bench '1 2 4 8'\` times the pool and adds\
             the figures here." ""
     } else {
         lappend out "This run made [dict get $bench solves] field solves in [format %.1f [dict get $bench wall]] s\

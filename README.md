@@ -18,8 +18,11 @@ the written pin capacitance and times chains of each cell in OpenSTA against ngs
 `reports/checks.md`. It reads
 the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
 own 2-D field solver, reported in `reports/solver.md`. It derives the joint RC corners of
-Metal2 and Metal3 by Monte Carlo over W, T, H and M and writes them as per-micron tables under
-`build/corners`, and it reports how kM and km grow with the sigma of M in `reports/corners.md`.
+Metal2 and Metal3 by Monte Carlo over W, T, H and M and writes them as per-micron tables, with
+the paper's conventional corners beside them for comparison. The tables of its run of 3,000
+draws are committed under `models/corners`, with their guide `reports/corners.md` and the
+paper's Tables 1 and 2 recomputed in `reports/misalignment-tables.md`. `reports/offset-sensitivity.md`
+shows how kM and km grow with the sigma of M.
 Every other part of the design is listed with its reason in `signoff/pending`.
 
 ## Getting started
@@ -272,7 +275,7 @@ with W, T and H exactly 0, so a structure and its mirror give the same kM and km
 offset a draw, the chance covariance of 3,000 draws had moved the kM of every 1x/Nx structure
 one way and its Nx/1x mirror the other. A sample count n therefore means n draws and 3n solves.
 
-    bin/shoal corners ?-spec FILE? ?-layers LIST? ?-samples ci|full|N? ?-structures LIST? ?-sigma_m UM? ?-workers N? ?-dir DIR? ?-out DIR? ?-bench COUNTS?
+    bin/shoal corners ?-spec FILE? ?-layers LIST? ?-samples ci|full|N? ?-structures LIST? ?-sigma_m UM? ?-method joint|conventional|both? ?-workers N? ?-dir DIR? ?-out DIR? ?-report FILE? ?-tables FILE? ?-bench COUNTS?
 
 | option | default | meaning |
 |---|---|---|
@@ -281,10 +284,18 @@ one way and its Nx/1x mirror the other. A sample count n therefore means n draws
 | `-samples` | `full` | `ci` or `full` of the spec's `interconnect samples`, or a count of at least 10 |
 | `-structures` | all 16 | structures by name, `1x/4x` and so on |
 | `-sigma_m` | the spec's | sigma of M in um for every layer, in place of the spec's; the tables name it |
+| `-method` | `both` | `joint` writes `LAYER.csv`, `conventional` writes `LAYER-conventional.csv`, `both` writes both and the reports |
 | `-workers` | the machine's cores | solve processes at once |
 | `-dir` | `build` | build folder with the solve cache and the run folders |
-| `-out` | `build/corners` | folder of the tables, `LAYER.csv` |
-| `-bench` | none | worker counts, starting at 1, at which to time the solves of two structures |
+| `-out` | `build/corners` | folder of the tables |
+| `-report` | `DIR/reports/corners.md` | the guide to the tables, with both methods side by side; needs `-method both` |
+| `-tables` | `DIR/reports/misalignment-tables.md` | the paper's Tables 1 and 2 recomputed; needs `-method both` |
+| `-bench` | none | worker counts, starting at 1, at which to time the solves of two structures for the report |
+
+The committed tables and reports come from one command, which you can run again:
+
+    bin/shoal corners -samples full -out models/corners -report reports/corners.md \
+        -tables reports/misalignment-tables.md -bench '1 2 4 8'
 
 The corner arithmetic is that of the SHOAL architecture (Parts, item 4):
 
@@ -313,7 +324,8 @@ each dielectric one ER, so the four temperatures differ in R only.
 
 Each table has a row for every structure at typ, cmax and cmin at each of -40, 25, 125 and
 150 C (`typ_m40c` to `cmin_150c`). It opens with comment lines that name the run, the samples,
-the seeds and the assumptions, and that state that the models are extrapolated at 150 C.
+the seeds and the assumptions, and that state that the models are extrapolated at 150 C, and
+each 150 C row says so again in its `note` column.
 
 | column | unit | meaning |
 |---|---|---|
@@ -324,6 +336,35 @@ the seeds and the assumptions, and that state that the models are extrapolated a
 | `linearity` | | (Ctot at the point - Cmax) / Cmax, or the same with Cmin |
 | `Cg_point`, `Cc_left_point`, `Cc_right_point`, `Ctot_point` | fF/um | the solve at the row's geometry, unscaled |
 | `Cg_left`, `Cg_right` | fF/um | each outer wire's own ground capacitance from the same solve |
+| `note` | | `models extrapolated` on 150 C rows |
+
+### Conventional corners
+
+The conventional corners of Hyun and Shin, section 2, are reported beside the joint ones and used
+for nothing else. They start from the same Cmax and Cmin points. At the Cmax point the victim
+moves 3 sigma of M toward its left neighbour, and kM = 1 + dCmax / (Cc_left + Cc_right) (eqs 1
+and 3). At the Cmin point the victim and one neighbour move 3 sigma of M away from the other
+neighbour, which widens that one spacing, and of the two sides the one that lowers Ctot most
+gives dCmin and km = 1 - dCmin / (Cc_left + Cc_right) (eqs 2 and 4). Each coefficient comes
+from the symmetric structure of its spacing, and every structure takes the coefficient of its
+left spacing on Cc_left and of its right spacing on Cc_right (eq 5). A run of the conventional
+method therefore needs the symmetric structure of every spacing it holds, and it stops before
+any solve when one is missing or when 3 sigma of M would close the 1x spacing.
+
+Each conventional figure carries a bootstrap standard error over the same resamples as the
+joint ones. A resample refits Ctot on W, T and H, finds its own Cmax and Cmin points and solves
+there and at the moves again, so that the error takes in the movement of the points. With 200
+resamples that is 44 solves a resample on 16 structures. `LAYER-conventional.csv` has a
+`cmax_conv` and a `cmin_conv` row for every structure and temperature.
+
+| column | unit | meaning |
+|---|---|---|
+| `W`, `T`, `H`, `M` | um | the Cmax or Cmin point |
+| `Cg`, `Cc_left`, `Cc_right`, `Ctot` | fF/um | the conventional corner by eq 5 |
+| `k_left`, `k_right`, `k_left_se`, `k_right_se` | | the coefficients of the left and right spacing and their standard errors |
+| `joint_Ctot` | fF/um | the joint corner of the same structure, C'max or C'min |
+| `difference`, `difference_se` | % | (joint_Ctot - Ctot) / Ctot, the paper's Table 2 measure, and its standard error |
+| `note` | | `models extrapolated` on 150 C rows |
 
 Sample solves run through the job pool as batches of solves in worker tclsh processes, one
 thread each, and each solve is cached in `build/cache` under the SHA-256 of its complete input:
@@ -346,7 +387,7 @@ this stack differ from 1 by less than 200 draws can resolve. `bin/shoal sensitiv
 how large the offset must be before it moves the corners. It runs `bin/shoal corners` on a few
 structures at several sigmas of M, the spec's other sigmas unchanged and the spec itself as it
 is, and writes the table with each coefficient, its standard error and whether it is resolved
-to `reports/corners.md`. It also moves the victim of 1x/1x by 3 sigma of M at nominal geometry,
+to `reports/offset-sensitivity.md`. It also moves the victim of 1x/1x by 3 sigma of M at nominal geometry,
 so that you can set the change of each coupling beside the paper's Table 1.
 
     bin/shoal sensitivity ?-spec FILE? ?-layers LIST? ?-structures LIST? ?-sigmas LIST? ?-samples ci|full|N? ?-workers N? ?-dir DIR? ?-report FILE?
@@ -357,7 +398,7 @@ so that you can set the change of each coupling beside the paper's Table 1.
 | `-structures` | `1x/1x 1x/4x 2x/2x` | structures by name |
 | `-sigmas` | `0.005 0.010 0.020 0.040` | sigmas of M in um, one run of the layer's structures each |
 | `-samples` | `full` | draws per structure, as for `corners` |
-| `-report` | `reports/corners.md` | Markdown report |
+| `-report` | `reports/offset-sensitivity.md` | Markdown report |
 
 The other options are those of `corners`. Every run shares the solve cache, so the 3-variable
 set is solved once for all sigmas.
@@ -372,7 +413,9 @@ set is solved once for all sigmas.
 | `build/lock` | the lock file; it holds the pid of the run using the folder |
 | `build/lib/libshoalfd.so` | the field solver, built by `make` from `src/fd.c` |
 | `build/lib/libshoalsample.so` | the generator, built by `make` from `src/sample.c` |
-| `build/corners/LAYER.csv` | the corner table of one layer |
+| `build/corners/LAYER.csv` | the joint corner table of one layer |
+| `build/corners/LAYER-conventional.csv` | the conventional corners of one layer, reported only |
+| `build/reports/corners.md`, `build/reports/misalignment-tables.md` | the reports of the last `bin/shoal corners` run on this build folder |
 | `build/paths/PVT/CHAIN/` | the Verilog, OpenSTA script and log of one timed chain |
 
 A cache entry's first line names its key and the SHA-256 of key and measures. SHOAL checks both
