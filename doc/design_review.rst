@@ -314,7 +314,7 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        least ten times that asserted first; the sigma stays; the offset table shows the user
        how much offset matters
      - Not built: ``plan:part:spef`` (the rule is in its reason). Built: the offset table of
-       ``reports/corners.md``, ``cli-sensitivity-1``
+       ``reports/offset-sensitivity.md``, ``cli-sensitivity-1``
    * - T-3 the dcalc gate read the wire delay from report_dcalc
      - ``report_dcalc -from u1/X -to u2/A`` prints nothing for a wire arc, so a 1000 um
        Metal2 stage would lose 40 to 50 ps against ngspice
@@ -366,7 +366,7 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - ``bin/shoal sensitivity`` gives kM and km of 1x/1x, 1x/4x and 2x/2x at 5, 10, 20 and
        40 nm with their SE, and ``-sigma_m`` runs the corners at another sigma without editing
        the spec
-     - ``cli-sensitivity-1``, ``-2``, ``cli-corners-5`` to ``-7``; ``reports/corners.md``
+     - ``cli-sensitivity-1``, ``-2``, ``cli-corners-5`` to ``-7``; ``reports/offset-sensitivity.md``
    * - Repair 3 a structure and its mirror disagreed on kM
      - As T-7
      - high

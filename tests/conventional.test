@@ -195,6 +195,66 @@ test conventional-sigma-1 {a sigma of M of 0.1 um, 3 sigma past the 1x spacing, 
     list [dict get $options -errorcode] [string match "*Metal2 1x/1x*0.3 um*0.1 um*touch*" $message]
 } -result {{SHOAL CORNER GEOMETRY} 1}
 
+test conventional-geometry-1 {a move that leaves 1 nm of left spacing at the Cmax point passes, one that leaves none fails naming layer, structure and value} -body {
+    set points {max {0.2 0.49 0.5 0.0} min {0.17 0.49 0.5 0.0}}
+    set moves [::shoal::corner::shift_geometry Metal2 1x/1x 1 1 $points 0.279 0.48]
+    catch {::shoal::corner::shift_geometry Metal2 1x/1x 1 1 $points 0.28 0.48} message options
+    puts "conventional-geometry-1: $message"
+    list [lindex [dict get $moves max_shift] 2] [lrange [dict get $moves min_left] 0 1] \
+        [lrange [dict get $moves min_right] 0 1] [dict get $options -errorcode] \
+        [string match "*Metal2 1x/1x: 3 sigma of M, 0.28 um*Cmax point*spacing of *um; the wires touch" $message]
+} -result {{0.2 0.49 0.5 -0.279} {1.58125 1} {1 1.58125} {SHOAL CORNER GEOMETRY} 1}
+
+# A layer's results with hand differences in %, by structure: Cmax then Cmin
+proc ::shoal::test::conventional::results {differences} {
+    set structures [dict create]
+    set corners [dict create]
+    foreach {name max min} $differences {
+        lassign [string map {x { } / { }} $name] left right
+        dict set structures $name [dict create left $left right $right]
+        dict set corners $name [dict create max [dict create difference $max] min [dict create difference $min]]
+    }
+    return [dict create Metal2 [dict create structures $structures \
+                                    conventional [dict create figures [dict create corners $corners]]]]
+}
+
+test conventional-pessimism-1 {the largest pessimism on a symmetric structure and the largest optimism on an asymmetric one are found in either order} -body {
+    set one [::shoal::corner::pessimism_summary [::shoal::test::conventional::results {
+        1x/1x -0.5 0.2  2x/2x -0.1 0.9  1x/2x 0.3 0.1  2x/1x 0.1 -0.2}]]
+    set two [::shoal::corner::pessimism_summary [::shoal::test::conventional::results {
+        2x/1x 0.1 -0.2  1x/2x 0.3 0.1  2x/2x -0.1 0.9  1x/1x -0.5 0.2}]]
+    puts "conventional-pessimism-1: $one"
+    list [expr {$one eq $two}] [string match "*most pessimistic on 2x/2x at Cmin, 0.900%*largest optimism*0.300%, on 1x/2x at Cmax*" $one]
+} -result {1 1}
+
+test conventional-pessimism-2 {with no optimism on an asymmetric structure, the least pessimism is named, in either order} -body {
+    set one [::shoal::corner::pessimism_summary [::shoal::test::conventional::results {
+        1x/1x -0.5 0.2  1x/2x -0.3 0.4  2x/1x -0.2 0.6}]]
+    set two [::shoal::corner::pessimism_summary [::shoal::test::conventional::results {
+        2x/1x -0.2 0.6  1x/2x -0.3 0.4  1x/1x -0.5 0.2}]]
+    puts "conventional-pessimism-2: $one"
+    list [expr {$one eq $two}] [string match "*most pessimistic on 1x/1x at Cmax, 0.500%. It is optimistic on no asymmetric structure, where its least pessimism is 0.200%, on 2x/1x at Cmax." $one]
+} -result {1 1}
+
+test conventional-pessimism-3 {pessimism is the conventional corner beyond the joint one: minus the difference at Cmax, the difference at Cmin} -body {
+    list [::shoal::corner::pessimism max -2.11] [::shoal::corner::pessimism min 6.70] [::shoal::corner::pessimism max 3.15]
+} -result {2.11 6.7 -3.15}
+
+test conventional-paper-1 {against the paper's Table 2, a difference within 2 SE of 0 is named as such, and the signs are compared only where resolved} -body {
+    set result [dict create conventional [dict create shift 0.015 \
+        figures [dict create coefficients [dict create 1 {max {k 1.003 changes {Cc_left 5.6 Cc_right -5.0}}} 4 {max {k 1.0001}}] \
+                     corners [dict create 1x/1x {max {difference -0.23} min {difference 1.3}} \
+                                  1x/4x {max {difference 0.025} min {difference -0.6}}]] \
+        errors [dict create corners [dict create 1x/1x {max {difference 0.008} min {difference 0.01}} \
+                                         1x/4x {max {difference 0.0126} min {difference 0.02}}]]]]
+    set text [::shoal::corner::paper_summary {} [dict create Metal2 $result]]
+    puts "conventional-paper-1: $text"
+    list [string match "*falls from 1.00300 at 1x/1x to 1.00010 at 4x/4x*" $text] \
+        [string match "*the paper's sign at 1x/1x Cmin, 1x/1x Cmax.*" $text] \
+        [string match "*opposite sign at 1x/4x Cmin (-0.600% against +2.95%).*" $text] \
+        [string match "*within two standard errors of 0 at 1x/4x Cmax (+0.025%, SE 0.013).*" $text]
+} -result {1 1 1 1}
+
 test conventional-sigma-2 {a missing sigma of M is an error naming the layer's key} -body {
     set text [::shoal::readfile [::shoal::path specs corners.spec]]
     set start [string first "                M \{value 0.005 unit um source \{An assumption of its own. The" $text]

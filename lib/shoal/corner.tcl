@@ -658,7 +658,7 @@ proc ::shoal::corner::totals {solved prefix name count} {
     return [list $C3 $C4]
 }
 
-# The joint corners of one layer from COUNT draws of each structure
+# The corners of one layer from COUNT draws of each structure, joint, conventional or both
 proc ::shoal::corner::layer {stack layer settings count args} {
     set synopsis {shoal::corner::layer STACK LAYER SETTINGS COUNT ?-structures LIST? ?-method joint|conventional|both? ?-workers N? ?-dir DIR?}
     set options [::shoal::options $synopsis [dict create -structures [::shoal::fd::structures] \
@@ -926,7 +926,7 @@ proc ::shoal::corner::offset_shift {stack layer settings sigmas args} {
     return $out
 }
 
-# The offset sensitivity section of reports/corners.md
+# The offset sensitivity report, reports/offset-sensitivity.md
 proc ::shoal::corner::sensitivity_report {stack settings results shifts run command samples} {
     set out {}
     lappend out "# Offset sensitivity" ""

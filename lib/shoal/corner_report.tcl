@@ -307,8 +307,8 @@ proc ::shoal::corner::pessimism_summary {results} {
                 append sentence ". Its largest optimism on an asymmetric structure is\
                     [format %.3f [expr {-$value}]]%, on $name at C[set side]"
             } else {
-                append sentence ", and it is optimistic on no asymmetric structure; the least pessimism there\
-                    is $name at C[set side], [format %.3f $value]%"
+                append sentence ". It is optimistic on no asymmetric structure, where its least pessimism\
+                    is [format %.3f $value]%, on $name at C[set side]"
             }
         }
         lappend sentences "$sentence."
