@@ -76,8 +76,10 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - As DR-2, plus a bootstrap standard error per coefficient, ``|k - 1| < 2 SE`` printed as
        unresolved, shipped tables from the 3,000-sample run
      - Built: ``corner-gauss-1``, ``corner-gauss-2``, ``corner-resolved-1`` to ``-3``; the
-       table's ``k_se`` and ``unresolved`` columns. Not built: the 3,000-sample tables,
-       ``plan:output:misalignment_tables``
+       table's ``k_se`` and ``unresolved`` columns; the tables of the 3,000-draw run in
+       ``models/corners/``, with the unresolved count at 200 and 3,000 draws in
+       ``reports/corners.md`` and the paper's Tables 1 and 2 with standard errors in
+       ``reports/misalignment-tables.md``; ``conventional-fresh-1``, ``conventional-paper-1``
    * - DR-7 estimator and reference shared the alignment search
      - 2 mm Metal2 at cmax_150c: the far end crosses 0.2 ns after the near end, outside an
        11-point window, and both sides miss alike
@@ -342,7 +344,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - One solve under 60 ms on one core: the graded box keeps Metal2 and Metal3 at 4,670 to
        6,154 unknowns, a median of 17.0 ms in ``bin/shoal solver`` at bb16a99; the full run counts 3
        solves a draw
-     - ``reports/solver.md``; the full run stands in ``plan:part:corners``
+     - ``reports/solver.md``; the full run's solves, wall time and speed-up over workers in
+       ``reports/corners.md``, section Benchmark
    * - T-7 a structure and its mirror disagreed on kM
      - At 3,000 draws Metal2 1x/4x kM 1.00412 against 4x/1x 1.00169 (SE 0.00058 each); every
        1x/Nx above its Nx/1x mirror

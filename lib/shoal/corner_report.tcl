@@ -391,9 +391,9 @@ proc ::shoal::corner::tables {settings results run command} {
     lappend out "## Against the paper" ""
     lappend out [paper_summary $settings $results] ""
     lappend out "You can expect this stack to differ from the paper's. SG13G2 patterns each metal in one\
-        exposure, so M here stands for line placement, not for the overlay of two masks; the spec's sigma\
-        of M is an assumption of its own, 5 nm, since the SG13G2 Process Specification states no overlay\
-        or placement figure; and the stack, its widths and its spacings are not the paper's.\
+        exposure, so M here stands for line placement, not for the overlay of two masks. The spec's sigma\
+        of M, 5 nm, is an assumption of its own, since the SG13G2 Process Specification states no overlay\
+        or placement figure. The stack, its widths and its spacings are not the paper's either.\
         \`reports/offset-sensitivity.md\` shows how the coefficients grow with the sigma of M." ""
     return "[join $out \n]\n"
 }
@@ -402,8 +402,9 @@ proc ::shoal::corner::tables {settings results run command} {
 proc ::shoal::corner::paper_summary {settings results} {
     variable paper_table1
     variable paper_table2
-    set sentences {}
+    set paragraphs {}
     dict for {layer result} $results {
+        set sentences {}
         set figures [dict get $result conventional figures]
 
         # Compare kM over spacing
@@ -459,6 +460,7 @@ proc ::shoal::corner::paper_summary {settings results} {
         if {[llength $unresolved]} {
             lappend sentences "It lies within two standard errors of 0 at [join $unresolved {, }]."
         }
+        lappend paragraphs [join $sentences " "]
     }
-    return [join $sentences " "]
+    return [join $paragraphs "\n\n"]
 }
