@@ -255,6 +255,10 @@ test conventional-paper-1 {against the paper's Table 2, a difference within 2 SE
         [string match "*within two standard errors of 0 at 1x/4x Cmax (+0.025%, SE 0.013).*" $text]
 } -result {1 1 1 1}
 
+test conventional-csv-1 {each field keeps its column's format, and a figure the run did not make is left empty} -body {
+    ::shoal::corner::csv [list {a 0.0 b 1.9e-5 c {} d 3}] {{a comment}} {a - %.6f b - %.6f c - %.4f d - %d}
+} -result "# a comment\na,b,c,d\n0.000000,0.000019,,3\n"
+
 test conventional-sigma-2 {a missing sigma of M is an error naming the layer's key} -body {
     set text [::shoal::readfile [::shoal::path specs corners.spec]]
     set start [string first "                M \{value 0.005 unit um source \{An assumption of its own. The" $text]

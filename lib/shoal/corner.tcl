@@ -838,9 +838,14 @@ proc ::shoal::corner::csv {rows provenance {layout {}}} {
     foreach row $rows {
         set fields {}
         foreach {name unit format} $layout {
-            # Leave a figure the run did not make empty
+            # Leave a figure the run did not make empty. Take if, not expr, since expr would
+            # turn the formatted text back into a number and drop its format.
             set value [dict get $row $name]
-            lappend fields [expr {$value eq {} ? {} : [format $format $value]}]
+            if {$value eq {}} {
+                lappend fields {}
+            } else {
+                lappend fields [format $format $value]
+            }
         }
         lappend out [join $fields ,]
     }
