@@ -471,4 +471,36 @@ test char-arc-narrow-3 {a miss on the last slew line, in an inner load interval,
     list [dict get $r index_1] [dict get $r index_2] [dict get $r misses] [lmap n [dict get $r narrowed] {lrange $n 0 5}]
 } -result {{2 4} {1 2 4} {} {{index_1 8 cell_rise 2.47 8 1.5}}}
 
+# The context of inv_1 at typ with one key of char.spec set to VALUE
+proc ::shoal::test::char_with {path value} {
+    rename ::shoal::char::specs ::shoal::char::specs_kept
+    proc ::shoal::char::specs {} [list apply {{path value} {
+        set specs [::shoal::char::specs_kept]
+        dict set specs char {*}$path $value
+        return $specs
+    }} $path $value]
+    try {
+        return [::shoal::char::context typ_1p20V_25C sg13g2_inv_1]
+    } finally {
+        rename ::shoal::char::specs {}
+        rename ::shoal::char::specs_kept ::shoal::char::specs
+    }
+}
+
+test char-pincap-max-1 {a pincap_max_ff of 0 is refused naming the key, and one of 0.001 fF is taken} -body {
+    set rc [catch {::shoal::test::char_with pincap_max_ff 0} message options]
+    puts "char-pincap-max-1: $message"
+    list $rc [dict get $options -errorcode] [string match "*key 'pincap_max_ff' is '0', not a positive number" $message] \
+        [dict get [::shoal::test::char_with pincap_max_ff 0.001] pincap_max_ff]
+} -result {1 {SHOAL SPEC VALUE} 1 0.001}
+
+test char-max-points-1 {refine max_points of 1, 012 and 2.5 are refused naming the key, and 2 is taken} -body {
+    set out {}
+    foreach value {1 012 2.5} {
+        catch {::shoal::test::char_with {refine max_points} $value} message
+        lappend out [string match "*key 'refine/max_points' is '$value', not a whole number of at least 2*" $message]
+    }
+    lappend out [dict get [::shoal::test::char_with {refine max_points} 2] refine max_points]
+} -result {1 1 1 2}
+
 cleanupTests

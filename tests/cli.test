@@ -149,9 +149,9 @@ test cli-corners-2 {-samples just past its limit (9), a word, and an unknown str
     }
     join $out \n
 } -result "1
--samples is '9', not ci, full or a whole number of at least 10
+-samples is '9', not ci, full or a whole number of at least 10 in decimal digits
 1
--samples is 'many', not ci, full or a whole number of at least 10
+-samples is 'many', not ci, full or a whole number of at least 10 in decimal digits
 1
 -structures holds '5x/1x', not one of 1x/1x, 1x/2x, 1x/3x, 1x/4x, 2x/1x, 2x/2x, 2x/3x, 2x/4x, 3x/1x, 3x/2x, 3x/3x, 3x/4x, 4x/1x, 4x/2x, 4x/3x, 4x/4x
 1
@@ -262,6 +262,63 @@ test cli-corners-10 {-method both on 1x/1x, 1x/4x and 4x/4x at 10 draws writes b
         [regexp -all -line {^\| Metal2 \| 10 \| [0-9]+ \| 6 \|$} $guide] \
         [string match "*## Table 1*| 1x | 1x | *| +2.6 | +25.9 | -17.9 | 1.039 |*## Table 2*| 1x | 4x |*| +2.95 | +3.15 |*## Against the paper*" $tables]
 } -result {0 1 4 6 1 1 1}
+
+test cli-probe-1 {-samples 012, -workers 02 and -bench {1 02} are refused as not decimal, before any solve} -body {
+    set dir [::shoal::test::scratch probe_decimal]
+    set out {}
+    foreach arguments {{-samples 012} {-workers 02} {-bench {1 02}}} {
+        lassign [::shoal::test::shoal corners -layers Metal2 -structures 1x/1x {*}$arguments -dir $dir -out [file join $dir out]] status output
+        lappend out $status [string match "*pool:*" $output] [lindex [split $output \n] 0]
+    }
+    join $out \n
+} -result "1
+0
+shoal corners: -samples is '012', not ci, full or a whole number of at least 10 in decimal digits
+1
+0
+shoal corners: -workers is '02', not a whole number of at least 1
+1
+0
+shoal corners: -bench holds '02', not a whole number of at least 1"
+
+test cli-probe-2 {-layers Metal9 names the layer the stack lacks, -layers {Metal2 Metal2} names the repeated layer, -structures {} is empty} -body {
+    set dir [::shoal::test::scratch probe_layers]
+    set out {}
+    foreach arguments {{-layers Metal9} {-layers {Metal2 Metal2}} {-layers Metal2 -structures {}}} {
+        lassign [::shoal::test::shoal corners -samples 10 {*}$arguments -dir $dir -out [file join $dir out]] status output
+        lappend out $status [regsub {^shoal: \S*sg13g2_typ.itf} [lindex [split $output \n] 0] ITF]
+    }
+    list [join $out \n] [file exists [file join $dir out]]
+} -result "{1
+ITF: no CONDUCTOR Metal9 (a layer to treat; conductors: Activ, GatPoly, Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1, TopMetal2)
+1
+shoal corners: -layers names Metal2 more than once
+1
+shoal corners: -structures is empty} 0"
+
+test cli-probe-3 {a run that stops early, on touching wires, a -dir that is a file or a locked -dir, leaves no -out folder behind} -body {
+    set dir [::shoal::test::scratch probe_early]
+    set plain [::shoal::test::write [file join $dir plain] ""]
+    set out {}
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m 1.0 -method joint \
+                 -dir [file join $dir build] -out [file join $dir out1]] status output
+    lappend out $status [file exists [file join $dir out1]]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -dir $plain \
+                 -out [file join $dir out2]] status output
+    lappend out $status [file exists [file join $dir out2]]
+
+    # Hold the build folder's lock in this process while the command runs
+    set build [file join $dir locked]
+    ::shoal::pool::lock $build
+    try {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -dir $build \
+                     -out [file join $dir out3]] status output
+    } finally {
+        ::shoal::pool::unlock $build
+    }
+    puts "cli-probe-3: $output"
+    lappend out $status [file exists [file join $dir out3]] [string match "*lock*" $output]
+} -result {1 0 1 0 1 0 1}
 
 test cli-sensitivity-1 {shoal sensitivity on Metal2 1x/4x at 10 draws and two sigmas writes both rows, the shifts and the comparison} -body {
     set dir [::shoal::test::scratch sensitivity]

@@ -257,10 +257,10 @@ test corners-settings-3 {just past each limit: 9 samples, seed -1 and 2^64, 1 re
         lappend out [regsub {^.*?: } $message {}]
     }
     join $out \n
-} -result "key 'interconnect/samples/ci' is '9', not a whole number of at least 10
+} -result "key 'interconnect/samples/ci' is '9', not a whole number of at least 10 in decimal digits
 key 'interconnect/seed' is '-1', not a whole number from 0 to 2^64 - 1
 key 'interconnect/seed' is '18446744073709551616', not a whole number from 0 to 2^64 - 1
-key 'interconnect/bootstrap/resamples' is '1', not a whole number of at least 2
+key 'interconnect/bootstrap/resamples' is '1', not a whole number of at least 2 in decimal digits
 key 'interconnect/temperatures' repeats a temperature: -40 25 125 125"
 
 test corners-settings-4 {at the limits: 10 samples, seed 0 and 2^64 - 1, 2 resamples pass} -body {
@@ -296,5 +296,28 @@ test corners-csv-1 {the table opens with comment lines and states at 150 C that 
     list [llength $body] [lindex [split [lindex $body 0] ,] 4] [string match "*At 150 C the models are extrapolated*" $text] \
         [string match "*At 150 C*" $without] [llength [lsort -unique [lmap line $body {llength [split $line ,]}]]]
 } -result {37 corner 1 0 1}
+
+test corners-bias-1 {a width bias that leaves 1 nm of width passes, one that leaves 0 fails naming the key} -body {
+    set stack $::shoal::test::corners::stack
+    set width [dict get $stack layers Metal2 width]
+    set near $::shoal::test::corners::settings
+    dict set near layers Metal2 bias [expr {0.001 - $width}]
+    set W [lindex [::shoal::corner::nominal $stack Metal2 $near] 0]
+    dict set near layers Metal2 bias [expr {-$width}]
+    catch {::shoal::corner::nominal $stack Metal2 $near} message options
+    puts "corners-bias-1: $message"
+    list [::shoal::test::near $W 0.001 1e-9] [dict get $options -errorcode] \
+        [string match "*key 'interconnect/assumptions/width_bias/Metal2' is -* um, which leaves the nominal width at 0 um*" $message]
+} -result {1 {SHOAL SPEC VALUE} 1}
+
+test corners-settings-6 {samples of 012 and resamples of 0200 are refused as not decimal} -body {
+    set out {}
+    foreach {from to} {{samples {ci 200 full 3000}} {samples {ci 012 full 3000}} {resamples 200 seed} {resamples 0200 seed}} {
+        catch {::shoal::corner::settings [::shoal::test::corners::spec $from $to] {Metal2}} message
+        lappend out [regsub {^.*corners.spec: } $message {}]
+    }
+    join $out \n
+} -result "key 'interconnect/samples/ci' is '012', not a whole number of at least 10 in decimal digits
+key 'interconnect/bootstrap/resamples' is '0200', not a whole number of at least 2 in decimal digits"
 
 cleanupTests

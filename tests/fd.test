@@ -281,22 +281,22 @@ proc ::shoal::test::fd::structures_spec {label spacings} {
 test fd-structures-1 {a spacing of 0 is an error naming the file and the value} -body {
     ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_zero {1 0}]
 } -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
-    -result {*_fd_spacing_zero/structures.spec: spacing 0 is not a whole number of pitches of at least 1}
+    -result {*_fd_spacing_zero/structures.spec: key 'spacings' holds '0', not a whole number of pitches of at least 1 in decimal digits}
 
 test fd-structures-2 {a spacing of -1 is an error naming the file and the value} -body {
     ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_negative {1 -1}]
 } -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
-    -result {*_fd_spacing_negative/structures.spec: spacing -1 is not a whole number of pitches of at least 1}
+    -result {*_fd_spacing_negative/structures.spec: key 'spacings' holds '-1', not a whole number of pitches of at least 1 in decimal digits}
 
 test fd-structures-3 {a spacing of 1.5 is an error naming the file and the value} -body {
     ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_half {1 1.5}]
 } -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
-    -result {*_fd_spacing_half/structures.spec: spacing 1.5 is not a whole number of pitches of at least 1}
+    -result {*_fd_spacing_half/structures.spec: key 'spacings' holds '1.5', not a whole number of pitches of at least 1 in decimal digits}
 
 test fd-structures-4 {a word for a spacing is an error naming the file and the value} -body {
     ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_word {1 wide}]
 } -returnCodes error -errorCode {SHOAL FD SPEC} -match glob \
-    -result {*_fd_spacing_word/structures.spec: spacing wide is not a whole number of pitches of at least 1}
+    -result {*_fd_spacing_word/structures.spec: key 'spacings' holds 'wide', not a whole number of pitches of at least 1 in decimal digits}
 
 test fd-structures-5 {spacings 1 and 3 give the four structures 1x/1x, 1x/3x, 3x/1x and 3x/3x} -body {
     ::shoal::fd::structures [::shoal::test::fd::structures_spec fd_spacing_valid {1 3}]
@@ -651,5 +651,41 @@ test fd-build-2 {a source that differs from the build is refused} -body {
 test fd-build-3 {a missing library is refused} -body {
     ::shoal::fd::load_solver [file join [::shoal::test::scratch fd_missing] libshoalfd.so]
 } -returnCodes error -errorCode {SHOAL FD NOT_BUILT} -match glob -result {*the field solver is not built*}
+
+test fd-probe-1 {NaN, Inf and 1e400 for each length and -left are refused naming the option} -body {
+    set stack [::shoal::stack::load]
+    set out {}
+    foreach option {-width -thickness -height -offset -left} {
+        foreach value {NaN Inf 1e400} {
+            set rc [catch {::shoal::fd::cross_section $stack Metal2 $option $value} message options]
+            lappend out [expr {$rc == 1 && [dict get $options -errorcode] eq {SHOAL FD ARGUMENT} &&
+                               [string match "shoal::fd::cross_section: $option $value is not a *" $message]}]
+        }
+    }
+    lsort -unique $out
+} -result 1
+
+test fd-probe-2 {-matrix maybe names the option, and a SECTION that is no dict names SECTION} -body {
+    set stack [::shoal::stack::load]
+    catch {::shoal::fd::capacitance [::shoal::fd::cross_section $stack Metal2] -matrix maybe} one
+    catch {::shoal::fd::solve {a b c}} two options
+    list $one $two [dict get $options -errorcode]
+} -result {{shoal::fd::capacitance: -matrix is 'maybe', not a boolean} {shoal::fd::solve: SECTION 'a b c' is not a dict of box, conductors and dielectrics} {SHOAL FD ARGUMENT}}
+
+test fd-probe-3 {spacings 010 and 0 in structures.spec are refused naming the key, and 1 2 is taken} -body {
+    set dir [::shoal::test::scratch fd_spacings]
+    set out {}
+    foreach spacings {{1 010} {0 1} {1 2}} {
+        set path [::shoal::test::write [file join $dir structures.spec] "spacings {$spacings}\nwidth lef\n"]
+        if {[catch {::shoal::fd::structures $path} message]} {
+            lappend out [regsub {^.*structures.spec: } $message {}]
+        } else {
+            lappend out [lmap s $message {lindex $s 0}]
+        }
+    }
+    join $out \n
+} -result "key 'spacings' holds '010', not a whole number of pitches of at least 1 in decimal digits
+key 'spacings' holds '0', not a whole number of pitches of at least 1 in decimal digits
+1x/1x 1x/2x 2x/1x 2x/2x"
 
 cleanupTests

@@ -827,4 +827,53 @@ test pool-solve-output-1 {a worker output missing an item, garbled or with a mea
     join $messages \n
 } -match glob -result "*has no result for one\n*is not a dict of keys and measures\n*Cg of one missing or not a number\n*worker exited with status 0*"
 
+test pool-wrapper-said-1 {a run folder that vanishes before the wrapper enters it: the shell's own words reach the progress log and the error} -body {
+    set dir [::shoal::test::scratch wrapper_said]
+    set job [::shoal::test::pool::solve_job]
+
+    # Remove the run folder right after the solve input is written into it
+    rename ::shoal::writefile ::shoal::writefile_kept
+    proc ::shoal::writefile {path text} {
+        ::shoal::writefile_kept $path $text
+        if {[string match *.in $path]} {
+            file delete -force [file dirname $path]
+        }
+    }
+    set log [file join $dir progress.txt]
+    set ::shoal::pool::progress [open $log w]
+    try {
+        set rc [catch {::shoal::pool::run [dict create one $job] -kind solve -dir $dir -workers 1} message]
+    } finally {
+        close $::shoal::pool::progress
+        set ::shoal::pool::progress stdout
+        rename ::shoal::writefile {}
+        rename ::shoal::writefile_kept ::shoal::writefile
+    }
+    set progress [::shoal::test::read $log]
+    puts "pool-wrapper-said-1: $message"
+    list $rc [string match "*removed while it ran (the wrapper said: *cd*)*" $message] \
+        [regexp {pool: worker 0: .*cd} $progress]
+} -result {1 1 1}
+
+test pool-solve-aside-1 {a solve cache entry that fails its check is set aside with a message that the solve runs again} -body {
+    set dir [::shoal::test::scratch solve_aside]
+    set job [::shoal::test::pool::solve_job]
+    set good [::shoal::pool::run [dict create one $job] -kind solve -dir $dir -workers 1]
+    set path [file join $dir cache [::shoal::pool::solve_key $job]]
+    set text [::shoal::test::read $path]
+    regsub {Ctot (\S+)} $text {Ctot 9.9} text
+    ::shoal::test::write $path $text
+    set log [file join $dir progress.txt]
+    set ::shoal::pool::progress [open $log w]
+    try {
+        set again [::shoal::pool::run [dict create one $job] -kind solve -dir $dir -workers 1]
+    } finally {
+        close $::shoal::pool::progress
+        set ::shoal::pool::progress stdout
+    }
+    set text [::shoal::test::read $log]
+    puts "pool-solve-aside-1: [string trim $text]"
+    list [string match "*the solve runs again*" $text] [string match "*deck*" $text] [string equal $good $again]
+} -result {1 0 1}
+
 cleanupTests

@@ -52,6 +52,10 @@ proc ::shoal::char::context {pvt cell} {
     foreach k {refine settle options} {
         dict set ctx $k [::shoal::spec::get $sf $char $k]
     }
+    set points [::shoal::spec::get $sf $char refine max_points]
+    if {![::shoal::spec::whole $points] || $points < 2} {
+        throw {SHOAL SPEC VALUE} "$sf: key 'refine/max_points' is '$points', not a whole number of at least 2 in decimal digits"
+    }
     set wf [::shoal::path specs waveform.spec]
     if {[file isfile $wf]} {
         dict set ctx waveform [::shoal::spec::get $wf [::shoal::spec::read $wf] waveform]

@@ -551,20 +551,19 @@ proc ::shoal::corner::settings {specfile layers} {
     set samples [::shoal::spec::get $specfile $spec interconnect samples]
     foreach run {ci full} {
         set count [::shoal::spec::get $specfile $spec interconnect samples $run]
-        if {![string is integer -strict $count] || $count < 10} {
-            throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/samples/$run' is '$count', not a whole number of at least 10"
+        if {![::shoal::spec::whole $count] || $count < 10} {
+            throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/samples/$run' is '$count', not a whole number of at least 10 in decimal digits"
         }
     }
     foreach key {{seed} {bootstrap seed}} {
         set seed [::shoal::spec::get $specfile $spec interconnect {*}$key]
-        # Take decimal digits only, since Tcl reads a leading 0 as octal and the generator does not
-        if {![regexp {^(0|[1-9][0-9]*)$} $seed] || $seed >= 2**64} {
+        if {![::shoal::spec::whole $seed] || $seed >= 2**64} {
             throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/[join $key /]' is '$seed', not a whole number from 0 to 2^64 - 1"
         }
     }
     set resamples [::shoal::spec::get $specfile $spec interconnect bootstrap resamples]
-    if {![string is integer -strict $resamples] || $resamples < 2} {
-        throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/bootstrap/resamples' is '$resamples', not a whole number of at least 2"
+    if {![::shoal::spec::whole $resamples] || $resamples < 2} {
+        throw {SHOAL SPEC VALUE} "$specfile: key 'interconnect/bootstrap/resamples' is '$resamples', not a whole number of at least 2 in decimal digits"
     }
 
     # Read each layer's assumptions
@@ -611,8 +610,14 @@ proc ::shoal::corner::tag {name} {
 # The nominal W, T and H of a layer: the LEF WIDTH plus the width bias, the ITF's T and H
 proc ::shoal::corner::nominal {stack layer settings} {
     set values [dict get $stack layers $layer]
-    return [list [expr {[dict get $values width] + [dict get $settings layers $layer bias]}] \
-                [dict get $values thickness] [dict get $values height]]
+    set bias [dict get $settings layers $layer bias]
+    set width [expr {[dict get $values width] + $bias}]
+    if {$width <= 0} {
+        throw {SHOAL SPEC VALUE} "[dict get $settings file]: key 'interconnect/assumptions/width_bias/$layer' is\
+            $bias um, which leaves the nominal width at [format %.6g $width] um against the LEF WIDTH\
+            [dict get $values width] um; the width must stay above 0"
+    }
+    return [list $width [dict get $values thickness] [dict get $values height]]
 }
 
 # The nominal geometry, the sigmas and the samples of a layer, drawn once for every

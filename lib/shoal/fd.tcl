@@ -35,6 +35,12 @@ proc ::shoal::fd::build {} {
     return [::shoal::fd::source]
 }
 
+# Whether a value is a finite number. NaN fails v == v, and Inf or a value too large for a
+# double fails the size test, though string is double takes all of them.
+proc ::shoal::fd::finite {value} {
+    return [expr {[string is double -strict $value] && !($value != $value) && abs($value) < Inf}]
+}
+
 proc ::shoal::fd::cross_section {stack layer args} {
     variable walls
     set synopsis {shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M? ?-walls K?}
@@ -52,21 +58,21 @@ proc ::shoal::fd::cross_section {stack layer args} {
         -height [dict get $nominal height] -offset 0.0 -walls $walls] $args]
     dict with options {}
     foreach {name value} [list -left ${-left} -right ${-right}] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![finite $value] || $value <= 0} {
             throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: $name $value is not a positive number of pitches"
         }
     }
-    if {![string is double -strict ${-walls}] || ${-walls} <= 0} {
+    if {![finite ${-walls}] || ${-walls} <= 0} {
         throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: -walls ${-walls} is not a positive multiple of the\
             largest of pitch, T and H"
     }
     foreach {name value} [list -width ${-width} -thickness ${-thickness} -height ${-height}] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![finite $value] || $value <= 0} {
             throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: $name $value is not a positive length"
         }
     }
-    if {![string is double -strict ${-offset}]} {
-        throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: -offset ${-offset} is not a number"
+    if {![finite ${-offset}]} {
+        throw {SHOAL FD ARGUMENT} "shoal::fd::cross_section: -offset ${-offset} is not a finite number"
     }
     set pitch [dict get $nominal pitch]
     set W ${-width}
@@ -140,8 +146,8 @@ proc ::shoal::fd::structures {{path {}}} {
         throw {SHOAL FD SPEC} "$path: spacings is empty"
     }
     foreach k $spacings {
-        if {![string is integer -strict $k] || $k < 1} {
-            throw {SHOAL FD SPEC} "$path: spacing $k is not a whole number of pitches of at least 1"
+        if {![::shoal::spec::whole $k] || $k < 1} {
+            throw {SHOAL FD SPEC} "$path: key 'spacings' holds '$k', not a whole number of pitches of at least 1 in decimal digits"
         }
     }
     set structures {}
@@ -170,6 +176,9 @@ proc ::shoal::fd::capacitance {section args} {
     variable cells
     set synopsis {shoal::fd::capacitance SECTION ?-refine N? ?-matrix BOOLEAN? ?-cells N?}
     set options [::shoal::options $synopsis [dict create -refine 1 -matrix 0 -cells $cells] $args]
+    if {![string is boolean -strict [dict get $options -matrix]]} {
+        throw {SHOAL FD ARGUMENT} "shoal::fd::capacitance: -matrix is '[dict get $options -matrix]', not a boolean"
+    }
     set solve [list ::shoal::fd::solve $section -refine [dict get $options -refine] \
         -cells [dict get $options -cells]]
     if {[dict get $options -matrix]} {
@@ -478,3 +487,15 @@ proc ::shoal::fd::smoothness {c0 c1 c2 {tolerance 20.0}} {
 }
 
 ::shoal::fd::load_solver
+
+# Take the C solver's name for a check of SECTION, since the C command's own error for a list
+# that is no dict names no argument
+if {![llength [info commands ::shoal::fd::solve_section]]} {
+    rename ::shoal::fd::solve ::shoal::fd::solve_section
+}
+proc ::shoal::fd::solve {section args} {
+    if {[catch {dict size $section}]} {
+        throw {SHOAL FD ARGUMENT} "shoal::fd::solve: SECTION '$section' is not a dict of box, conductors and dielectrics"
+    }
+    tailcall ::shoal::fd::solve_section $section {*}$args
+}

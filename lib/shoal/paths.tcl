@@ -22,7 +22,7 @@ proc ::shoal::paths::chain {ctx arc} {
         }
     }
     set stages [dict get $spec stages]
-    if {![string is integer -strict $stages] || $stages < 6} {
+    if {![::shoal::spec::whole $stages] || $stages < 6} {
         error "specs/char.spec: key 'cells/$cell/chain/stages' is '$stages', not a whole number of at least 6"
     }
     if {$sense ni {positive_unate negative_unate}} {

@@ -322,11 +322,11 @@ proc ::shoal::pool::entry {path key names} {
 }
 
 # Move a failed entry aside under a name that says so; it is never read again.
-proc ::shoal::pool::set_aside {path why} {
+proc ::shoal::pool::set_aside {path why {kind deck}} {
     variable progress
     set aside $path.failed-check
     file rename -force $path $aside
-    puts $progress "pool: $why; moved to $aside, the deck runs again"
+    puts $progress "pool: $why; moved to $aside, the [expr {$kind eq "solve" ? "solve" : "deck"}] runs again"
 }
 
 # Build folder lock
@@ -394,7 +394,7 @@ proc ::shoal::pool::run {jobs args} {
                           -kind deck -batch 100] $args]
     foreach option {-workers -batch} {
         set value [dict get $options $option]
-        if {![string is integer -strict $value] || $value < 1} {
+        if {![::shoal::spec::whole $value] || $value < 1} {
             throw {SHOAL USAGE VALUE} "shoal::pool::run: $option is '$value', not a whole number of at least 1"
         }
     }
@@ -436,7 +436,7 @@ proc ::shoal::pool::run {jobs args} {
                     dict incr stats hit
                     continue
                 }
-                set_aside $path $measures
+                set_aside $path $measures $kind
             }
             if {[dict exists $waiting $key]} {
                 dict lappend waiting $key $name
@@ -595,7 +595,7 @@ proc ::shoal::pool::start {batch} {
     set channel [open |[list sh -c $wrapper sh {*}$command 2>@1] r+]
     fconfigure $channel -blocking 0 -buffering line
     set run [dict create worker $w batch $batch input $input log $log \
-                 output [file rootname $input].out pid {} status {}]
+                 output [file rootname $input].out pid {} status {} said {}]
     dict set live running $channel $run
     fileevent $channel readable [list ::shoal::pool::finish $channel]
     dict incr stats ran [llength $batch]
@@ -616,11 +616,15 @@ proc ::shoal::pool::finish {channel} {
 
 proc ::shoal::pool::collect {channel} {
     variable live
+    variable progress
     while {[gets $channel line] >= 0} {
         if {[regexp {^pid (\d+)$} $line - pid]} {
             dict set live running $channel pid $pid
         } elseif {[regexp {^status (\d+)$} $line - status]} {
             dict set live running $channel status $status
+        } elseif {[string trim $line] ne ""} {
+            # Keep what the wrapper's shell says on its own, such as a run folder it can't enter
+            dict set live running $channel said [list {*}[dict get $live running $channel said] $line]
         }
     }
     if {![eof $channel]} {
@@ -632,9 +636,14 @@ proc ::shoal::pool::collect {channel} {
     if {$status eq {}} {
         set status -1
     }
+    set said {}
+    if {[llength [dict get $run said]]} {
+        set said " (the wrapper said: [join [dict get $run said] { }])"
+        puts $progress "pool: worker [dict get $run worker]: [join [dict get $run said] { }]"
+    }
     set batch [dict get $run batch]
     if {![file isfile [dict get $run input]]} {
-        error "input [dict get $run input] was removed while it ran"
+        error "input [dict get $run input] was removed while it ran$said"
     }
 
     # Read the measures of each item
@@ -647,7 +656,7 @@ proc ::shoal::pool::collect {channel} {
         set failure [catch {solved $batch [dict get $run output] [dict get $run log] $status} found]
     }
     if {$failure} {
-        dict lappend live failed [list [dict get $run input] [dict get $run log] $found]
+        dict lappend live failed [list [dict get $run input] [dict get $run log] $found$said]
     } else {
         foreach {key measures} $found {
             ::shoal::writefile [file join [dict get $live dir] cache $key] [seal $key $measures]

@@ -1,7 +1,13 @@
 # Spec file reader
 
 namespace eval ::shoal::spec {
-    namespace export read get
+    namespace export read get whole
+}
+
+# Whether a value is a whole number written in decimal digits. Every reader of a count in a
+# spec or an option asks here first, since Tcl reads 010 as octal 8 and 08 not at all.
+proc ::shoal::spec::whole {value} {
+    return [regexp {^(0|[1-9][0-9]*)$} $value]
 }
 
 proc ::shoal::spec::read {path} {
