@@ -7,7 +7,8 @@ The table below gives you each finding of the SHOAL design review (DR-1 to DR-15
 capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment, T-1 to T-7 of
 round 5 on the solver's box and step 5), the four cases of the project's second review of the
 plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and the repairs
-from the second review of the solver and the joint corners (Repair 1 to 6), and what the
+from the second review of the solver and the joint corners (Repair 1 to 6) and from its probe
+of the corner commands and its mutation draw (Repair 7 to 19), and what the
 project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
 found (CI 1), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
@@ -455,3 +456,75 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        stderr alone
      - ``char-pincap-check-rise-1``, ``char-pincap-check-fall-1``, ``pool-version-fails-1``,
        ``pool-version-stderr-1``
+   * - Repair 7 a spacing or a count with a leading zero read as octal
+     - ``spacings {1 010}`` ran rows ``010x/1x`` at 8 pitches; ``-samples 012`` ran 10 draws and
+       failed in the bootstrap naming no option
+     - high
+     - Every whole number of a spec or an option goes through ``shoal::spec::whole``, decimal
+       digits without a leading zero, else an error naming the file and key or the option
+     - ``fd-probe-3``, ``corners-settings-6``, ``cli-probe-1``, ``char-max-points-1``
+   * - Repair 8 a width bias that leaves no width blamed a sample
+     - A bias of minus the LEF WIDTH failed on "sample 1"
+     - low
+     - The nominal width must stay above 0, else an error naming the ``width_bias`` key
+     - ``corners-bias-1`` (1 nm of width passes, 0 fails)
+   * - Repair 9 ``-layers Metal9`` asked for a width bias
+     - The corner settings were read before the stack
+     - low
+     - The stack is loaded first, and names the layer it lacks
+     - ``cli-probe-2``
+   * - Repair 10 a repeated layer failed on a rename
+     - ``-layers "Metal2 Metal2"`` wrote the table whole, then failed renaming it
+     - low
+     - An error naming the repeated layer before any solve
+     - ``cli-probe-2``
+   * - Repair 11 NaN and Inf lengths reached Tcl's arithmetic
+     - ``-width NaN`` gave ARITH DOMAIN, ``-width Inf`` or ``1e400`` an integer overflow
+     - low
+     - Each length, offset, pitch count and wall factor must be a finite number
+     - ``fd-probe-1``
+   * - Repair 12 errors that named no argument
+     - ``-matrix maybe`` and ``shoal::fd::solve {a b c}``
+     - low
+     - ``-matrix`` must be a boolean, and SECTION a dict, each named in the error
+     - ``fd-probe-2``
+   * - Repair 13 an early stop left an empty output folder
+     - Touching wires, a ``-dir`` that is a file or a locked ``-dir`` left ``-out`` behind
+     - low
+     - The output probe makes no folder; the writer makes it with the files
+     - ``cli-probe-3``
+   * - Repair 14 ``-structures ""`` ran all 16
+     - An empty list given on the command line meant the default
+     - low
+     - An error, as for ``-layers ""``
+     - ``cli-probe-2``
+   * - Repair 15 a failed solve entry said the deck runs again
+     - The set-aside message named a deck for a solve
+     - low
+     - It names the kind
+     - ``pool-solve-aside-1``
+   * - Repair 16 mutant: the split tolerance divided by Ctot
+     - ``$split_tolerance / $ctot`` passed every test, since each split had Ctot near 1
+     - medium
+     - A split at Ctot 0.25 just past and just inside the tolerance
+     - ``corner-scale-4``
+   * - Repair 17 mutant: a ``pincap_max_ff`` of 0 accepted
+     - ``<= 0`` as ``< 0`` passed every test
+     - medium
+     - The case at 0
+     - ``char-pincap-max-1``
+   * - Repair 18 mutant: the wrapper's stderr lost
+     - ``2>@1`` as ``2>=@1`` in ``shoal::pool::start`` passed every test
+     - medium
+     - The pool keeps what the wrapper's shell says and puts it in the progress log and the
+       error
+     - ``pool-wrapper-said-1`` (a run folder removed before the wrapper enters it)
+   * - Repair 19 ``make run`` changed committed files
+     - The Liberty's run line named the commit and hashed all of lib/shoal, the char report
+       lost its speed-up section, the solver report changed its run id and solve times
+     - medium
+     - ``bin/shoal all`` writes under ``build/`` only; ``bin/shoal release`` writes the
+       committed files again; run ids hash only the inputs that shape each file and name no
+       commit; times appear only with ``-bench`` or ``-times 1``
+     - ``tests/generated.tcl`` in ``.ci/run`` for the files CI can afford;
+       ``plan:part:generated_full`` for the rest

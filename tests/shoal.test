@@ -70,4 +70,18 @@ test shoal-options-unknown-1 {an unknown option is an error naming it and the va
     ::shoal::options {tool ?-a A?} {-a 1} {-z 2}
 } -returnCodes error -errorCode {SHOAL USAGE UNKNOWN_OPTION} -match glob -result {tool: unknown option '-z' (valid: -a)*}
 
+test shoal-inputs-1 {a Liberty's run id reads char's code and specs but not the corner code; the corners' run id the reverse} -body {
+    set char [lmap f [::shoal::inputs char] {file tail $f}]
+    set corners [lmap f [::shoal::inputs corners] {file tail $f}]
+    list [expr {"char.tcl" in $char}] [expr {"corner.tcl" in $char}] [expr {"cells.spec" in $char}] \
+        [expr {"corner.tcl" in $corners}] [expr {"char.tcl" in $corners}] [expr {"fd.c" in $corners}] \
+        [expr {"waveform.spec" in [lmap f [::shoal::inputs waveform] {file tail $f}]}] \
+        [lsort -unique [lmap f [concat [::shoal::inputs char] [::shoal::inputs check] [::shoal::inputs corners] \
+                                    [::shoal::inputs solver] [::shoal::inputs waveform]] {file isfile $f}]]
+} -result {1 0 1 1 0 1 0 1}
+
+test shoal-inputs-2 {an unknown command is an error} -body {
+    ::shoal::inputs nokit
+} -returnCodes error -result {shoal::inputs: no command 'nokit'}
+
 cleanupTests

@@ -91,10 +91,20 @@ proc ::shoal::check::kit_median {json path liberty pvt} {
     package require json
     set report [::json::json2dict [::shoal::readfile $json]]
     set name [string map [list [::shoal::path]/ {}] [file normalize $path]]
+
+    # Match the Liberty by its text, not its path, so that a copy written elsewhere reads the
+    # median that signoff gave the same text
     set digest [::sha2::sha256 -hex [encoding convertto utf-8 $liberty]]
-    if {![dict exists $report inputs $name] || [dict get $report inputs $name] ne $digest} {
+    set judged {}
+    dict for {input sum} [dict get $report inputs] {
+        if {$sum eq $digest} {
+            set judged $input
+        }
+    }
+    if {$judged eq {}} {
         return [list none "signoff's report ($shown) did not judge this Liberty as written; run signoff run signoff/shoal.toml, then this command again"]
     }
+    set name $judged
     foreach item [dict get $report checks reference items] {
         if {[dict get $item name] eq "$pvt/plain"} {
             return [list value "[dict get $item text] ([dict get $item status])"]

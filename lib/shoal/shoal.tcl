@@ -110,6 +110,49 @@ proc ::shoal::extension {code what prefix digest library source} {
     }
 }
 
+# The files that shape the output of each command, for its run id. A change elsewhere, to the
+# corner code say, leaves the run id of a Liberty as it is.
+proc ::shoal::inputs {kind} {
+    set lib {shoal spec pool}
+    switch -- $kind {
+        char {
+            set specs {cells char corners waveform}
+            lappend lib kit table deck char pinload waveform liberty
+            set files [glob [path decks *.sp]]
+        }
+        waveform {
+            set specs {cells char corners}
+            lappend lib kit table deck char waveform
+            set files [glob [path decks *.sp]]
+        }
+        check {
+            set specs {cells char corners waveform}
+            lappend lib kit table deck char pinload waveform liberty paths check
+            set files [list {*}[glob [path decks *.sp]] {*}[glob [path sta *.tcl]]]
+        }
+        corners {
+            set specs {corners structures}
+            lappend lib stack fd sample corner corner_report solve_worker
+            set files [list [path src fd.c] [path src sample.c]]
+        }
+        solver {
+            set specs {corners structures}
+            lappend lib stack fd
+            set files [list [path src fd.c]]
+        }
+        default {
+            error "shoal::inputs: no command '$kind'"
+        }
+    }
+    foreach name $specs {
+        lappend files [path specs $name.spec]
+    }
+    foreach name $lib {
+        lappend files [path lib shoal $name.tcl]
+    }
+    return $files
+}
+
 # The run id: the first 16 hex digits of SHA-256 over each input's path below the project
 # or the kit with its digest, and the ngspice version line.
 proc ::shoal::runid {files} {
@@ -121,19 +164,6 @@ proc ::shoal::runid {files} {
         lappend parts "$name [::shoal::pool::digest $f]"
     }
     return [string range [::sha2::sha256 -hex [join $parts \n]] 0 15]
-}
-
-# The project's commit, with '+changes' where sources differ from it
-proc ::shoal::commit {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short=12 HEAD 2>/dev/null} hash]} {
-        return "none (not a git checkout)"
-    }
-    if {![catch {exec git -C $root status --porcelain -- bin lib decks specs src sta} status]
-        && [string trim $status] ne ""} {
-        append hash +changes
-    }
-    return $hash
 }
 
 # The row of a list of dicts whose value at key is largest in size; an empty list is an error

@@ -1,0 +1,71 @@
+# Generated files against their generators
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build generated]
+file delete -force $out
+file mkdir $out
+
+# Each generator CI can afford, writing under build/generated, with the committed files it
+# must give byte for byte. Its cache is warm from the rebuild and check steps, except for
+# the waveform and the solver, which are cheap.
+set sample liberty/sample/shoal_slow_1p08V_150C_sg13g2_inv_1.lib
+set runs [list \
+    waveform [list waveform -out $out/specs/waveform.spec] [list specs/waveform.spec $out/specs/waveform.spec] \
+    char_typ [list char -pvt typ_1p20V_25C -out $out/liberty/shoal_typ_1p20V_25C.lib \
+                  -report $out/reports/char-typ_1p20V_25C.md] \
+        [list liberty/shoal_typ_1p20V_25C.lib $out/liberty/shoal_typ_1p20V_25C.lib \
+             reports/char-typ_1p20V_25C.md $out/reports/char-typ_1p20V_25C.md] \
+    char_sample [list char -pvt slow_1p08V_150C -cells sg13g2_inv_1 -out $out/$sample \
+                     -report $out/reports/char-slow_1p08V_150C_sg13g2_inv_1.md] \
+        [list $sample $out/$sample] \
+    check [list check -report $out/reports/checks.md] [list reports/checks.md $out/reports/checks.md] \
+    solver [list solver -report $out/reports/solver.md] [list reports/solver.md $out/reports/solver.md]]
+
+# Committed generated files that only bin/shoal release writes again, too slow for CI
+set elsewhere {
+    liberty/shoal_slow_1p08V_125C.lib reports/char-slow_1p08V_125C.md
+    liberty/shoal_fast_1p32V_m40C.lib reports/char-fast_1p32V_m40C.md
+    liberty/shoal_slow_1p08V_150C.lib reports/char-slow_1p08V_150C.md
+    models/corners/Metal2.csv models/corners/Metal2-conventional.csv
+    models/corners/Metal3.csv models/corners/Metal3-conventional.csv
+    reports/corners.md reports/misalignment-tables.md reports/offset-sensitivity.md
+}
+
+set failed 0
+set compared 0
+foreach {name command pairs} $runs {
+    puts "generated: $name: bin/shoal $command"
+    if {[catch {exec tclsh [file join $root bin shoal] {*}$command >@stdout 2>@stderr} message]} {
+        puts "generated: $name: the generator failed: $message"
+        incr failed
+        continue
+    }
+
+    # Compare byte for byte
+    foreach {committed written} $pairs {
+        set path [file join $root $committed]
+        if {![file isfile $path] || ![file isfile $written]} {
+            puts "generated: $committed: missing ([expr {[file isfile $path] ? $written : $path}])"
+            incr failed
+            continue
+        }
+        set a [open $path rb]
+        set b [open $written rb]
+        set same [expr {[read $a] eq [read $b]}]
+        close $a
+        close $b
+        incr compared
+        if {$same} {
+            puts "generated: $committed: byte-equal"
+        } else {
+            puts "generated: $committed: DIFFERS from $written"
+            catch {exec diff $path $written} diff
+            puts [join [lrange [split $diff \n] 0 11] \n]
+            incr failed
+        }
+    }
+}
+
+puts "generated: not written again here, by bin/shoal release only: [join $elsewhere {, }]"
+puts "generated: $compared compared, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -60,7 +60,19 @@ never go out of step.
 
 `bin/shoal all` runs the main job on the default specs. It takes no options. Today it is
 `bin/shoal corners` on the full sample count, `bin/shoal sensitivity`, `bin/shoal char` at
-each of the four PVTs, `bin/shoal check` and `bin/shoal solver`, in that order.
+each of the four PVTs, `bin/shoal check` and `bin/shoal solver`, in that order. It writes every
+output under `build/` (`build/corners`, `build/liberty`, `build/reports`), so `make run` leaves
+the committed files as they are.
+
+`bin/shoal release` writes the committed generated files again, each where it lies: the
+waveform spec, the Liberty and its report at each PVT with the 150 C sample, the checks
+report, the solver report, the corner tables under `models/corners` with their reports, and
+the offset sensitivity. It characterises first, runs `signoff run signoff/shoal.toml`, and
+characterises again from the cache, since each report gives signoff's kit median of the very
+Liberty beside it. A generated file carries a run id, the SHA-256 of the specs, decks and code
+that shape it and of the kit files it reads, and no commit or date, so it changes only when
+its content does. Only the Benchmark section of `reports/corners.md`, which `-bench` asks for,
+changes from run to run.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
 simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. Each
@@ -219,17 +231,18 @@ preconditioned conjugate gradient (incomplete Cholesky) solves to the tolerance 
 iteration limit, and a solve that does not converge is an error. The charge on each conductor
 is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V.
 
-    bin/shoal solver ?-layers LIST? ?-report FILE?
+    bin/shoal solver ?-layers LIST? ?-report FILE? ?-times BOOLEAN?
 
 | option | default | meaning |
 |---|---|---|
 | `-layers` | `interconnect layers` of `specs/corners.spec` | routing layers to report |
 | `-report` | `reports/solver.md` | Markdown report |
+| `-times` | `0` | with `1`, the report also gives each solve's wall time, which changes from run to run |
 
 The report gives, for every structure of `specs/structures.spec` at nominal geometry, Cg,
 Cc_left, Cc_right and Ctot per micron, the largest difference of the three components from the
 grid twice as fine and from the box twice as large, each naming the component, the unknowns,
-the iterations and the solve time. For Metal2 1x/1x and 4x/4x it follows each component over
+the iterations, and the solve time with `-times 1`. For Metal2 1x/1x and 4x/4x it follows each component over
 refine 1, 2 and 4 with the observed order and the Richardson value. Last come the checks
 against hand values: the area capacitance of each layer over its plane against section 2.17 of
 the process specification, two wide plates and two coplanar strips.
@@ -431,6 +444,8 @@ whose input is a pipe from the run, and that pipe closes however the run ends.
 ## Specs
 
 The specs are Tcl dicts read as data, never evaluated. Lines that begin with `#` are comments.
+Write each count, seed and spacing in decimal digits without a leading zero. SHOAL refuses
+`010` rather than read it as Tcl would, in octal, and so does every option that takes a count.
 
 | file | key | unit | meaning |
 |---|---|---|---|
@@ -484,15 +499,19 @@ lock.
 at the `ci` sample count from an empty cache, a rebuild of the typ Liberty, a rebuild of
 inv_1 alone at slow_1p08V_150C (against `liberty/sample/`, so that the extrapolated corner's
 path runs on every change), `bin/shoal check` on the committed Liberty,
-`signoff run signoff/shoal.toml` and prints `signoff/pending`. It ends with
-`N passed, N failed`, and each step prints its time.
+`signoff run signoff/shoal.toml`, and `tests/generated.tcl`, and prints `signoff/pending`. It
+ends with `N passed, N failed`, and each step prints its time. `tests/generated.tcl` runs the
+generators that CI can afford a second time, now that signoff has judged the Liberty, and
+finds each of their committed files byte-equal: the waveform spec, the typ Liberty and its
+report, the 150 C sample, the checks report and the solver report. It names the committed
+files that only `bin/shoal release` writes again.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `bin/shoal` | command line: `corners`, `sensitivity`, `char`, `check`, `waveform`, `solver`, `all` |
-| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `pinload`, `paths`, `waveform`, `liberty`, `check`, `stack`, `fd`, `sample`, `corner`), and `solve_worker.tcl`, the pool's solve process |
+| `bin/shoal` | command line: `corners`, `sensitivity`, `char`, `check`, `waveform`, `solver`, `all`, `release` |
+| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `pinload`, `paths`, `waveform`, `liberty`, `check`, `stack`, `fd`, `sample`, `corner`, `corner_report`), and `solve_worker.tcl`, the pool's solve process |
 | `sta/` | OpenSTA scripts: `chain.tcl` times one chain |
 | `src/fd.c`, `src/sample.c` | the field solver and the generator, C extensions built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
