@@ -507,7 +507,7 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - ``$split_tolerance / $ctot`` passed every test, since each split had Ctot near 1
      - medium
      - A split at Ctot 0.25 just past and just inside the tolerance
-     - ``corner-scale-4``
+     - ``corner-scale-5``
    * - Repair 17 mutant: a ``pincap_max_ff`` of 0 accepted
      - ``<= 0`` as ``< 0`` passed every test
      - medium

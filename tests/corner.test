@@ -279,10 +279,10 @@ test corner-scale-2 {just past the limit: a split 1.5e-9 off its Ctot fails, 0.5
     list [dict get $near Ctot] [dict get $options -errorcode]
 } -result {1.1 {SHOAL CORNER SPLIT}}
 
-test corner-scale-4 {the split tolerance is relative to Ctot: at Ctot 0.25, 1.5e-9 of it off fails and 0.5e-9 of it off passes} -body {
+test corner-scale-5 {the split tolerance is relative to Ctot: at Ctot 0.25, 1.5e-9 of it off fails and 0.5e-9 of it off passes} -body {
     set near [::shoal::corner::scale {Cg 0.125 Cc_left 0.0625 Cc_right 0.0625 Ctot 0.250000000125} 0.3]
     catch {::shoal::corner::scale {Cg 0.125 Cc_left 0.0625 Cc_right 0.0625 Ctot 0.250000000375} 0.3} message options
-    puts "corner-scale-4: 1.5e-9 of 0.25 off gives '$message'"
+    puts "corner-scale-5: 1.5e-9 of 0.25 off gives '$message'"
     list [dict get $near Ctot] [dict get $options -errorcode]
 } -result {0.3 {SHOAL CORNER SPLIT}}
 
