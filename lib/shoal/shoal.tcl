@@ -110,8 +110,8 @@ proc ::shoal::extension {code what prefix digest library source} {
     }
 }
 
-# The files that shape the output of each command, for its run id. A change elsewhere, to the
-# corner code say, leaves the run id of a Liberty as it is.
+# The files that shape the output of each command, the command line among them, for its run
+# id. A change elsewhere, to the corner code say, leaves the run id of a Liberty as it is.
 proc ::shoal::inputs {kind} {
     set lib {shoal spec pool}
     switch -- $kind {
@@ -144,6 +144,7 @@ proc ::shoal::inputs {kind} {
             error "shoal::inputs: no command '$kind'"
         }
     }
+    lappend files [path bin shoal]
     foreach name $specs {
         lappend files [path specs $name.spec]
     }
