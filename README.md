@@ -67,9 +67,10 @@ the committed files as they are.
 `bin/shoal release` writes the committed generated files again, each where it lies: the
 waveform spec, the Liberty and its report at each PVT with the 150 C sample, the checks
 report, the solver report, the corner tables under `models/corners` with their reports, and
-the offset sensitivity. It characterises first, runs `signoff run signoff/shoal.toml`, and
-characterises again from the cache, since each report gives signoff's kit median of the very
-Liberty beside it. A generated file carries a run id, the SHA-256 of the specs, decks and code
+the offset sensitivity. It characterises first, runs signoff's reference check
+(`signoff run signoff/shoal.toml --only reference`), and characterises again from the cache,
+since each report gives signoff's kit median of the very Liberty beside it. The whole sign-off
+is CI's step. A generated file carries a run id, the SHA-256 of the specs, decks and code
 that shape it and of the kit files it reads, and no commit or date, so it changes only when
 its content does. Only the Benchmark section of `reports/corners.md`, which `-bench` asks for,
 changes from run to run.
