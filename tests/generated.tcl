@@ -33,10 +33,12 @@ set elsewhere {
 
 set failed 0
 set compared 0
+set misses {}
 foreach {name command pairs} $runs {
     puts "generated: $name: bin/shoal $command"
     if {[catch {exec tclsh [file join $root bin shoal] {*}$command >@stdout 2>@stderr} message]} {
         puts "generated: $name: the generator failed: $message"
+        lappend misses "$name: the generator failed"
         incr failed
         continue
     }
@@ -46,26 +48,42 @@ foreach {name command pairs} $runs {
         set path [file join $root $committed]
         if {![file isfile $path] || ![file isfile $written]} {
             puts "generated: $committed: missing ([expr {[file isfile $path] ? $written : $path}])"
+            lappend misses "$committed: missing"
             incr failed
             continue
         }
         set a [open $path rb]
         set b [open $written rb]
-        set same [expr {[read $a] eq [read $b]}]
+        set old [read $a]
+        set new [read $b]
         close $a
         close $b
         incr compared
-        if {$same} {
+        if {$old eq $new} {
             puts "generated: $committed: byte-equal"
         } else {
             puts "generated: $committed: DIFFERS from $written"
             catch {exec diff $path $written} diff
             puts [join [lrange [split $diff \n] 0 11] \n]
             incr failed
+
+            # Keep the first differing line for the closing lines
+            set line 0
+            foreach x [split $old \n] y [split $new \n] {
+                incr line
+                if {$x ne $y} {
+                    lappend misses "$committed line $line: committed {[string range $x 0 159]},\
+                                     written {[string range $y 0 159]}"
+                    break
+                }
+            }
         }
     }
 }
 
 puts "generated: not written again here, by bin/shoal release only: [join $elsewhere {, }]"
+foreach line $misses {
+    puts "generated: miss: $line"
+}
 puts "generated: $compared compared, $failed failed"
 exit [expr {$failed ? 1 : 0}]

@@ -84,4 +84,65 @@ test shoal-inputs-2 {an unknown command is an error} -body {
     ::shoal::inputs nokit
 } -returnCodes error -result {shoal::inputs: no command 'nokit'}
 
+# Run ids on other hosts
+
+# Reach the kit through PDK_ROOT by a linked folder, a linked kit folder or a '..' step
+proc ::shoal::test::kit_routes {} {
+    set real [::shoal::resolved $::env(PDK_ROOT)]
+    set dir [::shoal::test::scratch kit_routes]
+    file link -symbolic [file join $dir linked_root] $real
+    file mkdir [file join $dir linked_kit]
+    file link -symbolic [file join $dir linked_kit ihp-sg13g2] [file join $real ihp-sg13g2]
+    return [list $real [file join $dir linked_root] [file join $dir linked_kit] \
+                [file join $real .. [file tail $real]]]
+}
+
+proc ::shoal::test::with_pdk_root {value script} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $value
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+test shoal-runid-kit-1 {a kit file is named from the kit's folder however PDK_ROOT reaches it} -body {
+    set names {}
+    foreach route [::shoal::test::kit_routes] {
+        lappend names [::shoal::test::with_pdk_root $route {
+            ::shoal::input_name [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+        }]
+    }
+    lsort -unique $names
+} -result {{$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}}
+
+test shoal-runid-kit-2 {a run id over project and kit files is the same by every route to the kit} -body {
+    set ids {}
+    foreach route [::shoal::test::kit_routes] {
+        lappend ids [::shoal::test::with_pdk_root $route {
+            ::shoal::runid [list {*}[::shoal::inputs solver] \
+                                [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]]
+        }]
+    }
+    llength [lsort -unique $ids]
+} -result 1
+
+test shoal-runid-kit-3 {a project file is named from the project's root, a file outside both by its path} -body {
+    list [::shoal::input_name [::shoal::path specs char.spec]] \
+        [::shoal::input_name [file join [::shoal::path specs] .. specs char.spec]] \
+        [string match /* [::shoal::input_name [info nameofexecutable]]]
+} -result {specs/char.spec specs/char.spec 1}
+
+test shoal-runid-kit-4 {a file beside the kit, whose path only starts like the kit's, keeps its full path} -body {
+    set real [::shoal::resolved $::env(PDK_ROOT)]
+    set dir [::shoal::test::scratch kit_prefix]
+    file mkdir [file join $dir ihp-sg13g2] [file join $dir ihp-sg13g2x]
+    set file [file join $dir ihp-sg13g2x notes.txt]
+    ::shoal::writefile $file "beside the kit\n"
+    ::shoal::test::with_pdk_root $dir {
+        expr {[::shoal::input_name $file] eq [file normalize $file]}
+    }
+} -result 1
+
 cleanupTests

@@ -154,15 +154,33 @@ proc ::shoal::inputs {kind} {
     return $files
 }
 
-# The run id: the first 16 hex digits of SHA-256 over each input's path below the project
-# or the kit with its digest, and the ngspice version line.
-proc ::shoal::runid {files} {
+# A folder's path with every symbolic link in it resolved. Normalize a name inside it, since
+# file normalize leaves a last component that is a link as it is.
+proc ::shoal::resolved {dir} {
+    return [file dirname [file normalize [file join $dir shoal-resolved]]]
+}
+
+# An input's name in a run id, below the project or the kit. Resolve the kit's folder before
+# matching, since a PDK_ROOT reached through a link would otherwise give the absolute path
+# and a run id of the host's own.
+proc ::shoal::input_name {file} {
     variable root
+    set kit [resolved [::shoal::kit::root]]
+    set name [file normalize $file]
+    foreach {folder shown} [list $root {} $kit {$PDK_ROOT/ihp-sg13g2/}] {
+        if {[string first $folder/ $name] == 0} {
+            return $shown[string range $name [string length $folder/] end]
+        }
+    }
+    return $name
+}
+
+# The run id: the first 16 hex digits of SHA-256 over each input's name with its digest,
+# and the ngspice version line.
+proc ::shoal::runid {files} {
     set parts [list "shoal run id 1" [::shoal::pool::version]]
     foreach f [lsort $files] {
-        set name [string map [list $root/ {} [::shoal::kit::root]/ {$PDK_ROOT/ihp-sg13g2/}] \
-                      [file normalize $f]]
-        lappend parts "$name [::shoal::pool::digest $f]"
+        lappend parts "[input_name $f] [::shoal::pool::digest $f]"
     }
     return [string range [::sha2::sha256 -hex [join $parts \n]] 0 15]
 }
