@@ -15,8 +15,7 @@ namespace eval ::shoal::corner {
 
 proc ::shoal::corner::check_numbers {command what values {code SAMPLES}} {
     foreach value $values {
-        # Reject NaN by v != v and Inf by its size, since string is double accepts both
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        if {![::shoal::fd::finite $value]} {
             throw [list SHOAL CORNER $code] "shoal::corner::$command: $what '$value' is not a number"
         }
     }
@@ -1363,7 +1362,6 @@ proc ::shoal::corner::conventional_layer {stack settings result args} {
     puts $::shoal::pool::progress "corners: $layer conventional, fitting [llength $resamples] resamples"
     set slopes [resampled_slopes $rows $responses $resamples]
     set jobs [dict create]
-    set places [dict create]
     for {set r 0} {$r < [llength $resamples]} {incr r} {
         dict for {name structure} $structures {
             set left [dict get $structure left]
