@@ -10,7 +10,7 @@ plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and 
 from the second review of the solver and the joint corners (Repair 1 to 6) and from its probe
 of the corner commands and its mutation draw (Repair 7 to 19), and what the
 project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
-found (CI 1), each beside the
+found (CI 1 and CI 2), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
 the design review, the SHOAL architecture and the project's code, tests, sign-off
 configuration and pending list, not the logs of any run, and nothing new was simulated for it,
@@ -232,6 +232,15 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - ``shoal::pool::expand`` sets the pool's environment first, so ``$PDK`` is always the
        kit's own name
      - ``pool-expand-pdk-1``
+   * - CI 2 a run id of the host's own
+     - The project's CI found 4 of the 6 files of its generated step different. Its log kept
+       only the tail, and 4 is the number of those files whose run id reads a kit file. Here a
+       PDK_ROOT reached through a link or a ``..`` step gave the kit file's absolute path, and
+       with it a new run id, in ``reports/solver.md``
+     - medium
+     - A kit file is named from the kit's folder with every link resolved; the generated step
+       ends with the first differing line of each file
+     - ``shoal-runid-kit-1`` to ``-4``
    * - Gate 1 the timed-path gate found ramp-made tables fast
      - Six inv_1 at typ, 80 ps input, 8 fF at the end: with delay-matched pin capacitance and
        tables made with a straight ramp, OpenSTA gave 172.35 ps against ngspice's 192.69 ps on
