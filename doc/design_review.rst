@@ -233,14 +233,15 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        kit's own name
      - ``pool-expand-pdk-1``
    * - CI 2 a run id of the host's own
-     - The project's CI found 4 of the 6 files of its generated step different. Its log kept
-       only the tail, and 4 is the number of those files whose run id reads a kit file. Here a
-       PDK_ROOT reached through a link or a ``..`` step gave the kit file's absolute path, and
-       with it a new run id, in ``reports/solver.md``
+     - The project's CI found 4 of the 6 files of its generated step different, as many as
+       read a kit file into their run id. The run id sorted its inputs by absolute path, so a
+       clone that lies before the kit in that order moved the kit's lines. A PDK_ROOT reached
+       through a link or a ``..`` step also gave the kit file's absolute path
      - medium
-     - A kit file is named from the kit's folder with every link resolved; the generated step
-       ends with the first differing line of each file
-     - ``shoal-runid-kit-1`` to ``-4``
+     - Input lines sort by their names below the project or the kit, and a kit file is named
+       from the kit's folder with every link resolved; the generated step ends with the first
+       differing line of each file
+     - ``shoal-runid-kit-1`` to ``-5``, ``stack-kit-files-1`` (under a linked PDK_ROOT)
    * - Gate 1 the timed-path gate found ramp-made tables fast
      - Six inv_1 at typ, 80 ps input, 8 fF at the end: with delay-matched pin capacitance and
        tables made with a straight ramp, OpenSTA gave 172.35 ps against ngspice's 192.69 ps on

@@ -134,6 +134,29 @@ test shoal-runid-kit-3 {a project file is named from the project's root, a file 
         [string match /* [::shoal::input_name [info nameofexecutable]]]
 } -result {specs/char.spec specs/char.spec 1}
 
+test shoal-runid-kit-5 {input lines sort by name, so a kit whose path sorts among the project's folders leaves the run id as it is} -body {
+    set real [::shoal::resolved $::env(PDK_ROOT)]
+    set files [list {*}[::shoal::inputs solver] [file join $real ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]]
+    set before [::shoal::runid $files]
+
+    # Link the kit from build, whose path lies between bin and lib
+    set link [::shoal::path build shoal-test-kit-[pid]]
+    file mkdir [file dirname $link]
+    file link -symbolic $link $real
+    try {
+        ::shoal::test::with_pdk_root $link {
+            set routed [list {*}[::shoal::inputs solver] \
+                            [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]]
+            set lines [::shoal::run_lines $routed]
+            list [expr {$lines eq [lsort $lines]}] [string match {$PDK_ROOT/*} [lindex $lines 0]] \
+                [expr {[::shoal::runid $routed] eq $before}] \
+                [expr {[::shoal::runid [lreverse $routed]] eq $before}]
+        }
+    } finally {
+        file delete $link
+    }
+} -result {1 1 1 1}
+
 test shoal-runid-kit-4 {a file beside the kit, whose path only starts like the kit's, keeps its full path} -body {
     set real [::shoal::resolved $::env(PDK_ROOT)]
     set dir [::shoal::test::scratch kit_prefix]

@@ -196,8 +196,8 @@ test stack-kit-nolef-1 {GatPoly and Activ, no routing layers in the LEF, carry n
 
 test stack-kit-files-1 {the kit's ITF and LEF are read where they lie in $PDK_ROOT/ihp-sg13g2} -body {
     set files [dict get [::shoal::test::stack::kit] files]
-    list [string equal [dict get $files itf] [file join [::shoal::kit::root] libs.tech parasitics itf sg13g2_typ.itf]] \
-        [string equal [dict get $files lef] [file join [::shoal::kit::root] libs.ref sg13g2_stdcell lef sg13g2_tech.lef]] \
+    list [string equal [dict get $files itf] [file normalize [file join [::shoal::kit::root] libs.tech parasitics itf sg13g2_typ.itf]]] \
+        [string equal [dict get $files lef] [file normalize [file join [::shoal::kit::root] libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]] \
         [string equal [dict get $files spec] [::shoal::test::path specs corners.spec]]
 } -result {1 1 1}
 

@@ -175,13 +175,16 @@ proc ::shoal::input_name {file} {
     return $name
 }
 
-# The run id: the first 16 hex digits of SHA-256 over each input's name with its digest,
-# and the ngspice version line.
+# Each input's name and digest, in the order of the names. Sort the names, not the paths,
+# since where the project lies against the kit would otherwise reorder the lines.
+proc ::shoal::run_lines {files} {
+    return [lsort [lmap f $files {string cat [input_name $f] " " [::shoal::pool::digest $f]}]]
+}
+
+# The run id: the first 16 hex digits of SHA-256 over the ngspice version line and the
+# input lines
 proc ::shoal::runid {files} {
-    set parts [list "shoal run id 1" [::shoal::pool::version]]
-    foreach f [lsort $files] {
-        lappend parts "[input_name $f] [::shoal::pool::digest $f]"
-    }
+    set parts [list "shoal run id 1" [::shoal::pool::version] {*}[run_lines $files]]
     return [string range [::sha2::sha256 -hex [join $parts \n]] 0 15]
 }
 

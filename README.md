@@ -72,8 +72,9 @@ the offset sensitivity. It characterises first, runs signoff's reference check
 since each report gives signoff's kit median of the very Liberty beside it. The whole sign-off
 is CI's step. A generated file carries a run id, the SHA-256 of the specs, decks and code
 that shape it and of the kit files it reads, and no commit or date, so it changes only when
-its content does. It names each kit file from the kit's folder with every link resolved, so a
-host whose PDK_ROOT is a link gives the same id. Only the Benchmark section of `reports/corners.md`, which `-bench` asks for,
+its content does. It names each file from the project's root or the kit's folder, with every
+link resolved, and sorts the files by those names, so a host that keeps the clone or the kit
+elsewhere gives the same id. Only the Benchmark section of `reports/corners.md`, which `-bench` asks for,
 changes from run to run.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
