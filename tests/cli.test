@@ -100,14 +100,15 @@ test cli-bench-first-1 {-bench {2 4}, not starting at 1, is an error: the speed-
     list $status [string match "*-bench starts at '2'*must be 1*" $output]
 } -result {1 1}
 
-test cli-solver-1 {shoal solver on Metal3 writes the report with 16 structures and the checks} -body {
+test cli-solver-1 {shoal solver on Metal3 writes the report with 16 structures, the convergence of each component of each, and the checks} -body {
     set dir [::shoal::test::scratch solver]
     set report [file join $dir solver.md]
     lassign [::shoal::test::shoal solver -layers Metal3 -report $report] status output
     set text [::shoal::readfile $report]
-    list $status [regexp -all -line {^\| Metal3 \| [1-4]x/[1-4]x \|} $text] \
+    list $status [regexp -all -line {^\| Metal3 \| [1-4]x/[1-4]x \| [0-9]} $text] \
+        [regexp -all -line {^\| Metal3 \| [1-4]x/[1-4]x \| (Cg|Cc_left|Cc_right) \|} $text] \
         [string match "*## Checks against hand values*Metal3 over a Metal2 plane*" $text]
-} -result {0 16 1}
+} -result {0 16 48 1}
 
 test cli-solver-2 {shoal solver with a folder at the report's name stops before any solve} -body {
     set dir [::shoal::test::scratch solver_folder]

@@ -90,12 +90,63 @@ test fd-grid-8 {just past the limit: Metal3 1x/1x on a grid with 7 corner cells 
     list $code [dict get $options -errorcode] [expr {[dict get $d worst] > 1.0 && [dict get $d worst] < 1.5}]
 } -result {1 {SHOAL FD BOUND} 1}
 
-test fd-grid-9 {Metal3 1x/1x at the default 8 corner cells passes the bound} -body {
+test fd-grid-9 {Metal3 1x/1x at the default corner cells passes the 2x-grid bound} -body {
     set d [::shoal::fd::grid_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal3]]
     puts "fd-grid-9: Metal3 1x/1x worst 2x-grid difference [format %.3f [dict get $d worst]]%\
         ([dict get $d component]), Cg [format %+.3f [dict get $d Cg]]%"
     expr {[::shoal::fd::bound {Metal3 1x/1x grid} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
 } -result 1
+
+# Grid against its Richardson value
+
+test fd-converged-1 {Metal2 4x/4x, the layer's worst at the default grid: every component within 1% of its Richardson value} -body {
+    set d [::shoal::fd::richardson_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2 -left 4 -right 4]]
+    puts "fd-converged-1: Metal2 4x/4x at $::shoal::fd::cells corner cells, worst difference from the Richardson value\
+        [format %.3f [dict get $d worst]]% ([dict get $d component]), from the 2x grid\
+        [format %.3f [dict get $d fine worst]]% ([dict get $d fine component])"
+    expr {[::shoal::fd::bound {Metal2 4x/4x Richardson} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
+} -result 1
+
+test fd-converged-2 {Metal3 4x/1x, the layer's worst at the default grid: every component within 1% of its Richardson value} -body {
+    set d [::shoal::fd::richardson_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal3 -left 4 -right 1]]
+    puts "fd-converged-2: Metal3 4x/1x at $::shoal::fd::cells corner cells, worst difference from the Richardson value\
+        [format %.3f [dict get $d worst]]% ([dict get $d component])"
+    expr {[::shoal::fd::bound {Metal3 4x/1x Richardson} $d $::shoal::fd::grid_limit] < $::shoal::fd::grid_limit}
+} -result 1
+
+test fd-converged-3 {just past the limit: Metal2 4x/1x with 11 corner cells lies over 1% from its Richardson value and fails the bound} -body {
+    set d [::shoal::fd::richardson_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2 -left 4 -right 1] -cells 11]
+    set code [catch {::shoal::fd::bound {Metal2 4x/1x Richardson} $d $::shoal::fd::grid_limit} message options]
+    puts "fd-converged-3: with -cells 11 the worst difference is [format %.3f [dict get $d worst]]%\
+        ([dict get $d component]); $message"
+    list $code [dict get $options -errorcode] [expr {[dict get $d worst] > 1.0 && [dict get $d worst] < 1.1}]
+} -result {1 {SHOAL FD BOUND} 1}
+
+test fd-converged-4 {just past the limit: Metal3 1x/1x with 10 corner cells lies over 1% from its Richardson value and fails the bound} -body {
+    set d [::shoal::fd::richardson_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal3] -cells 10]
+    set code [catch {::shoal::fd::bound {Metal3 1x/1x Richardson} $d $::shoal::fd::grid_limit} message options]
+    puts "fd-converged-4: with -cells 10 the worst difference is [format %.3f [dict get $d worst]]%\
+        ([dict get $d component]); $message"
+    list $code [dict get $options -errorcode] [expr {[dict get $d worst] > 1.0 && [dict get $d worst] < 1.1}]
+} -result {1 {SHOAL FD BOUND} 1}
+
+test fd-converged-5 {the 2x grid reads the error low: on Metal2 1x/1x the Richardson difference is 1 / (1 - 2^-order) times it, within 1%} -body {
+    set d [::shoal::fd::richardson_difference [::shoal::fd::cross_section $::shoal::test::fd::stack Metal2]]
+    set order [dict get $d convergence Cc_left order]
+    set ratio [expr {[dict get $d Cc_left] / [dict get $d fine Cc_left]}]
+    set expected [expr {1.0 / (1.0 - 2.0 ** -$order)}]
+    puts "fd-converged-5: Metal2 1x/1x Cc_left order [format %.3f $order], Richardson over 2x grid\
+        [format %.4f $ratio] against [format %.4f $expected]"
+    list [expr {$ratio > 1.3}] [expr {abs($ratio / $expected - 1.0) < 0.01}]
+} -result {1 1}
+
+test fd-converged-6 {a garbled section fails the Richardson check} -body {
+    ::shoal::fd::richardson_difference {box {0 1 0} conductors {} dielectrics {}}
+} -returnCodes error -errorCode {SHOAL FD ARGUMENT} -match glob -result {box*expected 4 numbers*}
+
+test fd-converged-7 {an unknown option of the Richardson check is an error naming it} -body {
+    ::shoal::fd::richardson_difference [::shoal::test::fd::small] -refine 2
+} -returnCodes error -errorCode {SHOAL USAGE UNKNOWN_OPTION} -match glob -result {*unknown option '-refine'*}
 
 # Box size
 

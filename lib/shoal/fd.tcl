@@ -11,11 +11,12 @@ namespace eval ::shoal::fd {
     variable walls 42
 
     # Corner cells across the narrowest interval at a conductor edge or the plane. It is the
-    # least count at which no component of those structures moves by 1% or more on the grid
-    # twice as fine; 7 gives 1.05% on Metal3 1x/1x.
-    variable cells 8
+    # least count at which every component of every structure of Metal2 and Metal3 lies within
+    # 1% of its Richardson value at the order observed on refine 1, 2 and 4; 11 gives 1.03% on
+    # Metal2 4x/1x Cc_left.
+    variable cells 12
 
-    # Bounds of the grid and box checks, percent
+    # Bounds of the grid against its Richardson value and of the box, percent
     variable grid_limit 1.0
     variable box_limit 0.2
 }
@@ -318,16 +319,78 @@ proc ::shoal::fd::richardson {c1 c2 c4} {
 proc ::shoal::fd::convergence {section args} {
     variable cells
     set options [::shoal::options {shoal::fd::convergence SECTION ?-cells N?} [dict create -cells $cells] $args]
+    return [dict get [richardson_difference $section -cells [dict get $options -cells]] convergence]
+}
+
+# Percent differences of the split against its Richardson value at the order observed on
+# refine 1, 2 and 4. The grid twice as fine alone reads the error low by 1 / (1 - 2^-order),
+# about 1.5 times at an order near 1.5, so the bound stands on the Richardson value.
+proc ::shoal::fd::richardson_difference {section args} {
+    variable cells
+    set synopsis {shoal::fd::richardson_difference SECTION ?-cells N?}
+    set options [::shoal::options $synopsis [dict create -cells $cells] $args]
+
+    # Solve on three grids
     set runs {}
     foreach refine {1 2 4} {
         lappend runs [capacitance $section -cells [dict get $options -cells] -refine $refine]
     }
-    set result {}
+
+    # Extrapolate each component
+    set convergence {}
+    set converged {}
     foreach key {Cg Cc_left Cc_right Ctot} {
         set values [lmap run $runs {dict get $run $key}]
-        dict set result $key [dict merge [dict create values $values] [richardson {*}$values]]
+        set figure [richardson {*}$values]
+        dict set convergence $key [dict merge [dict create values $values] $figure]
+        dict set converged $key [dict get $figure value]
     }
+
+    set result [differences [lindex $runs 0] $converged]
+    dict set result base [lindex $runs 0]
+    dict set result fine [differences [lindex $runs 0] [lindex $runs 1]]
+    dict set result convergence $convergence
     return $result
+}
+
+# Each structure of each layer at nominal geometry against its Richardson value and the box
+# twice as large. A structure past either bound stops the survey.
+proc ::shoal::fd::survey {stack layers} {
+    variable grid_limit
+    variable box_limit
+    set rows {}
+    foreach layer $layers {
+        foreach structure [structures] {
+            lassign $structure name left right
+            set section [cross_section $stack $layer -left $left -right $right]
+            set grid [richardson_difference $section]
+            set box [box_difference $stack $layer -left $left -right $right]
+            set base [dict get $grid base]
+            bound "$layer $name, Richardson value" $grid $grid_limit
+            bound "$layer $name, box twice as large" $box $box_limit
+            puts "solver: $layer $name Ctot [format %.5f [dict get $base Ctot]] fF/um,\
+                Richardson [format %.3f [dict get $grid worst]]% ([dict get $grid component]),\
+                2x grid [format %.3f [dict get $grid fine worst]]% ([dict get $grid fine component]),\
+                2x box [format %.3f [dict get $box worst]]% ([dict get $box component]),\
+                [format %.1f [expr {1000 * [dict get $base seconds]}]] ms"
+            lappend rows [list $layer $name $base $grid $box]
+        }
+    }
+    return $rows
+}
+
+# The figures of the checks against hand values: each layer's area capacitance over its
+# plane, two wide plates and two coplanar strips
+proc ::shoal::fd::hand_checks {stack layers} {
+    set checks {}
+    foreach layer $layers {
+        dict set checks area $layer [area_capacitance $stack $layer]
+    }
+    foreach ratio {10 20 50 100} {
+        dict set checks plates $ratio [plates_excess $ratio]
+    }
+    dict set checks strips [strips_error 1.0 1.0 0.01]
+    return $checks
 }
 
 # Worst asymmetry of a -matrix charge table, in percent of the larger entry

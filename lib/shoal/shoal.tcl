@@ -117,7 +117,7 @@ proc ::shoal::inputs {kind} {
     switch -- $kind {
         char {
             set specs {cells char corners waveform}
-            lappend lib kit table deck char pinload waveform liberty
+            lappend lib kit table deck char pinload waveform liberty check char_report bench
             set files [glob [path decks *.sp]]
         }
         waveform {
@@ -127,17 +127,17 @@ proc ::shoal::inputs {kind} {
         }
         check {
             set specs {cells char corners waveform}
-            lappend lib kit table deck char pinload waveform liberty paths check
+            lappend lib kit table deck char pinload waveform liberty paths check check_report
             set files [list {*}[glob [path decks *.sp]] {*}[glob [path sta *.tcl]]]
         }
         corners {
             set specs {corners structures}
-            lappend lib stack fd sample corner corner_report solve_worker
+            lappend lib stack fd sample corner corner_report solve_worker bench
             set files [list [path src fd.c] [path src sample.c]]
         }
         solver {
             set specs {corners structures}
-            lappend lib stack fd
+            lappend lib stack fd solver_report
             set files [list [path src fd.c]]
         }
         default {
