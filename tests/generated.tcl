@@ -8,21 +8,22 @@ file mkdir $out
 # Each generator CI can afford, writing under build/generated, with the committed files it
 # must give byte for byte. Its cache is warm from the rebuild and check steps, except for
 # the waveform and the solver, which are cheap.
-set sample liberty/sample/shoal_slow_1p08V_150C_sg13g2_inv_1.lib
+set typ liberty/sample/shoal_typ_1p20V_25C_sg13g2_inv_1.lib
+set hot liberty/sample/shoal_slow_1p08V_150C_sg13g2_inv_1.lib
 set runs [list \
     waveform [list waveform -out $out/specs/waveform.spec] [list specs/waveform.spec $out/specs/waveform.spec] \
-    char_typ [list char -pvt typ_1p20V_25C -out $out/liberty/shoal_typ_1p20V_25C.lib \
-                  -report $out/reports/char-typ_1p20V_25C.md] \
-        [list liberty/shoal_typ_1p20V_25C.lib $out/liberty/shoal_typ_1p20V_25C.lib \
-             reports/char-typ_1p20V_25C.md $out/reports/char-typ_1p20V_25C.md] \
-    char_sample [list char -pvt slow_1p08V_150C -cells sg13g2_inv_1 -out $out/$sample \
-                     -report $out/reports/char-slow_1p08V_150C_sg13g2_inv_1.md] \
-        [list $sample $out/$sample] \
+    char_typ [list char -pvt typ_1p20V_25C -cells sg13g2_inv_1 -out $out/$typ \
+                  -report $out/reports/char-typ_1p20V_25C_sg13g2_inv_1.md] \
+        [list $typ $out/$typ] \
+    char_150c [list char -pvt slow_1p08V_150C -cells sg13g2_inv_1 -out $out/$hot \
+                   -report $out/reports/char-slow_1p08V_150C_sg13g2_inv_1.md] \
+        [list $hot $out/$hot] \
     check [list check -report $out/reports/checks.md] [list reports/checks.md $out/reports/checks.md] \
     solver [list solver -report $out/reports/solver.md] [list reports/solver.md $out/reports/solver.md]]
 
 # Committed generated files that only bin/shoal release writes again, too slow for CI
 set elsewhere {
+    liberty/shoal_typ_1p20V_25C.lib reports/char-typ_1p20V_25C.md
     liberty/shoal_slow_1p08V_125C.lib reports/char-slow_1p08V_125C.md
     liberty/shoal_fast_1p32V_m40C.lib reports/char-fast_1p32V_m40C.md
     liberty/shoal_slow_1p08V_150C.lib reports/char-slow_1p08V_150C.md

@@ -65,7 +65,7 @@ output under `build/` (`build/corners`, `build/liberty`, `build/reports`), so `m
 the committed files as they are.
 
 `bin/shoal release` writes the committed generated files again, each where it lies: the
-waveform spec, the Liberty and its report at each PVT with the 150 C sample, the checks
+waveform spec, the Liberty and its report at each PVT, the two inv_1 samples, the checks
 report, the solver report, the corner tables under `models/corners` with their reports, and
 the offset sensitivity. It characterises first, runs signoff's reference check
 (`signoff run signoff/shoal.toml --only reference`), and characterises again from the cache,
@@ -226,10 +226,17 @@ five-point finite volumes on a tensor grid on which every conductor edge and eve
 two different ERs is a grid line. Cells are smallest at the conductor edges and the plane and
 grow away from them by at most the ratio, so the grid follows nm-sized changes of W, T, H and
 the offset smoothly. A dielectric interface is a grid line but seeds no fine cells of its own,
-so the stack above the wires costs few nodes. The default of 8 corner cells is the least count
-at which no component of any structure of Metal2 or Metal3 moves by 1% or more on the grid
-twice as fine: `reports/solver.md` gives 0.899% at most at 8, and test fd-grid-8 gives 1.05% on
-Metal3 1x/1x at 7. A
+so the stack above the wires costs few nodes.
+
+The default of 12 corner cells is the least count at which every component of every structure
+of Metal2 and Metal3 lies within 1% of its Richardson value. That value extrapolates the runs
+at refine 1, 2 and 4 to a grid without end, at the order the three runs show. The grid twice as
+fine alone is not enough: at an observed order near 1.5 it reads the error low by about 1.5
+times. With 8 corner cells, the solver report of commit 8e5091f gave 0.899% at most against
+the grid twice as fine, while Metal2 1x/1x Cc_left lay 1.302% from its Richardson value.
+`reports/solver.md` gives the Richardson value and the difference from it for
+every structure, 0.956% at most (Metal2 4x/4x Cc_left). Test fd-converged-3 gives 1.03% on
+Metal2 4x/1x at 11 corner cells, and fd-converged-4 1.07% on Metal3 1x/1x at 10. A
 preconditioned conjugate gradient (incomplete Cholesky) solves to the tolerance within the
 iteration limit, and a solve that does not converge is an error. The charge on each conductor
 is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V.
@@ -243,23 +250,25 @@ is the flux out of it, in fF/um with that conductor at 1 V and the others at 0 V
 | `-times` | `0` | with `1`, the report also gives each solve's wall time, which changes from run to run |
 
 The report gives, for every structure of `specs/structures.spec` at nominal geometry, Cg,
-Cc_left, Cc_right and Ctot per micron, the largest difference of the three components from the
-grid twice as fine and from the box twice as large, each naming the component, the unknowns,
-the iterations, and the solve time with `-times 1`. For Metal2 1x/1x and 4x/4x it follows each component over
-refine 1, 2 and 4 with the observed order and the Richardson value. Last come the checks
-against hand values: the area capacitance of each layer over its plane against section 2.17 of
+Cc_left, Cc_right and Ctot per micron, the largest difference of the three components from
+their Richardson values, from the grid twice as fine and from the box twice as large, each
+naming the component, the unknowns, the iterations, and the solve time with `-times 1`. The
+command stops on a structure past 1% from its Richardson value or past 0.2% from the box twice
+as large. For every structure it then follows each component over refine 1, 2 and 4 with the
+observed order and the Richardson value. Last come the checks against hand values: the area capacitance of each layer over its plane against section 2.17 of
 the process specification, two wide plates and two coplanar strips.
 
-From Tcl you use three commands:
+From Tcl you use these commands:
 
 | command | gives |
 |---|---|
 | `shoal::stack::load ?-itf PATH? ?-lef PATH? ?-layers LIST? ?-spec PATH?` | the stack dict: `dielectrics` bottom to top, `layers` with `z_bottom`, `thickness`, `height`, `plane`, `width`, `pitch`, `spacing`, `rpsq`, `tc1` and the `source` of each, and `disagreements` |
 | `shoal::fd::cross_section STACK LAYER ?-left K? ?-right K? ?-width W? ?-thickness T? ?-height H? ?-offset M? ?-walls K?` | the solver's input: `box`, `conductors` (`left`, `victim`, `right`) and `dielectrics`; W, T and H default to the layer's, M (the victim's offset to the right) to 0, the walls to 42 |
 | `shoal::fd::capacitance SECTION ?-refine N? ?-matrix BOOLEAN? ?-cells N?` | Ctot, Cc_left, Cc_right and Cg; with `-matrix 1` also Cg_left and Cg_right, each outer wire's own ground capacitance |
+| `shoal::fd::richardson_difference SECTION ?-cells N?` | the percent difference of each component from its Richardson value, `worst` and `component`, the largest of Cg, Cc_left and Cc_right, `fine`, the same against the grid twice as fine, and `convergence` |
 | `shoal::fd::grid_difference SECTION ?-cells N?` | the percent difference of each component from the grid twice as fine, and `worst` and `component`, the largest of Cg, Cc_left and Cc_right |
 | `shoal::fd::box_difference STACK LAYER ?-walls K? ?-cells N? ?options?` | the same against the box twice as large; other options go to `cross_section` |
-| `shoal::fd::bound WHAT FIGURE LIMIT` | the worst of a grid or box figure, or an error `SHOAL FD BOUND` when it is not below LIMIT percent (1 for the grid, 0.2 for the box) |
+| `shoal::fd::bound WHAT FIGURE LIMIT` | the worst of a grid or box figure, or an error `SHOAL FD BOUND` when it is not below LIMIT percent (1 for the Richardson value, 0.2 for the box) |
 | `shoal::fd::convergence SECTION ?-cells N?` | each component at refine 1, 2 and 4 with its observed order and Richardson value |
 
 `shoal::fd::solve SECTION ?options?` is the solver itself. It returns each excited conductor's
@@ -271,7 +280,7 @@ cells in x and z.
 | `-victim NAME` | `victim` | the conductor at 1 V |
 | `-matrix` | off | excite every conductor in turn, for the full matrix |
 | `-refine N` | 1 | split every cell into N, 1 to 8; 2 gives the grid twice as fine |
-| `-cells N` | 8 | cells across the narrowest interval at a conductor edge or the plane, 2 to 1000 |
+| `-cells N` | 12 | cells across the narrowest interval at a conductor edge or the plane, 2 to 1000 |
 | `-ratio R` | 1.2 | largest ratio of neighbouring cells, above 1 and at most 1.3 |
 | `-tolerance X` | 1e-10 | relative residual at which the solve stops |
 | `-maxiter N` | 20000 | iteration limit |
@@ -499,14 +508,21 @@ made while that list holds a row. `signoff/shoal.limits.toml` is an unchanged co
 lock.
 
 `.ci/run` is the whole of CI. It runs `make setup`, `make test`, the joint corners of Metal2
-at the `ci` sample count from an empty cache, a rebuild of the typ Liberty, a rebuild of
-inv_1 alone at slow_1p08V_150C (against `liberty/sample/`, so that the extrapolated corner's
-path runs on every change), `bin/shoal check` on the committed Liberty,
-`signoff run signoff/shoal.toml`, and `tests/generated.tcl`, and prints `signoff/pending`. It
-ends with `N passed, N failed`, and each step prints its time. `tests/generated.tcl` runs the
-generators that CI can afford a second time, now that signoff has judged the Liberty, and
-finds each of their committed files byte-equal: the waveform spec, the typ Liberty and its
-report, the 150 C sample, the checks report and the solver report. It names the committed
+at the `ci` sample count from an empty cache, a rebuild of inv_1 alone at typ_1p20V_25C and at
+slow_1p08V_150C, `bin/shoal check` on the committed Liberty, `signoff run signoff/shoal.toml`,
+and `tests/generated.tcl`, and prints `signoff/pending`. It ends with `N passed, N failed`,
+and each step prints its time.
+
+The two rebuilds run the characteriser's whole path, the extrapolated corner's among them, on
+every change. Signoff's `[[rebuilt]]` check compares each with its sample under
+`liberty/sample/`. Every other cell is judged as committed, since signoff's arcs check
+simulates every cell of every committed Liberty again. The whole Liberty at each PVT takes
+about 5,300 ngspice runs at typ, which on 2 cores leaves no room for the other steps, so only
+`bin/shoal release` writes it.
+
+`tests/generated.tcl` runs the generators that CI can afford a second time, now that signoff
+has judged the Liberty, and finds each of their committed files byte-equal: the waveform
+spec, the two inv_1 samples, the checks report and the solver report. It names the committed
 files that only `bin/shoal release` writes again.
 
 ## Layout
@@ -514,12 +530,12 @@ files that only `bin/shoal release` writes again.
 | path | what |
 |---|---|
 | `bin/shoal` | command line: `corners`, `sensitivity`, `char`, `check`, `waveform`, `solver`, `all`, `release` |
-| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `pinload`, `paths`, `waveform`, `liberty`, `check`, `stack`, `fd`, `sample`, `corner`, `corner_report`), and `solve_worker.tcl`, the pool's solve process |
+| `lib/shoal/` | package `shoal`, one file a part (`shoal`, `spec`, `kit`, `table`, `deck`, `pool`, `char`, `pinload`, `paths`, `waveform`, `liberty`, `check`, `stack`, `fd`, `sample`, `corner`), the report writers (`char_report`, `check_report`, `solver_report`, `corner_report`), `bench`, the pool's benchmarks, and `solve_worker.tcl`, the pool's solve process |
 | `sta/` | OpenSTA scripts: `chain.tcl` times one chain |
 | `src/fd.c`, `src/sample.c` | the field solver and the generator, C extensions built by `make` |
 | `decks/` | ngspice deck templates with `{{SLOT}}`s |
 | `specs/` | default inputs: `cells.spec`, `corners.spec`, `char.spec`, `structures.spec`, and `waveform.spec`, generated |
-| `liberty/` | committed, generated Liberty, one file a PVT, and `sample/`, inv_1 alone at slow_1p08V_150C, which CI rebuilds |
+| `liberty/` | committed, generated Liberty, one file a PVT, and `sample/`, inv_1 alone at typ_1p20V_25C and at slow_1p08V_150C, which CI rebuilds |
 | `reports/` | committed, generated short reports |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | tcltest files, `cases/` (inputs the project wrote), `faults/` (planted bugs) |
