@@ -503,4 +503,63 @@ test char-max-points-1 {refine max_points of 1, 012 and 2.5 are refused naming t
     lappend out [dict get [::shoal::test::char_with {refine max_points} 2] refine max_points]
 } -result {1 1 1 2}
 
+# Bound each input's max_transition by its arcs
+
+# Replace procs for the length of a script, each given as {name arguments body}
+proc ::shoal::test::char::with_procs {stubs script} {
+    set saved {}
+    try {
+        foreach stub $stubs {
+            lassign $stub name arguments body
+            rename $name ${name}_saved
+            lappend saved $name
+            proc $name $arguments $body
+        }
+        uplevel 1 $script
+    } finally {
+        foreach name [lreverse $saved] {
+            rename $name {}
+            rename ${name}_saved $name
+        }
+    }
+}
+
+# inv_1 at typ with two arcs from A, stubbed in place of the solves: the stage check passes to
+# 720 ps; the first arc fits without misses on slews up to 240 ps and loads up to 150 fF; the
+# second keeps a miss on slews up to 80 ps and loads up to 72 fF. The arc without misses bounds
+# the input, 240 ps, below the stage check's 720 ps; the arc that misses, left out, does not
+# (80 ps). The output is bounded likewise: 150 fF, not the grid's 300 fF nor 72 fF.
+test char-max-transition-arc-1 {an arc whose slews end at 240 ps, below the stage check's 720 ps, bounds max_transition; an arc with misses ending at 80 ps does not} -body {
+    set ::shoal::test::char::calls 0
+    ::shoal::test::char::with_procs {
+        {::shoal::char::groups {cell arcs} {
+            return [list {{A Y negative_unate {}}} {{A Y negative_unate {}}}]
+        }}
+        {::shoal::char::arc {ctx states} {
+            set t {{1 2} {3 4}}
+            if {[incr ::shoal::test::char::calls] == 1} {
+                return [dict create index_1 {10 20 40 80 240} index_2 {1 4 8 24 72 150} misses {} \
+                            narrowed {} states {} cell_rise $t cell_fall $t rise_transition $t fall_transition $t]
+            }
+            return [dict create index_1 {10 20 40 80} index_2 {1 4 8 24 72} misses {{cell_rise 5.00 1 1}} \
+                        narrowed {} states {} cell_rise $t cell_fall $t rise_transition $t fall_transition $t]
+        }}
+        {::shoal::char::pincap {ctx arc} {
+            return {rise 3 fall 3}
+        }}
+        {::shoal::pinload::fit {ctx pin} {
+            return {rise 2.6 fall 2.5 driver sg13g2_inv_1 slew_ps 80}
+        }}
+        {::shoal::pinload::range {rctx fits limits {slews {}}} {
+            return [dict create pass 1 max_transition 720 stopped {} rows [list \
+                {pin sg13g2_inv_1/A edge rise driver sg13g2_inv_1 slew_ps 720 error_pct 1.0 pass 1}]]
+        }}
+    } {
+        set c [::shoal::char::cell typ_1p20V_25C sg13g2_inv_1]
+    }
+    list $::shoal::test::char::calls [lmap a [dict get $c arcs] {llength [dict get $a misses]}] \
+        [dict get $c inputs A max_transition] [dict get $c outputs Y max_capacitance] \
+        [lindex [dict get $c ctx grid loads_ff] end]
+} -result {2 {0 1} 240 150 300}
+
 cleanupTests

@@ -729,4 +729,88 @@ test corner-r-6 {no tc1, a zero width, a negative thickness, a word as temperatu
     lappend out [catch {::shoal::corner::resistance [dict remove $::shoal::test::corner::layer tc1] 0.184 0.49 125} message] $message
 } -result {{SHOAL CORNER ARGUMENT} {SHOAL CORNER ARGUMENT} {SHOAL CORNER ARGUMENT} {SHOAL CORNER ARGUMENT} {SHOAL CORNER ARGUMENT} 1 {shoal::corner::resistance: the layer has no tc1}}
 
+# Offset sensitivity report
+
+# Metal2 as in the kit: pitch 0.48 um and nominal W 0.184 um (LEF WIDTH 0.2 plus the width
+# bias -0.016), so the 1x spacing is 0.48 - 0.184 = 0.296 um and the 2x one 0.96 - 0.184 =
+# 0.776 um. 1x/4x has the 1x spacing as its nearer one (the 4x spacing is 1.736 um).
+# 3 sigma of M as a share of the spacing, by hand:
+#   1x/4x at 5 nm:  3 x 0.005 / 0.296 = 0.015 / 0.296 = 5.068%  -> 5.1
+#   1x/4x at 20 nm: 3 x 0.020 / 0.296 = 0.060 / 0.296 = 20.27%  -> 20.3
+#   2x/2x at 5 nm:  3 x 0.005 / 0.776 = 0.015 / 0.776 = 1.933%  -> 1.9
+#   2x/2x at 20 nm: 3 x 0.020 / 0.776 = 0.060 / 0.776 = 7.732%  -> 7.7
+# The k, SE and shift figures are made up; only the share is checked.
+test corner-sensitivity-share-1 {3 sigma of M as a share of the nearer spacing: 5.1, 20.3, 1.9 and 7.7% on Metal2 1x/4x and 2x/2x at 5 and 20 nm (hand)} -body {
+    set stack {layers {Metal2 {pitch 0.48}}}
+    set settings {layers {Metal2 {sigma {0.01333 0.02784 0.03431 0.005}}}}
+    set joint {max {k 1.003 se 0.0001 resolved 1} min {k 0.996 se 0.0001 resolved 1}}
+    set results [dict create Metal2 [dict create]]
+    set shifts [dict create Metal2 [dict create]]
+    foreach sigma {0.005 0.02} {
+        dict set results Metal2 $sigma [dict create count 10 nominal {0.184 0.49 0.5} structures [dict create \
+            1x/4x [dict create left 1 right 4 joint $joint] 2x/2x [dict create left 2 right 2 joint $joint]]]
+        dict set shifts Metal2 $sigma {Cc_left -5.0 Cc_right 6.0 Ctot 0.1}
+    }
+    set text [::shoal::corner::sensitivity_report $stack $settings $results $shifts "run x" "bin/shoal sensitivity" 10]
+    set out {}
+    foreach line [split $text \n] {
+        # Rows of the first table name a structure in their second cell
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[lindex $cells 0] eq "Metal2" && [string match *x/*x [lindex $cells 1]]} {
+            lappend out [lrange $cells 1 3]
+        }
+    }
+    join $out \n
+} -result "1x/4x 5 5.1
+2x/2x 5 1.9
+1x/4x 20 20.3
+2x/2x 20 7.7"
+
+# Units of the corner tables
+
+# The units of each column as the README's tables of the joint and conventional corners give them
+proc ::shoal::test::units_line {layout} {
+    set text [::shoal::corner::csv {} {} $layout]
+    set line [lsearch -inline -regexp [split $text \n] {^# Units: }]
+    puts "units: $line"
+    set units {}
+    foreach group [split [string range $line [string length "# Units: "] end-[string length ". The other columns have none."]] ";"] {
+        regexp {^\s*(.*) in (\S+)$} $group - names unit
+        foreach name [split $names ,] {
+            dict set units [string trim $name] $unit
+        }
+    }
+    return $units
+}
+
+test corner-csv-units-1 {the joint table states each column's unit, and the names and columns without one have none} -body {
+    set units [::shoal::test::units_line $::shoal::corner::columns]
+    set expected {left pitches right pitches temperature C W um T um H um M um Cg fF/um Cc_left fF/um
+        Cc_right fF/um Ctot fF/um R ohm/um Cg_point fF/um Cc_left_point fF/um Cc_right_point fF/um
+        Ctot_point fF/um Cg_left fF/um Cg_right fF/um}
+    set out {}
+    foreach name [lsort [dict keys $expected]] {
+        if {![dict exists $units $name] || [dict get $units $name] ne [dict get $expected $name]} {
+            lappend out "$name: [expr {[dict exists $units $name] ? [dict get $units $name] : {none}}]"
+        }
+    }
+    foreach name [dict keys $units] {
+        if {![dict exists $expected $name]} {
+            lappend out "$name: [dict get $units $name], not expected"
+        }
+    }
+    set out
+} -result {}
+
+test corner-csv-units-2 {the conventional table states each column's unit, differences in percent} -body {
+    set units [::shoal::test::units_line $::shoal::corner::conventional_columns]
+    list [dict get $units difference] [dict get $units difference_se] [dict get $units joint_Ctot] \
+        [dict get $units Cc_right] [dict exists $units k_left] [dict exists $units layer] [dict exists $units note]
+} -result {% % fF/um fF/um 0 0 0}
+
+test corner-csv-units-3 {the units line stands between the comments and the header} -body {
+    set lines [split [::shoal::corner::csv {} {{a comment}} {a - %s b um %.6f}] \n]
+    lrange $lines 0 2
+} -result {{# a comment} {# Units: b in um. The other columns have none.} a,b}
+
 cleanupTests

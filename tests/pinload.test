@@ -275,6 +275,27 @@ test pinload-missing-crossing-1 {a run whose receiver never crosses is an error 
     set message
 } -match glob -result {sg13g2_inv_1/A delay-matched fit: ngspice: delay_fall failed!}
 
+# Each load must fail the check itself, not a later step: format %.6g refuses NaN and a word
+# on its own, so only the message tells the check's refusal from format's.
+test pinload-deck-4 {a lumped load of NaN, a word, 0 and -1 fF is refused by the check, naming the load; 0.001 fF is taken} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    set arc [lindex [dict get $ctx cellspec arcs] 0]
+    set out {}
+    foreach load {NaN x 0 -1} {
+        lappend out [catch {::shoal::pinload::deck $ctx $arc 80 [list lumped $load]} message] $message
+    }
+    lappend out [regexp -line {^cload out 0 1e-18$} [::shoal::pinload::deck $ctx $arc 80 {lumped 0.001}]]
+    join $out \n
+} -result "1
+stage of sg13g2_inv_1: lumped load 'NaN' fF is not a positive number
+1
+stage of sg13g2_inv_1: lumped load 'x' fF is not a positive number
+1
+stage of sg13g2_inv_1: lumped load '0' fF is not a positive number
+1
+stage of sg13g2_inv_1: lumped load '-1' fF is not a positive number
+1"
+
 # Fit inv_1/A with ngspice and check the written value
 
 test pinload-fit-1 {inv_1/A at typ: the fit lies between 2 and 3.5 fF on each edge, below the charge over swing, and rise above fall} -setup {

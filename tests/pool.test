@@ -610,6 +610,31 @@ test pool-digest-memo-2 {a kit file older than its hash is taken from the memo (
     list [string equal $a $b] [expr {[lindex [dict get $::shoal::pool::digests $path] 1] == $hashed}]
 } -result {1 1}
 
+# The memo holds {signature hashed sum}. A file whose mtime lies in the second of its hash may
+# have been rewritten after the hash within that second, at the same size. Any write sets a
+# Linux ctime to now, so that a real rewrite also fails the ctime check; the mtime check alone
+# matters where ctime does not follow the bytes. The test sets the file's mtime 100 s ahead,
+# which leaves its ctime (now) before it, and then writes the memo's hash second by hand: at
+# the mtime's second the memo's sum, one of other bytes, must be dropped, and one second later
+# it is kept, which shows that the signature still matches.
+test pool-digest-memo-3 {a file whose mtime lies in the second of its hash is hashed again though its ctime lies before: the digest follows the bytes} -body {
+    set path [::shoal::test::write [file join [::shoal::test::scratch memo] f.txt] "0.033\n"]
+    set future [expr {[clock seconds] + 100}]
+    file mtime $path $future
+    set sum [::shoal::pool::digest $path]
+    set signature [lindex [dict get $::shoal::pool::digests $path] 0]
+    file stat $path st
+    set out [list [expr {$st(ctime) < $future}] [expr {$st(mtime) == $future}]]
+    # The digest of other bytes of the same size
+    set stale [::sha2::sha256 -hex "0.034\n"]
+    foreach hashed [list $future [expr {$future + 1}]] {
+        dict set ::shoal::pool::digests $path [list $signature $hashed $stale]
+        set now [::shoal::pool::digest $path]
+        lappend out [expr {$now eq $sum ? "hashed again" : $now eq $stale ? "memo" : "other"}]
+    }
+    set out
+} -result {1 1 {hashed again} memo}
+
 test pool-opt-odd-1 {-label with no value is an error naming the command, not an empty label} -body {
     ::shoal::pool::run [dict create rc [::shoal::test::pool::rc]] -label
 } -returnCodes error -errorCode {SHOAL USAGE ODD} -match glob -result {shoal::pool::run: options come in -key value pairs*}

@@ -834,9 +834,22 @@ proc ::shoal::corner::csv {rows provenance {layout {}}} {
         set layout $columns
     }
     set out [lmap line $provenance {string cat "# " $line}]
+
+    # State each column's unit, grouped by unit
     set names {}
+    set units {}
     foreach {name unit format} $layout {
         lappend names $name
+        if {$unit ne "-"} {
+            dict lappend units $unit $name
+        }
+    }
+    set groups {}
+    dict for {unit group} $units {
+        lappend groups "[join $group {, }] in $unit"
+    }
+    if {[llength $groups]} {
+        lappend out "# Units: [join $groups {; }]. The other columns have none."
     }
     lappend out [join $names ,]
     foreach row $rows {
@@ -880,7 +893,7 @@ proc ::shoal::corner::provenance {stack settings result run command} {
     }
     lappend lines "Assumption, TC1 [dict get $values tc1] ppm/K: [lindex [dict get $values source tc1] 2]"
     lappend lines "Assumption, reference temperature of RPSQ [dict get $values t_ref] C: [lindex [dict get $values source t_ref] 2]"
-    lappend lines "Cg, Cc_left, Cc_right and Ctot are in fF/um and R in ohm/um. At cmax and cmin they are the\
+    lappend lines "At cmax and cmin, Cg, Cc_left, Cc_right and Ctot are the\
         split solved at the most probable point, scaled so that it sums to Cmax or Cmin; the _point\
         columns are that solve unscaled. Cg_left and Cg_right are the outer wires' own ground\
         capacitance from the same solve, unscaled."
