@@ -365,6 +365,65 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        T and H is exactly 0; the bootstrap resamples whole draws
      - ``corners-mirror-2`` (1e-9 at 30 draws), ``corners-mirror-3`` (one -M solve replaced
        must fail it), ``corners-antithetic-1``, ``corner-antithetic-1``
+   * - U-1 the 2x-grid check read the grid error low
+     - At 8 corner cells Metal2 couplings read 0.83 to 0.90% against the grid twice as fine,
+       inside the 1% bound, while the solver's own Richardson column put Metal2 1x/1x Cc_left
+       1.30% above its converged value (``reports/solver.md`` of commit 8e5091f), since at an
+       observed order near 1.5 the true error is about 1.5 times the 2x-grid difference
+     - high
+     - Each of Cg, Cc_left and Cc_right is bounded at 1% from its Richardson value at the order
+       observed on refine 1, 2 and 4; ``bin/shoal solver`` stops on a structure past it and
+       reports the value for all 32 structures; the default grid is 12 corner cells, the least
+       that meets it with the 0.2% box bound; the corner tables and reports are made again on it
+     - ``fd-converged-1`` and ``-2`` (each layer's worst structure at the default grid),
+       ``fd-converged-3`` and ``-4`` (11 and 10 corner cells, just past the bound),
+       ``fd-converged-5`` (the 2x grid reads low by 1 / (1 - 2^-order)), ``cli-solver-1``
+   * - U-2 CI had no room for steps 5 and 6
+     - The clean-clone run on 2 cores took 44 to 50 of its 60 minutes, 32 of them in
+       rebuilding the whole five-cell typ Liberty, where the Budgets planned inv_1 alone
+     - medium
+     - CI rebuilds inv_1 alone at typ and at 150 C as samples under ``liberty/sample/``, which
+       signoff's ``[[rebuilt]]`` and ``tests/generated.tcl`` compare byte for byte; the whole
+       Liberty at every PVT is written by ``bin/shoal release``, and signoff's arcs check still
+       simulates every cell of every committed Liberty
+     - ``.ci/run`` (its step times), ``tests/generated.tcl``; ``plan:part:generated_full``
+       names the files only the release writes
+   * - U-3 a noise-failure verdict was never judged
+     - An a21oi_1 victim on 200 um Metal2 1x/1x at cmax_125c: ngspice 548 mV against a
+       540 mV threshold, the estimator 535 mV; the glitch check passes at 13 mV and the user
+       gets four delays for a route that glitches through its receiver
+     - high
+     - The gate judges the verdict, and the estimator returns noise_failure within 15 mV of
+       the threshold
+     - ``plan:part:xtalk_estimate``
+   * - U-4 a linear receiver spends the whole glitch bar near mid-rail
+     - inv_1/A as 2.58 fF where its full-swing charge is 3.75 fF: 15 mV at 0.6 V on a 45.6 fF
+       victim
+     - high
+     - Each receiver as a charge table Q(V_pin) from a slow ngspice sweep with its output loaded
+       as in the ladder deck
+     - ``plan:part:xtalk_fits``
+   * - U-5 the swap fault could not reach the estimator
+     - A patch of the corner code changes only CI's 200-draw tables, which the estimator never
+       reads
+     - high
+     - The swap is planted where ``xtalk.tcl`` maps Cc_left and Cc_right onto its lines; a
+       unit check holds Cc_left above Cc_right on CI's own 1x/4x rows
+     - ``plan:fault:lr_swap``
+   * - U-6 the xtalk gate's budget did not add up
+     - 16 points of 2 glitch and 4 delta sweeps take 4.6 to 56.5 minutes on 2 cores, and a
+       step of half the faster slew needs 36 points against a cap of 24
+     - medium
+     - The reference steps by a quarter of the noise pulse's width at half its peak, capped
+       at 24 points; the CI list is counted and timed on 2 cores before it is fixed
+     - ``plan:part:xtalk_estimate``
+   * - U-7 the ladder deck's measures fail on the normal outcome
+     - A buf_8 victim glitches by tens of mV, so a threshold measure finds no crossing and an
+       ordinary run becomes an error
+     - medium
+     - The deck measures MAX, MIN and the value at tstop and reads crossings only when those
+       show one; a victim short of the threshold at tstop is a noise failure
+     - ``plan:part:ladder``
    * - Repair 1 Cg had no bound of its own
      - ``shoal::fd::grid_difference`` left Cg out of its worst, though SPEF carries Cg
        unscaled
