@@ -8,7 +8,9 @@ capacitance and timed paths, X-1 to X-3 of round 4 on crosstalk alignment, T-1 t
 round 5 on the solver's box and step 5), the four cases of the project's second review of the
 plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and the repairs
 from the second review of the solver and the joint corners (Repair 1 to 6) and from its probe
-of the corner commands and its mutation draw (Repair 7 to 19), and what the
+of the corner commands and its mutation draw (Repair 7 to 19), U-1 to U-7 of round 6 on step 6
+and the budgets with the fourth review's probe of bad inputs and its mutation draw (Repair 20
+to 41), and what the
 project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
 found (CI 1 and CI 2), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
@@ -597,3 +599,113 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        commit; times appear only with ``-bench`` or ``-times 1``
      - ``tests/generated.tcl`` in ``.ci/run`` for the files CI can afford;
        ``plan:part:generated_full`` for the rest
+   * - Repair 20 ``-cells`` naming a cell twice
+     - The cell was characterised and written twice
+     - high
+     - A cell named twice in ``-cells`` is an error naming it, before any run
+     - ``char-input-1-1``
+   * - Repair 21 a run that left every cell out wrote an empty library
+     - A spec whose slews left every arc missing wrote a Liberty with no cell and exited 0; a cell whose every arc missed was kept with pins and no timing
+     - high
+     - A run that keeps no cell stops, naming each cell and its misses, and writes nothing; a cell with no arc left is left out whole and the Liberty's header names it on a ``Left out:`` line, which ``bin/shoal check`` reads
+     - ``char-input-2-1`` to ``-4``, ``check-input-9`` to ``-11``
+   * - Repair 22 a slew of 0, or of -10
+     - A slew of 0 wrote a driver waveform row of zeros; -10 blamed the settling time
+     - high
+     - Every slew and load must be a positive number in decimal digits, rising strictly
+     - ``char-input-3-1``, ``char-input-8-1``
+   * - Repair 23 a load of -1 wrote ``index_2`` -0.001
+     - A negative load reached the Liberty
+     - high
+     - As Repair 22
+     - ``char-input-4-1``
+   * - Repair 24 ``tolerance_pct`` read as text
+     - ``2%`` was compared as text and the report dropped an 11.66% miss; -5 left every arc out
+     - high
+     - ``tolerance_pct``, ``settle_ps`` and ``settle_pct`` must be positive numbers
+     - ``char-input-5-1``, ``char-input-5-2``, ``char-input-6-1``
+   * - Repair 25 a Liberty lacking cells passed ``bin/shoal check``
+     - ``check`` named none of the missing cells and checked the rest
+     - high
+     - ``check`` reads every Liberty before any run and stops naming the file and each cell of the spec it lacks, unless its header names the cell as left out
+     - ``check-input-1``, ``cli-input-1``, ``check-input-9``
+   * - Repair 26 a sigma of M too small to move a wire
+     - ``-sigma_m 1e-12`` rounded to an offset of 0; every solve hit the M = 0 entry and k read 1 with SE 0, resolved
+     - high
+     - 3 sigma of M must span 10 steps of the 1e-9 um to which wire edges are rounded, so the least sigma is 3.33e-9 um; a coefficient with SE 0 is unresolved
+     - ``corners-input-1`` to ``-5``, ``cli-input-5``
+   * - Repair 27 ``-structures '1x/1x 1x/1x'`` counted two
+     - The structure was solved and written twice
+     - medium
+     - A repeated structure is an error naming it
+     - ``cli-input-6``
+   * - Repair 28 unclear errors of the run folder
+     - A ``-dir`` under a read-only folder, naming a file or under one, and a read-only build folder gave Tcl's ``can't create directory`` or ``couldn't open .../lock``; a lock that was a folder left the lock held
+     - low
+     - ``SHOAL POOL DIR`` names the folder and what is wrong, and flock is released when the pid can't be written
+     - ``pool-lock-dir-1`` to ``-4`` (the read-only cases run as user nobody), ``cli-input-10``
+   * - Repair 29 two outputs on one path
+     - ``char -out`` and ``-report`` naming one file left the report in the Liberty's place; ``corners -report`` and ``-tables`` could name one file or a table
+     - medium
+     - Refused before any run, naming both options
+     - ``char-input-7-1``, ``cli-input-9``
+   * - Repair 30 a garbled ``-signoff`` report
+     - Tcl's ``syntax error``, naming no file
+     - low
+     - ``SHOAL CHECK SIGNOFF`` names the file, and the key it lacks
+     - ``check-kit-median-6``, ``-7``
+   * - Repair 31 non-numeric, unsorted or repeated spec figures
+     - A word as a slew, load, ``settle_pct`` or pincap slew gave Tcl's ``non-numeric string as operand``; unsorted or repeated slews named no key
+     - low
+     - ``shoal::spec::numbers`` reads each figure in decimal digits and names the file, key and value
+     - ``char-input-9-1`` to ``-3``, ``char-input-10-1``
+   * - Repair 32 a missing ``specs/waveform.spec``
+     - char ran on a straight ramp without a word, then failed on a hash
+     - medium
+     - char and check stop naming the file and ``bin/shoal waveform``, which drives its chain with a ramp and runs without it
+     - ``char-input-11-1`` to ``-5``
+   * - Repair 33 spec errors that blamed the wrong key
+     - An arc naming a pin the cell lacks blamed a side level; a cell without ``arcs`` gave ``key "arcs" not known``; a wrong timing sense blamed settle; a header, process or temperature that doesn't exist named no key
+     - low
+     - Each names the spec file, the cell or PVT, the key and the value
+     - ``char-input-12-1``, ``-12-2``, ``-13-1``, ``-14-1``, ``-15-1`` to ``-15-3``
+   * - Repair 34 bad Liberty values reached OpenSTA or ngspice
+     - A NaN table value gave OpenSTA's ``no data arrival time`` or passed off the chain's slew; a Liberty without a timing group gave ``no rows to pick the largest error_pct`` and wrote ``checks.md``; a negative ``max_transition`` or capacitance named no file
+     - high
+     - ``check`` reads every table and pin value first and names the file, line, cell, pin, table or attribute and value; a PVT with no timed path stops before the report is written
+     - ``check-input-3`` to ``-8``, ``cli-input-2`` to ``-4``
+   * - Repair 35 ``corners -method both`` on one structure
+     - ``corner::guide`` took ``min`` over the empty list of asymmetric structures
+     - low
+     - The pessimism table shows ``-`` where a run holds no such structure and says why
+     - ``cli-input-7``
+   * - Repair 36 ``sensitivity -sigmas`` named ``-sigma_m``
+     - A bad ``-sigmas`` value was blamed on another option
+     - low
+     - The error names ``-sigmas``
+     - ``corners-input-3``, ``cli-input-8``, ``cli-sensitivity-2``
+   * - Repair 37 mutant: the stage deck's load check, ``||`` to ``&&``
+     - A NaN or non-numeric load was never tested
+     - medium
+     - A case with NaN, a word, 0 and -1
+     - ``pinload-deck-4``
+   * - Repair 38 mutant: ``digest``, ``$st(mtime) < $hashed`` to ``<=``
+     - No case had a file whose mtime fell in the second it was hashed
+     - low
+     - A case with the mtime set ahead of ``ctime`` and a memo hashed in that second. On Linux the mutant is equivalent, since a rewrite moves ``ctime``, which the same test reads
+     - ``pool-digest-memo-3``
+   * - Repair 39 mutant: the offset's share of the spacing
+     - ``* $sigma / $spacing`` as ``* $sigma * $spacing`` or ``/ $sigma / $spacing`` passed every test
+     - medium
+     - A hand calculation of 3 sigma of M over the spacing of Metal2 1x/4x and 2x/2x at 5 and 20 nm
+     - ``corner-sensitivity-share-1``
+   * - Repair 40 mutant: max_transition bound by an arc's last slew, ``== 0`` to ``!= 0``
+     - No case had an arc whose index ended below the stage check's range
+     - medium
+     - A case with a clean arc ending at 240 ps beside one that misses
+     - ``char-max-transition-arc-1``
+   * - Repair 41 mutant: the unit of the ``layer`` column
+     - ``-`` to ``+`` passed, since the table wrote no unit at all
+     - low
+     - Each table states its columns' units on a ``# Units:`` line, and a case holds them to the README's tables
+     - ``corner-csv-units-1`` to ``-3``

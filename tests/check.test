@@ -49,10 +49,27 @@ test check-kit-median-5 {a report that judged the text but has no item for the P
     ::shoal::check::kit_median $json $::shoal::test::check::path $::shoal::test::check::liberty typ_1p20V_25C
 } -returnCodes error -match glob -result {*the reference check has no item typ_1p20V_25C/plain*}
 
-test check-kit-median-6 {a garbled report.json is an error} -body {
+test check-kit-median-6 {a garbled report.json is an error naming the file} -body {
     set json [::shoal::test::write [file join [::shoal::test::scratch garbled] report.json] "\{\"inputs\": \{"]
-    ::shoal::check::kit_median $json $::shoal::test::check::path $::shoal::test::check::liberty typ_1p20V_25C
-} -returnCodes error -match glob -result *
+    set code [catch {::shoal::check::kit_median $json $::shoal::test::check::path $::shoal::test::check::liberty typ_1p20V_25C} message options]
+    puts "check-kit-median-6: $message"
+    list $code [dict get $options -errorcode] [string match "$json: not a report of signoff*" $message]
+} -result {1 {SHOAL CHECK SIGNOFF} 1}
+
+test check-kit-median-7 {a report.json of well-formed JSON that lacks inputs, or the reference items, is an error naming the file and the key} -body {
+    set out {}
+    foreach {label text} {
+        inputs {{"checks": {"reference": {"items": []}}}}
+        items {{"inputs": {}, "checks": {"logic": {}}}}
+        list {[1, 2]}
+    } {
+        set json [::shoal::test::write [file join [::shoal::test::scratch lacking_$label] report.json] $text]
+        set code [catch {::shoal::check::kit_median $json $::shoal::test::check::path $::shoal::test::check::liberty typ_1p20V_25C} message options]
+        puts "check-kit-median-7: $label: $message"
+        lappend out $label $code [dict get $options -errorcode] [string match "$json: *" $message]
+    }
+    set out
+} -result {inputs 1 {SHOAL CHECK SIGNOFF} 1 items 1 {SHOAL CHECK SIGNOFF} 1 list 1 {SHOAL CHECK SIGNOFF} 1}
 
 # Read the cells of a Liberty
 
@@ -64,5 +81,202 @@ test check-cells-1 {the committed typ Liberty gives every cell of the specs with
 test check-limit-1 {the timed-path limit of specs/char.spec is 10%} -body {
     ::shoal::check::limit
 } -result 10
+
+# Refuse a bad Liberty before any run
+
+# The committed typ Liberty with each old text replaced, where it occurs exactly once, written
+# as shoal_typ_1p20V_25C.lib in a scratch folder
+proc ::shoal::test::check::variant {label args} {
+    set path [file join [::shoal::test::scratch $label] shoal_typ_1p20V_25C.lib]
+    ::shoal::test::write $path [::shoal::test::read $::shoal::test::check::path]
+    foreach {old new} $args {
+        ::shoal::test::replace_once $path $old $new
+    }
+    return $path
+}
+
+# A Liberty text without the named cells' groups
+proc ::shoal::test::check::without {text cells} {
+    set out {}
+    set dropping 0
+    foreach line [split $text \n] {
+        if {!$dropping && [regexp {^  cell \((\w+)\) \{$} $line - cell] && $cell in $cells} {
+            set dropping 1
+            continue
+        }
+        if {$dropping} {
+            if {$line eq "  \}"} {
+                set dropping 0
+            }
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# A Liberty text without any timing group in the named cells, or in every cell for *
+proc ::shoal::test::check::untimed {text cells} {
+    set out {}
+    set cell {}
+    set dropping 0
+    foreach line [split $text \n] {
+        regexp {^  cell \((\w+)\) \{$} $line - cell
+        if {!$dropping && $line eq "      timing () \{" && ($cells eq "*" || $cell in $cells)} {
+            set dropping 1
+            continue
+        }
+        if {$dropping} {
+            if {$line eq "      \}"} {
+                set dropping 0
+            }
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# Read the cells of a Liberty, catching the error: {code message}, or {ok CELLS}
+proc ::shoal::test::check::read_cells {path} {
+    if {[catch {::shoal::check::cells [::shoal::test::read $path] $path} message options]} {
+        return [list [dict get $options -errorcode] $message]
+    }
+    return [list ok [lsort [dict keys $message]]]
+}
+
+test check-input-1 {a Liberty lacking sg13g2_nand2_2, then lacking it and sg13g2_mux2_1 in the other order of the spec: an error naming the file and each missing cell} -body {
+    set text [::shoal::test::read $::shoal::test::check::path]
+    set out {}
+    foreach {label cells} {one sg13g2_nand2_2 two {sg13g2_mux2_1 sg13g2_nand2_2}} {
+        set path [::shoal::test::write [file join [::shoal::test::scratch missing_$label] shoal_typ_1p20V_25C.lib] \
+                      [::shoal::test::check::without $text $cells]]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-input-1: without $cells: $message"
+        lappend out $code [string match "$path*" $message] \
+            {*}[lmap cell $cells {string match "*$cell*" $message}] [string match "*sg13g2_inv_1*" $message]
+    }
+    set out
+} -result {{SHOAL CHECK MISSING_CELL} 1 1 0 {SHOAL CHECK MISSING_CELL} 1 1 1 0}
+
+test check-input-2 {the committed fast Liberty, which leaves out nand2_2's arc from A but keeps B -> Y, reads every cell; the typ one does too} -body {
+    set fast [::shoal::test::path liberty shoal_fast_1p32V_m40C.lib]
+    list [::shoal::test::check::read_cells $fast] [::shoal::test::check::read_cells $::shoal::test::check::path]
+} -result {{ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}}
+
+test check-input-3 {a NaN, an Inf, a word and a missing entry in a table of inv_1: an error naming the file, the line, the cell, the table and the value} -body {
+    set out {}
+    foreach {label old new} {
+        nan {"0.0183462, 0.0235112,} {"nan, 0.0235112,}
+        NaN {"0.0183462, 0.0235112,} {"0.0183462, NaN,}
+        inf {"0.0124946, 0.0180968,} {"-Inf, 0.0180968,}
+        word {"0.0124946, 0.0180968,} {"0.0124946, 0.018x968,}
+        short {"0.0183462, 0.0235112,} {"0.0235112,}
+    } {
+        set path [::shoal::test::check::variant table_$label $old $new]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-input-3: $label: $message"
+        lappend out $label $code [string match "$path line *: sg13g2_inv_1/Y *" $message] \
+            [regexp {cell_rise|rise_transition} $message]
+    }
+    set out
+} -result {nan {SHOAL LIBERTY VALUE} 1 1 NaN {SHOAL LIBERTY VALUE} 1 1 inf {SHOAL LIBERTY VALUE} 1 1 word {SHOAL LIBERTY VALUE} 1 1 short {SHOAL LIBERTY GARBLED} 1 1}
+
+test check-input-4 {a NaN table value names the value: 'nan' in cell_rise of inv_1} -body {
+    set path [::shoal::test::check::variant table_value {"0.0183462, 0.0235112,} {"nan, 0.0235112,}]
+    lassign [::shoal::test::check::read_cells $path] code message
+    list $code [regexp {sg13g2_inv_1/Y cell_rise \(related_pin A\) holds 'nan'} $message]
+} -result {{SHOAL LIBERTY VALUE} 1}
+
+test check-input-5 {a Liberty without any timing group, and one whose inv_1 alone has none: an error naming the file and each such cell} -body {
+    set text [::shoal::test::read $::shoal::test::check::path]
+    set out {}
+    foreach {label cells} {all * inv sg13g2_inv_1} {
+        set path [::shoal::test::write [file join [::shoal::test::scratch untimed_$label] shoal_typ_1p20V_25C.lib] \
+                      [::shoal::test::check::untimed $text $cells]]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-input-5: untimed $cells: $message"
+        set named {}
+        foreach cell {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1} {
+            lappend named [string match "*$cell*" $message]
+        }
+        lappend out $code [string match "$path*" $message] $named
+    }
+    set out
+} -result {{SHOAL CHECK NO_TIMING} 1 {1 1 1 1 1} {SHOAL CHECK NO_TIMING} 1 {1 0 0 0 0}}
+
+test check-input-6 {a negative or zero max_transition, rise_capacitance, fall_capacitance, capacitance or max_capacitance of inv_1: an error naming the file, the pin, the attribute and the value} -body {
+    set out {}
+    foreach {label old new want} {
+        max_transition "0.00257171;\n      max_transition : 0.72;" "0.00257171;\n      max_transition : -0.72;" {sg13g2_inv_1/A max_transition is '-0.72'}
+        rise {rise_capacitance : 0.00264508;} {rise_capacitance : -0.00264508;} {sg13g2_inv_1/A rise_capacitance is '-0.00264508'}
+        fall {fall_capacitance : 0.00257171;} {fall_capacitance : -0.00257171;} {sg13g2_inv_1/A fall_capacitance is '-0.00257171'}
+        capacitance {  capacitance : 0.0026084;} {  capacitance : -0.0026084;} {sg13g2_inv_1/A capacitance is '-0.0026084'}
+        max_capacitance "function : \"!A\";\n      max_capacitance : 0.3;" "function : \"!A\";\n      max_capacitance : -0.3;" {sg13g2_inv_1/Y max_capacitance is '-0.3'}
+        zero {rise_capacitance : 0.00264508;} {rise_capacitance : 0;} {sg13g2_inv_1/A rise_capacitance is '0'}
+    } {
+        set path [::shoal::test::check::variant pin_$label $old $new]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-input-6: $label: $message"
+        lappend out $label $code [string match "$path line *: $want*" $message]
+    }
+    set out
+} -result {max_transition {SHOAL LIBERTY VALUE} 1 rise {SHOAL LIBERTY VALUE} 1 fall {SHOAL LIBERTY VALUE} 1 capacitance {SHOAL LIBERTY VALUE} 1 max_capacitance {SHOAL LIBERTY VALUE} 1 zero {SHOAL LIBERTY VALUE} 1}
+
+test check-input-7 {just past the limit: the least positive values read, 1e-9 pF of rise_capacitance and 1e-9 ns of max_transition} -body {
+    set path [::shoal::test::check::variant pin_small {rise_capacitance : 0.00264508;} {rise_capacitance : 1e-9;} \
+                  "0.00257171;\n      max_transition : 0.72;" "0.00257171;\n      max_transition : 1e-9;"]
+    lassign [::shoal::test::check::read_cells $path] code cells
+    set pin [dict get [::shoal::check::cells [::shoal::test::read $path] $path] sg13g2_inv_1 A]
+    list $code [format %.3g [dict get $pin rise]] [format %.3g [dict get $pin max_transition]]
+} -result {ok 1e-06 1e-06}
+
+test check-input-8 {a Liberty whose nand2_2 lacks input pin B, and one with a stray statement in a table of inv_1: errors naming the file, the cell and the pin or table} -body {
+    set text [::shoal::test::read $::shoal::test::check::path]
+    set cell [string first "  cell (sg13g2_nand2_2) \{" $text]
+    set start [string first "    pin (B) \{\n" $text $cell]
+    set end [string first "    \}\n" $text $start]
+    set path [::shoal::test::write [file join [::shoal::test::scratch missing_pin] shoal_typ_1p20V_25C.lib] \
+                  [string replace $text $start [expr {$end + 5}] {}]]
+    lassign [::shoal::test::check::read_cells $path] code message
+    puts "check-input-8: without nand2_2/B: $message"
+    set out [list $code [string match "$path: cell sg13g2_nand2_2 has no input pin B *" $message]]
+    set path [::shoal::test::check::variant table_stray \
+                  "index_2 (\"0.001, 0.0025, 0.004, 0.008, 0.016, 0.024, 0.048, 0.072, 0.15, 0.3\");\n          values ( \\\n            \"0.0183462" \
+                  "index_2 (\"0.001, 0.0025, 0.004, 0.008, 0.016, 0.024, 0.048, 0.072, 0.15, 0.3\");\n          sigma_type : early;\n          values ( \\\n            \"0.0183462"]
+    lassign [::shoal::test::check::read_cells $path] code message
+    puts "check-input-8: stray statement: $message"
+    lappend out $code [string match "$path line *: sg13g2_inv_1/Y cell_rise (related_pin A) holds 'sigma_type : early;'*" $message]
+} -result {{SHOAL CHECK MISSING_PIN} 1 {SHOAL LIBERTY GARBLED} 1}
+
+test check-input-9 {a Liberty whose header says char left sg13g2_nand2_2 out reads without it; one that names a cell it holds, or one the spec lacks, is an error} -body {
+    set text [::shoal::test::read $::shoal::test::check::path]
+    set line " * Left out: sg13g2_nand2_2, each with its misses in the report of this run"
+    set out {}
+    foreach {label cells said} [list left sg13g2_nand2_2 sg13g2_nand2_2 \
+                                    held {} sg13g2_nand2_2 \
+                                    unknown sg13g2_nand2_2 "sg13g2_nand2_2, sg13g2_xor2_1"] {
+        set header " * Left out: $said, each with its misses in the report of this run"
+        set variant [string map [list " * Area:" "$header\n * Area:"] [::shoal::test::check::without $text $cells]]
+        set path [::shoal::test::write [file join [::shoal::test::scratch left_$label] shoal_typ_1p20V_25C.lib] $variant]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-input-9: $label: $code $message"
+        lappend out $label $code
+    }
+    set out
+} -result {left ok held {SHOAL CHECK LEFT_OUT} unknown {SHOAL CHECK UNKNOWN_CELL}}
+
+test check-input-10 {the cells read from a Liberty that leaves sg13g2_nand2_2 out are the other four} -body {
+    set text [::shoal::test::read $::shoal::test::check::path]
+    set header " * Left out: sg13g2_nand2_2, each with its misses in the report of this run"
+    set variant [string map [list " * Area:" "$header\n * Area:"] [::shoal::test::check::without $text sg13g2_nand2_2]]
+    set path [::shoal::test::write [file join [::shoal::test::scratch left_cells] shoal_typ_1p20V_25C.lib] $variant]
+    ::shoal::test::check::read_cells $path
+} -result {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1}}
+
+test check-input-11 {the header line the writer gives for two left-out cells reads back as those cells, and a text without it as none} -body {
+    set text "/* x\n * [::shoal::liberty::left_out_line {sg13g2_nand2_2 sg13g2_mux2_1}]\n */\n"
+    list [::shoal::liberty::left_out $text] [::shoal::liberty::left_out "/* x\n */\n"]
+} -result {{sg13g2_nand2_2 sg13g2_mux2_1} {}}
 
 cleanupTests

@@ -350,10 +350,10 @@ shoal sensitivity: -sigmas is empty
 shoal sensitivity: -sigmas repeats a value: 0.01 0.010
 0
 1
-shoal: -sigma_m '0' is not a positive length in um
+shoal: -sigmas '0' is not a positive length in um
 0
 1
-shoal: -sigma_m 'wide' is not a positive length in um
+shoal: -sigmas 'wide' is not a positive length in um
 0
 1
 shoal sensitivity: -report PLAIN/corners.md can't be written
@@ -400,5 +400,182 @@ test cli-waveform-1 {shoal waveform with -out under a plain file and with an unk
     list $s1 [string match "*-out * can't be written*" $o1] $s2 [string match "*no cell 'sg13g2_inv_99'*" $o2] \
         [string match "*pool:*" "$o1$o2"]
 } -result {1 1 1 1 0}
+
+# Refuse bad inputs before any run
+
+# Write the committed typ Liberty, changed by a script of the text, as the only Liberty of a
+# scratch folder; give the folder
+proc ::shoal::test::liberty_folder {label script} {
+    set dir [::shoal::test::scratch $label]
+    set text [::shoal::test::read [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]]
+    set changed [apply [list text $script] $text]
+    if {$changed eq $text} {
+        error "liberty_folder $label: the script left the Liberty as it was"
+    }
+    ::shoal::test::write [file join $dir liberty shoal_typ_1p20V_25C.lib] $changed
+    return $dir
+}
+
+# Run shoal check on such a folder: {status output report_written build_made}
+proc ::shoal::test::check_folder {dir} {
+    lassign [::shoal::test::shoal check -pvt typ_1p20V_25C -liberty [file join $dir liberty] -workers 2 \
+                 -dir [file join $dir build] -report [file join $dir checks.md]] status output
+    return [list $status $output [file exists [file join $dir checks.md]] [file exists [file join $dir build]]]
+}
+
+test cli-input-1 {shoal check on a Liberty holding only sg13g2_inv_1 stops before any run naming the file and the four missing cells, nothing written} -body {
+    set dir [::shoal::test::liberty_folder missing_cells {
+        set start [string first "  cell (sg13g2_buf_8) \{" $text]
+        string replace $text $start end-2 {}
+    }]
+    lassign [::shoal::test::check_folder $dir] status output report build
+    puts "cli-input-1: [lindex [split $output \n] end]"
+    set named {}
+    foreach cell {sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1} {
+        lappend named [string match "*$cell*" $output]
+    }
+    list $status [string match "*/liberty/shoal_typ_1p20V_25C.lib: no cell *" $output] $named $report $build
+} -result {1 1 {1 1 1 1} 0 0}
+
+test cli-input-2 {shoal check on a Liberty with a NaN in inv_1's cell_rise stops before any run naming the file, the cell, the table and the value} -body {
+    set dir [::shoal::test::liberty_folder table_nan {
+        string map {{"0.0183462, 0.0235112,} {"NaN, 0.0235112,}} $text
+    }]
+    lassign [::shoal::test::check_folder $dir] status output report build
+    puts "cli-input-2: [lindex [split $output \n] end]"
+    list $status [regexp {/liberty/shoal_typ_1p20V_25C.lib line [0-9]+: sg13g2_inv_1/Y cell_rise \(related_pin A\) holds 'NaN'} $output] \
+        [string match "*OpenSTA*" $output] $report $build
+} -result {1 1 0 0 0}
+
+test cli-input-3 {shoal check on a Liberty without any timing group stops before any run naming the file and each cell, nothing written} -body {
+    set dir [::shoal::test::liberty_folder untimed {
+        set out {}
+        set dropping 0
+        foreach line [split $text \n] {
+            if {$line eq "      timing () \{"} {
+                set dropping 1
+            } elseif {$dropping && $line eq "      \}"} {
+                set dropping 0
+            } elseif {!$dropping} {
+                lappend out $line
+            }
+        }
+        join $out \n
+    }]
+    lassign [::shoal::test::check_folder $dir] status output report build
+    puts "cli-input-3: [lindex [split $output \n] end]"
+    set named {}
+    foreach cell {sg13g2_inv_1 sg13g2_buf_8 sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_mux2_1} {
+        lappend named [string match "*$cell*" $output]
+    }
+    list $status [string match "*/liberty/shoal_typ_1p20V_25C.lib: no timing group *" $output] $named \
+        [string match "*no rows to pick*" $output] $report $build
+} -result {1 1 {1 1 1 1 1} 0 0 0}
+
+test cli-input-4 {shoal check on a Liberty whose inv_1/A has max_transition -0.72 stops before any run naming the file, pin, attribute and value} -body {
+    set dir [::shoal::test::liberty_folder negative {
+        string map {"0.00257171;\n      max_transition : 0.72;" "0.00257171;\n      max_transition : -0.72;"} $text
+    }]
+    lassign [::shoal::test::check_folder $dir] status output report build
+    puts "cli-input-4: [lindex [split $output \n] end]"
+    list $status [regexp {/liberty/shoal_typ_1p20V_25C.lib line [0-9]+: sg13g2_inv_1/A max_transition is '-0.72'} $output] \
+        $report $build
+} -result {1 1 0 0}
+
+test cli-input-5 {-sigma_m 1e-12 and 3.3e-9 um, under the least sigma of M, stop naming -sigma_m and the value; 3.4e-9 um runs} -body {
+    set dir [::shoal::test::scratch sigma_least]
+    set out {}
+    foreach value {1e-12 3.3e-9} {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m $value -method joint \
+                     -workers 2 -dir $dir -out [file join $dir out]] status output
+        puts "cli-input-5: -sigma_m $value: [lindex [split $output \n] end]"
+        lappend out $status [string match "*-sigma_m '$value' is below *" $output] [string match "*pool:*" $output]
+    }
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -sigma_m 3.4e-9 -method joint \
+                 -workers 2 -dir $dir -out [file join $dir out]] status output
+    set line [lsearch -inline [split $output \n] "corners: Metal2 1x/1x *"]
+    puts "cli-input-5: -sigma_m 3.4e-9: $line"
+    set se [expr {[regexp {kM [0-9.]+ \(SE ([0-9.e+-]+)} $line - se] ? $se : "none"}]
+    lappend out $status [file exists [file join $dir out Metal2.csv]] [expr {[string is double -strict $se] && $se > 0}]
+} -result {1 1 0 1 1 0 0 1 1}
+
+test cli-input-6 {-structures naming 1x/1x twice, next to each other and apart, stops before any solve naming -structures and the structure} -body {
+    set dir [::shoal::test::scratch structures_twice]
+    set out {}
+    foreach structures {{1x/1x 1x/1x} {1x/1x 1x/4x 1x/1x}} {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures $structures -workers 2 \
+                     -dir $dir -out [file join $dir out]] status output
+        puts "cli-input-6: -structures {$structures}: [lindex [split $output \n] end]"
+        lappend out $status [lindex [split $output \n] 0] [string match "*pool:*" $output]
+    }
+    lappend out [file exists [file join $dir out]]
+    join $out \n
+} -result "1
+shoal corners: -structures names 1x/1x more than once
+0
+1
+shoal corners: -structures names 1x/1x more than once
+0
+0"
+
+test cli-input-7 {-method both on 1x/1x alone writes both tables, the guide, whose pessimism table has no asymmetric figure, and the misalignment tables} -body {
+    set dir [::shoal::test::scratch both_one]
+    lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -workers 2 \
+                 -dir $dir -out [file join $dir out]] status output
+    puts "cli-input-7: [lindex [split [string trim $output] \n] end]"
+    set guide [file join $dir reports corners.md]
+    set tables [file join $dir reports misalignment-tables.md]
+    list $status [file exists [file join $dir out Metal2.csv]] [file exists [file join $dir out Metal2-conventional.csv]] \
+        [expr {[file exists $guide] && [regexp -line {^\| Metal2 \| symmetric \| [-+][0-9.]+ \| [-+][0-9.]+ \| [-+][0-9.]+ \| [-+][0-9.]+ \|$} [::shoal::readfile $guide]]}] \
+        [expr {[file exists $guide] && [regexp -line {^\| Metal2 \| asymmetric \| - \| - \| - \| - \|$} [::shoal::readfile $guide]]}] \
+        [expr {[file exists $tables] && [string match "*## Table 1*| 1x | 1x |*## Table 2*| 1x | 1x |*" [::shoal::readfile $tables]]}]
+} -result {0 1 1 1 1 1}
+
+test cli-input-8 {sensitivity -sigmas '0 0.01' and '0.01 1e-12' stop before any solve naming -sigmas and the value} -body {
+    set dir [::shoal::test::scratch sigmas_bad]
+    set out {}
+    foreach sigmas {{0 0.01} {0.01 1e-12}} {
+        lassign [::shoal::test::shoal sensitivity -layers Metal2 -structures 1x/1x -samples 10 -sigmas $sigmas \
+                     -workers 2 -dir $dir -report [file join $dir s.md]] status output
+        puts "cli-input-8: -sigmas {$sigmas}: [lindex [split $output \n] end]"
+        lappend out $status [regexp -- "-sigmas '[lindex $sigmas [expr {$sigmas eq {0 0.01} ? 0 : 1}]]'" $output] \
+            [string match "*-sigma_m*" $output] [string match "*pool:*" $output]
+    }
+    lappend out [file exists [file join $dir s.md]]
+} -result {1 1 0 0 1 1 0 0 0}
+
+test cli-input-9 {corners with -report and -tables on one file, -report or -tables on a table of -out, and -out on the report stop before any solve, nothing written} -body {
+    set dir [::shoal::test::scratch outputs_clash]
+    set out [file join $dir out]
+    set report [file join $dir r.md]
+    set cases [list \
+        [list -out $out -report $report -tables $report] \
+        [list -out $out -report [file join $out Metal2.csv]] \
+        [list -out $out -tables [file join $out Metal2-conventional.csv]] \
+        [list -out $report -report $report]]
+    set result {}
+    foreach arguments $cases {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures {1x/1x 1x/4x 4x/4x} -workers 2 \
+                     -dir [file join $dir build] {*}$arguments] status output
+        puts "cli-input-9: [lindex [split [string trim $output] \n] end]"
+        lappend result $status [string match "*shoal corners: -* and -* name one path*" $output] \
+            [string match "*pool:*" $output] [file exists $out] [file exists $report]
+    }
+    set result
+} -result {1 1 0 0 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0 0}
+
+test cli-input-10 {corners with -dir on a plain file, and on a folder under a plain file, stops with an error naming the folder} -body {
+    set dir [::shoal::test::scratch dir_file]
+    set plain [::shoal::test::write [file join $dir plain] ""]
+    set result {}
+    foreach build [list $plain [file join $plain build]] {
+        lassign [::shoal::test::shoal corners -layers Metal2 -samples 10 -structures 1x/1x -method joint -workers 2 \
+                     -dir $build -out [file join $dir out]] status output
+        puts "cli-input-10: -dir $build: [lindex [split [string trim $output] \n] end]"
+        lappend result $status [string match "*run folder $build *" $output] [string match "*can't create directory*" $output] \
+            [string match "*pool:*" $output] [file exists [file join $dir out]]
+    }
+    set result
+} -result {1 1 0 0 0 1 1 0 0 0}
 
 cleanupTests

@@ -320,4 +320,57 @@ test corners-settings-6 {samples of 012 and resamples of 0200 are refused as not
 } -result "key 'interconnect/samples/ci' is '012', not a whole number of at least 10 in decimal digits
 key 'interconnect/bootstrap/resamples' is '0200', not a whole number of at least 2 in decimal digits"
 
+# Refuse a sigma of M too small to move the wires
+
+test corners-input-1 {the solver's geometry rounds a wire's edge to 1e-9 um: 1e-9 um stays, 4.9e-10 um rounds to 0} -body {
+    list [::shoal::stack::number 1e-9] [::shoal::stack::number 4.9e-10] [::shoal::stack::number [expr {3 * 1e-12}]]
+} -result {1e-09 0 0}
+
+test corners-input-2 {-sigma_m 1e-12 and 3.3e-9 um, under the least sigma of M (3 sigma spans 10 steps of 1e-9 um), are errors naming the option and value; 3.4e-9 um is taken} -body {
+    set out {}
+    foreach value {1e-12 3.3e-9 3.4e-9} {
+        if {[catch {::shoal::corner::offset_sigma $::shoal::test::corners::settings $value} result options]} {
+            puts "corners-input-2: $value: $result"
+            lappend out [dict get $options -errorcode] [string match "-sigma_m '$value' is below *" $result]
+        } else {
+            lappend out [lindex [dict get $result layers Metal2 sigma] 3] [lindex [dict get $result layers Metal3 sigma] 3]
+        }
+    }
+    set out
+} -result {{SHOAL USAGE VALUE} 1 {SHOAL USAGE VALUE} 1 3.4e-9 3.4e-9}
+
+test corners-input-3 {a sigma of M given by -sigmas is named so: 0 and 1e-12 name -sigmas and the value} -body {
+    set out {}
+    foreach value {0 1e-12} {
+        catch {::shoal::corner::offset_sigma $::shoal::test::corners::settings $value -sigmas} result options
+        puts "corners-input-3: $value: $result"
+        lappend out [dict get $options -errorcode] [string match "-sigmas '$value' is *" $result]
+    }
+    set out
+} -result {{SHOAL USAGE VALUE} 1 {SHOAL USAGE VALUE} 1}
+
+test corners-input-4 {a coefficient with SE 0 is unresolved, at k 1, above 1 and below 1; a coefficient 2 SE from 1 at the least SE above 0 is resolved} -body {
+    set out {}
+    foreach {k se} {1.0 0.0 1.2 0.0 0.8 0 1.2 1e-300 0.8 1e-300} {
+        lappend out [::shoal::corner::resolved $k $se]
+    }
+    puts "corners-input-4: $out"
+    set out
+} -result {0 0 0 1 1}
+
+test corners-input-5 {a spec whose sigma of M on Metal3 is 3.3e-9 um, read as 3e-9 since the spec keeps steps of 1e-9 um, is an error naming the key and value; 4e-9 um, the next step above the least sigma, is taken} -body {
+    set from "M \{value 0.005 unit um source \{An assumption of its own, as for Metal2"
+    set out {}
+    foreach value {3.3e-9 4e-9} {
+        set to [string map [list 0.005 $value] $from]
+        if {[catch {::shoal::corner::settings [::shoal::test::corners::spec $from $to] {Metal2 Metal3}} result options]} {
+            puts "corners-input-5: $value: $result"
+            lappend out [dict get $options -errorcode] [regsub {^.*?: } $result {}]
+        } else {
+            lappend out [lindex [dict get $result layers Metal3 sigma] 3]
+        }
+    }
+    set out
+} -match glob -result {{SHOAL SPEC VALUE} {key 'interconnect/assumptions/sigma/Metal3/M/value' is 3e-09, below the least sigma of M, 3.33333e-09 um*} 4e-09}
+
 cleanupTests

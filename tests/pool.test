@@ -560,6 +560,78 @@ test pool-lock-nested-1 {a lock this process holds nests: an inner run goes on, 
     list {*}$during [::shoal::test::pool::free $dir]
 } -result [list [pid] 0 1]
 
+# Refuse a run folder that can't hold a lock
+
+# Lock each folder in a child tclsh as the user nobody, or as this user when it is not
+# root, since root writes to a read-only folder; give each {errorcode message}, or ok
+proc ::shoal::test::pool::lock_as_nobody {dirs} {
+    set script [::shoal::test::write [file join [::shoal::test::scratch nobody_script] lock.tcl] [join [list \
+        [list lappend auto_path [::shoal::test::path lib]] {package require shoal} \
+        [list foreach dir $dirs {
+            if {[catch {::shoal::pool::lock $dir} message options]} {
+                puts [list [dict get $options -errorcode] $message]
+            } else {
+                puts ok
+            }
+        }]] \n]]
+    set command [list tclsh $script]
+    if {[exec id -u] == 0} {
+        set command [list setpriv --reuid=65534 --regid=65534 --clear-groups {*}$command]
+    }
+    return [split [string trim [exec {*}$command]] \n]
+}
+
+test pool-lock-dir-1 {a run folder that is a plain file: an error with a code naming the folder, and no lock held} -body {
+    set dir [::shoal::test::scratch lock_file]
+    set plain [::shoal::test::write [file join $dir plain] "a file\n"]
+    set rc [catch {::shoal::pool::lock $plain} message options]
+    puts "pool-lock-dir-1: $message"
+    list $rc [dict get $options -errorcode] [string match "run folder $plain is a file*" $message] \
+        [dict exists $::shoal::pool::locks $plain] [::shoal::test::read $plain]
+} -result [list 1 {SHOAL POOL DIR} 1 0 "a file\n"]
+
+test pool-lock-dir-2 {a run folder one and two levels under a plain file: an error with a code naming the folder and the file} -body {
+    set dir [::shoal::test::scratch lock_under_file]
+    set plain [::shoal::test::write [file join $dir plain] ""]
+    set out {}
+    foreach build [list [file join $plain build] [file join $plain a build]] {
+        set rc [catch {::shoal::pool::lock $build} message options]
+        puts "pool-lock-dir-2: $message"
+        lappend out $rc [dict get $options -errorcode] [string match "run folder $build can't be made, since $plain is a file*" $message]
+    }
+    set out
+} -result {1 {SHOAL POOL DIR} 1 1 {SHOAL POOL DIR} 1}
+
+test pool-lock-dir-3 {a lock path that is a folder: an error with a code naming the lock, the lock left free, a batch starts no ngspice} -body {
+    set dir [::shoal::test::scratch lock_folder]
+    file mkdir [file join $dir lock]
+    set rc [catch {::shoal::pool::lock $dir} message options]
+    puts "pool-lock-dir-3: $message"
+    set batch [catch {::shoal::pool::run [dict create rc [::shoal::test::pool::rc 6k]] -dir $dir -workers 1} - batch_options]
+    list $rc [dict get $options -errorcode] [string match "run folder $dir: its lock [file join $dir lock] is not a plain file*" $message] \
+        [dict exists $::shoal::pool::locks $dir] [::shoal::test::pool::free $dir] \
+        $batch [dict get $batch_options -errorcode] [file exists [file join $dir runs]]
+} -result {1 {SHOAL POOL DIR} 1 0 1 1 {SHOAL POOL DIR} 0}
+
+test pool-lock-dir-4 {as a user other than root: a run folder under a read-only folder, a read-only run folder and a read-only lock file are errors with a code naming each} -body {
+    set dir [::shoal::test::scratch lock_read_only]
+    set readonly [file join $dir readonly]
+    file mkdir $readonly
+    set open [file join $dir open]
+    file mkdir $open
+    ::shoal::test::write [file join $open lock] ""
+    file attributes $readonly -permissions 0555
+    file attributes $open -permissions 0777
+    file attributes [file join $open lock] -permissions 0444
+    set out {}
+    foreach line [::shoal::test::pool::lock_as_nobody [list [file join $readonly build] $readonly $open]] {
+        puts "pool-lock-dir-4: $line"
+        lassign $line code message
+        lappend out $code [regsub -all -- "$dir/" [lindex [split $message :] 0] {}]
+    }
+    set out
+} -result {{SHOAL POOL DIR} {run folder readonly/build can't be made, since readonly is not writable} {SHOAL POOL DIR} {run folder readonly is not writable} {SHOAL POOL DIR} {run folder open}}
+
 # Read the ngspice version
 
 test pool-version-fails-1 {an ngspice whose -v exits 1 is an error naming the command} -setup {

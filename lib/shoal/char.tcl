@@ -22,7 +22,13 @@ proc ::shoal::char::specs {} {
         char    [::shoal::spec::read [::shoal::path specs char.spec]]]
 }
 
-proc ::shoal::char::context {pvt cell} {
+# The settings of one cell at one PVT, each checked. The input edge is waveform.spec's, or
+# with edge ramp the straight ramp, which bin/shoal waveform drives its chain with to measure
+# that spec, so that it runs where the spec is missing.
+proc ::shoal::char::context {pvt cell {edge spec}} {
+    if {$edge ni {spec ramp}} {
+        error "shoal::char::context: edge '$edge' is not spec or ramp"
+    }
     set specs [specs]
     set cf [::shoal::path specs corners.spec]
     set sf [::shoal::path specs char.spec]
@@ -40,14 +46,11 @@ proc ::shoal::char::context {pvt cell} {
     foreach k {process vdd temp header note} {
         dict set ctx $k [::shoal::spec::get $cf $corner $k]
     }
-    foreach k {vdd temp} {
-        if {![string is double -strict [dict get $ctx $k]]} {
-            error "$cf: key 'pvt/$pvt/$k' is '[dict get $ctx $k]', not a number"
-        }
-    }
+    corner_check $cf $pvt $ctx
     dict set ctx thresholds [::shoal::kit::thresholds [::shoal::kit::liberty [dict get $ctx header]]]
     dict set ctx ports [::shoal::kit::ports $cell]
     dict set ctx cellspec [::shoal::spec::get $lf [dict get $specs cells] $cell]
+    cell_check $lf $cells $cell [dict get $ctx ports]
     set char [dict get $specs char]
     foreach k {refine settle options} {
         dict set ctx $k [::shoal::spec::get $sf $char $k]
@@ -56,20 +59,98 @@ proc ::shoal::char::context {pvt cell} {
     if {![::shoal::spec::whole $points] || $points < 2} {
         throw {SHOAL SPEC VALUE} "$sf: key 'refine/max_points' is '$points', not a whole number of at least 2 in decimal digits"
     }
+    foreach path {{refine tolerance_pct} {settle settle_ps} {settle settle_pct}} {
+        ::shoal::spec::numbers $sf [join $path /] [::shoal::spec::get $sf $char {*}$path] -one -positive
+    }
+
+    # Take the input edge
     set wf [::shoal::path specs waveform.spec]
-    if {[file isfile $wf]} {
+    if {$edge eq "ramp"} {
+        dict set ctx waveform {{0 0} {1 1}}
+    } elseif {![file isfile $wf]} {
+        throw {SHOAL SPEC MISSING} "$wf: no such file; run bin/shoal waveform to measure the input edge"
+    } else {
         dict set ctx waveform [::shoal::spec::get $wf [::shoal::spec::read $wf] waveform]
     }
+
+    # Check the cell's grid
     dict set ctx grid [::shoal::spec::get $sf $char cells $cell]
-    foreach k {slews_ps loads_ff settle_ps_per_ff pincap} {
-        ::shoal::spec::get $sf $char cells $cell $k
+    foreach {path flags} {
+        slews_ps {-positive -rising} loads_ff {-positive -rising} settle_ps_per_ff {-one -positive}
+        {pincap slew_ps} {-one -positive} {pincap load_ff} {-one -positive}
+        {pinload loads_ff} {-positive -rising}
+    } {
+        ::shoal::spec::numbers $sf [join [list cells $cell {*}$path] /] \
+            [::shoal::spec::get $sf $char cells $cell {*}$path] {*}$flags
     }
-    dict set ctx pincap_max_ff [::shoal::spec::get $sf $char pincap_max_ff]
-    if {![string is double -strict [dict get $ctx pincap_max_ff]] || [dict get $ctx pincap_max_ff] <= 0} {
-        throw {SHOAL SPEC VALUE} "$sf: key 'pincap_max_ff' is '[dict get $ctx pincap_max_ff]', not a positive number"
-    }
+    dict set ctx pincap_max_ff [::shoal::spec::numbers $sf pincap_max_ff \
+                                    [::shoal::spec::get $sf $char pincap_max_ff] -one -positive]
     dict set ctx slews_ps [dict get $ctx grid slews_ps]
     return $ctx
+}
+
+# A device corner must name a process corner of the flow that the kit's models hold, a kit
+# Liberty for its header, a temperature and a positive supply
+proc ::shoal::char::corner_check {cf pvt ctx} {
+    set process [dict get $ctx process]
+    set sections [::shoal::kit::processes]
+    set valid {}
+    foreach name {tt ss ff} {
+        if {$name in $sections} {
+            lappend valid $name
+        }
+    }
+    if {$process ni $valid} {
+        throw {SHOAL SPEC VALUE} "$cf: key 'pvt/$pvt/process' is '$process', not one of [join $valid {, }]\
+            (a section mos_PROCESS of the kit's cornerMOSlv.lib)"
+    }
+    set header [dict get $ctx header]
+    if {![file isfile [::shoal::kit::liberty $header]]} {
+        throw {SHOAL SPEC VALUE} "$cf: key 'pvt/$pvt/header' is '$header', not a kit Liberty\
+            ([::shoal::kit::liberty $header] is missing)"
+    }
+    ::shoal::spec::numbers $cf pvt/$pvt/temp [dict get $ctx temp] -one
+    ::shoal::spec::numbers $cf pvt/$pvt/vdd [dict get $ctx vdd] -one -positive
+}
+
+# A cell of cells.spec must have inputs, outputs and arcs, and each arc a unate sense and
+# pins of the cell, in cells.spec and in the kit's netlist
+proc ::shoal::char::cell_check {lf cells cell ports} {
+    set inputs [::shoal::spec::get $lf $cells $cell inputs]
+    set outputs [::shoal::spec::get $lf $cells $cell outputs]
+    set arcs [::shoal::spec::get $lf $cells $cell arcs]
+    if {[catch {dict keys $outputs} outputs]} {
+        throw {SHOAL SPEC VALUE} "$lf: key '$cell/outputs' is not {pin function ...}"
+    }
+    foreach arc $arcs {
+        if {[llength $arc] != 4 || [catch {dict keys [lindex $arc 3]} sides]} {
+            throw {SHOAL SPEC VALUE} "$lf: $cell arc '$arc' is not {related pin sense side}"
+        }
+        lassign $arc related pin sense
+        set what "$lf: $cell arc $related -> $pin"
+        if {$related ni $inputs} {
+            throw {SHOAL SPEC VALUE} "$what: related pin $related is not an input of $cell ([join $inputs {, }])"
+        }
+        if {$pin ni $outputs} {
+            throw {SHOAL SPEC VALUE} "$what: pin $pin is not an output of $cell ([join $outputs {, }])"
+        }
+        foreach side $sides {
+            if {$side ni $inputs || $side eq $related} {
+                throw {SHOAL SPEC VALUE} "$what: side pin $side is not another input of $cell ([join $inputs {, }])"
+            }
+        }
+        foreach port [list $related $pin {*}$sides] {
+            if {$port ni $ports} {
+                throw {SHOAL SPEC VALUE} "$what: pin $port is not a port of $cell in the kit netlist ([join $ports {, }])"
+            }
+        }
+        if {$sense eq "non_unate"} {
+            throw {SHOAL SPEC VALUE} "$what is '$sense'; give each side state its own unate arc"
+        }
+        if {$sense ni {positive_unate negative_unate}} {
+            throw {SHOAL SPEC VALUE} "$what has timing sense '$sense', not positive_unate or negative_unate"
+        }
+    }
 }
 
 # The input edge: the waveform's points as {time_ps share} from the start of the edge,
@@ -755,4 +836,32 @@ proc ::shoal::char::cell {pvt cell} {
     }
     dict set out ctx $ctx
     return $out
+}
+
+# The cells the Liberty keeps and those it leaves out, as liberty::keep gives them. A run that
+# keeps no cell with an arc is an error naming each cell and its misses, since a library that
+# times nothing serves no one.
+proc ::shoal::char::keep {results} {
+    lassign [::shoal::liberty::keep $results] kept left
+    foreach c $kept {
+        if {[llength [dict get $c arcs]]} {
+            return [list $kept $left]
+        }
+    }
+    set lines {}
+    foreach l $left {
+        lassign $l cell related pin misses
+        if {$related eq "*"} {
+            lappend lines "$cell: [join $misses {, }]"
+        } else {
+            set worst [lmap m $misses {
+                lassign $m table error slew load
+                string cat "$table $error% at $slew ps, $load fF"
+            }]
+            lappend lines "$cell $related -> $pin: [join $worst {, }]"
+        }
+    }
+    set cells [lmap c $results {dict get $c cell}]
+    throw {SHOAL CHAR LEFT_OUT} "shoal char: every cell is left out ([join $cells {, }]), so no Liberty\
+        is written: [join $lines {; }]"
 }

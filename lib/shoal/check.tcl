@@ -14,8 +14,10 @@ proc ::shoal::check::limit {} {
     return $value
 }
 
-# The cells of a Liberty text and their input pins' values. A cell the specs do not hold
-# is an error, since no chain or fit can be built for it.
+# The cells of a Liberty text and their input pins' values, read and checked before any
+# run. A cell the specs do not hold is an error, since no chain or fit can be built for it,
+# and so is a cell or input pin of the specs the text lacks, a cell with no timing group of
+# an arc of the specs, and a table value that is no finite number.
 proc ::shoal::check::cells {text what} {
     set pins [::shoal::liberty::pincaps $text $what]
     set known [::shoal::spec::read [::shoal::path specs cells.spec]]
@@ -23,10 +25,73 @@ proc ::shoal::check::cells {text what} {
     dict for {key values} $pins {
         lassign [split $key /] cell pin
         if {![dict exists $known $cell]} {
-            error "$what: cell $cell is not in specs/cells.spec"
+            throw {SHOAL CHECK UNKNOWN_CELL} "$what: cell $cell is not in specs/cells.spec"
         }
         dict set out $cell $pin $values
     }
+
+    # Refuse a cell of the spec that the Liberty lacks, unless its header says char left it
+    # out, since none of it could then be checked
+    set left [::shoal::liberty::left_out $text]
+    set present {}
+    foreach entry [::shoal::liberty::lines $text $what] {
+        lassign $entry n stack line opens
+        if {$opens && [llength $stack] == 2 && [lindex $stack end 0] eq "cell"} {
+            lappend present [lindex $stack end 1]
+        }
+    }
+    set missing {}
+    foreach cell $left {
+        if {![dict exists $known $cell]} {
+            throw {SHOAL CHECK UNKNOWN_CELL} "$what: its header leaves out $cell, which is not in specs/cells.spec"
+        }
+        if {$cell in $present} {
+            throw {SHOAL CHECK LEFT_OUT} "$what: cell $cell stands in the Liberty though its header says it is left out"
+        }
+        puts "check: $what leaves out $cell, as its header says"
+        dict unset known $cell
+    }
+    dict for {cell spec} $known {
+        if {$cell ni $present} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing]} {
+        throw {SHOAL CHECK MISSING_CELL} "$what: no cell [join $missing {, }] of specs/cells.spec, so\
+            [expr {[llength $missing] > 1 ? "they" : "it"}] would go unchecked; check takes a Liberty\
+            that holds every cell of the spec, and char names a cell it leaves out, with its miss,\
+            under Left out in its report"
+    }
+    dict for {cell spec} $known {
+        foreach pin [dict get $spec inputs] {
+            if {![dict exists $out $cell $pin]} {
+                throw {SHOAL CHECK MISSING_PIN} "$what: cell $cell has no input pin $pin of specs/cells.spec"
+            }
+        }
+    }
+
+    # Refuse a cell with no timing group of an arc of the spec, since no path of it is timed
+    set arcs [::shoal::liberty::arcs $text $what]
+    set untimed {}
+    dict for {cell spec} $known {
+        set wanted [lsort -unique [lmap arc [dict get $spec arcs] {lrange $arc 0 1}]]
+        set timed 0
+        foreach arc $wanted {
+            if {[list $cell {*}$arc] in $arcs} {
+                set timed 1
+            }
+        }
+        if {!$timed} {
+            lappend untimed "$cell ([join [lmap arc $wanted {join $arc { -> }}] {, }])"
+        }
+    }
+    if {[llength $untimed]} {
+        throw {SHOAL CHECK NO_TIMING} "$what: no timing group of an arc of specs/cells.spec in\
+            [join $untimed {; }], so no path of [expr {[llength $untimed] > 1 ? "these cells" : "it"}] can be timed"
+    }
+
+    # Check every table's numbers
+    ::shoal::liberty::tables $text $what
     return $out
 }
 
@@ -89,7 +154,14 @@ proc ::shoal::check::kit_median {json path liberty pvt} {
         return [list none "$shown is not there; run signoff run signoff/shoal.toml, then this command again"]
     }
     package require json
-    set report [::json::json2dict [::shoal::readfile $json]]
+    if {[catch {::json::json2dict [::shoal::readfile $json]} report]} {
+        throw {SHOAL CHECK SIGNOFF} "$shown: not a report of signoff ($report); run signoff run signoff/shoal.toml again"
+    }
+    foreach key {inputs {checks reference items}} {
+        if {[catch {dict exists $report {*}$key} present] || !$present} {
+            throw {SHOAL CHECK SIGNOFF} "$shown: signoff's report has no '[join $key /]'; run signoff run signoff/shoal.toml again"
+        }
+    }
     set name [string map [list [::shoal::path]/ {}] [file normalize $path]]
 
     # Match the Liberty by its text, not its path, so that a copy written elsewhere reads the
@@ -110,5 +182,5 @@ proc ::shoal::check::kit_median {json path liberty pvt} {
             return [list value "[dict get $item text] ([dict get $item status])"]
         }
     }
-    error "$shown: the reference check has no item $pvt/plain, though it judged $name"
+    throw {SHOAL CHECK SIGNOFF} "$shown: the reference check has no item $pvt/plain, though it judged $name"
 }

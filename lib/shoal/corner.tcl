@@ -11,6 +11,12 @@ namespace eval ::shoal::corner {
     # lies outside the span of the columns before it. Rounding leaves about 1e-15 of a truly
     # dependent column, and at the limit the slopes carry rounding errors near 1e-6.
     variable dependence 1e-9
+
+    # The step in um to which ::shoal::stack::number rounds each wire's edges, and the least
+    # count of such steps that 3 sigma of M must span. A smaller offset rounds to no move at
+    # all, and every offset solve is then the solve at M = 0.
+    variable coordinate_step 1e-9
+    variable offset_steps 10
 }
 
 proc ::shoal::corner::check_numbers {command what values {code SAMPLES}} {
@@ -441,11 +447,16 @@ proc ::shoal::corner::bootstrap_unpaired {c3 c4 point side resamples3 resamples4
     return [k_deviation bootstrap_unpaired $bounds3 $bounds4 $coupling $ctot]
 }
 
+# A coefficient is resolved when it lies 2 SE or more from 1. An SE of 0 shows no spread to
+# judge by, as when every offset solve equals the solve at M = 0, so it is unresolved.
 proc ::shoal::corner::resolved {k se} {
     check_numbers resolved k [list $k] ARGUMENT
     check_numbers resolved SE [list $se] ARGUMENT
     if {$se < 0} {
         throw {SHOAL CORNER ARGUMENT} "shoal::corner::resolved: SE $se is negative"
+    }
+    if {$se == 0} {
+        return 0
     }
     return [expr {abs($k - 1.0) < 2.0 * $se ? 0 : 1}]
 }
@@ -585,6 +596,10 @@ proc ::shoal::corner::settings {specfile layers} {
                            [dict get $spec interconnect assumptions sigma $layer $variable] $key um]
             if {[dict get $entry value] <= 0} {
                 throw {SHOAL SPEC VALUE} "$specfile: key '$key/value' is [dict get $entry value], not above 0"
+            }
+            if {$variable eq "M" && [dict get $entry value] < [least_sigma_m]} {
+                throw {SHOAL SPEC VALUE} "$specfile: key '$key/value' is [dict get $entry value], below\
+                    [least_sigma_text]"
             }
             lappend sigma [dict get $entry value]
             dict set sources $variable [dict get $entry source]
@@ -898,7 +913,7 @@ proc ::shoal::corner::provenance {stack settings result run command} {
         columns are that solve unscaled. Cg_left and Cg_right are the outer wires' own ground\
         capacitance from the same solve, unscaled."
     lappend lines "k is kM on cmax rows, km on cmin rows and 1 on typ rows, k_se its bootstrap standard\
-        error and unresolved 1 where |k - 1| < 2 k_se. linearity is (Ctot at the point - Cmax) / Cmax,\
+        error and unresolved 1 where |k - 1| < 2 k_se or k_se is 0. linearity is (Ctot at the point - Cmax) / Cmax,\
         or the same with Cmin."
     lappend lines "Capacitance is the same at every temperature, since the ITF gives each dielectric one ER.\
         R = RPSQ x (T_nom / T) / W x (1 + TC1 (t - t_ref)) at the row's W, T and temperature."
@@ -912,10 +927,29 @@ proc ::shoal::corner::provenance {stack settings result run command} {
 
 # Offset sensitivity
 
-# Settings with every layer's sigma of M set in place of the spec's
-proc ::shoal::corner::offset_sigma {settings value} {
+# The least sigma of M in um
+proc ::shoal::corner::least_sigma_m {} {
+    variable coordinate_step
+    variable offset_steps
+    return [expr {$offset_steps * $coordinate_step / 3.0}]
+}
+
+proc ::shoal::corner::least_sigma_text {} {
+    variable coordinate_step
+    variable offset_steps
+    return "the least sigma of M, [format %.6g [least_sigma_m]] um, at which 3 sigma of M spans\
+        $offset_steps steps of [format %g $coordinate_step] um, the step to which the solver's\
+        geometry rounds each wire's edges"
+}
+
+# Settings with every layer's sigma of M set in place of the spec's, the value given by an
+# option of that name
+proc ::shoal::corner::offset_sigma {settings value {option -sigma_m}} {
     if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
-        throw {SHOAL USAGE VALUE} "-sigma_m '$value' is not a positive length in um"
+        throw {SHOAL USAGE VALUE} "$option '$value' is not a positive length in um"
+    }
+    if {$value < [least_sigma_m]} {
+        throw {SHOAL USAGE VALUE} "$option '$value' is below [least_sigma_text]"
     }
     dict for {layer per} [dict get $settings layers] {
         set sigma [dict get $per sigma]
@@ -960,7 +994,7 @@ proc ::shoal::corner::sensitivity_report {stack settings results shifts run comm
         corners of this stack. Each row is what \`bin/shoal corners -layers LAYER -structures\
         STRUCTURE -samples $samples -sigma_m SIGMA\` gives, with SIGMA in um: the spec's sigmas of W, T and H, each draw\
         solved at M = 0, +M and -M. k is kM at cmax and km at cmin, SE its bootstrap standard error\
-        over resamples of whole draws, and a coefficient with |k - 1| < 2 SE is unresolved. The\
+        over resamples of whole draws, and a coefficient with |k - 1| < 2 SE, or with an SE of 0, is unresolved. The\
         spacing column gives 3 sigma of M as a share of the nearer spacing at nominal width. An\
         asymmetric structure such as 1x/4x changes Ctot to first order in M and a symmetric one only\
         to second order, so the asymmetric coefficients move furthest, kM up and km down." ""

@@ -158,7 +158,8 @@ proc ::shoal::corner::guide {stack settings results companions bench run command
         (T_nom / T) / W x (1 + TC1 (t - t_ref)) at the row's geometry and temperature. Capacitance does\
         not change with temperature, since the ITF gives each dielectric one ER." ""
     lappend out "A coefficient whose distance from 1 is less than twice its bootstrap standard error is\
-        marked unresolved. SHOAL still writes it. It lies within its sampling noise of 1, so it moves\
+        marked unresolved, and so is one whose standard error is 0, which shows no spread to judge it\
+        by. SHOAL still writes it. It lies within its sampling noise of 1, so it moves\
         the corner by less than that noise, but it does not show that the offset moves the corner at all." ""
 
     # Tabulate joint and conventional side by side
@@ -219,6 +220,7 @@ proc ::shoal::corner::guide {stack settings results companions bench run command
         conventional Ctot: above it at Cmax, below it at Cmin. A negative figure is optimism, a\
         conventional corner short of the joint one." ""
     lappend out "| layer | class | Cmax least % | Cmax greatest % | Cmin least % | Cmin greatest % |" "|---|---|---|---|---|---|"
+    set absent {}
     dict for {layer result} $results {
         foreach class {symmetric asymmetric} {
             set cells [list $layer $class]
@@ -230,12 +232,25 @@ proc ::shoal::corner::guide {stack settings results companions bench run command
                         lappend values [pessimism $side [dict get $result conventional figures corners $name $side difference]]
                     }
                 }
+
+                # Leave a class the run has no structure of without figures
+                if {![llength $values]} {
+                    lappend cells - -
+                    continue
+                }
                 lappend cells [format %+.3f [tcl::mathfunc::min {*}$values]] [format %+.3f [tcl::mathfunc::max {*}$values]]
+            }
+            if {[lindex $cells 2] eq "-"} {
+                lappend absent "no $class structure on $layer"
             }
             lappend out "| [join $cells { | }] |"
         }
     }
-    lappend out "" [pessimism_summary $results] ""
+    lappend out ""
+    if {[llength $absent]} {
+        lappend out "This run has [join $absent {, and }], so its row gives no figure." ""
+    }
+    lappend out [pessimism_summary $results] ""
 
     # Count the unresolved coefficients
     lappend out "## Unresolved coefficients" ""
@@ -420,6 +435,11 @@ proc ::shoal::corner::paper_summary {settings results} {
             from [format %.5f [lindex $ks 0]] at [lindex $spacings 0]x/[lindex $spacings 0]x to\
             [format %.5f [lindex $ks end]] at [lindex $spacings end]x/[lindex $spacings end]x, where the\
             paper's falls from 1.039 to 1.004"
+        if {[llength $spacings] == 1} {
+            set sentence "On $layer the conventional kM is [format %.5f [lindex $ks 0]] at\
+                [lindex $spacings 0]x/[lindex $spacings 0]x, the one symmetric structure of this run, so\
+                it shows no trend over spacing beside the paper's fall from 1.039 to 1.004"
+        }
         if {[dict exists $figures coefficients 1]} {
             set changes [dict get $figures coefficients 1 max changes]
             append sentence ". A 3 sigma move of [format %g [expr {1000.0 * [dict get $result conventional shift]}]] nm\

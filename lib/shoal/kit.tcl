@@ -1,7 +1,7 @@
 # Kit reader
 
 namespace eval ::shoal::kit {
-    namespace export root liberty thresholds area ports spiceinit
+    namespace export root liberty thresholds area ports processes spiceinit
 
     # Header attributes, none with a default
     variable threshold_attrs {
@@ -112,6 +112,18 @@ proc ::shoal::kit::ports {cell {netlist {}}} {
         error "$netlist: no .subckt $cell"
     }
     return [regexp -all -inline {\S+} $ports]
+}
+
+# The process corners of the kit's cornerMOSlv.lib, one a section .LIB mos_PROCESS
+proc ::shoal::kit::processes {{models {}}} {
+    if {$models eq {}} {
+        set models [file join [root] libs.tech ngspice models cornerMOSlv.lib]
+    }
+    set out {}
+    foreach {- process} [regexp -all -inline -line -nocase {^\.lib\s+mos_([a-z]+)\s*$} [::shoal::readfile $models]] {
+        lappend out $process
+    }
+    return $out
 }
 
 proc ::shoal::kit::spiceinit {} {

@@ -228,10 +228,28 @@ proc ::shoal::liberty::keep {cells} {
                 lappend arcs $arc
             }
         }
+
+        # Leave out a cell with no arc left, since pins alone time nothing
+        if {![llength $arcs]} {
+            lappend left [list [dict get $c cell] * * [list "every arc is left out"]]
+            continue
+        }
         dict set c arcs $arcs
         lappend kept $c
     }
     return [list $kept $left]
+}
+
+# The header line that names the cells a Liberty leaves out, and the cells read back from it
+proc ::shoal::liberty::left_out_line {cells} {
+    return "Left out: [join $cells {, }], each with its misses in the report of this run"
+}
+
+proc ::shoal::liberty::left_out {text} {
+    if {[regexp -line {^ \* Left out: (.*), each with its misses in the report of this run$} $text - names]} {
+        return [split [string map {", " ,} $names] ,]
+    }
+    return {}
 }
 
 proc ::shoal::liberty::write {path name ctx cells provenance} {
@@ -243,8 +261,8 @@ proc ::shoal::liberty::write {path name ctx cells provenance} {
 # The input pins' capacitances of a Liberty text in fF, as {cell/pin {rise R fall F}},
 # with max_transition in ps where the pin has one; with direction output, the output
 # pins with their max_capacitance in fF. Only the units this writer uses are
-# read, and an input pin without both capacitances, a value that is no number or an
-# unbalanced group is an error.
+# read, and an input pin without both capacitances, a value that is no positive number
+# or an unbalanced group is an error. A pin's capacitance is checked but not given.
 proc ::shoal::liberty::pincaps {text what {direction input}} {
     set scale {}
     set tscale {}
@@ -272,11 +290,14 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
             dict set pins $key [dict create line $n]
             continue
         }
-        if {[regexp {^(direction|rise_capacitance|fall_capacitance|max_transition|max_capacitance)\s*:\s*([^;]*);$} $line - attribute value]} {
+        if {[regexp {^(direction|capacitance|rise_capacitance|fall_capacitance|max_transition|max_capacitance)\s*:\s*([^;]*);$} $line - attribute value]} {
             set value [string trim $value "\" "]
             if {$attribute ne "direction"} {
                 if {![string is double -strict $value] || $value != $value} {
-                    error "$what line $n: $key $attribute is '$value', not a number"
+                    throw {SHOAL LIBERTY VALUE} "$what line $n: $key $attribute is '$value', not a number"
+                }
+                if {$value <= 0 || $value == Inf} {
+                    throw {SHOAL LIBERTY VALUE} "$what line $n: $key $attribute is '$value', not a positive finite number"
                 }
                 set unit [expr {$attribute eq "max_transition" ? $tscale : $scale}]
                 if {$unit eq {}} {
@@ -284,7 +305,9 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
                 }
                 set value [expr {$value * $unit}]
             }
-            dict set pins $key [string map {rise_capacitance rise fall_capacitance fall} $attribute] $value
+            if {$attribute ne "capacitance"} {
+                dict set pins $key [string map {rise_capacitance rise fall_capacitance fall} $attribute] $value
+            }
         }
     }
     set out [dict create]
@@ -318,6 +341,122 @@ proc ::shoal::liberty::arcs {text what} {
         }
     }
     return [lsort -unique $out]
+}
+
+# The tables of every timing group of a Liberty text, as a list of {cell pin related table
+# line index_1 index_2 values}, each index a list and values a list of rows. A value that is
+# no finite number, a row or row count that does not match the indices and a statement
+# other than an index or values are errors naming the table's line.
+proc ::shoal::liberty::tables {text what} {
+    set found {}
+    set related [dict create]
+    set timing {}
+    foreach entry [lines $text $what] {
+        lassign $entry n stack line opens
+
+        # Note each timing group's related pin, which may follow its tables
+        if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin" && [lindex $stack end-2 0] eq "cell"} {
+            if {$opens} {
+                set timing $n
+            } elseif {[regexp {^related_pin\s*:\s*"?([^";]*)"?\s*;$} $line - pin]} {
+                dict set related $timing $pin
+            }
+            continue
+        }
+        if {[lindex $stack end-1 0] ne "timing" || [lindex $stack end-2 0] ne "pin" || [lindex $stack end-3 0] ne "cell"} {
+            continue
+        }
+
+        # Gather each table's lines
+        if {$opens} {
+            lappend found [dict create cell [lindex $stack end-3 1] pin [lindex $stack end-2 1] \
+                               table [lindex $stack end 0] line $n timing $timing text {}]
+        } else {
+            set last [lindex $found end]
+            dict lappend last text $line
+            lset found end $last
+        }
+    }
+    set out {}
+    foreach table $found {
+        set timing [dict get $table timing]
+        dict set table related [expr {[dict exists $related $timing] ? [dict get $related $timing] : "none"}]
+        lappend out [table_values $table $what]
+    }
+    return $out
+}
+
+# The indices and values of one table gathered by tables, each number checked
+proc ::shoal::liberty::table_values {table what} {
+    set where "$what line [dict get $table line]: [dict get $table cell]/[dict get $table pin]\
+        [dict get $table table] (related_pin [dict get $table related])"
+    set text [string map {\\ " "} [join [dict get $table text] " "]]
+    set statement {(\w+)\s*\(([^()]*)\)\s*;}
+    set rest [string trim [regsub -all $statement $text {}]]
+    if {$rest ne {}} {
+        throw {SHOAL LIBERTY GARBLED} "$where holds '$rest', not an index or values statement"
+    }
+    set parsed [dict create]
+    foreach {- key body} [regexp -all -inline $statement $text] {
+        if {$key ni {index_1 index_2 values}} {
+            throw {SHOAL LIBERTY GARBLED} "$where holds a statement $key, not index_1, index_2 or values"
+        }
+        if {[dict exists $parsed $key]} {
+            throw {SHOAL LIBERTY GARBLED} "$where gives $key twice"
+        }
+        set outside [string trim [regsub -all {"[^"]*"} $body {}] " ,"]
+        if {$outside ne {}} {
+            throw {SHOAL LIBERTY GARBLED} "$where holds '$outside' outside the quoted rows of its $key"
+        }
+        set rows {}
+        set r 0
+        foreach {- row} [regexp -all -inline {"([^"]*)"} $body] {
+            incr r
+            set numbers {}
+            foreach value [split $row ,] {
+                set value [string trim $value]
+                if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                    throw {SHOAL LIBERTY VALUE} "$where holds '$value' in row $r of its $key, not a finite number"
+                }
+                lappend numbers $value
+            }
+            lappend rows $numbers
+        }
+        dict set parsed $key $rows
+    }
+
+    # Match the rows to the indices
+    if {![dict exists $parsed values]} {
+        throw {SHOAL LIBERTY GARBLED} "$where has no values"
+    }
+    foreach key {index_1 index_2} {
+        if {[dict exists $parsed $key] && [llength [dict get $parsed $key]] != 1} {
+            throw {SHOAL LIBERTY GARBLED} "$where gives its $key in [llength [dict get $parsed $key]] quoted rows, not one"
+        }
+    }
+    set values [dict get $parsed values]
+    if {[dict exists $parsed index_1] && [dict exists $parsed index_2]} {
+        set rows [llength [lindex [dict get $parsed index_1] 0]]
+        set columns [llength [lindex [dict get $parsed index_2] 0]]
+        if {[llength $values] != $rows} {
+            throw {SHOAL LIBERTY GARBLED} "$where has [llength $values] rows of values, not $rows as its index_1"
+        }
+        set r 0
+        foreach row $values {
+            incr r
+            if {[llength $row] != $columns} {
+                throw {SHOAL LIBERTY GARBLED} "$where has [llength $row] values in row $r, not $columns as its index_2"
+            }
+        }
+    }
+    set out [dict create cell [dict get $table cell] pin [dict get $table pin] related [dict get $table related] \
+                 table [dict get $table table] line [dict get $table line] index_1 {} index_2 {} values $values]
+    foreach key {index_1 index_2} {
+        if {[dict exists $parsed $key]} {
+            dict set out $key [lindex [dict get $parsed $key] 0]
+        }
+    }
+    return $out
 }
 
 # Each line of a Liberty text, trimmed, as {number groups line opens}: the groups it lies in,

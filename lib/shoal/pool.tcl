@@ -345,21 +345,68 @@ proc ::shoal::pool::lock {dir} {
         dict set locks $dir depth [expr {[dict get $locks $dir depth] + 1}]
         return
     }
-    file mkdir $dir
-    set path [file join $dir lock]
+    set path [folder $dir]
     set channel [open |[list flock -n -E 75 $path -c {echo locked; exec cat >/dev/null} 2>@1] r+]
-    if {[gets $channel line] < 0 || $line ne "locked"} {
+    set got [gets $channel line]
+    if {$got < 0 || $line ne "locked"} {
         catch {close $channel}
+
+        # Tell flock's own complaint from a lock that another process holds, which ends
+        # flock at once with no output
+        if {$got >= 0} {
+            throw {SHOAL POOL DIR} "run folder $dir: flock can't take its lock $path: $line"
+        }
         set holder [string trim [::shoal::readfile $path]]
         if {![alive $holder]} {
             set holder unknown
         }
         throw {SHOAL POOL LOCKED} "$dir is in use by pid $holder (lock $path); wait for that run or stop it"
     }
-    set file [open $path w]
-    puts $file [pid]
-    close $file
+    if {[catch {
+        set file [open $path w]
+        puts $file [pid]
+        close $file
+    } message]} {
+        catch {close $channel}
+        throw {SHOAL POOL DIR} "run folder $dir: its lock $path can't be written: $message"
+    }
     dict set locks $dir [dict create depth 1 channel $channel]
+}
+
+# Make a run folder and its lock file, or stop naming what is wrong. As root, file writable
+# says yes to a read-only folder, so each step's own error is caught as well.
+proc ::shoal::pool::folder {dir} {
+    set path [file join $dir lock]
+    if {[file exists $dir] && ![file isdirectory $dir]} {
+        throw {SHOAL POOL DIR} "run folder $dir is a file, not a folder"
+    }
+    if {![file exists $dir]} {
+        set parent [file dirname $dir]
+        while {![file exists $parent] && [file dirname $parent] ne $parent} {
+            set parent [file dirname $parent]
+        }
+        if {![file isdirectory $parent]} {
+            throw {SHOAL POOL DIR} "run folder $dir can't be made, since $parent is a file, not a folder"
+        }
+        if {![file writable $parent]} {
+            throw {SHOAL POOL DIR} "run folder $dir can't be made, since $parent is not writable"
+        }
+        if {[catch {file mkdir $dir} message]} {
+            throw {SHOAL POOL DIR} "run folder $dir can't be made: $message"
+        }
+    }
+    if {![file writable $dir]} {
+        throw {SHOAL POOL DIR} "run folder $dir is not writable"
+    }
+    if {[file exists $path] && ![file isfile $path]} {
+        throw {SHOAL POOL DIR} "run folder $dir: its lock $path is not a plain file"
+    }
+
+    # Open the lock to append, which makes it without emptying the pid of a run that holds it
+    if {[catch {close [open $path a]} message]} {
+        throw {SHOAL POOL DIR} "run folder $dir: its lock $path can't be written: $message"
+    }
+    return $path
 }
 
 proc ::shoal::pool::unlock {dir} {

@@ -1,7 +1,7 @@
 # Spec file reader
 
 namespace eval ::shoal::spec {
-    namespace export read get whole
+    namespace export read get whole numbers
 }
 
 # Whether a value is a whole number written in decimal digits. Every reader of a count in a
@@ -29,7 +29,32 @@ proc ::shoal::spec::read {path} {
 
 proc ::shoal::spec::get {file d args} {
     if {![dict exists $d {*}$args]} {
-        error "$file: key '[join $args /]' is missing"
+        throw {SHOAL SPEC MISSING} "$file: key '[join $args /]' is missing"
     }
     return [dict get $d {*}$args]
+}
+
+# Check a value of numbers in decimal and return it: -one takes a single number, -positive
+# numbers above 0, -rising a list that rises strictly. Tcl reads 010 as octal 8 and takes
+# 0x10, NaN and Inf as numbers, so the value must match a decimal pattern too.
+proc ::shoal::spec::numbers {file key value args} {
+    set what [expr {"-positive" in $args ? "a positive number" : "a number"}]
+    if {[catch {llength $value} count] || !$count || ("-one" in $args && $count != 1)} {
+        set what [expr {"-one" in $args ? $what : "a list of numbers"}]
+        throw {SHOAL SPEC VALUE} "$file: key '$key' is '$value', not $what"
+    }
+    set verb [expr {"-one" in $args ? "is" : "holds"}]
+    set last {}
+    foreach number $value {
+        if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $number]
+            || ![string is double -strict $number] || abs($number) == Inf
+            || ("-positive" in $args && $number <= 0)} {
+            throw {SHOAL SPEC VALUE} "$file: key '$key' $verb '$number', not $what"
+        }
+        if {"-rising" in $args && $last ne {} && $number <= $last} {
+            throw {SHOAL SPEC VALUE} "$file: key '$key' is '$value', not strictly rising: '$number' follows '$last'"
+        }
+        set last $number
+    }
+    return $value
 }

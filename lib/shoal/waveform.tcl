@@ -77,11 +77,10 @@ proc ::shoal::waveform::shape {rise fall} {
 }
 
 # Run the chain and give the shape with each edge's own. The chain's input is a straight
-# ramp, so that the shape never depends on the one committed before it.
+# ramp, so that the shape never depends on the one committed before it, nor needs one.
 proc ::shoal::waveform::measure {pvt cell} {
     variable shares
-    set ctx [::shoal::char::context $pvt $cell]
-    dict set ctx waveform {{0 0} {1 1}}
+    set ctx [::shoal::char::context $pvt $cell ramp]
     set chain [::shoal::paths::chain $ctx [lindex [dict get $ctx cellspec arcs] 0]]
     set name waveform_${cell}_$pvt
     set m [dict get [::shoal::char::simulate [dict create $name [deck $ctx $chain]] "$cell waveform at $pvt"] $name]

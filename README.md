@@ -43,7 +43,9 @@ that holds `ihp-sg13g2`. `.ci/setup` names each one that is missing.
 `bin/shoal char` characterises the cells of `specs/cells.spec` at one device corner and writes
 the Liberty and its report together. It checks that both can be written before any run
 starts, writes both to temporary names and renames them only when both are complete, so they
-never go out of step.
+never go out of step. Each cell may stand in `-cells` only once, and `-out` and `-report`
+must name two different files. A run that leaves every cell out stops, naming each cell and
+its misses, and writes nothing.
 
     bin/shoal char ?-pvt PVT? ?-cells LIST? ?-out FILE? ?-report FILE? ?-workers N? ?-dir DIR? ?-bench COUNTS? ?-signoff FILE?
 
@@ -83,7 +85,8 @@ grid starts at or beyond the kit's own range (2507.4 ps of input transition, and
 `max_capacitance` of the cell). A table that still misses after refinement loses its last slew
 or load for as long as its worst miss lies in the last interval, and the Liberty writes the
 narrower range as `max_transition` or `max_capacitance`. An arc whose miss lies further in is
-left out of the Liberty and listed in the report with its measured error. The report gives
+left out of the Liberty and listed in the report with its measured error. A cell with no arc
+left is left out whole, and the Liberty's header names it on a line `Left out:`. The report gives
 each pin's range beside the kit's and names the figure that stopped it. A pin capacitance must
 be positive and below `pincap_max_ff`, else the run stops and names the cell and pin.
 
@@ -133,7 +136,9 @@ two lists equal and runs the generator again.
 | `-out` | `specs/waveform.spec` | the generated spec |
 
 The command prints the list to put under `[models]` in `signoff/shoal.toml`. After you change
-the edge, characterise every PVT again.
+the edge, characterise every PVT again. `bin/shoal char` and `bin/shoal check` stop when
+`specs/waveform.spec` is missing and tell you to run `bin/shoal waveform`, which drives its
+chain with a straight ramp and so runs without it.
 
 ### Pin capacitance
 
@@ -189,6 +194,11 @@ index. OpenSTA's
 path must run through the intended arc of every stage, else the check fails naming the pin
 where it leaves it. The limits are those of the SHOAL architecture and stand in
 `specs/char.spec`. The report says plainly that signoff does not judge pin capacitance and why.
+
+`bin/shoal check` reads every Liberty before any run and stops when one lacks a cell or input
+pin of `specs/cells.spec` that its header does not name as left out, when a cell has no timing
+group of its arcs, or when a table or pin value is not a finite number. Pin capacitances and
+ranges must be above 0.
 
 A bad input stops the run with exit status 1 and an error that names the file, key and value.
 The command prints its usage when you give an unknown command or option.
@@ -338,7 +348,9 @@ The corner arithmetic is that of the SHOAL architecture (Parts, item 4):
   own.
 - Each coefficient carries a bootstrap standard error over resamples of whole draws, each
   with its three solves. One with |k - 1| < 2 SE is flagged as unresolved at that sample
-  count.
+  count, and so is one whose SE is 0, since no draw then moved it.
+- A sigma of M below 3.33e-9 um is refused, since 3 sigma of M must span at least 10 steps of
+  the 1e-9 um to which the solver rounds wire edges.
 - R per um is RPSQ x (T_nom / T) / W x (1 + TC1 (t - t_ref)) at the corner's W and T.
 
 The nominal W is the tech LEF WIDTH plus the line width delta of the SG13G2 Process
@@ -458,6 +470,11 @@ whose input is a pipe from the run, and that pipe closes however the run ends.
 The specs are Tcl dicts read as data, never evaluated. Lines that begin with `#` are comments.
 Write each count, seed and spacing in decimal digits without a leading zero. SHOAL refuses
 `010` rather than read it as Tcl would, in octal, and so does every option that takes a count.
+Every slew, load, settling figure and `tolerance_pct` in `char.spec` must be a positive number
+in decimal digits, and slews and loads must rise strictly. In `corners.spec`, `process` is tt,
+ss or ff, `header` names a kit Liberty, `temp` is a number and `vdd` a positive one. Each arc of
+`cells.spec` is positive_unate or negative_unate, on pins the cell has in the spec and in the
+kit's netlist.
 
 | file | key | unit | meaning |
 |---|---|---|---|
