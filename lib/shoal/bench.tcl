@@ -2,8 +2,23 @@
 
 namespace eval ::shoal::bench {}
 
-# Run the first refinement round of the first arc as one batch at each worker count, each
-# in a fresh folder outside the run cache so that every deck runs.
+# Wall seconds of one batch at each worker count, each in a fresh folder PREFIX followed by
+# the count, outside the run cache so that every job runs. The batch is a command prefix that
+# takes the count and the folder.
+proc ::shoal::bench::times {prefix counts batch} {
+    set out {}
+    foreach count $counts {
+        set dir $prefix$count
+        file delete -force $dir
+        set t0 [clock milliseconds]
+        {*}$batch $count $dir
+        lappend out [list $count [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        file delete -force $dir
+    }
+    return $out
+}
+
+# Time the first refinement round of the first arc
 proc ::shoal::bench::char {result counts} {
     set ctx [dict get $result ctx]
     set arc [lindex [dict get $ctx cellspec arcs] 0]
@@ -11,15 +26,13 @@ proc ::shoal::bench::char {result counts} {
     foreach p [::shoal::char::round_points [dict get $ctx slews_ps] [dict get $ctx grid loads_ff]] {
         dict set jobs bench_[expr {[dict size $jobs] + 1}] [::shoal::char::nldm_deck $ctx $arc {*}$p]
     }
-    set rows {}
-    set base {}
-    foreach count $counts {
-        set dir [file join [::shoal::path build] bench w$count]
-        file delete -force $dir
-        set t0 [clock milliseconds]
+    set batch [list apply {{jobs count dir} {
         ::shoal::pool::run $jobs -workers $count -dir $dir -label "bench $count workers"
-        set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-        file delete -force $dir
+    }} $jobs]
+    set rows {}
+    foreach row [times [file join [::shoal::path build] bench w] $counts $batch] {
+        lassign $row count seconds
+        set base [lindex $rows 0 1]
         if {$base eq {}} {
             set base $seconds
         }
@@ -30,20 +43,17 @@ proc ::shoal::bench::char {result counts} {
                 rows $rows cores [::shoal::pool::workers]]
 }
 
-# Solve the samples of two structures at each worker count, each in a fresh folder with
-# no cache, so that every solve runs.
+# Time the sample solves of two structures
 proc ::shoal::bench::corners {stack layer settings count structures counts} {
     lassign [::shoal::corner::samples $stack $layer $settings $count] - - joint aligned opposed
     set jobs [::shoal::corner::sample_jobs $stack $layer $structures $joint $aligned $opposed bench]
-    set base {}
+    set batch [list apply {{jobs count dir} {
+        ::shoal::sample::solve $jobs -workers $count -dir $dir -label "bench $count workers"
+    }} $jobs]
     set lines {}
-    foreach n $counts {
-        set dir [file join [::shoal::path build] bench corners_w$n]
-        file delete -force $dir
-        set t0 [clock milliseconds]
-        ::shoal::sample::solve $jobs -workers $n -dir $dir -label "bench $n workers"
-        set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-        file delete -force $dir
+    foreach row [times [file join [::shoal::path build] bench corners_w] $counts $batch] {
+        lassign $row n seconds
+        set base [lindex $lines 0 2]
         if {$base eq {}} {
             set base $seconds
         }
