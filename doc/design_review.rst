@@ -692,8 +692,8 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
    * - Repair 38 mutant: ``digest``, ``$st(mtime) < $hashed`` to ``<=``
      - No case had a file whose mtime fell in the second it was hashed
      - low
-     - A case with the mtime set ahead of ``ctime`` and a memo hashed in that second. On Linux the mutant is equivalent, since a rewrite moves ``ctime``, which the same test reads
-     - ``pool-digest-memo-3``
+     - A case with the mtime set ahead of ``ctime`` and a memo hashed in that second. On Linux the mutant is equivalent, since a rewrite moves ``ctime``, which the same test reads. The matching mutant of ``ctime`` also passed every test and is not equivalent: a case with the mtime set back and a memo hashed in the second of the ``ctime``
+     - ``pool-digest-memo-3``, ``pool-digest-memo-4``
    * - Repair 39 mutant: the offset's share of the spacing
      - ``* $sigma / $spacing`` as ``* $sigma * $spacing`` or ``/ $sigma / $spacing`` passed every test
      - medium
