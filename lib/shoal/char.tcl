@@ -839,14 +839,12 @@ proc ::shoal::char::cell {pvt cell} {
 }
 
 # The cells the Liberty keeps and those it leaves out, as liberty::keep gives them. A run that
-# keeps no cell with an arc is an error naming each cell and its misses, since a library that
-# times nothing serves no one.
+# keeps no cell is an error naming each cell and its misses, since a library that times
+# nothing serves no one.
 proc ::shoal::char::keep {results} {
     lassign [::shoal::liberty::keep $results] kept left
-    foreach c $kept {
-        if {[llength [dict get $c arcs]]} {
-            return [list $kept $left]
-        }
+    if {[llength $kept]} {
+        return [list $kept $left]
     }
     set lines {}
     foreach l $left {

@@ -533,8 +533,9 @@ and each step prints its time.
 The two rebuilds run the characteriser's whole path, the extrapolated corner's among them, on
 every change. Signoff's `[[rebuilt]]` check compares each with its sample under
 `liberty/sample/`. Every other cell is judged as committed, since signoff's arcs check
-simulates every cell of every committed Liberty again. The whole Liberty at each PVT takes
-about 5,300 ngspice runs at typ, which on 2 cores leaves no room for the other steps, so only
+simulates every cell of every committed Liberty again. The whole Liberty at typ takes 5,326
+ngspice decks, the count `bin/shoal char -pvt typ_1p20V_25C` prints for the committed file,
+against 431 for inv_1 alone. On 2 cores that leaves no room for the other steps, so only
 `bin/shoal release` writes it.
 
 `tests/generated.tcl` runs the generators that CI can afford a second time, now that signoff
