@@ -232,17 +232,80 @@ test char-edges-2 {a shaped edge {0 0} {1 0.2} {2 0.8} {4 1} at 80 ps, 20/80: 80
         {0 0 5e-11 0 1.3e-10 0.24 2.1e-10 0.96 3.7e-10 1.2 9.3e-10 1.2 1.01e-09 0.96 1.09e-09 0.24 1.25e-09 0}
 } -result 1
 
-test char-nldm-deck-1 {the nldm deck of inv_1 is filled: title, no slot left, kit models, .end} -body {
+test char-nldm-deck-1 {the nldm deck of inv_1 is filled: title, no slot left, kit models, two copies of the cell, .end} -body {
     set d [::shoal::char::nldm_deck [::shoal::test::char::ctx] $::shoal::test::char::arc 80 8]
     list [string index $d 0] [string first "\{\{" $d] \
         [expr {[string first ".lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice" $d] > 0}] \
-        [expr {[string first "x1 out in vdd 0 sg13g2_inv_1" $d] > 0}] [string trim [lindex [split [string trim $d] \n] end]]
-} -result {* -1 1 1 .end}
+        [expr {[string first "xa out_a in_a vdd 0 sg13g2_inv_1" $d] > 0}] \
+        [expr {[string first "xb out_b in_b vdd 0 sg13g2_inv_1" $d] > 0}] [string trim [lindex [split [string trim $d] \n] end]]
+} -result {* -1 1 1 1 .end}
+
+# Write the edges of the NLDM deck and of the one-edge deck
+
+test char-nldm-timing-1 {80 ps slew, 8 fF on inv_1 with a straight ramp: both edges start at 50 ps, copy a rising from 0 V and copy b falling from 1.2 V, settled at 743.333 ps (hand)} -body {
+    # ramp 80/0.6 = 133.333 ps; settle 400 + 20*8 = 560 ps; T_END 50 + 133.333 + 560 =
+    # 743.333 ps; step 80/30 = 2.667 ps, the stop 743.333 + 10 + 2.667/3 = 754.222 ps
+    set e [::shoal::char::nldm_timing [dict replace [::shoal::test::char::ctx] waveform {{0 0} {1 1}}] 80 8]
+    list [::shoal::test::same_numbers [dict get $e PWL_A] {0 0 5e-11 0 1.833333e-10 1.2}] \
+        [::shoal::test::same_numbers [dict get $e PWL_B] {0 1.2 5e-11 1.2 1.833333e-10 0}] \
+        [::shoal::test::same_numbers [dict get $e T_END] 7.433333e-10] \
+        [::shoal::test::same_numbers [dict get $e STEP] 2.667e-12] \
+        [::shoal::test::near [dict get $e STOP] 7.542223e-10 1e-6]
+} -result {1 1 1 1 1}
+
+test char-edge-deck-1 {a rising edge one settle after the falling one: the input starts at 1.2 V, falls at 50 ps and rises at 743.333 ps, and the deck measures the first rise and the output's first fall} -body {
+    set ctx [dict replace [::shoal::test::char::ctx] waveform {{0 0} {1 1}}]
+    set d [::shoal::char::edge_deck $ctx $::shoal::test::char::arc 80 8 rise after]
+    regexp -line {^vin in 0 pwl\((.*)\)$} $d - pwl
+    regexp -line {^\.meas tran settle find v\(out\) at=(\S+)$} $d - end
+    list [::shoal::test::same_numbers $pwl {0 1.2 5e-11 1.2 1.833333e-10 0 7.433333e-10 0 8.766667e-10 1.2}] \
+        [::shoal::test::same_numbers $end 1.436667e-09] \
+        [regexp -line {^\.meas tran delay trig v\(in\) val=0\.6 rise=1 targ v\(out\) val=0\.6 fall=1$} $d] \
+        [regexp -line {^\.meas tran slew trig v\(out\) val=0\.96 fall=1 targ v\(out\) val=0\.24 fall=1$} $d] \
+        [regexp -line {^x1 out in vdd 0 sg13g2_inv_1$} $d]
+} -result {1 1 1 1 1}
+
+test char-edge-deck-2 {a falling edge from DC at a step 4 times finer: the input starts at 1.2 V and falls at 50 ps; step 2.667 / 4 ps} -body {
+    set ctx [dict replace [::shoal::test::char::ctx] waveform {{0 0} {1 1}}]
+    set d [::shoal::char::edge_deck $ctx $::shoal::test::char::arc 80 8 fall dc 4]
+    regexp -line {^vin in 0 pwl\((.*)\)$} $d - pwl
+    regexp -line {^\.tran (\S+) (\S+)$} $d - step stop
+    list [::shoal::test::same_numbers $pwl {0 1.2 5e-11 1.2 1.833333e-10 0}] \
+        [::shoal::test::same_numbers $step 6.6675e-13] [::shoal::test::near $stop 7.535558e-10 1e-6] \
+        [regexp -line {^\.meas tran delay trig v\(in\) val=0\.6 fall=1 targ v\(out\) val=0\.6 rise=1$} $d]
+} -result {1 1 1 1}
+
+test char-edge-deck-3 {an edge that is not rise or fall, a start that is not dc or after, and a divide of 0.5 or text are errors} -body {
+    set ctx [::shoal::test::char::ctx]
+    set out {}
+    foreach args {{up dc 1} {rise later 1} {rise dc 0.5} {rise dc four}} {
+        lappend out [catch {::shoal::char::edge_deck $ctx $::shoal::test::char::arc 80 8 {*}$args} message]
+    }
+    list $out $message
+} -result {{1 1 1 1} {shoal::char::edge_deck: divide 'four' is not a number of at least 1}}
+
+test char-edge-tables-1 {a negative arc's rising input gives cell_fall and fall_transition, with the slew over the derate; an output short of its rail is an error} -body {
+    set ctx [::shoal::test::char::ctx]
+    set derate [dict get $ctx thresholds slew_derate_from_library]
+    set t [::shoal::char::edge_tables $ctx $::shoal::test::char::arc {delay 2e-11 slew 3e-11 settle 0.0} rise here]
+    set bad [catch {::shoal::char::edge_tables $ctx $::shoal::test::char::arc {delay 2e-11 slew 3e-11 settle 0.6} rise here} message]
+    list [dict keys $t] [::shoal::test::same_numbers [dict get $t cell_fall] 20] \
+        [::shoal::test::same_numbers [dict get $t fall_transition] [expr {30.0 / $derate}]] $bad \
+        [string match "*output at 0.6 V after the rise input edge*" $message]
+} -result {{cell_fall fall_transition} 1 1 1 1}
+
+test char-largest-1 {the default of two states takes each table's larger value, whichever state holds it, in both orders} -body {
+    set a {cell_rise 10 cell_fall 30 rise_transition 7 fall_transition 2}
+    set b {cell_rise 12 cell_fall 20 rise_transition 5 fall_transition 9}
+    list [::shoal::char::largest [list $a $b]] [::shoal::char::largest [list $b $a]]
+} -result {{cell_rise 12 cell_fall 30 rise_transition 7 fall_transition 9} {cell_rise 12 cell_fall 30 rise_transition 7 fall_transition 9}}
 
 # The second simulation, written by hand for sg13g2_inv_1, A -> Y, 80 ps slew, 8 fF at
-# typ_1p20V_25C: the same edges as char-edges-1, .tran step 0.6667 ps (a quarter of
-# 2.667 ps), reltol=1e-5 (specs/char.spec: 1e-4), the stop a little after T4 + 10 ps.
-# Output thresholds 50%: 0.6 V; slews between 20% (0.24 V) and 80% (0.96 V).
+# typ_1p20V_25C: each edge in its own copy of the cell from its DC operating point, the
+# edges 133.333 ps long from 50 ps, the settle 400 + 20 x 8 = 560 ps to 743.333 ps, .tran
+# step 0.6667 ps (a quarter of 2.667 ps), reltol=1e-5 (specs/char.spec: 1e-4), the stop a
+# little after 743.333 + 10 ps. Output thresholds 50%: 0.6 V; slews between 20% (0.24 V)
+# and 80% (0.96 V).
 namespace eval ::shoal::test::char {
     variable hand_deck {* inv_1 by hand: A -> Y, 80 ps input slew, 8 fF, typ_1p20V_25C, step 0.6667 ps
 .lib cornerMOSlv.lib mos_tt
@@ -250,14 +313,17 @@ namespace eval ::shoal::test::char {
 .temp 25
 .options reltol=1e-5
 vdd vdd 0 1.2
-vin in 0 pwl(0 0 50p 0 183.3333p 1.2 743.3333p 1.2 876.6667p 0)
-x1 out in vdd 0 sg13g2_inv_1
-cload out 0 8f
-.tran 0.6667p 1447.1p
-.meas tran fall_delay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 fall=1
-.meas tran fall_slew trig v(out) val=0.96 fall=1 targ v(out) val=0.24 fall=1
-.meas tran rise_delay trig v(in) val=0.6 fall=1 targ v(out) val=0.6 rise=1
-.meas tran rise_slew trig v(out) val=0.24 rise=1 targ v(out) val=0.96 rise=1
+vup up 0 pwl(0 0 50p 0 183.3333p 1.2)
+vdown down 0 pwl(0 1.2 50p 1.2 183.3333p 0)
+xup yup up vdd 0 sg13g2_inv_1
+xdown ydown down vdd 0 sg13g2_inv_1
+cup yup 0 8f
+cdown ydown 0 8f
+.tran 0.6667p 753.6p
+.meas tran fall_delay trig v(up) val=0.6 rise=1 targ v(yup) val=0.6 fall=1
+.meas tran fall_slew trig v(yup) val=0.96 fall=1 targ v(yup) val=0.24 fall=1
+.meas tran rise_delay trig v(down) val=0.6 fall=1 targ v(ydown) val=0.6 rise=1
+.meas tran rise_slew trig v(ydown) val=0.24 rise=1 targ v(ydown) val=0.96 rise=1
 .end
 }
 }
@@ -374,22 +440,64 @@ namespace eval ::shoal::test::char {
     proc arcctx {max} {
         return [dict create cell sg13g2_inv_1 slews_ps {1 2 4 8} \
                     grid [dict create loads_ff {1 2 4}] \
-                    refine [dict create tolerance_pct 2 max_points $max]]
+                    refine [dict create tolerance_pct 2 max_points $max] \
+                    finer [dict create divide 4 tolerance_pct 0.5]]
     }
+
+    # Replace fill by the stub and the runs of the edge convention by none
     proc with_stub {script} {
+        rename ::shoal::char::fill ::shoal::test::char::realfill
+        rename ::shoal::char::convention ::shoal::test::char::realconvention
+        proc ::shoal::char::fill {ctx states memoVar pts label} {
+            upvar 1 $memoVar memo
+            ::shoal::test::char::stubfill $ctx $states memo $pts $label
+        }
+        proc ::shoal::char::convention {ctx states memo s l} {
+            return [dict create finer {} spread {}]
+        }
+        try {
+            uplevel 1 $script
+        } finally {
+            rename ::shoal::char::fill {}
+            rename ::shoal::char::convention {}
+            rename ::shoal::test::char::realfill ::shoal::char::fill
+            rename ::shoal::test::char::realconvention ::shoal::char::convention
+        }
+    }
+}
+
+# Check the misses of the finer step
+
+# The stub's convention gives one finer row of the given error
+proc ::shoal::test::char::finer_arc {error_pct} {
+    rename ::shoal::char::convention ::shoal::test::char::saved_convention
+    proc ::shoal::char::convention {ctx states memo s l} [list return [dict create spread {} finer \
+        [list [dict create when {no side pin} table cell_rise slew_ps 2 load_ff 2 table_ps 100.0 \
+                   finer_ps 100.0 error_pct $error_pct]]]]
+    try {
         rename ::shoal::char::fill ::shoal::test::char::realfill
         proc ::shoal::char::fill {ctx states memoVar pts label} {
             upvar 1 $memoVar memo
             ::shoal::test::char::stubfill $ctx $states memo $pts $label
         }
         try {
-            uplevel 1 $script
+            return [::shoal::char::arc [::shoal::test::char::arcctx 12] {{A Y negative_unate {}}}]
         } finally {
             rename ::shoal::char::fill {}
             rename ::shoal::test::char::realfill ::shoal::char::fill
         }
+    } finally {
+        rename ::shoal::char::convention {}
+        rename ::shoal::test::char::saved_convention ::shoal::char::convention
     }
 }
+
+test char-finer-miss-1 {a table 0.51% from its finer run misses, either sign, and names the step; 0.49% does not (limit 0.5%)} -body {
+    list [dict get [::shoal::test::char::finer_arc 0.51] misses] \
+        [dict get [::shoal::test::char::finer_arc -0.51] misses] \
+        [dict get [::shoal::test::char::finer_arc 0.49] misses] \
+        [dict get [::shoal::test::char::finer_arc -0.49] misses]
+} -result {{{{cell_rise (no side pin, 4x finer step)} 0.51 2 2}} {{{cell_rise (no side pin, 4x finer step)} 0.51 2 2}} {} {}}
 
 test char-arc-refine-1 {f = 10 + s^2 + l on slews {1 2 4 8}: the slew axis is halved until every midpoint is within 2%, the load axis kept} -body {
     ::shoal::test::char::with_stub {

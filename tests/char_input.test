@@ -174,7 +174,7 @@ test char-input-2-3 {a cell kept with one arc beside cells left out, in both ord
 test char-input-2-4 {bin/shoal char whose every arc misses stops with an error naming the cell, exit 1, no Liberty and no report} -body {
     set clone [::shoal::test::input::clone all_miss]
     set spec [file join $clone specs char.spec]
-    ::shoal::test::replace_once $spec "refine   {tolerance_pct 2 max_points 12}" "refine   {tolerance_pct 0.0001 max_points 2}"
+    ::shoal::test::replace_once $spec "refine   {tolerance_pct 2 max_points 16}" "refine   {tolerance_pct 0.0001 max_points 2}"
     ::shoal::test::replace_once $spec "sg13g2_inv_1 \{\n        slews_ps {10 20 40 80 240 720 2510}\n        loads_ff {1 4 8 24 72 150 300}" \
         "sg13g2_inv_1 \{\n        slews_ps {10 20}\n        loads_ff {1 4}"
     set dir [file join $clone run]

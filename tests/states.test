@@ -135,25 +135,25 @@ proc ::shoal::test::states::memo_of {s l states} {
     return $memo
 }
 
-test states-slowest-rise-1 {cell_rise takes the largest state at each point, {{30 41} {52 63}}, and rise_transition that state's, {{5 6} {4 3}}, not the largest {{9 8} {9 7}}} -body {
+test states-slowest-rise-1 {cell_rise takes the largest state at each point, {{30 41} {52 63}}, and rise_transition the largest too, {{9 8} {9 7}}, not the slowest state's {{5 6} {4 3}}} -body {
     set memo [::shoal::test::states::memo_of {10 20} {1 4} $::shoal::test::states::hand]
     set r [::shoal::char::slowest $memo 3 {10 20} {1 4}]
     list [dict get $r cell_rise] [dict get $r rise_transition]
-} -result {{{30 41} {52 63}} {{5 6} {4 3}}}
+} -result {{{30 41} {52 63}} {{9 8} {9 7}}}
 
-test states-slowest-fall-1 {cell_fall {{13 16} {19 22}} (state 2 but at (20, 1), state 0) with fall_transition {{1 4} {7 10}}} -body {
+test states-slowest-fall-1 {cell_fall {{13 16} {19 22}} and fall_transition {{3 6} {9 12}}, each the largest state's at each point} -body {
     set memo [::shoal::test::states::memo_of {10 20} {1 4} $::shoal::test::states::hand]
     set r [::shoal::char::slowest $memo 3 {10 20} {1 4}]
     list [dict get $r cell_fall] [dict get $r fall_transition]
-} -result {{{13 16} {19 22}} {{1 4} {7 10}}}
+} -result {{{13 16} {19 22}} {{3 6} {9 12}}}
 
-test states-slowest-tally-1 {the tally counts points a state: rise 1, 2, 1 (of 4); fall 1, 0, 3} -body {
+test states-slowest-tally-1 {the tally counts points a state, table by table: cell_rise 1, 2, 1 (of 4); cell_fall 1, 0, 3; rise_transition 3, 1, 0; fall_transition 3, 0, 1} -body {
     set memo [::shoal::test::states::memo_of {10 20} {1 4} $::shoal::test::states::hand]
     set r [::shoal::char::slowest $memo 3 {10 20} {1 4}]
-    list [dict get $r tally_rise] [dict get $r tally_fall]
-} -result {{1 2 1} {1 0 3}}
+    lmap t $::shoal::test::states::tables {dict get $r tally_$t}
+} -result {{1 2 1} {1 0 3} {3 1 0} {3 0 1}}
 
-test states-slowest-order-1 {the states in reversed order give the same four default tables and the tallies reversed} -body {
+test states-slowest-order-1 {the states in reversed order give the same four default tables and each tally reversed} -body {
     set s {10 20}
     set l {1 4}
     set forward [::shoal::char::slowest [::shoal::test::states::memo_of $s $l $::shoal::test::states::hand] 3 $s $l]
@@ -161,10 +161,17 @@ test states-slowest-order-1 {the states in reversed order give the same four def
         [::shoal::test::states::memo_of $s $l [lreverse $::shoal::test::states::hand]] 3 $s $l]
     set out {}
     foreach t $::shoal::test::states::tables {
-        lappend out $t [::shoal::test::same_numbers [dict get $reversed $t] [dict get $forward $t]]
+        lappend out $t [::shoal::test::same_numbers [dict get $reversed $t] [dict get $forward $t]] \
+            [expr {[dict get $reversed tally_$t] eq [lreverse [dict get $forward tally_$t]]}]
     }
-    lappend out [dict get $reversed tally_rise] [dict get $reversed tally_fall]
-} -result {cell_rise 1 cell_fall 1 rise_transition 1 fall_transition 1 {1 2 1} {3 0 1}}
+    set out
+} -result {cell_rise 1 1 cell_fall 1 1 rise_transition 1 1 fall_transition 1 1}
+
+test states-errors-default-1 {three states and a midpoint: the errors hold a fourth state, the default, whose table is the largest of the three at each point} -body {
+    set memo [::shoal::test::states::memo_of {10 20} {1 4} $::shoal::test::states::hand]
+    set errs [::shoal::char::errors $memo {10 20} {1 4} {{s 0 0 10 1}}]
+    list [lsort -unique [lmap e $errs {lindex $e 7}]] [dict get [lindex [::shoal::char::entries $memo 20 4] 3] cell_rise]
+} -result {{0 1 2 3} 63}
 
 # Refine several states on one grid without ngspice
 # The stub gives state i the tables of [lindex $functions i] at each point. The curved
@@ -201,7 +208,8 @@ namespace eval ::shoal::test::states {
     proc arcctx {} {
         return [dict create cell sg13g2_test_4 slews_ps {1 2 4 8} \
                     grid [dict create loads_ff {1 2 4}] \
-                    refine [dict create tolerance_pct 2 max_points 12]]
+                    refine [dict create tolerance_pct 2 max_points 12] \
+                    finer [dict create divide 4 tolerance_pct 0.5]]
     }
 
     # Characterise states with fill replaced by the stub
@@ -209,15 +217,21 @@ namespace eval ::shoal::test::states {
         variable functions
         set functions $given
         rename ::shoal::char::fill ::shoal::test::states::realfill
+        rename ::shoal::char::convention ::shoal::test::states::realconvention
         proc ::shoal::char::fill {ctx states memoVar pts label} {
             upvar 1 $memoVar memo
             ::shoal::test::states::stubfill $ctx $states memo $pts $label
+        }
+        proc ::shoal::char::convention {ctx states memo s l} {
+            return [dict create finer {} spread {}]
         }
         try {
             return [::shoal::char::arc [arcctx] $states]
         } finally {
             rename ::shoal::char::fill {}
+            rename ::shoal::char::convention {}
             rename ::shoal::test::states::realfill ::shoal::char::fill
+            rename ::shoal::test::states::realconvention ::shoal::char::convention
         }
     }
 
@@ -235,7 +249,8 @@ namespace eval ::shoal::test::states {
     }
 
     # State 1 is slower on rising outputs with a smaller transition, state 0 on falling
-    # ones, so that the default mixes them and never takes the larger transition
+    # ones with a smaller transition, so that each default table comes from the other
+    # state than its edge's delay
     variable mux_states {{S X positive_unate {A0 0 A1 1}} {S X negative_unate {A0 1 A1 0}}}
     variable mixed {{curved 0 100 20 100} {curved 5 95 15 105}}
 }
@@ -255,21 +270,21 @@ test states-arc-stub-1 {two states under the stub: states holds each one's sense
     set out
 } -result {2 positive_unate {A0 0 A1 1} 1 1 1 1 negative_unate {A0 1 A1 0} 1 1 1 1}
 
-test states-arc-stub-2 {the top-level tables are the slowest state's: cell_rise and rise_transition of state 1 (f + 5, f + 95), cell_fall and fall_transition of state 0 (f + 20, f + 100); tallies of 7 x 3 = 21 points} -body {
+test states-arc-stub-2 {the top-level tables are each the largest state's: cell_rise of state 1 (f + 5), rise_transition of state 0 (f + 100), cell_fall of state 0 (f + 20), fall_transition of state 1 (f + 105); tallies of 7 x 3 = 21 points} -body {
     set r [::shoal::test::states::stub_arc $::shoal::test::states::mux_states $::shoal::test::states::mixed]
     set s [dict get $r index_1]
     set l [dict get $r index_2]
     set out {}
-    foreach t {cell_rise rise_transition} {
+    foreach t {cell_rise fall_transition} {
         lappend out $t [::shoal::test::same_numbers [dict get $r $t] \
                             [::shoal::test::states::expected [lindex $::shoal::test::states::mixed 1] $t $s $l]]
     }
-    foreach t {cell_fall fall_transition} {
+    foreach t {rise_transition cell_fall} {
         lappend out $t [::shoal::test::same_numbers [dict get $r $t] \
                             [::shoal::test::states::expected [lindex $::shoal::test::states::mixed 0] $t $s $l]]
     }
-    lappend out [dict get $r tally_rise] [dict get $r tally_fall] [dict get $r misses]
-} -result {cell_rise 1 rise_transition 1 cell_fall 1 fall_transition 1 {0 21} {21 0} {}}
+    lappend out {*}[lmap t $::shoal::test::states::tables {dict get $r tally_$t}] [dict get $r misses]
+} -result {cell_rise 1 fall_transition 1 rise_transition 1 cell_fall 1 {0 21} {21 0} {21 0} {0 21} {}}
 
 test states-arc-grid-1 {one grid for all states: {1 2 3 4 5 6 8} by {1 2 4}, every state's tables 7 rows of 3} -body {
     set r [::shoal::test::states::stub_arc $::shoal::test::states::mux_states $::shoal::test::states::mixed]
@@ -433,28 +448,36 @@ report_lib_cell [get_lib_cells */sg13g2_test_4]
 # The deck's side sources as {port volts}, in port order
 proc ::shoal::test::states::sides {deck} {
     set out {}
-    foreach {- port volts} [regexp -all -inline -line {^vside_(\w+) side_\w+ 0 (\S+)$} $deck] {
-        lappend out $port [expr {double($volts)}]
+    foreach copy {a b} {
+        set one {}
+        foreach {- port volts} [regexp -all -inline -line "^v${copy}_side_(\\w+) ${copy}_side_\\w+ 0 (\\S+)\$" $deck] {
+            lappend one $port [expr {double($volts)}]
+        }
+        lappend out $one
     }
-    return $out
+    if {[lindex $out 0] ne [lindex $out 1]} {
+        error "the two copies' side sources differ: [lindex $out 0] and [lindex $out 1]"
+    }
+    return [lindex $out 0]
 }
 
 # The output edge of each delay and slew measure, as {name edge}
 proc ::shoal::test::states::measure_edges {deck} {
     set out {}
-    foreach {- name edge} [regexp -all -inline -line {^\.meas tran (delay_\w|slew_\w) .* targ v\(out\) val=\S+ (rise|fall)=1$} $deck] {
+    foreach {- name edge} [regexp -all -inline -line {^\.meas tran (delay_\w|slew_\w) .* targ v\(out_\w\) val=\S+ (rise|fall)=1$} $deck] {
         lappend out $name $edge
     }
     return $out
 }
 
-test states-deck-side-1 {S -> X at {A0 0 A1 1}: A0 tied to 0 V and A1 to 1.2 V; at {A0 1 A1 0} the reverse; S drives the cell} -body {
+test states-deck-side-1 {S -> X at {A0 0 A1 1}: A0 tied to 0 V and A1 to 1.2 V in both copies of the cell; at {A0 1 A1 0} the reverse; S drives each copy from its own source} -body {
     set ctx [::shoal::test::states::ctx sg13g2_mux2_1]
     set p [::shoal::char::nldm_deck $ctx {S X positive_unate {A0 0 A1 1}} 80 8]
     set n [::shoal::char::nldm_deck $ctx {S X negative_unate {A0 1 A1 0}} 80 8]
-    regexp -line {^x1 .*$} $p instance
-    list [::shoal::test::states::sides $p] [::shoal::test::states::sides $n] $instance
-} -result {{A0 0.0 A1 1.2} {A0 1.2 A1 0.0} {x1 out side_A0 side_A1 in vdd 0 sg13g2_mux2_1}}
+    regexp -line {^xa .*$} $p instance_a
+    regexp -line {^xb .*$} $p instance_b
+    list [::shoal::test::states::sides $p] [::shoal::test::states::sides $n] $instance_a $instance_b
+} -result {{A0 0.0 A1 1.2} {A0 1.2 A1 0.0} {xa out_a a_side_A0 a_side_A1 in_a vdd 0 sg13g2_mux2_1} {xb out_b b_side_A0 b_side_A1 in_b vdd 0 sg13g2_mux2_1}}
 
 test states-deck-edges-1 {positive state: the rising input (a) measures a rising output, the falling (b) a falling one; negative state: the reverse} -body {
     set ctx [::shoal::test::states::ctx sg13g2_mux2_1]
@@ -552,7 +575,7 @@ test states-finer-1 {the finer copy of an 80 ps deck has step 2.667 / 4 = 0.6667
 
 # Simulate a21oi_1 B1 -> Y in its three side states
 
-test states-a21oi-slowest-1 {a21oi_1 B1 -> Y at 80 ps, 8 fF in its three side states: the default cell_rise is the largest of the three, with that state's rise_transition} -setup {
+test states-a21oi-slowest-1 {a21oi_1 B1 -> Y at 80 ps, 8 fF in its three side states: the default cell_rise and rise_transition are each the largest of the three} -setup {
     set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch a21oi_states] -workers 2]
 } -body {
     set cell sg13g2_a21oi_1
@@ -571,12 +594,11 @@ test states-a21oi-slowest-1 {a21oi_1 B1 -> Y at 80 ps, 8 fF in its three side st
             cell_fall %.3f ps" [lindex $state 3] [dict get $one cell_rise] [dict get $one rise_transition] \
             [dict get $one cell_fall]]
     }
-    set slowest [lindex [lsort -real -decreasing -indices $rises] 0]
-    puts "states-a21oi-slowest-1: slowest rising state {[lindex $states $slowest 3]},\
-        tally_rise [dict get $default tally_rise], tally_fall [dict get $default tally_fall]"
+    set slews [lmap one $per {dict get $one rise_transition}]
+    puts "states-a21oi-slowest-1: tally_cell_rise [dict get $default tally_cell_rise],\
+        tally_rise_transition [dict get $default tally_rise_transition]"
     list [::shoal::test::same_numbers [lindex [dict get $default cell_rise] 0 0] [tcl::mathfunc::max {*}$rises]] \
-        [::shoal::test::same_numbers [lindex [dict get $default rise_transition] 0 0] \
-             [dict get [lindex $per $slowest] rise_transition]]
+        [::shoal::test::same_numbers [lindex [dict get $default rise_transition] 0 0] [tcl::mathfunc::max {*}$slews]]
 } -cleanup {
     set ::shoal::char::pool_opts {}
 } -result {1 1}

@@ -52,14 +52,14 @@ proc ::shoal::char::context {pvt cell {edge spec}} {
     dict set ctx cellspec [::shoal::spec::get $lf [dict get $specs cells] $cell]
     cell_check $lf $cells $cell [dict get $ctx ports]
     set char [dict get $specs char]
-    foreach k {refine settle options} {
+    foreach k {refine settle options finer} {
         dict set ctx $k [::shoal::spec::get $sf $char $k]
     }
     set points [::shoal::spec::get $sf $char refine max_points]
     if {![::shoal::spec::whole $points] || $points < 2} {
         throw {SHOAL SPEC VALUE} "$sf: key 'refine/max_points' is '$points', not a whole number of at least 2 in decimal digits"
     }
-    foreach path {{refine tolerance_pct} {settle settle_ps} {settle settle_pct}} {
+    foreach path {{refine tolerance_pct} {settle settle_ps} {settle settle_pct} {finer divide} {finer tolerance_pct}} {
         ::shoal::spec::numbers $sf [join $path /] [::shoal::spec::get $sf $char {*}$path] -one -positive
     }
 
@@ -274,41 +274,54 @@ proc ::shoal::char::connect {ctx related innode pin outnode side prefix} {
     return [list [join $nodes] [join $lines \n]]
 }
 
+# The settling time after an edge into load_ff
+proc ::shoal::char::settle_time {ctx load_ff} {
+    return [expr {[dict get $ctx settle settle_ps] + [dict get $ctx grid settle_ps_per_ff] * $load_ff}]
+}
+
+# Take a thirtieth of the slower of the input edge and the output's, within 0.2 to 5 ps.
+# The output's time is guessed as a fortieth of its settling allowance: a step bound by a
+# fast input alone made a 300 fF run take 57,000 steps, and the input's PWL corners are
+# time points whatever the step.
+proc ::shoal::char::step {ctx slew_ps load_ff} {
+    set derate [dict get $ctx thresholds slew_derate_from_library]
+    set output [expr {[dict get $ctx grid settle_ps_per_ff] * $load_ff / 40.0}]
+    return [format %.4g [expr {min(5.0, max(0.2, max($slew_ps * $derate, $output) / 30.0))}]]
+}
+
+# Stop a third of a step past a round time. ngspice 45 stops with "Timestep too small" when
+# the quiet tail's largest steps reach a stop time that is a whole or half multiple of the
+# step but for a rounding residue.
+proc ::shoal::char::stop {end_ps step} {
+    return [format %.12g [expr {($end_ps + 10.0 + $step / 3.0) * 1e-12}]]
+}
+
+# PWL points of one input edge starting at start_ps, rising from 0 or falling from VDD
+proc ::shoal::char::pwl_edge {ctx slew_ps dir start_ps} {
+    set vdd [dict get $ctx vdd]
+    set out {}
+    foreach p [shape $ctx $slew_ps $dir] {
+        set share [expr {$dir eq "rise" ? [lindex $p 1] : 1.0 - [lindex $p 1]}]
+        lappend out [si [expr {$start_ps + [lindex $p 0]}] 1e-12] [format %.6g [expr {$share * $vdd}]]
+    }
+    return $out
+}
+
 proc ::shoal::char::edges {ctx slew_ps load_ff} {
     variable t0_ps
     set up [ramp $ctx $slew_ps rise]
     set down [ramp $ctx $slew_ps fall]
-    set settle [expr {[dict get $ctx settle settle_ps]
-                      + [dict get $ctx grid settle_ps_per_ff] * $load_ff}]
+    set settle [settle_time $ctx $load_ff]
     set t1 [expr {$t0_ps + $up}]
     set t2 [expr {$t1 + $settle}]
     set t3 [expr {$t2 + $down}]
     set t4 [expr {$t3 + $settle}]
-
-    # Take a thirtieth of the slower of the input edge and the output's, within 0.2 to 5 ps.
-    # The output's time is guessed as a fortieth of its settling allowance: a step bound by a
-    # fast input alone made a 300 fF run take 57,000 steps, and the input's PWL corners are
-    # time points whatever the step.
-    set derate [dict get $ctx thresholds slew_derate_from_library]
-    set output [expr {[dict get $ctx grid settle_ps_per_ff] * $load_ff / 40.0}]
-    set step [format %.4g [expr {min(5.0, max(0.2, max($slew_ps * $derate, $output) / 30.0))}]]
+    set step [step $ctx $slew_ps $load_ff]
 
     # Write the rising edge at T0 and the falling one at T2
-    set vdd [dict get $ctx vdd]
-    set pwl [list 0 0]
-    foreach p [shape $ctx $slew_ps rise] {
-        lappend pwl [si [expr {$t0_ps + [lindex $p 0]}] 1e-12] [format %.6g [expr {[lindex $p 1] * $vdd}]]
-    }
-    foreach p [shape $ctx $slew_ps fall] {
-        lappend pwl [si [expr {$t2 + [lindex $p 0]}] 1e-12] [format %.6g [expr {(1.0 - [lindex $p 1]) * $vdd}]]
-    }
-
-    # Stop a third of a step past a round time. ngspice 45 stops with "Timestep too small"
-    # when the quiet tail's largest steps reach a stop time that is a whole or half multiple
-    # of the step but for a rounding residue.
-    set stop [expr {$t4 + 10.0 + $step / 3.0}]
+    set pwl [list 0 0 {*}[pwl_edge $ctx $slew_ps rise $t0_ps] {*}[pwl_edge $ctx $slew_ps fall $t2]]
     return [dict create T0 [si $t0_ps 1e-12] T1 [si $t1 1e-12] T2 [si $t2 1e-12] \
-                T3 [si $t3 1e-12] T4 [si $t4 1e-12] STOP [format %.12g [expr {$stop * 1e-12}]] STEP [si $step 1e-12] \
+                T3 [si $t3 1e-12] T4 [si $t4 1e-12] STOP [stop $t4 $step] STEP [si $step 1e-12] \
                 V0 0 V1 [dict get $ctx vdd] PWL [join $pwl]]
 }
 
@@ -317,14 +330,32 @@ proc ::shoal::char::timing {ctx slew_ps load_ff} {
     return [dict remove [edges $ctx $slew_ps $load_ff] T1 T3 V0 V1]
 }
 
-proc ::shoal::char::common {ctx related pin side slew_ps load_ff} {
-    lassign [hookup $ctx $related $pin $side] ports sidelines
-    return [dict merge [timing $ctx $slew_ps $load_ff] [dict create \
-        CELL [dict get $ctx cell] RELATED $related PIN $pin \
+# The input edges of the NLDM deck: a rising edge into copy a and a falling one into copy
+# b, both at T0, each from the DC operating point of its initial level and settled at T_END
+proc ::shoal::char::nldm_timing {ctx slew_ps load_ff} {
+    variable t0_ps
+    set full [expr {max([ramp $ctx $slew_ps rise], [ramp $ctx $slew_ps fall])}]
+    set end [expr {$t0_ps + $full + [settle_time $ctx $load_ff]}]
+    set step [step $ctx $slew_ps $load_ff]
+    set vdd [dict get $ctx vdd]
+    return [dict create T0 [si $t0_ps 1e-12] T_END [si $end 1e-12] STOP [stop $end $step] \
+                STEP [si $step 1e-12] \
+                PWL_A [join [list 0 0 {*}[pwl_edge $ctx $slew_ps rise $t0_ps]]] \
+                PWL_B [join [list 0 $vdd {*}[pwl_edge $ctx $slew_ps fall $t0_ps]]]]
+}
+
+proc ::shoal::char::settings {ctx related pin slew_ps load_ff} {
+    return [dict create CELL [dict get $ctx cell] RELATED $related PIN $pin \
         SLEW_PS [format %.6g $slew_ps] LOAD_FF [format %.6g $load_ff] \
         MODELS [::shoal::deck::models [dict get $ctx process]] \
         TEMP [dict get $ctx temp] OPTIONS [dict get $ctx options] \
-        VDD [dict get $ctx vdd] SIDE $sidelines PORTS $ports LOAD [si $load_ff 1e-15]]]
+        VDD [dict get $ctx vdd] LOAD [si $load_ff 1e-15]]
+}
+
+proc ::shoal::char::common {ctx related pin side slew_ps load_ff} {
+    lassign [hookup $ctx $related $pin $side] ports sidelines
+    return [dict merge [timing $ctx $slew_ps $load_ff] [settings $ctx $related $pin $slew_ps $load_ff] \
+                [dict create SIDE $sidelines PORTS $ports]]
 }
 
 proc ::shoal::char::outdir {sense indir} {
@@ -337,8 +368,69 @@ proc ::shoal::char::outdir {sense indir} {
 
 proc ::shoal::char::nldm_deck {ctx arc slew_ps load_ff} {
     lassign $arc related pin sense side
-    set slots [dict merge [common $ctx $related $pin $side $slew_ps $load_ff] [edge_slots $ctx $sense]]
+    lassign [connect $ctx $related in_a $pin out_a $side a_] ports_a sides_a
+    lassign [connect $ctx $related in_b $pin out_b $side b_] ports_b sides_b
+    set slots [dict merge [nldm_timing $ctx $slew_ps $load_ff] \
+                   [settings $ctx $related $pin $slew_ps $load_ff] \
+                   [dict create SIDE "$sides_a\n$sides_b" PORTS_A $ports_a PORTS_B $ports_b] \
+                   [edge_slots $ctx $sense]]
     return [::shoal::deck::fill nldm [::shoal::deck::template nldm] $slots]
+}
+
+# A deck of one input edge, dir rise or fall, at a step divide times finer than the NLDM
+# deck's. With start dc it starts from the DC operating point as the NLDM deck does, and
+# with start after it follows the opposite edge by one settle.
+proc ::shoal::char::edge_deck {ctx arc slew_ps load_ff dir start {divide 1}} {
+    variable t0_ps
+    lassign $arc related pin sense side
+    if {$dir ni {rise fall}} {
+        error "shoal::char::edge_deck: edge '$dir' is not rise or fall"
+    }
+    if {$start ni {dc after}} {
+        error "shoal::char::edge_deck: start '$start' is not dc or after"
+    }
+    if {![string is double -strict $divide] || $divide < 1} {
+        error "shoal::char::edge_deck: divide '$divide' is not a number of at least 1"
+    }
+    set vdd [dict get $ctx vdd]
+    set settle [settle_time $ctx $load_ff]
+    set opposite [expr {$dir eq "rise" ? "fall" : "rise"}]
+
+    # Write the opposite edge first where asked, then the measured one
+    set begin $t0_ps
+    set pwl [list 0 [expr {$dir eq "rise" ? 0 : $vdd}]]
+    if {$start eq "after"} {
+        set pwl [list 0 [expr {$dir eq "rise" ? $vdd : 0}] {*}[pwl_edge $ctx $slew_ps $opposite $t0_ps]]
+        set begin [expr {$t0_ps + [ramp $ctx $slew_ps $opposite] + $settle}]
+    }
+    lappend pwl {*}[pwl_edge $ctx $slew_ps $dir $begin]
+    set end [expr {$begin + [ramp $ctx $slew_ps $dir] + $settle}]
+    set step [expr {[step $ctx $slew_ps $load_ff] / double($divide)}]
+
+    # Take the measure thresholds of edge A for a rising input and of B for a falling one
+    set e [expr {$dir eq "rise" ? "A" : "B"}]
+    set edge [edge_slots $ctx $sense]
+    set slots [dict create IN [dict get $edge IN_$e] OUT [dict get $edge OUT_$e] \
+                   VIN [dict get $edge VIN_$e] VOUT [dict get $edge VOUT_$e] \
+                   VS1 [dict get $edge VS1_$e] VS2 [dict get $edge VS2_$e]]
+    lassign [hookup $ctx $related $pin $side] ports sidelines
+    set slots [dict merge $slots [settings $ctx $related $pin $slew_ps $load_ff] \
+                   [dict create START [expr {$start eq "dc" ? "from DC" : "after the opposite edge"}] \
+                        SIDE $sidelines PORTS $ports PWL [join $pwl] T_END [si $end 1e-12] \
+                        STEP [si $step 1e-12] STOP [stop $end $step]]]
+    return [::shoal::deck::fill edge [::shoal::deck::template edge] $slots]
+}
+
+# The two tables of an edge deck's measures, as {cell_OUT ps OUT_transition ps}
+proc ::shoal::char::edge_tables {ctx arc m dir where} {
+    lassign $arc related pin sense
+    set od [outdir $sense $dir]
+    set derate [dict get $ctx thresholds slew_derate_from_library]
+    set v [dict get $m settle]
+    settled $ctx $v $od "[dict get $ctx cell] $related -> $pin at $where: output at $v V after\
+        the $dir input edge" settle
+    return [dict create cell_$od [expr {[dict get $m delay] * 1e12}] \
+                ${od}_transition [expr {[dict get $m slew] * 1e12 / $derate}]]
 }
 
 # Directions and threshold voltages of the input edges A (rising) and B (falling) and of
@@ -518,28 +610,39 @@ proc ::shoal::char::fill {ctx states memoVar pts label} {
     }
 }
 
-# The table of one state on a grid
+# The tables of one point, a dict a state, and where there are several states a last dict of
+# the largest value of each table, the default arc's
+proc ::shoal::char::entries {memo x y} {
+    set per [dict get $memo [pt $x $y]]
+    if {[llength $per] > 1} {
+        lappend per [largest $per]
+    }
+    return $per
+}
+
+# The table of one state on a grid, the state after the last being the default arc
 proc ::shoal::char::grid_table {memo state table s l} {
     set rows {}
     foreach x $s {
         set row {}
-        foreach y $l { lappend row [dict get [lindex [dict get $memo [pt $x $y]] $state] $table] }
+        foreach y $l { lappend row [dict get [lindex [entries $memo $x $y] $state] $table] }
         lappend rows $row
     }
     return $rows
 }
 
-# Each state's error at each check point, as {error kind i j table slew load state}
+# Each state's error at each check point, and the default arc's where there are several
+# states, as {error kind i j table slew load state}
 proc ::shoal::char::errors {memo s l pts} {
     variable tables
     set out {}
-    set count [llength [dict get $memo [pt [lindex $s 0] [lindex $l 0]]]]
+    set count [llength [entries $memo [lindex $s 0] [lindex $l 0]]]
     for {set state 0} {$state < $count} {incr state} {
         foreach t $tables {
             set rows [grid_table $memo $state $t $s $l]
             foreach c $pts {
                 lassign $c kind i j x y
-                set sim [dict get [lindex [dict get $memo [pt $x $y]] $state] $t]
+                set sim [dict get [lindex [entries $memo $x $y] $state] $t]
                 set bil [::shoal::table::bilinear $s $l $rows $x $y]
                 lappend out [list [expr {abs($bil - $sim) / abs($sim) * 100.0}] $kind $i $j $t $x $y $state]
             }
@@ -559,36 +662,40 @@ proc ::shoal::char::worst {errs} {
     return $out
 }
 
-# The default arc of several states: at each grid point the state with the larger delay
-# gives both the delay and its transition, edge by edge. Returns the tables and, per
-# output edge, how many points each state supplied.
-proc ::shoal::char::slowest {memo count s l} {
+# The largest value of each table over the states of one point
+proc ::shoal::char::largest {per} {
+    variable tables
     set out [dict create]
-    foreach edge {rise fall} {
-        set delays {}
-        set slews {}
+    foreach t $tables {
+        dict set out $t [::tcl::mathfunc::max {*}[lmap one $per {dict get $one $t}]]
+    }
+    return $out
+}
+
+# The default arc of several states: table by table, at each grid point, the largest value
+# over the states, which the memo holds after the states. The delay and the transition may
+# come from different states, since the slowest state's own transition jumps where the
+# slowest state changes, and bilinear interpolation across that jump gives a transition
+# that no state has. Returns the tables and, per table, how many points each state supplied.
+proc ::shoal::char::slowest {memo count s l} {
+    variable tables
+    set out [dict create]
+    foreach t $tables {
         set tally [lrepeat $count 0]
         foreach x $s {
-            set drow {}
-            set srow {}
             foreach y $l {
-                set per [dict get $memo [pt $x $y]]
-                set best 0
-                for {set state 1} {$state < $count} {incr state} {
-                    if {[dict get [lindex $per $state] cell_$edge] > [dict get [lindex $per $best] cell_$edge]} {
-                        set best $state
+                set per [entries $memo $x $y]
+                set value [dict get [lindex $per $count] $t]
+                for {set state 0} {$state < $count} {incr state} {
+                    if {[dict get [lindex $per $state] $t] == $value} {
+                        lset tally $state [expr {[lindex $tally $state] + 1}]
+                        break
                     }
                 }
-                lset tally $best [expr {[lindex $tally $best] + 1}]
-                lappend drow [dict get [lindex $per $best] cell_$edge]
-                lappend srow [dict get [lindex $per $best] ${edge}_transition]
             }
-            lappend delays $drow
-            lappend slews $srow
         }
-        dict set out cell_$edge $delays
-        dict set out ${edge}_transition $slews
-        dict set out tally_$edge $tally
+        dict set out $t [grid_table $memo $count $t $s $l]
+        dict set out tally_$t $tally
     }
     return $out
 }
@@ -675,6 +782,7 @@ proc ::shoal::char::arc {ctx states} {
     fill $ctx $states memo $pts "$cell $related->$pin centres"
     set out [dict create index_1 $s index_2 $l rounds $round points [dict size $memo] \
                  worst [worst $errs] centres [worst [errors $memo $s $l $cs]] narrowed $narrowed]
+    set out [dict merge $out [convention $ctx $states $memo $s $l]]
 
     # Collect each state's tables and the slowest of them
     set list {}
@@ -697,15 +805,93 @@ proc ::shoal::char::arc {ctx states} {
         set out [dict merge $out [slowest $memo [llength $states] $s $l]]
     }
 
-    # Collect the misses
+    # Collect the misses of the grid and of the finer step
     set missing {}
     foreach w [dict get $out worst] {
         if {[lindex $w 1] > $tol} {
             lappend missing $w
         }
     }
+    set limit [dict get $ctx finer tolerance_pct]
+    foreach row [dict get $out finer] {
+        dict with row {
+            if {abs($error_pct) > $limit} {
+                lappend missing [list "$table ($when, [dict get $ctx finer divide]x finer step)" \
+                                     [format %.2f [expr {abs($error_pct)}]] $slew_ps $load_ff]
+            }
+        }
+    }
     dict set out misses $missing
     return $out
+}
+
+# Check each state's tables against runs of one edge each from DC at a finer step, at the
+# grid point nearest the middle of the grid, and measure at the grid's corners and that point
+# how far a start one settle after the opposite edge moves each table. Returns the rows of
+# both, finer and spread, each row a dict.
+proc ::shoal::char::convention {ctx states memo s l} {
+    variable tables
+    lassign [lindex $states 0] related pin
+    set cell [dict get $ctx cell]
+    set divide [dict get $ctx finer divide]
+    set middle [list [lindex $s [expr {[llength $s] / 2}]] [lindex $l [expr {[llength $l] / 2}]]]
+    set points [list $middle]
+    foreach x [list [lindex $s 0] [lindex $s end]] {
+        foreach y [list [lindex $l 0] [lindex $l end]] {
+            lappend points [list $x $y]
+        }
+    }
+
+    # Write the finer runs at the middle and the runs after the opposite edge at every point
+    set jobs [dict create]
+    set i 0
+    foreach arc $states {
+        incr i
+        foreach dir {rise fall} {
+            lassign $middle x y
+            dict set jobs finer_${cell}_${related}_${pin}_${i}_$dir [edge_deck $ctx $arc $x $y $dir dc $divide]
+            set k 0
+            foreach p $points {
+                lassign $p x y
+                incr k
+                dict set jobs after_${cell}_${related}_${pin}_${i}_${dir}_$k [edge_deck $ctx $arc $x $y $dir after]
+            }
+        }
+    }
+    set res [simulate $jobs "$cell $related->$pin finer step and start after the opposite edge"]
+
+    # Compare each with the state's table at its point
+    set finer {}
+    set spread {}
+    set i 0
+    foreach arc $states {
+        set when [expr {[llength [lindex $arc 3]] ? [lindex [when [lindex $arc 3]] 0] : "no side pin"}]
+        foreach dir {rise fall} {
+            lassign $middle x y
+            set m [edge_tables $ctx $arc [dict get $res finer_${cell}_${related}_${pin}_[expr {$i + 1}]_$dir] $dir \
+                       "slew,load [pt $x $y] (finer step)"]
+            dict for {table value} $m {
+                set written [dict get [lindex [dict get $memo [pt $x $y]] $i] $table]
+                lappend finer [dict create when $when table $table slew_ps [format %.6g $x] load_ff [format %.6g $y] \
+                                   table_ps $written finer_ps $value \
+                                   error_pct [expr {($written - $value) / abs($value) * 100.0}]]
+            }
+            set k 0
+            foreach p $points {
+                lassign $p x y
+                incr k
+                set m [edge_tables $ctx $arc [dict get $res after_${cell}_${related}_${pin}_[expr {$i + 1}]_${dir}_$k] $dir \
+                           "slew,load [pt $x $y] (after the opposite edge)"]
+                dict for {table value} $m {
+                    set written [dict get [lindex [dict get $memo [pt $x $y]] $i] $table]
+                    lappend spread [dict create when $when table $table slew_ps [format %.6g $x] load_ff [format %.6g $y] \
+                                        dc_ps $written after_ps $value spread_ps [expr {$written - $value}]]
+                }
+            }
+        }
+        incr i
+    }
+    return [dict create finer $finer spread $spread]
 }
 
 proc ::shoal::char::pincap {ctx arc} {

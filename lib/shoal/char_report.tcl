@@ -36,7 +36,7 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
         }
     }
 
-    # Name the slowest side state of each arc that has several
+    # Name the state that gives each default table at most points
     set lines {}
     foreach c $results {
         foreach a [dict get $c arcs] {
@@ -44,22 +44,70 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
                 continue
             }
             set parts {}
-            foreach edge {rise fall} {
-                set tally [dict get $a tally_$edge]
+            foreach table $::shoal::char::tables {
+                set tally [dict get $a tally_$table]
                 set total [::tcl::mathop::+ {*}$tally]
                 set most [lsearch -exact $tally [::tcl::mathfunc::max {*}$tally]]
-                lappend parts "cell_$edge from when \"[lindex [::shoal::char::when [dict get [lindex [dict get $a states] $most] side]] 0]\"\
+                lappend parts "$table from when \"[lindex [::shoal::char::when [dict get [lindex [dict get $a states] $most] side]] 0]\"\
                     at [lindex $tally $most] of $total points"
             }
             lappend lines "- [dict get $c cell] [dict get $a related] -> [dict get $a pin]\
-                ([llength [dict get $a states]] side states, [dict get $a sense]): the default arc takes\
-                [join $parts {, and }]."
+                ([llength [dict get $a states]] side states, [dict get $a sense]): [join $parts {, }]."
         }
     }
     if {[llength $lines]} {
-        lappend out "" "Where several side states make an arc, each is written with its when and sdf_cond,\
-            and the default arc without when takes, at each grid point and edge, the delay and\
-            transition of the slowest state. The state that is slowest at most points:" "" {*}$lines
+        lappend out "" "Where several side states make an arc, each is written with its when and sdf_cond.\
+            The default arc without when takes, table by table and at each grid point, the largest\
+            value over the states, so that its delay and its transition may come from different\
+            states. Each default table is refined on as the states' are. The state that gives\
+            each default table at most points:" "" {*}$lines
+    }
+
+    # State the start of each edge and check it
+    lappend out "" "## Start of each edge" ""
+    lappend out "Each table value comes from an edge that starts at the DC operating point of its\
+        input levels. The deck drives the rising input into one copy of the cell and the falling\
+        input into another, so that no internal node of a stack holds charge from an earlier edge,\
+        and both copies share one ngspice run." ""
+    set limit [dict get $ctx finer tolerance_pct]
+    set divide [dict get $ctx finer divide]
+    lappend out "As a second simulation, each state of each arc is run again from DC, one edge a\
+        run with a single copy of the cell, at a step $divide times finer, at the grid point\
+        nearest the middle of its final grid. A table further than $limit% from it is a miss.\
+        The worst table of each arc:" ""
+    lappend out "| cell | arc | side state | table | slew ps | load fF | table ps | finer ps | error % | within $limit% |"
+    lappend out "|---|---|---|---|---|---|---|---|---|---|"
+    foreach c $results {
+        foreach a [dict get $c arcs] {
+            set worst [lindex [lsort -decreasing -command {apply {{x y} {
+                expr {abs([dict get $x error_pct]) < abs([dict get $y error_pct]) ? -1 :
+                      abs([dict get $x error_pct]) > abs([dict get $y error_pct]) ? 1 : 0}
+            }}} [dict get $a finer]] 0]
+            dict with worst {
+                lappend out "| [dict get $c cell] | [dict get $a related] -> [dict get $a pin] | $when | $table |\
+                    $slew_ps | $load_ff | [format %.3f $table_ps] | [format %.3f $finer_ps] |\
+                    [format %+.3f $error_pct] | [expr {abs($error_pct) <= $limit ? "yes" : "no"}] |"
+            }
+        }
+    }
+    lappend out "" "A start one settle after the opposite edge, as a single deck of both edges would\
+        give, moves some tables. It was run at the four corners of each final grid and at the\
+        point nearest its middle, in every state, and not elsewhere. Spread is the table value\
+        from DC less the value after the opposite edge, and the row gives the largest in size\
+        of each arc:" ""
+    lappend out "| cell | arc | side state | table | slew ps | load fF | from DC ps | after ps | spread ps |"
+    lappend out "|---|---|---|---|---|---|---|---|---|"
+    foreach c $results {
+        foreach a [dict get $c arcs] {
+            set worst [lindex [lsort -decreasing -command {apply {{x y} {
+                expr {abs([dict get $x spread_ps]) < abs([dict get $y spread_ps]) ? -1 :
+                      abs([dict get $x spread_ps]) > abs([dict get $y spread_ps]) ? 1 : 0}
+            }}} [dict get $a spread]] 0]
+            dict with worst {
+                lappend out "| [dict get $c cell] | [dict get $a related] -> [dict get $a pin] | $when | $table |\
+                    $slew_ps | $load_ff | [format %.3f $dc_ps] | [format %.3f $after_ps] | [format %+.3f $spread_ps] |"
+            }
+        }
     }
 
     # List the pin capacitances

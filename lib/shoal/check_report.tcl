@@ -18,7 +18,7 @@ proc ::shoal::report::check_row {part row} {
     }
 }
 
-proc ::shoal::report::checks {results run command} {
+proc ::shoal::report::checks {results run command draw absent mappings} {
     set limits [::shoal::pinload::limits]
     set out {}
     lappend out "# Checks of the written Liberty" ""
@@ -72,6 +72,12 @@ proc ::shoal::report::checks {results run command} {
         }
         lappend out ""
     }
+
+    lappend out "## Liberty against ngspice off the grid" ""
+    lappend out {*}[::shoal::draw::report $draw $absent] ""
+
+    lappend out "## Mapping a design with Yosys" ""
+    lappend out {*}[::shoal::mapping::report $mappings] ""
     return "[join $out \n]"
 }
 

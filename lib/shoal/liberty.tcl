@@ -152,7 +152,7 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
                 }
                 set t [dict get $templates [list [dict get $arc index_1] [dict get $arc index_2]]]
 
-                # Write one group a side state where several make the arc, then the slowest
+                # Write one group a side state where several make the arc, then the default
                 set groups {}
                 if {[dict exists $arc states] && [llength [dict get $arc states]] > 1} {
                     foreach state [dict get $arc states] {

@@ -126,9 +126,9 @@ proc ::shoal::inputs {kind} {
             set files [glob [path decks *.sp]]
         }
         check {
-            set specs {cells char corners waveform}
-            lappend lib kit table deck char pinload waveform liberty paths check check_report
-            set files [list {*}[glob [path decks *.sp]] {*}[glob [path sta *.tcl]]]
+            set specs {cells char corners waveform draw}
+            lappend lib kit table deck char pinload waveform liberty paths check check_report draw mapping
+            set files [list {*}[glob [path decks *.sp]] {*}[glob [path sta *.tcl]] [path tests cases addsub4.v]]
         }
         corners {
             set specs {corners structures}

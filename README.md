@@ -80,7 +80,7 @@ elsewhere gives the same id. Only the Benchmark section of `reports/corners.md`,
 changes from run to run.
 
 Each arc starts on the grid of `specs/char.spec` and gains a point in any interval whose
-simulated midpoint lies more than 2% from the bilinear value, up to 12 points an axis. Each
+simulated midpoint lies more than 2% from the bilinear value, up to 16 points an axis. Each
 grid starts at or beyond the kit's own range (2507.4 ps of input transition, and the kit's
 `max_capacitance` of the cell). A table that still misses after refinement loses its last slew
 or load for as long as its worst miss lies in the last interval, and the Liberty writes the
@@ -97,10 +97,31 @@ other input at a level. Where more than one side state makes an arc sensitive, a
 a21oi_1's B1 (A1 and A2 at 00, 01 or 10) or mux2_1's S (A0 and A1 at 01 or 10), the spec lists
 one entry a state, each with its own unate sense. SHOAL refines all states of an arc on one
 grid. The Liberty writes one timing group a state with its `when` and `sdf_cond`, then a
-default group without `when` that takes, at each grid point and edge, the delay and
-transition of the slowest state, as signoff expects of a default arc. Its `timing_sense` is
-the states' common sense, else `non_unate`. The report names the state that is slowest at
-most points. A `non_unate` entry in the spec is an error, as is a state listed twice.
+default group without `when` that takes, table by table and at each grid point, the largest
+value over the states. Its delay is thus the slowest state's, as signoff expects of a default
+arc, and its transition is the largest of any state, as OpenSTA's slew merge at the pin would
+give. Where two states' delays cross but their transitions differ twofold, taking the slowest
+state's own transition would make a table that jumps between grid points, and bilinear lookup
+across the jump gives a transition no state has. The default tables are refined on as the
+states' are. Its `timing_sense` is the states' common sense, else `non_unate`. The report
+names, table by table, the state that gives the default at most points. A `non_unate` entry
+in the spec is an error, as is a state listed twice.
+
+### Start of each edge
+
+Each table value comes from an edge that starts at the DC operating point of its input
+levels, the usual convention of a characteriser, and the one signoff's arcs decks follow. The
+NLDM deck, `decks/nldm.sp`, drives the rising input into one copy of the cell and the falling
+input into another, in one ngspice run. An edge that follows the opposite one instead finds
+the internal node of a series or parallel stack still charged, and reads a few ps fast: a
+stack's idle-node delay is the slower one.
+
+Each report gives two checks of this convention, both with `decks/edge.sp`, which drives one
+edge into a single copy of the cell. As a second simulation, every state of every arc runs
+again from DC at a step 4 times finer (`finer` in `specs/char.spec`) at the grid point nearest
+the middle of its grid, and a table more than 0.5% from it is a miss that leaves the arc out.
+The report also gives, for each arc, the largest spread between the table and a start one
+settle after the opposite edge, measured at the four corners of the grid and that middle point.
 
 ### Device corners
 
