@@ -10,7 +10,7 @@ plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and 
 from the second review of the solver and the joint corners (Repair 1 to 6) and from its probe
 of the corner commands and its mutation draw (Repair 7 to 19), U-1 to U-7 of round 6 on step 6
 and the budgets with the fourth review's probe of bad inputs and its mutation draw (Repair 20
-to 41), and what the
+to 41), L-1 to L-5 of round 7 on the Liberty off its grid, and what the
 project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
 found (CI 1 and CI 2), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
@@ -426,6 +426,48 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - The deck measures MAX, MIN and the value at tstop and reads crossings only when those
        show one; a victim short of the threshold at tstop is a noise failure
      - ``plan:part:ladder``
+   * - L-1 each edge but the first started from the charge of the one before
+     - a21oi_1 A1 cell_rise at typ, 10.3 ps and 1.33 fF: table 46.85 ps against 49.82 ps from
+       DC (-6.0%); mux2_1 A0 and A1 fall_transition 3 to 4 ps low; the nldm deck drove the
+       falling edge one settle after the rising one, and the stack's internal node still held
+       charge
+     - high
+     - Each edge starts from the DC operating point of its input levels, the rising and the
+       falling input each in its own copy of the cell in one ngspice run; each report gives a
+       second simulation of every state, one edge a run at a step 4 times finer, and the
+       spread to a start after the opposite edge
+     - ``char-nldm-timing-1``, ``char-nldm-deck-1``, ``char-nldm-second-sim-1``,
+       ``char-edge-deck-1`` to ``-3``, ``char-finer-miss-1``, ``states-deck-edges-1``; the
+       section Start of each edge of ``reports/char-PVT.md``
+   * - L-2 a default transition that no state has
+     - mux2_1 S default rise_transition at fast, 1037 ps and 2.07 fF: the states give 34.5 and
+       17.5 ps and the table 29.1 ps (-15.6%), since the slowest state changed between grid
+       points and the default took that state's own transition
+     - high
+     - The default group takes, table by table, the largest value over its states, which is
+       continuous, and is refined on as the states are
+     - ``states-slowest-rise-1``, ``-fall-1``, ``-tally-1``, ``-order-1``,
+       ``states-errors-default-1``, ``states-arc-stub-2``, ``char-largest-1``
+   * - L-3 the worst error off the grid was never measured
+     - 23 of 1,200 table values drawn off the grids were more than 5% or 2 ps from ngspice
+     - high
+     - ``bin/shoal check`` judges every Liberty at the 23 points and at a seeded draw of two
+       points an arc group, each state from DC, against signoff's arcs bar, and fails on a
+       miss
+     - ``tests/draw.test``; ``reports/checks.md``, section Liberty against ngspice off the grid
+   * - L-4 nand2_2 A to Y left out at fast
+     - Its cell_rise missed the 2% midpoint tolerance by 2.04% at 360 ps and 1 fF on a 12 by
+       12 grid, the count limit
+     - medium
+     - ``max_points`` is 16; the arc is written on 13 by 13 points
+     - ``reports/char-fast_1p32V_m40C.md``, section Arcs
+   * - L-5 Yosys only read the Liberty
+     - No design was ever mapped with a written library
+     - medium
+     - ``bin/shoal check`` maps a 4-bit adder and subtractor with each Liberty, fails on any
+       error, any warning but ABC's combinational one, or a cell the Liberty lacks, and has
+       OpenSTA time the mapped netlist
+     - ``tests/mapping.test``; ``reports/checks.md``, section Mapping a design with Yosys
    * - Repair 1 Cg had no bound of its own
      - ``shoal::fd::grid_difference`` left Cg out of its worst, though SPEF carries Cg
        unscaled

@@ -159,19 +159,50 @@ test check-input-1 {a Liberty lacking sg13g2_nand2_2, then lacking it and sg13g2
     set out
 } -result {{SHOAL CHECK MISSING_CELL} 1 1 0 {SHOAL CHECK MISSING_CELL} 1 1 1 0}
 
-test check-input-2 {the committed fast Liberty, which leaves out nand2_2's arc from A but keeps B -> Y, reads every cell; the typ one does too} -body {
-    set fast [::shoal::test::path liberty shoal_fast_1p32V_m40C.lib]
-    list [::shoal::test::check::read_cells $fast] [::shoal::test::check::read_cells $::shoal::test::check::path]
-} -result {{ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}}
+# A Liberty text without the timing groups of one cell's related pin, as the writer lays
+# them out: a group opens on its own line and its related_pin comes first
+proc ::shoal::test::check::without_arc {text cell related} {
+    set out {}
+    set current {}
+    set group {}
+    foreach line [split $text \n] {
+        regexp {^  cell \((\w+)\) \{$} $line - current
+        if {$current eq $cell && $line eq "      timing () \{"} {
+            set group [list $line]
+            continue
+        }
+        if {[llength $group]} {
+            lappend group $line
+            if {$line eq "      \}"} {
+                if {[lsearch -exact $group "        related_pin : \"$related\";"] < 0} {
+                    lappend out {*}$group
+                }
+                set group {}
+            }
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+test check-input-2 {the fast Liberty with nand2_2's arc from A left out but B -> Y kept reads every cell; the committed typ one does too} -body {
+    set text [::shoal::test::read [::shoal::test::path liberty shoal_fast_1p32V_m40C.lib]]
+    set cut [::shoal::test::check::without_arc $text sg13g2_nand2_2 A]
+    set fast [::shoal::test::write [file join [::shoal::test::scratch no_arc] shoal_fast_1p32V_m40C.lib] $cut]
+    puts "check-input-2: [regexp -all {related_pin : "A"} $text] groups from A in the fast Liberty, [regexp -all {related_pin : "A"} $cut] left"
+    list [expr {[string length $cut] < [string length $text]}] \
+        [::shoal::test::check::read_cells $fast] [::shoal::test::check::read_cells $::shoal::test::check::path]
+} -result {1 {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}}
 
 test check-input-3 {a NaN, an Inf, a word and a missing entry in a table of inv_1: an error naming the file, the line, the cell, the table and the value} -body {
     set out {}
     foreach {label old new} {
-        nan {"0.0183462, 0.0235112,} {"nan, 0.0235112,}
-        NaN {"0.0183462, 0.0235112,} {"0.0183462, NaN,}
-        inf {"0.0124946, 0.0180968,} {"-Inf, 0.0180968,}
-        word {"0.0124946, 0.0180968,} {"0.0124946, 0.018x968,}
-        short {"0.0183462, 0.0235112,} {"0.0235112,}
+        nan {"0.018346, 0.0235111,} {"nan, 0.0235111,}
+        NaN {"0.018346, 0.0235111,} {"0.018346, NaN,}
+        inf {"0.0124947, 0.0180969,} {"-Inf, 0.0180969,}
+        word {"0.0124947, 0.0180969,} {"0.0124947, 0.018x969,}
+        short {"0.018346, 0.0235111,} {"0.0235111,}
     } {
         set path [::shoal::test::check::variant table_$label $old $new]
         lassign [::shoal::test::check::read_cells $path] code message
@@ -183,7 +214,7 @@ test check-input-3 {a NaN, an Inf, a word and a missing entry in a table of inv_
 } -result {nan {SHOAL LIBERTY VALUE} 1 1 NaN {SHOAL LIBERTY VALUE} 1 1 inf {SHOAL LIBERTY VALUE} 1 1 word {SHOAL LIBERTY VALUE} 1 1 short {SHOAL LIBERTY GARBLED} 1 1}
 
 test check-input-4 {a NaN table value names the value: 'nan' in cell_rise of inv_1} -body {
-    set path [::shoal::test::check::variant table_value {"0.0183462, 0.0235112,} {"nan, 0.0235112,}]
+    set path [::shoal::test::check::variant table_value {"0.018346, 0.0235111,} {"nan, 0.0235111,}]
     lassign [::shoal::test::check::read_cells $path] code message
     list $code [regexp {sg13g2_inv_1/Y cell_rise \(related_pin A\) holds 'nan'} $message]
 } -result {{SHOAL LIBERTY VALUE} 1}
@@ -242,8 +273,8 @@ test check-input-8 {a Liberty whose nand2_2 lacks input pin B, and one with a st
     puts "check-input-8: without nand2_2/B: $message"
     set out [list $code [string match "$path: cell sg13g2_nand2_2 has no input pin B *" $message]]
     set path [::shoal::test::check::variant table_stray \
-                  "index_2 (\"0.001, 0.0025, 0.004, 0.008, 0.016, 0.024, 0.048, 0.072, 0.15, 0.3\");\n          values ( \\\n            \"0.0183462" \
-                  "index_2 (\"0.001, 0.0025, 0.004, 0.008, 0.016, 0.024, 0.048, 0.072, 0.15, 0.3\");\n          sigma_type : early;\n          values ( \\\n            \"0.0183462"]
+                  "index_2 (\"0.001, 0.0025, 0.004, 0.008, 0.016, 0.024, 0.048, 0.072, 0.15, 0.3\");\n          values ( \\\n            \"0.018346" \
+                  "index_2 (\"0.001, 0.0025, 0.004, 0.008, 0.016, 0.024, 0.048, 0.072, 0.15, 0.3\");\n          sigma_type : early;\n          values ( \\\n            \"0.018346"]
     lassign [::shoal::test::check::read_cells $path] code message
     puts "check-input-8: stray statement: $message"
     lappend out $code [string match "$path line *: sg13g2_inv_1/Y cell_rise (related_pin A) holds 'sigma_type : early;'*" $message]
