@@ -439,7 +439,7 @@ test cli-input-1 {shoal check on a Liberty holding only sg13g2_inv_1 stops befor
 
 test cli-input-2 {shoal check on a Liberty with a NaN in inv_1's cell_rise stops before any run naming the file, the cell, the table and the value} -body {
     set dir [::shoal::test::liberty_folder table_nan {
-        string map {{"0.0183462, 0.0235112,} {"NaN, 0.0235112,}} $text
+        string map {{"0.018346, 0.0235111,} {"NaN, 0.0235111,}} $text
     }]
     lassign [::shoal::test::check_folder $dir] status output report build
     puts "cli-input-2: [lindex [split $output \n] end]"

@@ -79,10 +79,7 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
     lappend out "|---|---|---|---|---|---|---|---|---|---|"
     foreach c $results {
         foreach a [dict get $c arcs] {
-            set worst [lindex [lsort -decreasing -command {apply {{x y} {
-                expr {abs([dict get $x error_pct]) < abs([dict get $y error_pct]) ? -1 :
-                      abs([dict get $x error_pct]) > abs([dict get $y error_pct]) ? 1 : 0}
-            }}} [dict get $a finer]] 0]
+            set worst [::shoal::largest [dict get $a finer] error_pct]
             dict with worst {
                 lappend out "| [dict get $c cell] | [dict get $a related] -> [dict get $a pin] | $when | $table |\
                     $slew_ps | $load_ff | [format %.3f $table_ps] | [format %.3f $finer_ps] |\
@@ -99,10 +96,7 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
     lappend out "|---|---|---|---|---|---|---|---|---|"
     foreach c $results {
         foreach a [dict get $c arcs] {
-            set worst [lindex [lsort -decreasing -command {apply {{x y} {
-                expr {abs([dict get $x spread_ps]) < abs([dict get $y spread_ps]) ? -1 :
-                      abs([dict get $x spread_ps]) > abs([dict get $y spread_ps]) ? 1 : 0}
-            }}} [dict get $a spread]] 0]
+            set worst [::shoal::largest [dict get $a spread] spread_ps]
             dict with worst {
                 lappend out "| [dict get $c cell] | [dict get $a related] -> [dict get $a pin] | $when | $table |\
                     $slew_ps | $load_ff | [format %.3f $dc_ps] | [format %.3f $after_ps] | [format %+.3f $spread_ps] |"
