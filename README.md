@@ -123,6 +123,9 @@ again from DC at a step 4 times finer (`finer` in `specs/char.spec`) at the grid
 the middle of its grid, and a table more than 0.5% from it is a miss that leaves the arc out.
 The report also gives, for each arc, the largest spread between the table and a start one
 settle after the opposite edge, measured at the four corners of the grid and that middle point.
+At small loads the spread is the stack's stored charge. At the largest loads it also holds the
+opposite edge's output, which ends its settle within `settle_pct` of its rail but not on it,
+so that the next edge starts nearer its threshold.
 
 ### Device corners
 
