@@ -77,14 +77,10 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
         The worst table of each arc:" ""
     lappend out "| cell | arc | side state | table | slew ps | load fF | table ps | finer ps | error % | within $limit% |"
     lappend out "|---|---|---|---|---|---|---|---|---|---|"
-    foreach c $results {
-        foreach a [dict get $c arcs] {
-            set worst [::shoal::largest [dict get $a finer] error_pct]
-            dict with worst {
-                lappend out "| [dict get $c cell] | [dict get $a related] -> [dict get $a pin] | $when | $table |\
-                    $slew_ps | $load_ff | [format %.3f $table_ps] | [format %.3f $finer_ps] |\
-                    [format %+.3f $error_pct] | [expr {abs($error_pct) <= $limit ? "yes" : "no"}] |"
-            }
+    foreach {arc worst} [worst_rows $results finer error_pct] {
+        dict with worst {
+            lappend out "| $arc | $when | $table | $slew_ps | $load_ff | [format %.3f $table_ps] |\
+                [format %.3f $finer_ps] | [format %+.3f $error_pct] | [expr {abs($error_pct) <= $limit ? "yes" : "no"}] |"
         }
     }
     lappend out "" "A start one settle after the opposite edge, as a single deck of both edges would\
@@ -94,13 +90,10 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
         of each arc:" ""
     lappend out "| cell | arc | side state | table | slew ps | load fF | from DC ps | after ps | spread ps |"
     lappend out "|---|---|---|---|---|---|---|---|---|"
-    foreach c $results {
-        foreach a [dict get $c arcs] {
-            set worst [::shoal::largest [dict get $a spread] spread_ps]
-            dict with worst {
-                lappend out "| [dict get $c cell] | [dict get $a related] -> [dict get $a pin] | $when | $table |\
-                    $slew_ps | $load_ff | [format %.3f $dc_ps] | [format %.3f $after_ps] | [format %+.3f $spread_ps] |"
-            }
+    foreach {arc worst} [worst_rows $results spread spread_ps] {
+        dict with worst {
+            lappend out "| $arc | $when | $table | $slew_ps | $load_ff | [format %.3f $dc_ps] |\
+                [format %.3f $after_ps] | [format %+.3f $spread_ps] |"
         }
     }
 
@@ -255,4 +248,17 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
         }
     }
     return "[join $out \n]\n"
+}
+
+# Each arc's row of one part whose value at key is largest in size, as the arc's two first
+# table columns and the row
+proc ::shoal::report::worst_rows {results part key} {
+    set out {}
+    foreach c $results {
+        foreach a [dict get $c arcs] {
+            lappend out "[dict get $c cell] | [dict get $a related] -> [dict get $a pin]" \
+                [::shoal::largest [dict get $a $part] $key]
+        }
+    }
+    return $out
 }
