@@ -452,6 +452,31 @@ test liberty-driver-waveform-ramp-1 {a context without a waveform: two shares 0 
     ::shoal::test::liberty::group $t normalized_driver_waveform
 } -result {{0.005, 0.04} {0, 1} {0, 0.005} {0, 0.04}}
 
+# Read each table's when and each unit line
+
+test liberty-tables-when-1 {each table of a hand Liberty carries its group's when, in the file's order, and empty for the default group} -body {
+    set path [::shoal::test::path tests cases draw_hand.lib]
+    set tables [::shoal::liberty::tables [::shoal::test::read $path] $path]
+    set out {}
+    foreach t $tables {
+        if {[dict get $t when] ni $out} {
+            lappend out [dict get $t when]
+        }
+    }
+    list [llength $tables] $out
+} -result {12 {!A1&!S A1&!S {}}}
+
+test liberty-unit-1 {time_unit 1ns and 1ps, capacitive_load_unit in pf and ff, and any other line} -body {
+    lmap line {{time_unit : "1ns";} {time_unit : "1ps";} {capacitive_load_unit (1,pf);} {capacitive_load_unit (1, ff);} {voltage_unit : "1V";}} {
+        ::shoal::liberty::unit $line 1 case
+    }
+} -result {{time 1000.0} {time 1.0} {load 1000.0} {load 1.0} {}}
+
+test liberty-unit-2 {a time_unit of 1s and a load unit in nf are errors naming the line} -body {
+    list [catch {::shoal::liberty::unit {time_unit : "1s";} 4 case} m1] $m1 \
+        [catch {::shoal::liberty::unit {capacitive_load_unit (1,nf);} 5 case} m2] $m2
+} -result {1 {case line 4: 'time_unit : "1s";' is not "1ns" or "1ps"} 1 {case line 5: 'capacitive_load_unit (1,nf);' is not (1,pf) or (1,ff)}}
+
 test liberty-driver-waveform-sta-1 {OpenSTA reads a text with the driver waveform with no warning} -body {
     set ctx [dict merge $::shoal::test::liberty::ctx {waveform {{0 0} {1 0.2} {2 0.8} {4 1}}}]
     set t [::shoal::liberty::text shoal_test $ctx [list $::shoal::test::liberty::cell $::shoal::test::liberty::wide] {}]

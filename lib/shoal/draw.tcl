@@ -132,37 +132,20 @@ proc ::shoal::draw::review {pvt} {
 proc ::shoal::draw::library {path} {
     set text [::shoal::readfile $path]
 
-    # Read the units, the cells, each timing group's when and each table's timing group
+    # Read the units and the cells
     set time {}
     set load {}
     set present {}
-    set whens [dict create]
-    set owner [dict create]
-    set timing {}
     foreach entry [::shoal::liberty::lines $text $path] {
         lassign $entry n stack line opens
-        if {[regexp {^time_unit\s*:\s*"1(ns|ps)"\s*;$} $line - unit]} {
-            set time [expr {$unit eq "ns" ? 1000.0 : 1.0}]
-        } elseif {[regexp {^time_unit\y} $line]} {
-            throw {SHOAL DRAW UNIT} "$path line $n: '$line' is not \"1ns\" or \"1ps\""
+        if {[catch {::shoal::liberty::unit $line $n $path} unit]} {
+            throw {SHOAL DRAW UNIT} $unit
         }
-        if {[regexp {^capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)\s*;$} $line - unit]} {
-            set load [expr {$unit eq "pf" ? 1000.0 : 1.0}]
-        } elseif {[regexp {^capacitive_load_unit\y} $line]} {
-            throw {SHOAL DRAW UNIT} "$path line $n: '$line' is not (1,pf) or (1,ff)"
+        if {[llength $unit]} {
+            set [lindex $unit 0] [lindex $unit 1]
         }
         if {$opens && [llength $stack] == 2 && [lindex $stack end 0] eq "cell"} {
             lappend present [lindex $stack end 1]
-        }
-        if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin"} {
-            if {$opens} {
-                set timing $n
-            } elseif {[regexp {^when\s*:\s*"([^"]*)"\s*;$} $line - when]} {
-                dict set whens $timing $when
-            }
-        }
-        if {$opens && [lindex $stack end-1 0] eq "timing"} {
-            dict set owner $n $timing
         }
     }
     foreach unit {time load} name {time_unit capacitive_load_unit} {
@@ -175,8 +158,8 @@ proc ::shoal::draw::library {path} {
     set tables [dict create]
     set arcs [dict create]
     foreach t [::shoal::liberty::tables $text $path] {
-        lassign [lmap key {cell pin related table line index_1 index_2 values} {dict get $t $key}] \
-            cell pin related table line index_1 index_2 values
+        lassign [lmap key {cell pin related when table line index_1 index_2 values} {dict get $t $key}] \
+            cell pin related when table line index_1 index_2 values
         set where "$path line $line: $cell/$pin $table"
         if {$related eq "none"} {
             throw {SHOAL DRAW GARBLED} "$where: its timing group has no related_pin"
@@ -184,8 +167,7 @@ proc ::shoal::draw::library {path} {
         if {![llength $index_1] || ![llength $index_2]} {
             throw {SHOAL DRAW GARBLED} "$where: no index_1 or index_2 of its own"
         }
-        set timing [dict get $owner $line]
-        set group [expr {[dict exists $whens $timing] ? [dict get $whens $timing] : "default"}]
+        set group [expr {$when eq {} ? "default" : $when}]
         set key [list $cell $related $pin $group $table]
         if {[dict exists $tables $key]} {
             throw {SHOAL DRAW GARBLED} "$where: a second $table for $related -> $pin, group $group"

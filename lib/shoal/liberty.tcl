@@ -269,15 +269,10 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
     set pins [dict create]
     foreach entry [lines $text $what] {
         lassign $entry n stack line opens
-        if {[regexp {^capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)\s*;$} $line - unit]} {
-            set scale [expr {$unit eq "pf" ? 1000.0 : 1.0}]
-        } elseif {[regexp {^capacitive_load_unit\y} $line]} {
-            error "$what line $n: '$line' is not (1,pf) or (1,ff)"
-        }
-        if {[regexp {^time_unit\s*:\s*"1(ns|ps)"\s*;$} $line - unit]} {
-            set tscale [expr {$unit eq "ns" ? 1000.0 : 1.0}]
-        } elseif {[regexp {^time_unit\y} $line]} {
-            error "$what line $n: '$line' is not \"1ns\" or \"1ps\""
+        lassign [unit $line $n $what] kind value
+        switch -- $kind {
+            load { set scale $value }
+            time { set tscale $value }
         }
         if {[lindex $stack end 0] ne "pin" || [lindex $stack end-1 0] ne "cell"} {
             continue
@@ -343,23 +338,44 @@ proc ::shoal::liberty::arcs {text what} {
     return [lsort -unique $out]
 }
 
-# The tables of every timing group of a Liberty text, as a list of {cell pin related table
-# line index_1 index_2 values}, each index a list and values a list of rows. A value that is
+# The tables of every timing group of a Liberty text, as a list of {cell pin related when table
+# line index_1 index_2 values}, each index a list and values a list of rows, and when empty
+# for a group without one. A value that is
 # no finite number, a row or row count that does not match the indices and a statement
 # other than an index or values are errors naming the table's line.
+# The unit a Liberty line sets, as {time ps} for time_unit or {load fF} for
+# capacitive_load_unit, each the size of one unit, and empty for any other line. Only the
+# units this writer uses are read, and another is an error naming the line.
+proc ::shoal::liberty::unit {line n what} {
+    if {[regexp {^capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)\s*;$} $line - unit]} {
+        return [list load [expr {$unit eq "pf" ? 1000.0 : 1.0}]]
+    } elseif {[regexp {^capacitive_load_unit\y} $line]} {
+        error "$what line $n: '$line' is not (1,pf) or (1,ff)"
+    }
+    if {[regexp {^time_unit\s*:\s*"1(ns|ps)"\s*;$} $line - unit]} {
+        return [list time [expr {$unit eq "ns" ? 1000.0 : 1.0}]]
+    } elseif {[regexp {^time_unit\y} $line]} {
+        error "$what line $n: '$line' is not \"1ns\" or \"1ps\""
+    }
+    return {}
+}
+
 proc ::shoal::liberty::tables {text what} {
     set found {}
     set related [dict create]
+    set whens [dict create]
     set timing {}
     foreach entry [lines $text $what] {
         lassign $entry n stack line opens
 
-        # Note each timing group's related pin, which may follow its tables
+        # Note each timing group's related pin and when, which may follow its tables
         if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin" && [lindex $stack end-2 0] eq "cell"} {
             if {$opens} {
                 set timing $n
             } elseif {[regexp {^related_pin\s*:\s*"?([^";]*)"?\s*;$} $line - pin]} {
                 dict set related $timing $pin
+            } elseif {[regexp {^when\s*:\s*"([^"]*)"\s*;$} $line - when]} {
+                dict set whens $timing $when
             }
             continue
         }
@@ -381,7 +397,9 @@ proc ::shoal::liberty::tables {text what} {
     foreach table $found {
         set timing [dict get $table timing]
         dict set table related [expr {[dict exists $related $timing] ? [dict get $related $timing] : "none"}]
-        lappend out [table_values $table $what]
+        set values [table_values $table $what]
+        dict set values when [expr {[dict exists $whens $timing] ? [dict get $whens $timing] : ""}]
+        lappend out $values
     }
     return $out
 }
