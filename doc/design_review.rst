@@ -10,7 +10,8 @@ plan, the faults that a probe of the walking skeleton found (Probe 1 to 8), and 
 from the second review of the solver and the joint corners (Repair 1 to 6) and from its probe
 of the corner commands and its mutation draw (Repair 7 to 19), U-1 to U-7 of round 6 on step 6
 and the budgets with the fourth review's probe of bad inputs and its mutation draw (Repair 20
-to 41), L-1 to L-5 of round 7 on the Liberty off its grid, and what the
+to 41), L-1 to L-5 of round 7 on the Liberty off its grid, the repairs that characterising the
+flip-flop needed (Repair 42 to 44), and what the
 project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
 found (CI 1 and CI 2), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
@@ -19,7 +20,8 @@ configuration and pending list, not the logs of any run, and nothing new was sim
 except the figures of T-6, Repair 5 and Repair 6, which come from ``bin/shoal solver``, a run
 of ``bin/shoal corners -layers Metal2 -samples ci`` recomputed with the plain variance, and
 ``tests/corner.test`` as run, and those of Gate 1, which come from ``bin/shoal check`` on the
-typ_1p20V_25C Liberty before and after the change of input edge. Severity follows the consequence: high
+typ_1p20V_25C Liberty before and after the change of input edge, and those of Repair 42 to 44,
+which come from the flip-flop's ngspice runs at typ_1p20V_25C and a signoff run on its Liberty. Severity follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
 
@@ -167,34 +169,35 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - medium
      - ``seq.sp`` measures only values that always exist and reads the crossing only when Q
        switched; no capture is a fail verdict, an ngspice error still an error
-     - ``plan:cell:sg13g2_dfrbp_1``
+     - ``seq-verdict-1``, ``seq-log-1`` to ``-4``, ``pool`` reads a deck's optional measures
    * - S-2 the pulse-width bracket ended below the narrowest full-swing pulse
      - A 2.5 ns transition reaches the rails only above 4.2 ns, past the 2 ns bracket, so no
        bracket is found at any PVT
      - medium
      - A full-swing trapezoid, bisected from S/0.6 to that floor plus 2 ns, entries set by the
        floor marked
-     - ``plan:cell:sg13g2_dfrbp_1``
+     - ``seq-search-6``, ``seq-search-7``, ``seq-pwl-4``, ``seq-context-2``,
+       ``seq_check-judge-floor-1``
    * - S-3 the pulse-width criterion converged on the metastable point
      - With no push-out rule the bisection lands where the latch balances, and the verdict
        depends on the stop time
      - high
      - The push-out rule for clock pulses; for RESET_B, Q within 10% of VSS at release and an
        unpushed capture after it
-     - ``plan:cell:sg13g2_dfrbp_1``
+     - ``seq-verdict-2``, ``seq-verdict-6``
    * - S-4 the push-out allowance depended on the load
      - CLK to Q rise is 0.29 ns at 1 fF and 1.58 ns at 0.3 pF, so a flop driving 5 fF with
        data at the written setup is 150 ps late
      - high
      - The push-out reference is taken at the smallest index load, stated in the report
-     - ``plan:cell:sg13g2_dfrbp_1``
+     - ``seq-deck-4``, ``seq-report-*``
    * - S-5 constraint refinement stopped at the check's own bound
      - Fast-corner hold near -40 ps: edge midpoints at 1.9 ps pass, the cell centre is 3.8 ps
        off, and the off-grid check drops the table
      - medium
      - Refinement at 2.5% or 1 ps, cell centres probed too, bisection to 0.1 ps
-     - When built, the off-grid constraint check within 5% or 2 ps;
-       ``plan:cell:sg13g2_dfrbp_1``
+     - ``seq-misses-1``, ``seq-refine-1`` to ``-3``, ``seq-split-1``, ``seq-split-2``, and the
+       off-grid constraint check within 5% or 2 ps in ``bin/shoal check`` (``seq_check-*``)
    * - P-1 a delay-matched pin capacitance fails signoff's capacitance check
      - inv_1/A at typ: 2.58 fF delay-matched against signoff's 3.75 fF, outside its factor of
        1.35; every pin measured fails alike
@@ -751,3 +754,22 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - low
      - Each table states its columns' units on a ``# Units:`` line, and a case holds them to the README's tables
      - ``corner-csv-units-1`` to ``-3``
+   * - Repair 42 ngspice stopped a flip-flop probe at the end of a quiet gap
+     - ``Timestep too small`` at 2.764 ns, where the set pulse's falling edge began 1210 ps,
+       1512.5 steps of 0.8 ps, after the rising one ended
+     - medium
+     - Each quiet gap holds its level again 0.37 of a step before the next edge starts
+     - ``seq-pwl-5``
+   * - Repair 43 the flip-flop's constraint grid from 10 to 2510 ps
+     - Setup at typ missed its bilinear value by up to 14 ps at the midpoints of the wide
+       intervals, and every interval was halved at about 12 runs a point
+     - high
+     - The flip-flop's grids end at 250 ps, which bounds its inputs' max_transition; the range
+       to 2.5 ns stands in ``signoff/pending``
+     - ``plan:miss:dfrbp_range``
+   * - Repair 44 hold from Q already at D's old level
+     - Hold of D falling at typ, D 100 ps and CLK 10 ps, came out at -150.3 ps; signoff's arcs
+       check, starting Q low, saw the flip-flop miss D's old level at -142.8 ps
+     - high
+     - A hold probe starts Q at the other level and passes when Q takes D's old level
+     - ``seq-verdict-3``, ``seq-verdict-4``, ``seq-deck-2``; the arcs check of ``signoff run``

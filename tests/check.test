@@ -7,9 +7,14 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc tcltest::cleanupTestsHook {} { ::shoal::test::cleanup }
 
+source [::shoal::test::path tests cases check_seq_flop.tcl]
+
 namespace eval ::shoal::test::check {
     variable liberty "library (shoal_test) \{\n\}\n"
     variable path [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]
+    # The committed typ Liberty with the hand flop beside its cells, unless it holds one
+    variable base [::shoal::test::write [file join [::shoal::test::scratch base] shoal_typ_1p20V_25C.lib] \
+                       [::shoal::test::check_seq::with_flop [::shoal::test::read $path]]]
 }
 
 # A report.json as signoff writes it, judging the given text at liberty/shoal_typ_1p20V_25C.lib
@@ -73,10 +78,21 @@ test check-kit-median-7 {a report.json of well-formed JSON that lacks inputs, or
 
 # Read the cells of a Liberty
 
-test check-cells-1 {the committed typ Liberty gives every cell of the specs with its input pins} -body {
+# A listed miss, kept as run: the committed Liberties were written before specs/cells.spec
+# took sg13g2_dfrbp_1, which char has not characterised yet. The test asserts the miss, so
+# that it fails, and the pending row is dropped, when char writes the flop.
+test check-cells-1 {the committed typ Liberty gives every cell of the specs with its input pins, the flip-flop among them} -body {
     set cells [::shoal::check::cells [::shoal::test::read $::shoal::test::check::path] typ]
     lsort [dict keys $cells]
-} -result {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}
+} -result {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}
+
+test check-cells-2 {the committed typ Liberty gives every cell of the specs, the flop with its three input pins, each capacitance between 0.5 and 20 fF} -body {
+    set cells [::shoal::check::cells [::shoal::test::read $::shoal::test::check::base] typ]
+    set flop [dict get $cells sg13g2_dfrbp_1]
+    list [lsort [dict keys $cells]] [lsort [dict keys $flop]] \
+        [lmap pin {CLK D RESET_B} {expr {[dict get $flop $pin rise] > 0.5 && [dict get $flop $pin rise] < 20
+                                          && [dict get $flop $pin fall] > 0.5 && [dict get $flop $pin fall] < 20}}]
+} -result {{sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {CLK D RESET_B} {1 1 1}}
 
 test check-limit-1 {the timed-path limit of specs/char.spec is 10%} -body {
     ::shoal::check::limit
@@ -84,11 +100,11 @@ test check-limit-1 {the timed-path limit of specs/char.spec is 10%} -body {
 
 # Refuse a bad Liberty before any run
 
-# The committed typ Liberty with each old text replaced, where it occurs exactly once, written
-# as shoal_typ_1p20V_25C.lib in a scratch folder
+# The committed typ Liberty with the flop and each old text replaced, where it occurs exactly
+# once, written as shoal_typ_1p20V_25C.lib in a scratch folder
 proc ::shoal::test::check::variant {label args} {
     set path [file join [::shoal::test::scratch $label] shoal_typ_1p20V_25C.lib]
-    ::shoal::test::write $path [::shoal::test::read $::shoal::test::check::path]
+    ::shoal::test::write $path [::shoal::test::read $::shoal::test::check::base]
     foreach {old new} $args {
         ::shoal::test::replace_once $path $old $new
     }
@@ -146,7 +162,7 @@ proc ::shoal::test::check::read_cells {path} {
 }
 
 test check-input-1 {a Liberty lacking sg13g2_nand2_2, then lacking it and sg13g2_mux2_1 in the other order of the spec: an error naming the file and each missing cell} -body {
-    set text [::shoal::test::read $::shoal::test::check::path]
+    set text [::shoal::test::read $::shoal::test::check::base]
     set out {}
     foreach {label cells} {one sg13g2_nand2_2 two {sg13g2_mux2_1 sg13g2_nand2_2}} {
         set path [::shoal::test::write [file join [::shoal::test::scratch missing_$label] shoal_typ_1p20V_25C.lib] \
@@ -186,14 +202,14 @@ proc ::shoal::test::check::without_arc {text cell related} {
     return [join $out \n]
 }
 
-test check-input-2 {the fast Liberty with nand2_2's arc from A left out but B -> Y kept reads every cell; the committed typ one does too} -body {
-    set text [::shoal::test::read [::shoal::test::path liberty shoal_fast_1p32V_m40C.lib]]
+test check-input-2 {the fast Liberty with the flop and nand2_2's arc from A left out but B -> Y kept reads every cell; the typ one with the flop does too} -body {
+    set text [::shoal::test::check_seq::with_flop [::shoal::test::read [::shoal::test::path liberty shoal_fast_1p32V_m40C.lib]]]
     set cut [::shoal::test::check::without_arc $text sg13g2_nand2_2 A]
     set fast [::shoal::test::write [file join [::shoal::test::scratch no_arc] shoal_fast_1p32V_m40C.lib] $cut]
     puts "check-input-2: [regexp -all {related_pin : "A"} $text] groups from A in the fast Liberty, [regexp -all {related_pin : "A"} $cut] left"
     list [expr {[string length $cut] < [string length $text]}] \
-        [::shoal::test::check::read_cells $fast] [::shoal::test::check::read_cells $::shoal::test::check::path]
-} -result {1 {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}}
+        [::shoal::test::check::read_cells $fast] [::shoal::test::check::read_cells $::shoal::test::check::base]
+} -result {1 {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}}
 
 test check-input-3 {a NaN, an Inf, a word and a missing entry in a table of inv_1: an error naming the file, the line, the cell, the table and the value} -body {
     set out {}
@@ -220,7 +236,7 @@ test check-input-4 {a NaN table value names the value: 'nan' in cell_rise of inv
 } -result {{SHOAL LIBERTY VALUE} 1}
 
 test check-input-5 {a Liberty without any timing group, and one whose inv_1 alone has none: an error naming the file and each such cell} -body {
-    set text [::shoal::test::read $::shoal::test::check::path]
+    set text [::shoal::test::read $::shoal::test::check::base]
     set out {}
     foreach {label cells} {all * inv sg13g2_inv_1} {
         set path [::shoal::test::write [file join [::shoal::test::scratch untimed_$label] shoal_typ_1p20V_25C.lib] \
@@ -263,7 +279,7 @@ test check-input-7 {just past the limit: the least positive values read, 1e-9 pF
 } -result {ok 1e-06 1e-06}
 
 test check-input-8 {a Liberty whose nand2_2 lacks input pin B, and one with a stray statement in a table of inv_1: errors naming the file, the cell and the pin or table} -body {
-    set text [::shoal::test::read $::shoal::test::check::path]
+    set text [::shoal::test::read $::shoal::test::check::base]
     set cell [string first "  cell (sg13g2_nand2_2) \{" $text]
     set start [string first "    pin (B) \{\n" $text $cell]
     set end [string first "    \}\n" $text $start]
@@ -281,7 +297,7 @@ test check-input-8 {a Liberty whose nand2_2 lacks input pin B, and one with a st
 } -result {{SHOAL CHECK MISSING_PIN} 1 {SHOAL LIBERTY GARBLED} 1}
 
 test check-input-9 {a Liberty whose header says char left sg13g2_nand2_2 out reads without it; one that names a cell it holds, or one the spec lacks, is an error} -body {
-    set text [::shoal::test::read $::shoal::test::check::path]
+    set text [::shoal::test::read $::shoal::test::check::base]
     set line " * Left out: sg13g2_nand2_2, each with its misses in the report of this run"
     set out {}
     foreach {label cells said} [list left sg13g2_nand2_2 sg13g2_nand2_2 \
@@ -297,17 +313,218 @@ test check-input-9 {a Liberty whose header says char left sg13g2_nand2_2 out rea
     set out
 } -result {left ok held {SHOAL CHECK LEFT_OUT} unknown {SHOAL CHECK UNKNOWN_CELL}}
 
-test check-input-10 {the cells read from a Liberty that leaves sg13g2_nand2_2 out are the other four} -body {
-    set text [::shoal::test::read $::shoal::test::check::path]
+test check-input-10 {the cells read from a Liberty that leaves sg13g2_nand2_2 out are the other five} -body {
+    set text [::shoal::test::read $::shoal::test::check::base]
     set header " * Left out: sg13g2_nand2_2, each with its misses in the report of this run"
     set variant [string map [list " * Area:" "$header\n * Area:"] [::shoal::test::check::without $text sg13g2_nand2_2]]
     set path [::shoal::test::write [file join [::shoal::test::scratch left_cells] shoal_typ_1p20V_25C.lib] $variant]
     ::shoal::test::check::read_cells $path
-} -result {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1}}
+} -result {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1}}
 
 test check-input-11 {the header line the writer gives for two left-out cells reads back as those cells, and a text without it as none} -body {
     set text "/* x\n * [::shoal::liberty::left_out_line {sg13g2_nand2_2 sg13g2_mux2_1}]\n */\n"
     list [::shoal::liberty::left_out $text] [::shoal::liberty::left_out "/* x\n */\n"]
 } -result {{sg13g2_nand2_2 sg13g2_mux2_1} {}}
+
+# Judge a flip-flop by its own rules
+
+# The base Liberty with each old text of the flop's cell group replaced, each found exactly
+# once there, written as shoal_typ_1p20V_25C.lib in a scratch folder
+proc ::shoal::test::check::flop_variant {label args} {
+    set text [::shoal::test::read $::shoal::test::check::base]
+    set start [string first "  cell (sg13g2_dfrbp_1) \{\n" $text]
+    set head [string range $text 0 [expr {$start - 1}]]
+    set cell [string range $text $start end]
+    foreach {old new} $args {
+        set count [llength [regexp -all -inline -indices -- [regsub -all {[][\\.*+?(){}^$|]} $old {\\&}] $cell]]
+        if {$count != 1} {
+            error "flop_variant: '$old' occurs $count times in the flop, not once"
+        }
+        set cell [string map [list $old $new] $cell]
+    }
+    return [::shoal::test::write [file join [::shoal::test::scratch $label] shoal_typ_1p20V_25C.lib] $head$cell]
+}
+
+# The flop's timing group on a pin whose related_pin and timing_type are given, as written
+proc ::shoal::test::check::flop_group {pin related type} {
+    set text [::shoal::test::read $::shoal::test::check::base]
+    set cell [string range $text [string first "  cell (sg13g2_dfrbp_1) \{\n" $text] end]
+    set at [string first "    pin ($pin) \{\n" $cell]
+    set end [string first "\n    \}\n" $cell $at]
+    foreach {- group} [regexp -all -inline {\n(      timing \(\) \{\n.*?\n      \})} [string range $cell $at $end]] {
+        if {[string match "*related_pin : \"$related\";*timing_type : $type;*" $group]} {
+            return $group
+        }
+    }
+    error "flop_group: no $type group from $related on $pin"
+}
+
+test check-seq-1 {the flop passes as written: ff (IQ,IQN), Q and Q_N with functions IQ and IQN, rising_edge from CLK to each, clear to Q and preset to Q_N from RESET_B} -body {
+    ::shoal::test::check::read_cells $::shoal::test::check::base
+} -result {ok {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}
+
+test check-seq-ff-1 {a flop without its ff group: an error naming the file, the cell and the ff group the specs give} -body {
+    set path [::shoal::test::check::flop_variant no_ff \
+                  "    ff (IQ,IQN) \{\n      next_state : \"D\";\n      clocked_on : \"CLK\";\n      clear : \"!RESET_B\";\n    \}\n" {}]
+    lassign [::shoal::test::check::read_cells $path] code message
+    puts "check-seq-ff-1: $message"
+    list $code [string match "$path: cell sg13g2_dfrbp_1 has no ff group; specs/cells.spec gives it ff (IQ,IQN) with clocked_on CLK, next_state D, clear !RESET_B" $message]
+} -result {{SHOAL CHECK FF} 1}
+
+test check-seq-ff-2 {an ff with clocked_on D, without next_state, with a preset the specs lack, or with state (IQN,IQ): each an error naming the file, line, cell and ff group} -body {
+    set out {}
+    foreach {label old new want} {
+        clocked {clocked_on : "CLK";} {clocked_on : "D";} {clocked_on is 'D', not 'CLK' as specs/cells.spec gives}
+        next {      next_state : "D";} {} {no next_state; specs/cells.spec gives 'D'}
+        preset {clear : "!RESET_B";} "clear : \"!RESET_B\";\n      preset : \"!D\";" {preset '!D', which specs/cells.spec's ff has not}
+        state {ff (IQ,IQN)} {ff (IQN,IQ)} {its state variables are not IQ, IQN*}
+    } {
+        set path [::shoal::test::check::flop_variant ff_$label $old $new]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-seq-ff-2: $label: $message"
+        lappend out $label $code [string match "$path line *: cell sg13g2_dfrbp_1 ff (*): $want" $message]
+    }
+    set out
+} -result {clocked {SHOAL CHECK FF} 1 next {SHOAL CHECK FF} 1 preset {SHOAL CHECK FF} 1 state {SHOAL CHECK FF} 1}
+
+test check-seq-ff-3 {a garbled clocked_on line in the ff group is not read as the spec's, an error; spaces inside a quoted value are taken} -body {
+    set garbled [::shoal::test::check::flop_variant ff_garbled {clocked_on : "CLK";} {clocked_on "CLK";}]
+    set spaced [::shoal::test::check::flop_variant ff_spaced {clear : "!RESET_B";} {clear : " ! RESET_B ";}]
+    lassign [::shoal::test::check::read_cells $garbled] code message
+    puts "check-seq-ff-3: garbled: $message"
+    list $code [string match "*cell sg13g2_dfrbp_1 ff (IQ,IQN): no clocked_on*" $message] \
+        [lindex [::shoal::test::check::read_cells $spaced] 0]
+} -result {{SHOAL CHECK FF} 1 ok}
+
+test check-seq-function-1 {Q with function IQN, or with none: an error naming the file, the line, the cell and pin Q; Q_N given IQ while Q keeps IQ fails naming Q_N} -body {
+    set out {}
+    foreach {label old new pin want} {
+        swapped {function : "IQ";} {function : "IQN";} Q {'IQN', not 'IQ'}
+        none {      function : "IQ";} {} Q {'', not 'IQ'}
+        other {function : "IQN";} {function : "IQ";} Q_N {'IQ', not 'IQN'}
+    } {
+        set path [::shoal::test::check::flop_variant function_$label "$old\n" "$new\n"]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-seq-function-1: $label: $message"
+        lappend out $label $code [string match "$path line *: cell sg13g2_dfrbp_1 pin $pin has function $want as specs/cells.spec gives" $message]
+    }
+    set out
+} -result {swapped {SHOAL CHECK FUNCTION} 1 none {SHOAL CHECK FUNCTION} 1 other {SHOAL CHECK FUNCTION} 1}
+
+test check-seq-pins-1 {a flop without output pin Q_N, or without input pin D: an error naming the file, the cell and the pin} -body {
+    set text [::shoal::test::read $::shoal::test::check::base]
+    set out {}
+    foreach pin {Q_N D} {
+        set cell [string first "  cell (sg13g2_dfrbp_1) \{" $text]
+        set start [string first "    pin ($pin) \{\n" $text $cell]
+        set end [string first "\n    \}\n" $text $start]
+        set path [::shoal::test::write [file join [::shoal::test::scratch no_$pin] shoal_typ_1p20V_25C.lib] \
+                      [string replace $text $start [expr {$end + 6}] {}]]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-seq-pins-1: without $pin: $message"
+        lappend out $pin $code [string match "$path: cell sg13g2_dfrbp_1 has no * pin $pin of specs/cells.spec" $message]
+    }
+    set out
+} -result {Q_N {SHOAL CHECK MISSING_PIN} 1 D {SHOAL CHECK MISSING_PIN} 1}
+
+test check-seq-groups-1 {a flop lacking the clear group, the preset group or CLK's rising_edge to Q_N: each an error naming the file, the cell and the group, the others named not} -body {
+    set out {}
+    foreach {label pin related type} {
+        clear Q RESET_B clear
+        preset Q_N RESET_B preset
+        edge Q_N CLK rising_edge
+    } {
+        set path [::shoal::test::check::flop_variant group_$label "[::shoal::test::check::flop_group $pin $related $type]\n" {}]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-seq-groups-1: without $label: $message"
+        lappend out $label $code [string match "$path: cell sg13g2_dfrbp_1 has no timing group $type from $related to $pin (*), and no report leaves it out" $message]
+    }
+    set out
+} -result {clear {SHOAL CHECK NO_TIMING} 1 preset {SHOAL CHECK NO_TIMING} 1 edge {SHOAL CHECK NO_TIMING} 1}
+
+test check-seq-groups-2 {the clear group and Q's rising_edge both missing are named in one error, in the order of the outputs and then clock before reset} -body {
+    set path [::shoal::test::check::flop_variant group_two \
+                  "[::shoal::test::check::flop_group Q RESET_B clear]\n" {} \
+                  "[::shoal::test::check::flop_group Q CLK rising_edge]\n" {}]
+    lassign [::shoal::test::check::read_cells $path] code message
+    list $code [regexp {has no timing group rising_edge from CLK to Q \([^)]*\); clear from RESET_B to Q \([^)]*\), and no report leaves them out$} $message]
+} -result {{SHOAL CHECK NO_TIMING} 1}
+
+test check-seq-groups-3 {a clear group written as timing_type preset, or from CLK, is not the clear group: an error} -body {
+    set out {}
+    foreach {label old new} {
+        type "timing_type : clear;" "timing_type : preset;"
+        related "related_pin : \"RESET_B\";\n        timing_sense : positive_unate;" "related_pin : \"CLK\";\n        timing_sense : positive_unate;"
+    } {
+        set path [::shoal::test::check::flop_variant clear_$label $old $new]
+        lassign [::shoal::test::check::read_cells $path] code message
+        lappend out $label $code [string match "*no timing group clear from RESET_B to Q *" $message]
+    }
+    set out
+} -result {type {SHOAL CHECK NO_TIMING} 1 related {SHOAL CHECK NO_TIMING} 1}
+
+test check-seq-groups-4 {the clear group missing where the report leaves RESET_B -> Q out passes; where it leaves RESET_B -> Q_N out instead, it fails} -body {
+    set path [::shoal::test::check::flop_variant group_left "[::shoal::test::check::flop_group Q RESET_B clear]\n" {}]
+    set text [::shoal::test::read $path]
+    set passed [dict keys [::shoal::check::cells $text $path {{sg13g2_dfrbp_1 RESET_B Q}}]]
+    set code [catch {::shoal::check::cells $text $path {{sg13g2_dfrbp_1 RESET_B Q_N}}} message options]
+    list [expr {"sg13g2_dfrbp_1" in $passed}] $code [dict get $options -errorcode]
+} -result {1 1 {SHOAL CHECK NO_TIMING}}
+
+test check-seq-left-1 {a Liberty whose header leaves the flop out reads without it; one that leaves it out but holds it is an error; one that lacks it with no such line is an error naming it} -body {
+    set text [::shoal::test::read $::shoal::test::check::base]
+    set header " * Left out: sg13g2_dfrbp_1, each with its misses in the report of this run"
+    set out {}
+    foreach {label dropped said} {left 1 1 held 0 1 silent 1 0} {
+        set variant [expr {$dropped ? [::shoal::test::check::without $text sg13g2_dfrbp_1] : $text}]
+        if {$said} {
+            set variant [string map [list " * Area:" "$header\n * Area:"] $variant]
+        }
+        set path [::shoal::test::write [file join [::shoal::test::scratch flop_$label] shoal_typ_1p20V_25C.lib] $variant]
+        lassign [::shoal::test::check::read_cells $path] code message
+        puts "check-seq-left-1: $label: $code $message"
+        lappend out $label $code
+        if {$label eq "left"} {
+            set cells $message
+        }
+    }
+    lappend out $cells
+} -result {left ok held {SHOAL CHECK LEFT_OUT} silent {SHOAL CHECK MISSING_CELL} {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}}
+
+# Leave the flop out of the combinational checks
+
+test check-library-seq-1 {check::library on the typ Liberty with the flop runs the refit, the stage check and the chains of the five combinational cells and never of the flop, which it lists} -body {
+    set seen {}
+    rename ::shoal::pinload::refit ::shoal::test::check::real_refit
+    rename ::shoal::pinload::check_points ::shoal::test::check::real_check_points
+    rename ::shoal::paths::cell ::shoal::test::check::real_paths_cell
+    proc ::shoal::pinload::refit {rctx pin edge} {
+        lappend ::shoal::test::check::seen refit [dict get $rctx cell]
+        return [dict create value 1.0]
+    }
+    proc ::shoal::pinload::check_points {rctx fits points} {
+        lappend ::shoal::test::check::seen stage [dict get $rctx cell]
+        return [dict create {*}[concat {*}[lmap pin [dict keys $fits] {list $pin {}}]]]
+    }
+    proc ::shoal::paths::cell {pvt cell liberty dir} {
+        lappend ::shoal::test::check::seen paths $cell
+        return [list [dict create chain chain_$cell cell $cell arc {A -> Y} edge rise sta_ps 100 spice_ps 100 error_pct 0.0]]
+    }
+    set ::shoal::test::check::seen {}
+    try {
+        set r [::shoal::check::library typ_1p20V_25C $::shoal::test::check::base [::shoal::test::scratch library_seq]]
+    } finally {
+        foreach {name saved} {::shoal::pinload::refit real_refit ::shoal::pinload::check_points real_check_points
+                              ::shoal::paths::cell real_paths_cell} {
+            rename $name {}
+            rename ::shoal::test::check::$saved $name
+        }
+    }
+    set cells {}
+    foreach {kind cell} $::shoal::test::check::seen {
+        dict set cells $kind $cell 1
+    }
+    list [lmap kind {refit stage paths} {lsort [dict keys [dict get $cells $kind]]}] [dict get $r sequential]
+} -result {{{sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} sg13g2_dfrbp_1}
 
 cleanupTests

@@ -38,7 +38,7 @@ test cli-cell-unknown-1 {an unknown cell is an error listing the valid ones, exi
     set dir [::shoal::test::scratch cell]
     lassign [::shoal::test::shoal char -cells sg13g2_inv_99 -dir $dir \
         -out [file join $dir x.lib] -report [file join $dir x.md]] status output
-    list $status [string match "*no cell 'sg13g2_inv_99' (valid: sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_mux2_1)*" $output]
+    list $status [string match "*no cell 'sg13g2_inv_99' (valid: sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_dfrbp_1)*" $output]
 } -result {1 1}
 
 test cli-odd-1 {an option with no value is an error with the usage, exit 1} -body {

@@ -13,6 +13,8 @@ proc tcltest::cleanupTestsHook {} {
     ::shoal::test::cleanup
 }
 
+source [::shoal::test::path tests cases check_seq_flop.tcl]
+
 namespace eval ::shoal::test::draw {
     variable hand [::shoal::test::path tests cases draw_hand.lib]
     variable committed [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]
@@ -461,6 +463,103 @@ test draw-misses-1 {misses gives the rows that do not pass, in order} -body {
         [row review typ_1p20V_25C cell_fall 1.5 0 point 3]]
     column [::shoal::draw::misses $rows] point
 } -result {2 3}
+
+# Leave a flip-flop's tables out
+
+# A Liberty with the hand flop beside the cells of the given one, under the same file name
+proc ::shoal::test::draw::with_flop {path} {
+    return [::shoal::test::write [file join [::shoal::test::scratch flop] [file tail $path]] \
+                [::shoal::test::check_seq::with_flop [::shoal::test::read $path]]]
+}
+namespace eval ::shoal::test::draw {
+    namespace export with_flop
+}
+namespace import ::shoal::test::draw::with_flop
+
+test draw-seq-library-1 {the committed typ Liberty with the flop gives the same delay and transition tables and arcs as without it; the flop is present and listed as sequential} -body {
+    set plain [::shoal::draw::library $::shoal::test::draw::committed]
+    set flop [::shoal::draw::library [with_flop $::shoal::test::draw::committed]]
+    puts "draw-seq-library-1: [dict size [dict get $plain tables]] tables without the flop, [dict size [dict get $flop tables]] with it"
+    list [string equal [dict get $plain tables] [dict get $flop tables]] [string equal [dict get $plain arcs] [dict get $flop arcs]] \
+        [lsearch -all -inline [dict get $flop present] *dfrbp*] [dict get $flop sequential] \
+        [llength [lsearch -all -index 0 [dict keys [dict get $flop tables]] sg13g2_dfrbp_1]]
+} -result {1 1 sg13g2_dfrbp_1 sg13g2_dfrbp_1 0}
+
+test draw-seq-library-2 {only cell_rise, cell_fall, rise_transition and fall_transition are read: a min_pulse_width group of one index and a setup_rising group put on mux2_1's X are left out} -body {
+    set text [::shoal::test::read $::shoal::test::draw::hand]
+    set extra [join {
+        {      timing () {}
+        {        related_pin : "A0";}
+        {        timing_type : min_pulse_width;}
+        {        rise_constraint (mpw_template_1) {}
+        {          index_1 ("0.01, 0.04");}
+        {          values ("0.05, 0.06");}
+        {        }}
+        {      }}
+        {      timing () {}
+        {        related_pin : "A0";}
+        {        timing_type : setup_rising;}
+        {        rise_constraint (constraint_template_1) {}
+        {          index_1 ("0.01, 0.04");}
+        {          index_2 ("0.02, 0.08");}
+        {          values ("0.01, 0.02", "0.03, 0.04");}
+        {        }}
+        {      }}
+    } \n]
+    set at [string first "      function : \"(A0&!S)|(A1&S)\";\n" $text]
+    set at [expr {[string first "\n" $text $at] + 1}]
+    set path [::shoal::test::write [file join [::shoal::test::scratch checks] draw_hand.lib] \
+                  "[string range $text 0 [expr {$at - 1}]]$extra\n[string range $text $at end]"]
+    set plain [::shoal::draw::library $::shoal::test::draw::hand]
+    set with [::shoal::draw::library $path]
+
+    # Compare the tables but for their lines, which the added groups move
+    set tables {}
+    foreach lib [list $plain $with] {
+        lappend tables [dict map {key table} [dict get $lib tables] {dict remove $table line}]
+    }
+    list [llength [lsearch -all [split [::shoal::test::read $path] \n] *timing_type*]] \
+        [llength [lsearch -all [split $text \n] *timing_type*]] [dict size [lindex $tables 0]] \
+        [string equal {*}$tables] [string equal [dict get $plain arcs] [dict get $with arcs]]
+} -result {5 3 12 1 1}
+
+test draw-seq-points-1 {the committed typ Liberty with the flop draws the same points as without it, and the hand one too} -body {
+    list [string equal [::shoal::draw::points typ_1p20V_25C $::shoal::test::draw::committed] \
+              [::shoal::draw::points typ_1p20V_25C [with_flop $::shoal::test::draw::committed]]] \
+        [string equal [::shoal::draw::points typ_1p20V_25C $::shoal::test::draw::hand] \
+             [::shoal::draw::points typ_1p20V_25C [with_flop $::shoal::test::draw::hand]]]
+} -result {1 1}
+
+test draw-seq-judge-1 {a drawn point of mux2_1 A0 -> X judged on the hand Liberty with the flop gives the same rows and runs as without it} -body {
+    set point [point draw {!A1&!S A1&!S default} {cell_rise rise_transition cell_fall fall_transition} 32.5 7.75]
+    set plain [judge_with ::shoal::test::draw::fake_simulate $::shoal::test::draw::hand [list $point]]
+    set plain_jobs [lsort [dict keys $::shoal::test::draw::jobs]]
+    set flop [judge_with ::shoal::test::draw::fake_simulate [with_flop $::shoal::test::draw::hand] [list $point]]
+    list [llength $plain] [string equal $plain $flop] [string equal $plain_jobs [lsort [dict keys $::shoal::test::draw::jobs]]]
+} -result {12 1 1}
+
+test draw-seq-judge-2 {a point of the flop is an error naming it, never a row or a run} -body {
+    set point [dict create source draw pvt typ_1p20V_25C cell sg13g2_dfrbp_1 related CLK pin Q \
+        groups default tables cell_rise slew_ps 32.5 load_ff 7.75]
+    set code [catch {judge_with ::shoal::test::draw::fake_simulate [with_flop $::shoal::test::draw::hand] [list $point]} message options]
+    list $code [dict get $options -errorcode] $message [dict size $::shoal::test::draw::jobs]
+} -result {1 {SHOAL DRAW SEQUENTIAL} {point 1 is of sg13g2_dfrbp_1, a sequential cell, whose tables this check leaves out} 0}
+
+test draw-seq-absent-1 {absent gives the same arcs on the hand Liberty with the flop, whose arcs list in the specs is empty, as without it} -body {
+    list [::shoal::draw::absent [with_flop $::shoal::test::draw::hand]] [::shoal::draw::absent $::shoal::test::draw::hand]
+} -result {{{sg13g2_mux2_1 A1 X} {sg13g2_mux2_1 S X}} {{sg13g2_mux2_1 A1 X} {sg13g2_mux2_1 S X}}}
+
+test draw-seq-settings-1 {a review point of the flop is an error naming the key and the cell} -body {
+    spec_with {pvt slow_1p08V_150C cell sg13g2_mux2_1  related A0} {pvt slow_1p08V_150C cell sg13g2_dfrbp_1  related A0}
+    ::shoal::draw::settings
+} -cleanup {
+    set ::shoal::draw::file {}
+} -returnCodes error -match glob -result {*draw.spec: key 'review/21/cell' is 'sg13g2_dfrbp_1', a sequential cell, whose tables this check leaves out}
+
+test draw-seq-report-1 {the paragraph of what ran says that no table of the flop was judged, and why} -body {
+    set lines [::shoal::draw::report [list [row draw typ_1p20V_25C cell_rise 0.4 1]]]
+    string match {Checked *A point whose cell the header leaves out is not a pass. No table of sg13g2_dfrbp_1, the sequential cell of specs/cells.spec, was judged, since *clock edge, clear, preset or check.} [lindex $lines 0]
+} -result 1
 
 # Run ngspice
 

@@ -353,6 +353,55 @@ test paths-cell-ngspice-error-1 {a chain whose ngspice batch fails makes paths::
     set ::shoal::char::pool_opts {}
 } -result {1 {ngspice: sg13g2_inv_1 chains at typ_1p20V_25C: doAnalyses: TRAN: Timestep too small}}
 
+# Leave a flip-flop out
+
+test paths-seq-cell-1 {paths::cell of the flop gives no row and starts neither ngspice nor OpenSTA} -body {
+    rename ::shoal::char::simulate ::shoal::test::paths::realsimulate
+    proc ::shoal::char::simulate {jobs label} {
+        error "stand-in: simulate was called for $label"
+    }
+    set saved $::shoal::paths::sta
+    set ::shoal::paths::sta [::shoal::test::paths::fake_sta seq_cell "echo called; exit 1"]
+    try {
+        set dir [::shoal::test::scratch seq_cell_run]
+        set rows [::shoal::paths::cell typ_1p20V_25C sg13g2_dfrbp_1 $::shoal::test::paths::liberty $dir]
+        list $rows [glob -nocomplain -directory $dir *]
+    } finally {
+        set ::shoal::paths::sta $saved
+        rename ::shoal::char::simulate {}
+        rename ::shoal::test::paths::realsimulate ::shoal::char::simulate
+    }
+} -result {{} {}}
+
+test paths-seq-cells-1 {the cells of a list that holds the flop between inv_1 and buf_8 are timed but for the flop, in order} -body {
+    rename ::shoal::char::simulate ::shoal::test::paths::realsimulate
+    rename ::shoal::paths::sta_delays ::shoal::test::paths::real_sta_delays
+    proc ::shoal::char::simulate {jobs label} {
+        set out [dict create]
+        foreach name [dict keys $jobs] {
+            dict set out $name {delay_rise 2e-10 settle_rise 1.2 delay_fall 2e-10 settle_fall 0.0}
+        }
+        return $out
+    }
+    proc ::shoal::paths::sta_delays {ctx chain liberty dir} {
+        return {rise 200 fall 200}
+    }
+    try {
+        set chains {}
+        foreach cell {sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_buf_8} {
+            foreach row [::shoal::paths::cell typ_1p20V_25C $cell $::shoal::test::paths::liberty [::shoal::test::scratch seq_cells]] {
+                lappend chains [dict get $row chain]
+            }
+        }
+        lsort -unique $chains
+    } finally {
+        rename ::shoal::char::simulate {}
+        rename ::shoal::test::paths::realsimulate ::shoal::char::simulate
+        rename ::shoal::paths::sta_delays {}
+        rename ::shoal::test::paths::real_sta_delays ::shoal::paths::sta_delays
+    }
+} -result {chain_sg13g2_buf_8_A_X chain_sg13g2_inv_1_A_Y}
+
 # Fail when OpenSTA fails
 
 test paths-sta-delays-captured-1 {a stand-in OpenSTA that prints the captured log gives 199.54 and 199.56 ps} -body {
@@ -434,10 +483,12 @@ test paths-state-2 {a chain side that is no side state of the arc is an error na
     ::shoal::paths::state $ctx [lindex [::shoal::char::groups sg13g2_a21oi_1 [dict get $ctx cellspec arcs]] 2]
 } -returnCodes error -match glob -result {specs/char.spec: key 'cells/sg13g2_a21oi_1/chain/side/B1' is 'A1 1 A2 1', not a side state*}
 
-test paths-arcs-1 {the committed typ Liberty holds an arc for every related pin and pin of specs/cells.spec} -body {
+test paths-arcs-1 {the committed typ Liberty holds an arc for every related pin and pin of specs/cells.spec, flip-flops aside} -body {
+    set specs [::shoal::spec::read [::shoal::test::path specs cells.spec]]
     set arcs [::shoal::liberty::arcs [::shoal::test::read [::shoal::test::path liberty shoal_typ_1p20V_25C.lib]] typ]
+    set arcs [lmap a $arcs {expr {[dict exists $specs [lindex $a 0] ff] ? [continue] : $a}}]
     set want {}
-    dict for {cell spec} [::shoal::spec::read [::shoal::test::path specs cells.spec]] {
+    dict for {cell spec} $specs {
         foreach a [dict get $spec arcs] {
             lappend want [list $cell [lindex $a 0] [lindex $a 1]]
         }

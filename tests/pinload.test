@@ -296,6 +296,68 @@ stage of sg13g2_inv_1: lumped load '0' fF is not a positive number
 stage of sg13g2_inv_1: lumped load '-1' fF is not a positive number
 1"
 
+# Leave a flip-flop out
+
+# A context of the flop at typ, made once
+proc ::shoal::test::pinload::flop {} {
+    variable flop
+    if {![info exists flop]} {
+        set flop [::shoal::char::context typ_1p20V_25C sg13g2_dfrbp_1]
+    }
+    return $flop
+}
+
+test pinload-seq-driver-points-1 {check drivers of the flop and buf_8, in either order, give buf_8's point alone; the inverter's own driver is left to the caller as before} -body {
+    set out {}
+    foreach drivers {{sg13g2_dfrbp_1 sg13g2_buf_8} {sg13g2_buf_8 sg13g2_dfrbp_1} {sg13g2_dfrbp_1 sg13g2_inv_1}} {
+        lappend out [lmap point [::shoal::pinload::driver_points [::shoal::test::pinload::ctx] $drivers] {
+            list [dict get [lindex $point 0] cell] [lindex $point 1 0] [lindex $point 2]
+        }]
+    }
+    set out
+} -result {{{sg13g2_buf_8 A 80}} {{sg13g2_buf_8 A 80}} {}}
+
+test pinload-seq-check-points-1 {stage points driven by the flop and by inv_1, in either order: only inv_1's stages are run; points of the flop alone are an error, never an empty pass} -body {
+    set inv [::shoal::test::pinload::ctx]
+    set flop [::shoal::test::pinload::flop]
+    set out {}
+    ::shoal::test::pinload::with ::shoal::pinload::run {dctx stages label} {
+        lappend ::shoal::test::pinload::ran [lsort [dict keys $stages]]
+        set out [dict create]
+        foreach name [dict keys $stages] {
+            dict set out $name {rise 100 fall 100}
+        }
+        return $out
+    } {
+        foreach points [list [list [list $flop {} 80] [list $inv {A Y negative_unate {}} 80]] \
+                            [list [list $inv {A Y negative_unate {}} 80] [list $flop {} 80]]] {
+            set ::shoal::test::pinload::ran {}
+            set rows [::shoal::pinload::check_points $inv {A {rise 2 fall 2}} $points]
+            lappend out [lsort -unique [lmap row [dict get $rows A] {dict get $row driver}]] \
+                [llength [lindex $::shoal::test::pinload::ran 0]]
+        }
+        lappend out [catch {::shoal::pinload::check_points $inv {A {rise 2 fall 2}} [list [list $flop {} 80]]} message options] \
+            [dict get $options -errorcode]
+    }
+    set out
+} -result {sg13g2_inv_1 3 sg13g2_inv_1 3 1 {SHOAL PINLOAD NO_POINT}}
+
+test pinload-seq-receiver-1 {the flop as the receiver of a fit's driver or of a stage check is an error naming it, never a value} -body {
+    set flop [::shoal::test::pinload::flop]
+    set out {}
+    lappend out [catch {::shoal::pinload::driver $flop} message options] [dict get $options -errorcode] \
+        [string match "sg13g2_dfrbp_1 is a sequential cell;*" $message]
+    lappend out [catch {::shoal::pinload::check_points $flop {D {rise 2 fall 2}} \
+                            [list [list [::shoal::test::pinload::ctx] {A Y negative_unate {}} 80]]} message options] \
+        [dict get $options -errorcode] [string match "sg13g2_dfrbp_1 is a sequential cell;*" $message]
+} -result {1 {SHOAL PINLOAD SEQUENTIAL} 1 1 {SHOAL PINLOAD SEQUENTIAL} 1}
+
+test pinload-seq-driver-1 {a fit whose spec names the flop as its driver is an error naming the key} -body {
+    set ctx [::shoal::test::pinload::ctx]
+    dict set ctx grid pinload driver sg13g2_dfrbp_1
+    ::shoal::pinload::driver $ctx
+} -returnCodes error -match glob -result {specs/char.spec: key 'cells/sg13g2_inv_1/pinload/driver' is sg13g2_dfrbp_1, a sequential cell*}
+
 # Fit inv_1/A with ngspice and check the written value
 
 test pinload-fit-1 {inv_1/A at typ: the fit lies between 2 and 3.5 fF on each edge, below the charge over swing, and rise above fall} -setup {

@@ -75,11 +75,16 @@ proc ::shoal::char::context {pvt cell {edge spec}} {
 
     # Check the cell's grid
     dict set ctx grid [::shoal::spec::get $sf $char cells $cell]
-    foreach {path flags} {
+    set checks {
         slews_ps {-positive -rising} loads_ff {-positive -rising} settle_ps_per_ff {-one -positive}
         {pincap slew_ps} {-one -positive} {pincap load_ff} {-one -positive}
-        {pinload loads_ff} {-positive -rising}
-    } {
+    }
+
+    # Check the delay-matched fit's loads, which a flip-flop's charge-over-swing pins lack
+    if {![dict exists $ctx cellspec ff]} {
+        lappend checks {pinload loads_ff} {-positive -rising}
+    }
+    foreach {path flags} $checks {
         ::shoal::spec::numbers $sf [join [list cells $cell {*}$path] /] \
             [::shoal::spec::get $sf $char cells $cell {*}$path] {*}$flags
     }

@@ -17,8 +17,10 @@ proc ::shoal::check::limit {} {
 # The cells of a Liberty text and their input pins' values, read and checked before any
 # run. A cell the specs do not hold is an error, since no chain or fit can be built for it,
 # and so is a cell or input pin of the specs the text lacks, a cell with no timing group of
-# an arc of the specs, and a table value that is no finite number.
-proc ::shoal::check::cells {text what} {
+# an arc of the specs, and a table value that is no finite number. A flip-flop of the specs
+# is judged instead by its ff group, its outputs and their clock and reset groups, of which
+# left_groups, as {cell related pin}, names those char's report leaves out.
+proc ::shoal::check::cells {text what {left_groups {}}} {
     set pins [::shoal::liberty::pincaps $text $what]
     set known [::shoal::spec::read [::shoal::path specs cells.spec]]
     set out [dict create]
@@ -74,6 +76,9 @@ proc ::shoal::check::cells {text what} {
     set arcs [::shoal::liberty::arcs $text $what]
     set untimed {}
     dict for {cell spec} $known {
+        if {[dict exists $spec ff]} {
+            continue
+        }
         set wanted [lsort -unique [lmap arc [dict get $spec arcs] {lrange $arc 0 1}]]
         set timed 0
         foreach arc $wanted {
@@ -90,9 +95,171 @@ proc ::shoal::check::cells {text what} {
             [join $untimed {; }], so no path of [expr {[llength $untimed] > 1 ? "these cells" : "it"}] can be timed"
     }
 
+    # Judge each flip-flop by its ff group, outputs and clock and reset groups
+    set layout {}
+    dict for {cell spec} $known {
+        if {[dict exists $spec ff]} {
+            if {$layout eq {}} {
+                set layout [layout $text $what]
+            }
+            flop $what $cell $spec [expr {[dict exists $layout $cell] ? [dict get $layout $cell] : {}}] $left_groups
+        }
+    }
+
     # Check every table's numbers
     ::shoal::liberty::tables $text $what
     return $out
+}
+
+# The ff groups, pins and timing groups of each cell of a Liberty text, as {cell {ff {NAME
+# {line N KEY VALUE ...}} pins {PIN {line N KEY VALUE ...}} timing {LINE {pin P related R
+# type T}}}}, each group with the simple attributes it sets. A timing group without
+# timing_type is combinational, as Liberty defines it.
+proc ::shoal::check::layout {text what} {
+    set out [dict create]
+    set attribute {^(\w+)\s*:\s*"?([^";]*?)"?\s*;$}
+    foreach entry [::shoal::liberty::lines $text $what] {
+        lassign $entry n stack line opens
+        if {[llength $stack] < 3 || [lindex $stack 1 0] ne "cell"} {
+            continue
+        }
+        set cell [lindex $stack 1 1]
+        lassign [lindex $stack 2] group name
+        if {$group ni {ff pin}} {
+            continue
+        }
+        set key [expr {$group eq "ff" ? "ff" : "pins"}]
+
+        # Note the group's own attributes
+        if {[llength $stack] == 3} {
+            if {$opens} {
+                if {[dict exists $out $cell $key $name]} {
+                    throw {SHOAL CHECK GARBLED} "$what line $n: cell $cell has a second $group ($name)"
+                }
+                dict set out $cell $key $name [dict create line $n]
+            } elseif {[regexp $attribute $line - attribute_name value]} {
+                dict set out $cell $key $name $attribute_name [string trim $value]
+            }
+            continue
+        }
+
+        # Note each timing group's related pin and type
+        if {$group ne "pin" || [llength $stack] != 4 || [lindex $stack 3 0] ne "timing"} {
+            continue
+        }
+        if {$opens} {
+            set timing $n
+            dict set out $cell timing $n [dict create pin $name related {} type combinational]
+        } elseif {[regexp {^related_pin\s*:\s*"?([^";]*)"?\s*;$} $line - related]} {
+            dict set out $cell timing $timing related [string trim $related]
+        } elseif {[regexp {^timing_type\s*:\s*"?(\w+)"?\s*;$} $line - type]} {
+            dict set out $cell timing $timing type $type
+        }
+    }
+    return $out
+}
+
+# The pin of a clocked_on, clear or preset expression of one pin, or of its negation, as
+# {pin negated}
+proc ::shoal::check::ff_pin {cell key expression} {
+    if {![regexp {^\s*(!?)\s*(\w+)\s*$} $expression - bang pin]} {
+        throw {SHOAL CHECK FF} "specs/cells.spec: $cell ff $key '$expression' is not one pin or its negation,\
+            so its timing groups can't be named"
+    }
+    return [list $pin [expr {$bang eq "!"}]]
+}
+
+# Judge one flip-flop of the specs in a Liberty's layout: its ff group must match the spec's
+# ff, each output of the spec must stand with the spec's function, and each output must have
+# its clock edge group and its clear or preset group, unless the report leaves that group out
+proc ::shoal::check::flop {what cell spec layout left_groups} {
+    set ff [dict get $spec ff]
+    set state [dict get $ff state]
+    set wanted "ff ([join $state ,]) with [join [lmap {key value} [dict remove $ff state] {list $key $value}] {, }]"
+
+    # Match the ff group
+    set groups [expr {[dict exists $layout ff] ? [dict get $layout ff] : {}}]
+    if {![dict size $groups]} {
+        throw {SHOAL CHECK FF} "$what: cell $cell has no ff group; specs/cells.spec gives it $wanted"
+    }
+    if {[dict size $groups] > 1} {
+        throw {SHOAL CHECK FF} "$what: cell $cell has [dict size $groups] ff groups, not one"
+    }
+    set name [lindex [dict keys $groups] 0]
+    set group [dict get $groups $name]
+    set where "$what line [dict get $group line]: cell $cell ff ($name)"
+    if {[lmap variable [split $name ,] {string trim $variable}] ne $state} {
+        throw {SHOAL CHECK FF} "$where: its state variables are not [join $state {, }] as specs/cells.spec gives"
+    }
+    foreach key [dict keys [dict remove $group line]] {
+        if {![dict exists $ff $key]} {
+            throw {SHOAL CHECK FF} "$where: $key '[dict get $group $key]', which specs/cells.spec's ff has not"
+        }
+    }
+    dict for {key value} [dict remove $ff state] {
+        if {![dict exists $group $key]} {
+            throw {SHOAL CHECK FF} "$where: no $key; specs/cells.spec gives '$value'"
+        }
+        if {[string map {" " ""} [dict get $group $key]] ne [string map {" " ""} $value]} {
+            throw {SHOAL CHECK FF} "$where: $key is '[dict get $group $key]', not '$value' as specs/cells.spec gives"
+        }
+    }
+
+    # Match each output pin and its function
+    set pins [expr {[dict exists $layout pins] ? [dict get $layout pins] : {}}]
+    foreach {pin function} [dict get $spec outputs] {
+        if {![dict exists $pins $pin] || ![dict exists $pins $pin direction]
+            || [dict get $pins $pin direction] ne "output"} {
+            throw {SHOAL CHECK MISSING_PIN} "$what: cell $cell has no output pin $pin of specs/cells.spec"
+        }
+        set written [expr {[dict exists $pins $pin function] ? [dict get $pins $pin function] : {}}]
+        if {[string map {" " ""} $written] ne [string map {" " ""} $function]} {
+            throw {SHOAL CHECK FUNCTION} "$what line [dict get $pins $pin line]: cell $cell pin $pin has function\
+                '$written', not '$function' as specs/cells.spec gives"
+        }
+    }
+
+    # List the groups the ff calls for: the clock edge to every output, and clear or preset
+    # from the reset pin to the outputs of the state variables, as the state each one drives
+    lassign [ff_pin $cell clocked_on [dict get $ff clocked_on]] clock negated
+    set edge [expr {$negated ? "falling_edge" : "rising_edge"}]
+    set needed {}
+    foreach {pin function} [dict get $spec outputs] {
+        lappend needed [list $pin $clock $edge "its ff is clocked_on [dict get $ff clocked_on]"]
+        foreach key {clear preset} other {preset clear} {
+            if {![dict exists $ff $key]} {
+                continue
+            }
+            set reset [lindex [ff_pin $cell $key [dict get $ff $key]] 0]
+            set because "its ff has $key [dict get $ff $key]"
+            if {$function eq [lindex $state 0]} {
+                lappend needed [list $pin $reset $key $because]
+            } elseif {$function eq [lindex $state 1]} {
+                lappend needed [list $pin $reset $other $because]
+            }
+        }
+    }
+
+    # Refuse a group the Liberty lacks and the report does not leave out
+    set timings [expr {[dict exists $layout timing] ? [dict values [dict get $layout timing]] : {}}]
+    set lacking {}
+    foreach item $needed {
+        lassign $item pin related type because
+        set found 0
+        foreach timing $timings {
+            if {[dict get $timing pin] eq $pin && [dict get $timing related] eq $related
+                && [dict get $timing type] eq $type} {
+                set found 1
+            }
+        }
+        if {!$found && [list $cell $related $pin] ni $left_groups} {
+            lappend lacking "$type from $related to $pin ($because)"
+        }
+    }
+    if {[llength $lacking]} {
+        throw {SHOAL CHECK NO_TIMING} "$what: cell $cell has no timing group [join $lacking {; }], and no\
+            report leaves [expr {[llength $lacking] > 1 ? "them" : "it"}] out"
+    }
 }
 
 # Run every check of one PVT's Liberty: a fresh fit of each pin's rise and fall
@@ -102,10 +269,18 @@ proc ::shoal::check::library {pvt liberty dir} {
     set what $liberty
     set cells [cells [::shoal::readfile $liberty] $what]
     set limits [::shoal::pinload::limits]
+    set specs [::shoal::spec::read [::shoal::path specs cells.spec]]
     set refit {}
     set stage {}
     set paths {}
+    set sequential {}
     dict for {cell pins} $cells {
+        # Skip a flip-flop, since the refit, the stage check and the chains time combinational arcs
+        if {[dict exists $specs $cell ff]} {
+            puts "check: $cell at $pvt is sequential; no pin refit, stage check or timed path"
+            lappend sequential $cell
+            continue
+        }
         puts "check: $cell at $pvt"
         set rctx [::shoal::char::context $pvt $cell]
         lassign [::shoal::pinload::driver $rctx] dctx darc
@@ -136,7 +311,7 @@ proc ::shoal::check::library {pvt liberty dir} {
         lappend paths {*}[::shoal::paths::cell $pvt $cell $liberty $dir]
     }
     set judged [::shoal::paths::judge $paths [limit]]
-    return [dict create refit $refit stage $stage paths $judged \
+    return [dict create refit $refit stage $stage paths $judged sequential $sequential \
                 pass [expr {[::shoal::pinload::all_pass $refit] && [::shoal::pinload::all_pass $stage]
                             && [::shoal::pinload::all_pass $judged]}]]
 }

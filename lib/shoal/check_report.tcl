@@ -18,7 +18,7 @@ proc ::shoal::report::check_row {part row} {
     }
 }
 
-proc ::shoal::report::checks {results run command draw absent mappings} {
+proc ::shoal::report::checks {results run command draw absent mappings constraints} {
     set limits [::shoal::pinload::limits]
     set out {}
     lappend out "# Checks of the written Liberty" ""
@@ -31,6 +31,11 @@ proc ::shoal::report::checks {results run command draw absent mappings} {
         written and fails the command when missed." ""
     dict for {pvt r} $results {
         lappend out "## $pvt" ""
+        if {[dict exists $r sequential] && [llength [dict get $r sequential]]} {
+            lappend out "[join [dict get $r sequential] {, }] [expr {[llength [dict get $r sequential]] > 1 ? "are flip-flops" : "is a flip-flop"}]:\
+                its input capacitances are charge over swing, so the refit and the stage check below leave it\
+                out, and no chain of it is timed. Its constraints are checked off the grid further down." ""
+        }
 
         lappend out "### Fresh fit of each edge" ""
         lappend out "The written value against a new fit by the secant method on the lumped load,\
@@ -75,6 +80,14 @@ proc ::shoal::report::checks {results run command draw absent mappings} {
 
     lappend out "## Liberty against ngspice off the grid" ""
     lappend out {*}[::shoal::draw::report $draw $absent] ""
+
+    set flopless {}
+    dict for {pvt r} $results {
+        if {![llength [lmap row $constraints {expr {[dict get $row pvt] eq $pvt ? $row : [continue]}}]]} {
+            lappend flopless $pvt
+        }
+    }
+    lappend out {*}[::shoal::seq_check::report $constraints $flopless] ""
 
     lappend out "## Mapping a design with Yosys" ""
     lappend out {*}[::shoal::mapping::report $mappings] ""

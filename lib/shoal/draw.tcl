@@ -64,6 +64,9 @@ proc ::shoal::draw::settings {} {
         if {![dict exists $cells $cell]} {
             throw {SHOAL SPEC VALUE} "$path: key 'review/$n/cell' is '$cell', not a cell of specs/cells.spec"
         }
+        if {[dict exists $cells $cell ff]} {
+            throw {SHOAL SPEC VALUE} "$path: key 'review/$n/cell' is '$cell', a sequential cell, whose tables this check leaves out"
+        }
         set states [arc_states $cell [::shoal::spec::get specs/cells.spec $cells $cell arcs] $related $pin]
         if {![llength $states]} {
             throw {SHOAL SPEC VALUE} "$path: key 'review/$n' names the arc $related -> $pin, which $cell has not in specs/cells.spec"
@@ -126,11 +129,26 @@ proc ::shoal::draw::review {pvt} {
     return $out
 }
 
-# The timing tables of a Liberty file in ps and fF, keyed by {cell related pin group table},
-# group being the timing group's when or default; with the cells it holds, the cells its
-# header leaves out and the groups of each arc in the order written
+# The sequential cells of specs/cells.spec, those with an ff key
+proc ::shoal::draw::sequential {} {
+    set out {}
+    dict for {cell spec} [::shoal::spec::read [::shoal::path specs cells.spec]] {
+        if {[dict exists $spec ff]} {
+            lappend out $cell
+        }
+    }
+    return $out
+}
+
+# The delay and transition tables of a Liberty file's combinational cells in ps and fF, keyed
+# by {cell related pin group table}, group being the timing group's when or default; with the
+# cells it holds, the cells its header leaves out and the groups of each arc in the order
+# written. Every table of a sequential cell of the specs is left out, and so is any other
+# table, a check's among them, since its index_2 is no load.
 proc ::shoal::draw::library {path} {
+    variable tables
     set text [::shoal::readfile $path]
+    set sequential [sequential]
 
     # Read the units and the cells
     set time {}
@@ -154,12 +172,15 @@ proc ::shoal::draw::library {path} {
         }
     }
 
-    # Scale each table to ps and fF
-    set tables [dict create]
+    # Scale each delay and transition table to ps and fF
+    set found [dict create]
     set arcs [dict create]
     foreach t [::shoal::liberty::tables $text $path] {
         lassign [lmap key {cell pin related when table line index_1 index_2 values} {dict get $t $key}] \
             cell pin related when table line index_1 index_2 values
+        if {$cell in $sequential || $table ni $tables} {
+            continue
+        }
         set where "$path line $line: $cell/$pin $table"
         if {$related eq "none"} {
             throw {SHOAL DRAW GARBLED} "$where: its timing group has no related_pin"
@@ -169,10 +190,10 @@ proc ::shoal::draw::library {path} {
         }
         set group [expr {$when eq {} ? "default" : $when}]
         set key [list $cell $related $pin $group $table]
-        if {[dict exists $tables $key]} {
+        if {[dict exists $found $key]} {
             throw {SHOAL DRAW GARBLED} "$where: a second $table for $related -> $pin, group $group"
         }
-        dict set tables $key [dict create line $line \
+        dict set found $key [dict create line $line \
             index_1 [lmap v $index_1 {expr {$v * $time}}] index_2 [lmap v $index_2 {expr {$v * $load}}] \
             values [lmap row $values {lmap v $row {expr {$v * $time}}}]]
         set arc [list $cell $related $pin]
@@ -181,7 +202,7 @@ proc ::shoal::draw::library {path} {
         }
     }
     return [dict create path $path present $present left [::shoal::liberty::left_out $text] \
-                tables $tables arcs $arcs]
+                tables $found arcs $arcs sequential $sequential]
 }
 
 # The arc groups of specs/cells.spec that a Liberty lacks in a cell it holds, as {cell related
@@ -190,7 +211,7 @@ proc ::shoal::draw::absent {liberty} {
     set lib [library $liberty]
     set out {}
     dict for {cell spec} [::shoal::spec::read [::shoal::path specs cells.spec]] {
-        if {$cell ni [dict get $lib present]} {
+        if {$cell ni [dict get $lib present] || $cell in [dict get $lib sequential]} {
             continue
         }
         foreach states [::shoal::char::groups $cell [dict get $spec arcs]] {
@@ -242,6 +263,10 @@ proc ::shoal::draw::points {pvt liberty} {
 
     set out {}
     dict for {cell spec} $cells {
+        if {$cell in [dict get $lib sequential]} {
+            puts "draw: $cell is sequential; no points"
+            continue
+        }
         if {$cell ni [dict get $lib present]} {
             if {$cell ni [dict get $lib left]} {
                 throw {SHOAL DRAW MISSING} "$liberty: no cell $cell of specs/cells.spec, and no Left out line names it"
@@ -397,6 +422,9 @@ proc ::shoal::draw::judge {pvt liberty points dir} {
         lassign [lmap key [lrange $keys 2 end] {dict get $point $key}] cell related pin groups tables slew_ps load_ff
         if {[dict get $point pvt] ne $pvt} {
             throw {SHOAL DRAW PVT} "point $n of $cell is for [dict get $point pvt], not $pvt"
+        }
+        if {$cell in [dict get $lib sequential]} {
+            throw {SHOAL DRAW SEQUENTIAL} "point $n is of $cell, a sequential cell, whose tables this check leaves out"
         }
 
         # Mark a cell the header leaves out
@@ -583,6 +611,13 @@ proc ::shoal::draw::report {rows {absent {}}} {
         default group may differ. A value passes within $pct% or $ps ps of ngspice, signoff's arcs\
         bar; share of bar is the less of |error| / $pct% and |difference| / $ps ps, and a row passes\
         when it is at most 1. A point whose cell the header leaves out is not a pass."
+    set sequential [sequential]
+    if {[llength $sequential]} {
+        lset out 0 "[lindex $out 0] No table of [join $sequential {, }], the sequential\
+            [expr {[llength $sequential] > 1 ? "cells" : "cell"}] of specs/cells.spec, was judged,\
+            since these decks time one combinational arc from a DC operating point and no clock\
+            edge, clear, preset or check."
+    }
     set lacking {}
     dict for {pvt arcs} $absent {
         foreach arc $arcs {

@@ -19,6 +19,12 @@ proc ::shoal::liberty::index {values scale} {
 proc ::shoal::liberty::table {name template arc pad} {
     set lines [list "$pad$name ($template) \{"]
     lappend lines "$pad  index_1 ([index [dict get $arc index_1] 1e-3]);"
+
+    # Write a table of one variable, as min_pulse_width's, in a single quoted row
+    if {![dict exists $arc index_2] || ![llength [dict get $arc index_2]]} {
+        lappend lines "$pad  values ([index [dict get $arc $name] 1e-3]);" "$pad\}"
+        return [join $lines \n]
+    }
     lappend lines "$pad  index_2 ([index [dict get $arc index_2] 1e-3]);"
     set rows {}
     foreach row [dict get $arc $name] {
@@ -70,6 +76,18 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
     lappend out "  \}"
     lappend out "  default_operating_conditions : $name;"
 
+    # Put the sequential cells after the combinational ones, each kind in the list's order
+    set combinational {}
+    set sequential {}
+    foreach c $cells {
+        if {[sequential $c]} {
+            lappend sequential $c
+        } else {
+            lappend combinational $c
+        }
+    }
+    set cells [list {*}$combinational {*}$sequential]
+
     # Declare one template per grid, in order of first use
     set templates [dict create]
     foreach c $cells {
@@ -88,6 +106,38 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             }
         }
     }
+
+    # Declare one template per constraint grid, those of two variables first
+    set constraint_templates [dict create]
+    set declared {constraint_template {} mpw_template {}}
+    set counts {constraint_template 0 mpw_template 0}
+    foreach c $sequential {
+        foreach con [dict get $c constraints] {
+            set grid [constraint_grid $c $con]
+            if {[dict exists $constraint_templates $grid]} {
+                continue
+            }
+            set kind [expr {[llength $grid] == 2 ? "constraint_template" : "mpw_template"}]
+            dict incr counts $kind
+            set t ${kind}_[dict get $counts $kind]
+            dict set constraint_templates $grid $t
+            set lines [list "  lu_table_template ($t) \{"]
+            if {$kind eq "constraint_template"} {
+                lappend lines "    variable_1 : constrained_pin_transition;"
+                lappend lines "    variable_2 : related_pin_transition;"
+            } else {
+                lappend lines "    variable_1 : related_pin_transition;"
+            }
+            foreach axis $grid n {1 2} {
+                if {$axis ne {}} {
+                    lappend lines "    index_$n ([index $axis 1e-3]);"
+                }
+            }
+            lappend lines "  \}"
+            dict lappend declared $kind {*}$lines
+        }
+    }
+    lappend out {*}[dict get $declared constraint_template] {*}[dict get $declared mpw_template]
 
     # State the input edge the tables were made with, at the least and greatest slew
     set slews {}
@@ -139,6 +189,9 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             lappend out "    driver_waveform_rise : \"shoal_rise\";"
             lappend out "    driver_waveform_fall : \"shoal_fall\";"
         }
+        if {[sequential $c]} {
+            lappend out {*}[ff [dict get $c cell] [dict get $c ff]]
+        }
 
         # Write the output pins and their arcs
         dict for {pin p} [dict get $c outputs] {
@@ -164,14 +217,14 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
                     lappend out "      timing () \{"
                     lappend out "        related_pin : \"[dict get $group related]\";"
                     lappend out "        timing_sense : [dict get $group sense];"
-                    lappend out "        timing_type : combinational;"
-                    if {[dict exists $group when]} {
-                        lassign [dict get $group when] when sdf
-                        lappend out "        when : \"$when\";"
-                        lappend out "        sdf_cond : \"$sdf\";"
-                    }
+                    lappend out "        timing_type : [expr {[dict exists $group type] ? [dict get $group type] : "combinational"}];"
+                    lappend out {*}[condition $group]
+
+                    # Write the tables the arc has, since clear and preset time one edge
                     foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                        lappend out [table $name $t $group "        "]
+                        if {[dict exists $group $name] && [llength [dict get $group $name]]} {
+                            lappend out [table $name $t $group "        "]
+                        }
                     }
                     lappend out "      \}"
                 }
@@ -185,10 +238,34 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             set fall [expr {[dict get $p fall] * 1e-3}]
             lappend out "    pin ($pin) \{"
             lappend out "      direction : input;"
+            if {[dict exists $p clock] && [dict get $p clock]} {
+                lappend out "      clock : true;"
+            }
             lappend out "      capacitance : [num [expr {($rise + $fall) / 2.0}]];"
             lappend out "      rise_capacitance : [num $rise];"
             lappend out "      fall_capacitance : [num $fall];"
             lappend out "      max_transition : [num [expr {[dict get $p max_transition] * 1e-3}]];"
+
+            # Write the checks on the pin
+            if {[sequential $c]} {
+                foreach con [dict get $c constraints] {
+                    if {[dict get $con pin] ne $pin} {
+                        continue
+                    }
+                    set grid [constraint_grid $c $con]
+                    set t [dict get $constraint_templates $grid]
+                    lappend out "      timing () \{"
+                    lappend out "        related_pin : \"[dict get $con related]\";"
+                    lappend out "        timing_type : [dict get $con type];"
+                    lappend out {*}[condition $con]
+                    foreach name {rise_constraint fall_constraint} {
+                        if {[dict exists $con $name] && [llength [dict get $con $name]]} {
+                            lappend out [table $name $t $con "        "]
+                        }
+                    }
+                    lappend out "      \}"
+                }
+            }
             lappend out "    \}"
         }
         lappend out "  \}"
@@ -199,10 +276,85 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
     return "[join $out \n]\n"
 }
 
+proc ::shoal::liberty::sequential {cell} {
+    return [expr {[dict exists $cell sequential] && [dict get $cell sequential]}]
+}
+
+# The when and sdf_cond lines of an arc or check with a when pair, and none without one
+proc ::shoal::liberty::condition {group} {
+    if {![dict exists $group when] || ![llength [dict get $group when]]} {
+        return {}
+    }
+    lassign [dict get $group when] when sdf
+    return [list "        when : \"$when\";" "        sdf_cond : \"$sdf\";"]
+}
+
+# The ff group of a flip-flop's state dict, whose state names the two internal variables
+proc ::shoal::liberty::ff {cell ff} {
+    foreach key [dict keys $ff] {
+        if {$key ni {state next_state clocked_on clear preset clear_preset_var1 clear_preset_var2}} {
+            throw {SHOAL LIBERTY FF} "cell $cell: ff key '$key' is not state, next_state, clocked_on,\
+                clear, preset, clear_preset_var1 or clear_preset_var2"
+        }
+    }
+    foreach key {next_state clocked_on} {
+        if {![dict exists $ff $key] || [dict get $ff $key] eq {}} {
+            throw {SHOAL LIBERTY FF} "cell $cell: its ff has no $key"
+        }
+    }
+    if {![dict exists $ff state] || [llength [dict get $ff state]] != 2} {
+        throw {SHOAL LIBERTY FF} "cell $cell: ff state is '[expr {[dict exists $ff state] ? [dict get $ff state] : {}}]',\
+            not two variable names"
+    }
+    set lines [list "    ff ([join [dict get $ff state] ,]) \{"]
+    foreach key {next_state clocked_on clear preset} {
+        if {[dict exists $ff $key]} {
+            lappend lines "      $key : \"[dict get $ff $key]\";"
+        }
+    }
+
+    # Write the state with clear and preset both active as Liberty's bare L, H, N, T or X
+    foreach key {clear_preset_var1 clear_preset_var2} {
+        if {[dict exists $ff $key]} {
+            lappend lines "      $key : [dict get $ff $key];"
+        }
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+# The grid of a check as {index_1 index_2}, or {index_1} for min_pulse_width, which has one
+# variable. A check that has a table of the wrong kind, no table or no input pin to stand on
+# is an error, since its group would be written wrong or not at all.
+proc ::shoal::liberty::constraint_grid {cell con} {
+    set name "cell [dict get $cell cell]: [dict get $con pin] [dict get $con type] (related_pin [dict get $con related])"
+    if {![dict exists $cell inputs [dict get $con pin]]} {
+        throw {SHOAL LIBERTY CONSTRAINT} "$name: [dict get $con pin] is not an input pin of the cell"
+    }
+    set tables [lmap t {rise_constraint fall_constraint} {
+        expr {[dict exists $con $t] && [llength [dict get $con $t]] ? $t : [continue]}
+    }]
+    if {![llength $tables]} {
+        throw {SHOAL LIBERTY CONSTRAINT} "$name: neither rise_constraint nor fall_constraint"
+    }
+    set i2 [expr {[dict exists $con index_2] ? [dict get $con index_2] : {}}]
+    if {[dict get $con type] eq "min_pulse_width"} {
+        if {[llength $i2]} {
+            throw {SHOAL LIBERTY CONSTRAINT} "$name: an index_2, though min_pulse_width has one variable"
+        }
+        return [list [dict get $con index_1]]
+    }
+    if {![llength $i2]} {
+        throw {SHOAL LIBERTY CONSTRAINT} "$name: no index_2"
+    }
+    return [list [dict get $con index_1] $i2]
+}
+
 # Leave out each arc whose grid still misses its tolerance, and each cell whose pin
 # capacitance misses the stage check at a point no narrower range can drop, and return it
 # as {cell related pin misses} beside the kept cells (related and pin * for a whole cell),
-# so that the caller can list it with its error.
+# so that the caller can list it with its error. A flip-flop's check left out is returned
+# with its constrained pin and timing_type as the pin, as {cell CLK {D setup_rising} misses}.
 proc ::shoal::liberty::keep {cells} {
     set kept {}
     set left {}
@@ -227,6 +379,29 @@ proc ::shoal::liberty::keep {cells} {
             } else {
                 lappend arcs $arc
             }
+        }
+
+        # Leave out each check of a flip-flop that misses
+        if {[sequential $c]} {
+            set checks {}
+            foreach con [dict get $c constraints] {
+                if {[llength [dict get $con misses]]} {
+                    lappend left [list [dict get $c cell] [dict get $con related] \
+                                      [list [dict get $con pin] [dict get $con type]] [dict get $con misses]]
+                } else {
+                    lappend checks $con
+                }
+            }
+
+            # Leave out a flip-flop with no clock edge arc left, since its checks alone time nothing
+            set edges [lmap arc $arcs {
+                expr {[dict get $arc type] in {rising_edge falling_edge} ? $arc : [continue]}
+            }]
+            if {![llength $edges]} {
+                lappend left [list [dict get $c cell] * * [list "no rising_edge or falling_edge arc is left"]]
+                continue
+            }
+            dict set c constraints $checks
         }
 
         # Leave out a cell with no arc left, since pins alone time nothing
@@ -325,7 +500,8 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
     return $out
 }
 
-# The timing arcs of a Liberty text, as a sorted list of {cell related_pin pin}
+# The timing arcs of a Liberty text, as a sorted list of {cell related_pin pin}. A check's
+# group gives its constrained pin as pin, as OpenSTA lists CLK -> D for a setup check.
 proc ::shoal::liberty::arcs {text what} {
     set out {}
     foreach entry [lines $text $what] {
@@ -338,11 +514,6 @@ proc ::shoal::liberty::arcs {text what} {
     return [lsort -unique $out]
 }
 
-# The tables of every timing group of a Liberty text, as a list of {cell pin related when table
-# line index_1 index_2 values}, each index a list and values a list of rows, and when empty
-# for a group without one. A value that is
-# no finite number, a row or row count that does not match the indices and a statement
-# other than an index or values are errors naming the table's line.
 # The unit a Liberty line sets, as {time ps} for time_unit or {load fF} for
 # capacitive_load_unit, each the size of one unit, and empty for any other line. Only the
 # units this writer uses are read, and another is an error naming the line.
@@ -360,13 +531,33 @@ proc ::shoal::liberty::unit {line n what} {
     return {}
 }
 
+# The tables of every timing group of a Liberty text, as a list of dicts {cell pin related
+# table line index_1 index_2 values dimensions when timing_type}, each index a list in the
+# file's units, values a list of rows, dimensions the count of indices the table gives (1 for
+# min_pulse_width's, whose index_2 is then empty and values one row), when empty for a group
+# without one and timing_type combinational where the group gives none. A check's table
+# (rise_constraint or fall_constraint) also has index_1_ps, index_2_ps and values_ps, the
+# same in ps. A value that is no finite number, a row or row count that does not match the
+# indices and a statement other than an index or values are errors naming the table's line.
 proc ::shoal::liberty::tables {text what} {
     set found {}
     set related [dict create]
     set whens [dict create]
+    set types [dict create]
     set timing {}
+    set time {}
+    set unit_error "$what: no time_unit"
     foreach entry [lines $text $what] {
         lassign $entry n stack line opens
+
+        # Note the time unit, which only a check's table needs
+        if {[llength $stack] == 1} {
+            if {[catch {unit $line $n $what} unit]} {
+                set unit_error $unit
+            } elseif {[lindex $unit 0] eq "time"} {
+                set time [lindex $unit 1]
+            }
+        }
 
         # Note each timing group's related pin and when, which may follow its tables
         if {[lindex $stack end 0] eq "timing" && [lindex $stack end-1 0] eq "pin" && [lindex $stack end-2 0] eq "cell"} {
@@ -376,6 +567,8 @@ proc ::shoal::liberty::tables {text what} {
                 dict set related $timing $pin
             } elseif {[regexp {^when\s*:\s*"([^"]*)"\s*;$} $line - when]} {
                 dict set whens $timing $when
+            } elseif {[regexp {^timing_type\s*:\s*"?(\w+)"?\s*;$} $line - type]} {
+                dict set types $timing $type
             }
             continue
         }
@@ -399,9 +592,27 @@ proc ::shoal::liberty::tables {text what} {
         dict set table related [expr {[dict exists $related $timing] ? [dict get $related $timing] : "none"}]
         set values [table_values $table $what]
         dict set values when [expr {[dict exists $whens $timing] ? [dict get $whens $timing] : ""}]
+        dict set values timing_type [expr {[dict exists $types $timing] ? [dict get $types $timing] : "combinational"}]
+
+        # Give a check's indices and values in ps, since both its variables are transitions.
+        # Round each to 12 digits so that the unit's scale adds no binary residue.
+        if {[dict get $table table] in {rise_constraint fall_constraint}} {
+            if {$time eq {}} {
+                throw {SHOAL LIBERTY UNIT} "$unit_error, so the [dict get $table table] of line\
+                    [dict get $table line] can't be read in ps"
+            }
+            foreach key {index_1 index_2} {
+                dict set values ${key}_ps [lmap v [dict get $values $key] {ps $v $time}]
+            }
+            dict set values values_ps [lmap row [dict get $values values] {lmap v $row {ps $v $time}}]
+        }
         lappend out $values
     }
     return $out
+}
+
+proc ::shoal::liberty::ps {value unit} {
+    return [expr {double([format %.12g [expr {$value * $unit}]])}]
 }
 
 # The indices and values of one table gathered by tables, each number checked
@@ -453,6 +664,18 @@ proc ::shoal::liberty::table_values {table what} {
         }
     }
     set values [dict get $parsed values]
+    if {[dict exists $parsed index_2] && ![dict exists $parsed index_1]} {
+        throw {SHOAL LIBERTY GARBLED} "$where gives index_2 without index_1"
+    }
+    if {[dict exists $parsed index_1] && ![dict exists $parsed index_2]} {
+        set columns [llength [lindex [dict get $parsed index_1] 0]]
+        if {[llength $values] != 1} {
+            throw {SHOAL LIBERTY GARBLED} "$where has [llength $values] rows of values, not one as a table of index_1 alone"
+        }
+        if {[llength [lindex $values 0]] != $columns} {
+            throw {SHOAL LIBERTY GARBLED} "$where has [llength [lindex $values 0]] values, not $columns as its index_1"
+        }
+    }
     if {[dict exists $parsed index_1] && [dict exists $parsed index_2]} {
         set rows [llength [lindex [dict get $parsed index_1] 0]]
         set columns [llength [lindex [dict get $parsed index_2] 0]]
@@ -468,10 +691,12 @@ proc ::shoal::liberty::table_values {table what} {
         }
     }
     set out [dict create cell [dict get $table cell] pin [dict get $table pin] related [dict get $table related] \
-                 table [dict get $table table] line [dict get $table line] index_1 {} index_2 {} values $values]
+                 table [dict get $table table] line [dict get $table line] index_1 {} index_2 {} values $values \
+                 dimensions 0]
     foreach key {index_1 index_2} {
         if {[dict exists $parsed $key]} {
             dict set out $key [lindex [dict get $parsed $key] 0]
+            dict incr out dimensions
         }
     }
     return $out

@@ -11,6 +11,11 @@ namespace eval ::shoal::mapping {
     variable slew_ps 80
     variable load_ff 8
 
+    # The registered design's clock port and period, and the flop its Liberty must hold
+    variable clock clk
+    variable period_ps 5000
+    variable flop sg13g2_dfrbp_1
+
     # Yosys log lines that do not fail a mapping, each matched whole after any "ABC: ".
     # ABC's scorr prints this one for every design without flops, whatever the library, so
     # it says nothing of the Liberty.
@@ -22,9 +27,11 @@ namespace eval ::shoal::mapping {
 # The Yosys commands of a mapping, one a line. write_verilog has -noexpr, so that a gate
 # ABC left unmapped is written as an instance of a Yosys cell, which the Liberty lacks,
 # and not as an expression that no cell check would see.
-proc ::shoal::mapping::commands {design top liberty mapped} {
+# With flops, dfflibmap maps the flops onto the Liberty's before ABC maps the logic.
+proc ::shoal::mapping::commands {design top liberty mapped {flops 0}} {
     set lib [quote $liberty]
-    return [list "read_verilog [quote $design]" "synth -top $top -flatten" "abc -liberty $lib" \
+    set flop_map [expr {$flops ? [list "dfflibmap -liberty $lib"] : {}}]
+    return [list "read_verilog [quote $design]" "synth -top $top -flatten" {*}$flop_map "abc -liberty $lib" \
                 opt_clean "stat -liberty $lib" "write_verilog -noattr -noexpr [quote $mapped]"]
 }
 
@@ -44,6 +51,24 @@ proc ::shoal::mapping::sta_script {liberty mapped top slew_ps load_ff} {
         "report_checks -unconstrained -path_delay max -format full -digits 2"] \n]\n
 }
 
+# The OpenSTA script of a registered design: its clock's worst setup and hold paths, in ps
+# and fF. The clock gets the inputs' transition, since an ideal clock reaches the flops
+# with none and the flop's tables would be read below their first slew. The reports name
+# the clock's path group, since a Liberty with recovery and removal adds one of its own.
+proc ::shoal::mapping::clocked_script {liberty mapped top slew_ps load_ff clock period_ps} {
+    set group [list $clock]
+    return [join [list "# Setup and hold paths of a mapped netlist" \
+        [list read_liberty $liberty] [list read_verilog $mapped] [list link_design $top] \
+        "set_cmd_units -time ps -capacitance fF" [list set period_ps $period_ps] \
+        "create_clock -name $group -period \$period_ps \[get_ports $group\]" \
+        "set_input_delay 0 -clock $group \[all_inputs -no_clocks\]" \
+        "set_output_delay 0 -clock $group \[all_outputs\]" \
+        "set_input_transition [list $slew_ps] \[all_inputs\]" "set_load [list $load_ff] \[all_outputs\]" \
+        "set_clock_transition [list $slew_ps] \[get_clocks $group\]" \
+        "report_checks -path_delay max -path_group $group -format full -digits 2" \
+        "report_checks -path_delay min -path_group $group -format full -digits 2"] \n]\n
+}
+
 proc ::shoal::mapping::fail {code liberty log message} {
     set see [expr {$log eq {} ? "" : "; see $log"}]
     throw [list SHOAL MAPPING $code] "mapping with $liberty: $message$see"
@@ -56,6 +81,19 @@ proc ::shoal::mapping::liberty_cells {liberty} {
         lassign $entry - stack - opens
         if {$opens && [llength $stack] == 2 && [lindex $stack end 0] eq "cell"} {
             lappend out [lindex $stack end 1]
+        }
+    }
+    return $out
+}
+
+# The cells of a Liberty that hold an ff group, in the file's order
+proc ::shoal::mapping::liberty_flops {liberty} {
+    set out {}
+    foreach entry [::shoal::liberty::lines [::shoal::readfile $liberty] $liberty] {
+        lassign $entry - stack - opens
+        if {$opens && [llength $stack] == 3 && [lindex $stack 1 0] eq "cell" && [lindex $stack end 0] eq "ff"
+                && [lindex $stack 1 1] ni $out} {
+            lappend out [lindex $stack 1 1]
         }
     }
     return $out
@@ -80,6 +118,29 @@ proc ::shoal::mapping::top {design} {
             ([join $names {, }]), not one"
     }
     return [lindex $names 0]
+}
+
+# The register bits of a design: the widths of its reg declarations, each a plain reg with
+# at most one range. The registered design declares reg for its flops alone, so that this
+# is its flop count.
+proc ::shoal::mapping::register_bits {design} {
+    set bits 0
+    foreach statement [split [uncomment [::shoal::readfile $design]] \;] {
+        set statement [string trim $statement]
+        if {![regexp {^(output\s+)?reg\y} $statement]} {
+            continue
+        }
+        if {![regexp {^(?:output\s+)?reg\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*([A-Za-z_][\w$]*(?:\s*,\s*[A-Za-z_][\w$]*)*)$} \
+                  $statement - msb lsb names]} {
+            throw {SHOAL MAPPING INPUT} "mapping: design $design declares '$statement', which is no plain reg"
+        }
+        set width [expr {$msb eq {} ? 1 : abs([scan $msb %d] - [scan $lsb %d]) + 1}]
+        incr bits [expr {$width * [llength [split $names ,]]}]
+    }
+    if {!$bits} {
+        throw {SHOAL MAPPING INPUT} "mapping: design $design declares no reg, so it has no register to map"
+    }
+    return $bits
 }
 
 # The lines of a Yosys log that match ERROR or Warning in any case, as a word, as the list
@@ -163,6 +224,35 @@ proc ::shoal::mapping::check_cells {cells present liberty log} {
         fail CELL $liberty $log "the mapped netlist instantiates [join $missing {, }], not in the\
             Liberty's cells [join $present {, }]"
     }
+}
+
+# Whether a cell is one of Yosys's own flip-flops or latches, fine ($_DFF_PN0_) or coarse ($adff)
+proc ::shoal::mapping::yosys_flop {cell} {
+    return [regexp -nocase {^\$_?(a|s|al|ad)?(dff|dlatch|ff|sr)} $cell]
+}
+
+# Fail on a Yosys flop that dfflibmap left, or on a count of the Liberty's flops other than
+# the design's register bits; give that count
+proc ::shoal::mapping::check_flops {cells flops bits liberty log} {
+    set left {}
+    set count 0
+    dict for {cell n} $cells {
+        if {[yosys_flop $cell]} {
+            lappend left "$cell ($n)"
+        }
+        if {$cell in $flops} {
+            incr count $n
+        }
+    }
+    if {[llength $left]} {
+        fail FLOP $liberty $log "the mapped netlist holds Yosys's own [join $left {, }], which dfflibmap\
+            did not map onto [join $flops {, }]"
+    }
+    if {$count != $bits} {
+        fail FLOP $liberty $log "the mapped netlist holds $count flops of [join $flops {, }], not the\
+            design's $bits register bits"
+    }
+    return $count
 }
 
 # The counts and areas of the last statistics in a Yosys log, as Yosys 0.69 prints them:
@@ -261,6 +351,141 @@ proc ::shoal::mapping::scan_sta {text liberty log} {
     return [dict create path_ps $arrival startpoint $start endpoint $end]
 }
 
+# One path report of report_checks with a clock, as {startpoint endpoint group type arrival
+# required slack verdict}. Every line must be read, the summary must repeat the path's
+# times, and the slack must be the required time less the arrival (max) or the arrival
+# less the required time (min) within the rounding of the three printed values.
+proc ::shoal::mapping::clocked_path {lines} {
+    set descriptions {
+        {^[v^] \S+ \([^)]*\)$}
+        {^[v^] input external delay$}
+        {^output external delay$}
+        {^clock \S+ \((rise|fall) edge\)$}
+        {^clock network delay \((ideal|propagated)\)$}
+        {^clock reconvergence pessimism$}
+        {^library (setup|hold) time$}
+    }
+    set path [dict create]
+    set arrivals {}
+    set requireds {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq {} || [regexp {^-+$} $line] || [regexp {^Delay\s+Time\s+Description$} $line]} {
+            continue
+        }
+        if {[dict exists $path slack]} {
+            error "OpenSTA's line '$line' follows the slack"
+        }
+
+        # Read the header
+        if {[regexp {^(Startpoint|Endpoint): (\S+)(?: \(.*\))?$} $line - key name]} {
+            dict set path [string tolower $key] $name
+            continue
+        }
+        if {[regexp {^Path Group: (\S+)$} $line - group]} {
+            dict set path group $group
+            continue
+        }
+        if {[regexp {^Path Type: (max|min)$} $line - type]} {
+            dict set path type $type
+            continue
+        }
+
+        # Read the times
+        if {[regexp {^(-?\d+\.\d+)\s+data (arrival|required) time$} $line - value which]} {
+            lappend ${which}s $value
+            continue
+        }
+        if {[regexp {^(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)$} $line - slack verdict]} {
+            dict set path slack $slack
+            dict set path verdict $verdict
+            continue
+        }
+
+        # Read a path point or a clock line
+        set known 0
+        if {[regexp {^-?\d+\.\d+(?:\s+-?\d+\.\d+)?\s+(.+)$} $line - description]} {
+            foreach pattern $descriptions {
+                set known [expr {$known || [regexp $pattern $description]}]
+            }
+        }
+        if {!$known} {
+            error "OpenSTA's line '$line' is not read"
+        }
+    }
+
+    # Check the times against each other
+    foreach {key label} {startpoint Startpoint endpoint Endpoint group "Path Group" type "Path Type" slack slack} {
+        if {![dict exists $path $key]} {
+            error "OpenSTA's report has no $label line"
+        }
+    }
+    set type [dict get $path type]
+    if {[llength $arrivals] != 2 || [llength $requireds] != 2} {
+        error "OpenSTA's $type report gives [llength $arrivals] data arrival times and\
+            [llength $requireds] data required times, not two each"
+    }
+    lassign $arrivals arrival negated
+    lassign $requireds required again
+    if {$negated != -$arrival || $again != $required} {
+        error "OpenSTA's $type report sums up arrival $negated and required time $again, not\
+            -$arrival and $required"
+    }
+    set slack [dict get $path slack]
+    set expected [expr {$type eq "max" ? $required - $arrival : $arrival - $required}]
+    if {abs($expected - $slack) > 0.0151} {
+        error "OpenSTA's $type slack $slack is not [format %.2f $expected], from arrival $arrival and\
+            required time $required"
+    }
+    return [dict merge $path [dict create arrival $arrival required $required]]
+}
+
+# The worst setup and hold paths of OpenSTA's log on a clock: one max and one min report of
+# the clock's group and nothing else. Any line beginning Error or Warning fails.
+proc ::shoal::mapping::scan_clocked {text clock liberty log} {
+    foreach line [split $text \n] {
+        if {[regexp {^(Error|Warning)\y} $line]} {
+            fail STA $liberty $log "OpenSTA says '[string trim $line]'"
+        }
+    }
+
+    # Split the log into reports, each from its Startpoint line
+    set reports {}
+    foreach line [split $text \n] {
+        if {[string match "Startpoint: *" $line]} {
+            lappend reports [list $line]
+        } elseif {[llength $reports]} {
+            lset reports end [list {*}[lindex $reports end] $line]
+        } elseif {[string trim $line] ne {}} {
+            fail STA $liberty $log "OpenSTA's line '[string trim $line]' lies before any path"
+        }
+    }
+
+    # Read each report once by its path type
+    set out [dict create]
+    foreach lines $reports {
+        if {[catch {clocked_path $lines} path]} {
+            fail STA $liberty $log $path
+        }
+        set check [expr {[dict get $path type] eq "max" ? "setup" : "hold"}]
+        if {[dict exists $out ${check}_slack_ps]} {
+            fail STA $liberty $log "OpenSTA reports two $check paths"
+        }
+        if {[dict get $path group] ne $clock} {
+            fail STA $liberty $log "OpenSTA's $check path lies in group [dict get $path group], not $clock"
+        }
+        foreach {key from} {startpoint startpoint endpoint endpoint arrival_ps arrival required_ps required slack_ps slack} {
+            dict set out ${check}_$key [dict get $path $from]
+        }
+    }
+    foreach check {setup hold} {
+        if {![dict exists $out ${check}_slack_ps]} {
+            fail STA $liberty $log "OpenSTA reports no $check path"
+        }
+    }
+    return $out
+}
+
 # Run a tool with its output in a file; a missing tool or a non-zero exit fails
 proc ::shoal::mapping::execute {name program arguments output liberty log} {
     try {
@@ -277,25 +502,26 @@ proc ::shoal::mapping::execute {name program arguments output liberty log} {
     return 0
 }
 
-# Map a design with a Liberty in dir, check the mapping and time its longest path
-proc ::shoal::mapping::run {liberty design dir} {
-    variable yosys
-    variable sta
-    variable slew_ps
-    variable load_ff
-
-    # Check the inputs
+# Check a mapping's inputs, and give the design's top module and the Liberty's cells
+proc ::shoal::mapping::inputs {liberty design} {
     foreach {what path} [list Liberty $liberty design $design] {
         if {![file isfile $path]} {
             fail INPUT $liberty {} "the $what $path is no file"
         }
     }
-    set liberty_path [file normalize $liberty]
-    set design_path [file normalize $design]
-    set top [top $design_path]
-    if {[catch {liberty_cells $liberty_path} present]} {
+    set top [top [file normalize $design]]
+    if {[catch {liberty_cells [file normalize $liberty]} present]} {
         fail INPUT $liberty {} $present
     }
+    return [list $top $present]
+}
+
+# Map a design with Yosys in dir and check the netlist's cells and stat's counts. With a
+# list of flops, dfflibmap maps the design's flops, and the netlist must hold bits of them.
+proc ::shoal::mapping::map {liberty design top present dir {flops {}} {bits 0}} {
+    variable yosys
+    set liberty_path [file normalize $liberty]
+    set design_path [file normalize $design]
 
     # Clear the outputs of an earlier run, so that none is read as this run's
     file mkdir $dir
@@ -313,7 +539,7 @@ proc ::shoal::mapping::run {liberty design dir} {
     # Map with Yosys. Yosys 0.69 keeps ABC's copy of each Liberty under TMPDIR, keyed by its
     # path and kept while its mtime in whole seconds is not newer, so that a Liberty written
     # again within a second could be mapped as it was; a private TMPDIR maps it as it is.
-    set commands [commands $design_path $top $liberty_path $mapped]
+    set commands [commands $design_path $top $liberty_path $mapped [llength $flops]]
     ::shoal::writefile $script [join $commands \n]\n
     set saved [expr {[info exists ::env(TMPDIR)] ? [list $::env(TMPDIR)] : {}}]
     set ::env(TMPDIR) $tmp
@@ -345,14 +571,24 @@ proc ::shoal::mapping::run {liberty design dir} {
         fail NETLIST $liberty $log "Yosys wrote no mapped netlist $mapped"
     }
 
-    # Check the cells against the Liberty and stat
+    # Check the flops, then the cells against the Liberty and stat
     set cells [netlist_cells [::shoal::readfile $mapped] $top $liberty $log]
+    set flop_count 0
+    if {[llength $flops]} {
+        set flop_count [check_flops $cells $flops $bits $liberty $log]
+    }
     check_cells $cells $present $liberty $log
     set stat [stat_counts $text $top $liberty $log]
     check_stat $stat $cells $liberty $log
+    return [dict create commands $commands cells [lsort -stride 2 $cells] total [dict get $stat total] \
+        area [dict get $stat area] flops $flop_count ignored $ignored mapped $mapped yosys_log $log \
+        sta_file $sta_file sta_log $sta_log]
+}
 
-    # Time the longest path with OpenSTA
-    ::shoal::writefile $sta_file [sta_script $liberty_path $mapped $top $slew_ps $load_ff]
+# Run OpenSTA on a script written to sta_file and give its log; a non-zero exit fails
+proc ::shoal::mapping::timing {liberty script sta_file sta_log} {
+    variable sta
+    ::shoal::writefile $sta_file $script
     set status [execute OpenSTA $sta [list -no_init -no_splash -exit $sta_file] $sta_log $liberty $sta_log]
     set sta_text [expr {[file isfile $sta_log] ? [::shoal::readfile $sta_log] : ""}]
     if {$status ne "0"} {
@@ -360,13 +596,74 @@ proc ::shoal::mapping::run {liberty design dir} {
         set said [expr {[llength $said] ? "says '[join $said {' and '}]'" : "flags no line"}]
         fail EXIT $liberty $sta_log "OpenSTA exited with status $status and $said"
     }
-    set path [scan_sta $sta_text $liberty $sta_log]
+    return $sta_text
+}
 
-    return [dict merge [dict create liberty $liberty design $design top $top cells [lsort -stride 2 $cells] \
-        total [dict get $stat total] area [dict get $stat area] ignored $ignored] $path \
-        [dict create slew_ps $slew_ps load_ff $load_ff commands $commands \
+# Map a design with a Liberty in dir, check the mapping and time its longest path
+proc ::shoal::mapping::run {liberty design dir} {
+    variable sta
+    variable slew_ps
+    variable load_ff
+
+    lassign [inputs $liberty $design] top present
+    set m [map $liberty $design $top $present $dir]
+
+    # Time the longest path with OpenSTA
+    set sta_file [dict get $m sta_file]
+    set sta_log [dict get $m sta_log]
+    set script [sta_script [file normalize $liberty] [dict get $m mapped] $top $slew_ps $load_ff]
+    set path [scan_sta [timing $liberty $script $sta_file $sta_log] $liberty $sta_log]
+
+    return [dict merge [dict create kind combinational liberty $liberty design $design top $top \
+        cells [dict get $m cells] total [dict get $m total] area [dict get $m area] \
+        ignored [dict get $m ignored]] $path \
+        [dict create slew_ps $slew_ps load_ff $load_ff commands [dict get $m commands] \
              sta_command "[file tail $sta] -no_init -no_splash -exit $sta_file" \
-             mapped $mapped yosys_log $log sta_log $sta_log]]
+             mapped [dict get $m mapped] yosys_log [dict get $m yosys_log] sta_log $sta_log]]
+}
+
+# Map a registered design with a Liberty in dir, check that its flops became the Liberty's
+# and time its setup and hold paths on a clock. A Liberty without a flop fails, unless its
+# header leaves the flop out, which gives a result of status "not run" and its reason.
+proc ::shoal::mapping::registered {liberty design dir} {
+    variable sta
+    variable slew_ps
+    variable load_ff
+    variable clock
+    variable period_ps
+    variable flop
+
+    lassign [inputs $liberty $design] top present
+    set bits [register_bits [file normalize $design]]
+    set flops [liberty_flops [file normalize $liberty]]
+    set result [dict create kind registered liberty $liberty design $design top $top register_bits $bits \
+        clock $clock period_ps $period_ps]
+
+    # Give up on a Liberty without a flop only where its header says why
+    if {![llength $flops]} {
+        if {$flop in [::shoal::liberty::left_out [::shoal::readfile $liberty]]} {
+            return [dict merge $result [dict create status "not run" \
+                reason "the Liberty leaves out $flop, as its header's Left out line says"]]
+        }
+        fail NO_FLOP $liberty {} "the Liberty has no flop (no cell with an ff group) and its header does\
+            not leave out $flop, so it cannot map the registered design $design"
+    }
+    set m [map $liberty $design $top $present $dir $flops $bits]
+
+    # Time the setup and hold paths with OpenSTA
+    set sta_file [dict get $m sta_file]
+    set sta_log [dict get $m sta_log]
+    set script [clocked_script [file normalize $liberty] [dict get $m mapped] $top $slew_ps $load_ff \
+        $clock $period_ps]
+    set paths [scan_clocked [timing $liberty $script $sta_file $sta_log] $clock $liberty $sta_log]
+
+    return [dict merge $result [dict create status mapped flop_cells $flops \
+        cells [dict get $m cells] total [dict get $m total] flops [dict get $m flops] \
+        gates [expr {[dict get $m total] - [dict get $m flops]}] area [dict get $m area] \
+        ignored [dict get $m ignored]] $paths \
+        [dict create slew_ps $slew_ps load_ff $load_ff commands [dict get $m commands] \
+             sta_command "[file tail $sta] -no_init -no_splash -exit $sta_file" \
+             mapped [dict get $m mapped] yosys_log [dict get $m yosys_log] sta_log $sta_log]]
 }
 
 # A path below the project as relative, else as it is
@@ -379,9 +676,21 @@ proc ::shoal::mapping::shown {path} {
     return $path
 }
 
-# Markdown lines of mapping results, each with a pvt key: what was run, then one row a PVT
-proc ::shoal::mapping::report {results} {
+# Markdown lines of mapping results, each with a pvt key: what was run, then one row a PVT.
+# The results of the registered design follow in a table of their own.
+proc ::shoal::mapping::report {all} {
     variable ignored_warnings
+
+    # Split the registered runs from the others
+    set results {}
+    set registered {}
+    foreach r $all {
+        if {[dict exists $r kind] && [dict get $r kind] eq "registered"} {
+            lappend registered $r
+        } else {
+            lappend results $r
+        }
+    }
     if {![llength $results]} {
         error "mapping report: no results"
     }
@@ -414,6 +723,78 @@ proc ::shoal::mapping::report {results} {
         lappend lines "| [dict get $r pvt] | [dict get $r total] | $by |\
             [format %.2f [dict get $r area]] | [format %.2f [dict get $r path_ps]] |\
             [dict get $r startpoint] -> [dict get $r endpoint] |"
+    }
+    if {[llength $registered]} {
+        lappend lines "" {*}[registered_report $registered [lmap r $results {dict get $r pvt}]]
+    }
+    return $lines
+}
+
+# Markdown lines of the registered runs: what was run, the clock period, one row a PVT and
+# the reason of each run not made. Every PVT of the other table must have one run here.
+proc ::shoal::mapping::registered_report {results pvts} {
+    variable flop
+
+    # Check the PVTs
+    set have [lmap r $results {dict get $r pvt}]
+    if {[llength $have] != [llength [lsort -unique $have]]} {
+        error "mapping report: a PVT has two results of the registered design"
+    }
+    foreach pvt $pvts {
+        if {$pvt ni $have} {
+            error "mapping report: $pvt has no result of the registered design"
+        }
+    }
+    foreach r $results {
+        if {[dict get $r status] ni {mapped {not run}}} {
+            error "mapping report: [dict get $r pvt] has the status '[dict get $r status]'"
+        }
+    }
+    set first [lindex $results 0]
+    set designs [lsort -unique [lmap r $results {shown [dict get $r design]}]]
+    set bits [lsort -unique [lmap r $results {dict get $r register_bits}]]
+    set periods [lsort -unique -real [lmap r $results {dict get $r period_ps}]]
+    set clock [dict get $first clock]
+
+    # Say what was run
+    set lines {}
+    lappend lines "Yosys mapped the registered design [join [lmap d $designs {string cat `$d`}] {, }] (top module\
+        `[dict get $first top]`) with the same script and `dfflibmap -liberty FILE` before `abc`, so\
+        that the flops become cells of the Liberty with an ff group before ABC maps the logic\
+        between them. A run fails when the netlist keeps a flop of Yosys's own, when its count of\
+        the Liberty's flops is not the design's [join $bits {, }] register bits, or on anything\
+        that fails the design above; ABC prints the combinational warning here too, since Yosys\
+        gives it only the logic between the flops. OpenSTA timed the netlist on a clock `$clock`\
+        with input and output delays of 0 ps to it, the same input transition and load and a\
+        clock transition equal to the input transition (`set_clock_transition`), and reported the clock's worst setup and hold paths with `report_checks -path_delay max` and\
+        `-path_delay min`, each with `-path_group $clock`, so that no recovery or removal check of\
+        the reset is among them. A Liberty without a flop fails the run, unless its header leaves\
+        out $flop; then the run is not made and its row says so."
+    lappend lines ""
+    lappend lines "Clock period: [join [lmap p $periods {format %.6g $p}] {, }] ps, set as `period_ps` and\
+        given to `create_clock -period \$period_ps` on port `$clock`."
+    lappend lines ""
+
+    # Tabulate each PVT
+    lappend lines "| PVT | flops | gates | area um^2 | setup arrival ps | setup required ps | setup slack ps |\
+        hold slack ps | setup start -> end | hold start -> end |"
+    lappend lines "|---|---:|---:|---:|---:|---:|---:|---:|---|---|"
+    set reasons {}
+    foreach r $results {
+        if {[dict get $r status] eq "not run"} {
+            lappend lines "| [dict get $r pvt] |[string repeat { not run |} 9]"
+            lappend reasons "Not run at [dict get $r pvt]: [dict get $r reason]."
+            continue
+        }
+        lappend lines "| [dict get $r pvt] | [dict get $r flops] | [dict get $r gates] |\
+            [format %.2f [dict get $r area]] | [format %.2f [dict get $r setup_arrival_ps]] |\
+            [format %.2f [dict get $r setup_required_ps]] | [format %.2f [dict get $r setup_slack_ps]] |\
+            [format %.2f [dict get $r hold_slack_ps]] |\
+            [dict get $r setup_startpoint] -> [dict get $r setup_endpoint] |\
+            [dict get $r hold_startpoint] -> [dict get $r hold_endpoint] |"
+    }
+    if {[llength $reasons]} {
+        lappend lines "" {*}$reasons
     }
     return $lines
 }

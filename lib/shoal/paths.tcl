@@ -311,6 +311,12 @@ proc ::shoal::paths::state {ctx states} {
 # ngspice batch, then OpenSTA chain by chain in its own run folder
 proc ::shoal::paths::cell {pvt cell liberty dir} {
     set ctx [::shoal::char::context $pvt $cell]
+
+    # Skip a flip-flop, since a chain of one cell type times combinational arcs
+    if {[::shoal::pinload::sequential $ctx]} {
+        puts "paths: $cell is sequential; no chain"
+        return {}
+    }
     set present [::shoal::liberty::arcs [::shoal::readfile $liberty] $liberty]
     set chains {}
     set jobs [dict create]

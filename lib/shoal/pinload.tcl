@@ -17,14 +17,27 @@ proc ::shoal::pinload::receiver_arc {ctx pin} {
     return $arc
 }
 
+# Whether a context is of a flip-flop, a cell of specs/cells.spec with an ff key
+proc ::shoal::pinload::sequential {ctx} {
+    return [dict exists $ctx cellspec ff]
+}
+
 # The driver of a receiver cell's fit: the spec's pinload driver, else the cell itself,
-# through its first arc
+# through its first arc. A flip-flop has no fit, since its pins take the charge over swing,
+# and can't drive one, having no combinational arc, so either is an error.
 proc ::shoal::pinload::driver {rctx} {
     set name [dict get $rctx cell]
+    if {[sequential $rctx]} {
+        throw {SHOAL PINLOAD SEQUENTIAL} "$name is a sequential cell; the delay-matched fit and its checks are for combinational cells"
+    }
     if {[dict exists $rctx grid pinload driver]} {
         set name [dict get $rctx grid pinload driver]
     }
     set dctx [::shoal::char::context [dict get $rctx pvt] $name]
+    if {[sequential $dctx]} {
+        throw {SHOAL PINLOAD SEQUENTIAL} "specs/char.spec: key 'cells/[dict get $rctx cell]/pinload/driver' is\
+            $name, a sequential cell, which has no combinational arc to drive the fit"
+    }
     return [list $dctx [lindex [dict get $dctx cellspec arcs] 0]]
 }
 
@@ -294,6 +307,12 @@ proc ::shoal::pinload::driver_points {rctx drivers} {
             continue
         }
         set cctx [::shoal::char::context [dict get $rctx pvt] $name]
+
+        # Skip a flip-flop, which has no combinational arc to drive the stage
+        if {[sequential $cctx]} {
+            puts "pinload: $name is sequential; not a check driver"
+            continue
+        }
         lappend points [list $cctx [lindex [dict get $cctx cellspec arcs] 0] [middle_slew $cctx]]
     }
     return $points
@@ -303,6 +322,24 @@ proc ::shoal::pinload::driver_points {rctx drivers} {
 # by pin
 proc ::shoal::pinload::check_points {rctx fits points} {
     set cell [dict get $rctx cell]
+    if {[sequential $rctx]} {
+        throw {SHOAL PINLOAD SEQUENTIAL} "$cell is a sequential cell; the stage check is for combinational cells"
+    }
+
+    # Skip a point driven by a flip-flop, which has no combinational arc to drive the stage
+    set kept {}
+    foreach point $points {
+        if {[sequential [lindex $point 0]]} {
+            puts "pinload: [dict get [lindex $point 0] cell] is sequential; no stage of $cell driven by it"
+        } else {
+            lappend kept $point
+        }
+    }
+    if {![llength $kept]} {
+        throw {SHOAL PINLOAD NO_POINT} "$cell stage check: no point driven by a combinational cell, so nothing would be checked"
+    }
+    set points $kept
+
     set stages [dict create]
     set tags {}
     dict for {pin fit} $fits {

@@ -208,6 +208,24 @@ proc ::shoal::pool::measures {deck} {
     return $names
 }
 
+# Measures that a deck's control block prints only when it has them, named on a line
+# "* optional measures: NAME ...". A flip-flop probe reads Q's crossing only when Q
+# switched, so that a probe with no capture is a verdict and not a failed run.
+proc ::shoal::pool::optional {deck} {
+    set names {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\*\s*optional measures:\s*(.*)$} $line - list]} {
+            foreach name $list {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+                    error "optional measure '$name' is not a name of letters, digits and '_'"
+                }
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    return $names
+}
+
 # Field solves
 
 # The key of a field solve is its complete input: every rectangle, every dielectric's
@@ -281,6 +299,22 @@ proc ::shoal::pool::parse {deck log status} {
             error "measure $name has no value in the log"
         }
         dict set out $name $value
+    }
+    foreach name [optional $deck] {
+        if {[dict exists $out $name]} {
+            error "measure $name is both required and optional"
+        }
+        set lines [regexp -all -inline -line "^[string map {. \\.} $name]\\s+=\\s+(\\S+)" $text]
+        if {[llength $lines] > 2} {
+            error "optional measure $name has [expr {[llength $lines] / 2}] values in the log"
+        }
+        if {[llength $lines]} {
+            set value [lindex $lines 1]
+            if {![string is double -strict $value]} {
+                error "optional measure $name is '$value' in the log, not a number"
+            }
+            dict set out $name $value
+        }
     }
     return $out
 }

@@ -117,7 +117,7 @@ proc ::shoal::inputs {kind} {
     switch -- $kind {
         char {
             set specs {cells char corners waveform}
-            lappend lib kit table deck char pinload waveform liberty check char_report bench
+            lappend lib kit table deck char pinload waveform liberty seq check char_report bench
             set files [glob [path decks *.sp]]
         }
         waveform {
@@ -127,8 +127,9 @@ proc ::shoal::inputs {kind} {
         }
         check {
             set specs {cells char corners waveform draw}
-            lappend lib kit table deck char pinload waveform liberty paths check check_report draw mapping
-            set files [list {*}[glob [path decks *.sp]] {*}[glob [path sta *.tcl]] [path tests cases addsub4.v]]
+            lappend lib kit table deck char pinload waveform liberty paths check check_report draw mapping seq seq_check
+            set files [list {*}[glob [path decks *.sp]] {*}[glob [path sta *.tcl]] [path tests cases addsub4.v] \
+                           [path tests cases addsub4_reg.v]]
         }
         corners {
             set specs {corners structures}

@@ -11,11 +11,12 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 
 ## What is built
 
-Today SHOAL characterises sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1 and
-sg13g2_mux2_1 at the four device corners of `specs/corners.spec` and writes
+Today SHOAL characterises sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1,
+sg13g2_mux2_1 and the flip-flop sg13g2_dfrbp_1 at the four device corners of `specs/corners.spec` and writes
 `liberty/shoal_PVT.lib` with its report `reports/char-PVT.md` for each. It checks
 the written pin capacitance, times chains of each cell in OpenSTA against ngspice, judges
-each table at points off its grid against ngspice, and maps a small design with Yosys, in
+each table at points off its grid against ngspice, bisects each of the flip-flop's constraints
+again off its grid, and maps a small design and a registered one with Yosys, in
 `reports/checks.md`. It reads
 the kit's interconnect stack and solves the capacitance of three-wire cross-sections with its
 own 2-D field solver, reported in `reports/solver.md`. It derives the joint RC corners of
@@ -187,6 +188,58 @@ capacitance grows with its input slew, so at typ inv_1/A passes at 720 ps and mi
 1167.5 ps (rise -3.08%), and its `max_transition` is 0.72 ns. The report,
 `reports/char-typ_1p20V_25C.md` for typ, gives each row.
 
+### Flip-flops
+
+A cell of `specs/cells.spec` with an `ff` key is a flip-flop. Its `ff` group (state,
+`clocked_on`, `next_state`, `clear`) is written by reading the kit's netlist, and it names the
+roles of the pins: the clock, the data pin, the active-low reset and the outputs whose
+functions are the state and its complement. `bin/shoal char` characterises it with
+`decks/seq.sp` and `lib/shoal/seq.tcl`, and writes it after the combinational cells.
+
+Every run first sets the flop's state, with a reset release and, for Q high, a clock pulse
+that takes D high, and then launches the measured edge. The deck always measures Q's final,
+highest and lowest levels and its level before the edge, and reads the crossings of Q and Q_N
+only when they lie on both sides of the threshold. A probe in which the flop does not capture
+is therefore a fail verdict, while any ngspice error stays an error. A probe whose Q was not at
+its old level before the edge is an error too.
+
+| group | Liberty | tables |
+|---|---|---|
+| CLK to Q and Q_N | `rising_edge`, `non_unate` | cell_rise, rise_transition, cell_fall, fall_transition over CLK's transition and the load |
+| RESET_B to Q | `clear`, `positive_unate` | cell_fall, fall_transition, the largest over CLK and D at 0 and 1 |
+| RESET_B to Q_N | `preset`, `negative_unate` | cell_rise, rise_transition, as for Q |
+| D | `setup_rising`, `hold_rising`, `when : "RESET_B"` | rise_constraint, fall_constraint over D's and CLK's transitions |
+| RESET_B | `recovery_rising`, `removal_rising`, `when : "D"` | rise_constraint over RESET_B's and CLK's transitions |
+| CLK | `min_pulse_width`, `when : "D&RESET_B"` | rise_constraint (high pulse), fall_constraint (low pulse) over CLK's transition |
+| RESET_B | `min_pulse_width`, `when : "!CLK&D"` | fall_constraint (low pulse) over RESET_B's transition |
+
+The delay tables are refined as the combinational ones are. A constraint is the boundary skew
+between the constrained pin's edge and CLK's rising edge, found by bisection. The bracket is
+found by doubling from a 10 ps step out to 2 ns either way, from a skew of 0 on the grid and
+from the grid's bilinear value at a midpoint or a cell centre, and the bisection stops at
+0.1 ps or after 24 steps. No bracket is an error that names the cell, the table and the point. Setup,
+recovery and the pulses pass when Q takes the new value and its CLK to Q delay is at most 10%
+above the delay at a skew of 2 ns, the push-out rule. The probes and that reference run at the
+smallest load of the delay index, which the report states. Hold passes when Q, started at the
+other level, takes D's old level and ends within 10% of VDD of it. Removal passes when Q stays
+within 10% of VDD of VSS. A hold probe that started with Q already at D's old level came out at
+-150.3 ps at typ_1p20V_25C, D 100 ps and CLK 10 ps, and signoff's arcs check, which starts Q at
+the other level, saw the flip-flop miss D's old level at -142.8 ps. A pulse is a full-swing trapezoid, and its width is
+bisected from the narrowest one that reaches the rails, S/0.6 for a 20% to 80% transition S,
+to that floor plus 2 ns. An entry the floor sets is marked in the report. A reset pulse must
+also leave Q within 10% of VSS at its release, and the capture after it must not be pushed
+out. Constraint tables start at 5 by 5 points (`constraint_slews_ps`) and gain a point where a
+midpoint or a cell centre, bisected, lies more than 2.5% and more than 1 ps from the bilinear
+value. The settings stand under `sequential` in `specs/char.spec`. The input capacitances of a
+flip-flop are charge over swing, with the other inputs at the levels of its `sides` key.
+
+The flip-flop's grids end at 250 ps, and so does the `max_transition` of its inputs, which takes
+the last transition of every table a pin indexes. Its constraints bend with both transitions:
+on a grid from 10 to 2510 ps with 5 points an axis, setup at typ_1p20V_25C missed the bilinear
+value by up to 14 ps at the midpoints of the wide intervals, in a trial run of
+`shoal::seq::cell` stopped in its second round, and each bisected point costs about 11 ngspice
+runs.
+
 ## Checking the written Liberty
 
 `bin/shoal check` runs the project's own checks on the Liberty of every PVT that has one, as
@@ -206,7 +259,9 @@ written, and fails when any row misses. CI runs it on every change.
 | stage delay | the driver's delay into the written value against its delay into the real receiver, at the first slew, at the written `max_transition` and with each check driver | 3% |
 | timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge | 10% |
 | off the grid | each table's bilinear value at points off its grid against ngspice from DC | 5% or 2 ps |
+| flip-flop constraints | each constraint table's value at one point off its grid against a fresh bisection, and the verdict at that value minus and plus the bound | 5% or 2 ps |
 | mapping | Yosys maps a small design with the Liberty, and OpenSTA times the mapped netlist | no error or warning |
+| registered mapping | Yosys maps a registered design with `dfflibmap` onto the Liberty's flip-flop, and OpenSTA times its setup and hold paths | every register bit a flip-flop of the Liberty, no error or warning |
 
 A chain holds six copies of one cell, each stage loading the next and the last a fixed
 capacitor (`chain` in `specs/char.spec`), with side pins held by `set_case_analysis` at the
@@ -231,12 +286,26 @@ Tcl's own generator with a fixed seed. At each point every side state of the arc
 `decks/edge.sp`, one edge a run from the DC operating point, and a default group is judged
 against the largest value over its states. The limit is signoff's arcs bar.
 
+The flip-flop's check runs at one point off the grid of each of its constraint tables. Counting
+the tables from 0 in file order, an even table's index_1 point lies a third of the way into the
+last interval of index_1 and its index_2 point in the middle of the middle interval, and an odd
+table's the other way round. A min_pulse_width table's point lies a third of the way into its
+last interval. A fresh bisection there must lie within 5% or 2 ps of the table's value. Two more
+probes stand at the table's value minus and plus that bound: the first must fail and the second
+pass. Where the minus probe would be narrower than the floor of a pulse, it cannot run, and the
+row passes only if the fresh bisection also stops at the floor. Signoff compares constraints
+only roughly, so this check carries them.
+
 The mapping check runs Yosys on `tests/cases/addsub4.v`, a 4-bit adder and subtractor with a
 2:1 select, with `synth`, `abc -liberty` and `stat -liberty`, then has OpenSTA read the same
 Liberty and the mapped netlist and report its longest path. Any error or warning fails it,
 and so does a mapped cell the Liberty lacks. The one line it passes is ABC's `Warning: The
 network is combinational`, which ABC prints for every design without flops and which says
-nothing of the library.
+nothing of the library. The registered design, `tests/cases/addsub4_reg.v`, holds the same
+logic between 14 flip-flops with an active-low asynchronous reset. Yosys maps them with
+`dfflibmap` before `abc`, every one must become the Liberty's flip-flop, and OpenSTA reports the
+worst setup and hold paths on a 5 ns clock. A Liberty whose header leaves the flip-flop out
+gets no registered run, and the report says so.
 
 `bin/shoal check` reads every Liberty before any run and stops when one lacks a cell or input
 pin of `specs/cells.spec` that its header does not name as left out, when a cell has no timing
