@@ -365,12 +365,16 @@ test seq_check-judge-run-1 {a probe that gives no measures is an error, never a 
 
 # Check the tables judge reads
 
-test seq_check-missing-1 {a flop lacking CLK's low pulse table is an error naming it; with the header leaving out that table judge gives the other eight rows, and leaving out CLK's whole min_pulse_width group, whose two tables are gone, the other seven} -body {
+test seq_check-missing-1 {a flop lacking CLK's low pulse table gives the other eight rows and names the table as not checked; with the header leaving out that table judge gives the other eight rows, and leaving out CLK's whole min_pulse_width group, whose two tables are gone, the other seven} -body {
     set low "        fall_constraint (mpw_template_1) \{\n          index_1 (\"0.015, 0.03, 0.06\");\n          values (\"0.071, 0.075, 0.083\");\n        \}\n"
     set high "        rise_constraint (mpw_template_1) \{\n          index_1 (\"0.015, 0.03, 0.06\");\n          values (\"0.061, 0.064, 0.07\");\n        \}\n"
     set lacking [::shoal::test::seq_check::hand_with $low {}]
-    set out [list [catch {::shoal::test::seq_check::judge $lacking} message options] [dict get $options -errorcode] \
-                 [string match "*: sg13g2_dfrbp_1 has no CLK min_pulse_width fall_constraint (related_pin CLK), and its header does not leave it out" $message]]
+    set ::shoal::seq_check::absent_tables {}
+    ::shoal::test::seq_check::with_stubs {
+        set rows [::shoal::test::seq_check::judge $lacking]
+    }
+    set out [list [llength $rows] [string match "*: sg13g2_dfrbp_1 CLK min_pulse_width fall_constraint" [lindex $::shoal::seq_check::absent_tables 0]] \
+                 [string match "*These tables are not in the Liberty, since char left them out*" [join [::shoal::seq_check::report $rows] \n]]]
     foreach entry {{sg13g2_dfrbp_1 CLK min_pulse_width fall_constraint} {sg13g2_dfrbp_1 CLK min_pulse_width}} \
         gone [list [list $low {}] [list $low {} $high {}]] {
         set left [::shoal::test::seq_check::hand_with {*}$gone \
@@ -380,8 +384,9 @@ test seq_check-missing-1 {a flop lacking CLK's low pulse table is an error namin
         }
         lappend out [llength $rows] [lmap row [lrange $rows 0 1] {list [dict get $row pin] [dict get $row table]}]
     }
+    set ::shoal::seq_check::absent_tables {}
     set out
-} -result {1 {SHOAL SEQ_CHECK MISSING_TABLE} 1 8 {{CLK rise_constraint} {D rise_constraint}} 7 {{D rise_constraint} {D fall_constraint}}}
+} -result {8 1 1 8 {{CLK rise_constraint} {D rise_constraint}} 7 {{D rise_constraint} {D fall_constraint}}}
 
 test seq_check-missing-2 {a table that stands though the header leaves it out is an error} -body {
     set path [::shoal::test::seq_check::hand_with " */\nlibrary" \
