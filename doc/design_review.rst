@@ -12,7 +12,7 @@ of the corner commands and its mutation draw (Repair 7 to 19), U-1 to U-7 of rou
 and the budgets with the fourth review's probe of bad inputs and its mutation draw (Repair 20
 to 41), L-1 to L-5 of round 7 on the Liberty off its grid, the repairs that characterising the
 flip-flop needed (Repair 42 to 44), and what the
-project's own timed-path gate found when it was added (Gate 1) and a clean-environment CI run
+project's own timed-path gate found when it was added (Gate 1) and above fanout one (Gate 2), and a clean-environment CI run
 found (CI 1 and CI 2), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
 the design review, the SHOAL architecture and the project's code, tests, sign-off
@@ -21,7 +21,9 @@ except the figures of T-6, Repair 5 and Repair 6, which come from ``bin/shoal so
 of ``bin/shoal corners -layers Metal2 -samples ci`` recomputed with the plain variance, and
 ``tests/corner.test`` as run, and those of Gate 1, which come from ``bin/shoal check`` on the
 typ_1p20V_25C Liberty before and after the change of input edge, and those of Repair 42 to 44,
-which come from the flip-flop's ngspice runs at typ_1p20V_25C and a signoff run on its Liberty. Severity follows the consequence: high
+which come from the flip-flop's ngspice runs at typ_1p20V_25C and a signoff run on its Liberty,
+and that of Gate 2, which comes from the timed-path chains of ``bin/shoal check`` run on the
+typ_1p20V_25C Liberty before the change of pin capacitance. Severity follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
 
@@ -260,6 +262,11 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        ``models.waveform`` and written to the Liberty as ``normalized_driver_waveform``; the
        same chain then gives +1.87% (``reports/checks.md``)
      - ``bin/shoal check`` in ``.ci/run``, ``tests/waveform.test``, ``char-edges-2``
+   * - Gate 2 chains above fanout one timed fast
+     - inv_1 at fanout 6, typ: OpenSTA -14.68% against ngspice with delay-matched pin capacitance
+     - high
+     - Each pin capacitance is the mean of its delay-matched and transition-matched loads
+     - Chains at fanouts 4 and 6 in ``bin/shoal check``, ``paths-fanout-*``, ``pinload-*``
    * - X-1 the alignment window missed the worst skew
      - A window tied to the victim's input edge and slews put the worst on its edge in 22 of 32
        delta figures; on 1000 um Metal2 the aggressor must switch 70 to 140 ps early

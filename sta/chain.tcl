@@ -9,6 +9,11 @@ set_cmd_units -time ps -capacitance fF
 set_input_transition $slew_ps [get_ports in]
 set_load $load_ff [get_ports out]
 
+# Load the side receivers and the wires
+foreach {net load} $net_loads {
+    set_load $load [get_nets $net]
+}
+
 # Hold the side pins at the chain's levels
 foreach {port level} $cases {
     set_case_analysis $level [get_ports $port]

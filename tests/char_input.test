@@ -135,7 +135,7 @@ namespace eval ::shoal::test::input {
         [dict create related B pin Y index_1 {10 20} index_2 {1 4} misses {{cell_fall 3.10 15 4}} \
              cell_rise $table cell_fall $table rise_transition $table fall_transition $table]]]
     variable buf [dict create cell sg13g2_buf_8 arcs {} range [dict create pass 0 rows [list \
-        {pin sg13g2_buf_8/A edge rise driver sg13g2_inv_1 slew_ps 720 error_pct 3.5 pass 0}]]]
+        {pin sg13g2_buf_8/A edge rise driver sg13g2_inv_1 slew_ps 720 error_pct -3.5 transition_error_pct 1.5 pass 0}]]]
 }
 
 test char-input-2-1 {one cell whose every arc misses: an error naming the cell, its arc and the miss} -body {
@@ -152,7 +152,7 @@ test char-input-2-2 {a cell whose arc misses and a cell that misses the stage ch
         set code [catch {::shoal::char::keep $results} message options]
         puts "char-input-2-2: $message"
         lappend out $code [dict get $options -errorcode] \
-            [string match "*sg13g2_inv_1 A -> Y*" $message] [string match "*sg13g2_buf_8*stage delay*" $message]
+            [string match "*sg13g2_inv_1 A -> Y*" $message] [string match "*sg13g2_buf_8*stage into the written pin capacitance*" $message]
     }
     set out
 } -result {1 {SHOAL CHAR LEFT_OUT} 1 1 1 {SHOAL CHAR LEFT_OUT} 1 1}

@@ -255,12 +255,12 @@ test check-input-5 {a Liberty without any timing group, and one whose inv_1 alon
 test check-input-6 {a negative or zero max_transition, rise_capacitance, fall_capacitance, capacitance or max_capacitance of inv_1: an error naming the file, the pin, the attribute and the value} -body {
     set out {}
     foreach {label old new want} {
-        max_transition "0.00257171;\n      max_transition : 0.72;" "0.00257171;\n      max_transition : -0.72;" {sg13g2_inv_1/A max_transition is '-0.72'}
-        rise {rise_capacitance : 0.00264508;} {rise_capacitance : -0.00264508;} {sg13g2_inv_1/A rise_capacitance is '-0.00264508'}
-        fall {fall_capacitance : 0.00257171;} {fall_capacitance : -0.00257171;} {sg13g2_inv_1/A fall_capacitance is '-0.00257171'}
-        capacitance {  capacitance : 0.0026084;} {  capacitance : -0.0026084;} {sg13g2_inv_1/A capacitance is '-0.0026084'}
+        max_transition "0.00281441;\n      max_transition : 2.51;" "0.00281441;\n      max_transition : -2.51;" {sg13g2_inv_1/A max_transition is '-2.51'}
+        rise {rise_capacitance : 0.00300746;} {rise_capacitance : -0.00300746;} {sg13g2_inv_1/A rise_capacitance is '-0.00300746'}
+        fall {fall_capacitance : 0.00281441;} {fall_capacitance : -0.00281441;} {sg13g2_inv_1/A fall_capacitance is '-0.00281441'}
+        capacitance {  capacitance : 0.00291094;} {  capacitance : -0.00291094;} {sg13g2_inv_1/A capacitance is '-0.00291094'}
         max_capacitance "function : \"!A\";\n      max_capacitance : 0.3;" "function : \"!A\";\n      max_capacitance : -0.3;" {sg13g2_inv_1/Y max_capacitance is '-0.3'}
-        zero {rise_capacitance : 0.00264508;} {rise_capacitance : 0;} {sg13g2_inv_1/A rise_capacitance is '0'}
+        zero {rise_capacitance : 0.00300746;} {rise_capacitance : 0;} {sg13g2_inv_1/A rise_capacitance is '0'}
     } {
         set path [::shoal::test::check::variant pin_$label $old $new]
         lassign [::shoal::test::check::read_cells $path] code message
@@ -271,8 +271,8 @@ test check-input-6 {a negative or zero max_transition, rise_capacitance, fall_ca
 } -result {max_transition {SHOAL LIBERTY VALUE} 1 rise {SHOAL LIBERTY VALUE} 1 fall {SHOAL LIBERTY VALUE} 1 capacitance {SHOAL LIBERTY VALUE} 1 max_capacitance {SHOAL LIBERTY VALUE} 1 zero {SHOAL LIBERTY VALUE} 1}
 
 test check-input-7 {just past the limit: the least positive values read, 1e-9 pF of rise_capacitance and 1e-9 ns of max_transition} -body {
-    set path [::shoal::test::check::variant pin_small {rise_capacitance : 0.00264508;} {rise_capacitance : 1e-9;} \
-                  "0.00257171;\n      max_transition : 0.72;" "0.00257171;\n      max_transition : 1e-9;"]
+    set path [::shoal::test::check::variant pin_small {rise_capacitance : 0.00300746;} {rise_capacitance : 1e-9;} \
+                  "0.00281441;\n      max_transition : 2.51;" "0.00281441;\n      max_transition : 1e-9;"]
     lassign [::shoal::test::check::read_cells $path] code cells
     set pin [dict get [::shoal::check::cells [::shoal::test::read $path] $path] sg13g2_inv_1 A]
     list $code [format %.3g [dict get $pin rise]] [format %.3g [dict get $pin max_transition]]

@@ -472,13 +472,13 @@ test cli-input-3 {shoal check on a Liberty without any timing group stops before
         [string match "*no rows to pick*" $output] $report $build
 } -result {1 1 {1 1 1 1 1} 0 0 0}
 
-test cli-input-4 {shoal check on a Liberty whose inv_1/A has max_transition -0.72 stops before any run naming the file, pin, attribute and value} -body {
+test cli-input-4 {shoal check on a Liberty whose inv_1/A has max_transition -2.51 stops before any run naming the file, pin, attribute and value} -body {
     set dir [::shoal::test::liberty_folder negative {
-        string map {"0.00257171;\n      max_transition : 0.72;" "0.00257171;\n      max_transition : -0.72;"} $text
+        string map {"0.00281441;\n      max_transition : 2.51;" "0.00281441;\n      max_transition : -2.51;"} $text
     }]
     lassign [::shoal::test::check_folder $dir] status output report build
     puts "cli-input-4: [lindex [split $output \n] end]"
-    list $status [regexp {/liberty/shoal_typ_1p20V_25C.lib line [0-9]+: sg13g2_inv_1/A max_transition is '-0.72'} $output] \
+    list $status [regexp {/liberty/shoal_typ_1p20V_25C.lib line [0-9]+: sg13g2_inv_1/A max_transition is '-2.51'} $output] \
         $report $build
 } -result {1 1 0 0}
 

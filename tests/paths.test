@@ -206,7 +206,7 @@ proc ::shoal::test::paths::row {chain edge error} {
 test paths-compare-1 {OpenSTA 230 and 170 ps against ngspice 200 ps, whole numbers: errors +15% and -15% (hand)} -body {
     set rows [::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230 fall 170} {rise 200 fall 200}]
     list [llength $rows] [::shoal::test::same_numbers [lindex $rows 0] \
-        {chain chain_sg13g2_inv_1_A_Y cell sg13g2_inv_1 arc {A -> Y} edge rise sta_ps 230 spice_ps 200 error_pct 15}] \
+        {chain chain_sg13g2_inv_1_A_Y cell sg13g2_inv_1 arc {A -> Y} edge rise fanout 1 sta_ps 230 spice_ps 200 error_pct 15}] \
         [dict get [lindex $rows 1] edge] [::shoal::test::near [dict get [lindex $rows 1] error_pct] -15 1e-12]
 } -result {2 1 fall 1}
 
@@ -400,7 +400,7 @@ test paths-seq-cells-1 {the cells of a list that holds the flop between inv_1 an
         rename ::shoal::paths::sta_delays {}
         rename ::shoal::test::paths::real_sta_delays ::shoal::paths::sta_delays
     }
-} -result {chain_sg13g2_buf_8_A_X chain_sg13g2_inv_1_A_Y}
+} -result {chain_sg13g2_buf_8_A_X chain_sg13g2_buf_8_A_X_fanout4 chain_sg13g2_inv_1_A_Y chain_sg13g2_inv_1_A_Y_fanout4 chain_sg13g2_inv_1_A_Y_fanout6}
 
 # Fail when OpenSTA fails
 
@@ -446,14 +446,15 @@ test paths-sta-delays-no-path-1 {empty sections, or "No paths found." in each, a
 
 # Time the inv_1 chain with ngspice and OpenSTA
 
-test paths-cell-real-1 {inv_1 at typ_1p20V_25C against liberty/shoal_typ_1p20V_25C.lib: rise and fall rows, each within 10%} -setup {
+test paths-cell-real-1 {inv_1 at typ_1p20V_25C against liberty/shoal_typ_1p20V_25C.lib: rise and fall rows at fanouts 1, 4 and 6, each within 10%} -setup {
     set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch pool] -workers 2]
 } -body {
     set rows [::shoal::test::paths::real_rows]
-    list [lmap row $rows {dict get $row edge}] [lmap row [::shoal::paths::judge $rows 10] {dict get $row pass}]
+    list [lmap row $rows {dict get $row edge}] [lmap row $rows {dict get $row fanout}] \
+        [lmap row [::shoal::paths::judge $rows 10] {dict get $row pass}]
 } -cleanup {
     set ::shoal::char::pool_opts {}
-} -result {{rise fall} {1 1}}
+} -result {{rise fall rise fall rise fall} {1 1 4 4 6 6} {1 1 1 1 1 1}}
 
 test paths-cell-hand-1 {inv_1 chain at typ: OpenSTA's rise-input arrival and ngspice's delay lie in 100 to 400 ps (6 stages of 20 to 60 ps; ps read as ns gives 0.2)} -setup {
     set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch pool_hand] -workers 2]
@@ -520,5 +521,245 @@ test paths-cell-left-out-1 {an arc the Liberty left out gets no chain, and the o
 } -cleanup {
     set ::shoal::char::pool_opts {}
 } -result chain_sg13g2_nand2_2_B_Y
+
+# Chains above fanout one
+
+namespace eval ::shoal::test::paths {
+    variable deck_fixture [::shoal::test::path tests cases paths_inv_1_deck_typ.sp]
+}
+
+proc ::shoal::test::paths::fanout_chain {fanout} {
+    return [::shoal::paths::chain [ctx] {A Y negative_unate {}} $fanout]
+}
+
+# A made-up chain: what side_receivers and net_loads read
+proc ::shoal::test::paths::made_chain {stages fanout {side_load_ff 2} {wire_ff 0.5}} {
+    return [dict create name chain_sg13g2_test_inv_A_Y stages $stages fanout $fanout \
+        side_load_ff $side_load_ff wire_ff $wire_ff]
+}
+
+# Run a script with specs/char.spec read from a scratch copy whose fanout_chains value is
+# replaced, and give the copy's path in the variable spec. The kept proc stays in ::shoal,
+# since path reads the namespace's root.
+proc ::shoal::test::paths::with_fanout_chains {value script} {
+    set spec [file join [::shoal::test::scratch fanout_spec] char.spec]
+    file copy [::shoal::path specs char.spec] $spec
+    ::shoal::test::replace_once $spec "fanout_chains {stages 8 side_load_ff 2 wire_ff 0.5 settle_ps 2000}" $value
+    uplevel 1 [list set spec $spec]
+    rename ::shoal::path ::shoal::path_kept
+    proc ::shoal::path {args} [list if {$args eq {specs char.spec}} [list return $spec] \
+        else {return [::shoal::path_kept {*}$args]}]
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::shoal::path {}
+        rename ::shoal::path_kept ::shoal::path
+    }
+}
+
+# The lines of a text that match a pattern
+proc ::shoal::test::paths::matching {text pattern} {
+    return [lsearch -all -inline -regexp [split $text \n] $pattern]
+}
+
+test paths-chain-fanout-1 {inv_1 at typ, fanout 4: the fanout_chains values, 8 fF at the end (4 x 2 fF) and a name ending in _fanout4} -body {
+    set chain [::shoal::test::paths::fanout_chain 4]
+    lmap key {name stages load_ff side_load_ff wire_ff settle_ps fanout slew_ps total} {dict get $chain $key}
+} -result {chain_sg13g2_inv_1_A_Y_fanout4 8 8 2 0.5 2000 4 80 positive_unate}
+
+test paths-chain-fanout-2 {inv_1 at typ, fanout 6: 12 fF at the end (6 x 2 fF), not the 8 fF of fanout 4 or of the cell's chain key} -body {
+    set chain [::shoal::test::paths::fanout_chain 6]
+    lmap key {name stages load_ff fanout} {dict get $chain $key}
+} -result {chain_sg13g2_inv_1_A_Y_fanout6 8 12 6}
+
+test paths-chain-fanout-one-1 {fanout 1, given or left out: the keys of a chain before fanouts, in order, then fanout 1} -body {
+    set given [::shoal::test::paths::fanout_chain 1]
+    list [string equal $given [::shoal::test::paths::inv_chain]] $given
+} -result {1 {cell sg13g2_inv_1 related A pin Y sense negative_unate side {} stages 6 load_ff 8 settle_ps 1000 total positive_unate slew_ps 80 name chain_sg13g2_inv_1_A_Y fanout 1}}
+
+test paths-chain-fanout-limits-1 {fanout 0, 1.5 and four are errors naming the cell and the value; fanout 2, just inside, is a chain} -body {
+    set out {}
+    foreach fanout {0 1.5 four} {
+        lappend out [catch {::shoal::test::paths::fanout_chain $fanout} message] $message
+    }
+    lappend out [dict get [::shoal::test::paths::fanout_chain 2] load_ff]
+} -result {1 {sg13g2_inv_1 chain: fanout '0' is not a whole number of at least 1} 1 {sg13g2_inv_1 chain: fanout '1.5' is not a whole number of at least 1} 1 {sg13g2_inv_1 chain: fanout 'four' is not a whole number of at least 1} 4}
+
+test paths-fanouts-1 {inv_1 is timed at 1 4 6, buf_8 at 1 4, and a cell whose chain key has no fanouts at 1 only} -body {
+    list [::shoal::paths::fanouts [::shoal::test::paths::ctx]] \
+        [::shoal::paths::fanouts [::shoal::char::context typ_1p20V_25C sg13g2_buf_8]] \
+        [::shoal::paths::fanouts [::shoal::test::paths::madectx sg13g2_test_inv {Y A VDD VSS}]]
+} -result {{1 4 6} {1 4} 1}
+
+test paths-fanouts-limits-1 {fanouts holding 1, 4 twice, or four are errors naming the key; 2, just inside, is kept} -body {
+    set out {}
+    foreach fanouts {{4 1} {4 6 4} {4 four} {2}} {
+        set ctx [::shoal::test::paths::madectx sg13g2_test_inv {Y A VDD VSS}]
+        dict set ctx grid chain fanouts $fanouts
+        lappend out [catch {::shoal::paths::fanouts $ctx} message] $message
+    }
+    set out
+} -result {1 {specs/char.spec: key 'cells/sg13g2_test_inv/chain/fanouts' holds '1', not a whole number of at least 2} 1 {specs/char.spec: key 'cells/sg13g2_test_inv/chain/fanouts' holds 4 twice} 1 {specs/char.spec: key 'cells/sg13g2_test_inv/chain/fanouts' holds 'four', not a whole number of at least 2} 0 {1 2}}
+
+test paths-fanout-spec-1 {specs/char.spec at fanout 4 and 6: the fanout_chains values and end loads of 8 and 12 fF} -body {
+    list [::shoal::paths::fanout_spec 4] [dict get [::shoal::paths::fanout_spec 6] load_ff]
+} -result {{stages 8 side_load_ff 2 wire_ff 0.5 settle_ps 2000 load_ff 8} 12}
+
+test paths-fanout-spec-missing-1 {a fanout_chains without side_load_ff, and a spec without fanout_chains, are errors naming the key, from fanout_spec and chain} -body {
+    set out {}
+    foreach value {{fanout_chains {stages 8 wire_ff 0.5 settle_ps 2000}} {}} {
+        ::shoal::test::paths::with_fanout_chains $value {
+            lappend out [catch {::shoal::paths::fanout_spec 4} message] [string map [list $spec SPEC] $message] \
+                [catch {::shoal::test::paths::fanout_chain 4} message] [string map [list $spec SPEC] $message]
+        }
+    }
+    set out
+} -result {1 {specs/char.spec: key 'fanout_chains/side_load_ff' is missing} 1 {specs/char.spec: key 'fanout_chains/side_load_ff' is missing} 1 {specs/char.spec: key 'fanout_chains' is missing} 1 {specs/char.spec: key 'fanout_chains' is missing}}
+
+test paths-fanout-spec-value-1 {side_load_ff 0, settle_ps -1 and wire_ff -0.5 are errors naming the key; wire_ff 0, the limit, is accepted} -body {
+    set out {}
+    foreach value {
+        {side_load_ff 0 wire_ff 0.5 settle_ps 2000}
+        {side_load_ff 2 wire_ff 0.5 settle_ps -1}
+        {side_load_ff 2 wire_ff -0.5 settle_ps 2000}
+        {side_load_ff 2 wire_ff 0 settle_ps 2000}
+    } {
+        ::shoal::test::paths::with_fanout_chains "fanout_chains {stages 8 $value}" {
+            lappend out [catch {dict get [::shoal::test::paths::fanout_chain 4] wire_ff} message] \
+                [string map [list $spec SPEC] $message]
+        }
+    }
+    set out
+} -result {1 {specs/char.spec: key 'fanout_chains/side_load_ff' is '0', not a positive number} 1 {specs/char.spec: key 'fanout_chains/settle_ps' is '-1', not a positive number} 1 {specs/char.spec: key 'fanout_chains/wire_ff' is '-0.5', not 0 or more} 0 0}
+
+test paths-fanout-spec-stages-1 {fanout_chains stages 5 and 7.5 are errors naming fanout_chains/stages; 6, the limit, is taken; Inf and 0x10 as side_load_ff are refused} -body {
+    set out {}
+    foreach value {
+        {stages 5 side_load_ff 2 wire_ff 0.5 settle_ps 2000}
+        {stages 7.5 side_load_ff 2 wire_ff 0.5 settle_ps 2000}
+        {stages 6 side_load_ff 2 wire_ff 0.5 settle_ps 2000}
+        {stages 8 side_load_ff Inf wire_ff 0.5 settle_ps 2000}
+        {stages 8 side_load_ff 0x10 wire_ff 0.5 settle_ps 2000}
+    } {
+        ::shoal::test::paths::with_fanout_chains "fanout_chains {$value}" {
+            lappend out [catch {dict get [::shoal::test::paths::fanout_chain 4] stages} message] $message
+        }
+    }
+    set out
+} -result {1 {specs/char.spec: key 'fanout_chains/stages' is '5', not a whole number of at least 6} 1 {specs/char.spec: key 'fanout_chains/stages' is '7.5', not a whole number of at least 6} 0 6 1 {specs/char.spec: key 'fanout_chains/side_load_ff' is 'Inf', not a positive number} 1 {specs/char.spec: key 'fanout_chains/side_load_ff' is '0x10', not a positive number}}
+
+test paths-side-receivers-1 {a made-up chain of 4 stages at fanout 3: two receivers on each of n1 to n3, in order; at fanout 1 none} -body {
+    list [::shoal::paths::side_receivers [::shoal::test::paths::made_chain 4 3]] \
+        [::shoal::paths::side_receivers [::shoal::test::paths::made_chain 4 1]]
+} -result {{{n1 s1_1 s1_1_out} {n1 s1_2 s1_2_out} {n2 s2_1 s2_1_out} {n2 s2_2 s2_2_out} {n3 s3_1 s3_1_out} {n3 s3_2 s3_2_out}} {}}
+
+test paths-net-loads-1 {fanout 1 gives no load; fanout 3 gives each side output 2 fF and n1 to n3 0.5 fF; wire_ff 0 gives no wire rows} -body {
+    list [::shoal::paths::net_loads [::shoal::test::paths::made_chain 4 1]] \
+        [::shoal::paths::net_loads [::shoal::test::paths::made_chain 4 3 2 0.5]] \
+        [::shoal::paths::net_loads [::shoal::test::paths::made_chain 4 3 2 0]]
+} -result {{} {s1_1_out 2 s1_2_out 2 s2_1_out 2 s2_2_out 2 s3_1_out 2 s3_2_out 2 n1 0.5 n2 0.5 n3 0.5} {s1_1_out 2 s1_2_out 2 s2_1_out 2 s2_2_out 2 s3_1_out 2 s3_2_out 2}}
+
+test paths-deck-fanout-one-1 {the inv_1 deck at typ, fanout 1, is byte for byte the deck of the code before fanout chains (paths_inv_1_deck_typ.sp)} -body {
+    set text [::shoal::test::read $::shoal::test::paths::deck_fixture]
+    set want [string range $text [string first \n $text]+1 end]
+    set deck [::shoal::paths::deck [::shoal::test::paths::ctx] [::shoal::test::paths::fanout_chain 1]]
+    expr {$deck eq $want ? 1 : "deck differs from the fixture:\n$deck"}
+} -result 1
+
+test paths-deck-fanout-1 {inv_1 deck at fanout 4: 8 chain instances, 21 side instances each with a 2 fF cap, 7 wire caps of 0.5 fF and 8 fF at out} -body {
+    set deck [::shoal::paths::deck [::shoal::test::paths::ctx] [::shoal::test::paths::fanout_chain 4]]
+    list [lindex [split $deck \n] 0] \
+        [llength [::shoal::test::paths::matching $deck {^x[0-9]+ .* sg13g2_inv_1$}]] \
+        [llength [::shoal::test::paths::matching $deck {^xs[1-7]_[1-3] s[1-7]_[1-3]_out n[1-7] vdd 0 sg13g2_inv_1$}]] \
+        [llength [::shoal::test::paths::matching $deck {^cs[1-7]_[1-3] s[1-7]_[1-3]_out 0 2e-15$}]] \
+        [::shoal::test::paths::matching $deck {^cwire}] [::shoal::test::paths::matching $deck {^x(8|s7_3) }] \
+        [::shoal::test::paths::matching $deck {^cload }]
+} -result {{* Chain of 8 sg13g2_inv_1 A to Y, 80 ps, 8 fF at its end} 8 21 21 {{cwire1 n1 0 5e-16} {cwire2 n2 0 5e-16} {cwire3 n3 0 5e-16} {cwire4 n4 0 5e-16} {cwire5 n5 0 5e-16} {cwire6 n6 0 5e-16} {cwire7 n7 0 5e-16}} {{x8 out n7 vdd 0 sg13g2_inv_1} {xs7_3 s7_3_out n7 vdd 0 sg13g2_inv_1}} {{cload out 0 8e-15}}}
+
+test paths-deck-fanout-wire-1 {a fanout-4 chain with wire_ff 0 has the side caps but no wire cap} -body {
+    set chain [::shoal::test::paths::fanout_chain 4]
+    dict set chain wire_ff 0
+    set deck [::shoal::paths::deck [::shoal::test::paths::ctx] $chain]
+    list [llength [::shoal::test::paths::matching $deck {^cs}]] [llength [::shoal::test::paths::matching $deck {^cwire}]]
+} -result {21 0}
+
+test paths-deck-fanout-side-1 {nand2_2 A -> Y with B at 1, fanout 2: each of the 8 stages and 7 side receivers ties its B to its own 1.2 V source} -body {
+    set ctx [::shoal::char::context typ_1p20V_25C sg13g2_nand2_2]
+    set deck [::shoal::paths::deck $ctx [::shoal::paths::chain $ctx {A Y negative_unate {B 1}} 2]]
+    list [llength [::shoal::test::paths::matching $deck {^vx[1-8]_side_B x[1-8]_side_B 0 1.2$}]] \
+        [llength [::shoal::test::paths::matching $deck {^vs[1-7]_1_side_B s[1-7]_1_side_B 0 1.2$}]] \
+        [::shoal::test::paths::matching $deck {^xs3_1 }]
+} -result {8 7 {{xs3_1 s3_1_out n3 s3_1_side_B vdd 0 sg13g2_nand2_2}}}
+
+test paths-netlist-fanout-1 {inv_1 netlist at fanout 4: 8 chain and 21 side instances, and wires n1 to n7, then s1_1_out to s7_3_out} -body {
+    lassign [::shoal::paths::netlist [::shoal::test::paths::ctx] [::shoal::test::paths::fanout_chain 4]] verilog cases
+    set wires {}
+    foreach k {1 2 3 4 5 6 7} {
+        lappend wires n$k
+    }
+    foreach k {1 2 3 4 5 6 7} {
+        foreach j {1 2 3} {
+            lappend wires s${k}_${j}_out
+        }
+    }
+    list [lindex [split $verilog \n] 1] \
+        [string equal [::shoal::test::paths::matching $verilog {^  wire }] [list "  wire [join $wires {, }];"]] \
+        [llength [::shoal::test::paths::matching $verilog {^  sg13g2_inv_1 x[1-8] }]] \
+        [llength [::shoal::test::paths::matching $verilog {^  sg13g2_inv_1 s[1-7]_[1-3] \(\.Y\(s[1-7]_[1-3]_out\), \.A\(n[1-7]\)\);$}]] \
+        [::shoal::test::paths::matching $verilog {^  sg13g2_inv_1 s4_2 }] $cases
+} -result {{module chain_sg13g2_inv_1_A_Y_fanout4 (in, out);} 1 8 21 {{  sg13g2_inv_1 s4_2 (.Y(s4_2_out), .A(n4));}} {}}
+
+test paths-netlist-fanout-side-1 {made-up two-input cell at fanout 2, B at 1: the 7 side receivers tie B to side_B too, and the case stays one} -body {
+    set ctx [::shoal::test::paths::madectx sg13g2_test_2 {Y A B VDD VSS}]
+    lassign [::shoal::paths::netlist $ctx [::shoal::paths::chain $ctx {A Y negative_unate {B 1}} 2]] verilog cases
+    list [llength [::shoal::test::paths::matching $verilog {\.B\(side_B\)\);$}]] \
+        [::shoal::test::paths::matching $verilog {^  sg13g2_test_2 s[17]_1 }] $cases
+} -result {15 {{  sg13g2_test_2 s1_1 (.Y(s1_1_out), .A(n1), .B(side_B));} {  sg13g2_test_2 s7_1 (.Y(s7_1_out), .A(n7), .B(side_B));}} {side_B 1}}
+
+test paths-compare-fanout-1 {compare rows carry fanout 4 from a fanout chain, and 1 from a chain dict without the key} -body {
+    set chain [dict merge $::shoal::test::paths::hand_chain {name chain_sg13g2_inv_1_A_Y_fanout4 fanout 4}]
+    list [lmap row [::shoal::paths::compare $chain {rise 230 fall 170} {rise 200 fall 200}] {dict get $row fanout}] \
+        [lmap row [::shoal::paths::compare $::shoal::test::paths::hand_chain {rise 230 fall 170} {rise 200 fall 200}] \
+             {dict get $row fanout}]
+} -result {{4 4} {1 1}}
+
+test paths-cell-fanouts-1 {a21oi_1 with stand-ins for ngspice and OpenSTA: its first arc A1 at fanouts 1 and 4, A2 and B1 at 1 only, in order} -body {
+    rename ::shoal::char::simulate ::shoal::test::paths::realsimulate
+    rename ::shoal::paths::sta_delays ::shoal::test::paths::real_sta_delays
+    proc ::shoal::char::simulate {jobs label} {
+        set out [dict create]
+        foreach name [dict keys $jobs] {
+            dict set out $name {delay_rise 2e-10 settle_rise 1.2 delay_fall 2e-10 settle_fall 0.0}
+        }
+        return $out
+    }
+    proc ::shoal::paths::sta_delays {ctx chain liberty dir} {
+        return {rise 200 fall 200}
+    }
+    try {
+        set rows [::shoal::paths::cell typ_1p20V_25C sg13g2_a21oi_1 $::shoal::test::paths::liberty \
+            [::shoal::test::scratch cell_fanouts]]
+        lmap {rise fall} $rows {list [dict get $rise chain] [dict get $rise fanout] [dict get $fall fanout]}
+    } finally {
+        rename ::shoal::char::simulate {}
+        rename ::shoal::test::paths::realsimulate ::shoal::char::simulate
+        rename ::shoal::paths::sta_delays {}
+        rename ::shoal::test::paths::real_sta_delays ::shoal::paths::sta_delays
+    }
+} -result {{chain_sg13g2_a21oi_1_A1_Y 1 1} {chain_sg13g2_a21oi_1_A1_Y_fanout4 4 4} {chain_sg13g2_a21oi_1_A2_Y 1 1} {chain_sg13g2_a21oi_1_B1_Y 1 1}}
+
+test paths-cell-fanout-real-1 {inv_1 at typ_1p20V_25C against liberty/shoal_typ_1p20V_25C.lib: rise and fall rows at fanouts 1, 4 and 6, in order (errors printed, not judged)} -setup {
+    set ::shoal::char::pool_opts [list -dir [::shoal::test::scratch pool_fanout] -workers 2]
+} -body {
+    set rows [::shoal::test::paths::real_rows]
+    foreach row $rows {
+        puts stdout [format "paths: fanout %d %s: error %+.2f%%" [dict get $row fanout] [dict get $row edge] \
+            [dict get $row error_pct]]
+    }
+    list [llength $rows] [lmap row $rows {dict get $row fanout}] [lmap row $rows {dict get $row edge}] \
+        [lsort -unique [lmap row $rows {dict get $row chain}]]
+} -cleanup {
+    set ::shoal::char::pool_opts {}
+} -result {6 {1 1 4 4 6 6} {rise fall rise fall rise fall} {chain_sg13g2_inv_1_A_Y chain_sg13g2_inv_1_A_Y_fanout4 chain_sg13g2_inv_1_A_Y_fanout6}}
 
 cleanupTests

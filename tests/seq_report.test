@@ -154,13 +154,13 @@ proc ::shoal::test::seq_report::row {lines pattern} {
 
 # The expected texts were made by the char report as committed before flip-flops, on the same
 # results, context and arguments
-test seq-report-combinational-1 {two combinational cells, one left out: the text is that of the report before flip-flops, byte for byte} -body {
+test seq-report-combinational-1 {two combinational cells, one left out: the text is the committed combinational report, byte for byte} -body {
     set text [::shoal::test::seq_report::report [::shoal::test::seq_report::combinational]]
     puts "seq-report-combinational-1: [string length $text] characters"
     expr {$text eq [::shoal::test::read [::shoal::test::path tests cases seq_report_combinational.md]]}
 } -result 1
 
-test seq-report-combinational-2 {one combinational cell, nothing left out, with a bench and no kit median: the text is that of the report before flip-flops} -body {
+test seq-report-combinational-2 {one combinational cell, nothing left out, with a bench and no kit median: the text is the committed combinational report} -body {
     set text [::shoal::report::char typ_1p20V_25C [lrange [::shoal::test::seq_report::combinational] 0 0] {} \
                   0123456789abcdef {bin/shoal char -pvt typ_1p20V_25C -workers 2 -bench {1 2}} {ran 40 hit 2} 12.25 2 \
                   $::shoal::test::seq_report::ctx \

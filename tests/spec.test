@@ -54,7 +54,7 @@ test spec-read-shipped-1 {the four shipped specs read as dicts with their top ke
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs char.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs corners.spec]]]] \
         [lsort [dict keys [::shoal::spec::read [::shoal::test::path specs waveform.spec]]]]
-} -result {{sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {cells finer options paths pincap_max_ff pinload_checks refine sequential settle} {interconnect pvt} waveform}
+} -result {{sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {cells fanout_chains finer options paths pincap_max_ff pinload_checks refine sequential settle} {interconnect pvt} waveform}
 
 test spec-whole-1 {decimal whole numbers pass, a leading zero, a sign, a fraction, hex and a word fail} -body {
     lmap value {0 1 10 200 3000 18446744073709551615 010 00 012 -1 +1 1.0 1e3 0x10 { 1} ten {}} {

@@ -80,7 +80,7 @@ proc ::shoal::char::context {pvt cell {edge spec}} {
         {pincap slew_ps} {-one -positive} {pincap load_ff} {-one -positive}
     }
 
-    # Check the delay-matched fit's loads, which a flip-flop's charge-over-swing pins lack
+    # Check the pin fit's loads, which a flip-flop's charge-over-swing pins lack
     if {![dict exists $ctx cellspec ff]} {
         lappend checks {pinload loads_ff} {-positive -rising}
     }
@@ -991,7 +991,7 @@ proc ::shoal::char::cell {pvt cell} {
         set charge [pincap $ctx $a]
         set fit [::shoal::pinload::fit $ctx $input]
         pincap_check $cell $input [dict get $fit rise] [dict get $fit fall] \
-            [dict get $ctx pincap_max_ff] "delay-matched fit"
+            [dict get $ctx pincap_max_ff] "pin capacitance fit"
         dict set fits $input $fit
         dict set out inputs $input [dict create rise [dict get $fit rise] fall [dict get $fit fall] \
             charge $charge fit $fit]

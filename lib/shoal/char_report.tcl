@@ -126,48 +126,58 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
     if {[llength $combinational]} {
         # List the pin capacitances
         lappend out "" "## Pin capacitance" ""
-        lappend out "The Liberty's rise_capacitance and fall_capacitance are delay-matched: each is the\
-            lumped load that gives the driver the same delay, input 50% to pin 50%, as the\
-            transistor-level receiver loaded by one copy of itself, on the edge where the pin rises\
-            or falls. The driver is the cell's own first arc at the middle slew of its index, the\
-            side pins at the arc's levels, and the load is found between the points of the fit's\
-            load index (pinload in specs/char.spec). capacitance is the mean of the two. Charge over\
-            swing is the charge the pin draws over a full swing divided by VDD, at the slew and load\
-            of pincap in specs/char.spec. The kit's values are those of its own Liberty at the\
-            header's PVT, for comparison only." ""
+        lappend out "On the edge where the pin rises or falls, the Liberty's rise_capacitance and\
+            fall_capacitance are each the mean of two lumped loads, found against the\
+            transistor-level receiver loaded by one copy of itself. The delay-matched load gives\
+            the driver the same delay, input 50% to pin 50%, and the transition-matched load gives\
+            the pin the same transition. The driver is the cell's own first arc at the middle slew\
+            of its index, the side pins at the arc's levels, and each load is found between the\
+            points of the fit's load index (pinload in specs/char.spec). capacitance is the mean of\
+            rise and fall. Charge over swing is the charge the pin draws over a full swing divided\
+            by VDD, at the slew and load of pincap in specs/char.spec. The kit's values are those of\
+            its own Liberty at the header's PVT, for comparison only." ""
         lappend out "Signoff does not judge these values. Its capacitance check compares them with its\
-            own charge over swing within a factor of 1.35, which a delay-matched value misses by\
-            design, so signoff/shoal.toml declares capacitance under differs. The project's own\
-            checks carry it: a fresh fit of each edge (bin/shoal check), and the stage delay at\
-            points the fit never saw, below." ""
-        lappend out "| cell | pin | driver, slew ps | rise fF | fall fF | charge over swing rise, fall fF | kit rise, fall fF |"
-        lappend out "|---|---|---|---|---|---|---|"
+            own charge over swing within a factor of 1.35, and signoff/shoal.toml declares\
+            capacitance under differs. The project's own checks carry it: a fresh fit of each\
+            edge and the timed paths at fanouts 1 to 6 (bin/shoal check), and the stage at points\
+            the fit never saw, below." ""
+        lappend out "| cell | pin | driver, slew ps | rise fF | rise delay-matched, transition-matched fF | fall fF | fall delay-matched, transition-matched fF | charge over swing rise, fall fF | kit rise, fall fF |"
+        lappend out "|---|---|---|---|---|---|---|---|---|"
         foreach c $combinational {
             dict for {pin p} [dict get $c inputs] {
                 set key [dict get $c cell]/$pin
                 set k [expr {[dict exists $kit $key] ? "[format %.4f [dict get $kit $key rise]], [format %.4f [dict get $kit $key fall]]" : "none"}]
                 lappend out "| [dict get $c cell] | $pin | [dict get $p fit driver], [format %.6g [dict get $p fit slew_ps]] |\
-                    [format %.4f [dict get $p rise]] | [format %.4f [dict get $p fall]] |\
+                    [format %.4f [dict get $p rise]] |\
+                    [format %.4f [dict get $p fit rise_delay_ff]], [format %.4f [dict get $p fit rise_transition_ff]] |\
+                    [format %.4f [dict get $p fall]] |\
+                    [format %.4f [dict get $p fit fall_delay_ff]], [format %.4f [dict get $p fit fall_transition_ff]] |\
                     [format %.4f [dict get $p charge rise]], [format %.4f [dict get $p charge fall]] | $k |"
             }
         }
 
         # List the stage check
         set limits [::shoal::pinload::limits]
-        lappend out "" "### Stage delay at points the fit never saw" ""
-        lappend out "The driver's delay into the written capacitance against its delay into the\
-            transistor-level receiver, at the first slew of the own driver's index, with each\
-            check driver at its middle slew, and from the last slew of the index down to the\
-            largest at which every pin of the cell is within [dict get $limits stage_pct]%. That\
-            slew is written as the inputs' max_transition, so that no range where one capacitance\
-            can't stand for the receiver is written." ""
-        lappend out "| pin | edge | driver | slew ps | into receiver ps | into capacitance ps | error % | within [dict get $limits stage_pct]% |"
-        lappend out "|---|---|---|---|---|---|---|---|"
+        lappend out "" "### Stage at points the fit never saw" ""
+        lappend out "The driver's delay and the pin's transition into the written capacitance against\
+            those into the transistor-level receiver, at the first slew of the own driver's index,\
+            with each check driver at its middle slew, and from the last slew of the index down to\
+            the largest at which every pin of the cell passes. A row passes when the written value\
+            lies between the delay-matched and the transition-matched load: the delay no more than\
+            [dict get $limits stage_pct]% short and the transition no more than\
+            [dict get $limits stage_pct]% long. That slew is written as the inputs'\
+            max_transition, so that no range where one capacitance can't stand for the receiver is\
+            written." ""
+        lappend out "| pin | edge | driver | slew ps | delay into receiver ps | delay into capacitance ps | delay error % | transition into receiver ps | transition into capacitance ps | transition error % | passes |"
+        lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach c $combinational {
             foreach row [list {*}[dict get $c range rows] {*}[dict get $c range stopped]] {
                 lappend out "| [dict get $row pin] | [dict get $row edge] | [dict get $row driver] |\
                     [format %.6g [dict get $row slew_ps]] | [format %.2f [dict get $row receiver_ps]] |\
                     [format %.2f [dict get $row lumped_ps]] | [format %+.2f [dict get $row error_pct]] |\
+                    [format %.2f [dict get $row receiver_transition_ps]] |\
+                    [format %.2f [dict get $row lumped_transition_ps]] |\
+                    [format %+.2f [dict get $row transition_error_pct]] |\
                     [expr {[dict get $row pass] ? "yes" : "no"}] |"
             }
         }
@@ -178,11 +188,13 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
             if {![dict get $range pass]} {
                 lappend out "- [dict get $c cell] misses at a point no narrower range drops, and is left out."
             } elseif {[dict get $range max_transition] < $last} {
-                set worst [::shoal::largest [dict get $range stopped] error_pct]
+                set worst [lindex [lmap row [dict get $range stopped] {
+                    expr {[dict get $row pass] ? [continue] : $row}}] 0]
                 lappend out "- [dict get $c cell]: max_transition [format %.6g [dict get $range max_transition]] ps,\
                     not the index's [format %.6g $last] ps. At [format %.6g [dict get $worst slew_ps]] ps\
-                    [dict get $worst pin] misses on its [dict get $worst edge] edge by\
-                    [format %+.2f [dict get $worst error_pct]]%."
+                    [dict get $worst pin] misses on its [dict get $worst edge] edge, delay\
+                    [format %+.2f [dict get $worst error_pct]]% and transition\
+                    [format %+.2f [dict get $worst transition_error_pct]]%."
             } else {
                 lappend out "- [dict get $c cell]: max_transition [format %.6g $last] ps, the index's last slew."
             }
@@ -498,7 +510,7 @@ proc ::shoal::report::flop {c kit} {
         [format %.6g [number $ctx "$cell ctx" grid pincap slew_ps]] ps and\
         [format %.6g [number $ctx "$cell ctx" grid pincap load_ff]] fF\
         (pincap in specs/char.spec), with the other inputs at the levels given. They are not\
-        delay-matched, and no stage check is run on them. The kit's values are those of its own\
+        fitted on lumped loads, and no stage check is run on them. The kit's values are those of its own\
         Liberty, for comparison only." ""
     lappend out "| pin | rise fF | fall fF | other inputs | kit rise, fall fF |"
     lappend out "|---|---|---|---|---|"

@@ -263,8 +263,9 @@ proc ::shoal::check::flop {what cell spec layout left_groups} {
 }
 
 # Run every check of one PVT's Liberty: a fresh fit of each pin's rise and fall
-# capacitance, the stage delay at the first slew, at the written max_transition and with
-# each check driver, and the timed path of each arc's chain. Each row carries its verdict.
+# capacitance, the stage at the first slew, at the written max_transition and with each
+# check driver, and the timed path of each arc's chain and of the first arc's chains above
+# fanout one. Each row carries its verdict.
 proc ::shoal::check::library {pvt liberty dir} {
     set what $liberty
     set cells [cells [::shoal::readfile $liberty] $what]

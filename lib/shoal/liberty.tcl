@@ -364,11 +364,12 @@ proc ::shoal::liberty::keep {cells} {
             foreach row [dict get $c range rows] {
                 if {![dict get $row pass]} {
                     lappend missed "[dict get $row pin] [dict get $row edge] driven by\
-                        [dict get $row driver] at [format %.6g [dict get $row slew_ps]] ps\
-                        [format %+.2f [dict get $row error_pct]]%"
+                        [dict get $row driver] at [format %.6g [dict get $row slew_ps]] ps,\
+                        delay [format %+.2f [dict get $row error_pct]]% and transition\
+                        [format %+.2f [dict get $row transition_error_pct]]%"
                 }
             }
-            lappend left [list [dict get $c cell] * * [list "stage delay into the written pin capacitance" {*}$missed]]
+            lappend left [list [dict get $c cell] * * [list "stage into the written pin capacitance" {*}$missed]]
             continue
         }
         set arcs {}

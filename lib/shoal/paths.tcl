@@ -7,11 +7,18 @@ namespace eval ::shoal::paths {
     variable sta sta
 }
 
-# One chain of a cell's arc: the spec's stages, end load and settling time
-proc ::shoal::paths::chain {ctx arc} {
+# One chain of a cell's arc: the spec's stages, end load and settling time. Above fanout
+# one, the stages, loads and settling time are those of fanout_chains in specs/char.spec.
+proc ::shoal::paths::chain {ctx arc {fanout 1}} {
     lassign $arc related pin sense side
     set cell [dict get $ctx cell]
     set spec [::shoal::spec::get specs/char.spec [dict get $ctx grid] chain]
+    if {![::shoal::spec::whole $fanout] || $fanout < 1} {
+        error "$cell chain: fanout '$fanout' is not a whole number of at least 1"
+    }
+    if {$fanout > 1} {
+        set spec [fanout_spec $fanout]
+    }
     foreach key {stages load_ff settle_ps} {
         if {![dict exists $spec $key]} {
             error "specs/char.spec: key 'cells/$cell/chain/$key' is missing"
@@ -32,10 +39,74 @@ proc ::shoal::paths::chain {ctx arc} {
         error "specs/cells.spec: $cell arc $related -> $pin starts and ends on one pin"
     }
     set total [expr {$sense eq "negative_unate" && $stages % 2 ? "negative_unate" : "positive_unate"}]
-    return [dict create cell $cell related $related pin $pin sense $sense side $side \
-                stages $stages load_ff [dict get $spec load_ff] settle_ps [dict get $spec settle_ps] \
-                total $total slew_ps [::shoal::pinload::middle_slew $ctx] \
-                name chain_${cell}_${related}_$pin]
+    set out [dict create cell $cell related $related pin $pin sense $sense side $side \
+                 stages $stages load_ff [dict get $spec load_ff] settle_ps [dict get $spec settle_ps] \
+                 total $total slew_ps [::shoal::pinload::middle_slew $ctx] \
+                 name chain_${cell}_${related}_$pin fanout 1]
+    if {$fanout > 1} {
+        dict set out fanout $fanout
+        dict set out side_load_ff [dict get $spec side_load_ff]
+        dict set out wire_ff [dict get $spec wire_ff]
+        dict set out name chain_${cell}_${related}_${pin}_fanout$fanout
+    }
+    return $out
+}
+
+# The chain settings above fanout one: fanout_chains of specs/char.spec, with the end load
+# of fanout side loads
+proc ::shoal::paths::fanout_spec {fanout} {
+    set sf specs/char.spec
+    set spec [::shoal::spec::get $sf [::shoal::spec::read [::shoal::path specs char.spec]] fanout_chains]
+    foreach key {stages side_load_ff wire_ff settle_ps} {
+        if {![dict exists $spec $key]} {
+            error "$sf: key 'fanout_chains/$key' is missing"
+        }
+    }
+    foreach key {stages side_load_ff settle_ps} {
+        ::shoal::spec::numbers $sf fanout_chains/$key [dict get $spec $key] -one -positive
+    }
+    set stages [dict get $spec stages]
+    if {![::shoal::spec::whole $stages] || $stages < 6} {
+        error "$sf: key 'fanout_chains/stages' is '$stages', not a whole number of at least 6"
+    }
+
+    # Take a wire of 0 fF, which leaves the nets to the receivers alone
+    set wire [::shoal::spec::numbers $sf fanout_chains/wire_ff [dict get $spec wire_ff] -one]
+    if {$wire < 0} {
+        error "$sf: key 'fanout_chains/wire_ff' is '$wire', not 0 or more"
+    }
+    dict set spec load_ff [expr {$fanout * [dict get $spec side_load_ff]}]
+    return $spec
+}
+
+# The fanouts a cell's chains are timed at: 1, then the spec's chain fanouts
+proc ::shoal::paths::fanouts {ctx} {
+    set out {1}
+    if {[dict exists $ctx grid chain fanouts]} {
+        foreach fanout [dict get $ctx grid chain fanouts] {
+            if {![::shoal::spec::whole $fanout] || $fanout < 2} {
+                error "specs/char.spec: key 'cells/[dict get $ctx cell]/chain/fanouts' holds '$fanout', not a whole number of at least 2"
+            }
+            if {$fanout in $out} {
+                error "specs/char.spec: key 'cells/[dict get $ctx cell]/chain/fanouts' holds $fanout twice"
+            }
+            lappend out $fanout
+        }
+    }
+    return $out
+}
+
+# The side receivers of a chain above fanout one: each net between two stages carries
+# fanout-1 copies of the cell beside the next stage, each from the related pin and loaded
+# by side_load_ff, as {net instance output}
+proc ::shoal::paths::side_receivers {chain} {
+    set out {}
+    for {set k 1} {$k < [dict get $chain stages]} {incr k} {
+        for {set j 1} {$j < [dict get $chain fanout]} {incr j} {
+            lappend out [list n$k s${k}_$j s${k}_${j}_out]
+        }
+    }
+    return $out
 }
 
 # Node between stage k and k+1; the chain runs from in to out
@@ -59,6 +130,23 @@ proc ::shoal::paths::deck {ctx chain} {
         lappend instances "x$k $ports [dict get $chain cell]"
         if {$lines ne "* no side inputs"} {
             lappend sides $lines
+        }
+    }
+
+    # Load each net between stages with the side receivers and the wire
+    foreach receiver [side_receivers $chain] {
+        lassign $receiver net instance output
+        lassign [::shoal::char::connect $ctx [dict get $chain related] $net \
+                     [dict get $chain pin] $output [dict get $chain side] ${instance}_] ports lines
+        lappend instances "x$instance $ports [dict get $chain cell]" \
+            "c$instance $output 0 [::shoal::char::si [dict get $chain side_load_ff] 1e-15]"
+        if {$lines ne "* no side inputs"} {
+            lappend sides $lines
+        }
+    }
+    if {[dict get $chain fanout] > 1 && [dict get $chain wire_ff] > 0} {
+        for {set k 1} {$k < [dict get $chain stages]} {incr k} {
+            lappend instances "cwire$k n$k 0 [::shoal::char::si [dict get $chain wire_ff] 1e-15]"
         }
     }
     if {![llength $sides]} {
@@ -112,27 +200,55 @@ proc ::shoal::paths::netlist {ctx chain} {
     for {set k 1} {$k < [dict get $chain stages]} {incr k} {
         lappend wires n$k
     }
+    set receivers [side_receivers $chain]
+    foreach receiver $receivers {
+        lappend wires [lindex $receiver 2]
+    }
     lappend lines "  wire [join $wires {, }];"
+    set instances {}
     for {set k 1} {$k <= [dict get $chain stages]} {incr k} {
+        lappend instances [list x$k [node $chain [expr {$k - 1}]] [node $chain $k]]
+    }
+    lappend instances {*}[lmap receiver $receivers {list [lindex $receiver 1] [lindex $receiver 0] [lindex $receiver 2]}]
+    foreach instance $instances {
+        lassign $instance name input output
         set pins {}
         foreach port [dict get $ctx ports] {
             if {$port in {VDD VSS}} {
                 continue
             }
             if {$port eq [dict get $chain related]} {
-                lappend pins ".$port\([node $chain [expr {$k - 1}]]\)"
+                lappend pins ".$port\($input\)"
             } elseif {$port eq [dict get $chain pin]} {
-                lappend pins ".$port\([node $chain $k]\)"
+                lappend pins ".$port\($output\)"
             } elseif {[dict exists $chain side $port]} {
                 lappend pins ".$port\(side_$port\)"
             } else {
                 lappend pins ".$port\(\)"
             }
         }
-        lappend lines "  $cell x$k ([join $pins {, }]);"
+        lappend lines "  $cell $name ([join $pins {, }]);"
     }
     lappend lines "endmodule"
     return [list "[join $lines \n]\n" $cases]
+}
+
+# The loads OpenSTA sets on a chain's nets: each side receiver's output and, above fanout
+# one, the wire of each net between stages, as {net fF}
+proc ::shoal::paths::net_loads {chain} {
+    set out {}
+    if {[dict get $chain fanout] == 1} {
+        return $out
+    }
+    foreach receiver [side_receivers $chain] {
+        lappend out [lindex $receiver 2] [dict get $chain side_load_ff]
+    }
+    if {[dict get $chain wire_ff] > 0} {
+        for {set k 1} {$k < [dict get $chain stages]} {incr k} {
+            lappend out n$k [dict get $chain wire_ff]
+        }
+    }
+    return $out
 }
 
 # The points of one path of report_checks -format full -fields {input_pins}: pin, edge
@@ -223,6 +339,7 @@ proc ::shoal::paths::sta_delays {ctx chain liberty dir} {
         [list set liberty [file normalize $liberty]] [list set verilog [file normalize $vfile]] \
         [list set top [dict get $chain name]] [list set slew_ps [dict get $chain slew_ps]] \
         [list set load_ff [dict get $chain load_ff]] [list set cases $cases] \
+        [list set net_loads [net_loads $chain]] \
         [list source [::shoal::path sta chain.tcl]]] \n]\n
     set log [file join $dir sta.log]
     if {[catch {exec $sta -no_init -no_splash -exit $script >& $log} message]} {
@@ -262,6 +379,7 @@ proc ::shoal::paths::compare {chain sta spice} {
         set a [dict get $sta $edge]
         lappend rows [dict create chain [dict get $chain name] cell [dict get $chain cell] \
             arc "[dict get $chain related] -> [dict get $chain pin]" edge $edge \
+            fanout [expr {[dict exists $chain fanout] ? [dict get $chain fanout] : 1}] \
             sta_ps $a spice_ps $s error_pct [expr {($a - $s) / double($s) * 100.0}]]
     }
     return $rows
@@ -307,8 +425,9 @@ proc ::shoal::paths::state {ctx states} {
     error "specs/char.spec: key 'cells/$cell/chain/side/$related' is '[dict get $ctx grid chain side $related]', not a side state of $cell's arc from $related"
 }
 
-# Time every arc of a cell as a chain at one PVT, each in the side state that state picks: one
-# ngspice batch, then OpenSTA chain by chain in its own run folder
+# Time every arc of a cell as a chain at one PVT, each in the side state that state picks,
+# and the first arc also at the spec's fanouts: one ngspice batch, then OpenSTA chain by
+# chain in its own run folder
 proc ::shoal::paths::cell {pvt cell liberty dir} {
     set ctx [::shoal::char::context $pvt $cell]
 
@@ -320,17 +439,26 @@ proc ::shoal::paths::cell {pvt cell liberty dir} {
     set present [::shoal::liberty::arcs [::shoal::readfile $liberty] $liberty]
     set chains {}
     set jobs [dict create]
+    set index 0
     foreach states [::shoal::char::groups $cell [dict get $ctx cellspec arcs]] {
         lassign [lindex $states 0] related pin
+        set first [expr {[incr index] == 1}]
 
         # Leave out an arc the Liberty left out, which its report and the pending list name
         if {[list $cell $related $pin] ni $present} {
             puts "paths: $cell $related -> $pin is not in $liberty; no chain"
+            if {$first && [llength [fanouts $ctx]] > 1} {
+                puts "paths: $cell is timed at no fanout above 1, since its first arc is left out"
+            }
             continue
         }
-        set chain [chain $ctx [state $ctx $states]]
-        lappend chains $chain
-        dict set jobs [dict get $chain name]_$pvt [deck $ctx $chain]
+
+        # Time the first arc at every fanout of the spec, the others at fanout one
+        foreach fanout [expr {$first ? [fanouts $ctx] : {1}}] {
+            set chain [chain $ctx [state $ctx $states] $fanout]
+            lappend chains $chain
+            dict set jobs [dict get $chain name]_$pvt [deck $ctx $chain]
+        }
     }
     if {![dict size $jobs]} {
         return {}

@@ -1,9 +1,9 @@
-# Delay-matched pin capacitance
+# Pin capacitance fit
 
 namespace eval ::shoal::pinload {
     namespace export fit refit invert range
 
-    # Secant steps of a fresh fit, and the relative delay difference at which it stops
+    # Secant steps of a fresh fit, and the relative difference at which it stops
     variable max_steps 12
     variable delay_tolerance 1e-5
 }
@@ -98,8 +98,9 @@ proc ::shoal::pinload::deck {dctx darc slew_ps load} {
     return [::shoal::deck::fill stage [::shoal::deck::template stage] $slots]
 }
 
-# Stage delays in ps by the edge of the driven node. An output that has not settled
-# within the spec's share of its rail is an error, as for the NLDM decks.
+# Stage delays in ps by the edge of the driven node, and the node's transitions in ps as
+# rise_transition and fall_transition. An output that has not settled within the spec's
+# share of its rail is an error, as for the NLDM decks.
 proc ::shoal::pinload::delays {dctx m what} {
     set out [dict create]
     foreach edge {rise fall} {
@@ -111,6 +112,7 @@ proc ::shoal::pinload::delays {dctx m what} {
         set v [dict get $m settle_$edge]
         ::shoal::char::settled $dctx $v $edge "$what: driven node at $v V after its $edge edge" settle
         dict set out $edge [expr {[dict get $m delay_$edge] * 1e12}]
+        dict set out ${edge}_transition [expr {[dict get $m slew_$edge] * 1e12}]
     }
     return $out
 }
@@ -128,12 +130,12 @@ proc ::shoal::pinload::run {dctx stages label} {
     return $out
 }
 
-# The load at which a delay-against-load line reaches the target, by straight lines
-# between the index points. The delays must rise with the load, and the target must lie
-# within them: a fit outside the load index is an error.
-proc ::shoal::pinload::invert {loads delays target what} {
+# The load at which a delay-against-load line, or a transition-against-load line, reaches
+# the target, by straight lines between the index points. The values must rise with the
+# load, and the target must lie within them: a fit outside the load index is an error.
+proc ::shoal::pinload::invert {loads delays target what {kind delay}} {
     if {[llength $loads] < 2 || [llength $loads] != [llength $delays]} {
-        error "$what: [llength $loads] loads and [llength $delays] delays; the fit needs two or more of each"
+        error "$what: [llength $loads] loads and [llength $delays] ${kind}s; the fit needs two or more of each"
     }
     foreach v [list {*}$loads {*}$delays $target] {
         if {![string is double -strict $v] || $v != $v} {
@@ -145,13 +147,13 @@ proc ::shoal::pinload::invert {loads delays target what} {
             error "$what: load index '$loads' is not strictly rising"
         }
         if {[lindex $delays $i] <= [lindex $delays $i-1]} {
-            error "$what: delay [format %.4f [lindex $delays $i]] ps at [lindex $loads $i] fF is not\
+            error "$what: $kind [format %.4f [lindex $delays $i]] ps at [lindex $loads $i] fF is not\
                 above [format %.4f [lindex $delays $i-1]] ps at [lindex $loads $i-1] fF"
         }
     }
     if {$target < [lindex $delays 0] || $target > [lindex $delays end]} {
-        error "$what: delay [format %.4f $target] ps into the receiver lies outside\
-            [format %.4f [lindex $delays 0]] to [format %.4f [lindex $delays end]] ps, the delays\
+        error "$what: $kind [format %.4f $target] ps into the receiver lies outside\
+            [format %.4f [lindex $delays 0]] to [format %.4f [lindex $delays end]] ps, the ${kind}s\
             over the fit's load index [lindex $loads 0] to [lindex $loads end] fF"
     }
     set i [::shoal::table::interval $delays $target]
@@ -162,9 +164,13 @@ proc ::shoal::pinload::invert {loads delays target what} {
     return [expr {$c0 + ($target - $d0) * ($c1 - $c0) / double($d1 - $d0)}]
 }
 
-# Fit rise_capacitance and fall_capacitance of one receiver pin. Each is the lumped load
-# that gives the driver the delay it has into the transistor-level receiver, on the edge
-# where the pin rises or falls.
+# Fit rise_capacitance and fall_capacitance of one receiver pin, on the edge where the pin
+# rises or falls. Each is the mean of two lumped loads: the one that gives the driver the
+# delay it has into the transistor-level receiver, and the one that gives the driven node
+# the transition it has there. OpenSTA takes a stage's delay and its output transition
+# from one load, and the receiver keeps drawing charge after its input passes 50%, so
+# the delay-matched load gives the next stage too fast an edge and the transition-matched
+# one too slow a stage.
 proc ::shoal::pinload::fit {rctx pin} {
     lassign [driver $rctx] dctx darc
     set cell [dict get $rctx cell]
@@ -176,19 +182,27 @@ proc ::shoal::pinload::fit {rctx pin} {
         dict set stages lumped_[incr i] [deck $dctx $darc $slew [list lumped $c]]
     }
     set tag "${cell}_${pin}_[dict get $rctx pvt]"
-    set res [run $dctx [prefix $stages pinload_$tag] "$cell/$pin delay-matched fit"]
+    set res [run $dctx [prefix $stages pinload_$tag] "$cell/$pin pin capacitance fit"]
     set out [dict create driver [dict get $dctx cell] arc [lrange $darc 0 1] slew_ps $slew \
                  loads_ff $loads]
     foreach edge {rise fall} {
-        set target [dict get $res pinload_${tag}_receiver $edge]
-        set curve {}
-        for {set k 1} {$k <= [llength $loads]} {incr k} {
-            lappend curve [dict get $res pinload_${tag}_lumped_$k $edge]
+        foreach measure [list $edge ${edge}_transition] kind {delay transition} {
+            set target [dict get $res pinload_${tag}_receiver $measure]
+            set curve {}
+            for {set k 1} {$k <= [llength $loads]} {incr k} {
+                lappend curve [dict get $res pinload_${tag}_lumped_$k $measure]
+            }
+            dict set out ${edge}_${kind}_ff [invert $loads $curve $target "$cell/$pin $edge $kind" $kind]
+            dict set out ${edge}_${kind}_ps $target
         }
-        dict set out $edge [invert $loads $curve $target "$cell/$pin $edge"]
-        dict set out ${edge}_delay_ps $target
+        dict set out $edge [mean [dict get $out ${edge}_delay_ff] [dict get $out ${edge}_transition_ff]]
     }
     return $out
+}
+
+# The mean of the delay-matched and the transition-matched load
+proc ::shoal::pinload::mean {delay_ff transition_ff} {
+    return [expr {($delay_ff + $transition_ff) / 2.0}]
 }
 
 proc ::shoal::pinload::prefix {stages tag} {
@@ -199,19 +213,32 @@ proc ::shoal::pinload::prefix {stages tag} {
     return $out
 }
 
-# A fresh fit of one edge by the secant method on the lumped load, started from the ends
-# of the fit's load index, so that it shares no interpolation with the written value.
-# It stops when the delay is within delay_tolerance of the receiver's, and more than
-# max_steps steps is an error.
+# A fresh fit of one edge: the delay-matched and the transition-matched load each found
+# by the secant method on the lumped load, started from the ends of the fit's load index so
+# that it shares no interpolation with the written value, and their mean
 proc ::shoal::pinload::refit {rctx pin edge} {
+    set delay [secant $rctx $pin $edge delay]
+    set transition [secant $rctx $pin $edge transition]
+    return [dict create value [mean [dict get $delay value] [dict get $transition value]] \
+                delay $delay transition $transition]
+}
+
+# The lumped load at which the driver's delay, or its driven node's transition, is within
+# delay_tolerance of the receiver's, by the secant method. More than max_steps steps is an
+# error.
+proc ::shoal::pinload::secant {rctx pin edge kind} {
     variable max_steps
     variable delay_tolerance
+    if {$kind ni {delay transition}} {
+        error "secant: '$kind' is not delay or transition"
+    }
+    set measure [expr {$kind eq "delay" ? $edge : "${edge}_transition"}]
     lassign [driver $rctx] dctx darc
     set cell [dict get $rctx cell]
     set slew [middle_slew $dctx]
     set loads [dict get $rctx grid pinload loads_ff]
     set tag "refit_${cell}_${pin}_[dict get $rctx pvt]"
-    set what "$cell/$pin $edge fresh fit"
+    set what "$cell/$pin $edge fresh $kind fit"
 
     # Measure the receiver and the two ends
     set c0 [lindex $loads 0]
@@ -219,18 +246,18 @@ proc ::shoal::pinload::refit {rctx pin edge} {
     set res [run $dctx [dict create ${tag}_receiver [deck $dctx $darc $slew [list receiver $rctx $pin]] \
         ${tag}_0 [deck $dctx $darc $slew [list lumped $c0]] \
         ${tag}_1 [deck $dctx $darc $slew [list lumped $c1]]] $what]
-    set target [dict get $res ${tag}_receiver $edge]
-    set f0 [expr {[dict get $res ${tag}_0 $edge] - $target}]
-    set f1 [expr {[dict get $res ${tag}_1 $edge] - $target}]
+    set target [dict get $res ${tag}_receiver $measure]
+    set f0 [expr {[dict get $res ${tag}_0 $measure] - $target}]
+    set f1 [expr {[dict get $res ${tag}_1 $measure] - $target}]
     if {$f0 > 0 || $f1 < 0} {
-        error "$what: delay [format %.4f $target] ps into the receiver lies outside the delays\
+        error "$what: $kind [format %.4f $target] ps into the receiver lies outside the ${kind}s\
             at [format %.6g $c0] and [format %.6g $c1] fF, the ends of the fit's load index"
     }
 
-    # Step until the delays agree
+    # Step until the two agree
     for {set step 1} {$step <= $max_steps} {incr step} {
         if {$f1 == $f0} {
-            error "$what: equal delays at [format %.6g $c0] and [format %.6g $c1] fF"
+            error "$what: equal ${kind}s at [format %.6g $c0] and [format %.6g $c1] fF"
         }
         set c [expr {$c1 - $f1 * ($c1 - $c0) / ($f1 - $f0)}]
         if {$c <= 0} {
@@ -238,16 +265,16 @@ proc ::shoal::pinload::refit {rctx pin edge} {
         }
         set res [run $dctx [dict create ${tag}_[format %.9g $c] \
             [deck $dctx $darc $slew [list lumped $c]]] $what]
-        set f [expr {[dict get $res ${tag}_[format %.9g $c] $edge] - $target}]
+        set f [expr {[dict get $res ${tag}_[format %.9g $c] $measure] - $target}]
         if {abs($f) <= $delay_tolerance * $target} {
-            return [dict create value $c steps $step delay_ps $target]
+            return [dict create value $c steps $step ${kind}_ps $target]
         }
         set c0 $c1
         set f0 $f1
         set c1 $c
         set f1 $f
     }
-    error "$what: no load within [expr {$delay_tolerance * 100}]% of the receiver's delay after $max_steps steps"
+    error "$what: no load within [expr {$delay_tolerance * 100}]% of the receiver's $kind after $max_steps steps"
 }
 
 # The checks' setting from specs/char.spec: the drivers of the stage check and the two limits
@@ -287,11 +314,21 @@ proc ::shoal::pinload::judge_refit {key written fresh limit} {
     return $rows
 }
 
-# Judge stage rows: each passes when its error lies within the limit in size
+# Judge stage rows. The written value is the mean of the delay-matched and the
+# transition-matched load, so it must lie between them: a row passes when the driver's delay
+# into it is at most the limit below its delay into the receiver, and the driven node's
+# transition at most the limit above its transition there.
 proc ::shoal::pinload::judge_stages {rows limit} {
     set out {}
     foreach row $rows {
-        dict set row pass [expr {abs([dict get $row error_pct]) <= $limit}]
+        foreach key {error_pct transition_error_pct} {
+            set value [dict get $row $key]
+            if {![string is double -strict $value] || $value != $value} {
+                error "[dict get $row pin] [dict get $row edge]: $key '$value' is not a number"
+            }
+        }
+        dict set row pass [expr {[dict get $row error_pct] >= -$limit
+                                 && [dict get $row transition_error_pct] <= $limit}]
         lappend out $row
     }
     return $out
@@ -360,9 +397,13 @@ proc ::shoal::pinload::check_points {rctx fits points} {
         foreach edge {rise fall} {
             set real [dict get $res ${tag}_receiver $edge]
             set lumped [dict get $res ${tag}_$edge $edge]
+            set real_transition [dict get $res ${tag}_receiver ${edge}_transition]
+            set lumped_transition [dict get $res ${tag}_$edge ${edge}_transition]
             dict lappend out $pin [dict create pin $cell/$pin edge $edge driver $driver \
                 slew_ps $slew receiver_ps $real lumped_ps $lumped \
-                error_pct [expr {($lumped - $real) / $real * 100.0}]]
+                error_pct [expr {($lumped - $real) / double($real) * 100.0}] \
+                receiver_transition_ps $real_transition lumped_transition_ps $lumped_transition \
+                transition_error_pct [expr {($lumped_transition - $real_transition) / double($real_transition) * 100.0}]]
         }
     }
     return $out
@@ -377,7 +418,7 @@ proc ::shoal::pinload::all_pass {rows} {
     return 1
 }
 
-# The range of input slew over which a cell's delay-matched capacitances hold. The stage
+# The range of input slew over which a cell's fitted capacitances hold. The stage
 # check runs at the first slew of the own driver's index (slews, else the spec's) and with
 # each check driver; a
 # miss there leaves the cell out. It then runs at the index's slews from the last one down,

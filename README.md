@@ -14,7 +14,8 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 Today SHOAL characterises sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1,
 sg13g2_mux2_1 and the flip-flop sg13g2_dfrbp_1 at the four device corners of `specs/corners.spec` and writes
 `liberty/shoal_PVT.lib` with its report `reports/char-PVT.md` for each. It checks
-the written pin capacitance, times chains of each cell in OpenSTA against ngspice, judges
+the written pin capacitance, times chains of each cell in OpenSTA against ngspice at fanouts
+from 1 to 6, judges
 each table at points off its grid against ngspice, bisects each of the flip-flop's constraints
 again off its grid, and maps a small design and a registered one with Yosys, in
 `reports/checks.md`. It reads
@@ -168,25 +169,36 @@ chain with a straight ramp and so runs without it.
 
 ### Pin capacitance
 
-The Liberty's `rise_capacitance` and `fall_capacitance` are delay-matched. Each is the lumped
-load that gives a driver the same delay, input 50% to pin 50%, as the transistor-level
-receiver loaded by one copy of itself, on the edge where the pin rises or falls. The driver is
-the cell's own first arc at the middle slew of its index, with side pins at the arc's levels,
-and the load is found on straight lines between the points of the cell's `pinload loads_ff`.
-`capacitance` is the mean of the two. The charge a pin draws over a full swing is larger
-(3.75 fF against 2.65 fF rising on inv_1/A at typ, `reports/char-typ_1p20V_25C.md`) and makes a fanout-of-one stage slow, so
-signoff's capacitance check, which compares with that charge within a factor of 1.35, does
-not judge these values: `signoff/shoal.toml` declares `capacitance` under `differs` with the
-reason. The report lists both beside the kit's values.
+On the edge where a pin rises or falls, the Liberty's `rise_capacitance` and
+`fall_capacitance` are each the mean of two lumped loads. Both are found against the
+transistor-level receiver loaded by one copy of itself. The delay-matched load gives the driver
+the same delay, input 50% to pin 50%, and the transition-matched load gives the pin the same
+transition. The driver is the cell's own first arc at the middle slew of its index, with side
+pins at the arc's levels, and each load is found on straight lines between the points of the
+cell's `pinload loads_ff`. `capacitance` is the mean of rise and fall.
 
-The driver's delay into the written value must stay within 3% of its delay into the real
-receiver at points the fit never saw: the first slew of the index, and each check driver of
-`pinload_checks` (today buf_8 and a21oi_1) at its middle slew. A miss there leaves the cell out. From the
-last slew of the index down, the stage check runs again, and the cell's inputs take as
-`max_transition` the largest slew at which every pin passes. A receiver's effective
-capacitance grows with its input slew, so at typ inv_1/A passes at 720 ps and misses at
-1167.5 ps (rise -3.08%), and its `max_transition` is 0.72 ns. The report,
-`reports/char-typ_1p20V_25C.md` for typ, gives each row.
+OpenSTA takes a stage's delay and its output transition from one lumped load. A receiver keeps
+drawing charge after its input passes 50%, so the edge at a real pin is slower than the edge
+into the delay-matched load, and the next stage is timed with too fast an input. The more
+receivers a net carries, the more this counts, and the delay-matched load alone times chains
+above fanout one fast. The transition-matched load is larger and makes each stage itself
+slow. Their mean keeps OpenSTA within the timed-path limit on every chain from fanout 1 to 6
+(`reports/checks.md`). At typ, inv_1/A's rise capacitance is 3.0075 fF, the mean of
+2.6451 fF delay-matched and 3.3698 fF transition-matched, and its fall capacitance 2.8144 fF
+(`reports/char-typ_1p20V_25C.md`). The charge the pin draws over a full swing is larger
+still, 3.7483 fF rising. Signoff's capacitance check compares with that charge within a
+factor of 1.35, so `signoff/shoal.toml` declares `capacitance` under `differs` with the
+reason. The report lists all of these beside the kit's values.
+
+At points the fit never saw, the written value must lie between the two loads: the driver's
+delay into it no more than 3% short of its delay into the real receiver, and the pin's
+transition no more than 3% longer. The points are the first slew of the index and each check
+driver of `pinload_checks` (today buf_8 and a21oi_1) at its middle slew, and a miss there leaves
+the cell out. From the last slew of the index down, the stage check runs again, and the cell's
+inputs take as `max_transition` the largest slew at which every pin passes. A receiver's
+effective capacitance grows with its input slew, and at fast_1p32V_m40C nand2_2/A misses on its
+rising edge at 2062.5 ps, its delay 3.09% short, so nand2_2's inputs stop at 1615 ps there
+(`reports/char-fast_1p32V_m40C.md`). Every other input reaches the index's last slew, 2510 ps.
 
 ### Flip-flops
 
@@ -255,9 +267,9 @@ written, and fails when any row misses. CI runs it on every change.
 
 | check | what is compared | limit |
 |---|---|---|
-| fresh fit | each pin's written rise and fall capacitance against a new fit by the secant method on the lumped load | 1% |
-| stage delay | the driver's delay into the written value against its delay into the real receiver, at the first slew, at the written `max_transition` and with each check driver | 3% |
-| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge | 10% |
+| fresh fit | each pin's written rise and fall capacitance against a new fit, the delay-matched and the transition-matched load each found by the secant method on the lumped load | 1% |
+| stage | the driver's delay and the pin's transition into the written value against those into the real receiver, at the first slew, at the written `max_transition` and with each check driver: the delay no more than the limit short, the transition no more than the limit long | 3% |
+| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge, at fanout 1 for every arc and at the fanouts of `chain fanouts` for each cell's first arc | 10% |
 | off the grid | each table's bilinear value at points off its grid against ngspice from DC | 5% or 2 ps |
 | flip-flop constraints | each constraint table's value at one point off its grid against a fresh bisection, and the verdict at that value minus and plus the bound | 5% or 2 ps |
 | mapping | Yosys maps a small design with the Liberty, and OpenSTA times the mapped netlist | no error or warning |
@@ -276,6 +288,13 @@ index. OpenSTA's
 path must run through the intended arc of every stage, else the check fails naming the pin
 where it leaves it. The limits are those of the SHOAL architecture and stand in
 `specs/char.spec`. The report says plainly that signoff does not judge pin capacitance and why.
+
+The first arc of each cell is also timed at the fanouts its `chain fanouts` key lists, 4 and 6
+for inv_1 and 4 for the other combinational cells, in the same side state. Such a chain holds
+eight copies (`fanout_chains`). Each net between two stages carries the next stage, further
+copies of the cell up to the fanout, each with 2 fF on its output, and 0.5 fF of wire, and the
+end carries the fanout times 2 fF. OpenSTA gets the same capacitances with `set_load` on the
+nets.
 
 The off-grid check runs at two kinds of point, listed in `specs/draw.spec`. The first are 23
 points where an earlier review found the tables more than 5% or 2 ps off, before each edge
@@ -605,11 +624,12 @@ kit's netlist.
 | `char.spec` | `cells CELL loads_ff` | fF | starting `index_2` (`total_output_net_capacitance`) points |
 | `char.spec` | `cells CELL settle_ps_per_ff` | ps/fF | settling time added per fF of load |
 | `char.spec` | `cells CELL pincap` | `slew_ps`, `load_ff` | input slew and output load of the charge-over-swing run, reported beside the Liberty's value |
-| `char.spec` | `cells CELL pinload loads_ff` | fF | lumped loads between which the delay-matched capacitance is found |
+| `char.spec` | `cells CELL pinload loads_ff` | fF | lumped loads between which the delay-matched and the transition-matched loads are found |
 | `char.spec` | `cells CELL pinload driver` | cell | the fit's driver, when not the cell itself |
-| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps` | the cell's chain for the timed paths |
+| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps`, `side`, `fanouts` | the cell's chain for the timed paths, and the fanouts above 1 at which its first arc is also timed |
 | `char.spec` | `pinload_checks` | `drivers`, `refit_pct`, `stage_pct` | the stage check's other drivers and the limits of the two pin capacitance checks |
 | `char.spec` | `paths limit_pct` | % | limit of the timed paths |
+| `char.spec` | `fanout_chains` | `stages`, `side_load_ff`, `wire_ff`, `settle_ps` | the chains above fanout 1: their stages, each side copy's load, each net's wire and the settling time |
 | `waveform.spec` | `waveform` | `{time share}` | the input edge, generated by `bin/shoal waveform` |
 | `draw.spec` | `draw` | `seed`, `points`, `limit_pct`, `limit_ps` | the off-grid draw of `bin/shoal check`: its seed, points an arc group, and the limit |
 | `draw.spec` | `review` | one dict a point | the review's points, each a PVT, arc, group, table, slew and load, with the review's figures under `seen` as a record |

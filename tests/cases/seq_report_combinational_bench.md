@@ -28,25 +28,25 @@ A start one settle after the opposite edge, as a single deck of both edges would
 
 ## Pin capacitance
 
-The Liberty's rise_capacitance and fall_capacitance are delay-matched: each is the lumped load that gives the driver the same delay, input 50% to pin 50%, as the transistor-level receiver loaded by one copy of itself, on the edge where the pin rises or falls. The driver is the cell's own first arc at the middle slew of its index, the side pins at the arc's levels, and the load is found between the points of the fit's load index (pinload in specs/char.spec). capacitance is the mean of the two. Charge over swing is the charge the pin draws over a full swing divided by VDD, at the slew and load of pincap in specs/char.spec. The kit's values are those of its own Liberty at the header's PVT, for comparison only.
+On the edge where the pin rises or falls, the Liberty's rise_capacitance and fall_capacitance are each the mean of two lumped loads, found against the transistor-level receiver loaded by one copy of itself. The delay-matched load gives the driver the same delay, input 50% to pin 50%, and the transition-matched load gives the pin the same transition. The driver is the cell's own first arc at the middle slew of its index, the side pins at the arc's levels, and each load is found between the points of the fit's load index (pinload in specs/char.spec). capacitance is the mean of rise and fall. Charge over swing is the charge the pin draws over a full swing divided by VDD, at the slew and load of pincap in specs/char.spec. The kit's values are those of its own Liberty at the header's PVT, for comparison only.
 
-Signoff does not judge these values. Its capacitance check compares them with its own charge over swing within a factor of 1.35, which a delay-matched value misses by design, so signoff/shoal.toml declares capacitance under differs. The project's own checks carry it: a fresh fit of each edge (bin/shoal check), and the stage delay at points the fit never saw, below.
+Signoff does not judge these values. Its capacitance check compares them with its own charge over swing within a factor of 1.35, and signoff/shoal.toml declares capacitance under differs. The project's own checks carry it: a fresh fit of each edge and the timed paths at fanouts 1 to 6 (bin/shoal check), and the stage at points the fit never saw, below.
 
-| cell | pin | driver, slew ps | rise fF | fall fF | charge over swing rise, fall fF | kit rise, fall fF |
-|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A | sg13g2_inv_1, 20 | 2.6100 | 2.5700 | 3.7100, 3.7200 | 2.9192, 2.8157 |
+| cell | pin | driver, slew ps | rise fF | rise delay-matched, transition-matched fF | fall fF | fall delay-matched, transition-matched fF | charge over swing rise, fall fF | kit rise, fall fF |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | sg13g2_inv_1, 20 | 2.6100 | 2.4300, 2.7900 | 2.5700 | 2.3600, 2.7800 | 3.7100, 3.7200 | 2.9192, 2.8157 |
 
-### Stage delay at points the fit never saw
+### Stage at points the fit never saw
 
-The driver's delay into the written capacitance against its delay into the transistor-level receiver, at the first slew of the own driver's index, with each check driver at its middle slew, and from the last slew of the index down to the largest at which every pin of the cell is within 3%. That slew is written as the inputs' max_transition, so that no range where one capacitance can't stand for the receiver is written.
+The driver's delay and the pin's transition into the written capacitance against those into the transistor-level receiver, at the first slew of the own driver's index, with each check driver at its middle slew, and from the last slew of the index down to the largest at which every pin of the cell passes. A row passes when the written value lies between the delay-matched and the transition-matched load: the delay no more than 3% short and the transition no more than 3% long. That slew is written as the inputs' max_transition, so that no range where one capacitance can't stand for the receiver is written.
 
-| pin | edge | driver | slew ps | into receiver ps | into capacitance ps | error % | within 3% |
-|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1/A | rise | sg13g2_inv_1 | 10 | 23.50 | 23.75 | +1.06 | yes |
-| sg13g2_inv_1/A | fall | sg13g2_buf_8 | 20 | 21.25 | 21.50 | +1.18 | yes |
-| sg13g2_inv_1/A | rise | sg13g2_inv_1 | 60 | 40.00 | 38.50 | -3.75 | no |
+| pin | edge | driver | slew ps | delay into receiver ps | delay into capacitance ps | delay error % | transition into receiver ps | transition into capacitance ps | transition error % | passes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1/A | rise | sg13g2_inv_1 | 10 | 23.50 | 23.75 | +1.06 | 30.50 | 30.25 | -0.82 | yes |
+| sg13g2_inv_1/A | fall | sg13g2_buf_8 | 20 | 21.25 | 21.50 | +1.18 | 26.75 | 26.50 | -0.93 | yes |
+| sg13g2_inv_1/A | rise | sg13g2_inv_1 | 60 | 40.00 | 38.50 | -3.75 | 52.50 | 51.75 | -1.43 | no |
 
-- sg13g2_inv_1: max_transition 40 ps, not the index's 60 ps. At 60 ps sg13g2_inv_1/A misses on its rise edge by -3.75%.
+- sg13g2_inv_1: max_transition 40 ps, not the index's 60 ps. At 60 ps sg13g2_inv_1/A misses on its rise edge, delay -3.75% and transition -1.43%.
 
 ## Left out
 
