@@ -263,10 +263,10 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
        same chain then gives +1.87% (``reports/checks.md``)
      - ``bin/shoal check`` in ``.ci/run``, ``tests/waveform.test``, ``char-edges-2``
    * - Gate 2 chains above fanout one timed fast
-     - inv_1 at fanout 6, typ: OpenSTA -14.68% against ngspice with delay-matched pin capacitance
+     - inv_1 fanout 6, typ: -14.68% with delay-matched pin capacitance
      - high
-     - Each pin capacitance is the mean of its delay-matched and transition-matched loads
-     - Chains at fanouts 4 and 6 in ``bin/shoal check``, ``paths-fanout-*``, ``pinload-*``
+     - Pin capacitance is the mean of the delay-matched and transition-matched loads
+     - Fanout chains of ``bin/shoal check``, ``paths-*fanout*``
    * - X-1 the alignment window missed the worst skew
      - A window tied to the victim's input edge and slews put the worst on its edge in 22 of 32
        delta figures; on 1000 um Metal2 the aggressor must switch 70 to 140 ps early
