@@ -22,8 +22,9 @@ of ``bin/shoal corners -layers Metal2 -samples ci`` recomputed with the plain va
 ``tests/corner.test`` as run, and those of Gate 1, which come from ``bin/shoal check`` on the
 typ_1p20V_25C Liberty before and after the change of input edge, and those of Repair 42 to 44,
 which come from the flip-flop's ngspice runs at typ_1p20V_25C and a signoff run on its Liberty,
-and that of Gate 2, which comes from the timed-path chains of ``bin/shoal check`` run on the
-typ_1p20V_25C Liberty before the change of pin capacitance. Severity follows the consequence: high
+and that of Gate 2, which comes from the chain code of ``bin/shoal check`` (``paths::cell``),
+run by a script that is not committed on the typ_1p20V_25C Liberty of commit 8c210a9, before
+the change of pin capacitance. Severity follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
 
