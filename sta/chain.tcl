@@ -26,3 +26,8 @@ foreach edge {rise fall} {
         -format full -digits 2 -fields {input_pins}
 }
 puts "shoal path end"
+
+# Report each pin over the Liberty's max_fanout
+puts "shoal fanout"
+report_check_types -max_fanout -violators
+puts "shoal fanout end"

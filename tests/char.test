@@ -670,4 +670,40 @@ test char-max-transition-arc-1 {an arc whose slews end at 240 ps, below the stag
         [lindex [dict get $c ctx grid loads_ff] end]
 } -result {2 {0 1} 240 150 300}
 
+# Give each combinational output its cell's max_fanout
+
+# The same stubs as above, with char.spec's max_fanout of inv_1 set to 9 so that the value
+# must come from the spec, not from the committed 7
+test char-max-fanout-cell-1 {cell gives output Y of inv_1 the max_fanout of its char.spec entry, 9, beside its max_capacitance} -body {
+    ::shoal::test::char::with_procs {
+        {::shoal::char::specs {} {
+            set specs [::shoal::char::specs_saved]
+            dict set specs char cells sg13g2_inv_1 max_fanout 9
+            return $specs
+        }}
+        {::shoal::char::groups {cell arcs} {
+            return [list {{A Y negative_unate {}}}]
+        }}
+        {::shoal::char::arc {ctx states} {
+            set t {{1 2} {3 4}}
+            return [dict create index_1 {10 20 40 80 240} index_2 {1 4 8 24 72 150} misses {} \
+                        narrowed {} states {} cell_rise $t cell_fall $t rise_transition $t fall_transition $t]
+        }}
+        {::shoal::char::pincap {ctx arc} {
+            return {rise 3 fall 3}
+        }}
+        {::shoal::pinload::fit {ctx pin} {
+            return {rise 2.6 fall 2.5 driver sg13g2_inv_1 slew_ps 80}
+        }}
+        {::shoal::pinload::range {rctx fits limits {slews {}}} {
+            return [dict create pass 1 max_transition 720 stopped {} rows [list \
+                {pin sg13g2_inv_1/A edge rise driver sg13g2_inv_1 slew_ps 720 error_pct 1.0 pass 1}]]
+        }}
+    } {
+        puts "char-max-fanout-cell-1: characterising sg13g2_inv_1 on stubbed arcs"
+        set c [::shoal::char::cell typ_1p20V_25C sg13g2_inv_1]
+    }
+    dict get $c outputs Y
+} -result {function !A max_capacitance 150 max_fanout 9}
+
 cleanupTests

@@ -453,4 +453,30 @@ test char-input-15-3 {a temp of 25C, a vdd of 1.2V, 0 and -1.2 are refused namin
     lappend out {*}[::shoal::test::input::outcome char-input-15-3 {{set corners {pvt typ_1p20V_25C temp} -40} {set corners {pvt typ_1p20V_25C vdd} 0.001}}]
 } -result {1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 0 {}}
 
+# Refuse a combinational cell without a whole max_fanout
+
+test char-input-16-1 {a combinational cell's max_fanout missing, 0, 07 or 7.5 is refused naming cells/CELL/max_fanout and the value; 1, the limit, is taken} -body {
+    set out {}
+    lappend out {*}[::shoal::test::input::outcome char-input-16-1 {{unset char {cells sg13g2_inv_1 max_fanout}}}] \
+        [::shoal::test::input::names char.spec "key 'cells/sg13g2_inv_1/max_fanout' is missing"]
+    foreach value {0 07 7.5} {
+        lappend out {*}[::shoal::test::input::outcome char-input-16-1 [list [list set char {cells sg13g2_inv_1 max_fanout} $value]]] \
+            [::shoal::test::input::names char.spec "key 'cells/sg13g2_inv_1/max_fanout'" "'$value'" "whole number of at least 1"]
+    }
+    lappend out {*}[::shoal::test::input::outcome char-input-16-1 {{set char {cells sg13g2_inv_1 max_fanout} 1}}] \
+        [dict get [::shoal::test::input::context {{set char {cells sg13g2_inv_1 max_fanout} 1}}] grid max_fanout]
+} -result {1 {SHOAL SPEC MISSING} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 0 {} 1}
+
+test char-input-16-2 {a max_fanout missing from sg13g2_nand2_2 is refused naming that cell, though inv_1 keeps its own} -body {
+    list {*}[::shoal::test::input::outcome char-input-16-2 {{unset char {cells sg13g2_nand2_2 max_fanout}}} sg13g2_nand2_2] \
+        [::shoal::test::input::names char.spec "key 'cells/sg13g2_nand2_2/max_fanout' is missing"] \
+        {*}[::shoal::test::input::outcome char-input-16-2 {{unset char {cells sg13g2_nand2_2 max_fanout}}}]
+} -result {1 {SHOAL SPEC MISSING} 1 0 {}}
+
+test char-input-16-3 {the flip-flop sg13g2_dfrbp_1 needs no max_fanout: its context is taken with none in char.spec} -body {
+    set edits {{unset char {cells sg13g2_dfrbp_1 max_fanout}}}
+    list {*}[::shoal::test::input::outcome char-input-16-3 $edits sg13g2_dfrbp_1] \
+        [dict exists [::shoal::test::input::context $edits sg13g2_dfrbp_1] grid max_fanout]
+} -result {0 {} 0}
+
 cleanupTests

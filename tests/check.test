@@ -508,7 +508,8 @@ test check-library-seq-1 {check::library on the typ Liberty with the flop runs t
     }
     proc ::shoal::paths::cell {pvt cell liberty dir} {
         lappend ::shoal::test::check::seen paths $cell
-        return [list [dict create chain chain_$cell cell $cell arc {A -> Y} edge rise sta_ps 100 spice_ps 100 error_pct 0.0]]
+        return [list [dict create chain chain_$cell cell $cell arc {A -> Y} edge rise fanout 1 wire_ff {} \
+                          stages 6 pin Y max_fanout {} violations {} sta_ps 100 spice_ps 100 error_pct 0.0]]
     }
     set ::shoal::test::check::seen {}
     try {
@@ -526,5 +527,129 @@ test check-library-seq-1 {check::library on the typ Liberty with the flop runs t
     }
     list [lmap kind {refit stage paths} {lsort [dict keys [dict get $cells $kind]]}] [dict get $r sequential]
 } -result {{{sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2}} sg13g2_dfrbp_1}
+
+# Judge the chains by the Liberty's max_fanout
+
+# Run check::library on the base Liberty with stand-ins: the refit gives each pin its written
+# value, the stage check has no point, and the chains of inv_1 are the rows given while every
+# other cell has one chain at fanout 1 within the limit
+proc ::shoal::test::check::library_with {label rows} {
+    variable written [::shoal::check::cells [::shoal::test::read $::shoal::test::check::base] base]
+    variable inv_rows $rows
+    rename ::shoal::pinload::refit ::shoal::test::check::real_refit
+    rename ::shoal::pinload::check_points ::shoal::test::check::real_check_points
+    rename ::shoal::paths::cell ::shoal::test::check::real_paths_cell
+    proc ::shoal::pinload::refit {rctx pin edge} {
+        return [dict create value [dict get $::shoal::test::check::written [dict get $rctx cell] $pin $edge]]
+    }
+    proc ::shoal::pinload::check_points {rctx fits points} {
+        return [dict create {*}[concat {*}[lmap pin [dict keys $fits] {list $pin {}}]]]
+    }
+    proc ::shoal::paths::cell {pvt cell liberty dir} {
+        if {$cell eq "sg13g2_inv_1"} {
+            return $::shoal::test::check::inv_rows
+        }
+        return [list [dict create chain chain_$cell cell $cell arc {A -> Y} edge rise fanout 1 wire_ff {} \
+                          stages 6 pin Y max_fanout 10 violations {} sta_ps 101 spice_ps 100 error_pct 1.0]]
+    }
+    try {
+        puts "$label: check::library on stand-ins"
+        return [::shoal::check::library typ_1p20V_25C $::shoal::test::check::base [::shoal::test::scratch $label]]
+    } finally {
+        foreach {name saved} {::shoal::pinload::refit real_refit ::shoal::pinload::check_points real_check_points
+                              ::shoal::paths::cell real_paths_cell} {
+            rename $name {}
+            rename ::shoal::test::check::$saved $name
+        }
+    }
+}
+
+# One row of inv_1's chain at a fanout, max_fanout 7, with the violations given as
+# {pin limit fanout} and the error in %
+proc ::shoal::test::check::inv_row {fanout violations error} {
+    set name chain_sg13g2_inv_1_A_Y[expr {$fanout > 1 ? "_fanout$fanout" : ""}]
+    return [dict create chain $name cell sg13g2_inv_1 arc {A -> Y} edge rise fanout $fanout \
+                wire_ff [expr {$fanout > 1 ? 0.5 : {}}] stages 6 pin Y max_fanout 7 violations $violations \
+                sta_ps [expr {100 + $error}] spice_ps 100 error_pct $error]
+}
+
+# The violations OpenSTA gives a chain of six stages above max_fanout 7: x1/Y to x5/Y
+proc ::shoal::test::check::barred {fanout} {
+    return [lmap k {1 2 3 4 5} {list x$k/Y 7 $fanout}]
+}
+
+test check-library-fanout-1 {a row at fanout 32 above max_fanout 7 whose violations are x1/Y to x5/Y at 7 and 32, error -20%, passes barred, in both orders of the pins; one at the limit, 7, within 10% passes} -body {
+    set out {}
+    foreach violations [list [::shoal::test::check::barred 32] [lreverse [::shoal::test::check::barred 32]]] {
+        set r [::shoal::test::check::library_with check-library-fanout-1 [list [::shoal::test::check::inv_row 7 {} -9.5] \
+                   [::shoal::test::check::inv_row 32 $violations -20.0]]]
+        set rows [lmap row [dict get $r paths] {expr {[dict get $row cell] eq "sg13g2_inv_1" ? $row : [continue]}}]
+        lappend out [dict get $r pass] [lmap row $rows {list [dict get $row fanout] [dict get $row pass] [dict get $row barred]}]
+    }
+    set out
+} -result {1 {{7 1 0} {32 1 1}} 1 {{7 1 0} {32 1 1}}}
+
+test check-library-fanout-2 {the barred row with x3/Y missing from OpenSTA's violations fails, and so does the library} -body {
+    set violations [lsearch -all -inline -not -index 0 [::shoal::test::check::barred 32] x3/Y]
+    set r [::shoal::test::check::library_with check-library-fanout-2 [list [::shoal::test::check::inv_row 32 $violations -20.0]]]
+    set row [lindex [lmap row [dict get $r paths] {expr {[dict get $row cell] eq "sg13g2_inv_1" ? $row : [continue]}}] 0]
+    list [llength $violations] [dict get $r pass] [dict get $row pass] [dict get $row barred]
+} -result {4 0 0 0}
+
+# Just above the limit, at fanout 8, a chain OpenSTA names no pin of has not been barred, so
+# its timing alone can't pass it
+test check-library-fanout-3 {a row at fanout 8, above max_fanout 7, that OpenSTA names no pin of fails though its error, -2%, lies within 10%} -body {
+    set r [::shoal::test::check::library_with check-library-fanout-3 [list [::shoal::test::check::inv_row 8 {} -2.0]]]
+    set row [lindex [lmap row [dict get $r paths] {expr {[dict get $row cell] eq "sg13g2_inv_1" ? $row : [continue]}}] 0]
+    list [dict get $r pass] [dict get $row pass] [dict get $row barred]
+} -result {0 0 0}
+
+# Report the timed paths
+
+# The check report of one PVT with the rows given as its timed paths. The sections after the
+# timed paths are stand-ins, since their own tests read them.
+proc ::shoal::test::check::paths_report {rows} {
+    set stand_ins {::shoal::draw::report ::shoal::seq_check::report ::shoal::mapping::report}
+    foreach name $stand_ins {
+        rename $name ${name}_real
+        proc $name {args} {
+            return {}
+        }
+    }
+    try {
+        set r [dict create refit {} stage {} paths $rows sequential {}]
+        return [::shoal::report::checks [dict create typ_1p20V_25C $r] 0123456789abcdef {bin/shoal check} {} {} {} {}]
+    } finally {
+        foreach name $stand_ins {
+            rename $name {}
+            rename ${name}_real $name
+        }
+    }
+}
+
+test check-report-paths-1 {the timed-paths table gives wire fF, max_fanout, the pins over max_fanout and passes yes, barred or no; none where a row has no wire or no max_fanout} -body {
+    set rows [::shoal::paths::judge [list \
+        [::shoal::test::check::inv_row 1 {} 2.5] \
+        [dict merge [::shoal::test::check::inv_row 32 [::shoal::test::check::barred 32] -20.0] \
+             {chain chain_sg13g2_inv_1_A_Y_fanout32_wire12p8 wire_ff 12.8}] \
+        [::shoal::test::check::inv_row 4 {} 12.5] \
+        [dict create chain chain_sg13g2_nand2_2_A_Y cell sg13g2_nand2_2 arc {A -> Y} edge fall fanout 1 wire_ff {} \
+             stages 6 pin Y max_fanout {} violations {} sta_ps 90 spice_ps 100 error_pct -10.0]] 10]
+    set lines [split [::shoal::test::check::paths_report $rows] \n]
+    set at [lsearch -glob $lines "| chain | arc |*"]
+    join [lrange $lines $at $at+5] \n
+} -result {| chain | arc | fanout | wire fF | max_fanout | pins over max_fanout | input edge | OpenSTA ps | ngspice ps | error % | passes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| chain_sg13g2_inv_1_A_Y | A -> Y | 1 | none | 7 | 0 | rise | 102.50 | 100.00 | +2.50 | yes |
+| chain_sg13g2_inv_1_A_Y_fanout32_wire12p8 | A -> Y | 32 | 12.8 | 7 | 5 | rise | 80.00 | 100.00 | -20.00 | barred |
+| chain_sg13g2_inv_1_A_Y_fanout4 | A -> Y | 4 | 0.5 | 7 | 0 | rise | 112.50 | 100.00 | +12.50 | no |
+| chain_sg13g2_nand2_2_A_Y | A -> Y | 1 | none | none | 0 | fall | 90.00 | 100.00 | -10.00 | yes |}
+
+test check-report-paths-2 {a failing path's line names its pins over max_fanout; one without violations says nothing of them} -body {
+    set rows [::shoal::paths::judge [list \
+        [::shoal::test::check::inv_row 32 [lrange [::shoal::test::check::barred 32] 0 3] -20.0] \
+        [::shoal::test::check::inv_row 4 {} 12.5]] 10]
+    lmap row $rows {::shoal::report::check_row paths $row}
+} -result {{chain_sg13g2_inv_1_A_Y_fanout32 input rise, -20.00%, 4 pins over max_fanout} {chain_sg13g2_inv_1_A_Y_fanout4 input rise, +12.50%}}
 
 cleanupTests

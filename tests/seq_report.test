@@ -114,6 +114,17 @@ proc ::shoal::test::seq_report::combinational {} {
     return [source [::shoal::test::path tests cases seq_report_combinational.tcl]]
 }
 
+# The combinational results with the max_fanout that char gives each output: 7 on inv_1's Y
+# and 10 on mux2_1's X
+proc ::shoal::test::seq_report::combinational_fanout {} {
+    set out {}
+    foreach c [combinational] pin {Y X} limit {7 10} {
+        dict set c outputs $pin max_fanout $limit
+        lappend out $c
+    }
+    return $out
+}
+
 # The report of a run on results, left out as ::shoal::liberty::keep gives them unless given
 proc ::shoal::test::seq_report::report {results args} {
     variable ctx
@@ -152,16 +163,17 @@ proc ::shoal::test::seq_report::row {lines pattern} {
 
 # Check that combinational runs read as before
 
-# The expected texts were made by the char report as committed before flip-flops, on the same
-# results, context and arguments
-test seq-report-combinational-1 {two combinational cells, one left out: the text is the committed combinational report, byte for byte} -body {
-    set text [::shoal::test::seq_report::report [::shoal::test::seq_report::combinational]]
+# The expected texts are those the char report made before flip-flops on the same results,
+# context and arguments, but for the max_fanout of each output: their Ranges section adds
+# the sentence on max_fanout and a max_fanout row after each output's max_capacitance
+test seq-report-combinational-1 {two combinational cells with max_fanout 7 and 10, one left out: the text is the committed combinational report, byte for byte} -body {
+    set text [::shoal::test::seq_report::report [::shoal::test::seq_report::combinational_fanout]]
     puts "seq-report-combinational-1: [string length $text] characters"
     expr {$text eq [::shoal::test::read [::shoal::test::path tests cases seq_report_combinational.md]]}
 } -result 1
 
-test seq-report-combinational-2 {one combinational cell, nothing left out, with a bench and no kit median: the text is the committed combinational report} -body {
-    set text [::shoal::report::char typ_1p20V_25C [lrange [::shoal::test::seq_report::combinational] 0 0] {} \
+test seq-report-combinational-2 {one combinational cell with max_fanout 7, nothing left out, with a bench and no kit median: the text is the committed combinational report} -body {
+    set text [::shoal::report::char typ_1p20V_25C [lrange [::shoal::test::seq_report::combinational_fanout] 0 0] {} \
                   0123456789abcdef {bin/shoal char -pvt typ_1p20V_25C -workers 2 -bench {1 2}} {ran 40 hit 2} 12.25 2 \
                   $::shoal::test::seq_report::ctx \
                   {cell sg13g2_inv_1 arc {A Y} runs 13 cores 8 rows {{1 10.5 1.0} {2 5.5 1.909}}} \
@@ -197,6 +209,49 @@ test seq-report-place-2 {a run of the flip-flop alone: no combinational section,
         [string match "*No table lost a point*" $text] \
         [llength [::shoal::test::seq_report::row $ranges "A flip-flop has no stage check*"]]
 } -result {0 0 1 {{| sg13g2_dfrbp_1 | CLK | max_transition 2510 ps | 2507.4 ps |}} {{| sg13g2_dfrbp_1 | Q_N | max_capacitance 310 fF | 300 fF |}} 0 1}
+
+# Give each output's max_fanout beside the kit's default
+
+test seq-report-ranges-fanout-1 {a mixed run: inv_1's Y and mux2_1's X each give a max_fanout row, 7 and 10, right after their max_capacitance, beside the kit's default_max_fanout 8; the flop's Q and Q_N give none} -body {
+    set text [::shoal::test::seq_report::report [list {*}[::shoal::test::seq_report::combinational_fanout] [::shoal::test::seq_report::flop]]]
+    set ranges [::shoal::test::seq_report::section $text {## Ranges}]
+    set out {}
+    foreach {cell pin} {sg13g2_inv_1 Y sg13g2_mux2_1 X sg13g2_dfrbp_1 Q sg13g2_dfrbp_1 Q_N} {
+        set capacitance [lsearch -glob $ranges "| $cell | $pin | max_capacitance *"]
+        set fanout [lsearch -all -glob $ranges "| $cell | $pin | max_fanout *"]
+        lappend out $pin [expr {[llength $fanout] == 1 && $fanout == $capacitance + 1 ? [lindex $ranges $fanout] : [llength $fanout]}]
+    }
+    join $out \n
+} -result {Y
+| sg13g2_inv_1 | Y | max_fanout 7 | default_max_fanout 8 |
+X
+| sg13g2_mux2_1 | X | max_fanout 10 | default_max_fanout 8 |
+Q
+0
+Q_N
+0}
+
+# A stand-in for the kit's Liberty, a copy with default_max_fanout 9 and one without it
+test seq-report-ranges-fanout-2 {the kit's column follows the kit's Liberty: default_max_fanout 9 in a copy gives 9; a copy without it gives none} -body {
+    set kit [::shoal::test::read [::shoal::kit::liberty typ_1p20V_25C]]
+    set out {}
+    foreach {label new} {nine "  default_max_fanout : 9;\n" without {}} {
+        set path [::shoal::test::write [file join [::shoal::test::scratch kit_$label] kit.lib] $kit]
+        ::shoal::test::replace_once $path "  default_max_fanout : 8;\n" $new
+        rename ::shoal::kit::liberty ::shoal::kit::liberty_real
+        proc ::shoal::kit::liberty {pvt} [list return $path]
+        try {
+            puts "seq-report-ranges-fanout-2: reporting with the kit Liberty $label"
+            set text [::shoal::test::seq_report::report [lrange [::shoal::test::seq_report::combinational_fanout] 0 0]]
+        } finally {
+            rename ::shoal::kit::liberty {}
+            rename ::shoal::kit::liberty_real ::shoal::kit::liberty
+        }
+        lappend out {*}[::shoal::test::seq_report::row [::shoal::test::seq_report::section $text {## Ranges}] "| sg13g2_inv_1 | Y | max_fanout *"]
+    }
+    join $out \n
+} -result {| sg13g2_inv_1 | Y | max_fanout 7 | default_max_fanout 9 |
+| sg13g2_inv_1 | Y | max_fanout 7 | none |}
 
 test seq-report-figures-1 {the method gives each figure of the flop's context: 7, 1900, 0.3 ps, 21 steps, 9%, 11%, 2 fF, S/0.6, slews, 2.25% and 1.5 ps, 13 points, arcs 1.75% and 12 points} -body {
     set text [::shoal::test::seq_report::report [list [::shoal::test::seq_report::flop]]]

@@ -88,6 +88,14 @@ proc ::shoal::char::context {pvt cell {edge spec}} {
         ::shoal::spec::numbers $sf [join [list cells $cell {*}$path] /] \
             [::shoal::spec::get $sf $char cells $cell {*}$path] {*}$flags
     }
+
+    # Check the max_fanout of a combinational cell's outputs
+    if {![dict exists $ctx cellspec ff]} {
+        set limit [::shoal::spec::get $sf $char cells $cell max_fanout]
+        if {![::shoal::spec::whole $limit] || $limit < 1} {
+            throw {SHOAL SPEC VALUE} "$sf: key 'cells/$cell/max_fanout' is '$limit', not a whole number of at least 1 in decimal digits"
+        }
+    }
     dict set ctx pincap_max_ff [::shoal::spec::numbers $sf pincap_max_ff \
                                     [::shoal::spec::get $sf $char pincap_max_ff] -one -positive]
     dict set ctx slews_ps [dict get $ctx grid slews_ps]
@@ -1024,6 +1032,9 @@ proc ::shoal::char::cell {pvt cell} {
             }
         }
         dict set out outputs $pin [dict create function $function max_capacitance $load]
+        if {[dict exists $ctx grid max_fanout]} {
+            dict set out outputs $pin max_fanout [dict get $ctx grid max_fanout]
+        }
     }
     dict set out ctx $ctx
     return $out

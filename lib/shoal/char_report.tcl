@@ -225,12 +225,20 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
     # Give each pin's range beside the kit's
     set kitout [::shoal::liberty::pincaps [::shoal::readfile [::shoal::kit::liberty [dict get $ctx header]]] \
                     "the kit's [dict get $ctx header] Liberty" output]
+    set kitfanout none
+    if {[regexp -line {^\s*default_max_fanout\s*:\s*([^;]*?)\s*;} \
+             [::shoal::readfile [::shoal::kit::liberty [dict get $ctx header]]] - value]} {
+        set kitfanout "default_max_fanout $value"
+    }
     lappend out "" "## Ranges" ""
     lappend out "Each table's index starts at or beyond the kit's range. An input's max_transition is\
         the least of the stage check's slew and the last slew of its arcs; an output's\
         max_capacitance is the last load of its arcs. A table whose worst midpoint still misses\
         after refinement loses its last slew or load while that miss lies in the last interval;\
-        the figure that stopped it is given below."
+        the figure that stopped it is given below. A combinational output's max_fanout is its\
+        cell's max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's\
+        max_fanout check counts receivers; bin/shoal check times the chain of each cell's first\
+        arc at that fanout."
     if {[llength $sequential]} {
         lappend out "" "A flip-flop has no stage check: its input's max_transition is the least of the\
             last slew of its delay index and the last slew of each written check on the pin. Its\
@@ -249,6 +257,9 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
             set key [dict get $c cell]/$pin
             set k [expr {[dict exists $kitout $key max_capacitance] ? "[format %.6g [dict get $kitout $key max_capacitance]] fF" : "none"}]
             lappend out "| [dict get $c cell] | $pin | max_capacitance [format %.6g [dict get $p max_capacitance]] fF | $k |"
+            if {[dict exists $p max_fanout]} {
+                lappend out "| [dict get $c cell] | $pin | max_fanout [format %.6g [dict get $p max_fanout]] | $kitfanout |"
+            }
         }
     }
     if {[llength $combinational]} {

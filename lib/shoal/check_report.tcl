@@ -14,7 +14,11 @@ proc ::shoal::report::check_row {part row} {
                 transition [format %+.2f [dict get $row transition_error_pct]]%"
         }
         paths {
-            return "[dict get $row chain] input [dict get $row edge], [format %+.2f [dict get $row error_pct]]%"
+            set text "[dict get $row chain] input [dict get $row edge], [format %+.2f [dict get $row error_pct]]%"
+            if {[dict exists $row violations] && [llength [dict get $row violations]]} {
+                append text ", [llength [dict get $row violations]] pins over max_fanout"
+            }
+            return $text
         }
     }
 }
@@ -78,14 +82,21 @@ proc ::shoal::report::checks {results run command draw absent mappings constrain
             stage loads the next and the last a fixed capacitor. Above it, the chain of the\
             cell's first arc has [fanout_text] stages, and each net between two stages carries\
             the next stage, further copies of the cell up to the fanout, each loaded by\
-            [fanout_text side_load_ff] fF, and [fanout_text wire_ff] fF of wire; the end carries\
-            the fanout times [fanout_text side_load_ff] fF. Limit [limit_text]%." ""
-        lappend out "| chain | arc | fanout | input edge | OpenSTA ps | ngspice ps | error % | within [limit_text]% |"
-        lappend out "|---|---|---|---|---|---|---|---|"
+            [fanout_text side_load_ff] fF, and the wire given; the end carries the fanout times\
+            [fanout_text side_load_ff] fF. A chain within the output's max_fanout passes when\
+            its error is within [limit_text]% and OpenSTA's report_check_types -max_fanout names no\
+            pin. A chain above it passes when OpenSTA names every stage that drives a net, and\
+            only those, over that limit, since the Liberty then bars the path." ""
+        lappend out "| chain | arc | fanout | wire fF | max_fanout | pins over max_fanout | input edge | OpenSTA ps | ngspice ps | error % | passes |"
+        lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach row [dict get $r paths] {
-            lappend out "| [dict get $row chain] | [dict get $row arc] | [dict get $row fanout] | [dict get $row edge] |\
+            set wire [expr {[dict exists $row wire_ff] && [dict get $row wire_ff] ne {} ? [format %.6g [dict get $row wire_ff]] : "none"}]
+            set max [expr {[dict exists $row max_fanout] && [dict get $row max_fanout] ne {} ? [format %.6g [dict get $row max_fanout]] : "none"}]
+            set over [expr {[dict exists $row violations] ? [llength [dict get $row violations]] : 0}]
+            set verdict [expr {![dict get $row pass] ? "no" : [dict exists $row barred] && [dict get $row barred] ? "barred" : "yes"}]
+            lappend out "| [dict get $row chain] | [dict get $row arc] | [dict get $row fanout] | $wire | $max | $over | [dict get $row edge] |\
                 [format %.2f [dict get $row sta_ps]] | [format %.2f [dict get $row spice_ps]] |\
-                [format %+.2f [dict get $row error_pct]] | [expr {[dict get $row pass] ? "yes" : "no"}] |"
+                [format %+.2f [dict get $row error_pct]] | $verdict |"
         }
         lappend out ""
     }

@@ -199,6 +199,9 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             lappend out "      direction : output;"
             lappend out "      function : \"[dict get $p function]\";"
             lappend out "      max_capacitance : [num [expr {[dict get $p max_capacitance] * 1e-3}]];"
+            if {[dict exists $p max_fanout]} {
+                lappend out "      max_fanout : [num [dict get $p max_fanout]];"
+            }
             foreach arc [dict get $c arcs] {
                 if {[dict get $arc pin] ne $pin} {
                     continue
@@ -245,6 +248,7 @@ proc ::shoal::liberty::text {name ctx cells provenance} {
             lappend out "      rise_capacitance : [num $rise];"
             lappend out "      fall_capacitance : [num $fall];"
             lappend out "      max_transition : [num [expr {[dict get $p max_transition] * 1e-3}]];"
+            lappend out "      fanout_load : 1;"
 
             # Write the checks on the pin
             if {[sequential $c]} {
@@ -435,8 +439,9 @@ proc ::shoal::liberty::write {path name ctx cells provenance} {
 }
 
 # The input pins' capacitances of a Liberty text in fF, as {cell/pin {rise R fall F}},
-# with max_transition in ps where the pin has one; with direction output, the output
-# pins with their max_capacitance in fF. Only the units this writer uses are
+# with max_transition in ps and fanout_load where the pin has them; with direction output,
+# the output pins with their max_capacitance in fF and max_fanout where given. Only the
+# units this writer uses are
 # read, and an input pin without both capacitances, a value that is no positive number
 # or an unbalanced group is an error. A pin's capacitance is checked but not given.
 proc ::shoal::liberty::pincaps {text what {direction input}} {
@@ -461,7 +466,7 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
             dict set pins $key [dict create line $n]
             continue
         }
-        if {[regexp {^(direction|capacitance|rise_capacitance|fall_capacitance|max_transition|max_capacitance)\s*:\s*([^;]*);$} $line - attribute value]} {
+        if {[regexp {^(direction|capacitance|rise_capacitance|fall_capacitance|max_transition|max_capacitance|max_fanout|fanout_load)\s*:\s*([^;]*);$} $line - attribute value]} {
             set value [string trim $value "\" "]
             if {$attribute ne "direction"} {
                 if {![string is double -strict $value] || $value != $value} {
@@ -471,6 +476,9 @@ proc ::shoal::liberty::pincaps {text what {direction input}} {
                     throw {SHOAL LIBERTY VALUE} "$what line $n: $key $attribute is '$value', not a positive finite number"
                 }
                 set unit [expr {$attribute eq "max_transition" ? $tscale : $scale}]
+                if {$attribute in {max_fanout fanout_load}} {
+                    set unit 1
+                }
                 if {$unit eq {}} {
                     error "$what line $n: $key $attribute comes before the library's unit"
                 }

@@ -8,13 +8,21 @@ namespace eval ::shoal::paths {
 }
 
 # One chain of a cell's arc: the spec's stages, end load and settling time. Above fanout
-# one, the stages, loads and settling time are those of fanout_chains in specs/char.spec.
-proc ::shoal::paths::chain {ctx arc {fanout 1}} {
+# one, the stages, loads and settling time are those of fanout_chains in specs/char.spec,
+# and a wire in fF, where given, replaces its wire_ff.
+proc ::shoal::paths::chain {ctx arc {fanout 1} {wire {}}} {
     lassign $arc related pin sense side
     set cell [dict get $ctx cell]
     set spec [::shoal::spec::get specs/char.spec [dict get $ctx grid] chain]
     if {![::shoal::spec::whole $fanout] || $fanout < 1} {
         error "$cell chain: fanout '$fanout' is not a whole number of at least 1"
+    }
+    if {$wire ne {} && $fanout == 1} {
+        error "$cell chain: a wire of $wire fF is given at fanout 1, which has no nets to load"
+    }
+    if {$wire ne {} && ([catch {::shoal::spec::numbers specs/char.spec cells/$cell/chain/fanouts $wire -one}]
+                        || $wire < 0)} {
+        error "$cell chain: wire '$wire' is not a number of fF of at least 0"
     }
     if {$fanout > 1} {
         set spec [fanout_spec $fanout]
@@ -49,6 +57,10 @@ proc ::shoal::paths::chain {ctx arc {fanout 1}} {
         dict set out wire_ff [dict get $spec wire_ff]
         dict set out name chain_${cell}_${related}_${pin}_fanout$fanout
     }
+    if {$wire ne {}} {
+        dict set out wire_ff $wire
+        dict append out name _wire[string map {. p} [format %.6g $wire]]
+    }
     return $out
 }
 
@@ -57,7 +69,7 @@ proc ::shoal::paths::chain {ctx arc {fanout 1}} {
 proc ::shoal::paths::fanout_spec {fanout} {
     set sf specs/char.spec
     set spec [::shoal::spec::get $sf [::shoal::spec::read [::shoal::path specs char.spec]] fanout_chains]
-    foreach key {stages side_load_ff wire_ff settle_ps} {
+    foreach key {stages side_load_ff wire_ff settle_ps settle_ps_per_fanout} {
         if {![dict exists $spec $key]} {
             error "$sf: key 'fanout_chains/$key' is missing"
         }
@@ -76,24 +88,53 @@ proc ::shoal::paths::fanout_spec {fanout} {
         error "$sf: key 'fanout_chains/wire_ff' is '$wire', not 0 or more"
     }
     dict set spec load_ff [expr {$fanout * [dict get $spec side_load_ff]}]
+
+    # Lengthen the settling time with the fanout
+    set per [::shoal::spec::numbers $sf fanout_chains/settle_ps_per_fanout [dict get $spec settle_ps_per_fanout] -one]
+    if {$per < 0} {
+        error "$sf: key 'fanout_chains/settle_ps_per_fanout' is '$per', not 0 or more"
+    }
+    dict set spec settle_ps [expr {[dict get $spec settle_ps] + $per * $fanout}]
     return $spec
 }
 
-# The fanouts a cell's chains are timed at: 1, then the spec's chain fanouts
-proc ::shoal::paths::fanouts {ctx} {
-    set out {1}
-    if {[dict exists $ctx grid chain fanouts]} {
-        foreach fanout [dict get $ctx grid chain fanouts] {
-            if {![::shoal::spec::whole $fanout] || $fanout < 2} {
-                error "specs/char.spec: key 'cells/[dict get $ctx cell]/chain/fanouts' holds '$fanout', not a whole number of at least 2"
+# The fanouts a cell's chains are timed at, as {fanout wire}: 1, the spec's chain fanouts,
+# each a fanout or a fanout and its wire in fF, and the Liberty's max_fanout where given and
+# not yet among them, in order of fanout. A wire of {} is fanout_chains' wire_ff.
+proc ::shoal::paths::fanouts {ctx {limit {}}} {
+    set key "specs/char.spec: key 'cells/[dict get $ctx cell]/chain/fanouts'"
+    set out {{1 {}}}
+    set entries [expr {[dict exists $ctx grid chain fanouts] ? [dict get $ctx grid chain fanouts] : {}}]
+    foreach entry $entries {
+        if {[catch {llength $entry} count] || $count < 1 || $count > 2} {
+            error "$key holds '$entry', not a fanout or a fanout and its wire in fF"
+        }
+        lassign $entry fanout wire
+        if {![::shoal::spec::whole $fanout] || $fanout < 2} {
+            error "$key holds '$fanout', not a whole number of at least 2"
+        }
+        if {$count == 2} {
+            set wire [::shoal::spec::numbers specs/char.spec cells/[dict get $ctx cell]/chain/fanouts $wire -one]
+            if {$wire < 0} {
+                error "$key gives fanout $fanout a wire of '$wire' fF, not 0 or more"
             }
-            if {$fanout in $out} {
-                error "specs/char.spec: key 'cells/[dict get $ctx cell]/chain/fanouts' holds $fanout twice"
-            }
-            lappend out $fanout
+        }
+        if {[list $fanout $wire] in $out} {
+            error "$key holds [string trim "$fanout $wire"] twice"
+        }
+        lappend out [list $fanout $wire]
+    }
+
+    # Time the chain at the Liberty's limit
+    if {$limit ne {}} {
+        if {![::shoal::spec::whole $limit] || $limit < 1} {
+            error "[dict get $ctx cell]: max_fanout '$limit' is not a whole number of at least 1"
+        }
+        if {[list $limit {}] ni $out} {
+            lappend out [list $limit {}]
         }
     }
-    return $out
+    return [lsort -integer -index 0 $out]
 }
 
 # The side receivers of a chain above fanout one: each net between two stages carries
@@ -360,6 +401,29 @@ proc ::shoal::paths::sta_delays {ctx chain liberty dir} {
         check_arcs $chain $edge $path
         dict set out $edge [dict get $path arrival]
     }
+    if {![regexp "shoal fanout\n(.*?)shoal fanout end" $text - section]} {
+        error "[dict get $chain name]: OpenSTA's log $log has no max_fanout section"
+    }
+    dict set out violations [fanout_violations $section "[dict get $chain name] max_fanout"]
+    return $out
+}
+
+# The pins of report_check_types -max_fanout -violators, as {pin limit fanout}. A line that
+# is neither a header nor a violation is an error.
+proc ::shoal::paths::fanout_violations {text what} {
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line in {{} {max fanout}} || [regexp {^-+$} $line]
+            || [regexp {^Pin\s+Limit\s+Fanout\s+Slack$} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+(?:-?[0-9.]+\s+)?\(VIOLATED\)$} $line - pin limit fanout]
+            || ![string is double -strict $limit] || ![string is double -strict $fanout]} {
+            error "$what: OpenSTA's report line '$line' is not a max_fanout violation"
+        }
+        lappend out [list $pin $limit $fanout]
+    }
     return $out
 }
 
@@ -380,12 +444,19 @@ proc ::shoal::paths::compare {chain sta spice} {
         lappend rows [dict create chain [dict get $chain name] cell [dict get $chain cell] \
             arc "[dict get $chain related] -> [dict get $chain pin]" edge $edge \
             fanout [expr {[dict exists $chain fanout] ? [dict get $chain fanout] : 1}] \
+            wire_ff [expr {[dict exists $chain wire_ff] ? [dict get $chain wire_ff] : {}}] \
+            stages [dict get $chain stages] pin [dict get $chain pin] \
+            max_fanout [expr {[dict exists $chain max_fanout] ? [dict get $chain max_fanout] : {}}] \
+            violations [expr {[dict exists $sta violations] ? [dict get $sta violations] : {}}] \
             sta_ps $a spice_ps $s error_pct [expr {($a - $s) / double($s) * 100.0}]]
     }
     return $rows
 }
 
-# Judge path rows: each passes when its error lies within the limit in size
+# Judge path rows. A chain within the Liberty's max_fanout, or of a Liberty without one,
+# passes when OpenSTA reports no max_fanout violation and its error lies within the limit in
+# size. A chain above it passes only when OpenSTA reports each stage that drives a net, and
+# only those, at the chain's fanout over that limit, since the Liberty then bars the path.
 proc ::shoal::paths::judge {rows limit} {
     set out {}
     foreach row $rows {
@@ -393,7 +464,33 @@ proc ::shoal::paths::judge {rows limit} {
         if {![string is double -strict $error] || $error != $error} {
             error "[dict get $row chain] [dict get $row edge]: error '$error' is not a number"
         }
-        dict set row pass [expr {abs($error) <= $limit}]
+        foreach key {fanout max_fanout violations stages pin} {
+            if {![dict exists $row $key]} {
+                error "[dict get $row chain] [dict get $row edge]: no $key to judge by"
+            }
+        }
+        set max [dict get $row max_fanout]
+        set fanout [dict get $row fanout]
+        set above [expr {$max ne {} && $fanout > $max}]
+        set violations [dict get $row violations]
+        set barred 0
+        if {$above} {
+            set want {}
+            for {set k 1} {$k < [dict get $row stages]} {incr k} {
+                lappend want x$k/[dict get $row pin]
+            }
+            set pins [lsort -unique [lmap v $violations {lindex $v 0}]]
+            set barred [expr {[llength $violations] == [llength $want]
+                              && [lsort $pins] eq [lsort $want]}]
+            foreach v $violations {
+                lassign $v - l f
+                if {$l != $max || $f != $fanout} {
+                    set barred 0
+                }
+            }
+        }
+        dict set row barred $barred
+        dict set row pass [expr {$above ? $barred : ![llength $violations] && abs($error) <= $limit}]
         lappend out $row
     }
     return $out
@@ -436,7 +533,9 @@ proc ::shoal::paths::cell {pvt cell liberty dir} {
         puts "paths: $cell is sequential; no chain"
         return {}
     }
-    set present [::shoal::liberty::arcs [::shoal::readfile $liberty] $liberty]
+    set text [::shoal::readfile $liberty]
+    set present [::shoal::liberty::arcs $text $liberty]
+    set outputs [::shoal::liberty::pincaps $text $liberty output]
     set chains {}
     set jobs [dict create]
     set index 0
@@ -453,9 +552,15 @@ proc ::shoal::paths::cell {pvt cell liberty dir} {
             continue
         }
 
-        # Time the first arc at every fanout of the spec, the others at fanout one
-        foreach fanout [expr {$first ? [fanouts $ctx] : {1}}] {
-            set chain [chain $ctx [state $ctx $states] $fanout]
+        # Time the first arc at every fanout of the spec and at the Liberty's max_fanout,
+        # the others at fanout one
+        set max {}
+        if {[dict exists $outputs $cell/$pin max_fanout]} {
+            set max [dict get $outputs $cell/$pin max_fanout]
+        }
+        foreach entry [expr {$first ? [fanouts $ctx $max] : {{1 {}}}}] {
+            set chain [chain $ctx [state $ctx $states] {*}$entry]
+            dict set chain max_fanout $max
             lappend chains $chain
             dict set jobs [dict get $chain name]_$pvt [deck $ctx $chain]
         }

@@ -14,8 +14,8 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 Today SHOAL characterises sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1,
 sg13g2_mux2_1 and the flip-flop sg13g2_dfrbp_1 at the four device corners of `specs/corners.spec` and writes
 `liberty/shoal_PVT.lib` with its report `reports/char-PVT.md` for each. It checks
-the written pin capacitance, times chains of each cell in OpenSTA against ngspice at fanouts
-from 1 to 6, judges
+the written pin capacitance, times chains of each cell in OpenSTA against ngspice from fanout
+1 up to the `max_fanout` that the Liberty gives each output, judges
 each table at points off its grid against ngspice, bisects each of the flip-flop's constraints
 again off its grid, and maps a small design and a registered one with Yosys, in
 `reports/checks.md`. It reads
@@ -182,10 +182,10 @@ drawing charge after its input passes 50%, so the edge at a real pin is slower t
 into the delay-matched load, and the next stage is timed with too fast an input. The more
 receivers a net carries, the more this counts, and the delay-matched load alone times chains
 above fanout one fast. The transition-matched load is larger and makes each stage itself
-slow. Their mean keeps OpenSTA within the timed-path limit on every chain from fanout 1 to 6
-(`reports/checks.md`). At typ, inv_1/A's rise capacitance is 3.0075 fF, the mean of
-2.6451 fF delay-matched and 3.3698 fF transition-matched, and its fall capacitance 2.8144 fF
-(`reports/char-typ_1p20V_25C.md`). The charge the pin draws over a full swing is larger
+slow. Their mean keeps OpenSTA within the timed-path limit on every chain from fanout 1 up to
+the output's `max_fanout`, below (`reports/checks.md`). At typ, inv_1/A's rise capacitance is
+3.0075 fF, the mean of 2.6451 fF delay-matched and 3.3698 fF transition-matched, and its
+fall capacitance 2.8144 fF (`reports/char-typ_1p20V_25C.md`). The charge the pin draws over a full swing is larger
 still, 3.7483 fF rising. Signoff's capacitance check compares with that charge within a
 factor of 1.35, so `signoff/shoal.toml` declares `capacitance` under `differs` with the
 reason. The report lists all of these beside the kit's values.
@@ -199,6 +199,35 @@ inputs take as `max_transition` the largest slew at which every pin passes. A re
 effective capacitance grows with its input slew, and at fast_1p32V_m40C nand2_2/A misses on its
 rising edge at 2062.5 ps, its delay 3.09% short, so nand2_2's inputs stop at 1615 ps there
 (`reports/char-fast_1p32V_m40C.md`). Every other input reaches the index's last slew, 2510 ps.
+
+### Fanout limit
+
+Behind a net of many receivers each receiver gets a slow edge and draws more charge than the
+fit's receiver, whose input edge comes from one copy of itself. OpenSTA then times each stage
+after the first too fast, and the error grows with the fanout. The Liberty bounds the use in
+which its pin capacitances hold with a limit that OpenSTA checks. Every input pin has
+`fanout_load : 1`, and each output of a combinational cell has the `max_fanout` of its cell in
+`specs/char.spec`. `bin/shoal check` times the chain of the cell's first arc at that fanout at
+every PVT and fails when it misses the timed-path limit. Run `report_check_types -max_fanout`
+in OpenSTA to find the nets of your design that exceed it.
+
+The table gives each cell's worst error over the four PVTs at its `max_fanout`, and the chains
+above the limit that `bin/shoal check` times, with their range of errors (`reports/checks.md`).
+
+| cell | max_fanout | worst error at max_fanout | chains above it, all barred |
+|---|---|---|---|
+| sg13g2_inv_1 | 7 | -9.75% (slow_1p08V_125C, fall input) | fanout 12 with 0.5 fF and fanout 32 with 12.8 fF of wire a net, -8.56% to -14.42% |
+| sg13g2_buf_8 | 24 | -9.72% (slow_1p08V_125C, rise input) | none timed |
+| sg13g2_nand2_2 | 6 | -9.65% (slow_1p08V_125C, fall input) | none timed |
+| sg13g2_a21oi_1 | 9 | -8.90% (slow_1p08V_150C, fall input) | fanout 12 with 4.8 fF of wire a net, -9.36% to -10.73% |
+| sg13g2_mux2_1 | 12 | -9.48% (slow_1p08V_125C, rise input) | none timed |
+
+From fanout 1, which OpenSTA times between +2.21% and +8.02%, up to these limits no chain misses
+at any PVT, and OpenSTA bars every chain above them.
+
+The kit's own Liberty gives every cell `default_max_fanout : 8`. A flip-flop's outputs have no
+`max_fanout`, since no chain of a flip-flop is timed. Each receiver counts one, whatever its
+cell, and only chains of one cell type are timed.
 
 ### Flip-flops
 
@@ -269,7 +298,7 @@ written, and fails when any row misses. CI runs it on every change.
 |---|---|---|
 | fresh fit | each pin's written rise and fall capacitance against a new fit, the delay-matched and the transition-matched load each found by the secant method on the lumped load | 1% |
 | stage | the driver's delay and the pin's transition into the written value against those into the real receiver, at the first slew, at the written `max_transition` and with each check driver: the delay no more than the limit short, the transition no more than the limit long | 3% |
-| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge, at fanout 1 for every arc and at the fanouts of `chain fanouts` for each cell's first arc | 10% |
+| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge, at fanout 1 for every arc and, for each cell's first arc, at the fanouts of `chain fanouts` and at the output's `max_fanout`; a chain above `max_fanout` passes instead when OpenSTA's `report_check_types -max_fanout` names every stage that drives a net | 10% |
 | off the grid | each table's bilinear value at points off its grid against ngspice from DC | 5% or 2 ps |
 | flip-flop constraints | each constraint table's value at one point off its grid against a fresh bisection, and the verdict at that value minus and plus the bound | 5% or 2 ps |
 | mapping | Yosys maps a small design with the Liberty, and OpenSTA times the mapped netlist | no error or warning |
@@ -289,12 +318,17 @@ path must run through the intended arc of every stage, else the check fails nami
 where it leaves it. The limits are those of the SHOAL architecture and stand in
 `specs/char.spec`. The report says plainly that signoff does not judge pin capacitance and why.
 
-The first arc of each cell is also timed at the fanouts its `chain fanouts` key lists, 4 and 6
-for inv_1 and 4 for the other combinational cells, in the same side state. Such a chain holds
-eight copies (`fanout_chains`). Each net between two stages carries the next stage, further
-copies of the cell up to the fanout, each with 2 fF on its output, and 0.5 fF of wire, and the
-end carries the fanout times 2 fF. OpenSTA gets the same capacitances with `set_load` on the
-nets.
+The first arc of each cell is also timed, in the same side state, at the fanouts its `chain
+fanouts` key lists and at the `max_fanout` of its output. Such a chain holds eight copies
+(`fanout_chains`). Each net between two stages carries the next stage, further copies of the
+cell up to the fanout, each with 2 fF on its output, and 0.5 fF of wire unless the entry gives
+its own, and the end carries the fanout times 2 fF. OpenSTA gets the same capacitances with
+`set_load` on the nets. inv_1 is timed at fanouts 4 and 6, at 12 and at 32 with 12.8 fF of
+wire a net, a21oi_1 at 4 and at 12 with 4.8 fF, and every other combinational cell at 4, each
+also at its `max_fanout`. A chain within `max_fanout` must meet the limit, and OpenSTA's
+`report_check_types -max_fanout -violators` must name no pin of it. A chain above passes when
+OpenSTA names every stage that drives a net, and only those, with the chain's fanout over the
+limit, since the Liberty then bars that use.
 
 The off-grid check runs at two kinds of point, listed in `specs/draw.spec`. The first are 23
 points where an earlier review found the tables more than 5% or 2 ps off, before each edge
@@ -626,10 +660,11 @@ kit's netlist.
 | `char.spec` | `cells CELL pincap` | `slew_ps`, `load_ff` | input slew and output load of the charge-over-swing run, reported beside the Liberty's value |
 | `char.spec` | `cells CELL pinload loads_ff` | fF | lumped loads between which the delay-matched and the transition-matched loads are found |
 | `char.spec` | `cells CELL pinload driver` | cell | the fit's driver, when not the cell itself |
-| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps`, `side`, `fanouts` | the cell's chain for the timed paths, and the fanouts above 1 at which its first arc is also timed |
+| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps`, `side`, `fanouts` | the cell's chain for the timed paths, and the fanouts above 1 at which its first arc is also timed, each a fanout or `{fanout wire_ff}` |
+| `char.spec` | `cells CELL max_fanout` | count | `max_fanout` of each output of a combinational cell |
 | `char.spec` | `pinload_checks` | `drivers`, `refit_pct`, `stage_pct` | the stage check's other drivers and the limits of the two pin capacitance checks |
 | `char.spec` | `paths limit_pct` | % | limit of the timed paths |
-| `char.spec` | `fanout_chains` | `stages`, `side_load_ff`, `wire_ff`, `settle_ps` | the chains above fanout 1: their stages, each side copy's load, each net's wire and the settling time |
+| `char.spec` | `fanout_chains` | `stages`, `side_load_ff`, `wire_ff`, `settle_ps`, `settle_ps_per_fanout` | the chains above fanout 1: their stages, each side copy's load, each net's wire unless the entry gives its own, and the settling time, which grows with the fanout |
 | `waveform.spec` | `waveform` | `{time share}` | the input edge, generated by `bin/shoal waveform` |
 | `draw.spec` | `draw` | `seed`, `points`, `limit_pct`, `limit_ps` | the off-grid draw of `bin/shoal check`: its seed, points an arc group, and the limit |
 | `draw.spec` | `review` | one dict a point | the review's points, each a PVT, arc, group, table, slew and load, with the review's figures under `seen` as a record |

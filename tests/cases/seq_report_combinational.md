@@ -65,14 +65,16 @@ The driver's delay and the pin's transition into the written capacitance against
 
 ## Ranges
 
-Each table's index starts at or beyond the kit's range. An input's max_transition is the least of the stage check's slew and the last slew of its arcs; an output's max_capacitance is the last load of its arcs. A table whose worst midpoint still misses after refinement loses its last slew or load while that miss lies in the last interval; the figure that stopped it is given below.
+Each table's index starts at or beyond the kit's range. An input's max_transition is the least of the stage check's slew and the last slew of its arcs; an output's max_capacitance is the last load of its arcs. A table whose worst midpoint still misses after refinement loses its last slew or load while that miss lies in the last interval; the figure that stopped it is given below. A combinational output's max_fanout is its cell's max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's max_fanout check counts receivers; bin/shoal check times the chain of each cell's first arc at that fanout.
 
 | cell | pin | written | kit's |
 |---|---|---|---|
 | sg13g2_inv_1 | A | max_transition 40 ps | 2507.4 ps |
 | sg13g2_inv_1 | Y | max_capacitance 4 fF | 300 fF |
+| sg13g2_inv_1 | Y | max_fanout 7 | default_max_fanout 8 |
 | sg13g2_mux2_1 | S | max_transition 40 ps | 2507.4 ps |
 | sg13g2_mux2_1 | X | max_capacitance 8 fF | 300 fF |
+| sg13g2_mux2_1 | X | max_fanout 10 | default_max_fanout 8 |
 
 - sg13g2_mux2_1 S -> X: load loses 16, where cell_fall missed by 4.25% at (30 ps, 12 fF).
 

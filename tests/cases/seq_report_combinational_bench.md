@@ -54,12 +54,13 @@ None: every arc met the midpoint tolerance.
 
 ## Ranges
 
-Each table's index starts at or beyond the kit's range. An input's max_transition is the least of the stage check's slew and the last slew of its arcs; an output's max_capacitance is the last load of its arcs. A table whose worst midpoint still misses after refinement loses its last slew or load while that miss lies in the last interval; the figure that stopped it is given below.
+Each table's index starts at or beyond the kit's range. An input's max_transition is the least of the stage check's slew and the last slew of its arcs; an output's max_capacitance is the last load of its arcs. A table whose worst midpoint still misses after refinement loses its last slew or load while that miss lies in the last interval; the figure that stopped it is given below. A combinational output's max_fanout is its cell's max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's max_fanout check counts receivers; bin/shoal check times the chain of each cell's first arc at that fanout.
 
 | cell | pin | written | kit's |
 |---|---|---|---|
 | sg13g2_inv_1 | A | max_transition 40 ps | 2507.4 ps |
 | sg13g2_inv_1 | Y | max_capacitance 4 fF | 300 fF |
+| sg13g2_inv_1 | Y | max_fanout 7 | default_max_fanout 8 |
 
 No table lost a point: every arc met the midpoint tolerance over its whole index.
 
