@@ -12,7 +12,7 @@ of the corner commands and its mutation draw (Repair 7 to 19), U-1 to U-7 of rou
 and the budgets with the fourth review's probe of bad inputs and its mutation draw (Repair 20
 to 41), L-1 to L-5 of round 7 on the Liberty off its grid, the repairs that characterising the
 flip-flop needed (Repair 42 to 44), and what the
-project's own timed-path gate found when it was added (Gate 1), above fanout one (Gate 2) and at high fanout (Gate 3), and a clean-environment CI run
+project's own timed-path gate found when it was added (Gate 1), above fanout one (Gate 2), at high fanout (Gate 3) and into other cells' pins (Gate 4), and a clean-environment CI run
 found (CI 1 and CI 2), each beside the
 tcltest case, signoff run or ``signoff/pending`` row that covers it. It was written by reading
 the design review, the SHOAL architecture and the project's code, tests, sign-off
@@ -25,7 +25,9 @@ which come from the flip-flop's ngspice runs at typ_1p20V_25C and a signoff run 
 and that of Gate 2, which comes from the chain code of ``bin/shoal check`` (``paths::cell``),
 run by a script that is not committed on the typ_1p20V_25C Liberty of commit 8c210a9, before
 the change of pin capacitance, and that of Gate 3, which comes from the same code run by such a
-script on the slow_1p08V_125C Liberty of commit 0f2204c, before the fanout limit. Severity
+script on the slow_1p08V_125C Liberty of commit 0f2204c, before the fanout limit, and those of
+Gate 4, which come from the same code run by such a script on the slow_1p08V_125C Liberty of
+commit 502f678, before the receivers were timed. Severity
 follows the consequence: high
 where a wrong model is written with exit 0 or a check cannot see a fault, medium where a run
 stops or fails in the open or a budget is missed, low where only speed or a diagnosis suffers.
@@ -275,6 +277,11 @@ stops or fails in the open or a budget is missed, low where only speed or a diag
      - high
      - Outputs carry max_fanout and inputs fanout_load 1, so OpenSTA bars longer fanouts
      - Chains at and over max_fanout in ``bin/shoal check``, ``paths-judge-barred-*``, fault ``fanout_load_dropped``
+   * - Gate 4 nets into other cells' pins
+     - a21oi_1 fanout 4 into nand2_2/A: -11.97%; inv_1 fanout 2 into dfrbp_1/CLK: +12.95%
+     - high
+     - Flip-flop pins fitted, limits set by the worst receivers
+     - Receiver and flip-flop rows of ``bin/shoal check``, faults ``worst_receiver_least``, ``flop_pins_charge``
    * - X-1 the alignment window missed the worst skew
      - A window tied to the victim's input edge and slews put the worst on its edge in 22 of 32
        delta figures; on 1000 um Metal2 the aggressor must switch 70 to 140 ps early

@@ -453,7 +453,7 @@ test char-input-15-3 {a temp of 25C, a vdd of 1.2V, 0 and -1.2 are refused namin
     lappend out {*}[::shoal::test::input::outcome char-input-15-3 {{set corners {pvt typ_1p20V_25C temp} -40} {set corners {pvt typ_1p20V_25C vdd} 0.001}}]
 } -result {1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 0 {}}
 
-# Refuse a combinational cell without a whole max_fanout
+# Refuse a cell without a whole max_fanout
 
 test char-input-16-1 {a combinational cell's max_fanout missing, 0, 07 or 7.5 is refused naming cells/CELL/max_fanout and the value; 1, the limit, is taken} -body {
     set out {}
@@ -473,10 +473,18 @@ test char-input-16-2 {a max_fanout missing from sg13g2_nand2_2 is refused naming
         {*}[::shoal::test::input::outcome char-input-16-2 {{unset char {cells sg13g2_nand2_2 max_fanout}}}]
 } -result {1 {SHOAL SPEC MISSING} 1 0 {}}
 
-test char-input-16-3 {the flip-flop sg13g2_dfrbp_1 needs no max_fanout: its context is taken with none in char.spec} -body {
-    set edits {{unset char {cells sg13g2_dfrbp_1 max_fanout}}}
-    list {*}[::shoal::test::input::outcome char-input-16-3 $edits sg13g2_dfrbp_1] \
-        [dict exists [::shoal::test::input::context $edits sg13g2_dfrbp_1] grid max_fanout]
-} -result {0 {} 0}
+test char-input-16-3 {the flip-flop sg13g2_dfrbp_1's max_fanout missing, 0, 2.5 or x is refused naming cells/sg13g2_dfrbp_1/max_fanout and the value; 1, the limit, is taken} -body {
+    set key {cells sg13g2_dfrbp_1 max_fanout}
+    set out {}
+    lappend out {*}[::shoal::test::input::outcome char-input-16-3 [list [list unset char $key]] sg13g2_dfrbp_1] \
+        [::shoal::test::input::names char.spec "key 'cells/sg13g2_dfrbp_1/max_fanout' is missing"]
+    foreach value {0 2.5 x} {
+        lappend out {*}[::shoal::test::input::outcome char-input-16-3 [list [list set char $key $value]] sg13g2_dfrbp_1] \
+            [::shoal::test::input::names char.spec "key 'cells/sg13g2_dfrbp_1/max_fanout'" "'$value'" "whole number of at least 1"]
+    }
+    set edits [list [list set char $key 1]]
+    lappend out {*}[::shoal::test::input::outcome char-input-16-3 $edits sg13g2_dfrbp_1] \
+        [dict get [::shoal::test::input::context $edits sg13g2_dfrbp_1] grid max_fanout]
+} -result {1 {SHOAL SPEC MISSING} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 1 {SHOAL SPEC VALUE} 1 0 {} 1}
 
 cleanupTests

@@ -571,15 +571,29 @@ test pinload-seq-check-points-1 {stage points driven by the flop and by inv_1, i
     set out
 } -result {sg13g2_inv_1 3 sg13g2_inv_1 3 1 {SHOAL PINLOAD NO_POINT}}
 
-test pinload-seq-receiver-1 {the flop as the receiver of a fit's driver or of a stage check is an error naming it, never a value} -body {
+test pinload-seq-receiver-1 {the flop's fit is driven by its spec's pinload driver, inv_1 through A -> Y; without that key its driver is an error naming the key, never the flop itself} -body {
     set flop [::shoal::test::pinload::flop]
-    set out {}
+    lassign [::shoal::pinload::driver $flop] dctx darc
+    set out [list [dict get $dctx cell] [lrange $darc 0 1]]
+    dict unset flop grid pinload driver
     lappend out [catch {::shoal::pinload::driver $flop} message options] [dict get $options -errorcode] \
-        [string match "sg13g2_dfrbp_1 is a sequential cell;*" $message]
-    lappend out [catch {::shoal::pinload::check_points $flop {D {rise 2 fall 2}} \
-                            [list [list [::shoal::test::pinload::ctx] {A Y negative_unate {}} 80]]} message options] \
-        [dict get $options -errorcode] [string match "sg13g2_dfrbp_1 is a sequential cell;*" $message]
-} -result {1 {SHOAL PINLOAD SEQUENTIAL} 1 1 {SHOAL PINLOAD SEQUENTIAL} 1}
+        [string match "specs/char.spec: key 'cells/sg13g2_dfrbp_1/pinload/driver' is missing;*" $message]
+    puts "pinload-seq-receiver-1: $out"
+    set out
+} -result {sg13g2_inv_1 {A Y} 1 {SHOAL PINLOAD SEQUENTIAL} 1}
+
+test pinload-seq-receiver-2 {the stage deck of inv_1 into the flop's D: the flop with D on the driven node, CLK held at 0 and RESET_B at VDD by cells.spec's sides, Q on a node loaded by the pincap load of 8 fF and Q_N loaded the same; a pin with no sides is an error} -body {
+    set flop [::shoal::test::pinload::flop]
+    lassign [::shoal::pinload::driver $flop] dctx darc
+    set deck [::shoal::pinload::deck $dctx $darc 80 [list receiver $flop D]]
+    set lines [split $deck \n]
+    set out [list [lsearch -all -inline -glob $lines "xreceiver *"] [lsearch -all -inline -glob $lines "vreceiver_side_*"] \
+                 [lsearch -all -inline -glob $lines "cnext *"] [lsearch -all -inline -glob $lines "creceiver_* *"]]
+    dict unset flop cellspec sides D
+    lappend out [catch {::shoal::pinload::deck $dctx $darc 80 [list receiver $flop D]} message] $message
+    puts "pinload-seq-receiver-2: [lindex $out 0]"
+    set out
+} -match glob -result {{{xreceiver * sg13g2_dfrbp_1}} {{vreceiver_side_CLK receiver_side_CLK 0 0.0} {vreceiver_side_RESET_B receiver_side_RESET_B 0 1.2}} {{cnext next 0 8e-15}} {{creceiver_Q_N receiver_open_Q_N 0 8e-15}} 1 {specs/cells.spec: sg13g2_dfrbp_1 gives input D no side levels}}
 
 test pinload-seq-driver-1 {a fit whose spec names the flop as its driver is an error naming the key} -body {
     set ctx [::shoal::test::pinload::ctx]

@@ -341,4 +341,102 @@ test seq-finer-1 {setup of D rise at typ_1p20V_25C, mid-grid (160 ps, 160 ps), b
     expr {abs($one - $four) <= 1.0}
 } -result 1
 
+puts "seq: the outputs' max_fanout"
+
+# Characterise the flop with its simulations stood in: delays and checks linear in both
+# slews and the load, so that no table gains a point, and a fixed charge and pin fit. The
+# max_fanout of char.spec is set to the value given, or kept where it is {}.
+proc ::shoal::test::seq::stood_in {max_fanout} {
+    set stand_ins {::shoal::seq::delay_points ::shoal::seq::constraint_points ::shoal::char::pincap
+                   ::shoal::pinload::fit ::shoal::char::specs}
+    try {
+        foreach name $stand_ins {
+            rename $name ${name}_kept
+        }
+        proc ::shoal::seq::delay_points {ctx group points} {
+            set out [dict create]
+            foreach p $points {
+                lassign $p slew load
+                foreach table {q_cell_rise q_rise_transition q_cell_fall q_fall_transition
+                               qn_cell_rise qn_rise_transition qn_cell_fall qn_fall_transition} {
+                    dict set out [::shoal::char::pt $slew $load] $table [expr {100.0 + $slew + 2.0 * $load}]
+                }
+            }
+            return $out
+        }
+        proc ::shoal::seq::constraint_points {ctx kind points {starts {}} {divide 1} {only {}}} {
+            set out [dict create]
+            foreach p $points {
+                lassign $p slew clock_slew
+                set k [::shoal::char::pt $slew $clock_slew]
+                foreach table {rise_constraint fall_constraint} {
+                    dict set out $k $table [expr {20.0 + $slew / 2.0 + $clock_slew / 4.0}]
+                    dict set out $k floored_$table 0
+                    dict set out $k reference_$table 150.0
+                    dict set out $k steps_$table 5
+                }
+            }
+            return $out
+        }
+        proc ::shoal::char::pincap {ctx arc} {
+            return {rise 2.0 fall 2.1}
+        }
+        proc ::shoal::pinload::fit {rctx pin} {
+            return {rise 2.2 fall 2.3}
+        }
+        proc ::shoal::char::specs {} [list apply {{max_fanout} {
+            set specs [::shoal::char::specs_kept]
+            if {$max_fanout ne {}} {
+                dict set specs char cells sg13g2_dfrbp_1 max_fanout $max_fanout
+            }
+            return $specs
+        }} $max_fanout]
+        return [::shoal::seq::cell typ_1p20V_25C sg13g2_dfrbp_1]
+    } finally {
+        foreach name $stand_ins {
+            if {[llength [info commands ${name}_kept]]} {
+                catch {rename $name {}}
+                rename ${name}_kept $name
+            }
+        }
+    }
+}
+
+test seq-cell-fanout-1 {the flop's result gives Q and Q_N the max_fanout of char.spec, and 3 where the spec is set to 3, beside function and max_capacitance} -body {
+    set spec [dict get $::shoal::test::seq::ctx grid max_fanout]
+    set out {}
+    foreach max_fanout {{} 3} {
+        puts "seq-cell-fanout-1: sg13g2_dfrbp_1 with its simulations stood in, max_fanout [expr {$max_fanout eq {} ? "of char.spec, $spec" : $max_fanout}]"
+        set c [::shoal::test::seq::stood_in $max_fanout]
+        dict for {pin p} [dict get $c outputs] {
+            lappend out $pin [lsort [dict keys $p]] [expr {$max_fanout eq {} ? [dict get $p max_fanout] == $spec : [dict get $p max_fanout]}]
+        }
+    }
+    set out
+} -result {Q {function max_capacitance max_fanout} 1 Q_N {function max_capacitance max_fanout} 1 Q {function max_capacitance max_fanout} 3 Q_N {function max_capacitance max_fanout} 3}
+
+test seq-cell-pins-1 {the flop's inputs take the stand-in fit, 2.2 and 2.3 fF, as rise and fall, and keep the stand-in charge over swing, 2.0 and 2.1 fF, beside it} -body {
+    set c [::shoal::test::seq::stood_in {}]
+    set out {}
+    dict for {pin p} [dict get $c inputs] {
+        lappend out $pin [dict get $p rise] [dict get $p fall] [dict get $p charge rise] [dict get $p charge fall]
+    }
+    puts "seq-cell-pins-1: $out"
+    set out
+} -result {CLK 2.2 2.3 2.0 2.1 D 2.2 2.3 2.0 2.1 RESET_B 2.2 2.3 2.0 2.1}
+
+test seq-cell-fanout-2 {the flop's result with max_fanout 3, read by the Liberty writer, gives Q and Q_N max_fanout : 3; and pincaps reads 3 back on each output} -body {
+    set c [::shoal::test::seq::stood_in 3]
+    set text [::shoal::liberty::text shoal_test [dict get $c ctx] [list $c] {{made by tests/seq.test}}]
+    set outputs [::shoal::liberty::pincaps $text seq-cell-fanout-2 output]
+    set out {}
+    foreach pin {Q Q_N} {
+        set start [string first "    pin ($pin) \{" $text]
+        set head [string range $text $start [string first "      timing () \{" $text $start]]
+        lappend out $pin [llength [regexp -all -inline {max_fanout : 3;} $head]] \
+            [format %.6g [dict get $outputs sg13g2_dfrbp_1/$pin max_fanout]]
+    }
+    set out
+} -result {Q 1 3 Q_N 1 3}
+
 cleanupTests

@@ -27,7 +27,8 @@ proc ::shoal::test::seq_report::point_error {table kind x y error_ps error_pct} 
 
 # The hand-made flip-flop with the keys of ::shoal::seq::cell beyond the Liberty's, each
 # figure distinct: bisect steps of 7 ps out to 1900 ps, to 0.3 ps or 21 steps, push-out 9%,
-# keep 11%, checks refined to 2.25% and 1.5 ps within 13 points, arcs to 1.75% within 12
+# keep 11%, checks refined to 2.25% and 1.5 ps within 13 points, arcs to 1.75% within 12,
+# each input's pin fit and charge over swing, and max_fanout 5 on Q and 6 on Q_N
 proc ::shoal::test::seq_report::flop {} {
     puts "seq-report: building the hand-made sg13g2_dfrbp_1"
     set c [source [::shoal::test::path tests cases seq_dfrbp_hand.tcl]]
@@ -78,9 +79,21 @@ proc ::shoal::test::seq_report::flop {} {
     }
     dict set c constraints $constraints
 
-    # Give each input the other inputs' levels
+    # Give each input the other inputs' levels, its fit about its written rise and fall, and
+    # its charge over swing
     foreach {pin side} {CLK {D 0 RESET_B 1} D {CLK 0 RESET_B 1} RESET_B {CLK 0 D 0}} {
+        set p [dict get $c inputs $pin]
         dict set c inputs $pin side $side
+        dict set c inputs $pin fit [dict create driver sg13g2_inv_1 arc {A Y} slew_ps 80 \
+            rise_delay_ff [expr {[dict get $p rise] - 0.05}] rise_transition_ff [expr {[dict get $p rise] + 0.05}] \
+            fall_delay_ff [expr {[dict get $p fall] - 0.15}] fall_transition_ff [expr {[dict get $p fall] + 0.15}] \
+            rise [dict get $p rise] fall [dict get $p fall]]
+        dict set c inputs $pin charge [dict create rise [expr {[dict get $p rise] - 0.4}] fall [expr {[dict get $p fall] - 0.7}]]
+    }
+
+    # Give each output its max_fanout
+    foreach {pin limit} {Q 5 Q_N 6} {
+        dict set c outputs $pin max_fanout $limit
     }
     return $c
 }
@@ -164,8 +177,9 @@ proc ::shoal::test::seq_report::row {lines pattern} {
 # Check that combinational runs read as before
 
 # The expected texts are those the char report made before flip-flops on the same results,
-# context and arguments, but for the max_fanout of each output: their Ranges section adds
-# the sentence on max_fanout and a max_fanout row after each output's max_capacitance
+# context and arguments, but for the max_fanout of each output: their pin capacitance
+# paragraph times the paths up to each output's max_fanout, and their Ranges section adds the
+# sentence on max_fanout and a max_fanout row after each output's max_capacitance
 test seq-report-combinational-1 {two combinational cells with max_fanout 7 and 10, one left out: the text is the committed combinational report, byte for byte} -body {
     set text [::shoal::test::seq_report::report [::shoal::test::seq_report::combinational_fanout]]
     puts "seq-report-combinational-1: [string length $text] characters"
@@ -207,12 +221,12 @@ test seq-report-place-2 {a run of the flip-flop alone: no combinational section,
         [::shoal::test::seq_report::row $ranges "| sg13g2_dfrbp_1 | CLK *"] \
         [::shoal::test::seq_report::row $ranges "| sg13g2_dfrbp_1 | Q_N *"] \
         [string match "*No table lost a point*" $text] \
-        [llength [::shoal::test::seq_report::row $ranges "A flip-flop has no stage check*"]]
-} -result {0 0 1 {{| sg13g2_dfrbp_1 | CLK | max_transition 2510 ps | 2507.4 ps |}} {{| sg13g2_dfrbp_1 | Q_N | max_capacitance 310 fF | 300 fF |}} 0 1}
+        [llength [::shoal::test::seq_report::row $ranges "A flip-flop's range takes no stage check*"]]
+} -result {0 0 1 {{| sg13g2_dfrbp_1 | CLK | max_transition 2510 ps | 2507.4 ps |}} {{| sg13g2_dfrbp_1 | Q_N | max_capacitance 310 fF | 300 fF |} {| sg13g2_dfrbp_1 | Q_N | max_fanout 6 | default_max_fanout 8 |}} 0 1}
 
 # Give each output's max_fanout beside the kit's default
 
-test seq-report-ranges-fanout-1 {a mixed run: inv_1's Y and mux2_1's X each give a max_fanout row, 7 and 10, right after their max_capacitance, beside the kit's default_max_fanout 8; the flop's Q and Q_N give none} -body {
+test seq-report-ranges-fanout-1 {a mixed run: inv_1's Y, mux2_1's X and the flop's Q and Q_N each give a max_fanout row, 7, 10, 5 and 6, right after their max_capacitance, beside the kit's default_max_fanout 8} -body {
     set text [::shoal::test::seq_report::report [list {*}[::shoal::test::seq_report::combinational_fanout] [::shoal::test::seq_report::flop]]]
     set ranges [::shoal::test::seq_report::section $text {## Ranges}]
     set out {}
@@ -227,9 +241,9 @@ test seq-report-ranges-fanout-1 {a mixed run: inv_1's Y and mux2_1's X each give
 X
 | sg13g2_mux2_1 | X | max_fanout 10 | default_max_fanout 8 |
 Q
-0
+| sg13g2_dfrbp_1 | Q | max_fanout 5 | default_max_fanout 8 |
 Q_N
-0}
+| sg13g2_dfrbp_1 | Q_N | max_fanout 6 | default_max_fanout 8 |}
 
 # A stand-in for the kit's Liberty, a copy with default_max_fanout 9 and one without it
 test seq-report-ranges-fanout-2 {the kit's column follows the kit's Liberty: default_max_fanout 9 in a copy gives 9; a copy without it gives none} -body {
@@ -262,11 +276,11 @@ test seq-report-figures-1 {the method gives each figure of the flop's context: 7
         {to the floor plus 1900 ps} {starts on 10, 40 ps in both axes} {table on 15, 60 ps}
         {misses both 2.25% and 1.5 ps, up to 13 points an axis}
         {more than 1.75% from the bilinear value, up to 12 points an axis}
-        {at 90 ps and 7 fF (pincap in specs/char.spec)}
+        {each output at 7 fF} {over a full swing divided by VDD at 90 ps (pincap in specs/char.spec)}
     } {
         string match "*[string map {* \\* ? \\? [ \\[} $part]*" $text
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test seq-report-figures-2 {push-out 9% changed to 12%: the text says 12% and no longer 9%} -body {
     set c [::shoal::test::seq_report::flop]
@@ -417,11 +431,11 @@ test seq-report-floored-3 {a floored slew not in index_1 (45 ps), a table the ch
 
 # Check the input capacitances
 
-test seq-report-pincap-1 {each input by charge over swing with the other inputs' levels and the kit's figures beside} -body {
+test seq-report-pincap-1 {each input by its fit's driver and slew, its written rise and fall with their delay- and transition-matched loads, its charge over swing, the other inputs' levels and the kit's figures beside} -body {
     set lines [split [::shoal::test::seq_report::report [list [::shoal::test::seq_report::flop]]] \n]
-    set table [lrange $lines [lsearch -exact $lines "| pin | rise fF | fall fF | other inputs | kit rise, fall fF |"] end]
+    set table [lrange $lines [lsearch -exact $lines "| pin | driver, slew ps | rise fF | rise delay-matched, transition-matched fF | fall fF | fall delay-matched, transition-matched fF | charge over swing rise, fall fF | other inputs | kit rise, fall fF |"] end]
     lrange $table 2 [expr {[lsearch -exact $table {}] - 1}]
-} -result {{| CLK | 3.1000 | 3.3000 | !D&RESET_B | 2.9700, 2.5358 |} {| D | 1.1000 | 1.3000 | !CLK&RESET_B | 1.4166, 1.6825 |} {| RESET_B | 4.1000 | 4.3000 | !CLK&!D | 5.2146, 5.0747 |}}
+} -result {{| CLK | sg13g2_inv_1, 80 | 3.1000 | 3.0500, 3.1500 | 3.3000 | 3.1500, 3.4500 | 2.7000, 2.6000 | !D&RESET_B | 2.9700, 2.5358 |} {| D | sg13g2_inv_1, 80 | 1.1000 | 1.0500, 1.1500 | 1.3000 | 1.1500, 1.4500 | 0.7000, 0.6000 | !CLK&RESET_B | 1.4166, 1.6825 |} {| RESET_B | sg13g2_inv_1, 80 | 4.1000 | 4.0500, 4.1500 | 4.3000 | 4.1500, 4.4500 | 3.7000, 3.6000 | !CLK&!D | 5.2146, 5.0747 |}}
 
 # Check the left-out list
 
@@ -497,6 +511,21 @@ test seq-report-missing-2 {a setup check without references is an error naming t
     dict set c constraints $out
     ::shoal::test::seq_report::report [list $c]
 } -returnCodes error -errorCode {SHOAL REPORT MISSING} -result {char report: sg13g2_dfrbp_1 D setup_rising has no references}
+
+test seq-report-missing-3 {a flop input without its fit or its charge over swing, or with its fit's rise_delay_ff garbled to 3.0x, is an error naming the input and the key} -body {
+    set out {}
+    foreach {label edit} {fit {dict unset c inputs D fit} charge {dict unset c inputs CLK charge}
+                          garbled {dict set c inputs RESET_B fit rise_delay_ff 3.0x}} {
+        set c [::shoal::test::seq_report::flop]
+        eval $edit
+        set code [catch {::shoal::test::seq_report::report [list $c] {}} message options]
+        lappend out [list $label $code [dict get $options -errorcode] $message]
+        puts "seq-report-missing-3: $label: $message"
+    }
+    join $out \n
+} -result {fit 1 {SHOAL REPORT MISSING} {char report: sg13g2_dfrbp_1 input D has no fit}
+charge 1 {SHOAL REPORT MISSING} {char report: sg13g2_dfrbp_1 input CLK has no charge}
+garbled 1 {SHOAL REPORT VALUE} {char report: sg13g2_dfrbp_1 input RESET_B has rise_delay_ff '3.0x', not a number}}
 
 rename ::shoal::pinload::limits {}
 rename ::shoal::pinload::limits_saved ::shoal::pinload::limits

@@ -80,21 +80,17 @@ proc ::shoal::char::context {pvt cell {edge spec}} {
         {pincap slew_ps} {-one -positive} {pincap load_ff} {-one -positive}
     }
 
-    # Check the pin fit's loads, which a flip-flop's charge-over-swing pins lack
-    if {![dict exists $ctx cellspec ff]} {
-        lappend checks {pinload loads_ff} {-positive -rising}
-    }
+    # Check the pin fit's loads
+    lappend checks {pinload loads_ff} {-positive -rising}
     foreach {path flags} $checks {
         ::shoal::spec::numbers $sf [join [list cells $cell {*}$path] /] \
             [::shoal::spec::get $sf $char cells $cell {*}$path] {*}$flags
     }
 
-    # Check the max_fanout of a combinational cell's outputs
-    if {![dict exists $ctx cellspec ff]} {
-        set limit [::shoal::spec::get $sf $char cells $cell max_fanout]
-        if {![::shoal::spec::whole $limit] || $limit < 1} {
-            throw {SHOAL SPEC VALUE} "$sf: key 'cells/$cell/max_fanout' is '$limit', not a whole number of at least 1 in decimal digits"
-        }
+    # Check the max_fanout of the cell's outputs
+    set limit [::shoal::spec::get $sf $char cells $cell max_fanout]
+    if {![::shoal::spec::whole $limit] || $limit < 1} {
+        throw {SHOAL SPEC VALUE} "$sf: key 'cells/$cell/max_fanout' is '$limit', not a whole number of at least 1 in decimal digits"
     }
     dict set ctx pincap_max_ff [::shoal::spec::numbers $sf pincap_max_ff \
                                     [::shoal::spec::get $sf $char pincap_max_ff] -one -positive]
@@ -1031,10 +1027,8 @@ proc ::shoal::char::cell {pvt cell} {
                 set load [expr {min($load, [lindex [dict get $a index_2] end])}]
             }
         }
-        dict set out outputs $pin [dict create function $function max_capacitance $load]
-        if {[dict exists $ctx grid max_fanout]} {
-            dict set out outputs $pin max_fanout [dict get $ctx grid max_fanout]
-        }
+        dict set out outputs $pin [dict create function $function max_capacitance $load \
+                                       max_fanout [dict get $ctx grid max_fanout]]
     }
     dict set out ctx $ctx
     return $out

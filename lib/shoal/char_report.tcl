@@ -139,8 +139,8 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
         lappend out "Signoff does not judge these values. Its capacitance check compares them with its\
             own charge over swing within a factor of 1.35, and signoff/shoal.toml declares\
             capacitance under differs. The project's own checks carry it: a fresh fit of each\
-            edge and the timed paths at fanouts 1 to 6 (bin/shoal check), and the stage at points\
-            the fit never saw, below." ""
+            edge and the timed paths from fanout 1 up to each output's max_fanout (bin/shoal\
+            check), and the stage at points the fit never saw, below." ""
         lappend out "| cell | pin | driver, slew ps | rise fF | rise delay-matched, transition-matched fF | fall fF | fall delay-matched, transition-matched fF | charge over swing rise, fall fF | kit rise, fall fF |"
         lappend out "|---|---|---|---|---|---|---|---|---|"
         foreach c $combinational {
@@ -235,12 +235,12 @@ proc ::shoal::report::char {pvt results left run command counts wall workers ctx
         the least of the stage check's slew and the last slew of its arcs; an output's\
         max_capacitance is the last load of its arcs. A table whose worst midpoint still misses\
         after refinement loses its last slew or load while that miss lies in the last interval;\
-        the figure that stopped it is given below. A combinational output's max_fanout is its\
-        cell's max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's\
-        max_fanout check counts receivers; bin/shoal check times the chain of each cell's first\
-        arc at that fanout."
+        the figure that stopped it is given below. An output's max_fanout is its cell's\
+        max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's\
+        max_fanout check counts receivers. bin/shoal check times each output at that fanout, with\
+        copies of its cell and into the library's worst receivers."
     if {[llength $sequential]} {
-        lappend out "" "A flip-flop has no stage check: its input's max_transition is the least of the\
+        lappend out "" "A flip-flop's range takes no stage check: its input's max_transition is the least of the\
             last slew of its delay index and the last slew of each written check on the pin. Its\
             tables lose no point, and a table that still misses leaves its arc or check out."
     }
@@ -516,22 +516,32 @@ proc ::shoal::report::flop {c kit} {
     }
 
     # List the input capacitances
-    lappend out "" "The Liberty's rise_capacitance and fall_capacitance of a flip-flop are charge over\
-        swing: the charge the pin draws over a full swing divided by VDD, at\
-        [format %.6g [number $ctx "$cell ctx" grid pincap slew_ps]] ps and\
-        [format %.6g [number $ctx "$cell ctx" grid pincap load_ff]] fF\
-        (pincap in specs/char.spec), with the other inputs at the levels given. They are not\
-        fitted on lumped loads, and no stage check is run on them. The kit's values are those of its own\
-        Liberty, for comparison only." ""
-    lappend out "| pin | rise fF | fall fF | other inputs | kit rise, fall fF |"
-    lappend out "|---|---|---|---|---|"
+    lappend out "" "The Liberty's rise_capacitance and fall_capacitance of a flip-flop are fitted as a\
+        combinational pin's: each the mean of the delay-matched and the transition-matched lumped\
+        load against the transistor-level flip-flop, driven by the first arc of the pinload\
+        driver in specs/char.spec at the middle slew of its index, with the other inputs at the\
+        levels given and each output at [format %.6g [number $ctx "$cell ctx" grid pincap load_ff]] fF.\
+        Charge over swing, the charge the pin draws over a full swing divided by VDD at\
+        [format %.6g [number $ctx "$cell ctx" grid pincap slew_ps]] ps (pincap in specs/char.spec),\
+        stands beside them. bin/shoal check fits them again and runs the stage check on them,\
+        which char leaves out since it sets no range of the flip-flop's. The kit's values are\
+        those of its own Liberty, for comparison only." ""
+    lappend out "| pin | driver, slew ps | rise fF | rise delay-matched, transition-matched fF | fall fF | fall delay-matched, transition-matched fF | charge over swing rise, fall fF | other inputs | kit rise, fall fF |"
+    lappend out "|---|---|---|---|---|---|---|---|---|"
     dict for {pin p} [field $c $cell inputs] {
         set what "$cell input $pin"
         set side [field $p $what side]
+        set fit [field $p $what fit]
+        set charge [field $p $what charge]
         set levels [expr {[llength $side] ? [lindex [::shoal::char::when $side] 0] : "none"}]
         set key $cell/$pin
         set k [expr {[dict exists $kit $key] ? "[format %.4f [dict get $kit $key rise]], [format %.4f [dict get $kit $key fall]]" : "none"}]
-        lappend out "| $pin | [format %.4f [number $p $what rise]] | [format %.4f [number $p $what fall]] | $levels | $k |"
+        lappend out "| $pin | [field $fit $what driver], [format %.6g [number $fit $what slew_ps]] |\
+            [format %.4f [number $p $what rise]] |\
+            [format %.4f [number $fit $what rise_delay_ff]], [format %.4f [number $fit $what rise_transition_ff]] |\
+            [format %.4f [number $p $what fall]] |\
+            [format %.4f [number $fit $what fall_delay_ff]], [format %.4f [number $fit $what fall_transition_ff]] |\
+            [format %.4f [number $charge $what rise]], [format %.4f [number $charge $what fall]] | $levels | $k |"
     }
     return $out
 }

@@ -265,7 +265,8 @@ proc ::shoal::check::flop {what cell spec layout left_groups} {
 # Run every check of one PVT's Liberty: a fresh fit of each pin's rise and fall
 # capacitance, the stage at the first slew, at the written max_transition and with each
 # check driver, and the timed path of each arc's chain and of the first arc's chains above
-# fanout one. Each row carries its verdict.
+# fanout one, each output at its max_fanout also into the worst receivers. Each row carries
+# its verdict.
 proc ::shoal::check::library {pvt liberty dir} {
     set what $liberty
     set cells [cells [::shoal::readfile $liberty] $what]
@@ -275,13 +276,13 @@ proc ::shoal::check::library {pvt liberty dir} {
     set stage {}
     set paths {}
     set sequential {}
+
+    # Rank the receivers
+    puts "check: receivers at $pvt"
+    set receivers [::shoal::paths::receivers $pvt $liberty]
+    set worst [::shoal::paths::worst_receivers $receivers [::shoal::paths::receiver_count]]
+    puts "check: worst receivers at $pvt [join $worst {, }]"
     dict for {cell pins} $cells {
-        # Skip a flip-flop, since the refit, the stage check and the chains time combinational arcs
-        if {[dict exists $specs $cell ff]} {
-            puts "check: $cell at $pvt is sequential; no pin refit, stage check or timed path"
-            lappend sequential $cell
-            continue
-        }
         puts "check: $cell at $pvt"
         set rctx [::shoal::char::context $pvt $cell]
         lassign [::shoal::pinload::driver $rctx] dctx darc
@@ -308,11 +309,15 @@ proc ::shoal::check::library {pvt liberty dir} {
             lappend stage {*}[::shoal::pinload::judge_stages $rows [dict get $limits stage_pct]]
         }
 
-        # Time each chain
-        lappend paths {*}[::shoal::paths::cell $pvt $cell $liberty $dir]
+        # Time each chain, or a flip-flop's paths from CLK
+        if {[dict exists $specs $cell ff]} {
+            lappend sequential $cell
+        }
+        lappend paths {*}[::shoal::paths::cell $pvt $cell $liberty $dir $worst]
     }
     set judged [::shoal::paths::judge $paths [limit]]
     return [dict create refit $refit stage $stage paths $judged sequential $sequential \
+                receivers $receivers worst $worst \
                 pass [expr {[::shoal::pinload::all_pass $refit] && [::shoal::pinload::all_pass $stage]
                             && [::shoal::pinload::all_pass $judged]}]]
 }

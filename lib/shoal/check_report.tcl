@@ -14,7 +14,7 @@ proc ::shoal::report::check_row {part row} {
                 transition [format %+.2f [dict get $row transition_error_pct]]%"
         }
         paths {
-            set text "[dict get $row chain] input [dict get $row edge], [format %+.2f [dict get $row error_pct]]%"
+            set text "[dict get $row chain] input [dict get $row edge], [error_text $row]"
             if {[dict exists $row violations] && [llength [dict get $row violations]]} {
                 append text ", [llength [dict get $row violations]] pins over max_fanout"
             }
@@ -39,8 +39,27 @@ proc ::shoal::report::checks {results run command draw absent mappings constrain
         lappend out "## $pvt" ""
         if {[dict exists $r sequential] && [llength [dict get $r sequential]]} {
             lappend out "[join [dict get $r sequential] {, }] [expr {[llength [dict get $r sequential]] > 1 ? "are flip-flops" : "is a flip-flop"}]:\
-                its input capacitances are charge over swing, so the refit and the stage check below leave it\
-                out, and no chain of it is timed. Its constraints are checked off the grid further down." ""
+                its pins are fitted with sg13g2_inv_1 as driver and checked below as a combinational\
+                cell's are. Its paths from CLK are timed below, and its constraints are checked off the\
+                grid further down." ""
+        }
+
+        if {[dict exists $r receivers]} {
+            lappend out "### Receivers" ""
+            lappend out "The charge each input pin draws over an edge of\
+                [format %.6g [dict get [::shoal::paths::fanout_spec 2] receiver_slew_ps]] ps with\
+                [fanout_text side_load_ff] fF on its outputs, over the swing, against its written\
+                capacitance. The charge over a whole edge is what a receiver takes behind a slow\
+                edge, so the pins whose written value lies furthest below it, by their larger\
+                edge, are the worst receivers: [join [dict get $r worst] {, }]. Each output is timed\
+                at its max_fanout into each of them below." ""
+            lappend out "| receiver | edge | written fF | drawn fF | excess fF |"
+            lappend out "|---|---|---|---|---|"
+            foreach row [dict get $r receivers] {
+                lappend out "| [dict get $row receiver] | [dict get $row edge] | [format %.4f [dict get $row written_ff]] |\
+                    [format %.4f [dict get $row drawn_ff]] | [format %+.4f [dict get $row excess_ff]] |"
+            }
+            lappend out ""
         }
 
         lappend out "### Fresh fit of each edge" ""
@@ -85,18 +104,35 @@ proc ::shoal::report::checks {results run command draw absent mappings constrain
             [fanout_text side_load_ff] fF, and the wire given; the end carries the fanout times\
             [fanout_text side_load_ff] fF. A chain within the output's max_fanout passes when\
             its error is within [limit_text]% and OpenSTA's report_check_types -max_fanout names no\
-            pin. A chain above it passes when OpenSTA names every stage that drives a net, and\
-            only those, over that limit, since the Liberty then bars the path." ""
-        lappend out "| chain | arc | fanout | wire fF | max_fanout | pins over max_fanout | input edge | OpenSTA ps | ngspice ps | error % | passes |"
-        lappend out "|---|---|---|---|---|---|---|---|---|---|---|"
+            pin. A chain above it passes when OpenSTA names every pin that drives a net of the\
+            chain's fanout, and only those, over that limit, since the Liberty then bars the\
+            path, and ngspice does not run it. A chain into a receiver carries that pin of\
+            another cell in place of the copies, its other inputs held as in its first arc and\
+            each output loaded by [fanout_text side_load_ff] fF. A flip-flop's path runs from the\
+            rising CLK, which OpenSTA takes as a clock whose transition is the middle slew of\
+            the flip-flop's index, through the output into the followers of its chain key. Only\
+            the first follower shares the output's net with the side receivers and the wire, and\
+            the copies there are of that follower. The other output carries\
+            [fanout_text side_load_ff] fF, and on its rows the input edge column gives the edge of the\
+            output." ""
+        lappend out "| chain | arc | fanout | receivers | wire fF | max_fanout | pins over max_fanout | input edge | OpenSTA ps | ngspice ps | error % | passes |"
+        lappend out "|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach row [dict get $r paths] {
             set wire [expr {[dict exists $row wire_ff] && [dict get $row wire_ff] ne {} ? [format %.6g [dict get $row wire_ff]] : "none"}]
             set max [expr {[dict exists $row max_fanout] && [dict get $row max_fanout] ne {} ? [format %.6g [dict get $row max_fanout]] : "none"}]
             set over [expr {[dict exists $row violations] ? [llength [dict get $row violations]] : 0}]
             set verdict [expr {![dict get $row pass] ? "no" : [dict exists $row barred] && [dict get $row barred] ? "barred" : "yes"}]
-            lappend out "| [dict get $row chain] | [dict get $row arc] | [dict get $row fanout] | $wire | $max | $over | [dict get $row edge] |\
-                [format %.2f [dict get $row sta_ps]] | [format %.2f [dict get $row spice_ps]] |\
-                [format %+.2f [dict get $row error_pct]] | $verdict |"
+            set into [expr {[dict get $row fanout] == 1 ? "none" : [dict exists $row receiver] && [dict get $row receiver] ne {} ? [dict get $row receiver] : "copies"}]
+
+            # Build the figures outside expr, which would read them back as numbers
+            set spice "not run"
+            set error "none"
+            if {[dict get $row spice_ps] ne {}} {
+                set spice [format %.2f [dict get $row spice_ps]]
+                set error [format %+.2f [dict get $row error_pct]]
+            }
+            lappend out "| [dict get $row chain] | [dict get $row arc] | [dict get $row fanout] | $into | $wire | $max | $over | [dict get $row edge] |\
+                [format %.2f [dict get $row sta_ps]] | $spice | $error | $verdict |"
         }
         lappend out ""
     }
@@ -115,6 +151,14 @@ proc ::shoal::report::checks {results run command draw absent mappings constrain
     lappend out "## Mapping a design with Yosys" ""
     lappend out {*}[::shoal::mapping::report $mappings] ""
     return "[join $out \n]"
+}
+
+# A path row's error, or why it has none
+proc ::shoal::report::error_text {row} {
+    if {[dict get $row error_pct] eq {}} {
+        return "not simulated above max_fanout"
+    }
+    return "[format %+.2f [dict get $row error_pct]]%"
 }
 
 proc ::shoal::report::fanout_text {{key stages}} {

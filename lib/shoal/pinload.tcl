@@ -23,12 +23,12 @@ proc ::shoal::pinload::sequential {ctx} {
 }
 
 # The driver of a receiver cell's fit: the spec's pinload driver, else the cell itself,
-# through its first arc. A flip-flop has no fit, since its pins take the charge over swing,
-# and can't drive one, having no combinational arc, so either is an error.
+# through its first arc. A flip-flop has no combinational arc, so it can't drive a fit and
+# must name its driver.
 proc ::shoal::pinload::driver {rctx} {
     set name [dict get $rctx cell]
-    if {[sequential $rctx]} {
-        throw {SHOAL PINLOAD SEQUENTIAL} "$name is a sequential cell; the delay-matched fit and its checks are for combinational cells"
+    if {[sequential $rctx] && ![dict exists $rctx grid pinload driver]} {
+        throw {SHOAL PINLOAD SEQUENTIAL} "specs/char.spec: key 'cells/$name/pinload/driver' is missing; a sequential cell's pin fit needs a combinational driver"
     }
     if {[dict exists $rctx grid pinload driver]} {
         set name [dict get $rctx grid pinload driver]
@@ -65,14 +65,19 @@ proc ::shoal::pinload::deck {dctx darc slew_ps load} {
         }
         receiver {
             lassign $load - rctx rpin
-            set rarc [receiver_arc $rctx $rpin]
-            lassign $rarc - rout - rside
             set rcell [dict get $rctx cell]
-            lassign [::shoal::char::connect $rctx $rpin out $rout next $rside receiver_] rports rsides
-            lassign [::shoal::char::connect $rctx $rpin next $rout last $rside copy_] cports csides
-            lappend lines $rsides $csides
-            set name "$rcell/$rpin loaded by one copy of itself"
-            set body "xreceiver $rports $rcell\nxcopy $cports $rcell"
+            if {[sequential $rctx]} {
+                lassign [flop_receiver $rctx $rpin] name body rsides
+                lappend lines $rsides
+            } else {
+                set rarc [receiver_arc $rctx $rpin]
+                lassign $rarc - rout - rside
+                lassign [::shoal::char::connect $rctx $rpin out $rout next $rside receiver_] rports rsides
+                lassign [::shoal::char::connect $rctx $rpin next $rout last $rside copy_] cports csides
+                lappend lines $rsides $csides
+                set name "$rcell/$rpin loaded by one copy of itself"
+                set body "xreceiver $rports $rcell\nxcopy $cports $rcell"
+            }
             set settle_ff [lindex [dict get $rctx grid pinload loads_ff] end]
         }
         default {
@@ -96,6 +101,26 @@ proc ::shoal::pinload::deck {dctx darc slew_ps load} {
         TEMP [dict get $dctx temp] OPTIONS [dict get $dctx options] \
         VDD [dict get $dctx vdd] SIDE [join $sidelines \n] PORTS $ports]]
     return [::shoal::deck::fill stage [::shoal::deck::template stage] $slots]
+}
+
+# A flip-flop as the fit's receiver: the pin on the driven node, the other inputs at the
+# levels of cells.spec's sides, and each output loaded by the pincap load, as {name body
+# sides}. Its outputs hold while the pin switches, so their load barely matters.
+proc ::shoal::pinload::flop_receiver {rctx pin} {
+    set cell [dict get $rctx cell]
+    if {![dict exists $rctx cellspec sides $pin]} {
+        error "specs/cells.spec: $cell gives input $pin no side levels"
+    }
+    set outputs [dict keys [dict get $rctx cellspec outputs]]
+    lassign [::shoal::char::connect $rctx $pin out [lindex $outputs 0] next \
+                 [dict get $rctx cellspec sides $pin] receiver_] ports sides
+    set cap [::shoal::char::si [dict get $rctx grid pincap load_ff] 1e-15]
+    set body [list "xreceiver $ports $cell" "cnext next 0 $cap"]
+    foreach port [lrange $outputs 1 end] {
+        lappend body "creceiver_$port receiver_open_$port 0 $cap"
+    }
+    return [list "$cell/$pin with its outputs at [format %.6g [dict get $rctx grid pincap load_ff]] fF" \
+                [join $body \n] $sides]
 }
 
 # Stage delays in ps by the edge of the driven node, and the node's transitions in ps as
@@ -359,9 +384,6 @@ proc ::shoal::pinload::driver_points {rctx drivers} {
 # by pin
 proc ::shoal::pinload::check_points {rctx fits points} {
     set cell [dict get $rctx cell]
-    if {[sequential $rctx]} {
-        throw {SHOAL PINLOAD SEQUENTIAL} "$cell is a sequential cell; the stage check is for combinational cells"
-    }
 
     # Skip a point driven by a flip-flop, which has no combinational arc to drive the stage
     set kept {}

@@ -1064,9 +1064,13 @@ proc ::shoal::seq::cell {pvt cell} {
         dict set out constraints [list {*}[dict get $out constraints] $con]
     }
 
-    # Measure each input's capacitance, charge over swing, with the other inputs at their spec levels
+    # Fit each input's capacitance as a combinational pin's, with the other inputs at their
+    # spec levels, and keep its charge over swing beside it
     dict for {pin side} [dict get $ctx sides] {
-        set c [::shoal::char::pincap $ctx [list $pin $q positive_unate $side]]
+        set charge [::shoal::char::pincap $ctx [list $pin $q positive_unate $side]]
+        set c [::shoal::pinload::fit $ctx $pin]
+        ::shoal::char::pincap_check $cell $pin [dict get $c rise] [dict get $c fall] \
+            [dict get $ctx pincap_max_ff] "pin capacitance fit"
         # Bound each pin by the last transition of every table it indexes, as the constrained
         # or the related pin, and by the delay index of the arcs it starts
         set slew [lindex $s end]
@@ -1082,7 +1086,7 @@ proc ::shoal::seq::cell {pvt cell} {
             }
         }
         dict set out inputs $pin [dict create rise [dict get $c rise] fall [dict get $c fall] \
-                                      max_transition $slew side $side]
+                                      max_transition $slew side $side charge $charge fit $c]
         if {$pin eq [dict get $roles clock]} {
             dict set out inputs $pin clock 1
         }
@@ -1094,7 +1098,8 @@ proc ::shoal::seq::cell {pvt cell} {
                 set load [expr {min($load, [lindex [dict get $a index_2] end])}]
             }
         }
-        dict set out outputs $pin [dict create function $function max_capacitance $load]
+        dict set out outputs $pin [dict create function $function max_capacitance $load \
+                                       max_fanout [dict get $ctx grid max_fanout]]
     }
     dict set out ctx $ctx
     return $out

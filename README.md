@@ -14,8 +14,9 @@ Double Patterning Misalignment", Proc. SPIE 9781 (2016).
 Today SHOAL characterises sg13g2_inv_1, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_a21oi_1,
 sg13g2_mux2_1 and the flip-flop sg13g2_dfrbp_1 at the four device corners of `specs/corners.spec` and writes
 `liberty/shoal_PVT.lib` with its report `reports/char-PVT.md` for each. It checks
-the written pin capacitance, times chains of each cell in OpenSTA against ngspice from fanout
-1 up to the `max_fanout` that the Liberty gives each output, judges
+the written pin capacitance, times chains of each cell and paths from the flip-flop's clock in
+OpenSTA against ngspice from fanout 1 up to the `max_fanout` that the Liberty gives each
+output, with copies of the cell and into the library's worst receivers, judges
 each table at points off its grid against ngspice, bisects each of the flip-flop's constraints
 again off its grid, and maps a small design and a registered one with Yosys, in
 `reports/checks.md`. It reads
@@ -202,32 +203,51 @@ rising edge at 2062.5 ps, its delay 3.09% short, so nand2_2's inputs stop at 161
 
 ### Fanout limit
 
-Behind a net of many receivers each receiver gets a slow edge and draws more charge than the
-fit's receiver, whose input edge comes from one copy of itself. OpenSTA then times each stage
-after the first too fast, and the error grows with the fanout. The Liberty bounds the use in
-which its pin capacitances hold with a limit that OpenSTA checks. Every input pin has
-`fanout_load : 1`, and each output of a combinational cell has the `max_fanout` of its cell in
-`specs/char.spec`. `bin/shoal check` times the chain of the cell's first arc at that fanout at
-every PVT and fails when it misses the timed-path limit. Run `report_check_types -max_fanout`
-in OpenSTA to find the nets of your design that exceed it.
+Behind a net of many receivers each receiver gets a slow edge and draws more charge than its
+fitted capacitance holds, and how much more depends on the receiver. OpenSTA then times each
+stage after the first too fast, and the error grows with the fanout. The Liberty bounds the use
+in which its pin capacitances hold with a limit that OpenSTA checks. Every input pin has
+`fanout_load : 1`, and each output, the flip-flop's too, has the `max_fanout` of its cell in
+`specs/char.spec`. Run `report_check_types -max_fanout` in OpenSTA to find the nets of your
+design that exceed it.
 
-The table gives each cell's worst error over the four PVTs at its `max_fanout`, and the chains
-above the limit that `bin/shoal check` times, with their range of errors (`reports/checks.md`).
+Since each receiver counts one, a limit must hold whatever pins a net carries. `bin/shoal
+check` first ranks the Liberty's input pins as receivers. It drives each pin with a ramp of
+400 ps, 2 fF on each output, and compares the charge the pin draws over the edge with its
+written capacitance. That charge is what a receiver takes behind a slow edge, so the two pins
+whose written value lies furthest below it are the worst receivers. The check then times each
+output at its `max_fanout` at every PVT with copies of its cell and into each of the two worst
+receivers, and fails when a chain misses the timed-path limit.
 
-| cell | max_fanout | worst error at max_fanout | chains above it, all barred |
-|---|---|---|---|
-| sg13g2_inv_1 | 7 | -9.75% (slow_1p08V_125C, fall input) | fanout 12 with 0.5 fF and fanout 32 with 12.8 fF of wire a net, -8.56% to -14.42% |
-| sg13g2_buf_8 | 24 | -9.72% (slow_1p08V_125C, rise input) | none timed |
-| sg13g2_nand2_2 | 6 | -9.65% (slow_1p08V_125C, fall input) | none timed |
-| sg13g2_a21oi_1 | 9 | -8.90% (slow_1p08V_150C, fall input) | fanout 12 with 4.8 fF of wire a net, -9.36% to -10.73% |
-| sg13g2_mux2_1 | 12 | -9.48% (slow_1p08V_125C, rise input) | none timed |
+In the check run behind `reports/checks.md` the ranking named sg13g2_buf_8/A and
+sg13g2_nand2_2/A at all four PVTs. Trial runs of the chain code at slow_1p08V_125C timed each
+output at its `max_fanout` into each of the 13 input pins of the library, and there nand2_2/A
+timed worst and buf_8/A second for every output. At the other PVTs only the ranking stands for
+that (`signoff/pending`). The table gives each output's worst error over the four PVTs
+at its `max_fanout`, the worse edge at slow_1p08V_125C unless another PVT is named. For buf_8 the copies
+are buf_8/A receivers, and for nand2_2 they are nand2_2/A receivers. A flip-flop's copies are
+inv_1/A, the pin of its follower.
 
-From fanout 1, which OpenSTA times between +2.21% and +8.02%, up to these limits no chain misses
-at any PVT, and OpenSTA bars every chain above them.
+| output | max_fanout | with copies | into sg13g2_buf_8/A | into sg13g2_nand2_2/A |
+|---|---|---|---|---|
+| sg13g2_inv_1 Y | 4 | -5.83% | -8.32% | -9.46% |
+| sg13g2_buf_8 X | 16 | -7.28% | as the copies | -8.11% (typ_1p20V_25C) |
+| sg13g2_nand2_2 Y | 6 | -9.65% | -8.88% | as the copies |
+| sg13g2_a21oi_1 Y | 3 | +0.90% | -8.12% (slow_1p08V_150C) | -8.92% (slow_1p08V_150C) |
+| sg13g2_mux2_1 X | 3 | +6.33% | -6.74% | -6.63% (typ_1p20V_25C) |
+| sg13g2_dfrbp_1 Q | 10 | -5.07% | -6.98% | -8.96% |
+| sg13g2_dfrbp_1 Q_N | 10 | -3.92% | -6.30% | -8.37% |
 
-The kit's own Liberty gives every cell `default_max_fanout : 8`. A flip-flop's outputs have no
-`max_fanout`, since no chain of a flip-flop is timed. Each receiver counts one, whatever its
-cell, and only chains of one cell type are timed.
+From fanout 1, which OpenSTA times between +1.97% and +8.02%, up to these limits no chain misses
+at any PVT. The check also times chains above the limits in OpenSTA alone, and OpenSTA bars each
+of them. These are inv_1 at 6, at 7, at 7 into nand2_2/A, at 12 with 0.5 fF and at 32 with
+12.8 fF of wire a net, buf_8 at 24, a21oi_1 at 4, at 4 into nand2_2/A, at 9, at 9 into inv_1/A
+and at 12 with 4.8 fF, mux2_1 at 4, at 12 and at 12 into inv_1/A, and Q at 24.
+
+Each limit held at every PVT in trial runs of the chain code, and the next fanout tried above it
+missed: inv_1 at 5, buf_8 at 20, a21oi_1 at 4, mux2_1 at 4 and Q at 12, each into nand2_2/A, and
+nand2_2 at 7 with copies. The kit's own Liberty gives every cell `default_max_fanout : 8`. A net
+whose receivers belong to several cells is not timed.
 
 ### Flip-flops
 
@@ -272,7 +292,14 @@ also leave Q within 10% of VSS at its release, and the capture after it must not
 out. Constraint tables start at 5 by 5 points (`constraint_slews_ps`) and gain a point where a
 midpoint or a cell centre, bisected, lies more than 2.5% and more than 1 ps from the bilinear
 value. The settings stand under `sequential` in `specs/char.spec`. The input capacitances of a
-flip-flop are charge over swing, with the other inputs at the levels of its `sides` key.
+flip-flop are fitted as a combinational pin's, the mean of the delay-matched and the
+transition-matched load, with the other inputs at the levels of its `sides` key and each output
+at 8 fF. The flip-flop has no combinational arc to drive its own fit, so its `pinload driver`
+names sg13g2_inv_1. Charge over swing, which the Liberty held before, made a net of inv_1 that
+carries one CLK pin beside the next stage 12.95% slow in OpenSTA at slow_1p08V_125C, in a trial
+run of the chain code on the Liberty of commit 502f678. The report gives the charge beside the
+fit. `bin/shoal check` fits each pin again and runs the stage check on it, with inv_1 at its
+first slew and at the pin's `max_transition` and with each check driver.
 
 The flip-flop's grids end at 250 ps, and so does the `max_transition` of its inputs, which takes
 the last transition of every table a pin indexes. Its constraints bend with both transitions:
@@ -298,7 +325,7 @@ written, and fails when any row misses. CI runs it on every change.
 |---|---|---|
 | fresh fit | each pin's written rise and fall capacitance against a new fit, the delay-matched and the transition-matched load each found by the secant method on the lumped load | 1% |
 | stage | the driver's delay and the pin's transition into the written value against those into the real receiver, at the first slew, at the written `max_transition` and with each check driver: the delay no more than the limit short, the transition no more than the limit long | 3% |
-| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge, at fanout 1 for every arc and, for each cell's first arc, at the fanouts of `chain fanouts` and at the output's `max_fanout`; a chain above `max_fanout` passes instead when OpenSTA's `report_check_types -max_fanout` names every stage that drives a net | 10% |
+| timed paths | OpenSTA's `report_checks` arrival at the end of a chain against ngspice's delay of the same transistor-level chain, each input edge, at fanout 1 for every arc and, for each cell's first arc and each of the flip-flop's outputs, at the fanouts of `chain fanouts` and at the output's `max_fanout` with copies and into each of the worst receivers; a chain above `max_fanout` passes instead when OpenSTA's `report_check_types -max_fanout` names every pin that drives a net of its fanout | 10% |
 | off the grid | each table's bilinear value at points off its grid against ngspice from DC | 5% or 2 ps |
 | flip-flop constraints | each constraint table's value at one point off its grid against a fresh bisection, and the verdict at that value minus and plus the bound | 5% or 2 ps |
 | mapping | Yosys maps a small design with the Liberty, and OpenSTA times the mapped netlist | no error or warning |
@@ -322,13 +349,24 @@ The first arc of each cell is also timed, in the same side state, at the fanouts
 fanouts` key lists and at the `max_fanout` of its output. Such a chain holds eight copies
 (`fanout_chains`). Each net between two stages carries the next stage, further copies of the
 cell up to the fanout, each with 2 fF on its output, and 0.5 fF of wire unless the entry gives
-its own, and the end carries the fanout times 2 fF. OpenSTA gets the same capacitances with
-`set_load` on the nets. inv_1 is timed at fanouts 4 and 6, at 12 and at 32 with 12.8 fF of
-wire a net, a21oi_1 at 4 and at 12 with 4.8 fF, and every other combinational cell at 4, each
-also at its `max_fanout`. A chain within `max_fanout` must meet the limit, and OpenSTA's
-`report_check_types -max_fanout -violators` must name no pin of it. A chain above passes when
-OpenSTA names every stage that drives a net, and only those, with the chain's fanout over the
-limit, since the Liberty then bars that use.
+its own, and the end carries the fanout times 2 fF. An entry `{fanout wire receiver}` puts a pin
+of another cell, such as `sg13g2_nand2_2/A`, in place of the copies. Its other inputs are held
+at the levels of its first arc, and each of its outputs carries 2 fF. OpenSTA gets the same
+capacitances with `set_load` on the nets. At its `max_fanout` each output is timed with copies
+and into each of the two worst receivers of the library (`receiver_count`), which the next
+section describes.
+
+The flip-flop's paths start at the rising edge of CLK, which OpenSTA gets as a clock with the
+middle slew of the flip-flop's index as its transition, and run through Q or Q_N into five
+sg13g2_inv_1 (`chain follower` of sg13g2_dfrbp_1). Only the first follower shares the output's
+net with the side receivers and the wire, and the end carries 4 fF. The other output carries
+2 fF. In ngspice a reset pulse holds Q low from the DC point, CLK rises with D high, and D falls
+before the second rising edge, so each output edge is timed once.
+
+A chain within `max_fanout` must meet the limit, and OpenSTA's `report_check_types -max_fanout
+-violators` must name no pin of it. A chain above it is timed in OpenSTA only, and passes when
+OpenSTA names every pin that drives a net of the chain's fanout, and only those, with that fanout
+over the limit, since the Liberty then bars that use.
 
 The off-grid check runs at two kinds of point, listed in `specs/draw.spec`. The first are 23
 points where an earlier review found the tables more than 5% or 2 ps off, before each edge
@@ -659,12 +697,12 @@ kit's netlist.
 | `char.spec` | `cells CELL settle_ps_per_ff` | ps/fF | settling time added per fF of load |
 | `char.spec` | `cells CELL pincap` | `slew_ps`, `load_ff` | input slew and output load of the charge-over-swing run, reported beside the Liberty's value |
 | `char.spec` | `cells CELL pinload loads_ff` | fF | lumped loads between which the delay-matched and the transition-matched loads are found |
-| `char.spec` | `cells CELL pinload driver` | cell | the fit's driver, when not the cell itself |
-| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps`, `side`, `fanouts` | the cell's chain for the timed paths, and the fanouts above 1 at which its first arc is also timed, each a fanout or `{fanout wire_ff}` |
-| `char.spec` | `cells CELL max_fanout` | count | `max_fanout` of each output of a combinational cell |
+| `char.spec` | `cells CELL pinload driver` | cell | the fit's driver, when not the cell itself; a flip-flop must name one |
+| `char.spec` | `cells CELL chain` | `stages`, `load_ff`, `settle_ps`, `side`, `fanouts`, and for a flip-flop `follower` | the cell's chain for the timed paths, and the fanouts above 1 at which its first arc, or a flip-flop's first output, is also timed, each a fanout, `{fanout wire_ff}` or `{fanout wire_ff receiver}` |
+| `char.spec` | `cells CELL max_fanout` | count | `max_fanout` of each output of the cell |
 | `char.spec` | `pinload_checks` | `drivers`, `refit_pct`, `stage_pct` | the stage check's other drivers and the limits of the two pin capacitance checks |
 | `char.spec` | `paths limit_pct` | % | limit of the timed paths |
-| `char.spec` | `fanout_chains` | `stages`, `side_load_ff`, `wire_ff`, `settle_ps`, `settle_ps_per_fanout` | the chains above fanout 1: their stages, each side copy's load, each net's wire unless the entry gives its own, and the settling time, which grows with the fanout |
+| `char.spec` | `fanout_chains` | `stages`, `side_load_ff`, `wire_ff`, `settle_ps`, `settle_ps_per_fanout`, `receiver_settle_ps_per_fanout`, `receiver_slew_ps`, `receiver_count` | the chains above fanout 1: their stages, each side receiver's load on each output, each net's wire unless the entry gives its own, and the settling time, which grows with the fanout, faster into another cell's pins; the ramp that ranks the receivers and how many of the worst each output is timed into |
 | `waveform.spec` | `waveform` | `{time share}` | the input edge, generated by `bin/shoal waveform` |
 | `draw.spec` | `draw` | `seed`, `points`, `limit_pct`, `limit_ps` | the off-grid draw of `bin/shoal check`: its seed, points an arc group, and the limit |
 | `draw.spec` | `review` | one dict a point | the review's points, each a PVT, arc, group, table, slew and load, with the review's figures under `seen` as a record |

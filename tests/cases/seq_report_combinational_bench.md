@@ -30,7 +30,7 @@ A start one settle after the opposite edge, as a single deck of both edges would
 
 On the edge where the pin rises or falls, the Liberty's rise_capacitance and fall_capacitance are each the mean of two lumped loads, found against the transistor-level receiver loaded by one copy of itself. The delay-matched load gives the driver the same delay, input 50% to pin 50%, and the transition-matched load gives the pin the same transition. The driver is the cell's own first arc at the middle slew of its index, the side pins at the arc's levels, and each load is found between the points of the fit's load index (pinload in specs/char.spec). capacitance is the mean of rise and fall. Charge over swing is the charge the pin draws over a full swing divided by VDD, at the slew and load of pincap in specs/char.spec. The kit's values are those of its own Liberty at the header's PVT, for comparison only.
 
-Signoff does not judge these values. Its capacitance check compares them with its own charge over swing within a factor of 1.35, and signoff/shoal.toml declares capacitance under differs. The project's own checks carry it: a fresh fit of each edge and the timed paths at fanouts 1 to 6 (bin/shoal check), and the stage at points the fit never saw, below.
+Signoff does not judge these values. Its capacitance check compares them with its own charge over swing within a factor of 1.35, and signoff/shoal.toml declares capacitance under differs. The project's own checks carry it: a fresh fit of each edge and the timed paths from fanout 1 up to each output's max_fanout (bin/shoal check), and the stage at points the fit never saw, below.
 
 | cell | pin | driver, slew ps | rise fF | rise delay-matched, transition-matched fF | fall fF | fall delay-matched, transition-matched fF | charge over swing rise, fall fF | kit rise, fall fF |
 |---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ None: every arc met the midpoint tolerance.
 
 ## Ranges
 
-Each table's index starts at or beyond the kit's range. An input's max_transition is the least of the stage check's slew and the last slew of its arcs; an output's max_capacitance is the last load of its arcs. A table whose worst midpoint still misses after refinement loses its last slew or load while that miss lies in the last interval; the figure that stopped it is given below. A combinational output's max_fanout is its cell's max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's max_fanout check counts receivers; bin/shoal check times the chain of each cell's first arc at that fanout.
+Each table's index starts at or beyond the kit's range. An input's max_transition is the least of the stage check's slew and the last slew of its arcs; an output's max_capacitance is the last load of its arcs. A table whose worst midpoint still misses after refinement loses its last slew or load while that miss lies in the last interval; the figure that stopped it is given below. An output's max_fanout is its cell's max_fanout in specs/char.spec, and every input has fanout_load 1, so OpenSTA's max_fanout check counts receivers. bin/shoal check times each output at that fanout, with copies of its cell and into the library's worst receivers.
 
 | cell | pin | written | kit's |
 |---|---|---|---|
